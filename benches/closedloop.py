@@ -1,0 +1,341 @@
+"""Closed-loop decks: the blocks, the logic in d_cosim, and the bridges between them."""
+
+import pathlib
+import subprocess
+
+from benches import spice
+
+ROOT = spice.ROOT
+TREF = 10e-9
+REF_DELAY = 2e-9
+
+# logic vectors, least significant bit first, as in benches/rodac_ctrl_cosim.v
+LOGIC_IN = (["ckref", "rst_n"] + [f"a{i}" for i in range(4)] + [f"wd{i}" for i in range(8)]
+            + ["we", "sign"] + [f"t{i}" for i in range(31)])
+LOGIC_OUT = ([f"b{i}" for i in range(15)] + [f"f{i}" for i in range(31)] + [f"fbin{i}" for i in range(5)]
+             + [f"ms{i}" for i in range(3)] + ["restart", "cal", "ls0", "ls1", "adc_en", "lock"]
+             + [f"rd{i}" for i in range(8)])
+BUS_TO_BLOCKS = LOGIC_OUT[:60]
+DCO_LINES = LOGIC_OUT[:51]
+
+# behavioural oscillator and divider vector, least significant bit first, as in rodac_behav.v
+BEHAV_DCO_IN = DCO_LINES + [f"ms{i}" for i in range(3)] + ["restart", "lo"]
+BEHAV_T2D_IN = ["ckref", "fb", "ckv", "cal", "restart"]
+BEHAV_T2D_OUT = [f"t{i}" for i in range(31)] + ["sign"]
+
+ALL_BLOCKS = frozenset({"refbuf", "dco", "pfd", "t2d", "divm", "div2", "divl"})
+
+REGISTERS = {"ctrl": 0, "div": 1, "band": 3, "fine_l": 4, "fine_h": 5, "test": 8}
+
+
+def vector(names, prefix):
+    """An XSPICE vector, most significant bit first."""
+    return "[" + " ".join(prefix + name for name in reversed(names)) + "]"
+
+
+def buf(name, a, x):
+    return f"x{name} {a} VSS VSS VDD VDD {x} sky130_fd_sc_hd__buf_2"
+
+
+def compile_verilog(workdir, name, sources, include_dir=None, top=None):
+    command = ["iverilog", "-g2012", "-o", f"{name}.vvp"] + (["-s", top] if top else [])
+    if include_dir:
+        command += ["-I", str(include_dir)]
+    command += [str(source) for source in sources]
+    result = subprocess.run(command, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise spice.SimError(f"iverilog failed for {name}: {result.stdout.strip()}")
+    return f"{name}.vvp"
+
+
+def logic_sources():
+    package = sorted((ROOT / "rtl").glob("*_pkg.sv"))
+    modules = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path not in package)
+    return package + modules + [ROOT / "benches" / "rodac_ctrl_cosim.v"]
+
+
+def reference_edges(cycles, step_cycle=None, step=0.0):
+    times = []
+    for k in range(cycles):
+        times.append(REF_DELAY + k * TREF + (step if step_cycle is not None and k >= step_cycle else 0.0))
+    return times
+
+
+def clock_pwl(edges, vdd, width=TREF / 2, rise=100e-12):
+    points = ["0 0"]
+    for edge in edges:
+        points.append(f"{edge - rise / 2:.6e} 0")
+        points.append(f"{edge + rise / 2:.6e} {vdd}")
+        points.append(f"{edge + width - rise / 2:.6e} {vdd}")
+        points.append(f"{edge + width + rise / 2:.6e} 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def level_pwl(changes, vdd, rise=100e-12):
+    """A logic level that takes value v at time t for each (t, v), starting low."""
+    points, level = ["0 0"], 0
+    for time, value in changes:
+        if value != level:
+            points.append(f"{time:.6e} {level * vdd}")
+            points.append(f"{time + rise:.6e} {value * vdd}")
+            level = value
+    return "pwl(" + " ".join(points) + ")"
+
+
+def register_program(writes, reset_cycles=3):
+    """Levels of rst_n and the register bus for a list of (register, value) writes, one a cycle.
+
+    The bus changes at the falling reference edge before the rising edge that samples it.
+    """
+    levels = {name: [] for name in ["rst_n", "we"] + [f"a{i}" for i in range(4)] + [f"wd{i}" for i in range(8)]}
+    levels["rst_n"].append((REF_DELAY + (reset_cycles - 0.5) * TREF, 1))
+    for index, (register, value) in enumerate(writes):
+        start = REF_DELAY + (reset_cycles + 1 + index - 0.5) * TREF
+        address = REGISTERS[register]
+        levels["we"].append((start, 1))
+        for bit in range(4):
+            levels[f"a{bit}"].append((start, (address >> bit) & 1))
+        for bit in range(8):
+            levels[f"wd{bit}"].append((start, (value >> bit) & 1))
+    end = REF_DELAY + (reset_cycles + 1 + len(writes) - 0.5) * TREF
+    levels["we"].append((end, 0))
+    return levels
+
+
+def preset_writes(m, band, fine):
+    return [("div", m), ("band", band), ("fine_l", fine & 0xFF), ("fine_h", fine >> 8),
+            ("test", 0x02), ("ctrl", 0x01)]
+
+
+def bridges(vdd):
+    # one threshold: an unknown level between two would clock Verilog twice (0 to x, then x to 1)
+    return [
+        f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
+        f".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)",
+    ]
+
+
+TO_LOGIC = ["ckref", "sign"] + [f"t{i}" for i in range(31)]
+TOP_PORTS = (["REF_IN"] + ["n_" + name for name in TO_LOGIC] + ["l_" + name for name in BUS_TO_BLOCKS]
+             + ["ckref", "ckv", "fb", "ckout", "ckadc", "VDD", "VSS"])
+
+
+def core_lines(transistor):
+    """The analog core and the kit cells at the logic boundary: n_* nets go to the logic, l_* come from it."""
+    lines = []
+    for name in BUS_TO_BLOCKS:
+        lines.append(buf(f"out_{name}", f"l_{name}", name))
+    for name in TO_LOGIC:
+        lines.append(buf(f"in_{name}", name, f"n_{name}"))
+
+    if "refbuf" in transistor:
+        lines.append("xrefbuf REF_IN ckref VDD VSS rodac_refbuf")
+    else:
+        lines.append(buf("refbuf_a", "REF_IN", "ref_mid"))
+        lines.append(buf("refbuf_b", "ref_mid", "ckref"))
+
+    if {"dco", "divm"} <= transistor:
+        lines.append("xdco " + " ".join(DCO_LINES) + " ckv VDD VSS rodac_dco")
+        lines.append("xdivm ckv restart ms0 ms1 ms2 fb VDD VSS rodac_divm")
+    elif {"dco", "divm"} & transistor:
+        raise ValueError("the DCO and divide-by-M are behavioural together")
+    else:
+        lines.append(f"ato_behav {vector(BEHAV_DCO_IN, '')} {vector(BEHAV_DCO_IN, 'e_')} to_logic")
+        lines.append("afrom_behav [e_fb e_ckv] [b_fb b_ckv] from_logic")
+        lines.append(buf("behav_fb", "b_fb", "fb"))
+        lines.append(buf("behav_ckv", "b_ckv", "ckv"))
+
+    if {"pfd", "t2d"} <= transistor:
+        lines.append("xpfd ckref fb restart up dn VDD VSS rodac_pfd")
+        lines.append("xt2d up dn ckv cal ckref " + " ".join(f"t{i}" for i in range(31)) + " sign VDD VSS rodac_t2d")
+    elif {"pfd", "t2d"} & transistor:
+        raise ValueError("the PFD and T2D are behavioural together")
+    else:
+        lines.append(f"ato_t2d {vector(BEHAV_T2D_IN, '')} {vector(BEHAV_T2D_IN, 'g_')} to_logic")
+        lines.append(f"afrom_t2d {vector(BEHAV_T2D_OUT, 'g_')} {vector(BEHAV_T2D_OUT, 'h_')} from_logic")
+        for name in BEHAV_T2D_OUT:
+            lines.append(buf(f"t2d_{name}", f"h_{name}", name))
+
+    if "div2" in transistor:
+        lines.append("xdiv2 ckv ckout ckd VDD VSS rodac_div2")
+        if "divl" in transistor:
+            lines.append("xdivl ckd ls0 ls1 adc_en ckadc VDD VSS rodac_divl")
+    return lines
+
+
+def top_subcircuit():
+    lines = ["* generated by circuits/gen_top.py from benches/closedloop.py; edit those, not this file",
+             ".subckt rodac_top " + " ".join(TOP_PORTS)]
+    lines += core_lines(ALL_BLOCKS)
+    lines.append(".ends rodac_top")
+    return "\n".join(lines) + "\n"
+
+
+def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vvp, power_window=None):
+    """A closed-loop deck. transistor names the blocks simulated on transistors; the rest are behavioural."""
+    vdd = ctx.vdd
+    full = transistor >= ALL_BLOCKS
+    lines = [f"* rodac closed loop M={m} band={band} fine={fine} on transistors: {' '.join(sorted(transistor)) or 'none'}",
+             ctx.preamble()]
+    if full:
+        lines.append(f".include {ROOT / 'circuits' / 'rodac_dco.sp'}")
+        lines.append(f".include {ROOT / 'circuits' / 'rodac_top.sp'}")
+    elif "dco" in transistor:
+        lines.append(f".include {ROOT / 'circuits' / 'rodac_dco.sp'}")
+    lines += bridges(vdd)
+    lines += [f"vdd VDD 0 {vdd}", "vss VSS 0 0", "vlo lo 0 0"]
+
+    # reference through its source impedance
+    edges = reference_edges(cycles, step_cycle, step)
+    lines.append(f"vref ref_src 0 {clock_pwl(edges, vdd)}")
+    lines.append("rref ref_src REF_IN 50")
+
+    # register bus and reset from the bench
+    for name, changes in register_program(preset_writes(m, band, fine)).items():
+        lines.append(f"v{name} src_{name} 0 {level_pwl(changes, vdd)}")
+        lines.append(buf(f"bus_{name}", f"src_{name}", f"n_{name}"))
+
+    # the logic, and any behavioural block, in one Icarus instance: libvvp runs one simulation a process
+    behav_dco = not {"dco", "divm"} <= transistor
+    behav_t2d = not {"pfd", "t2d"} <= transistor
+    cosim_in = ["d_" + name for name in LOGIC_IN]
+    cosim_out = ["d_" + name for name in LOGIC_OUT]
+    if behav_dco:
+        cosim_in += ["e_" + name for name in BEHAV_DCO_IN]
+        cosim_out += ["e_ckv", "e_fb"]
+    if behav_t2d:
+        cosim_in += ["g_" + name for name in BEHAV_T2D_IN]
+        cosim_out += ["g_" + name for name in BEHAV_T2D_OUT]
+    lines.append(f"ato_logic {vector(LOGIC_IN, 'n_')} {vector(LOGIC_IN, 'd_')} to_logic")
+    lines.append(f"alogic {vector(cosim_in, '')} {vector(cosim_out, '')} logic")
+    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{cosim_vvp}"] delay=200p')
+    lines.append(f"afrom_logic {vector(LOGIC_OUT, 'd_')} {vector(LOGIC_OUT, 'l_')} from_logic")
+    for name in LOGIC_OUT[60:]:
+        lines.append(f"rload_{name} l_{name} 0 1meg")
+
+    if full:
+        lines.append("xtop " + " ".join(TOP_PORTS) + " rodac_top")
+    else:
+        lines += core_lines(transistor)
+    lines.append("cload_ckout ckout 0 200f")
+    lines.append("cload_ckadc ckadc 0 200f")
+
+    # a transistor ring needs about 50 steps a cycle; with a behavioural oscillator only edges need steps
+    stop = cycles * TREF
+    step_size = "25p" if "dco" in transistor else "100p"
+    lines += [
+        f".tran {step_size} {stop:.6e}",
+        ".option method=trap bypass=1",
+        ".save v(ckref) v(fb) v(l_lock) i(vdd)",
+        ".control",
+        "set num_threads=1",
+        # XSPICE lowers trtol to 1 for the whole circuit unless told otherwise
+        "set xtrtol=7",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata loop.txt v(ckref) v(fb) v(l_lock)",
+        "eprvcd " + " ".join(f"d_{name}" for name in LOGIC_OUT[15:51] + ["restart", "cal", "lock"]
+                             + ["sign"] + [f"t{i}" for i in range(31)]) + " > code.vcd",
+    ]
+    if power_window:
+        start, end = power_window
+        lines.append(f"meas tran supply_current avg i(vdd) from={start:.6e} to={end:.6e}")
+        lines.append(f"print -supply_current*{vdd}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def chunks(width, prefix):
+    """Port slices of at most 32 bits, most significant first: ngspice's Icarus bridge keeps 32 bits a port."""
+    return [(f"{prefix}{low // 32}", min(low + 31, width - 1), low) for low in reversed(range(0, width, 32))]
+
+
+def bench_wrapper(transistor):
+    """Verilog that puts the logic, and any behavioural block of a run, behind one input and one output vector."""
+    behav_dco = not {"dco", "divm"} <= transistor
+    behav_t2d = not {"pfd", "t2d"} <= transistor
+    width_in = len(LOGIC_IN) + behav_dco * len(BEHAV_DCO_IN) + behav_t2d * len(BEHAV_T2D_IN)
+    width_out = len(LOGIC_OUT) + behav_dco * 2 + behav_t2d * len(BEHAV_T2D_OUT)
+    ports_in, ports_out = chunks(width_in, "din"), chunks(width_out, "dout")
+    lines = ["`timescale 1ps/1fs", "// generated by benches/closedloop.py for one closed-loop run",
+             "module rodac_bench ("]
+    lines.append(",\n".join([f"    input [{high - low}:0] {name}" for name, high, low in ports_in]
+                            + [f"    output [{high - low}:0] {name}" for name, high, low in ports_out]))
+    lines.append(");")
+    lines.append(f"    wire [{width_in - 1}:0] din = {{{', '.join(name for name, _, _ in ports_in)}}};")
+    lines.append(f"    wire [{width_out - 1}:0] dout;")
+    lines.append(f"    assign {{{', '.join(name for name, _, _ in ports_out)}}} = dout;")
+    lines.append(f"    rodac_ctrl_cosim control (.din(din[{len(LOGIC_IN) - 1}:0]), .dout(dout[{len(LOGIC_OUT) - 1}:0]));")
+    at_in, at_out = len(LOGIC_IN), len(LOGIC_OUT)
+    if behav_dco:
+        lines.append(f"    rodac_behav oscillator (.din(din[{at_in + len(BEHAV_DCO_IN) - 1}:{at_in}]), "
+                     f".dout(dout[{at_out + 1}:{at_out}]));")
+        at_in, at_out = at_in + len(BEHAV_DCO_IN), at_out + 2
+    if behav_t2d:
+        lines.append(f"    rodac_behav_t2d digitizer (.din(din[{at_in + len(BEHAV_T2D_IN) - 1}:{at_in}]), "
+                     f".dout(dout[{at_out + len(BEHAV_T2D_OUT) - 1}:{at_out}]));")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+CHECK_CYCLES = 10
+CHECK_CAL_EDGE = 1
+CHECK_RELEASE_EDGE = 2
+CHECK_STEP_EDGE = 5
+
+
+def check_deck(ctx, m, band, fine, step):
+    """Ten reference cycles of the whole analog core on transistors, without the logic.
+
+    The logic's outputs come from the bench through the core's own kit buffers: the DAC lines
+    hold the lock code, CAL is high at REF edge 1, RESTART falls after REF edge 2, and REF is
+    delayed by step from edge 5 on.
+    """
+    vdd = ctx.vdd
+    lines = [f"* rodac analog core, ten cycles at M={m} band={band} fine={fine}", ctx.preamble(),
+             f".include {ROOT / 'circuits' / 'rodac_dco.sp'}", f".include {ROOT / 'circuits' / 'rodac_top.sp'}",
+             f"vdd VDD 0 {vdd}", "vss VSS 0 0"]
+    edges = reference_edges(CHECK_CYCLES, CHECK_STEP_EDGE, step)
+    lines.append(f"vref ref_src 0 {clock_pwl(edges, vdd)}")
+    lines.append("rref ref_src REF_IN 50")
+
+    # logic outputs as the registers would hold them, changing 0.4 ns after a REF edge
+    levels = {f"b{i}": int(band > i) for i in range(15)}
+    levels.update({f"f{i}": int((fine >> 5) > i) for i in range(31)})
+    levels.update({f"fbin{i}": (fine >> i) & 1 for i in range(5)})
+    levels.update({f"ms{i}": ((m - 4) >> i) & 1 for i in range(3)})
+    levels.update({"ls0": 0, "ls1": 0, "adc_en": 1, "lock": 1})
+    for name, level in levels.items():
+        lines.append(f"vl_{name} l_{name} 0 {level * vdd}")
+    after = 0.4e-9
+    cal_on = edges[CHECK_CAL_EDGE - 1] + after
+    cal_off = edges[CHECK_CAL_EDGE] + after
+    release = edges[CHECK_RELEASE_EDGE] + after
+    lines.append(f"vl_cal l_cal 0 {level_pwl([(cal_on, 1), (cal_off, 0)], vdd)}")
+    lines.append(f"vl_restart l_restart 0 {level_pwl([(0.0, 1), (release, 0)], vdd)}")
+
+    lines.append("xtop " + " ".join(TOP_PORTS) + " rodac_top")
+    lines.append("cload_ckout ckout 0 200f")
+    lines.append("cload_ckadc ckadc 0 200f")
+    for name in TO_LOGIC:
+        lines.append(buf(f"logic_{name}", f"n_{name}", f"q_{name}"))
+
+    stop = CHECK_CYCLES * TREF + REF_DELAY
+    probes = ["v(ckref)", "v(fb)", "v(ckv)", "v(n_sign)"] + [f"v(n_t{i})" for i in range(31)]
+    lines += [
+        f".tran 25p {stop:.6e}",
+        ".option method=trap bypass=1",
+        ".save " + " ".join(probes) + " i(vdd)",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata check.txt " + " ".join(probes),
+        f"meas tran supply_current avg i(vdd) from={edges[CHECK_STEP_EDGE - 1]:.6e} to={edges[-1]:.6e}",
+        f"print -supply_current*{vdd}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", edges

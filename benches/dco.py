@@ -1,0 +1,311 @@
+"""DCO benches: tuning table, gain shape, pushing and power on transistors."""
+
+import argparse
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+DCO_NETLIST = spice.ROOT / "circuits" / "rodac_dco.sp"
+BAND_LINES = [f"B{i}" for i in range(15)]
+FINE_LINES = [f"F{i}" for i in range(31)]
+BINARY_LINES = [f"FB{i}" for i in range(5)]
+LINES = BAND_LINES + FINE_LINES + BINARY_LINES
+
+# dac ratios in fine units I_u
+UNIT_PER_BAND = 1023 / 1.3
+BASE_UNITS = 1.8 * UNIT_PER_BAND
+
+CODES = (0, 118, 512, 905, 1023)
+TARGETS = (400.0, 500.0, 600.0, 700.0, 800.0)
+SEARCH_CODE = 118
+POWER_TARGET = 600.0
+SETTLE_PERIODS = 5
+COUNT_PERIODS = 20
+FIRST_GUESS_MHZ = 140.0
+
+
+def current_units(band, fine):
+    return BASE_UNITS + band * UNIT_PER_BAND + fine
+
+
+def line_levels(band, fine):
+    levels = {}
+    for i in range(15):
+        levels[f"B{i}"] = band > i
+    for i in range(31):
+        levels[f"F{i}"] = (fine >> 5) > i
+    for i in range(5):
+        levels[f"FB{i}"] = bool((fine >> i) & 1)
+    return levels
+
+
+def _drivers(ctx):
+    rows = []
+    for line in LINES:
+        rows.append(f"vs_{line} s_{line} VSS 0")
+        rows.append(f"xbuf_{line} s_{line} VSS VSS VDD VDD {line} sky130_fd_sc_hd__buf_2")
+    return "\n".join(rows) + "\n"
+
+
+def _ckv_load():
+    # divide-by-M, divide-by-2 and T2D CAL clock pins and their route
+    rows = []
+    for k in range(3):
+        rows.append(f"xload{k} CKV VSS VDD VSS VSS VDD VDD q_load{k} sky130_fd_sc_hd__dfrtp_1")
+    rows.append("cw_ckv CKV VSS 20f")
+    return "\n".join(rows) + "\n"
+
+
+def _kick(ctx, prefix):
+    # start the ring from a small differential step close to its operating point
+    return f".ic v({prefix}.a1p)={ctx.vdd - 0.1:.3f} v({prefix}.a1n)={ctx.vdd - 0.25:.3f}\n"
+
+
+def _dco_deck(ctx, title):
+    return (f"* {title}\n" + ctx.preamble() + f".include {DCO_NETLIST}\n"
+            + ".option method=trap\n"
+            + f"vdd VDD 0 {ctx.vdd}\nvss VSS 0 0\n"
+            + _drivers(ctx)
+            + "xdco " + " ".join(LINES) + " CKV VDD VSS rodac_dco\n"
+            + _ckv_load() + _kick(ctx, "xdco.xring"))
+
+
+def _alter_lines(previous, levels, vdd):
+    rows = []
+    for line in LINES:
+        if previous is None or previous[line] != levels[line]:
+            rows.append(f"alter vs_{line} dc = {vdd if levels[line] else 0}")
+    return rows
+
+
+def _measure_block(tag, units, previous_units, periods, vdd):
+    """Control lines for one transient whose window follows the last measured frequency."""
+    half = vdd / 2
+    last = SETTLE_PERIODS + periods
+    return [
+        f"let fpred = $fprev * {units / previous_units:.6f}",
+        "let tstep = 1 / (50 * fpred * 1.15)",
+        f"let tstop = {last + 2} / (0.8 * fpred)",
+        "tran $&tstep $&tstop 0 $&tstep",
+        f"meas tran ta_{tag} when v(ckv)={half} rise={SETTLE_PERIODS}",
+        f"meas tran tb_{tag} when v(ckv)={half} rise={last}",
+        f"let f_{tag} = {periods} / (tb_{tag} - ta_{tag})",
+        f"print f_{tag}",
+        f"set fprev = \"$&f_{tag}\"",
+    ]
+
+
+def _get(figures, name):
+    if name not in figures:
+        raise spice.SimError(f"measurement {name} is missing")
+    value = figures[name]
+    if not value > 0:
+        raise spice.SimError(f"measurement {name} is not positive ({value})")
+    return value
+
+
+def tuning(ctx, codes=CODES, bands=range(16)):
+    """Frequency in MHz at each band and fine code, {(band, code): f}."""
+    points = [(band, code) for band in bands for code in sorted(codes)]
+    control = ["set num_threads=1", "save v(ckv)", f"set fprev = \"{FIRST_GUESS_MHZ * 1e6 * 0.6}\""]
+    previous = None
+    previous_units = current_units(0, 0)
+    for band, code in points:
+        levels = line_levels(band, code)
+        control += _alter_lines(previous, levels, ctx.vdd)
+        units = current_units(band, code)
+        control += _measure_block(f"b{band}c{code}", units, previous_units, COUNT_PERIODS, ctx.vdd)
+        previous, previous_units = levels, units
+    deck = _dco_deck(ctx, "dco tuning") + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    figures = spice.run(deck, ctx.workdir, "dco_tuning")
+    return {(band, code): _get(figures, f"f_b{band}c{code}") / 1e6 for band, code in points}
+
+
+def _interpolate_code(table, band, f_target):
+    codes = sorted(code for b, code in table if b == band)
+    for low, high in zip(codes, codes[1:]):
+        f_low, f_high = table[(band, low)], table[(band, high)]
+        if f_low <= f_target <= f_high:
+            return round(low + (high - low) * (f_target - f_low) / (f_high - f_low))
+    return None
+
+
+def _expected(table, band, code):
+    codes = sorted(c for b, c in table if b == band)
+    for low, high in zip(codes, codes[1:]):
+        if low <= code <= high:
+            return table[(band, low)] + (table[(band, high)] - table[(band, low)]) * (code - low) / (high - low)
+    raise spice.SimError(f"code {code} is outside the table of band {band}")
+
+
+def lock_code(table, f_target):
+    """Band and fine code that hold f_target, as the band search would pick them."""
+    bands = sorted({band for band, _ in table})
+    chosen = None
+    for band in bands:
+        if table[(band, SEARCH_CODE)] <= f_target:
+            chosen = band
+    if chosen is None:
+        chosen = bands[0]
+    code = _interpolate_code(table, chosen, f_target)
+    if code is None:
+        raise spice.SimError(f"{f_target} MHz is outside band {chosen}")
+    return chosen, code
+
+
+def band_overlap_pct(table, low=400.0, high=800.0):
+    """Worst overlap of adjacent bands that reach into low..high, in % of the lower band's span."""
+    bands = sorted({band for band, _ in table})
+    top = max(code for _, code in table)
+    worst = None
+    for band in bands[:-1]:
+        lower = (table[(band, 0)], table[(band, top)])
+        upper = (table[(band + 1, 0)], table[(band + 1, top)])
+        if lower[1] < low and upper[1] < low or lower[0] > high and upper[0] > high:
+            continue
+        overlap = 100 * (lower[1] - upper[0]) / (lower[1] - lower[0])
+        worst = overlap if worst is None else min(worst, overlap)
+    if worst is None:
+        raise spice.SimError("no band reaches the lock range")
+    return worst
+
+
+def _fit(xs, ys):
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    slope = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    return slope, my - slope * mx
+
+
+def gain_shape(table):
+    """Per band alpha (d ln f / d ln I) and intercept X_int (I_u), and both over all bands."""
+    bands = sorted({band for band, _ in table})
+    shape = {}
+    for band in bands:
+        codes = sorted(code for b, code in table if b == band)
+        units = [current_units(band, code) for code in codes]
+        freqs = [table[(band, code)] for code in codes]
+        shape[f"alpha_b{band}"] = _fit([math.log(u) for u in units], [math.log(f) for f in freqs])[0]
+        slope, offset = _fit(units, freqs)
+        shape[f"intercept_b{band}"] = -offset / slope
+    units = [current_units(band, code) for band, code in table]
+    freqs = [table[key] for key in table]
+    shape["alpha"] = _fit([math.log(u) for u in units], [math.log(f) for f in freqs])[0]
+    slope, offset = _fit(units, freqs)
+    shape["intercept"] = -offset / slope
+    shape["alpha_min"] = min(shape[f"alpha_b{band}"] for band in bands)
+    return shape
+
+
+def pushing(ctx, table, targets=TARGETS, step=0.01):
+    """Worst frequency change in % per % of supply over the targets, and each target's figure."""
+    control = ["set num_threads=1", "save v(ckv)"]
+    previous = None
+    for index, target in enumerate(targets):
+        band, code = lock_code(table, target)
+        levels = line_levels(band, code)
+        control += _alter_lines(previous, levels, ctx.vdd)
+        previous = levels
+        for name, scale in (("l", 1 - step), ("h", 1 + step)):
+            supply = ctx.vdd * scale
+            control.append(f"alter vdd dc = {supply:.5f}")
+            # the dac lines follow the supply through their buffers
+            control += [f"alter vs_{line} dc = {supply:.5f}" for line in LINES if levels[line]]
+            control.append(f"set fprev = \"{_expected(table, band, code) * 1e6:.6g}\"")
+            control += _measure_block(f"p{index}{name}", 1.0, 1.0, COUNT_PERIODS, supply)
+    deck = _dco_deck(ctx, "dco pushing") + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    figures = spice.run(deck, ctx.workdir, "dco_pushing")
+    result = {}
+    for index, target in enumerate(targets):
+        low, high = _get(figures, f"f_p{index}l"), _get(figures, f"f_p{index}h")
+        result[f"pushing_{int(target)}_pct"] = (high - low) / (high + low) / step
+    result["pushing_pct"] = max(abs(result[f"pushing_{int(t)}_pct"]) for t in targets)
+    return result
+
+
+def power(ctx, table, target=POWER_TARGET):
+    """Supply power in mW of bias, DAC and ring, and of the converter and CKV buffer."""
+    band, code = lock_code(table, target)
+    levels = line_levels(band, code)
+    lines = " ".join(LINES)
+    deck = (f"* dco power\n" + ctx.preamble() + ".option method=trap\n"
+            + f"vdd VDD 0 {ctx.vdd}\nvddo VDDO 0 {ctx.vdd}\nvss VSS 0 0\n"
+            + _drivers(ctx)
+            + "xbias vpb vpc vnb vref VDD VSS rodac_bias\n"
+            + f"xdac {lines} vpb vpc idac VDD VSS rodac_dac\n"
+            + "xring idac vref vnb CKV VDDO VDD VSS rodac_ring\n"
+            + "cw_vpb vpb VSS 10f\ncw_vpc vpc VSS 10f\ncw_vnb vnb VSS 5f\ncw_vref vref VSS 5f\ncw_idac idac VSS 5f\n"
+            + _ckv_load() + _kick(ctx, "xring"))
+    # line buffers and clock loads draw from their own source, so vdd carries the dco core alone
+    deck = "\n".join(row.replace(" VSS VSS VDD VDD ", " VSS VSS VDDL VDDL ") if row.startswith(("xbuf_", "xload"))
+                     else row for row in deck.splitlines()) + "\n"
+    deck += f"vddl VDDL 0 {ctx.vdd}\n"
+    control = ["set num_threads=1", "save v(ckv) i(vdd) i(vddo)"]
+    control += _alter_lines(None, levels, ctx.vdd)
+    control.append(f"set fprev = \"{_expected(table, band, code) * 1e6:.6g}\"")
+    control += _measure_block("pw", 1.0, 1.0, COUNT_PERIODS, ctx.vdd)
+    control += ["meas tran icore avg i(vdd) from=ta_pw to=tb_pw",
+                "meas tran ickv avg i(vddo) from=ta_pw to=tb_pw",
+                f"let power_core_mw = -icore * {ctx.vdd} * 1000",
+                f"let power_ckv_mw = -ickv * {ctx.vdd} * 1000",
+                "print power_core_mw power_ckv_mw"]
+    figures = spice.run(deck + ".control\n" + "\n".join(control) + "\n.endc\n.end\n", ctx.workdir, "dco_power")
+    return {"power_core_mw": _get(figures, "power_core_mw"), "power_ckv_mw": _get(figures, "power_ckv_mw"),
+            "power_f_mhz": _get(figures, "f_pw") / 1e6}
+
+
+def startup(ctx, band=0, code=0, window_ns=300.0, periods=10):
+    """CKV frequency over the last half of a run from all nodes at 0, and from the unkicked operating point.
+
+    A ring that does not start leaves the measurement missing, which raises."""
+    levels = line_levels(band, code)
+    control = ["set num_threads=1", "save v(ckv)"]
+    control += _alter_lines(None, levels, ctx.vdd)
+    half = ctx.vdd / 2
+    for name, options in (("zero", " uic"), ("op", "")):
+        control += [f"tran 100p {window_ns}n 0 100p{options}",
+                    f"meas tran ta_{name} when v(ckv)={half} rise=1 from={window_ns / 2}n",
+                    f"meas tran tb_{name} when v(ckv)={half} rise={periods + 1} from={window_ns / 2}n",
+                    f"let f_{name} = {periods} / (tb_{name} - ta_{name})",
+                    f"print f_{name}"]
+    deck = _dco_deck(ctx, "dco start-up").replace(_kick(ctx, "xdco.xring"), "")
+    figures = spice.run(deck + ".control\n" + "\n".join(control) + "\n.endc\n.end\n", ctx.workdir, "dco_startup")
+    return {f"startup_{name}_mhz": _get(figures, f"f_{name}") / 1e6 for name in ("zero", "op")}
+
+
+def figures(ctx):
+    table = tuning(ctx)
+    top = max(CODES)
+    result = {"dco_fmin_mhz": table[(0, 0)], "dco_fmax_mhz": table[(15, top)],
+              "band_overlap_pct": band_overlap_pct(table)}
+    result.update(gain_shape(table))
+    result.update(pushing(ctx, table))
+    result.update(power(ctx, table))
+    for target in TARGETS:
+        band, code = lock_code(table, target)
+        result[f"lock_band_{int(target)}"] = band
+        result[f"lock_code_{int(target)}"] = code
+    for (band, code), f in table.items():
+        result[f"f_b{band}_c{code}"] = f
+    result["table"] = table
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--workdir", help="run folder (default /work/runs/dco/CORNER)")
+    args = parser.parse_args()
+    workdir = pathlib.Path(args.workdir or f"/work/runs/dco/{args.corner}")
+    ctx = spice.development_context(args.corner, workdir)
+    for name, value in figures(ctx).items():
+        if name != "table":
+            print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,110 @@
+"""ngspice runs shared by the RODAC benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
+
+LEAVES = ["rodac_refbuf", "rodac_bias", "rodac_dac", "rodac_ring", "rodac_pfd",
+          "rodac_t2d", "rodac_divm", "rodac_div2", "rodac_divl"]
+
+# process, supply, temperature, resistor and capacitor corner
+CORNERS = {
+    "tt": ("tt", 1.80, 27, "typical", "typical", "nom", "nom"),
+    "ss": ("ss", 1.71, 125, "high", "high", "high", "high"),
+    "ff": ("ff", 1.89, -40, "low", "low", "low", "low"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+class Context:
+    """Header, leaf netlist and run folder of one corner."""
+
+    def __init__(self, header, netlist, workdir, corner, vdd, temp):
+        self.header = pathlib.Path(header)
+        self.netlist = pathlib.Path(netlist)
+        self.workdir = pathlib.Path(workdir)
+        self.corner = corner
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+
+    def preamble(self, kit_cells=True):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        if kit_cells:
+            lines.append(f".include {KIT_CELLS}")
+        return "\n".join(lines) + "\n"
+
+
+def signoff_context():
+    """The context that signoff hands a command bench."""
+    try:
+        return Context(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                       os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"],
+                       os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise SimError(f"signoff variable {missing} is not set")
+
+
+def development_context(corner, workdir):
+    """A header and leaf netlist written for a run outside signoff."""
+    process, vdd, temp, res, cap, res_param, cap_param = CORNERS[corner]
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    continuous = COMBINED / "continuous"
+    header = [f"* {corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1",
+              f".include {continuous}/parameters_fet_{process}.spice",
+              f".include {continuous}/parameters_res_{res_param}.spice",
+              f".include {continuous}/parameters_cap_{cap_param}.spice"]
+    for part in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
+        header.append(f".include {continuous}/models_{part}.spice")
+    header += [f".include {COMBINED}/corners/{process}.spice",
+               f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+               f".include {COMBINED}/rescap/res_{res}__cap_{cap}.spice",
+               f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice",
+               ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
+    (workdir / "header.spice").write_text("\n".join(header) + "\n")
+    cells = []
+    for leaf in LEAVES:
+        path = ROOT / "circuits" / f"{leaf}.sp"
+        if path.exists():
+            cells.append(path.read_text())
+    (workdir / "cells.spice").write_text("\n".join(cells))
+    return Context(workdir / "header.spice", workdir / "cells.spice", workdir, corner, vdd, temp)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck, workdir, name):
+    """Run one deck in batch mode and return the figures it printed."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    fatal = [line for line in result.stdout.splitlines()
+             if re.search(r"(?i)\berror\b|could not find|singular matrix|timestep too small", line)
+             and "measure" not in line.lower()]
+    if result.returncode != 0 or fatal:
+        raise SimError(f"ngspice failed on {path}: {(fatal or ['exit %d' % result.returncode])[0]}")
+    return parse_figures(result.stdout)

@@ -1,0 +1,413 @@
+"""Time-domain and small-signal model of the RODAC loop at one corner."""
+
+import math
+from dataclasses import dataclass, field
+from typing import NamedTuple
+
+import numpy as np
+
+from model import fixed
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+BANDS = 16
+TABLE_CODES = np.array([0, 118, 512, 905, 1023])
+DEFAULT_POLE = 30e6
+NEWTON_STEPS = 30
+
+
+@dataclass
+class Corner:
+    """Block figures measured at one corner.
+
+    thresholds: t_1 .. t_31 of the T2D in seconds, or None to build them from d0 and r.
+    table: DCO frequency in Hz, one row per band, one column per code of TABLE_CODES
+    (an array of 16 by 5, or a dict from band to its five values).
+    pole_hz: DCO current-node pole.
+    restart_error: first FB edge after RESTART minus the REF edge it is due at, in seconds,
+    either one value or a dict from M to value.
+    """
+
+    table: object
+    thresholds: object = None
+    d0: float = None
+    r: float = fixed.RATIO
+    pole_hz: float = DEFAULT_POLE
+    restart_error: object = 0.0
+    name: str = ""
+    _table: np.ndarray = field(init=False, repr=False, compare=False)
+    _thresholds: np.ndarray = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        if isinstance(self.table, dict):
+            rows = [self.table[band] for band in range(BANDS)]
+        else:
+            rows = self.table
+        table = np.asarray(rows, dtype=float)
+        if table.shape != (BANDS, len(TABLE_CODES)):
+            raise ValueError(f"DCO table must be {BANDS} by {len(TABLE_CODES)}, got {table.shape}")
+        # a band that the bench did not measure is a row of NaN
+        measured = ~np.all(np.isnan(table), axis=1)
+        if not measured.any():
+            raise ValueError("DCO table has no measured band")
+        if not np.all(np.isfinite(table[measured])) or np.any(table[measured] <= 0):
+            raise ValueError("DCO table holds a frequency that is not positive")
+        if np.any(np.diff(table[measured], axis=1) <= 0):
+            raise ValueError("DCO table must rise with the fine code in every band")
+        self._table = table
+
+        if self.thresholds is None:
+            if self.d0 is None or self.d0 <= 0:
+                raise ValueError("give the T2D thresholds or a positive d0")
+            self._thresholds = np.array(
+                [self.d0 * fixed.stage_time(n, self.r) for n in range(1, fixed.STAGES + 1)])
+        else:
+            thresholds = np.asarray(self.thresholds, dtype=float)
+            if thresholds.shape != (fixed.STAGES,):
+                raise ValueError(f"T2D needs {fixed.STAGES} thresholds, got {thresholds.shape}")
+            if not np.all(np.isfinite(thresholds)) or thresholds[0] <= 0 \
+                    or np.any(np.diff(thresholds) <= 0):
+                raise ValueError("T2D thresholds must be positive and rising")
+            if self.d0 is not None and not math.isclose(self.d0, thresholds[0], rel_tol=1e-6):
+                raise ValueError("d0 and the first threshold disagree")
+            self._thresholds = thresholds
+            self.d0 = float(thresholds[0])
+
+        if isinstance(self.restart_error, dict):
+            self.restart_error = {int(m): float(value) for m, value in self.restart_error.items()}
+
+        if not self.pole_hz or self.pole_hz <= 0:
+            raise ValueError("DCO pole must be a positive frequency")
+
+    @property
+    def dco_table(self):
+        return self._table
+
+    @property
+    def t2d_thresholds(self):
+        return self._thresholds
+
+    def restart(self, m):
+        if isinstance(self.restart_error, dict):
+            return float(self.restart_error[m])
+        return float(self.restart_error)
+
+
+def dco_frequency(corner, band, fine):
+    """DCO frequency at a band and fine code, piecewise linear in code between table points."""
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} out of range")
+    return np.interp(fine, TABLE_CODES, corner.dco_table[band])
+
+
+def dco_gain(corner, band, fine):
+    """Slope df/dfine in Hz per code, taken over one code either side."""
+    low = max(fine - 1, 0)
+    high = min(fine + 1, fixed.FINE_MAX)
+    return float((dco_frequency(corner, band, high) - dco_frequency(corner, band, low)) / (high - low))
+
+
+def t2d(corner, interval):
+    """Thermometer count and sign the T2D gives for FB minus REF (seconds)."""
+    n = int(np.searchsorted(corner.t2d_thresholds, abs(interval), side="right"))
+    return min(n, fixed.STAGES), interval > 0
+
+
+def calibration_count(corner, band, fine):
+    """Count C_q from one DCO period measured through the thresholds."""
+    period = 1 / float(dco_frequency(corner, band, fine))
+    n, _ = t2d(corner, period)
+    return fixed.LUT[n]
+
+
+class Trace(NamedTuple):
+    ref: np.ndarray
+    error: np.ndarray
+    fine: np.ndarray
+    code: np.ndarray
+    lock: np.ndarray
+    fb: np.ndarray
+    count_q: int
+    gains: tuple
+
+
+class _Dco:
+    """Ring phase in cycles. The frequency relaxes to its target with the current-node pole."""
+
+    def __init__(self, time, phase, frequency, tau):
+        self.time = time
+        self.phase = phase
+        self.frequency = frequency
+        self.target = frequency
+        self.tau = tau
+
+    def _phase_at(self, time):
+        span = time - self.time
+        decay = math.exp(-span / self.tau)
+        phase = self.phase + self.target * span + (self.frequency - self.target) * self.tau * (1 - decay)
+        return phase, self.target + (self.frequency - self.target) * decay
+
+    def advance(self, end, next_edge, m, edges):
+        """Move to time end, appending FB edge times (phase m * index) to edges."""
+        end_phase, end_frequency = self._phase_at(end)
+        while next_edge * m <= end_phase:
+            goal = next_edge * m
+            time = self.time + (goal - self.phase) / self.frequency
+
+            # newton on a monotonic phase
+            for _ in range(NEWTON_STEPS):
+                time = min(max(time, self.time), end)
+                phase, frequency = self._phase_at(time)
+                step = (phase - goal) / frequency
+                time -= step
+                if abs(step) < 1e-18:
+                    break
+
+            edges.append(time)
+            next_edge += 1
+        self.time, self.phase, self.frequency = end, end_phase, end_frequency
+        return next_edge
+
+
+def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
+             initial_phase=0.0, gains=None, preset=True, frozen=0):
+    """Closed loop, one step per reference cycle.
+
+    REF edge k is at k * T_REF, delayed by phase_step from step_cycle on. FB edge k pairs with
+    REF edge k and error[k] is FB minus REF (positive when FB lags). The T2D code of edge k is
+    sampled at edge k+1 and moves the fine code at edge k+2 through fixed.filter_step. With
+    preset the ring and divider run from fine0 with FB edge 0 at initial_phase. Without it the
+    divider is restarted at REF edge 0, its first edge lands at REF edge 1 plus the corner's
+    restart error plus initial_phase, and edge 0 has no measurement.
+
+    Returns a Trace of per-cycle arrays: REF edge times, FB edge times, error, the fine code
+    after the update at each edge, the E_q code of each edge and the lock state once that code
+    is sampled (fixed.LOCK_* and LOL rules). It also carries the count C_q and the gains used.
+
+    The first frozen filter updates keep the integral path still, as the logic does for
+    fixed.PHASE_CYCLES samples after closing the loop from a preset code.
+
+    PFD cycle slips are not modelled. The DAC takes its code exactly at the REF edge, and the
+    pole acts on the frequency itself.
+    """
+    if not 4 <= m <= 8:
+        raise ValueError(f"M = {m} outside 4 to 8")
+    if not 0 <= fine0 <= fixed.FINE_MAX:
+        raise ValueError(f"fine code {fine0} out of range")
+    if (phase_step is None) != (step_cycle is None):
+        raise ValueError("phase_step and step_cycle go together")
+
+    # reference edges
+    ref = np.arange(cycles) * T_REF
+    if phase_step is not None:
+        ref[step_cycle:] += phase_step
+
+    # calibration and gains
+    count_q = calibration_count(corner, band, fine0)
+    if gains is None:
+        gains = fixed.gains(band, fine0, m, count_q)
+        if gains is None:
+            raise ValueError("calibration count is zero, normalization fails")
+    kp_q, ki_q = gains
+    lol_limit = fixed.lol_threshold(m, count_q)
+
+    # ring and divider start
+    f0 = float(dco_frequency(corner, band, fine0))
+    tau = 1 / (2 * math.pi * corner.pole_hz)
+    if preset:
+        first_edge, first_index = initial_phase, 0
+    else:
+        first_edge, first_index = T_REF + corner.restart(m) + initial_phase, 1
+    start = min(0.0, first_edge) - T_REF
+    dco = _Dco(start, first_index * m + f0 * (start - first_edge), f0, tau)
+    fb = []
+    next_edge = 0
+
+    fine = np.zeros(cycles, dtype=int)
+    code = np.zeros(cycles, dtype=int)
+    lock = np.zeros(cycles, dtype=bool)
+    measured = np.zeros(cycles, dtype=bool)
+
+    integ = fine0 << 16
+    fine_now = fine0
+    locked = False
+    quiet = large = rail = 0
+
+    for k in range(cycles):
+        next_edge = dco.advance(ref[k], next_edge, m, fb)
+
+        # code of edge k-1 sampled now; an FB edge still missing reads as the chain end
+        j = k - 1
+        if j >= 0 and (preset or j >= 1):
+            if j < len(fb):
+                n, sign = t2d(corner, fb[j] - ref[j])
+            else:
+                n, sign = fixed.STAGES, True
+            code[j] = fixed.error_q(n, sign)
+            measured[j] = True
+
+            # lock and loss of lock
+            if locked:
+                large = large + 1 if abs(code[j]) >= lol_limit else 0
+                if large >= fixed.LOL_CYCLES:
+                    locked, quiet, large = False, 0, 0
+            else:
+                quiet = quiet + 1 if n <= fixed.LOCK_CODE else 0
+                if quiet >= fixed.LOCK_CYCLES:
+                    locked, large = True, 0
+        if j >= 0:
+            lock[j] = locked
+
+        # filter on the code of edge k-2
+        j = k - 2
+        if j >= 0 and measured[j]:
+            integ, fine_now = fixed.filter_step(integ, int(code[j]), kp_q, ki_q, frozen > 0)
+            frozen -= 1
+            dco.target = float(dco_frequency(corner, band, fine_now))
+        rail = rail + 1 if fine_now in (0, fixed.FINE_MAX) else 0
+        if locked and rail >= fixed.RAIL_CYCLES:
+            locked, quiet, large = False, 0, 0
+        fine[k] = fine_now
+
+    # run on with the last code until every FB edge is out
+    end = ref[-1]
+    for _ in range(4 * cycles + 8):
+        if len(fb) >= cycles:
+            break
+        end += T_REF
+        next_edge = dco.advance(end, next_edge, m, fb)
+    fb = np.array(fb[:cycles])
+    last = cycles - 1
+    n, sign = t2d(corner, fb[last] - ref[last])
+    code[last] = fixed.error_q(n, sign)
+    lock[last] = locked
+    error = fb - ref
+    if not preset:
+        error[0] = np.nan
+
+    return Trace(ref, error, fine, code, lock, fb, count_q, (kp_q, ki_q))
+
+
+class LoopFigures(NamedTuple):
+    bandwidth: float
+    peaking_db: float
+    crossover: float
+    phase_margin: float
+    stable: bool
+
+
+def _dco_sampled(pole_hz, f_ref):
+    """Step-invariant DCO (code held for a cycle, first-order pole, phase integration)."""
+    if pole_hz is None or math.isinf(pole_hz):
+        return 1.0, 0.0, 0.0
+    a = math.exp(-2 * math.pi * pole_hz / f_ref)
+    beta = f_ref / (2 * math.pi * pole_hz)
+    return 1 - beta * (1 - a), beta * (1 - a) - a, a
+
+
+def open_loop(frequency, g_kp, ki_over_kp=0.03, latency=3, pole_hz=DEFAULT_POLE, f_ref=F_REF):
+    """L(z) on the unit circle at the given frequencies; see discrete_bandwidth."""
+    b0, b1, a = _dco_sampled(pole_hz, f_ref)
+    zi = np.exp(-2j * np.pi * np.asarray(frequency) / f_ref)
+    integrator = 1 / (1 - zi)
+    return (g_kp * (1 + ki_over_kp * integrator) * zi**latency * (b0 + b1 * zi)
+            * integrator / (1 - a * zi))
+
+
+def _bisect(function, low, high, steps=80):
+    below = function(low) > 0
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if (function(middle) > 0) == below:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def discrete_bandwidth(g_kp, ki_over_kp=0.03, latency=3, pole_hz=DEFAULT_POLE, f_ref=F_REF):
+    """Closed-loop figures of the linearized sampled loop, phase in to phase out.
+
+    With g = G*Kp, k = Ki/Kp, N = latency, a = exp(-2 pi f_p / f_ref) and
+    beta = f_ref / (2 pi f_p):
+
+        L(z) = g * (1 + k / (1 - z^-1)) * z^-(N-1) * P(z)
+        P(z) = z^-1 (b0 + b1 z^-1) / ((1 - z^-1)(1 - a z^-1))
+        b0 = 1 - beta (1 - a),   b1 = beta (1 - a) - a
+        H(z) = L(z) / (1 + L(z)),   z = exp(j 2 pi f / f_ref)
+
+    P(z) is the exact sampled DCO: a fine code held from one REF edge, through the pole, into
+    phase at the next edge (P -> z^-1 / (1 - z^-1) as f_p grows). N = 3 counts the sample at
+    k+1, the update at k+2 and that cycle of DCO phase, so FB edge k+3 carries the correction.
+    Bandwidth is the -3 dB frequency of H, crossover the first |L| = 1 and the margin 180
+    degrees plus the phase of L there. stable is False when 1 + L has a zero on or outside the
+    unit circle, and the other figures then mean nothing.
+    """
+    b0, b1, a = _dco_sampled(pole_hz, f_ref)
+
+    # characteristic polynomial in z^-1, coefficients from z^0 up
+    denominator = np.polymul([1, -2, 1], [1, -a])
+    numerator = g_kp * np.polymul([1 + ki_over_kp, -1], [b0, b1])
+    numerator = np.concatenate([np.zeros(latency), numerator])
+    size = max(len(denominator), len(numerator))
+    characteristic = np.pad(denominator, (0, size - len(denominator))) \
+        + np.pad(numerator, (0, size - len(numerator)))
+    stable = bool(np.all(np.abs(np.roots(characteristic)) < 1))
+
+    def loop(frequency):
+        return open_loop(frequency, g_kp, ki_over_kp, latency, pole_hz, f_ref)
+
+    def closed_db(frequency):
+        value = loop(frequency)
+        return 20 * np.log10(np.abs(value / (1 + value)))
+
+    grid = np.geomspace(f_ref * 1e-6, f_ref / 2, 20000)
+    response = closed_db(grid)
+    peak = int(np.argmax(response))
+    below = np.nonzero(response[peak:] < -3)[0]
+    if below.size:
+        index = peak + below[0]
+        bandwidth = _bisect(lambda f: closed_db(f) + 3, grid[index - 1], grid[index])
+    else:
+        bandwidth = math.nan
+
+    # refine the peak on a local grid
+    local = np.geomspace(grid[max(peak - 1, 0)], grid[min(peak + 1, grid.size - 1)], 2001)
+    peaking = float(max(closed_db(local).max(), 0.0))
+
+    gain = np.abs(loop(grid))
+    under = np.nonzero(gain < 1)[0]
+    if under.size and under[0] > 0:
+        index = under[0]
+        crossover = _bisect(lambda f: abs(loop(f)) - 1, grid[index - 1], grid[index])
+        margin = 180 + math.degrees(np.angle(loop(crossover)))
+    else:
+        crossover = margin = math.nan
+    return LoopFigures(bandwidth, peaking, crossover, margin, stable)
+
+
+def loop_gain(corner, m, band, fine, gains=None):
+    """G*Kp of the real loop with the normalized gains and a detector gain of 1."""
+    if gains is None:
+        gains = fixed.gains(band, fine, m, calibration_count(corner, band, fine))
+        if gains is None:
+            raise ValueError("calibration count is zero, normalization fails")
+    kp_q, ki_q = gains
+    frequency = float(dco_frequency(corner, band, fine))
+    g = m * dco_gain(corner, band, fine) / (frequency**2 * corner.d0)
+    kp = kp_q / 256
+    ki = ki_q / 2**13
+    return g * kp, ki / kp
+
+
+def bandwidth_ratio_error(corner, m, band, fine):
+    """Relative error of the closed-loop bandwidth against F_REF / 40.
+
+    The gains are the normalized ones from the simulated count, and the detector is taken as
+    linear with unit gain in d0 (E = tau / d0). In lock the T2D acts as a bang-bang detector
+    whose effective gain depends on the jitter, and this is NOT yet accounted for, so this
+    figure is not yet the bandwidth row.
+    """
+    g_kp, ki_over_kp = loop_gain(corner, m, band, fine)
+    figures = discrete_bandwidth(g_kp, ki_over_kp, pole_hz=corner.pole_hz)
+    return figures.bandwidth / (F_REF / 40) - 1

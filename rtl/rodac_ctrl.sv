@@ -1,0 +1,242 @@
+module rodac_ctrl
+  import rodac_tables_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [3:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  input  logic        reg_we,
+  input  logic [30:0] therm,
+  input  logic        sign,
+  output logic [14:0] band_th,
+  output logic [30:0] fine_th,
+  output logic [4:0]  fine_bin,
+  output logic [2:0]  m_sel,
+  output logic        restart,
+  output logic        cal,
+  output logic [1:0]  l_sel,
+  output logic        adc_en,
+  output logic        lock,
+  output logic [7:0]  reg_rdata
+);
+
+  logic                  rst_sync_n;
+
+  logic [30:0]           therm_q;
+  logic                  sign_q;
+  logic [4:0]            code;
+  logic [LUT_WIDTH-1:0]  error_magnitude;
+
+  logic                  enable;
+  logic                  auto_relock;
+  logic                  hold;
+  logic                  relock;
+  logic [1:0]            l_request;
+  logic [3:0]            preset_band;
+  logic [9:0]            preset_fine;
+  logic                  open_loop;
+  logic                  preset_mode;
+
+  logic                  search_start;
+  logic                  search_done;
+  logic [3:0]            search_band;
+  logic [9:0]            search_fine;
+
+  logic                  count_take;
+  logic                  gain_default;
+  logic                  gain_start;
+  logic                  gain_done;
+  logic                  gain_fail;
+  logic [LUT_WIDTH-1:0]  count;
+  logic [GAIN_WIDTH-1:0] kp;
+  logic [GAIN_WIDTH-1:0] ki;
+
+  logic                  lock_hit;
+  logic                  lol_hit;
+  logic                  lock_clear;
+  logic                  sample_valid;
+
+  logic                  filter_update;
+  logic                  filter_freeze;
+  logic                  filter_load;
+  logic [9:0]            filter_load_fine;
+  logic [9:0]            fine;
+  logic [9:0]            fine_next;
+
+  logic [2:0]            state;
+  logic [3:0]            band;
+  logic [3:0]            band_next;
+  logic                  locked_next;
+  logic                  cal_fail;
+  logic                  lol_event;
+
+  rodac_reset reset (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_sync_n)
+  );
+
+  // t2d code of the previous reference edge
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      therm_q <= '0;
+      sign_q <= 1'b0;
+    end else begin
+      therm_q <= therm;
+      sign_q <= sign;
+    end
+
+  rodac_encoder encoder (
+    .therm (therm_q),
+    .code  (code)
+  );
+
+  rodac_lut table_lookup (
+    .code      (code),
+    .magnitude (error_magnitude)
+  );
+
+  rodac_regs regs (
+    .clk         (clk),
+    .rst_n       (rst_sync_n),
+    .reg_addr    (reg_addr),
+    .reg_wdata   (reg_wdata),
+    .reg_we      (reg_we),
+    .reg_rdata   (reg_rdata),
+    .state       (state),
+    .locked      (lock),
+    .lol_event   (lol_event),
+    .cal_fail    (cal_fail),
+    .band        (band),
+    .fine        (fine),
+    .count_whole (count[LUT_WIDTH-1:3]),
+    .kp_scaled   (kp[GAIN_WIDTH-1:4]),
+    .enable      (enable),
+    .auto_relock (auto_relock),
+    .hold        (hold),
+    .relock      (relock),
+    .m_sel       (m_sel),
+    .l_request   (l_request),
+    .preset_band (preset_band),
+    .preset_fine (preset_fine),
+    .open_loop   (open_loop),
+    .preset_mode (preset_mode)
+  );
+
+  rodac_seq seq (
+    .clk              (clk),
+    .rst_n            (rst_sync_n),
+    .enable           (enable),
+    .auto_relock      (auto_relock),
+    .preset_mode      (preset_mode),
+    .open_loop        (open_loop),
+    .hold             (hold),
+    .relock           (relock),
+    .preset_band      (preset_band),
+    .preset_fine      (preset_fine),
+    .search_start     (search_start),
+    .search_done      (search_done),
+    .search_band      (search_band),
+    .search_fine      (search_fine),
+    .count_take       (count_take),
+    .gain_default     (gain_default),
+    .gain_start       (gain_start),
+    .gain_done        (gain_done),
+    .gain_fail        (gain_fail),
+    .lock_hit         (lock_hit),
+    .lol_hit          (lol_hit),
+    .lock_clear       (lock_clear),
+    .sample_valid     (sample_valid),
+    .fine             (fine),
+    .filter_update    (filter_update),
+    .filter_freeze    (filter_freeze),
+    .filter_load      (filter_load),
+    .filter_load_fine (filter_load_fine),
+    .state            (state),
+    .band             (band),
+    .band_next        (band_next),
+    .restart          (restart),
+    .cal              (cal),
+    .locked           (lock),
+    .locked_next      (locked_next),
+    .cal_fail         (cal_fail),
+    .lol_event        (lol_event)
+  );
+
+  rodac_search search (
+    .clk         (clk),
+    .rst_n       (rst_sync_n),
+    .start       (search_start),
+    .preset_band (preset_band),
+    .band        (search_band),
+    .fine        (search_fine),
+    .done        (search_done)
+  );
+
+  rodac_gain gain (
+    .clk         (clk),
+    .rst_n       (rst_sync_n),
+    .use_default (gain_default),
+    .count_load  (count_take),
+    .count_in    (error_magnitude),
+    .start       (gain_start),
+    .band        (band),
+    .fine        (fine),
+    .m_sel       (m_sel),
+    .count       (count),
+    .kp          (kp),
+    .ki          (ki),
+    .done        (gain_done),
+    .fail        (gain_fail)
+  );
+
+  rodac_filter filter (
+    .clk             (clk),
+    .rst_n           (rst_sync_n),
+    .update          (filter_update),
+    .freeze          (filter_freeze),
+    .load            (filter_load),
+    .load_fine       (filter_load_fine),
+    .error_sign      (sign_q),
+    .error_magnitude (error_magnitude),
+    .kp              (kp),
+    .ki              (ki),
+    .fine            (fine),
+    .fine_next       (fine_next)
+  );
+
+  rodac_lock lock_detect (
+    .clk             (clk),
+    .rst_n           (rst_sync_n),
+    .clear           (lock_clear),
+    .sample          (sample_valid),
+    .armed           (lock),
+    .code            (code),
+    .error_magnitude (error_magnitude),
+    .fine            (fine),
+    .m_sel           (m_sel),
+    .count           (count),
+    .lock_hit        (lock_hit),
+    .lol_hit         (lol_hit)
+  );
+
+  rodac_dac dac (
+    .clk       (clk),
+    .rst_n     (rst_sync_n),
+    .band_next (band_next),
+    .fine_next (fine_next),
+    .band_th   (band_th),
+    .fine_th   (fine_th),
+    .fine_bin  (fine_bin)
+  );
+
+  rodac_adc_gate adc_gate (
+    .clk         (clk),
+    .rst_n       (rst_sync_n),
+    .locked_next (locked_next),
+    .l_request   (l_request),
+    .l_sel       (l_sel),
+    .adc_en      (adc_en)
+  );
+
+endmodule

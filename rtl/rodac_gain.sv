@@ -1,0 +1,127 @@
+module rodac_gain
+  import rodac_tables_pkg::*;
+(
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  use_default,
+  input  logic                  count_load,
+  input  logic [LUT_WIDTH-1:0]  count_in,
+  input  logic                  start,
+  input  logic [3:0]            band,
+  input  logic [9:0]            fine,
+  input  logic [2:0]            m_sel,
+  output logic [LUT_WIDTH-1:0]  count,
+  output logic [GAIN_WIDTH-1:0] kp,
+  output logic [GAIN_WIDTH-1:0] ki,
+  output logic                  done,
+  output logic                  fail
+);
+
+  localparam int X_WIDTH = XB_WIDTH + 1;
+  localparam int DIVISOR_WIDTH = ALPHA_M_WIDTH + LUT_WIDTH;
+  localparam int KI_WIDTH = GAIN_WIDTH + 10;
+  localparam logic [KI_WIDTH-1:0] SATURATED_KI_PRODUCT = {GAIN_WIDTH{1'b1}} * KI_RATIO_Q10;
+
+  logic                       busy;
+  logic                       first;
+  logic [3:0]                 step;
+  logic [X_WIDTH-1:0]         x;
+  logic [2*GAIN_WIDTH-1:0]    numerator;
+  logic [DIVISOR_WIDTH-1:0]   product;
+
+  // the numerator sits in {remainder, shift} and is divided in place
+  logic [DIVISOR_WIDTH-1:0]   remainder;
+  logic [GAIN_WIDTH-1:0]      shift;
+  logic [DIVISOR_WIDTH-1:0]   divisor;
+  logic [DIVISOR_WIDTH:0]     trial;
+  logic                       quotient_bit;
+  logic                       saturate;
+  logic                       saturate_now;
+  logic [GAIN_WIDTH-1:0]      quotient;
+  logic [KI_WIDTH-1:0]        ki_product_next;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [KI_WIDTH-1:0]        ki_product;
+  logic [KI_WIDTH-1:0]        ki_result;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  // operands, both products in one cycle
+  assign x = {1'b0, xb(band)} + {{(X_WIDTH-10){1'b0}}, fine};
+  always_comb begin
+    numerator = '0;
+    for (int i = 0; i < GAIN_WIDTH; i++)
+      if (KN[i])
+        numerator = numerator + ({{(2*GAIN_WIDTH-X_WIDTH){1'b0}}, x} << i);
+  end
+  assign product = alpha_m(m_sel) * count;
+
+  // restoring division, one quotient bit a cycle; a quotient of 2^16 or more
+  // shows in the upper half of the numerator and is caught on the first step
+  assign trial = {remainder, shift[GAIN_WIDTH-1]} - {1'b0, divisor};
+  assign quotient_bit = !trial[DIVISOR_WIDTH];
+  assign saturate_now = saturate || (first && remainder >= divisor);
+
+  // ki = (kp * KI_RATIO_Q10) >> 10 built from the quotient bits as they come
+  assign ki_product_next = {ki_product[KI_WIDTH-2:0], 1'b0}
+                         + (quotient_bit ? {{GAIN_WIDTH{1'b0}}, KI_RATIO_Q10} : '0);
+  assign quotient = {shift[GAIN_WIDTH-2:0], quotient_bit};
+  assign ki_result = saturate_now ? SATURATED_KI_PRODUCT : ki_product_next;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      count <= '0;
+      kp <= KP_DEF;
+      ki <= KI_DEF;
+      busy <= 1'b0;
+      first <= 1'b0;
+      step <= '0;
+      remainder <= '0;
+      shift <= '0;
+      divisor <= '0;
+      ki_product <= '0;
+      saturate <= 1'b0;
+      done <= 1'b0;
+      fail <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      fail <= 1'b0;
+
+      if (count_load)
+        count <= count_in;
+
+      if (use_default) begin
+        kp <= KP_DEF;
+        ki <= KI_DEF;
+        busy <= 1'b0;
+      end else if (start) begin
+        if (count == '0) begin
+          done <= 1'b1;
+          fail <= 1'b1;
+          busy <= 1'b0;
+        end else begin
+          remainder <= {{(DIVISOR_WIDTH-GAIN_WIDTH){1'b0}}, numerator[2*GAIN_WIDTH-1:GAIN_WIDTH]};
+          shift <= numerator[GAIN_WIDTH-1:0];
+          divisor <= product;
+          ki_product <= '0;
+          saturate <= 1'b0;
+          first <= 1'b1;
+          step <= '0;
+          busy <= 1'b1;
+        end
+      end else if (busy) begin
+        first <= 1'b0;
+        saturate <= saturate_now;
+        remainder <= quotient_bit ? trial[DIVISOR_WIDTH-1:0]
+                                  : {remainder[DIVISOR_WIDTH-2:0], shift[GAIN_WIDTH-1]};
+        shift <= quotient;
+        ki_product <= ki_product_next;
+        step <= step + 4'd1;
+        if (step == 4'd15) begin
+          kp <= saturate_now ? {GAIN_WIDTH{1'b1}} : quotient;
+          ki <= ki_result[KI_WIDTH-1:10];
+          done <= 1'b1;
+          busy <= 1'b0;
+        end
+      end
+    end
+
+endmodule

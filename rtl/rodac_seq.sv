@@ -1,0 +1,267 @@
+module rodac_seq
+  import rodac_tables_pkg::PHASE_CYCLES;
+(
+  input  logic       clk,
+  input  logic       rst_n,
+
+  // control register fields
+  input  logic       enable,
+  input  logic       auto_relock,
+  input  logic       preset_mode,
+  input  logic       open_loop,
+  input  logic       hold,
+  input  logic       relock,
+  input  logic [3:0] preset_band,
+  input  logic [9:0] preset_fine,
+
+  // band search
+  output logic       search_start,
+  input  logic       search_done,
+  input  logic [3:0] search_band,
+  input  logic [9:0] search_fine,
+
+  // normalization
+  output logic       count_take,
+  output logic       gain_default,
+  output logic       gain_start,
+  input  logic       gain_done,
+  input  logic       gain_fail,
+
+  // lock detection
+  input  logic       lock_hit,
+  input  logic       lol_hit,
+  output logic       lock_clear,
+  output logic       sample_valid,
+
+  // filter
+  input  logic [9:0] fine,
+  output logic       filter_update,
+  output logic       filter_freeze,
+  output logic       filter_load,
+  output logic [9:0] filter_load_fine,
+
+  // state and outputs
+  output logic [2:0] state,
+  output logic [3:0] band,
+  output logic [3:0] band_next,
+  output logic       restart,
+  output logic       cal,
+  output logic       locked,
+  output logic       locked_next,
+  output logic       cal_fail,
+  output logic       lol_event
+);
+
+  localparam logic [2:0] IDLE = 3'd0;
+  localparam logic [2:0] SETTLE = 3'd1;
+  localparam logic [2:0] SEARCH = 3'd2;
+  localparam logic [2:0] ACQUIRE = 3'd3;
+  localparam logic [2:0] NORMALIZE = 3'd4;
+  localparam logic [2:0] LOCKED = 3'd5;
+  localparam logic [2:0] FAIL = 3'd6;
+
+  localparam logic [6:0] SETTLE_LAST = 7'd99;
+  localparam logic [6:0] PRESET_SETTLE_LAST = 7'd3;
+
+  // normalization timing in cycles after entry: cal high for 0 to 3, the last
+  // calibration sample sits in the input register in cycle 5
+  localparam logic [6:0] CAL_LAST = 7'd3;
+  localparam logic [6:0] COUNT_CYCLE = 7'd5;
+  localparam logic [6:0] DIVIDE_CYCLE = 7'd6;
+
+  // the phase detector is held in reset while restart is high, and restart
+  // still is at the release edge, so the samples of that edge and the one
+  // before it are dropped
+  localparam logic [1:0] RELEASE_SKIP = 2'd2;
+
+  // integral path frozen for the first samples after closing the loop from
+  // the presets, so the phase step from the divider restart does not charge
+  // the slow integral mode
+  localparam int ALIGN_WIDTH = $clog2(PHASE_CYCLES + 1);
+  localparam logic [ALIGN_WIDTH-1:0] ALIGN_START = ALIGN_WIDTH'(PHASE_CYCLES);
+
+  logic [2:0] state_next;
+  logic [6:0] timer;
+  logic [6:0] timer_next;
+  logic [1:0] skip;
+  logic [1:0] skip_next;
+  logic [ALIGN_WIDTH-1:0] align;
+  logic [ALIGN_WIDTH-1:0] align_next;
+  logic       preset_path;
+  logic       preset_path_next;
+  logic       restart_next;
+  logic       cal_next;
+  logic       cal_fail_next;
+  logic       relock_now;
+
+  assign sample_valid = (state == ACQUIRE || state == LOCKED) && skip == 2'd0;
+  assign filter_update = sample_valid && !hold && !open_loop;
+  assign filter_freeze = align != '0;
+  assign gain_default = state != NORMALIZE && state != LOCKED;
+  assign count_take = state == NORMALIZE && timer == COUNT_CYCLE;
+  assign gain_start = state == NORMALIZE && timer == DIVIDE_CYCLE;
+
+  assign relock_now = (relock && state != IDLE && state != SETTLE)
+                   || (state == LOCKED && locked && lol_hit && auto_relock);
+
+  always_comb begin
+    state_next = state;
+    timer_next = timer == 7'h7f ? timer : timer + 7'd1;
+    skip_next = skip == 2'd0 ? skip : skip - 2'd1;
+    align_next = align != '0 && sample_valid ? align - 1'b1 : align;
+    preset_path_next = preset_path;
+    restart_next = restart;
+    cal_next = 1'b0;
+    locked_next = locked;
+    cal_fail_next = cal_fail;
+    band_next = band;
+    filter_load = 1'b0;
+    filter_load_fine = fine;
+    search_start = 1'b0;
+    lock_clear = 1'b0;
+    lol_event = 1'b0;
+
+    case (state)
+      IDLE:
+        if (enable) begin
+          state_next = SETTLE;
+          timer_next = '0;
+          cal_fail_next = 1'b0;
+          preset_path_next = preset_mode;
+          if (preset_mode) begin
+            band_next = preset_band;
+            filter_load = 1'b1;
+            filter_load_fine = preset_fine;
+          end
+        end
+
+      SETTLE:
+        if (timer == (preset_path ? PRESET_SETTLE_LAST : SETTLE_LAST)) begin
+          timer_next = '0;
+          if (preset_path) begin
+            state_next = NORMALIZE;
+            cal_next = 1'b1;
+          end else begin
+            state_next = SEARCH;
+            search_start = 1'b1;
+          end
+        end
+
+      SEARCH: begin
+        band_next = search_band;
+        filter_load = 1'b1;
+        filter_load_fine = search_fine;
+        if (search_done) begin
+          state_next = ACQUIRE;
+          restart_next = 1'b0;
+          skip_next = RELEASE_SKIP;
+          lock_clear = 1'b1;
+        end
+      end
+
+      ACQUIRE:
+        if (lock_hit) begin
+          state_next = NORMALIZE;
+          timer_next = '0;
+          cal_next = 1'b1;
+          lock_clear = 1'b1;
+        end
+
+      NORMALIZE: begin
+        cal_next = timer < CAL_LAST;
+        if (gain_done) begin
+          if (gain_fail) begin
+            state_next = FAIL;
+            cal_fail_next = 1'b1;
+            restart_next = 1'b1;
+          end else begin
+            state_next = LOCKED;
+            lock_clear = 1'b1;
+            if (preset_path) begin
+              restart_next = 1'b0;
+              skip_next = RELEASE_SKIP;
+              align_next = ALIGN_START;
+              filter_load = 1'b1;
+            end
+          end
+        end
+      end
+
+      LOCKED:
+        if (locked && lol_hit) begin
+          locked_next = 1'b0;
+          lol_event = 1'b1;
+          lock_clear = 1'b1;
+        end else if (!locked && lock_hit)
+          locked_next = 1'b1;
+
+      default: ;
+    endcase
+
+    // new sequence on request or loss of lock
+    if (relock_now) begin
+      restart_next = 1'b1;
+      cal_next = 1'b0;
+      locked_next = 1'b0;
+      cal_fail_next = 1'b0;
+      skip_next = '0;
+      align_next = '0;
+      timer_next = '0;
+      lock_clear = 1'b1;
+      preset_path_next = preset_mode;
+      filter_load = 1'b0;
+      if (preset_mode) begin
+        state_next = SETTLE;
+        band_next = preset_band;
+        filter_load = 1'b1;
+        filter_load_fine = preset_fine;
+      end else begin
+        state_next = SEARCH;
+        search_start = 1'b1;
+      end
+    end
+
+    // codes from the presets in open loop
+    if (open_loop) begin
+      band_next = preset_band;
+      filter_load = 1'b1;
+      filter_load_fine = preset_fine;
+    end
+
+    if (!enable) begin
+      state_next = IDLE;
+      restart_next = 1'b1;
+      cal_next = 1'b0;
+      locked_next = 1'b0;
+      skip_next = '0;
+      align_next = '0;
+      search_start = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      timer <= '0;
+      skip <= '0;
+      align <= '0;
+      preset_path <= 1'b0;
+      band <= '0;
+      restart <= 1'b1;
+      cal <= 1'b0;
+      locked <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      state <= state_next;
+      timer <= timer_next;
+      skip <= skip_next;
+      align <= align_next;
+      preset_path <= preset_path_next;
+      band <= band_next;
+      restart <= restart_next;
+      cal <= cal_next;
+      locked <= locked_next;
+      cal_fail <= cal_fail_next;
+    end
+
+endmodule
