@@ -5,8 +5,12 @@ import math
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import spice  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import numpy as np  # noqa: E402
+
+from benches import measure, spice  # noqa: E402
+from model import lockcode  # noqa: E402
 
 DCO_NETLIST = spice.ROOT / "circuits" / "rodac_dco.sp"
 BAND_LINES = [f"B{i}" for i in range(15)]
@@ -19,11 +23,12 @@ UNIT_PER_BAND = 1023 / 1.3
 BASE_UNITS = 1.8 * UNIT_PER_BAND
 
 CODES = (0, 118, 512, 905, 1023)
+BLOCK_CODES = (0, 512, 1023)
 TARGETS = (400.0, 500.0, 600.0, 700.0, 800.0)
 SEARCH_CODE = 118
 POWER_TARGET = 600.0
-SETTLE_PERIODS = 5
-COUNT_PERIODS = 20
+SETTLE_PERIODS = 4
+COUNT_PERIODS = 8
 FIRST_GUESS_MHZ = 140.0
 
 
@@ -66,7 +71,7 @@ def _kick(ctx, prefix):
 
 def _dco_deck(ctx, title):
     return (f"* {title}\n" + ctx.preamble() + f".include {DCO_NETLIST}\n"
-            + ".option method=trap\n"
+            + ".option method=trap bypass=1\n"
             + f"vdd VDD 0 {ctx.vdd}\nvss VSS 0 0\n"
             + _drivers(ctx)
             + "xdco " + " ".join(LINES) + " CKV VDD VSS rodac_dco\n"
@@ -124,53 +129,24 @@ def tuning(ctx, codes=CODES, bands=range(16)):
     return {(band, code): _get(figures, f"f_b{band}c{code}") / 1e6 for band, code in points}
 
 
-def _interpolate_code(table, band, f_target):
-    codes = sorted(code for b, code in table if b == band)
-    for low, high in zip(codes, codes[1:]):
-        f_low, f_high = table[(band, low)], table[(band, high)]
-        if f_low <= f_target <= f_high:
-            return round(low + (high - low) * (f_target - f_low) / (f_high - f_low))
-    return None
-
-
 def _expected(table, band, code):
     codes = sorted(c for b, c in table if b == band)
-    for low, high in zip(codes, codes[1:]):
-        if low <= code <= high:
-            return table[(band, low)] + (table[(band, high)] - table[(band, low)]) * (code - low) / (high - low)
-    raise spice.SimError(f"code {code} is outside the table of band {band}")
+    return float(np.interp(code, codes, [table[(band, c)] for c in codes]))
 
 
 def lock_code(table, f_target):
-    """Band and fine code that hold f_target, as the band search would pick them."""
-    bands = sorted({band for band, _ in table})
-    chosen = None
-    for band in bands:
-        if table[(band, SEARCH_CODE)] <= f_target:
-            chosen = band
-    if chosen is None:
-        chosen = bands[0]
-    code = _interpolate_code(table, chosen, f_target)
-    if code is None:
-        raise spice.SimError(f"{f_target} MHz is outside band {chosen}")
-    return chosen, code
+    """Band and fine code that hold f_target (MHz), as the band search picks them."""
+    try:
+        return lockcode.search(lambda band, code: _expected(table, band, code) * 1e6, f_target * 1e6)
+    except ValueError as error:
+        raise spice.SimError(str(error))
 
 
 def band_overlap_pct(table, low=400.0, high=800.0):
     """Worst overlap of adjacent bands that reach into low..high, in % of the lower band's span."""
     bands = sorted({band for band, _ in table})
     top = max(code for _, code in table)
-    worst = None
-    for band in bands[:-1]:
-        lower = (table[(band, 0)], table[(band, top)])
-        upper = (table[(band + 1, 0)], table[(band + 1, top)])
-        if lower[1] < low and upper[1] < low or lower[0] > high and upper[0] > high:
-            continue
-        overlap = 100 * (lower[1] - upper[0]) / (lower[1] - lower[0])
-        worst = overlap if worst is None else min(worst, overlap)
-    if worst is None:
-        raise spice.SimError("no band reaches the lock range")
-    return worst
+    return measure.band_overlap_pct([(table[(band, 0)], table[(band, top)]) for band in bands], low, high)
 
 
 def _fit(xs, ys):
@@ -258,7 +234,7 @@ def power(ctx, table, target=POWER_TARGET):
             "power_f_mhz": _get(figures, "f_pw") / 1e6}
 
 
-def startup(ctx, band=0, code=0, window_ns=300.0, periods=10):
+def startup(ctx, band=0, code=0, window_ns=600.0, periods=10):
     """CKV frequency over the last half of a run from all nodes at 0, and from the unkicked operating point.
 
     A ring that does not start leaves the measurement missing, which raises."""
@@ -278,7 +254,7 @@ def startup(ctx, band=0, code=0, window_ns=300.0, periods=10):
 
 
 def figures(ctx):
-    table = tuning(ctx)
+    table = tuning(ctx, codes=BLOCK_CODES)
     top = max(CODES)
     result = {"dco_fmin_mhz": table[(0, 0)], "dco_fmax_mhz": table[(15, top)],
               "band_overlap_pct": band_overlap_pct(table)}

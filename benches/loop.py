@@ -6,7 +6,6 @@ import math
 import pathlib
 import subprocess
 import sys
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -76,9 +75,9 @@ def closed_loop(ctx, workdir, transistor, corner, band, fine, cycles=CYCLES, ste
     vvp = closedloop.compile_verilog(workdir, "cosim", sources, workdir, top="rodac_bench")
     deck = closedloop.loop_deck(ctx, M_LOOP, band, fine, cycles, step_cycle, STEP, transistor, vvp,
                                 power_window=power_window)
-    started = time.process_time()
+    started = spice.cpu_seconds()
     figures = spice.run(deck, workdir, "loop")
-    figures["cpu_s"] = time.process_time() - started
+    figures["cpu_s"] = spice.cpu_seconds() - started
     data = measure.read_wrdata(workdir / "loop.txt")
     half = ctx.vdd / 2
     ref = measure.edges(data["time"], data["v(ckref)"], half)
@@ -90,16 +89,6 @@ def closed_loop(ctx, workdir, transistor, corner, band, fine, cycles=CYCLES, ste
     ref_times, errors = measure.phase_errors(ref, fb)
     traces = vcd.read_vcd(workdir / "code.vcd")
     return ref_times, errors, traces, figures
-
-
-def lock_held(trace):
-    """1 when the lock output is high at the end and has not fallen since it first rose."""
-    levels = [level for _, level in trace]
-    if None in levels:
-        return 0
-    if 1 not in levels or levels[-1] != 1:
-        return 0
-    return int(0 not in levels[levels.index(1):])
 
 
 def step_figures(times, errors, t_step, final=0.0):
@@ -136,9 +125,11 @@ def loop_bench(ctx):
 
     transfer = t2d.transfer(ctx)
     thresholds = transfer["up"]["thresholds"]
-    report("loop_t2d_d0_ps", thresholds[0] * 1e12, "T2D transfer bench (transistors)")
+    thresholds_dn = transfer["dn"]["thresholds"]
+    report("loop_t2d_d0_ps", thresholds[0] * 1e12, "T2D transfer bench, REF first (transistors)")
+    report("loop_t2d_d0_dn_ps", thresholds_dn[0] * 1e12, "T2D transfer bench, FB first (transistors)")
 
-    corner = model.Corner(table=table, thresholds=thresholds, name=ctx.corner)
+    corner = model.Corner(table=table, thresholds=thresholds, thresholds_dn=thresholds_dn, name=ctx.corner)
 
     # settling run: behavioural oscillator and divider, reference buffer, PFD and T2D on transistors
     # and the logic in d_cosim
@@ -146,7 +137,7 @@ def loop_bench(ctx):
     run = "settling run: behavioural DCO and divide-by-M, refbuf, PFD and T2D on transistors, logic in d_cosim"
     t_step = closedloop.REF_DELAY + STEP_CYCLE * TREF - TREF / 2
     report("lock_error_ps", measure.lock_error(times, times + errors, last=LAST) * 1e12, run)
-    report("lock_detected", lock_held(traces["d_lock"]), run)
+    report("lock_detected", vcd.held_after_rise(traces["d_lock"]), run)
     settle, overshoot = step_figures(times, errors, t_step)
     report("settle_ns", settle * 1e9, run)
     report("overshoot_pct", overshoot, run)
@@ -178,9 +169,9 @@ def transistor_check(ctx, band, fine, thresholds):
     """Ten reference cycles of the analog core on transistors: the count, the codes and their correction."""
     workdir = ctx.workdir / "check"
     deck, edges = closedloop.check_deck(ctx, M_LOOP, band, fine, STEP)
-    started = time.process_time()
+    started = spice.cpu_seconds()
     figures = spice.run(deck, workdir, "check")
-    cpu = time.process_time() - started
+    cpu = spice.cpu_seconds() - started
     if "supply_current" not in figures:
         raise spice.SimError("the supply current of the transistor check was not measured")
     data = measure.read_wrdata(workdir / "check.txt")
@@ -242,6 +233,22 @@ def logic_power(ctx):
     return figures["logic_power_mw"]
 
 
+def full_loop_bench(ctx):
+    """The whole closed loop on transistors with the logic in d_cosim; hours of CPU at one corner."""
+    band, fine, table = dco_lock_point(ctx, F_LOOP)
+    corner = model.Corner(table=table, d0=40e-12, name=ctx.corner)
+    run = "full closed loop: every analog block on transistors, logic in d_cosim"
+    times, errors, traces, figures = closed_loop(ctx, ctx.workdir / "full", closedloop.ALL_BLOCKS, corner, band, fine,
+                                                 power_window=(1.0e-6, 1.2e-6))
+    t_step = closedloop.REF_DELAY + STEP_CYCLE * TREF - TREF / 2
+    report("lock_error_ps", measure.lock_error(times, times + errors, last=LAST) * 1e12, run)
+    report("lock_detected", vcd.held_after_rise(traces["d_lock"]), run)
+    settle, overshoot = step_figures(times, errors, t_step)
+    report("settle_ns", settle * 1e9, run)
+    report("overshoot_pct", overshoot, run)
+    report("full_loop_cpu_s", figures["cpu_s"], run)
+
+
 def blocks_bench(ctx):
     oscillator = dco.figures(ctx)
     run = "DCO tuning bench (transistors)"
@@ -266,14 +273,14 @@ def blocks_bench(ctx):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("bench", choices=["blocks", "loop", "loop-full"])
     parser.add_argument("--corner", help="run outside signoff at this corner, in build/dev/BENCH/CORNER")
     args = parser.parse_args()
     if args.corner:
         ctx = spice.development_context(args.corner, ROOT / "build" / "dev" / args.bench / args.corner)
     else:
         ctx = spice.signoff_context()
-    {"blocks": blocks_bench, "loop": loop_bench}[args.bench](ctx)
+    {"blocks": blocks_bench, "loop": loop_bench, "loop-full": full_loop_bench}[args.bench](ctx)
 
 
 if __name__ == "__main__":

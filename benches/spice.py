@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -83,6 +84,13 @@ def development_context(corner, workdir):
     return Context(workdir / "header.spice", workdir / "cells.spice", workdir, corner, vdd, temp)
 
 
+def cpu_seconds():
+    """CPU time of this process and of every simulator it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():
@@ -99,12 +107,12 @@ def run(deck, workdir, name):
     path = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    fatal = [line for line in result.stdout.splitlines()
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    fatal = [line for line in text.splitlines()
              if re.search(r"(?i)\berror\b|could not find|singular matrix|timestep too small", line)
              and "measure" not in line.lower()]
     if result.returncode != 0 or fatal:
         raise SimError(f"ngspice failed on {path}: {(fatal or ['exit %d' % result.returncode])[0]}")
-    return parse_figures(result.stdout)
+    return parse_figures(text)

@@ -98,7 +98,7 @@ def _deck(ctx, slots):
              "xdfb fb_src VSS VSS VDD VDD fb sky130_fd_sc_hd__buf_2",
              "xdckv ckv_src VSS VSS VDD VDD ckv sky130_fd_sc_hd__buf_2",
              "xdcal cal_src VSS VSS VDD VDD cal sky130_fd_sc_hd__buf_2",
-             "xpfd ckref fb up dn VDD VSS rodac_pfd",
+             "xpfd ckref fb VSS up dn VDD VSS rodac_pfd",
              f"xt2d up dn ckv cal ckref {outputs} sign VDD VSS rodac_t2d"]
     lines += [f"xload{i} t{i} VSS VSS VDD VDD load{i} sky130_fd_sc_hd__buf_2" for i in range(STAGES)]
     lines.append("xloads sign VSS VSS VDD VDD loads sky130_fd_sc_hd__buf_2")

@@ -70,3 +70,16 @@ def fine_code(traces, time, prefix="d_"):
     if None in lines or None in binary:
         raise ValueError(f"fine code unknown at {time:.4g} s")
     return 32 * sum(lines) + sum(bit << i for i, bit in enumerate(binary))
+
+
+def held_after_rise(trace):
+    """1 when a signal is high at the end and has not fallen since it first rose, else 0.
+
+    An unknown level anywhere in the trace counts as not held.
+    """
+    levels = [level for _, level in trace]
+    if not levels:
+        raise ValueError("empty trace")
+    if None in levels or 1 not in levels or levels[-1] != 1:
+        return 0
+    return int(0 not in levels[levels.index(1):])

@@ -1,4 +1,4 @@
-.subckt rodac_pfd CKREF FB UP DN VDD VSS
+.subckt rodac_pfd CKREF FB RESTART UP DN VDD VSS
 
 * phase flip-flops
 xup CKREF VDD reset_b VSS VSS VDD VDD UP sky130_fd_sc_hd__dfrtp_2  ; x2 drive for the t2d inputs and route
@@ -10,7 +10,8 @@ xdn FB VDD reset_b VSS VSS VDD VDD DN sky130_fd_sc_hd__dfrtp_2
 * has no valid model bin at ss
 xboth UP DN VSS VSS VDD VDD both_b sky130_fd_sc_hd__nand2_1
 xdelay both_b VSS VSS VDD VDD delay sky130_fd_sc_hd__clkdlybuf4s50_1
-xreset delay VSS VSS VDD VDD reset_b sky130_fd_sc_hd__buf_2  ; drives both reset pins
+* held in reset while the divider restarts, so no reference edge leaves UP pending for the first FB edge
+xreset RESTART delay VSS VSS VDD VDD reset_b sky130_fd_sc_hd__and2b_2  ; drives both reset pins
 
 * wire loads
 cw_both_b both_b VSS 1f

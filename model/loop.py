@@ -21,6 +21,7 @@ class Corner:
     """Block figures measured at one corner.
 
     thresholds: t_1 .. t_31 of the T2D in seconds, or None to build them from d0 and r.
+    thresholds_dn: the same for FB leading REF (DN first), where they differ; else the above serve.
     table: DCO frequency in Hz, one row per band, one column per code of TABLE_CODES
     (an array of 16 by 5, or a dict from band to its five values).
     pole_hz: DCO current-node pole.
@@ -30,6 +31,7 @@ class Corner:
 
     table: object
     thresholds: object = None
+    thresholds_dn: object = None
     d0: float = None
     r: float = fixed.RATIO
     pole_hz: float = DEFAULT_POLE
@@ -73,6 +75,13 @@ class Corner:
             self._thresholds = thresholds
             self.d0 = float(thresholds[0])
 
+        if self.thresholds_dn is not None:
+            thresholds_dn = np.asarray(self.thresholds_dn, dtype=float)
+            if thresholds_dn.shape != (fixed.STAGES,) or not np.all(np.isfinite(thresholds_dn)) \
+                    or thresholds_dn[0] <= 0 or np.any(np.diff(thresholds_dn) <= 0):
+                raise ValueError("DN-first T2D thresholds must be 31 positive rising values")
+            self.thresholds_dn = thresholds_dn
+
         if isinstance(self.restart_error, dict):
             self.restart_error = {int(m): float(value) for m, value in self.restart_error.items()}
 
@@ -88,6 +97,13 @@ class Corner:
         return self._thresholds
 
     def restart(self, m):
+        if self.thresholds_dn is not None:
+            thresholds_dn = np.asarray(self.thresholds_dn, dtype=float)
+            if thresholds_dn.shape != (fixed.STAGES,) or not np.all(np.isfinite(thresholds_dn)) \
+                    or thresholds_dn[0] <= 0 or np.any(np.diff(thresholds_dn) <= 0):
+                raise ValueError("DN-first T2D thresholds must be 31 positive rising values")
+            self.thresholds_dn = thresholds_dn
+
         if isinstance(self.restart_error, dict):
             return float(self.restart_error[m])
         return float(self.restart_error)
@@ -109,7 +125,10 @@ def dco_gain(corner, band, fine):
 
 def t2d(corner, interval):
     """Thermometer count and sign the T2D gives for FB minus REF (seconds)."""
-    n = int(np.searchsorted(corner.t2d_thresholds, abs(interval), side="right"))
+    thresholds = corner.t2d_thresholds
+    if interval < 0 and corner.thresholds_dn is not None:
+        thresholds = corner.thresholds_dn
+    n = int(np.searchsorted(thresholds, abs(interval), side="right"))
     return min(n, fixed.STAGES), interval > 0
 
 

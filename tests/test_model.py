@@ -205,3 +205,15 @@ def test_lock_code_garbled_table():
         lock_code(table[:-1], 600e6)
     with pytest.raises(ValueError):
         lock_code([row[::-1] for row in table], 600e6)
+
+
+def test_t2d_sign_dependent_thresholds():
+    table = [[(400 + 50 * band + 0.05 * code) * 1e6 for code in loop.TABLE_CODES] for band in range(16)]
+    up = [40e-12 * fixed.stage_time(n) for n in range(1, 32)]
+    down = [30e-12 * fixed.stage_time(n) for n in range(1, 32)]
+    corner = loop.Corner(table=table, thresholds=up, thresholds_dn=down)
+    # 100 ps is 2 stages at 40 ps but 3 at 30 ps
+    assert loop.t2d(corner, 100e-12) == (2, True)
+    assert loop.t2d(corner, -100e-12) == (3, False)
+    with pytest.raises(ValueError):
+        loop.Corner(table=table, thresholds=up, thresholds_dn=down[::-1])

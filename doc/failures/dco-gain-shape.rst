@@ -4,8 +4,8 @@ DCO gain shape below the planned alpha
 What failed
 -----------
 The plan asks for alpha = d ln f / d ln I of at least 0.9 in every band. The ring reaches it in the
-bottom and top bands, but at tt alpha falls to 0.83 in bands 6 to 8 (580 to 770 MHz), and at ss to
-about 0.79 in bands 7 and 8. This is not fixed.
+bottom and top bands, but at tt alpha falls to 0.83 in band 7 (640 to 716 MHz) and stays below 0.9 in
+bands 5 to 10, and at ss it falls to 0.79 in bands 7 and 8. This is not fixed.
 
 Cause
 -----

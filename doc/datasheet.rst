@@ -1,0 +1,190 @@
+RODAC datasheet
+===============
+
+RODAC is a self-calibrated all-digital PLL for SKY130 that clocks a 10-bit SAR ADC. It runs from
+1.8 V ±5% between −40 and 125 °C, multiplies a 100 MHz reference by M = 4 to 8 and delivers the DCO
+divided by 2 on CKOUT and CKOUT divided by L on CKADC. Every figure below names the run that made
+it and whether it comes from the model or the schematic. No block is drawn yet, so no figure comes
+from an extracted layout.
+
+Frequency plan
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Frequency
+   * - REF_IN
+     - 100 MHz
+   * - DCO (CKV, internal)
+     - M × 100 MHz, 400 to 800 MHz
+   * - CKOUT
+     - DCO / 2, 200 to 400 MHz
+   * - CKADC
+     - CKOUT / L, L = 1, 2, 4 or 8, so 25 to 400 MHz
+   * - loop bandwidth
+     - 2.5 MHz (reference / 40)
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.8 V ±5%
+   * - REF_IN
+     - in
+     - 100 MHz reference
+   * - RST_N
+     - in
+     - asynchronous reset, active low, released synchronously to CKREF
+   * - REG_ADDR[3:0], REG_WDATA[7:0], REG_WE
+     - in
+     - register write, sampled on the rising CKREF edge
+   * - REG_RDATA[7:0]
+     - out
+     - register read
+   * - CKOUT
+     - out
+     - DCO / 2, drives 200 fF
+   * - CKADC
+     - out
+     - CKOUT / L, drives 200 fF, held low until lock
+   * - LOCK
+     - out
+     - lock detect
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Address
+     - Fields
+   * - CTRL
+     - 0
+     - bit 0 enable, bit 1 auto_relock, bit 2 restart (self-clearing), bit 3 hold
+   * - DIV
+     - 1
+     - M in bits 3:0 (4 to 8; another value refuses the write and sets div_err), L code in bits 5:4
+       (0 to 3 for L = 1, 2, 4, 8)
+   * - STATUS
+     - 2
+     - state in bits 2:0, bit 3 locked, bit 4 lol (sticky, write 1 to clear), bit 5 cal_fail,
+       bit 6 div_err
+   * - BAND
+     - 3
+     - selected band; a write sets the preset band
+   * - FINE_L, FINE_H
+     - 4, 5
+     - fine code bits 7:0 and 9:8; a write sets the preset fine code
+   * - COUNT
+     - 6
+     - normalization count in whole T2D delays
+   * - GAIN
+     - 7
+     - proportional gain KP_q / 16, saturated at 255
+   * - TEST
+     - 8
+     - bit 0 open loop, bit 1 preset (start from the BAND and FINE presets)
+
+The sequencer states are IDLE 0, SETTLE 1, SEARCH 2, ACQUIRE 3, NORMALIZE 4, LOCKED 5 and FAIL 6.
+
+Operation
+---------
+
+After reset and a write of CTRL.enable the sequencer waits 100 reference cycles for the bias, picks
+the band, acquires lock with half the nominal gains, normalizes and closes the loop with the
+normalized gains. In normalization the filter is held, CAL makes the T2D measure one DCO period on
+four reference edges, the count is taken from the last of them, and the filter stays held two more
+cycles. The loop gain is G = α_M·M·count/(X_b + fine), and the gains are Kp = 0.085/G and
+Ki = 0.03·Kp, with X_b from the DAC's current ratios and α_M from a five-entry table over M.
+
+The preset path (TEST.preset) skips the band search and acquisition: the DAC takes the BAND and
+FINE presets with the divider held in restart, normalization runs at that code, and the divider is
+released on a CKREF edge. For the first 32 samples after the release only the proportional path
+acts, so that the initial phase error, up to one DCO period from the divider restart, does not
+charge the integrator. The full PI filter runs after that.
+
+LOCK rises after 64 consecutive samples with a code magnitude of 2 or less. Loss of lock is a phase
+error of at least an eighth of the reference period (M·count/8 in T2D units) for 8 samples, or the
+fine code at a rail for 16 cycles; it sets lol, and with auto_relock the sequence starts again. A
+write of M restarts the sequence with CKADC gated. A write of L alone gates CKADC, changes the
+divider select 16 reference cycles later and opens the gate 16 cycles after that, with no relock.
+
+Timing of a sample: the T2D code of reference edge k is registered at edge k+1, and the filter
+moves the DAC at edge k+2, so FB edge k+3 is the first to carry the correction.
+
+Blocks and what changed in the port
+-----------------------------------
+
+The published loop was built in a 90 nm process at 1.0 to 1.2 V and covers 0.18 to 600 MHz with a
+smart L divider and M up to 1023. RODAC keeps its structure and changes the blocks below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Circuit
+     - Change in the port and the reason
+   * - rodac_refbuf
+     - Schmitt inverter and buffer to CKREF
+     - none; the reference range is one frequency
+   * - rodac_bias
+     - β-multiplier with a start-up leg on an n-diffusion and xhigh poly resistor; gives the DAC
+       gate and cascode biases and the ring's swing reference from the same resistor type
+     - added: the swing reference makes the DCO gain follow 1/(R·C) instead of the devices, which
+       a 1.8 V ring needs to cover 400 to 800 MHz at every corner
+   * - rodac_dac
+     - PMOS cascode current cells, 15 band cells of I_B, base 1.8·I_B, 10-bit fine (31 thermometer
+       cells of 32 I_u and binary 1 to 16 I_u, full scale 1.3·I_B); complementary steering keeps
+       every cell on
+     - coarse bands added: the published DAC covered its range with one 10-bit code; at 1.8 V a
+       10:1 span with a fine LSB of about 80 kHz needs bands
+   * - rodac_ring
+     - three differential stages, NMOS pair with a cross-coupled half tail, PMOS triode loads set
+       by a replica amplifier to the swing reference, MIM decoupling on the current node,
+       differential to CMOS converter and CKV buffer
+     - differential with a fixed swing instead of the published current-starved stages, so that
+       f is close to proportional to the DAC current over PVT, as normalization assumes
+   * - rodac_pfd
+     - two kit flip-flops, NAND and a kit delay cell in the reset path (at least 250 ps); held in
+       reset while the divider restarts
+     - restart input added, so that no reference edge leaves UP pending at the first FB edge
+   * - rodac_t2d
+     - start on the first of UP and DN, stop on the second, arbiter for the sign, 31 inverter
+       stages (8 of d0, then growing by r = 1.14 through load ratio), snapshots and output
+       registers captured after the stop, self-terminating; CAL measures one CKV period
+     - same code format (signed 6 bits); r set by load ratio so that it tracks PVT
+   * - rodac_divm
+     - eight TSPC flip-flops carrying one token, re-entry stage chosen by M; held with the token
+       preloaded while RESTART is high, released through a CKV synchronizer
+     - M limited to 4 to 8; the preloaded restart puts the first FB edge within one DCO period of
+       the next REF edge, which the band search needs
+   * - rodac_div2
+     - TSPC divide-by-2 and CKOUT buffer for 200 fF
+     - none
+   * - rodac_divl
+     - three TSPC divide-by-2 stages, 4:1 mux, adc_en retimed by two flip-flops on the falling
+       edge of the mux output, kit clock gate, CKADC buffer for 200 fF
+     - the smart L divider of the published design is replaced by a power-of-two divider for the
+       ADC clock, gated so that the ADC sees only whole pulses
+   * - rodac_ctrl
+     - encoder, LUT, PI filter, normalization with a serial divider, DAC decoders, sequencer, lock
+       detect, registers
+     - LUT at geometric bin centres with ±0 mapped to ±d0/2; loss of lock in reference-period
+       terms; phase alignment after a preset start
+
+Performance
+-----------
+
+PERFORMANCE_TABLE

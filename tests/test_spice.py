@@ -1,0 +1,43 @@
+import math
+
+import pytest
+
+from benches import spice
+
+RC_DECK = """* rc step
+v1 in 0 pulse(0 1 1n 1p 1p 1 2)
+r1 in out 1k
+c1 out 0 1p
+.tran 1p 6n
+.control
+set num_threads=1
+run
+meas tran t_half when v(out)=0.5 rise=1
+print t_half
+.endc
+.end
+"""
+
+
+def test_parse_figures():
+    text = "\n".join([
+        "t_half              =  1.693147e-09 targ=  1.693e-09 trig= 0",
+        "gain = -12.5",
+        "count = 7",
+        "No. of Data Rows : 4032",
+        "Error: measure  tb  when(WHEN) : out of interval",
+        "x = nan",
+    ])
+    figures = spice.parse_figures(text)
+    assert figures == {"t_half": pytest.approx(1.693147e-09), "gain": -12.5, "count": 7.0}
+
+
+def test_run_measures_an_rc_step(tmp_path):
+    figures = spice.run(RC_DECK, tmp_path, "rc")
+    # 1 ns of delay, then tau ln 2 with tau = 1 ns
+    assert figures["t_half"] == pytest.approx(1e-9 + 1e-9 * math.log(2), rel=2e-3)
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(spice.SimError):
+        spice.run(RC_DECK.replace("c1 out 0 1p", "x1 out 0 missing_subcircuit"), tmp_path, "broken")
