@@ -71,9 +71,9 @@ def clock_pwl(edges, vdd, width=TREF / 2, rise=100e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def level_pwl(changes, vdd, rise=100e-12):
-    """A logic level that takes value v at time t for each (t, v), starting low."""
-    points, level = ["0 0"], 0
+def level_pwl(changes, vdd, rise=100e-12, initial=0):
+    """A logic level that starts at initial and takes value v at time t for each (t, v)."""
+    points, level = [f"0 {initial * vdd}"], initial
     for time, value in changes:
         if value != level:
             points.append(f"{time:.6e} {level * vdd}")
@@ -116,8 +116,10 @@ def bridges(vdd):
 
 
 TO_LOGIC = ["ckref", "sign"] + [f"t{i}" for i in range(31)]
-TOP_PORTS = (["REF_IN"] + ["n_" + name for name in TO_LOGIC] + ["l_" + name for name in BUS_TO_BLOCKS]
-             + ["ckref", "ckv", "fb", "ckout", "ckadc", "VDD", "VSS"])
+# ngspice silently drops subcircuit ports past the hundredth, so the supplies come first and CKV is
+# probed inside (xtop.ckv)
+TOP_PORTS = (["VDD", "VSS", "REF_IN"] + ["n_" + name for name in TO_LOGIC] + ["l_" + name for name in BUS_TO_BLOCKS]
+             + ["ckref", "fb", "ckout", "ckadc"])
 
 
 def core_lines(transistor):
@@ -217,8 +219,9 @@ def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vv
         lines.append("xtop " + " ".join(TOP_PORTS) + " rodac_top")
     else:
         lines += core_lines(transistor)
-    lines.append("cload_ckout ckout 0 200f")
-    lines.append("cload_ckadc ckadc 0 200f")
+    if full or "div2" in transistor:
+        lines.append("cload_ckout ckout 0 200f")
+        lines.append("cload_ckadc ckadc 0 200f")
 
     # a transistor ring needs about 50 steps a cycle; with a behavioural oscillator only edges need steps
     stop = cycles * TREF
@@ -313,7 +316,7 @@ def check_deck(ctx, m, band, fine, step):
     cal_off = edges[CHECK_CAL_EDGE] + after
     release = edges[CHECK_RELEASE_EDGE] + after
     lines.append(f"vl_cal l_cal 0 {level_pwl([(cal_on, 1), (cal_off, 0)], vdd)}")
-    lines.append(f"vl_restart l_restart 0 {level_pwl([(0.0, 1), (release, 0)], vdd)}")
+    lines.append(f"vl_restart l_restart 0 {level_pwl([(release, 0)], vdd, initial=1)}")
 
     lines.append("xtop " + " ".join(TOP_PORTS) + " rodac_top")
     lines.append("cload_ckout ckout 0 200f")
@@ -322,7 +325,7 @@ def check_deck(ctx, m, band, fine, step):
         lines.append(buf(f"logic_{name}", f"n_{name}", f"q_{name}"))
 
     stop = CHECK_CYCLES * TREF + REF_DELAY
-    probes = ["v(ckref)", "v(fb)", "v(ckv)", "v(n_sign)"] + [f"v(n_t{i})" for i in range(31)]
+    probes = ["v(ckref)", "v(fb)", "v(xtop.ckv)", "v(n_sign)"] + [f"v(n_t{i})" for i in range(31)]
     lines += [
         f".tran 25p {stop:.6e}",
         ".option method=trap bypass=1",

@@ -27,8 +27,8 @@ BLOCK_CODES = (0, 512, 1023)
 TARGETS = (400.0, 500.0, 600.0, 700.0, 800.0)
 SEARCH_CODE = 118
 POWER_TARGET = 600.0
-SETTLE_PERIODS = 4
-COUNT_PERIODS = 8
+SETTLE_PERIODS = 5
+COUNT_PERIODS = 12
 FIRST_GUESS_MHZ = 140.0
 
 
@@ -71,7 +71,7 @@ def _kick(ctx, prefix):
 
 def _dco_deck(ctx, title):
     return (f"* {title}\n" + ctx.preamble() + f".include {DCO_NETLIST}\n"
-            + ".option method=trap bypass=1\n"
+            + ".option method=trap\n"
             + f"vdd VDD 0 {ctx.vdd}\nvss VSS 0 0\n"
             + _drivers(ctx)
             + "xdco " + " ".join(LINES) + " CKV VDD VSS rodac_dco\n"

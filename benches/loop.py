@@ -59,7 +59,7 @@ def write_t2d_fit(workdir, thresholds, capture_delay):
 
 
 def closed_loop(ctx, workdir, transistor, corner, band, fine, cycles=CYCLES, step_cycle=STEP_CYCLE,
-                capture_delay=300e-12, fb_delay=150e-12, preload=0, power_window=None):
+                capture_delay=300e-12, fb_delay=150e-12, preload=-1, power_window=None):
     """One closed-loop run; returns the paired REF edges and FB-minus-REF errors, the lock trace and figures."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -99,6 +99,17 @@ def step_figures(times, errors, t_step, final=0.0):
     return settle, overshoot
 
 
+def report_lock(times, errors, traces, run):
+    """Lock figures of a closed-loop run; returns its settling time and overshoot."""
+    t_step = closedloop.REF_DELAY + STEP_CYCLE * TREF - TREF / 2
+    report("lock_error_ps", measure.lock_error(times, times + errors, last=LAST) * 1e12, run)
+    report("lock_detected", vcd.held_after_rise(traces["d_lock"]), run)
+    settle, overshoot = step_figures(times, errors, t_step)
+    report("settle_ns", settle * 1e9, run)
+    report("overshoot_pct", overshoot, run)
+    return settle, overshoot
+
+
 def dco_lock_point(ctx, f_target):
     """Band search at code 118 on transistors, then the chosen band's row at every table code."""
     rows = {}
@@ -135,12 +146,7 @@ def loop_bench(ctx):
     # and the logic in d_cosim
     times, errors, traces, figures = closed_loop(ctx, ctx.workdir / "settling", SETTLING_BLOCKS, corner, band, fine)
     run = "settling run: behavioural DCO and divide-by-M, refbuf, PFD and T2D on transistors, logic in d_cosim"
-    t_step = closedloop.REF_DELAY + STEP_CYCLE * TREF - TREF / 2
-    report("lock_error_ps", measure.lock_error(times, times + errors, last=LAST) * 1e12, run)
-    report("lock_detected", vcd.held_after_rise(traces["d_lock"]), run)
-    settle, overshoot = step_figures(times, errors, t_step)
-    report("settle_ns", settle * 1e9, run)
-    report("overshoot_pct", overshoot, run)
+    settle, overshoot = report_lock(times, errors, traces, run)
     report("settling_run_cpu_s", figures["cpu_s"], run)
 
     # the model at the same corner and code, with the same step
@@ -176,7 +182,7 @@ def transistor_check(ctx, band, fine, thresholds):
         raise spice.SimError("the supply current of the transistor check was not measured")
     data = measure.read_wrdata(workdir / "check.txt")
     half = ctx.vdd / 2
-    ckv = measure.edges(data["time"], data["v(ckv)"], half)
+    ckv = measure.edges(data["time"], data["v(xtop.ckv)"], half)
     ref = measure.edges(data["time"], data["v(ckref)"], half)
     fb = measure.edges(data["time"], data["v(fb)"], half)
     period = float(np.mean(measure.periods(ckv[-12:])))
@@ -240,12 +246,7 @@ def full_loop_bench(ctx):
     run = "full closed loop: every analog block on transistors, logic in d_cosim"
     times, errors, traces, figures = closed_loop(ctx, ctx.workdir / "full", closedloop.ALL_BLOCKS, corner, band, fine,
                                                  power_window=(1.0e-6, 1.2e-6))
-    t_step = closedloop.REF_DELAY + STEP_CYCLE * TREF - TREF / 2
-    report("lock_error_ps", measure.lock_error(times, times + errors, last=LAST) * 1e12, run)
-    report("lock_detected", vcd.held_after_rise(traces["d_lock"]), run)
-    settle, overshoot = step_figures(times, errors, t_step)
-    report("settle_ns", settle * 1e9, run)
-    report("overshoot_pct", overshoot, run)
+    settle, overshoot = report_lock(times, errors, traces, run)
     report("full_loop_cpu_s", figures["cpu_s"], run)
 
 

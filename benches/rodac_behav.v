@@ -73,19 +73,23 @@ module rodac_behav (
         end
     end
 
-    // the count wraps to 0 on the edge that raises FB, so a held count of preload puts the
-    // first FB edge M - preload CKV edges after the release
+    // FB rises on the edge that wraps the count, so a count held at preload puts the first FB
+    // edge M - preload CKV edges after the release (the first edge that sees RESTART low is one)
+    reg wrap;
     always @(posedge ckv) begin
         if (restart) begin
             count <= preload;
             wrapped <= 1'b0;
             fb <= 1'b0;
         end else begin
-            next = (count >= m_sel + 3) ? 0 : count + 1;
+            next = count + 1;
+            wrap = next >= m_sel + 4;
+            if (wrap)
+                next = 0;
             count <= next;
-            if (next == 0)
+            if (wrap)
                 wrapped <= 1'b1;
-            fb <= (wrapped || next == 0) && next < (m_sel + 4) / 2;
+            fb <= (wrapped || wrap) && next < (m_sel + 4) / 2;
         end
     end
 

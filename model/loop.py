@@ -16,6 +16,15 @@ DEFAULT_POLE = 30e6
 NEWTON_STEPS = 30
 
 
+def _rising_thresholds(values):
+    thresholds = np.asarray(values, dtype=float)
+    if thresholds.shape != (fixed.STAGES,):
+        raise ValueError(f"T2D needs {fixed.STAGES} thresholds, got {thresholds.shape}")
+    if not np.all(np.isfinite(thresholds)) or thresholds[0] <= 0 or np.any(np.diff(thresholds) <= 0):
+        raise ValueError("T2D thresholds must be positive and rising")
+    return thresholds
+
+
 @dataclass
 class Corner:
     """Block figures measured at one corner.
@@ -64,23 +73,14 @@ class Corner:
             self._thresholds = np.array(
                 [self.d0 * fixed.stage_time(n, self.r) for n in range(1, fixed.STAGES + 1)])
         else:
-            thresholds = np.asarray(self.thresholds, dtype=float)
-            if thresholds.shape != (fixed.STAGES,):
-                raise ValueError(f"T2D needs {fixed.STAGES} thresholds, got {thresholds.shape}")
-            if not np.all(np.isfinite(thresholds)) or thresholds[0] <= 0 \
-                    or np.any(np.diff(thresholds) <= 0):
-                raise ValueError("T2D thresholds must be positive and rising")
+            thresholds = _rising_thresholds(self.thresholds)
             if self.d0 is not None and not math.isclose(self.d0, thresholds[0], rel_tol=1e-6):
                 raise ValueError("d0 and the first threshold disagree")
             self._thresholds = thresholds
             self.d0 = float(thresholds[0])
 
         if self.thresholds_dn is not None:
-            thresholds_dn = np.asarray(self.thresholds_dn, dtype=float)
-            if thresholds_dn.shape != (fixed.STAGES,) or not np.all(np.isfinite(thresholds_dn)) \
-                    or thresholds_dn[0] <= 0 or np.any(np.diff(thresholds_dn) <= 0):
-                raise ValueError("DN-first T2D thresholds must be 31 positive rising values")
-            self.thresholds_dn = thresholds_dn
+            self.thresholds_dn = _rising_thresholds(self.thresholds_dn)
 
         if isinstance(self.restart_error, dict):
             self.restart_error = {int(m): float(value) for m, value in self.restart_error.items()}
@@ -97,13 +97,6 @@ class Corner:
         return self._thresholds
 
     def restart(self, m):
-        if self.thresholds_dn is not None:
-            thresholds_dn = np.asarray(self.thresholds_dn, dtype=float)
-            if thresholds_dn.shape != (fixed.STAGES,) or not np.all(np.isfinite(thresholds_dn)) \
-                    or thresholds_dn[0] <= 0 or np.any(np.diff(thresholds_dn) <= 0):
-                raise ValueError("DN-first T2D thresholds must be 31 positive rising values")
-            self.thresholds_dn = thresholds_dn
-
         if isinstance(self.restart_error, dict):
             return float(self.restart_error[m])
         return float(self.restart_error)

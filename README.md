@@ -12,19 +12,24 @@ The design ports the loop of "A PVT Tolerant 0.18MHz to 600MHz Self-Calibrated D
 CMOS Process" (ISSCC 2004, paper 26.10).
 
 ```
-            +-----------+   UP/DN   +-----------+ therm[30:0], sign +------------------------------+
-REF_IN -->--| refbuf    |--CKREF-->|  PFD      |------------------>|  T2D       |--->| logic (rodac_ctrl)         |
-            +-----------+     |     +-----------+                   +------------+    |  encoder, LUT, PI filter,  |
-                              |          ^ FB                             ^ CAL       |  normalization, sequencer, |
-                              |          |                                |           |  lock detect, registers    |
-                              |     +-----------+                         |           +------------------------------+
-                              |     | divide    |<--RESTART, m_sel--------+----------------------|  band, fine codes
-                              |     | by M      |                                                v
-                              |     +-----------+<------------------ CKV ----------+   +----------------+
-                              |                                                    +---| DCO: bias, DAC,|
-                              +-> logic clock                                          | 3-stage ring   |
-                                                                                       +----------------+
-   CKV --> divide-by-2 (TSPC) --> CKOUT --> divide-by-L, clock gate --> CKADC
+REF_IN -> refbuf -> CKREF -----------------------------------+----------------------+
+                      |                                       | logic clock          |
+                      v                                       v                      |
+                  +-------+  UP, DN  +-------+  therm, sign  +---------------------+ |
+            +---->|  PFD  |--------->|  T2D  |-------------->| rodac_ctrl          | |
+            |     +-------+          +-------+               | encoder, LUT, PI,   | |
+            |                            ^ CAL               | normalization,      | |
+            | FB                         |                   | sequencer, lock,    | |
+            |     +------------+         +-------------------| registers           | |
+            +-----| divide by M|<------- RESTART, m_sel -----+---------------------+ |
+                  +------------+                                 | band, fine         |
+                        ^                                        v                    |
+                        |          +--------------------------------------+           |
+                        +--- CKV --| DCO: bias, DAC (bands + 10-bit fine),|           |
+                        |          | three-stage differential ring        |           |
+                        |          +--------------------------------------+           |
+                        v
+                  divide by 2 (TSPC) -> CKOUT -> divide by L, clock gate -> CKADC
 ```
 
 ## Results
