@@ -282,18 +282,21 @@ def bench_wrapper(transistor):
     return "\n".join(lines) + "\n"
 
 
-CHECK_CYCLES = 10
-CHECK_CAL_EDGE = 1
-CHECK_RELEASE_EDGE = 2
-CHECK_STEP_EDGE = 5
+# the DCO starts from its operating point and takes some 60 ns to settle, so the ten cycles
+# follow six cycles of settling
+CHECK_SETTLE = 6
+CHECK_CYCLES = CHECK_SETTLE + 10
+CHECK_CAL_EDGE = CHECK_SETTLE + 1
+CHECK_RELEASE_EDGE = CHECK_SETTLE + 2
+CHECK_STEP_EDGE = CHECK_SETTLE + 5
 
 
 def check_deck(ctx, m, band, fine, step):
     """Ten reference cycles of the whole analog core on transistors, without the logic.
 
     The logic's outputs come from the bench through the core's own kit buffers: the DAC lines
-    hold the lock code, CAL is high at REF edge 1, RESTART falls after REF edge 2, and REF is
-    delayed by step from edge 5 on.
+    hold the lock code from the start, and after the DCO has settled CAL is high at one REF edge,
+    RESTART falls after the next, and REF is delayed by step three edges later.
     """
     vdd = ctx.vdd
     lines = [f"* rodac analog core, ten cycles at M={m} band={band} fine={fine}", ctx.preamble(),

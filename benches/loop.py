@@ -172,7 +172,8 @@ def sample(data, name, time):
 
 
 def transistor_check(ctx, band, fine, thresholds):
-    """Ten reference cycles of the analog core on transistors: the count, the codes and their correction."""
+    """Ten reference cycles of the analog core on transistors, after the DCO has settled: the count,
+    the codes and their correction."""
     workdir = ctx.workdir / "check"
     deck, edges = closedloop.check_deck(ctx, M_LOOP, band, fine, STEP)
     started = spice.cpu_seconds()
@@ -186,6 +187,10 @@ def transistor_check(ctx, band, fine, thresholds):
     ref = measure.edges(data["time"], data["v(ckref)"], half)
     fb = measure.edges(data["time"], data["v(fb)"], half)
     period = float(np.mean(measure.periods(ckv[-12:])))
+    # the period that the calibration measured: CKV edges in the cycle after the CAL edge
+    cal_edge = edges[closedloop.CHECK_CAL_EDGE]
+    cal_ckv = ckv[(ckv > cal_edge) & (ckv < cal_edge + TREF)]
+    cal_period = float(np.mean(measure.periods(cal_ckv)))
 
     def code_at(edge):
         """n and sign as the logic samples them at a reference edge."""
@@ -194,7 +199,7 @@ def transistor_check(ctx, band, fine, thresholds):
 
     # the count: one DCO period measured at the CAL edge, read at the next edge
     n_cal, _ = code_at(edges[closedloop.CHECK_CAL_EDGE + 1])
-    n_expected = int(np.sum(np.asarray(thresholds) <= period))
+    n_expected = int(np.sum(np.asarray(thresholds) <= cal_period))
     count_q = fixed.LUT[n_cal]
 
     # each measurement after the release against the waveform's own REF-to-FB error
@@ -216,10 +221,12 @@ def transistor_check(ctx, band, fine, thresholds):
         if k >= closedloop.CHECK_STEP_EDGE:
             integ, moved = fixed.filter_step(integ, fixed.error_q(n, sign), kp_q, ki_q)
     after_step = [error for k, error, _, _ in codes if k >= closedloop.CHECK_STEP_EDGE]
-    right_way = int(np.sign(moved - fine) == -np.sign(np.mean(after_step)) and moved != fine)
+    # FB late (error > 0) needs a faster DCO, so the code must move with the sign of the error
+    right_way = int(np.sign(moved - fine) == np.sign(np.mean(after_step)) and moved != fine)
 
     run = "ten cycles of the whole analog core on transistors, codes from the bench"
     report("check_ckv_mhz", 1e-6 / period, run)
+    report("check_cal_ckv_mhz", 1e-6 / cal_period, run + ", CKV in the calibration cycle")
     report("check_count_n", n_cal, run)
     report("check_count_expected_n", n_expected, run + ", from the T2D bench thresholds")
     report("check_count_ok", int(abs(n_cal - n_expected) <= 1), run)
