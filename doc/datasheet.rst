@@ -187,4 +187,45 @@ smart L divider and M up to 1023. RODAC keeps its structure and changes the bloc
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The table of results, with the run behind each figure, is in the README and in ``doc/loop.rst``.
+Figures of the blocks at tt from the blocks bench of the same CI run (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+   * - DCO range (MHz)
+     - 135 to 1168
+     - 164 to 1407
+   * - least band overlap (%)
+     - 26.5
+     - 27.7
+   * - α over all bands, worst band
+     - 0.90, 0.83
+     - 0.90, 0.87
+   * - DCO core / CKV buffer power at 600 MHz (mW)
+     - 1.51 / 0.19
+     - 1.14 / 0.20
+   * - T2D first threshold, REF first / FB first (ps)
+     - 49.2 / 31.8
+     - 29.3 / 16.7
+   * - PFD reset pulse (ps)
+     - 711
+     - 533
+   * - divide-by-M restart error, worst (ps)
+     - −1416
+     - −1489
+   * - divide-by-2 duty, nominal (%)
+     - 50.1
+     - 49.6
+   * - shortest CKADC pulse over an L change (ns)
+     - 1.247
+     - 1.250
+
+Known weaknesses: α falls to 0.83 in the middle bands at tt (the plan asks for 0.9), the bias
+current moves −17% and +21% over temperature, the T2D never reads ±0 near zero (it reads ±1 there)
+and loses a stop near zero at ss, and a first timing estimate of the logic (Yosys and ABC onto the
+kit's cells, OpenROAD's repair without placement) gives negative setup slack at the slow Liberty
+corner for the path from the sampled code through the filter to the DAC registers.

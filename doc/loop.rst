@@ -7,7 +7,11 @@ is followed by a comment line that names the run that made it.
 Full transistor loop and the two-run form
 -----------------------------------------
 
-FULL_LOOP_RECORD
+The whole closed loop on transistors (every analog block and the kit buffers at the logic boundary,
+the logic in ``d_cosim``), ``make loop-full`` at tt, was started on 2026-12-20 at a low scheduling
+priority beside the CI run. It had simulated 0.93 µs of the 2 µs run after 48 minutes of CPU and
+was stopped there at the end of the session, so its lock figures were not reached. The measured
+rate gives about 1 hour 45 minutes of CPU for the whole run at one corner, well over 30 minutes.
 
 Bench ``loop`` therefore uses the two-run form at every corner:
 
@@ -40,4 +44,47 @@ Bench ``loop`` therefore uses the two-run form at every corner:
 Results at the typical corner
 -----------------------------
 
-TT_RESULTS
+From ``signoff run signoff/rodac.toml`` in CI on commit 8ca62d9 (2026-12-20), bench ``loop`` at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - lock point
+     - band 6, fine code 260
+     - band search on the DCO transistors
+   * - lock_error_ps
+     - 121.9
+     - settling run
+   * - lock_detected
+     - 1 (LOCK rose at 1.29 µs and held)
+     - settling run
+   * - settling time / overshoot
+     - 146.8 ns / 22.1%
+     - settling run
+   * - settling time / overshoot
+     - 137.3 ns / 24.2%
+     - model at the same corner and code
+   * - settle_error_pct / overshoot_error_pct
+     - 6.5 / 9.7
+     - model against the settling run
+   * - CPU of the settling run
+     - 2,542 s
+     - settling run
+   * - power_mw
+     - 5.93 (analog 4.31, logic 1.62)
+     - ten-cycle transistor check and the logic netlist
+
+In that CI run the ten-cycle check started CAL 10 ns after the start, while the DCO was still
+settling from its operating point (its first periods run near 1 GHz), so it read a count of 16
+against the 19 that the thresholds give at the final 610 MHz, and its power included the start-up.
+The check now lets the DCO settle for six cycles first (commit 32e0f71). Its own run at tt then gave
+a count of 19 against 19 expected (CKV at 612 MHz in the calibration cycle), no code mismatch after
+the release, the fine code moving down after the step as the error asks, and 3.45 mW of analog
+power, so power_mw = 5.07 mW.
+
+At ss the bench stops in the T2D transfer: near zero a stop is lost, the fitted first threshold
+comes out negative and the script exits. At ff the results are in ``signoff/pending`` and the
+closing record of the CI run.

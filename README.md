@@ -34,7 +34,32 @@ REF_IN -> refbuf -> CKREF -----------------------------------+------------------
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/rodac.toml` in CI on commit 8ca62d9 (2026-12-20). Every analog
+figure comes from the schematic (no block is drawn yet); "model" marks the loop model. The closed
+loop runs in the two-run form (`doc/loop.rst`).
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| dco_fmin (MHz) | ≤ 400 | 135.1 | not taken | 163.8 | blocks: DCO tuning |
+| dco_fmax (MHz) | ≥ 800 | 1167.8 | not taken | 1406.7 | blocks: DCO tuning |
+| band_overlap (%) | ≥ 10 | 26.5 | not taken | 27.7 | blocks: DCO tuning |
+| pushing (%/%) | ≤ 0.4 at ss | | not taken | | blocks: DCO pushing |
+| duty_cycle (%) | 48 to 52, 16 samples | 49.9 to 50.3 | | | div2 deck, mismatch |
+| lock_tt (ps) | ≤ 150 | 121.9 | | | loop: settling run |
+| lock_corners (ps) | ≤ 150 | 121.9 | not taken | FF_LOCK | loop: settling run |
+| lock_detect | 1 | 1 | not taken | FF_DETECT | loop: settling run |
+| model_settling (%) | ≤ 20 | 6.5 | not taken | FF_SETTLE | loop: model against settling run |
+| model_overshoot (%) | ≤ 20 | 9.7 | not taken | FF_OVER | loop: model against settling run |
+| power (mW) | ≤ 12 (stretch 8) | 5.93 | | | loop: ten-cycle transistor check plus the logic netlist |
+| logic_reset | 0 | 0 | | | logic: Icarus reset test |
+| bandwidth_ratio, jitter, lock_time | | pending | | | model not built |
+| logic_bench, setup/hold slack, route violations | | pending | | | bench and flow not built |
+
+"Not taken": the T2D transfer fit fails at ss (a stop is lost near zero), which stops the blocks
+and loop benches there before their figures are taken. The DCO alone, benched separately, met its
+rows at ss (110 to 940 MHz, 25.7% overlap, 0.30 %/% pushing). The full loop on transistors needs
+about 1 h 45 min of CPU at one corner, so CI runs the two-run form.
+
 
 Only `SIGNOFF PASS` is signed off. The run above ends `SIGNOFF OPEN`: every figure that is not met
 yet stands in `signoff/pending` with its reason, and CI prints that list.
