@@ -9,7 +9,7 @@ CASES = pathlib.Path(__file__).parent / "cases" / "vcd"
 
 @pytest.fixture(scope="module")
 def traces():
-    return vcd.read_vcd(CASES / "lock.vcd")
+    return vcd.read_vcd(CASES / "lock_trace.txt")
 
 
 def test_times_in_seconds(traces):
@@ -48,7 +48,7 @@ def test_fine_code():
 
 def test_bad_files(tmp_path):
     with pytest.raises(ValueError):
-        vcd.read_vcd(CASES / "garbled.vcd")
+        vcd.read_vcd(CASES / "garbled_trace.txt")
     with pytest.raises(ValueError):
         vcd.read_vcd(tmp_path / "missing.vcd")
     empty = tmp_path / "empty.vcd"
