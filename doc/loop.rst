@@ -9,9 +9,9 @@ Full transistor loop and the two-run form
 
 The whole closed loop on transistors (every analog block and the kit buffers at the logic boundary,
 the logic in ``d_cosim``), ``make loop-full`` at tt, was started on 2026-12-20 at a low scheduling
-priority beside the CI run. It had simulated 0.93 µs of the 2 µs run after 48 minutes of CPU and
+priority beside the CI run. It had simulated 1.10 µs of the 2 µs run after 55 minutes of CPU and
 was stopped there at the end of the session, so its lock figures were not reached. The measured
-rate gives about 1 hour 45 minutes of CPU for the whole run at one corner, well over 30 minutes.
+rate gives about 1 hour 40 minutes of CPU for the whole run at one corner, well over 30 minutes.
 
 Bench ``loop`` therefore uses the two-run form at every corner:
 

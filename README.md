@@ -58,7 +58,7 @@ loop runs in the two-run form (`doc/loop.rst`).
 "Not taken": the T2D transfer fit fails at ss (a stop is lost near zero), which stops the blocks
 and loop benches there before their figures are taken. The DCO alone, benched separately, met its
 rows at ss (110 to 940 MHz, 25.7% overlap, 0.30 %/% pushing). The full loop on transistors needs
-about 1 h 45 min of CPU at one corner, so CI runs the two-run form.
+about 1 h 40 min of CPU at one corner, so CI runs the two-run form.
 
 
 Only `SIGNOFF PASS` is signed off. The run above ends `SIGNOFF OPEN`: every figure that is not met
