@@ -46,10 +46,10 @@ loop runs in the two-run form (`doc/loop.rst`).
 | pushing (%/%) | ≤ 0.4 at ss | | not taken | | blocks: DCO pushing |
 | duty_cycle (%) | 48 to 52, 16 samples | 49.9 to 50.3 | | | div2 deck, mismatch |
 | lock_tt (ps) | ≤ 150 | 121.9 | | | loop: settling run |
-| lock_corners (ps) | ≤ 150 | 121.9 | not taken | FF_LOCK | loop: settling run |
-| lock_detect | 1 | 1 | not taken | FF_DETECT | loop: settling run |
-| model_settling (%) | ≤ 20 | 6.5 | not taken | FF_SETTLE | loop: model against settling run |
-| model_overshoot (%) | ≤ 20 | 9.7 | not taken | FF_OVER | loop: model against settling run |
+| lock_corners (ps) | ≤ 150 | 121.9 | not taken | 123.9 | loop: settling run |
+| lock_detect | 1 | 1 | not taken | 1 | loop: settling run |
+| model_settling (%) | ≤ 20 | 6.5 | not taken | not recorded here | loop: model against settling run |
+| model_overshoot (%) | ≤ 20 | 9.7 | not taken | not recorded here | loop: model against settling run |
 | power (mW) | ≤ 12 (stretch 8) | 5.93 | | | loop: ten-cycle transistor check plus the logic netlist |
 | logic_reset | 0 | 0 | | | logic: Icarus reset test |
 | bandwidth_ratio, jitter, lock_time | | pending | | | model not built |
