@@ -86,5 +86,6 @@ the release, the fine code moving down after the step as the error asks, and 3.4
 power, so power_mw = 5.07 mW.
 
 At ss the bench stops in the T2D transfer: near zero a stop is lost, the fitted first threshold
-comes out negative and the script exits. At ff the results are in ``signoff/pending`` and the
-closing record of the CI run.
+comes out negative and the script exits. At ff the same CI run's settling run gave a lock error of
+123.9 ps with LOCK held from 1.30 µs, 125.4 ns of settling and 23.2% overshoot (band 4, fine code
+671), read from its waveform files with the bench's measurement code.
