@@ -3,9 +3,9 @@ BUILD := build
 RTL_PKG := rtl/rodac_tables_pkg.sv
 RTL := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all rtl lint synth netlists loop loop-full blocks test unit signoff clean
+.PHONY: all rtl lint synth loop loop-full blocks test unit signoff clean
 
-all: rtl netlists lint synth
+all: rtl lint synth
 
 rtl: $(BUILD)/rodac_ctrl.vvp
 
@@ -24,12 +24,6 @@ synth: $(BUILD)/synth/rodac_ctrl.v
 $(BUILD)/synth/rodac_ctrl.v: $(RTL)
 	mkdir -p $(BUILD)/synth
 	yosys -q -l $(BUILD)/synth/yosys.log -p "read_slang $(RTL); synth -top rodac_ctrl; stat; write_verilog -noattr $@"
-
-netlists: circuits/rodac_top.sp
-	$(PYTHON) circuits/gen_dividers.py
-
-circuits/rodac_top.sp: circuits/gen_top.py benches/closedloop.py
-	$(PYTHON) circuits/gen_top.py
 
 loop:
 	$(PYTHON) benches/loop.py loop --corner tt
