@@ -32,7 +32,7 @@ loop-full:
 	$(PYTHON) benches/loop.py loop-full --corner tt
 
 blocks:
-	$(PYTHON) benches/loop.py blocks --corner tt
+	$(PYTHON) benches/blocks.py --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests

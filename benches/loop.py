@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""RODAC benches: blocks (every leaf block and the model) and loop (the closed loop at M = 6)."""
+"""Bench loop: the closed loop at M = 6 in its two-run form, and the whole loop on transistors."""
 
 import argparse
 import math
@@ -257,38 +257,16 @@ def full_loop_bench(ctx):
     report("full_loop_cpu_s", figures["cpu_s"], run)
 
 
-def blocks_bench(ctx):
-    oscillator = dco.figures(ctx)
-    run = "DCO tuning bench (transistors)"
-    for name in ["dco_fmin_mhz", "dco_fmax_mhz", "band_overlap_pct", "pushing_pct"]:
-        report(name, oscillator[name], run)
-    for name, value in oscillator.items():
-        if name not in ("table",) and not name.startswith("f_b") and isinstance(value, (int, float)) \
-                and name not in ("dco_fmin_mhz", "dco_fmax_mhz", "band_overlap_pct", "pushing_pct"):
-            report(f"dco_{name}" if not name.startswith("dco") else name, value, run)
-
-    digitizer = t2d.figures(ctx)
-    for name, value in digitizer.items():
-        if isinstance(value, list):
-            for index, item in enumerate(value, start=1):
-                report(f"{name}_{index}_ps", item * 1e12, "T2D transfer bench (transistors)")
-        else:
-            report(name, value, "T2D transfer bench (transistors)")
-
-    for name, value in dividers.figures(ctx).items():
-        report(name, value, "divider and reference buffer benches (transistors)")
-
-
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["blocks", "loop", "loop-full"])
+    parser.add_argument("bench", choices=["loop", "loop-full"])
     parser.add_argument("--corner", help="run outside signoff at this corner, in build/dev/BENCH/CORNER")
     args = parser.parse_args()
     if args.corner:
         ctx = spice.development_context(args.corner, ROOT / "build" / "dev" / args.bench / args.corner)
     else:
         ctx = spice.signoff_context()
-    {"blocks": blocks_bench, "loop": loop_bench, "loop-full": full_loop_bench}[args.bench](ctx)
+    {"loop": loop_bench, "loop-full": full_loop_bench}[args.bench](ctx)
 
 
 if __name__ == "__main__":
