@@ -21,6 +21,15 @@ CORNERS = {
     "ff": ("ff", 1.89, -40, "low", "low", "low", "low"),
 }
 
+# crossings run once outside CI: slow and cold, fast and hot at low supply, passives against transistors
+CROSSINGS = {
+    "ss_cold": ("ss", 1.71, -40, "high", "high", "high", "high"),
+    "ff_hot": ("ff", 1.71, 125, "low", "low", "low", "low"),
+    "tt_rc_high": ("tt", 1.80, 27, "high", "high", "high", "high"),
+    "tt_rc_low": ("tt", 1.80, 27, "low", "low", "low", "low"),
+}
+CORNERS.update(CROSSINGS)
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 
