@@ -6,17 +6,42 @@ STAGES = 31
 LINEAR_STAGES = 8
 RATIO = 1.14
 
-KN = 44564            # 0.085 * 2**19
-KI_RATIO_Q10 = 983    # Ki / Kp = 0.03, KI_q = Ki * 2**13
-KP_DEF = 239
+# loop gains
+KN = round(0.076 * 2**19)     # nominal G * Kp
+KI_RATIO_Q10 = 983            # Ki / Kp = 0.03, KI_q = Ki * 2**13
+DEFAULT_LOOP_GAIN = 0.0455    # G in d0 per fine lsb at which the default gains are half the nominal
+KP_DEF = round(KN / (2 * DEFAULT_LOOP_GAIN * 2**11))
 FINE_MAX = 1023
 INTEG_MAX = FINE_MAX * 2**16 + 2**16 - 1
+
+# samples from a reference edge to the first FB edge that carries its correction
+LATENCY = 4
+
+# dither, in LUT units (q.3 of d0)
+DITHER_SEQUENCE = (0, 2, 1, 3)
+DITHER_STEP_Q = 2
+
+# lock and loss of lock
 LOCK_CODE = 2
 LOCK_CYCLES = 64
 LOL_CYCLES = 8
 RAIL_CYCLES = 16
-PHASE_CYCLES = 32     # samples after closing from a preset code with the integral path frozen
+PHASE_CYCLES = 32             # samples after closing from a preset code with the integral path frozen
 
+# sequence, in reference cycles
+SETTLE_CYCLES = 100
+ACQUIRE_CYCLES = 1000
+CAL_CYCLES = 4
+
+# band search
+SEARCH_CODE = 118
+FINE_TRIALS = (512, 256, 768)
+CONFIRM_CODES = (40, 983)
+TRIAL_PREPARE = 4             # cycles with RESTART high and the trial codes on the DAC
+TRIAL_SAMPLES = 32
+VOTE_SAMPLES = 9
+
+# DCO gain tables: band current in fine lsb, and alpha_M in q0.8 by M - 4
 XB = [round(1416.5 + 786.9 * band) for band in range(16)]
 ALPHA_Q = [243] * 5
 
@@ -38,6 +63,9 @@ def bin_centre(n):
 
 LUT = [math.floor(8 * bin_centre(n) + 0.5) for n in range(STAGES + 1)]
 
+# acquisition window: codes up to LOCK_CODE with any dither step
+ACQUIRE_LIMIT = LUT[LOCK_CODE] + DITHER_STEP_Q * max(DITHER_SEQUENCE)
+
 
 def stages_passed(interval, ratio=RATIO):
     """Thermometer count n of an interval given in d0 units."""
@@ -47,8 +75,19 @@ def stages_passed(interval, ratio=RATIO):
     return n
 
 
-def error_q(n, sign):
-    return LUT[n] if sign else -LUT[n]
+def dither(k):
+    """DIT on the k-th reference edge after the dither starts."""
+    return DITHER_SEQUENCE[k % len(DITHER_SEQUENCE)]
+
+
+def error_q(n, sign, dit=0):
+    """Signed error of a sample, in LUT units.
+
+    sign set means REF first (FB late, DCO slow), and the error is FB minus REF. The dither
+    delays the PFD's reference input by dit * d0/4, which lowers the measured error by
+    DITHER_STEP_Q * dit, so that much is added back.
+    """
+    return (LUT[n] if sign else -LUT[n]) + DITHER_STEP_Q * dit
 
 
 def gains(band, fine, m, count_q):
@@ -76,5 +115,14 @@ def filter_step(integ, e_q, kp_q, ki_q, frozen=False):
     return integ, fine
 
 
+def lock_window(e_q, m=None, count_q=None):
+    """True when a sample counts towards lock: |e| <= M * count / 80, or before
+    normalization (count_q None) |e| <= ACQUIRE_LIMIT."""
+    if count_q is None:
+        return abs(e_q) <= ACQUIRE_LIMIT
+    return 80 * abs(e_q) <= m * count_q
+
+
 def lol_threshold(m, count_q):
+    """Loss of lock when |e| reaches this, an eighth of the reference period."""
     return (m * count_q) >> 3

@@ -14,6 +14,7 @@ PACKAGE = "rodac_tables_pkg"
 OUTPUT = ROOT / "rtl" / f"{PACKAGE}.sv"
 
 LUT_WIDTH = 11
+ERROR_WIDTH = LUT_WIDTH + 1
 XB_WIDTH = 15
 ALPHA_WIDTH = 8
 GAIN_WIDTH = 16
@@ -49,6 +50,13 @@ def render():
     alpha_m = [alpha * (index + 4) for index, alpha in enumerate(fixed.ALPHA_Q)]
     check_width("ALPHA_Q * M", alpha_m, ALPHA_M_WIDTH)
     check_width("INTEG_MAX", [fixed.INTEG_MAX], 26)
+    largest_error = max(fixed.LUT) + fixed.DITHER_STEP_Q * max(fixed.DITHER_SEQUENCE)
+    check_width("error", [largest_error], ERROR_WIDTH - 1)
+    check_width("ACQUIRE_LIMIT", [fixed.ACQUIRE_LIMIT], LUT_WIDTH)
+    if tuple(fixed.FINE_TRIALS) != (512, 256, 768):
+        raise ValueError("the fine trials must split the code range in quarters")
+    if sorted(fixed.DITHER_SEQUENCE) != [0, 1, 2, 3]:
+        raise ValueError("the dither sequence must visit each of the four steps once")
     if len(fixed.LUT) != 32 or len(fixed.XB) != 16 or len(fixed.ALPHA_Q) != 5:
         raise ValueError("table lengths do not match the RTL ports")
 
@@ -58,6 +66,7 @@ def render():
         f"package {PACKAGE};",
         "",
         f"  localparam int LUT_WIDTH = {LUT_WIDTH};",
+        f"  localparam int ERROR_WIDTH = {ERROR_WIDTH};",
         f"  localparam int XB_WIDTH = {XB_WIDTH};",
         f"  localparam int ALPHA_WIDTH = {ALPHA_WIDTH};",
         f"  localparam int GAIN_WIDTH = {GAIN_WIDTH};",
@@ -69,14 +78,30 @@ def render():
         f"  localparam logic [9:0] KI_RATIO_Q10 = 10'd{fixed.KI_RATIO_Q10};",
         f"  localparam logic [9:0] FINE_MAX = 10'd{fixed.FINE_MAX};",
         f"  localparam logic [25:0] INTEG_MAX = 26'd{fixed.INTEG_MAX};",
-        f"  localparam logic [4:0] LOCK_CODE = 5'd{fixed.LOCK_CODE};",
+        f"  localparam logic [LUT_WIDTH-1:0] ACQUIRE_LIMIT = {LUT_WIDTH}'d{fixed.ACQUIRE_LIMIT};",
+        f"  localparam int DITHER_STEP_Q = {fixed.DITHER_STEP_Q};",
         f"  localparam int LOCK_CYCLES = {fixed.LOCK_CYCLES};",
         f"  localparam int LOL_CYCLES = {fixed.LOL_CYCLES};",
         f"  localparam int RAIL_CYCLES = {fixed.RAIL_CYCLES};",
         f"  localparam int PHASE_CYCLES = {PHASE_CYCLES};",
+        f"  localparam int SETTLE_CYCLES = {fixed.SETTLE_CYCLES};",
+        f"  localparam int ACQUIRE_CYCLES = {fixed.ACQUIRE_CYCLES};",
+        f"  localparam int CAL_CYCLES = {fixed.CAL_CYCLES};",
+        "",
+        f"  localparam logic [9:0] SEARCH_CODE = 10'd{fixed.SEARCH_CODE};",
+        f"  localparam logic [9:0] FINE_HALF_CODE = 10'd{fixed.FINE_TRIALS[0]};",
+        f"  localparam logic [9:0] FINE_LOW_CODE = 10'd{fixed.FINE_TRIALS[1]};",
+        f"  localparam logic [9:0] FINE_HIGH_CODE = 10'd{fixed.FINE_TRIALS[2]};",
+        f"  localparam logic [9:0] CONFIRM_LOW_CODE = 10'd{fixed.CONFIRM_CODES[0]};",
+        f"  localparam logic [9:0] CONFIRM_HIGH_CODE = 10'd{fixed.CONFIRM_CODES[1]};",
+        f"  localparam int TRIAL_PREPARE = {fixed.TRIAL_PREPARE};",
+        f"  localparam int TRIAL_SAMPLES = {fixed.TRIAL_SAMPLES};",
+        f"  localparam int VOTE_SAMPLES = {fixed.VOTE_SAMPLES};",
         "",
     ]
     lines += case_function("lut", 5, LUT_WIDTH, fixed.LUT, "t2d code magnitude, q.3")
+    lines.append("")
+    lines += case_function("dither", 2, 2, list(fixed.DITHER_SEQUENCE), "dither step by sequence position")
     lines.append("")
     lines += case_function("xb", 4, XB_WIDTH, fixed.XB, "band current in fine lsb")
     lines.append("")

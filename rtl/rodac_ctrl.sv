@@ -17,19 +17,25 @@ module rodac_ctrl
   output logic [1:0]  l_sel,
   output logic        adc_en,
   output logic        lock,
+  output logic [1:0]  dit,
   output logic [7:0]  reg_rdata
 );
 
   logic                  rst_sync_n;
 
-  logic [30:0]           therm_q;
-  logic                  sign_q;
-  logic [4:0]            code;
-  logic [LUT_WIDTH-1:0]  error_magnitude;
+  logic                          sample_sign;
+  logic                          sample_live;
+  logic [LUT_WIDTH-1:0]          sample_magnitude;
+  logic signed [ERROR_WIDTH-1:0] error;
+  logic                          error_live;
+  logic                          error_tag;
+  logic [1:0]                    dit_used;
+  logic                          dither_active;
 
   logic                  enable;
   logic                  auto_relock;
   logic                  hold;
+  logic                  dither_off;
   logic                  relock;
   logic [1:0]            l_request;
   logic [3:0]            preset_band;
@@ -38,7 +44,10 @@ module rodac_ctrl
   logic                  preset_mode;
 
   logic                  search_start;
+  logic                  search_neighbour;
   logic                  search_done;
+  logic                  search_fail;
+  logic                  search_restart;
   logic [3:0]            search_band;
   logic [9:0]            search_fine;
 
@@ -53,8 +62,10 @@ module rodac_ctrl
 
   logic                  lock_hit;
   logic                  lol_hit;
+  logic                  rail_hit;
   logic                  lock_clear;
   logic                  sample_valid;
+  logic                  normalized;
 
   logic                  filter_update;
   logic                  filter_freeze;
@@ -76,24 +87,30 @@ module rodac_ctrl
     .rst_sync_n (rst_sync_n)
   );
 
-  // t2d code of the previous reference edge
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
-      therm_q <= '0;
-      sign_q <= 1'b0;
-    end else begin
-      therm_q <= therm;
-      sign_q <= sign;
-    end
-
-  rodac_encoder encoder (
-    .therm (therm_q),
-    .code  (code)
+  // sample k is registered at edge k+1 and its error at k+2, and the dac
+  // moves at k+3, so FB edge k+4 is the first to carry the correction
+  rodac_error error_stage (
+    .clk              (clk),
+    .rst_n            (rst_sync_n),
+    .therm            (therm),
+    .sign             (sign),
+    .restart          (restart),
+    .cal              (cal),
+    .dit_used         (dit_used),
+    .sample_sign      (sample_sign),
+    .sample_live      (sample_live),
+    .sample_magnitude (sample_magnitude),
+    .error            (error),
+    .error_live       (error_live),
+    .error_tag        (error_tag)
   );
 
-  rodac_lut table_lookup (
-    .code      (code),
-    .magnitude (error_magnitude)
+  rodac_dither dither_sequence (
+    .clk      (clk),
+    .rst_n    (rst_sync_n),
+    .active   (dither_active && !dither_off),
+    .dit      (dit),
+    .dit_used (dit_used)
   );
 
   rodac_regs regs (
@@ -114,6 +131,7 @@ module rodac_ctrl
     .enable      (enable),
     .auto_relock (auto_relock),
     .hold        (hold),
+    .dither_off  (dither_off),
     .relock      (relock),
     .m_sel       (m_sel),
     .l_request   (l_request),
@@ -135,18 +153,25 @@ module rodac_ctrl
     .preset_band      (preset_band),
     .preset_fine      (preset_fine),
     .search_start     (search_start),
+    .search_neighbour (search_neighbour),
     .search_done      (search_done),
+    .search_fail      (search_fail),
     .search_band      (search_band),
     .search_fine      (search_fine),
+    .search_restart   (search_restart),
     .count_take       (count_take),
     .gain_default     (gain_default),
     .gain_start       (gain_start),
     .gain_done        (gain_done),
     .gain_fail        (gain_fail),
+    .error_live       (error_live),
+    .error_tag        (error_tag),
     .lock_hit         (lock_hit),
     .lol_hit          (lol_hit),
+    .rail_hit         (rail_hit),
     .lock_clear       (lock_clear),
     .sample_valid     (sample_valid),
+    .normalized       (normalized),
     .fine             (fine),
     .filter_update    (filter_update),
     .filter_freeze    (filter_freeze),
@@ -157,6 +182,7 @@ module rodac_ctrl
     .band_next        (band_next),
     .restart          (restart),
     .cal              (cal),
+    .dither_active    (dither_active),
     .locked           (lock),
     .locked_next      (locked_next),
     .cal_fail         (cal_fail),
@@ -164,13 +190,18 @@ module rodac_ctrl
   );
 
   rodac_search search (
-    .clk         (clk),
-    .rst_n       (rst_sync_n),
-    .start       (search_start),
-    .preset_band (preset_band),
-    .band        (search_band),
-    .fine        (search_fine),
-    .done        (search_done)
+    .clk          (clk),
+    .rst_n        (rst_sync_n),
+    .start        (search_start),
+    .neighbour    (search_neighbour),
+    .neighbour_up (fine[9]),
+    .sample       (sample_live),
+    .sample_sign  (sample_sign),
+    .band         (search_band),
+    .fine         (search_fine),
+    .restart      (search_restart),
+    .done         (search_done),
+    .fail         (search_fail)
   );
 
   rodac_gain gain (
@@ -178,7 +209,7 @@ module rodac_ctrl
     .rst_n       (rst_sync_n),
     .use_default (gain_default),
     .count_load  (count_take),
-    .count_in    (error_magnitude),
+    .count_in    (sample_magnitude),
     .start       (gain_start),
     .band        (band),
     .fine        (fine),
@@ -191,33 +222,33 @@ module rodac_ctrl
   );
 
   rodac_filter filter (
-    .clk             (clk),
-    .rst_n           (rst_sync_n),
-    .update          (filter_update),
-    .freeze          (filter_freeze),
-    .load            (filter_load),
-    .load_fine       (filter_load_fine),
-    .error_sign      (sign_q),
-    .error_magnitude (error_magnitude),
-    .kp              (kp),
-    .ki              (ki),
-    .fine            (fine),
-    .fine_next       (fine_next)
+    .clk       (clk),
+    .rst_n     (rst_sync_n),
+    .update    (filter_update),
+    .freeze    (filter_freeze),
+    .load      (filter_load),
+    .load_fine (filter_load_fine),
+    .error     (error),
+    .kp        (kp),
+    .ki        (ki),
+    .fine      (fine),
+    .fine_next (fine_next)
   );
 
   rodac_lock lock_detect (
-    .clk             (clk),
-    .rst_n           (rst_sync_n),
-    .clear           (lock_clear),
-    .sample          (sample_valid),
-    .armed           (lock),
-    .code            (code),
-    .error_magnitude (error_magnitude),
-    .fine            (fine),
-    .m_sel           (m_sel),
-    .count           (count),
-    .lock_hit        (lock_hit),
-    .lol_hit         (lol_hit)
+    .clk        (clk),
+    .rst_n      (rst_sync_n),
+    .clear      (lock_clear),
+    .sample     (sample_valid),
+    .armed      (lock),
+    .normalized (normalized),
+    .error      (error),
+    .fine       (fine),
+    .m_sel      (m_sel),
+    .count      (count),
+    .lock_hit   (lock_hit),
+    .lol_hit    (lol_hit),
+    .rail_hit   (rail_hit)
   );
 
   rodac_dac dac (

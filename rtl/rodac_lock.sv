@@ -1,43 +1,50 @@
 module rodac_lock
   import rodac_tables_pkg::*;
 (
-  input  logic                 clk,
-  input  logic                 rst_n,
-  input  logic                 clear,
-  input  logic                 sample,
-  input  logic                 armed,
-  input  logic [4:0]           code,
-  input  logic [LUT_WIDTH-1:0] error_magnitude,
-  input  logic [9:0]           fine,
-  input  logic [2:0]           m_sel,
-  input  logic [LUT_WIDTH-1:0] count,
-  output logic                 lock_hit,
-  output logic                 lol_hit
+  input  logic                          clk,
+  input  logic                          rst_n,
+  input  logic                          clear,
+  input  logic                          sample,
+  input  logic                          armed,
+  input  logic                          normalized,
+  input  logic signed [ERROR_WIDTH-1:0] error,
+  input  logic [9:0]                    fine,
+  input  logic [2:0]                    m_sel,
+  input  logic [LUT_WIDTH-1:0]          count,
+  output logic                          lock_hit,
+  output logic                          lol_hit,
+  output logic                          rail_hit
 );
 
   logic [6:0]           good_run;
   logic [3:0]           large_run;
   logic [4:0]           rail_run;
   logic [3:0]           m;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [LUT_WIDTH+3:0] threshold_product;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic [LUT_WIDTH:0]   threshold;
+  logic [LUT_WIDTH+3:0] span;
+  logic [LUT_WIDTH-1:0] magnitude;
+  logic [LUT_WIDTH+6:0] scaled;
   logic                 small_error;
   logic                 large_error;
   logic                 at_rail;
 
-  // an eighth of the reference period in q.3
+  // m * count is the reference period in q.3, registered because both are static
   assign m = {1'b0, m_sel} + 4'd4;
-  assign threshold_product = m * count;
-  assign threshold = threshold_product[LUT_WIDTH+3:3];
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      span <= '0;
+    else
+      span <= m * count;
 
-  assign small_error = code <= LOCK_CODE;
-  assign large_error = {1'b0, error_magnitude} >= threshold;
+  // |e| <= span / 80 taken as 80 |e| <= span; before normalization a fixed window
+  assign magnitude = error[ERROR_WIDTH-1] ? LUT_WIDTH'(-error) : LUT_WIDTH'(error);
+  assign scaled = {magnitude, 6'd0} + {2'd0, magnitude, 4'd0};
+  assign small_error = normalized ? scaled <= {3'd0, span} : magnitude <= ACQUIRE_LIMIT;
+  assign large_error = {4'd0, magnitude} >= {3'd0, span[LUT_WIDTH+3:3]};
   assign at_rail = fine == 10'd0 || fine == FINE_MAX;
 
   assign lock_hit = good_run == 7'(LOCK_CYCLES);
-  assign lol_hit = armed && (large_run == 4'(LOL_CYCLES) || rail_run == 5'(RAIL_CYCLES));
+  assign rail_hit = rail_run == 5'(RAIL_CYCLES);
+  assign lol_hit = armed && (large_run == 4'(LOL_CYCLES) || rail_hit);
 
   // lock, counted in samples
   always_ff @(posedge clk or negedge rst_n)
@@ -52,25 +59,26 @@ module rodac_lock
         good_run <= good_run + 7'd1;
     end
 
-  // loss of lock, large error in samples and rail in cycles
+  // loss of lock, large error in samples while locked
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+    if (!rst_n)
       large_run <= '0;
-      rail_run <= '0;
-    end else if (clear || !armed) begin
+    else if (clear || !armed)
       large_run <= '0;
-      rail_run <= '0;
-    end else begin
-      if (sample) begin
-        if (!large_error)
-          large_run <= '0;
-        else if (large_run != 4'(LOL_CYCLES))
-          large_run <= large_run + 4'd1;
-      end
-      if (!at_rail)
-        rail_run <= '0;
-      else if (rail_run != 5'(RAIL_CYCLES))
-        rail_run <= rail_run + 5'd1;
+    else if (sample) begin
+      if (!large_error)
+        large_run <= '0;
+      else if (large_run != 4'(LOL_CYCLES))
+        large_run <= large_run + 4'd1;
     end
+
+  // fine code at a rail, in cycles
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      rail_run <= '0;
+    else if (clear || !at_rail)
+      rail_run <= '0;
+    else if (!rail_hit)
+      rail_run <= rail_run + 5'd1;
 
 endmodule

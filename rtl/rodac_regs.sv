@@ -22,6 +22,7 @@ module rodac_regs (
   output logic        enable,
   output logic        auto_relock,
   output logic        hold,
+  output logic        dither_off,
   output logic        relock,
   output logic [2:0]  m_sel,
   output logic [1:0]  l_request,
@@ -67,6 +68,7 @@ module rodac_regs (
       enable <= 1'b0;
       auto_relock <= 1'b0;
       hold <= 1'b0;
+      dither_off <= 1'b0;
       m_sel <= 3'd2;
       l_request <= 2'd0;
       preset_band <= 4'd8;
@@ -80,6 +82,7 @@ module rodac_regs (
         enable <= reg_wdata[0];
         auto_relock <= reg_wdata[1];
         hold <= reg_wdata[3];
+        dither_off <= reg_wdata[4];
       end
 
       if (write_div) begin
@@ -118,7 +121,7 @@ module rodac_regs (
 
   always_comb
     case (reg_addr)
-      CTRL:    read_value = {4'd0, hold, 1'b0, auto_relock, enable};
+      CTRL:    read_value = {3'd0, dither_off, hold, 1'b0, auto_relock, enable};
       DIV:     read_value = {2'd0, l_request, m};
       STATUS:  read_value = {1'b0, div_err, cal_fail, lol, locked, state};
       BAND:    read_value = {4'd0, band};

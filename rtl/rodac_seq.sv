@@ -1,5 +1,5 @@
 module rodac_seq
-  import rodac_tables_pkg::PHASE_CYCLES;
+  import rodac_tables_pkg::*;
 (
   input  logic       clk,
   input  logic       rst_n,
@@ -16,9 +16,12 @@ module rodac_seq
 
   // band search
   output logic       search_start,
+  output logic       search_neighbour,
   input  logic       search_done,
+  input  logic       search_fail,
   input  logic [3:0] search_band,
   input  logic [9:0] search_fine,
+  input  logic       search_restart,
 
   // normalization
   output logic       count_take,
@@ -27,11 +30,17 @@ module rodac_seq
   input  logic       gain_done,
   input  logic       gain_fail,
 
+  // samples leaving the error stage
+  input  logic       error_live,
+  input  logic       error_tag,
+
   // lock detection
   input  logic       lock_hit,
   input  logic       lol_hit,
+  input  logic       rail_hit,
   output logic       lock_clear,
   output logic       sample_valid,
+  output logic       normalized,
 
   // filter
   input  logic [9:0] fine,
@@ -46,6 +55,7 @@ module rodac_seq
   output logic [3:0] band_next,
   output logic       restart,
   output logic       cal,
+  output logic       dither_active,
   output logic       locked,
   output logic       locked_next,
   output logic       cal_fail,
@@ -60,19 +70,16 @@ module rodac_seq
   localparam logic [2:0] LOCKED = 3'd5;
   localparam logic [2:0] FAIL = 3'd6;
 
-  localparam logic [6:0] SETTLE_LAST = 7'd99;
-  localparam logic [6:0] PRESET_SETTLE_LAST = 7'd3;
+  localparam logic [9:0] SETTLE_LAST = 10'(SETTLE_CYCLES - 1);
+  localparam logic [9:0] PRESET_SETTLE_LAST = 10'd3;
+  localparam logic [9:0] ACQUIRE_LAST = 10'(ACQUIRE_CYCLES - 1);
 
-  // normalization timing in cycles after entry: cal high for 0 to 3, the last
-  // calibration sample sits in the input register in cycle 5
-  localparam logic [6:0] CAL_LAST = 7'd3;
-  localparam logic [6:0] COUNT_CYCLE = 7'd5;
-  localparam logic [6:0] DIVIDE_CYCLE = 7'd6;
-
-  // the phase detector is held in reset while restart is high, and restart
-  // still is at the release edge, so the samples of that edge and the one
-  // before it are dropped
-  localparam logic [1:0] RELEASE_SKIP = 2'd2;
+  // normalization timing in cycles after entry: cal is high after edges 0 to
+  // CAL_CYCLES - 1, and the count is taken from the second cal sample, whose
+  // neighbours are cal samples too
+  localparam logic [9:0] CAL_LAST = 10'(CAL_CYCLES - 1);
+  localparam logic [9:0] COUNT_CYCLE = 10'd3;
+  localparam logic [9:0] DIVIDE_CYCLE = 10'd4;
 
   // integral path frozen for the first samples after closing the loop from
   // the presets, so the phase step from the divider restart does not charge
@@ -80,34 +87,33 @@ module rodac_seq
   localparam int ALIGN_WIDTH = $clog2(PHASE_CYCLES + 1);
   localparam logic [ALIGN_WIDTH-1:0] ALIGN_START = ALIGN_WIDTH'(PHASE_CYCLES);
 
-  logic [2:0] state_next;
-  logic [6:0] timer;
-  logic [6:0] timer_next;
-  logic [1:0] skip;
-  logic [1:0] skip_next;
+  logic [2:0]             state_next;
+  logic [9:0]             timer;
+  logic [9:0]             timer_next;
   logic [ALIGN_WIDTH-1:0] align;
   logic [ALIGN_WIDTH-1:0] align_next;
-  logic       preset_path;
-  logic       preset_path_next;
-  logic       restart_next;
-  logic       cal_next;
-  logic       cal_fail_next;
-  logic       relock_now;
+  logic                   preset_path;
+  logic                   preset_path_next;
+  logic                   restart_next;
+  logic                   cal_next;
+  logic                   cal_fail_next;
+  logic                   relock_now;
 
-  assign sample_valid = (state == ACQUIRE || state == LOCKED) && skip == 2'd0;
+  assign sample_valid = error_live && !error_tag && (state == ACQUIRE || state == LOCKED);
+  assign normalized = state == LOCKED;
   assign filter_update = sample_valid && !hold && !open_loop;
   assign filter_freeze = align != '0;
   assign gain_default = state != NORMALIZE && state != LOCKED;
   assign count_take = state == NORMALIZE && timer == COUNT_CYCLE;
   assign gain_start = state == NORMALIZE && timer == DIVIDE_CYCLE;
+  assign dither_active = state == ACQUIRE || state == NORMALIZE || state == LOCKED;
 
   assign relock_now = (relock && state != IDLE && state != SETTLE)
                    || (state == LOCKED && locked && lol_hit && auto_relock);
 
   always_comb begin
     state_next = state;
-    timer_next = timer == 7'h7f ? timer : timer + 7'd1;
-    skip_next = skip == 2'd0 ? skip : skip - 2'd1;
+    timer_next = timer == 10'h3ff ? timer : timer + 10'd1;
     align_next = align != '0 && sample_valid ? align - 1'b1 : align;
     preset_path_next = preset_path;
     restart_next = restart;
@@ -118,6 +124,7 @@ module rodac_seq
     filter_load = 1'b0;
     filter_load_fine = fine;
     search_start = 1'b0;
+    search_neighbour = 1'b0;
     lock_clear = 1'b0;
     lol_event = 1'b0;
 
@@ -151,19 +158,30 @@ module rodac_seq
         band_next = search_band;
         filter_load = 1'b1;
         filter_load_fine = search_fine;
-        if (search_done) begin
+        restart_next = search_restart;
+        if (search_fail) begin
+          state_next = FAIL;
+          cal_fail_next = 1'b1;
+          restart_next = 1'b1;
+        end else if (search_done) begin
           state_next = ACQUIRE;
+          timer_next = '0;
           restart_next = 1'b0;
-          skip_next = RELEASE_SKIP;
           lock_clear = 1'b1;
         end
       end
 
+      // a time-out or a rail moves to the neighbour band in the direction of the code
       ACQUIRE:
         if (lock_hit) begin
           state_next = NORMALIZE;
           timer_next = '0;
           cal_next = 1'b1;
+          lock_clear = 1'b1;
+        end else if (timer == ACQUIRE_LAST || rail_hit) begin
+          state_next = SEARCH;
+          search_neighbour = 1'b1;
+          restart_next = 1'b1;
           lock_clear = 1'b1;
         end
 
@@ -179,7 +197,6 @@ module rodac_seq
             lock_clear = 1'b1;
             if (preset_path) begin
               restart_next = 1'b0;
-              skip_next = RELEASE_SKIP;
               align_next = ALIGN_START;
               filter_load = 1'b1;
             end
@@ -204,10 +221,10 @@ module rodac_seq
       cal_next = 1'b0;
       locked_next = 1'b0;
       cal_fail_next = 1'b0;
-      skip_next = '0;
       align_next = '0;
       timer_next = '0;
       lock_clear = 1'b1;
+      search_neighbour = 1'b0;
       preset_path_next = preset_mode;
       filter_load = 1'b0;
       if (preset_mode) begin
@@ -233,9 +250,9 @@ module rodac_seq
       restart_next = 1'b1;
       cal_next = 1'b0;
       locked_next = 1'b0;
-      skip_next = '0;
       align_next = '0;
       search_start = 1'b0;
+      search_neighbour = 1'b0;
     end
   end
 
@@ -243,7 +260,6 @@ module rodac_seq
     if (!rst_n) begin
       state <= IDLE;
       timer <= '0;
-      skip <= '0;
       align <= '0;
       preset_path <= 1'b0;
       band <= '0;
@@ -254,7 +270,6 @@ module rodac_seq
     end else begin
       state <= state_next;
       timer <= timer_next;
-      skip <= skip_next;
       align <= align_next;
       preset_path <= preset_path_next;
       band <= band_next;

@@ -2,22 +2,37 @@
 package rodac_tables_pkg;
 
   localparam int LUT_WIDTH = 11;
+  localparam int ERROR_WIDTH = 12;
   localparam int XB_WIDTH = 15;
   localparam int ALPHA_WIDTH = 8;
   localparam int GAIN_WIDTH = 16;
   localparam int ALPHA_M_WIDTH = ALPHA_WIDTH + 4;
 
-  localparam logic [GAIN_WIDTH-1:0] KN = 16'd44564;
-  localparam logic [GAIN_WIDTH-1:0] KP_DEF = 16'd239;
-  localparam logic [GAIN_WIDTH-1:0] KI_DEF = 16'd229;
+  localparam logic [GAIN_WIDTH-1:0] KN = 16'd39846;
+  localparam logic [GAIN_WIDTH-1:0] KP_DEF = 16'd214;
+  localparam logic [GAIN_WIDTH-1:0] KI_DEF = 16'd205;
   localparam logic [9:0] KI_RATIO_Q10 = 10'd983;
   localparam logic [9:0] FINE_MAX = 10'd1023;
   localparam logic [25:0] INTEG_MAX = 26'd67108863;
-  localparam logic [4:0] LOCK_CODE = 5'd2;
+  localparam logic [LUT_WIDTH-1:0] ACQUIRE_LIMIT = 11'd26;
+  localparam int DITHER_STEP_Q = 2;
   localparam int LOCK_CYCLES = 64;
   localparam int LOL_CYCLES = 8;
   localparam int RAIL_CYCLES = 16;
   localparam int PHASE_CYCLES = 32;
+  localparam int SETTLE_CYCLES = 100;
+  localparam int ACQUIRE_CYCLES = 1000;
+  localparam int CAL_CYCLES = 4;
+
+  localparam logic [9:0] SEARCH_CODE = 10'd118;
+  localparam logic [9:0] FINE_HALF_CODE = 10'd512;
+  localparam logic [9:0] FINE_LOW_CODE = 10'd256;
+  localparam logic [9:0] FINE_HIGH_CODE = 10'd768;
+  localparam logic [9:0] CONFIRM_LOW_CODE = 10'd40;
+  localparam logic [9:0] CONFIRM_HIGH_CODE = 10'd983;
+  localparam int TRIAL_PREPARE = 4;
+  localparam int TRIAL_SAMPLES = 32;
+  localparam int VOTE_SAMPLES = 9;
 
   // t2d code magnitude, q.3
   function automatic logic [10:0] lut(input logic [4:0] index);
@@ -54,6 +69,16 @@ package rodac_tables_pkg;
       5'd29: lut = 11'd1089;
       5'd30: lut = 11'd1241;
       5'd31: lut = 11'd1325;
+    endcase
+  endfunction
+
+  // dither step by sequence position
+  function automatic logic [1:0] dither(input logic [1:0] index);
+    case (index)
+      2'd0: dither = 2'd0;
+      2'd1: dither = 2'd2;
+      2'd2: dither = 2'd1;
+      2'd3: dither = 2'd3;
     endcase
   endfunction
 
