@@ -13,6 +13,8 @@ T_REF = 1 / F_REF
 BANDS = 16
 TABLE_CODES = np.array([0, 118, 512, 905, 1023])
 DEFAULT_POLE = 30e6
+DEFAULT_PFD_RESET = 0.7e-9
+LATENCY = fixed.LATENCY
 NEWTON_STEPS = 30
 
 
@@ -36,6 +38,9 @@ class Corner:
     pole_hz: DCO current-node pole.
     restart_error: first FB edge after RESTART minus the REF edge it is due at, in seconds,
     either one value or a dict from M to value.
+    dither_steps: delay of the PFD's reference edge for DIT = 0, 1, 2, 3, in seconds; k/4 of the
+    stage delay when not given, as the dither's replica of the linear stage gives.
+    pfd_reset: PFD reset time; a REF edge that falls inside it is lost.
     """
 
     table: object
@@ -46,6 +51,8 @@ class Corner:
     pole_hz: float = DEFAULT_POLE
     restart_error: object = 0.0
     name: str = ""
+    dither_steps: object = None
+    pfd_reset: float = DEFAULT_PFD_RESET
     _table: np.ndarray = field(init=False, repr=False, compare=False)
     _thresholds: np.ndarray = field(init=False, repr=False, compare=False)
 
@@ -85,8 +92,19 @@ class Corner:
         if isinstance(self.restart_error, dict):
             self.restart_error = {int(m): float(value) for m, value in self.restart_error.items()}
 
-        if not self.pole_hz or self.pole_hz <= 0:
+        if not self.pole_hz or not self.pole_hz > 0 or math.isinf(self.pole_hz):
             raise ValueError("DCO pole must be a positive frequency")
+
+        if self.dither_steps is None:
+            self.dither_steps = [k * self.stage_delay / 4 for k in range(4)]
+        steps = np.asarray(self.dither_steps, dtype=float)
+        if steps.shape != (4,) or not np.all(np.isfinite(steps)) or steps[0] < 0 \
+                or np.any(np.diff(steps) <= 0):
+            raise ValueError("dither needs four delays, not negative and rising with DIT")
+        self.dither_steps = steps
+
+        if not 0 < self.pfd_reset < T_REF / 2:
+            raise ValueError(f"PFD reset time {self.pfd_reset} s is out of range")
 
     @property
     def dco_table(self):
@@ -95,6 +113,15 @@ class Corner:
     @property
     def t2d_thresholds(self):
         return self._thresholds
+
+    @property
+    def stage_delay(self):
+        """Delay of one linear stage (d0 of the LUT), from the spacing of the REF-first thresholds.
+
+        It differs from the first threshold t1 by the detector's offset.
+        """
+        linear = self._thresholds[:fixed.LINEAR_STAGES]
+        return float((linear[-1] - linear[0]) / (fixed.LINEAR_STAGES - 1))
 
     def restart(self, m):
         if isinstance(self.restart_error, dict):
@@ -141,6 +168,7 @@ class Trace(NamedTuple):
     fb: np.ndarray
     count_q: int
     gains: tuple
+    dither: np.ndarray
 
 
 class _Dco:
@@ -182,25 +210,31 @@ class _Dco:
 
 
 def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
-             initial_phase=0.0, gains=None, preset=True, frozen=0):
+             initial_phase=0.0, gains=None, preset=True, frozen=0, dither=True):
     """Closed loop, one step per reference cycle.
 
     REF edge k is at k * T_REF, delayed by phase_step from step_cycle on. FB edge k pairs with
-    REF edge k and error[k] is FB minus REF (positive when FB lags). The T2D code of edge k is
-    sampled at edge k+1 and moves the fine code at edge k+2 through fixed.filter_step. With
-    preset the ring and divider run from fine0 with FB edge 0 at initial_phase. Without it the
-    divider is restarted at REF edge 0, its first edge lands at REF edge 1 plus the corner's
-    restart error plus initial_phase, and edge 0 has no measurement.
+    REF edge k and error[k] is FB minus REF (positive when FB lags). The PFD sees REF delayed by
+    the dither step of that edge's DIT (fixed.dither), and fixed.error_q adds it back to the LUT
+    value. The T2D code of edge k is registered at edge
+    k+1, its LUT value less the dither is formed at k+2 and the filter moves the fine code at
+    k+3, so FB edge k+4 is the first to carry it. With preset the ring and divider run from
+    fine0 with FB edge 0 at initial_phase. Without it the divider is restarted at REF edge 0, its
+    first edge lands at REF edge 1 plus the corner's restart error plus initial_phase, and edge 0
+    has no measurement.
 
     Returns a Trace of per-cycle arrays: REF edge times, FB edge times, error, the fine code
-    after the update at each edge, the E_q code of each edge and the lock state once that code
-    is sampled (fixed.LOCK_* and LOL rules). It also carries the count C_q and the gains used.
+    after the update at each edge, the LUT value (E_q with the dither taken out) of each edge,
+    the lock state once that value is formed and the DIT of each edge. It also carries the count
+    C_q and the gains used.
 
     The first frozen filter updates keep the integral path still, as the logic does for
     fixed.PHASE_CYCLES samples after closing the loop from a preset code.
 
-    PFD cycle slips are not modelled. The DAC takes its code exactly at the REF edge, and the
-    pole acts on the frequency itself.
+    A REF edge that comes within the PFD reset time of the previous FB edge, or an FB edge
+    that comes a reference period less the reset time late, reads as the chain end with the
+    sign of the interval; the slip that would follow is not modelled. The DAC takes its code
+    exactly at the REF edge, and the pole acts on the frequency itself.
     """
     if not 4 <= m <= 8:
         raise ValueError(f"M = {m} outside 4 to 8")
@@ -209,10 +243,12 @@ def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
     if (phase_step is None) != (step_cycle is None):
         raise ValueError("phase_step and step_cycle go together")
 
-    # reference edges
+    # reference edges and the dither on the PFD's copy of them
     ref = np.arange(cycles) * T_REF
     if phase_step is not None:
         ref[step_cycle:] += phase_step
+    dit = np.array([fixed.dither(k) if dither else 0 for k in range(cycles)])
+    ref_pfd = ref + corner.dither_steps[dit] if dither else ref.copy()
 
     # calibration and gains
     count_q = calibration_count(corner, band, fine0)
@@ -222,6 +258,7 @@ def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
             raise ValueError("calibration count is zero, normalization fails")
     kp_q, ki_q = gains
     lol_limit = fixed.lol_threshold(m, count_q)
+    slip = T_REF - corner.pfd_reset
 
     # ring and divider start
     f0 = float(dco_frequency(corner, band, fine0))
@@ -245,33 +282,43 @@ def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
     locked = False
     quiet = large = rail = 0
 
+    def measure(j):
+        if j < len(fb):
+            interval = fb[j] - ref_pfd[j]
+            if abs(interval) < slip:
+                n, sign = t2d(corner, interval)
+            else:
+                n, sign = fixed.STAGES, interval > 0
+        else:
+            n, sign = fixed.STAGES, True
+        return fixed.error_q(n, sign, int(dit[j]))
+
     for k in range(cycles):
         next_edge = dco.advance(ref[k], next_edge, m, fb)
 
-        # code of edge k-1 sampled now; an FB edge still missing reads as the chain end
+        # code of edge k-1 registered; an FB edge still missing reads as the chain end
         j = k - 1
         if j >= 0 and (preset or j >= 1):
-            if j < len(fb):
-                n, sign = t2d(corner, fb[j] - ref[j])
-            else:
-                n, sign = fixed.STAGES, True
-            code[j] = fixed.error_q(n, sign)
+            code[j] = measure(j)
             measured[j] = True
 
-            # lock and loss of lock
-            if locked:
-                large = large + 1 if abs(code[j]) >= lol_limit else 0
-                if large >= fixed.LOL_CYCLES:
-                    locked, quiet, large = False, 0, 0
-            else:
-                quiet = quiet + 1 if n <= fixed.LOCK_CODE else 0
-                if quiet >= fixed.LOCK_CYCLES:
-                    locked, large = True, 0
+        # value of edge k-2 formed, lock and loss of lock
+        j = k - 2
         if j >= 0:
+            if measured[j]:
+                value = abs(int(code[j]))
+                if locked:
+                    large = large + 1 if value >= lol_limit else 0
+                    if large >= fixed.LOL_CYCLES:
+                        locked, quiet, large = False, 0, 0
+                else:
+                    quiet = quiet + 1 if fixed.lock_window(value, m, count_q) else 0
+                    if quiet >= fixed.LOCK_CYCLES:
+                        locked, large = True, 0
             lock[j] = locked
 
-        # filter on the code of edge k-2
-        j = k - 2
+        # filter on the value of edge k-3
+        j = k - 3
         if j >= 0 and measured[j]:
             integ, fine_now = fixed.filter_step(integ, int(code[j]), kp_q, ki_q, frozen > 0)
             frozen -= 1
@@ -289,15 +336,15 @@ def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
         end += T_REF
         next_edge = dco.advance(end, next_edge, m, fb)
     fb = np.array(fb[:cycles])
-    last = cycles - 1
-    n, sign = t2d(corner, fb[last] - ref[last])
-    code[last] = fixed.error_q(n, sign)
-    lock[last] = locked
+    for j in range(max(cycles - 2, 0), cycles):
+        if preset or j >= 1:
+            code[j] = measure(j)
+        lock[j] = locked
     error = fb - ref
     if not preset:
         error[0] = np.nan
 
-    return Trace(ref, error, fine, code, lock, fb, count_q, (kp_q, ki_q))
+    return Trace(ref, error, fine, code, lock, fb, count_q, (kp_q, ki_q), dit)
 
 
 class LoopFigures(NamedTuple):
@@ -317,7 +364,7 @@ def _dco_sampled(pole_hz, f_ref):
     return 1 - beta * (1 - a), beta * (1 - a) - a, a
 
 
-def open_loop(frequency, g_kp, ki_over_kp=0.03, latency=3, pole_hz=DEFAULT_POLE, f_ref=F_REF):
+def open_loop(frequency, g_kp, ki_over_kp=0.03, latency=LATENCY, pole_hz=DEFAULT_POLE, f_ref=F_REF):
     """L(z) on the unit circle at the given frequencies; see discrete_bandwidth."""
     b0, b1, a = _dco_sampled(pole_hz, f_ref)
     zi = np.exp(-2j * np.pi * np.asarray(frequency) / f_ref)
@@ -337,7 +384,7 @@ def _bisect(function, low, high, steps=80):
     return math.sqrt(low * high)
 
 
-def discrete_bandwidth(g_kp, ki_over_kp=0.03, latency=3, pole_hz=DEFAULT_POLE, f_ref=F_REF):
+def discrete_bandwidth(g_kp, ki_over_kp=0.03, latency=LATENCY, pole_hz=DEFAULT_POLE, f_ref=F_REF):
     """Closed-loop figures of the linearized sampled loop, phase in to phase out.
 
     With g = G*Kp, k = Ki/Kp, N = latency, a = exp(-2 pi f_p / f_ref) and
@@ -349,8 +396,9 @@ def discrete_bandwidth(g_kp, ki_over_kp=0.03, latency=3, pole_hz=DEFAULT_POLE, f
         H(z) = L(z) / (1 + L(z)),   z = exp(j 2 pi f / f_ref)
 
     P(z) is the exact sampled DCO: a fine code held from one REF edge, through the pole, into
-    phase at the next edge (P -> z^-1 / (1 - z^-1) as f_p grows). N = 3 counts the sample at
-    k+1, the update at k+2 and that cycle of DCO phase, so FB edge k+3 carries the correction.
+    phase at the next edge (P -> z^-1 / (1 - z^-1) as f_p grows). N = 4 counts the register at
+    k+1, the LUT stage at k+2, the update at k+3 and that cycle of DCO phase, so FB edge k+4
+    carries the correction.
     Bandwidth is the -3 dB frequency of H, crossover the first |L| = 1 and the margin 180
     degrees plus the phase of L there. stable is False when 1 + L has a zero on or outside the
     unit circle, and the other figures then mean nothing.
@@ -398,28 +446,24 @@ def discrete_bandwidth(g_kp, ki_over_kp=0.03, latency=3, pole_hz=DEFAULT_POLE, f
     return LoopFigures(bandwidth, peaking, crossover, margin, stable)
 
 
-def loop_gain(corner, m, band, fine, gains=None):
-    """G*Kp of the real loop with the normalized gains and a detector gain of 1."""
+def nominal_detector_gain(corner):
+    """Detector gain of the LUT's own scale, 8 LSB of q.3 per stage delay, in LSB per second."""
+    return 8 / corner.stage_delay
+
+
+def loop_gain(corner, m, band, fine, gains=None, detector_gain=None):
+    """G*Kp and Ki/Kp of the real loop with the normalized gains.
+
+    detector_gain is the average slope of the LUT value against the phase error in q.3 LSB per
+    second, nominal_detector_gain when not given.
+    """
     if gains is None:
         gains = fixed.gains(band, fine, m, calibration_count(corner, band, fine))
         if gains is None:
             raise ValueError("calibration count is zero, normalization fails")
+    if detector_gain is None:
+        detector_gain = nominal_detector_gain(corner)
     kp_q, ki_q = gains
     frequency = float(dco_frequency(corner, band, fine))
-    g = m * dco_gain(corner, band, fine) / (frequency**2 * corner.d0)
-    kp = kp_q / 256
-    ki = ki_q / 2**13
-    return g * kp, ki / kp
-
-
-def bandwidth_ratio_error(corner, m, band, fine):
-    """Relative error of the closed-loop bandwidth against F_REF / 40.
-
-    The gains are the normalized ones from the simulated count, and the detector is taken as
-    linear with unit gain in d0 (E = tau / d0). In lock the T2D acts as a bang-bang detector
-    whose effective gain depends on the jitter, and this is NOT yet accounted for, so this
-    figure is not yet the bandwidth row.
-    """
-    g_kp, ki_over_kp = loop_gain(corner, m, band, fine)
-    figures = discrete_bandwidth(g_kp, ki_over_kp, pole_hz=corner.pole_hz)
-    return figures.bandwidth / (F_REF / 40) - 1
+    g = m * dco_gain(corner, band, fine) / frequency**2 * detector_gain
+    return g * kp_q / 2048, ki_q / (32 * kp_q)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import fixed, loop
+from model import detector, fixed, loop, noise, rows
 from model.lockcode import lock_code
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -24,7 +24,7 @@ def ideal_corner():
 
 # hand evaluation of the sampled loop
 
-def hand_figures(g_kp, ki_over_kp):
+def hand_figures(g_kp, ki_over_kp, latency=3):
     period = 10e-9
     tau = 1 / (2 * math.pi * 30e6)
     a = math.exp(-period / tau)
@@ -33,7 +33,7 @@ def hand_figures(g_kp, ki_over_kp):
 
     # zero-order hold of 1 / (s^2 (1 + s tau)) by partial fractions, over one period
     dco = (period * zi / (1 - zi) - tau + tau * (1 - zi) / (1 - a * zi)) / period
-    open_loop = g_kp * (1 + ki_over_kp / (1 - zi)) * zi**2 * dco
+    open_loop = g_kp * (1 + ki_over_kp / (1 - zi)) * zi**(latency - 1) * dco
     closed = 20 * np.log10(np.abs(open_loop / (1 + open_loop)))
 
     peak = np.argmax(closed)
@@ -68,9 +68,9 @@ def test_r1_closed_loop(g_kp, bandwidth, peaking, crossover, margin):
 
 
 def test_bandwidth_grows_with_latency_and_gain():
-    base = loop.discrete_bandwidth(0.085)
+    base = loop.discrete_bandwidth(0.085, latency=3)
     assert loop.discrete_bandwidth(0.085, latency=4).peaking_db > base.peaking_db
-    assert loop.discrete_bandwidth(0.17).bandwidth > 1.5 * base.bandwidth
+    assert loop.discrete_bandwidth(0.17, latency=3).bandwidth > 1.5 * base.bandwidth
     assert not loop.discrete_bandwidth(-0.085).stable
     assert not loop.discrete_bandwidth(0.085, latency=40).stable
 
@@ -80,10 +80,13 @@ def test_loop_gain_of_ideal_corner():
     corner = ideal_corner()
     assert loop.calibration_count(corner, 5, 512) == 1089
     g_kp, ki_over_kp = loop.loop_gain(corner, 6, 5, 512)
-    expected = 0.085 * (1 / (600e6 * 12e-12)) / (0.95 * 1089 / 8)
+    expected = fixed.KN / 2**19 * (1 / (600e6 * 12e-12)) / (0.95 * 1089 / 8)
     assert g_kp == pytest.approx(expected, rel=0.01)
     assert ki_over_kp == pytest.approx(0.03, rel=0.01)
-    assert loop.bandwidth_ratio_error(corner, 6, 5, 512) > 0
+
+    # a detector at half its nominal gain halves the loop gain
+    half = loop.loop_gain(corner, 6, 5, 512, detector_gain=0.5 * loop.nominal_detector_gain(corner))
+    assert half[0] == pytest.approx(g_kp / 2, rel=1e-9)
 
 
 def test_dco_frequency_interpolates():
@@ -104,13 +107,41 @@ def test_phase_step_settles(step, direction):
     # REF advanced makes FB lag, so the error and code go positive and the fine code rises
     assert trace.error[100] == pytest.approx(-step, abs=20e-12)
     assert np.sign(trace.code[100]) == direction
-    # the code of edge 100 moves the DAC at edge 102, before that only the limit cycle
-    assert abs(trace.fine[101] - trace.fine[99]) <= 1
-    assert direction * (trace.fine[102] - trace.fine[101]) >= 20
-    assert abs(trace.error[103]) < abs(trace.error[102]) - 10e-12
+    # the code of edge 100 moves the DAC at edge 103, before that only the limit cycle
+    assert abs(trace.fine[102] - trace.fine[99]) <= 1
+    assert direction * (trace.fine[103] - trace.fine[102]) >= 20
+    assert abs(trace.error[105]) < abs(trace.error[104]) - 10e-12
 
     assert np.abs(trace.error[-100:]).max() < 3 * corner.d0
     assert trace.lock[-1]
+
+
+def test_four_samples_of_latency():
+    # the same run with and without a step: the first fine code to differ is at edge 103, the
+    # first FB edge at 104 (REF is delayed, so FB edge 103 comes before the DAC moves)
+    corner = ideal_corner()
+    quiet = loop.simulate(corner, 6, 5, 512, 130)
+    stepped = loop.simulate(corner, 6, 5, 512, 130, phase_step=0.3e-9, step_cycle=100)
+    assert np.flatnonzero(stepped.code != quiet.code)[0] == 100
+    assert np.flatnonzero(stepped.fine != quiet.fine)[0] == 103
+    moved = np.flatnonzero(np.abs(stepped.fb - quiet.fb) > 1e-15)
+    assert moved[0] == 104
+
+
+def test_dither_sequence_and_compensation():
+    corner = ideal_corner()
+    trace = loop.simulate(corner, 6, 5, 512, 40)
+    assert list(trace.dither[:8]) == [0, 2, 1, 3, 0, 2, 1, 3]
+
+    # without the dither the same loop reads only the LUT values
+    plain = loop.simulate(corner, 6, 5, 512, 40, dither=False)
+    assert not plain.dither.any()
+    assert set(np.abs(plain.code[10:])) <= set(fixed.LUT)
+
+    # a run that holds FB exactly on REF reads -d0/2 plus the step it added back on every edge
+    held = loop.simulate(corner, 6, 5, 512, 12, gains=(0, 0))
+    expected = [-fixed.LUT[0] + fixed.DITHER_STEP_Q * dit for dit in held.dither]
+    assert list(held.code[4:10]) == expected[4:10]
 
 
 @pytest.mark.parametrize("pole", [30e6, 8e6])
@@ -131,9 +162,9 @@ def test_step_follows_linear_loop(pole):
     code = np.zeros(60)
     phase = frequency = integral = 0.0
     for n in range(60):
-        if n >= 2:
-            integral += ki_over_kp * g_kp * error[n - 2]
-            code[n] = g_kp * error[n - 2] + integral
+        if n >= 3:
+            integral += ki_over_kp * g_kp * error[n - 3]
+            code[n] = g_kp * error[n - 3] + integral
         error[n] = 1 - phase
         phase += (code[n] * period - (code[n] - frequency) * tau * (1 - decay)) / period
         frequency = code[n] + (frequency - code[n]) * decay
@@ -217,3 +248,214 @@ def test_t2d_sign_dependent_thresholds():
     assert loop.t2d(corner, -100e-12) == (3, False)
     with pytest.raises(ValueError):
         loop.Corner(table=table, thresholds=up, thresholds_dn=down[::-1])
+
+
+def test_corner_needs_rising_dither_and_a_pfd_reset():
+    data = load_case("ideal_corner.json")
+    table = data["table"]
+    corner = loop.Corner(table=table, d0=40e-12)
+    assert list(corner.dither_steps) == pytest.approx([0, 10e-12, 20e-12, 30e-12], abs=1e-18)
+    assert corner.stage_delay == pytest.approx(40e-12)
+    with pytest.raises(ValueError):
+        loop.Corner(table=table, d0=40e-12, dither_steps=[0, 20e-12, 10e-12, 30e-12])
+    with pytest.raises(ValueError):
+        loop.Corner(table=table, d0=40e-12, dither_steps=[0, 10e-12, 20e-12])
+    with pytest.raises(ValueError):
+        loop.Corner(table=table, d0=40e-12, pfd_reset=0.0)
+    with pytest.raises(ValueError):
+        loop.Corner(table=table, d0=40e-12, pole_hz=math.nan)
+    holed = [row[:] for row in table]
+    holed[5][2] = math.nan
+    with pytest.raises(ValueError):
+        loop.Corner(table=holed, d0=40e-12)
+
+
+# detector in lock
+
+D0 = 40e-12
+
+
+def linear_corner(thresholds_dn=None, **options):
+    up = [D0 * fixed.stage_time(n) for n in range(1, 32)]
+    return loop.Corner(table=load_case("ideal_corner.json")["table"], thresholds=up,
+                       thresholds_dn=thresholds_dn, **options)
+
+
+def test_dithered_staircase_gain_is_one():
+    # within 1% once the jitter covers half a dither step; with more spread the LUT's geometric
+    # bin centres (11/8 d0 for bin 1 against 12/8) pull it towards 0.95
+    corner = linear_corner()
+    assert detector.detector(corner, D0 / 8).gain == pytest.approx(8 / D0, rel=0.01)
+    for spread in (D0 / 4, D0 / 2, D0):
+        gain = detector.detector(corner, spread).gain * D0 / 8
+        assert 0.94 < gain < 0.99
+
+
+@pytest.mark.parametrize("fraction", [1 / 10, 1 / 5])
+def test_undithered_detector_is_bang_bang(fraction):
+    corner = linear_corner()
+    spread = fraction * D0
+    found = detector.detector(corner, spread, dither=False)
+    assert found.lock_point == pytest.approx(0, abs=1e-16)
+    assert found.gain * D0 / 8 == pytest.approx(D0 / (spread * math.sqrt(2 * math.pi)), rel=0.005)
+
+
+def test_quantization_of_a_wide_spread():
+    # a spread wider than d0 sees a uniform quantizer of step d0
+    for dither in (False, True):
+        found = detector.detector(linear_corner(), 2 * D0, dither=dither)
+        assert math.sqrt(found.quantization) == pytest.approx(D0 / math.sqrt(12), rel=0.03)
+
+
+def test_detector_each_sign():
+    corner = linear_corner()
+    for spread in (D0 / 8, D0 / 2):
+        assert detector.average_value(corner, 0.5 * D0, spread) > 0
+        assert detector.average_value(corner, -0.5 * D0, spread) < 0
+
+    # a short first threshold on one side pulls the mean that way, so the lock point moves away
+    short = [D0 * 0.6 + D0 * (fixed.stage_time(n) - 1) for n in range(1, 32)]
+    long = [D0 * fixed.stage_time(n) for n in range(1, 32)]
+    fb_short = detector.detector(linear_corner(thresholds_dn=short), D0 / 2, dither=False)
+    ref_short = detector.detector(loop.Corner(table=load_case("ideal_corner.json")["table"],
+                                              thresholds=short, thresholds_dn=long), D0 / 2, dither=False)
+    assert fb_short.lock_point > 1e-12
+    assert ref_short.lock_point == pytest.approx(-fb_short.lock_point, rel=1e-6)
+    assert ref_short.gain == pytest.approx(fb_short.gain, rel=1e-6)
+
+
+def test_detector_needs_jitter():
+    for spread in (0.0, -1e-12, math.nan):
+        with pytest.raises(ValueError):
+            detector.detector(linear_corner(), spread)
+
+
+# jitter integrals
+
+def test_integral_of_inverse_square():
+    frequency = noise.grid()
+    level = 3e-24
+    expected = math.sqrt(level * (1 / noise.LOW - 1 / noise.HIGH))
+    assert noise.integrate(frequency, level / frequency**2) == pytest.approx(expected, rel=1e-3)
+
+    # a ring of c2 / f^2 alone, in edge time at its carrier
+    source = {"c3": 0.0, "c2": 100.0}
+    rms = noise.integrate(frequency, noise.free_running(source, frequency, 600e6))
+    assert rms == pytest.approx(math.sqrt(2 * 100.0 * (1 / 1e4 - 1 / 50e6)) / (2 * math.pi * 600e6), rel=1e-3)
+
+
+def test_integral_refuses_a_short_or_broken_spectrum():
+    frequency = noise.grid(20e3, 50e6)
+    with pytest.raises(ValueError):
+        noise.integrate(frequency, np.ones_like(frequency))
+    frequency = noise.grid()
+    broken = np.ones_like(frequency)
+    broken[10] = math.nan
+    with pytest.raises(ValueError):
+        noise.integrate(frequency, broken)
+
+
+def test_residue_lines():
+    def flat(frequency):
+        return np.ones_like(frequency, dtype=complex)
+
+    # every line passed whole gives the pattern's own rms, its mean excluded
+    for pattern in ([1, 0, -1, 0], [1, -1, 1, -1], [3, -1, -1, -1]):
+        values = np.array(pattern, dtype=float) * 1e-12
+        assert noise.residue_rms(values, flat) == pytest.approx(np.std(values), rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.residue_rms([1e-12, math.nan, 0, 0], flat)
+
+
+def test_noise_data_is_checked():
+    good = load_case("noise_tt.json")
+    noise.check_noise(good)
+    for broken in ({"l1m_dbc": -98.0, "sources": {}},
+                   {"sources": good["sources"]},
+                   {"l1m_dbc": -98.0, "sources": {"ring": {"c3": 1e7}}},
+                   {"l1m_dbc": -98.0, "sources": {"ring": {"c3": 1e7, "c2": math.nan}}},
+                   {"l1m_dbc": -98.0, "sources": {"ring": {"c3": -1e7, "c2": 100.0}}},
+                   {"l1m_dbc": -98.0, "sources": {"t2d": {"c3": 1e7, "c2": 100.0}}}):
+        with pytest.raises(ValueError):
+            noise.check_noise(broken)
+
+
+# rows
+
+def test_bandwidth_at_the_design_values():
+    # G*Kp = 0.076, Ki/Kp = 0.03, four samples, 30 MHz pole
+    nominal = loop.discrete_bandwidth(0.076, 0.03, latency=4, pole_hz=30e6)
+    hand = hand_figures(0.076, 0.03, latency=4)
+    assert nominal.bandwidth == pytest.approx(hand[0], rel=0.01)
+    assert nominal.bandwidth == pytest.approx(2.43e6, rel=0.01)
+    assert nominal.crossover == pytest.approx(1.30e6, rel=0.01)
+    assert nominal.phase_margin == pytest.approx(51, abs=0.5)
+    assert nominal.peaking_db == pytest.approx(2.5, abs=0.05)
+
+    # the gain error of the budget, against fref/40
+    high = loop.discrete_bandwidth(0.076 * 1.17, 0.03, latency=4, pole_hz=30e6)
+    low = loop.discrete_bandwidth(0.076 * 0.83, 0.03, latency=4, pole_hz=30e6)
+    assert high.bandwidth / 2.5e6 - 1 == pytest.approx(0.19, abs=0.01)
+    assert low.bandwidth / 2.5e6 - 1 == pytest.approx(-0.22, abs=0.01)
+
+
+def test_rows_of_a_linear_corner():
+    corner = linear_corner()
+    result = rows.figures(corner, load_case("noise_tt.json"))
+
+    # M = 6: one period of 41.67 d0 reads as bin 20 (39.09 to 44.58 d0), LUT 334
+    assert result["count_q_m6"] == 334
+    detector_gain = result["detector_gain_m6"]
+    g_kp = fixed.KN / 2**19 * (1 / (600e6 * D0)) / (334 / 8) / (243 / 256) * detector_gain
+    hand = hand_figures(g_kp, 0.03, latency=4)
+    assert result["bw_mhz_m6"] * 1e6 == pytest.approx(hand[0], rel=0.01)
+    assert 0.9 < detector_gain < 1.05
+
+    bandwidths = [result[f"bw_mhz_m{m}"] for m in range(4, 9)]
+    assert result["bw_error_pct"] == pytest.approx(100 * max(abs(b / 2.5 - 1) for b in bandwidths))
+    jitters = [result[f"jitter_m{m}_ps"] for m in range(4, 9)]
+    assert result["jitter_ps"] == max(jitters)
+    parts = [value for name, value in result.items()
+             if name.startswith("jitter_") and name[7:-3] in ("ring", "dac", "t2d", "code", "ref")]
+    assert len(parts) == 5
+    assert math.sqrt(sum(p**2 for p in parts)) == pytest.approx(result["jitter_ps"], rel=1e-3)
+
+
+def test_rows_follow_the_ring_noise():
+    corner = linear_corner()
+    quiet = load_case("noise_tt.json")
+    loud = json.loads(json.dumps(quiet))
+    for source in loud["sources"].values():
+        source["c3"] *= 4
+        source["c2"] *= 4
+    low = rows.figures(corner, quiet)
+    high = rows.figures(corner, loud)
+    assert high["jitter_ring_ps"] > 1.8 * low["jitter_ring_ps"]
+    assert high["jitter_ps"] > low["jitter_ps"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rows_pick_the_worst_m(monkeypatch, order):
+    bandwidths = dict(zip(range(4, 9), [2.4e6, 3.1e6, 2.5e6, 1.8e6, 2.6e6][::order]))
+    jitters = dict(zip(range(4, 9), [7e-12, 9e-12, 8e-12, 6e-12, 8.5e-12][::order]))
+
+    def fake(corner, dco_noise, m, dither=True):
+        found = detector.Detector(0.0, 8 / D0, 0.0, np.zeros(4))
+        parts = {"ring": jitters[m], "total": jitters[m]}
+        return rows.Point(m, 5, 512, 334, (100, 3), found, 0.076, 0.03, bandwidths[m], 2.5, parts)
+
+    monkeypatch.setattr(rows, "operating_point", fake)
+    result = rows.figures(linear_corner(), load_case("noise_tt.json"))
+    worst = max(bandwidths, key=lambda m: abs(bandwidths[m] / 2.5e6 - 1))
+    assert result["bw_error_pct"] == pytest.approx(100 * abs(bandwidths[worst] / 2.5e6 - 1))
+    assert result["jitter_worst_m"] == max(jitters, key=jitters.get)
+    assert result["jitter_ps"] == pytest.approx(9.0)
+
+
+def test_rows_refuse_a_table_short_of_the_range():
+    table = load_case("band_table.json")["table"]
+    corner = loop.Corner(table=table, d0=D0)
+    with pytest.raises(ValueError):
+        rows.figures(corner, load_case("noise_tt.json"))
+    with pytest.raises(ValueError):
+        rows.figures(linear_corner(), {"l1m_dbc": -98.0})
