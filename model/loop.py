@@ -210,15 +210,15 @@ class _Dco:
 
 
 def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
-             initial_phase=0.0, gains=None, preset=True, frozen=0, dither=True):
+             initial_phase=0.0, gains=None, preset=True, frozen=0, dither=True, jitter=0.0, seed=1):
     """Closed loop, one step per reference cycle.
 
     REF edge k is at k * T_REF, delayed by phase_step from step_cycle on. FB edge k pairs with
     REF edge k and error[k] is FB minus REF (positive when FB lags). The PFD sees REF delayed by
     the dither step of that edge's DIT (fixed.dither), and fixed.error_q adds it back to the LUT
-    value. The T2D code of edge k is registered at edge
-    k+1, its LUT value less the dither is formed at k+2 and the filter moves the fine code at
-    k+3, so FB edge k+4 is the first to carry it. With preset the ring and divider run from
+    value. The T2D code of edge k is registered at edge k+1, its LUT value with the dither taken
+    out is formed at k+2 and the filter moves the fine code at k+3, so FB edge k+4 is the first
+    to carry it (FB edge k+3 carries a little of it when FB lags REF). With preset the ring and divider run from
     fine0 with FB edge 0 at initial_phase. Without it the divider is restarted at REF edge 0, its
     first edge lands at REF edge 1 plus the corner's restart error plus initial_phase, and edge 0
     has no measurement.
@@ -228,12 +228,15 @@ def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
     the lock state once that value is formed and the DIT of each edge. It also carries the count
     C_q and the gains used.
 
+    jitter adds white Gaussian noise of that rms (s) to every interval that the PFD sees, from
+    a generator seeded with seed.
+
     The first frozen filter updates keep the integral path still, as the logic does for
     fixed.PHASE_CYCLES samples after closing the loop from a preset code.
 
-    A REF edge that comes within the PFD reset time of the previous FB edge, or an FB edge
-    that comes a reference period less the reset time late, reads as the chain end with the
-    sign of the interval; the slip that would follow is not modelled. The DAC takes its code
+    An interval longer than a reference period less the PFD reset time reads as the chain end
+    with its sign, because the next edge would fall inside the reset. The slip that would
+    follow is not modelled. The DAC takes its code
     exactly at the REF edge, and the pole acts on the frequency itself.
     """
     if not 4 <= m <= 8:
@@ -249,6 +252,10 @@ def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
         ref[step_cycle:] += phase_step
     dit = np.array([fixed.dither(k) if dither else 0 for k in range(cycles)])
     ref_pfd = ref + corner.dither_steps[dit] if dither else ref.copy()
+    if jitter:
+        if not jitter > 0:
+            raise ValueError("jitter must be a positive rms")
+        ref_pfd += np.random.default_rng(seed).normal(0.0, jitter, cycles)
 
     # calibration and gains
     count_q = calibration_count(corner, band, fine0)
@@ -336,10 +343,10 @@ def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
         end += T_REF
         next_edge = dco.advance(end, next_edge, m, fb)
     fb = np.array(fb[:cycles])
-    for j in range(max(cycles - 2, 0), cycles):
-        if preset or j >= 1:
-            code[j] = measure(j)
-        lock[j] = locked
+    last = cycles - 1
+    if preset or last >= 1:
+        code[last] = measure(last)
+    lock[-2:] = locked
     error = fb - ref
     if not preset:
         error[0] = np.nan

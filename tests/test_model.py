@@ -459,3 +459,36 @@ def test_rows_refuse_a_table_short_of_the_range():
         rows.figures(corner, load_case("noise_tt.json"))
     with pytest.raises(ValueError):
         rows.figures(linear_corner(), {"l1m_dbc": -98.0})
+
+
+def test_jitter_is_seeded():
+    corner = linear_corner()
+    first = loop.simulate(corner, 6, 5, 512, 60, jitter=5e-12, seed=3)
+    again = loop.simulate(corner, 6, 5, 512, 60, jitter=5e-12, seed=3)
+    other = loop.simulate(corner, 6, 5, 512, 60, jitter=5e-12, seed=4)
+    assert np.array_equal(first.code, again.code)
+    assert not np.array_equal(first.code, other.code)
+    with pytest.raises(ValueError):
+        loop.simulate(corner, 6, 5, 512, 60, jitter=-5e-12)
+
+
+def test_short_first_threshold_speeds_the_loop():
+    # the time-domain loop under jitter follows the detector's gain: a FB-first t1 of 0.85 d0
+    # against 1.15 d0, mean response to a 20 ps step over 40 seeds
+    def response(ratio):
+        down = [ratio * D0 + D0 * (fixed.stage_time(n) - 1) for n in range(1, 32)]
+        corner = linear_corner(thresholds_dn=down)
+        runs = []
+        for seed in range(40):
+            stepped = loop.simulate(corner, 6, 5, 512, 130, phase_step=20e-12, step_cycle=100,
+                                    jitter=7e-12, seed=seed)
+            quiet = loop.simulate(corner, 6, 5, 512, 130, jitter=7e-12, seed=seed)
+            runs.append((stepped.error - quiet.error)[100:130] / 20e-12)
+        return detector.detector(corner, 7e-12).gain, np.mean(runs, axis=0)
+
+    fast_gain, fast = response(0.85)
+    slow_gain, slow = response(1.15)
+    assert fast_gain > 1.4 * slow_gain
+    # both start at -1, and the higher gain has taken more of the step out by edge 110
+    assert fast[0] == pytest.approx(-1, abs=1e-6) and slow[0] == pytest.approx(-1, abs=1e-6)
+    assert fast[10] > slow[10] + 0.05
