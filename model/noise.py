@@ -39,7 +39,11 @@ def grid(low=LOW, high=HIGH, points=POINTS):
 
 
 def check_noise(noise):
-    """The DCO noise of one corner: l1m_dbc and sources of L(f) = c3 / f^3 + c2 / f^2 (1/Hz)."""
+    """The DCO noise of one corner: l1m_dbc and sources of L(f) = c3 / f^3 + c2 / f^2 (1/Hz).
+
+    The sources are free-running phase noise at f0_hz, 600 MHz when the data gives none. Each is
+    scaled with the square of the carrier to every M, which holds the edge-time jitter.
+    """
     if not isinstance(noise, dict) or not isinstance(noise.get("sources"), dict) or not noise["sources"]:
         raise ValueError("DCO noise needs a dict of sources")
     level = noise.get("l1m_dbc")

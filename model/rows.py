@@ -45,6 +45,7 @@ def _jitter(corner, dco_noise, frequency, band, fine, g_kp, ki_over_kp, found):
     parts = {}
     for name, source in dco_noise["sources"].items():
         parts[name] = noise.integrate(offsets, noise.free_running(source, offsets, carrier) * abs(error)**2)
+    # the T2D's rounding is taken as white up to fref/2
     white = 2 * found.quantization * (1 / F_REF)
     parts["t2d"] = noise.integrate(offsets, np.full_like(offsets, white) * abs(closed)**2)
 
