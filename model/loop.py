@@ -218,13 +218,13 @@ def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
     the dither step of that edge's DIT (fixed.dither), and fixed.error_q adds it back to the LUT
     value. The T2D code of edge k is registered at edge k+1, its LUT value with the dither taken
     out is formed at k+2 and the filter moves the fine code at k+3, so FB edge k+4 is the first
-    to carry it (FB edge k+3 carries a little of it when FB lags REF). With preset the ring and divider run from
-    fine0 with FB edge 0 at initial_phase. Without it the divider is restarted at REF edge 0, its
-    first edge lands at REF edge 1 plus the corner's restart error plus initial_phase, and edge 0
-    has no measurement.
+    to carry it (FB edge k+3 carries a little of it when FB lags REF). With preset the ring and
+    divider run from fine0 with FB edge 0 at initial_phase. Without it the divider is restarted
+    at REF edge 0, its first edge lands at REF edge 1 plus the corner's restart error plus
+    initial_phase, and edge 0 has no measurement.
 
     Returns a Trace of per-cycle arrays: REF edge times, FB edge times, error, the fine code
-    after the update at each edge, the LUT value (E_q with the dither taken out) of each edge,
+    after the update at each edge, the value E_q of each edge with its dither added back,
     the lock state once that value is formed and the DIT of each edge. It also carries the count
     C_q and the gains used.
 
@@ -236,8 +236,8 @@ def simulate(corner, m, band, fine0, cycles, phase_step=None, step_cycle=None,
 
     An interval longer than a reference period less the PFD reset time reads as the chain end
     with its sign, because the next edge would fall inside the reset. The slip that would
-    follow is not modelled. The DAC takes its code
-    exactly at the REF edge, and the pole acts on the frequency itself.
+    follow is not modelled. The DAC takes its code exactly at the REF edge, and the pole acts on
+    the frequency itself.
     """
     if not 4 <= m <= 8:
         raise ValueError(f"M = {m} outside 4 to 8")
