@@ -40,7 +40,8 @@ void rising(const std::string &path, int line, const std::array<double, N> &valu
 
 } // namespace
 
-// Corner file: one keyword a line with its values, '#' to the end of a line is a comment.
+// corner file: one keyword a line with its values, '#' to the end of a line is a comment
+//   name TEXT                          optional
 //   dco BAND F0 F118 F512 F905 F1023   DCO frequency in Hz at those fine codes, bands 0 to 15
 //   pole HZ                            DCO current-node pole
 //   t2d_up T1 .. T31                   T2D thresholds in s, REF first (sign 1)
@@ -70,6 +71,10 @@ Corner read_corner(const std::string &path) {
     std::string key;
     if (!(stream >> key))
       continue;
+    if (key == "name") {
+      stream >> corner.name;
+      continue;
+    }
     std::vector<double> values;
     std::string word;
     while (stream >> word)
@@ -81,9 +86,7 @@ Corner read_corner(const std::string &path) {
                                      std::to_string(values.size()));
     };
 
-    if (key == "name") {
-      continue;
-    } else if (key == "dco") {
+    if (key == "dco") {
       expect(1 + TABLE_POINTS);
       int band = static_cast<int>(values[0]);
       if (values[0] != band || band < 0 || band >= BANDS)
@@ -147,11 +150,6 @@ Corner read_corner(const std::string &path) {
     if (!restart_seen[m - M_MIN])
       throw std::runtime_error(path + ": restart for M = " + std::to_string(m) + " missing");
 
-  auto slash = path.find_last_of('/');
-  corner.name = path.substr(slash == std::string::npos ? 0 : slash + 1);
-  auto dot = corner.name.find('.');
-  if (dot != std::string::npos)
-    corner.name.erase(dot);
   return corner;
 }
 
@@ -179,7 +177,7 @@ int lut_value(int code) {
   return static_cast<int>(std::floor(8 * centre + 0.5));
 }
 
-Analog::Analog(const Corner &corner, double scale) : corner(corner), scale(scale) {
+Analog::Analog(const Corner &corner, double scale) : detector(corner), corner(corner), scale(scale) {
   if (scale <= 0)
     throw std::runtime_error("DCO table scale must be positive");
   tau = 1 / (2 * M_PI * corner.pole_hz);
@@ -232,13 +230,6 @@ double Analog::next_feedback(double limit) const {
   return std::min(std::max(time, time_now), limit);
 }
 
-double Analog::saturation_time() const {
-  if (!(up || down) || pair_captured || pair_masked)
-    return NEVER;
-  const auto &thresholds = first_reference ? corner.t2d_up : corner.t2d_dn;
-  return first_time + thresholds[STAGES - 1] + CAPTURE_DELAY;
-}
-
 void Analog::control(double time, int band_code, int fine_code, bool restart, bool cal_level, int m_value,
                      double due) {
   controls.push_back({time, band_code, fine_code, restart, cal_level, m_value, due, 0});
@@ -268,7 +259,7 @@ void Analog::apply(const Control &control) {
   if (control.restart && !held) {
     held = true;
     anchor = NEVER;
-    up = down = false;
+    detector.hold();
   } else if (!control.restart && held && control.due != NEVER) {
     held = false;
     anchor = control.due + corner.restart_error(m);
@@ -289,10 +280,8 @@ void Analog::advance(double end) {
       consider(controls.front().time, 0);
     if (!references.empty())
       consider(references.front(), 1);
-    if (!captures.empty())
-      consider(captures.front().time, 2);
-    consider(saturation_time(), 3);
-    consider(anchor, 4);
+    consider(detector.next_event(), 2);
+    consider(anchor, 3);
 
     double limit = std::min(event, end);
     double edge = next_feedback(limit);
@@ -316,23 +305,13 @@ void Analog::advance(double end) {
     }
     case 1:
       references.pop_front();
-      if (cal) {
-        double period = 1 / frequency_now;
-        capture(event + period + CAPTURE_DELAY, stages_passed(corner.t2d_up, period), true, true, period);
-      }
-      phase_detector(event, true);
+      if (cal)
+        detector.calibrate(event, 1 / frequency_now);
+      if (!held)
+        detector.edge(event, true, cal);
       break;
-    case 2: {
-      Measurement taken = captures.front();
-      captures.pop_front();
-      code = taken.code;
-      sign = taken.sign;
-      measurements.push_back(taken);
-      break;
-    }
-    case 3:
-      capture(event, STAGES, first_reference, false, NEVER);
-      pair_captured = true;
+    case 2:
+      detector.process(event);
       break;
     default:
       anchor = NEVER;
@@ -346,12 +325,15 @@ void Analog::advance(double end) {
 void Analog::feedback_edge(double time) {
   feedback_edges.push_back(time);
   next_phase += m;
-  phase_detector(time, false);
+  if (!held)
+    detector.edge(time, false, cal);
 }
 
-void Analog::phase_detector(double time, bool reference) {
-  if (held)
-    return;
+void Detector::hold() {
+  up = down = false;
+}
+
+void Detector::edge(double time, bool reference, bool cal) {
   if (time < reset_end) {
     lost_edges.push_back(time);
     return;
@@ -362,7 +344,7 @@ void Analog::phase_detector(double time, bool reference) {
     return;
   mine = true;
   if (other) {
-    if (reference && cal)
+    if (cal)
       pair_masked = true;
     finish_pair(time);
     return;
@@ -373,7 +355,40 @@ void Analog::phase_detector(double time, bool reference) {
   pair_captured = false;
 }
 
-void Analog::finish_pair(double time) {
+void Detector::calibrate(double time, double period) {
+  capture(time + period + CAPTURE_DELAY, stages_passed(corner.t2d_up, period), true, true, period);
+}
+
+double Detector::saturation_time() const {
+  if (!(up || down) || pair_captured || pair_masked)
+    return NEVER;
+  const auto &thresholds = first_reference ? corner.t2d_up : corner.t2d_dn;
+  return first_time + thresholds[STAGES - 1] + CAPTURE_DELAY;
+}
+
+double Detector::next_event() const {
+  double next = saturation_time();
+  if (!captures.empty())
+    next = std::min(next, captures.front().time);
+  return next;
+}
+
+void Detector::process(double time) {
+  if (!captures.empty() && captures.front().time <= time) {
+    Measurement taken = captures.front();
+    captures.pop_front();
+    code = taken.code;
+    sign = taken.sign;
+    measurements.push_back(taken);
+    return;
+  }
+  if (saturation_time() <= time) {
+    capture(time, STAGES, first_reference, false, NEVER);
+    pair_captured = true;
+  }
+}
+
+void Detector::finish_pair(double time) {
   double interval = time - first_time;
   const auto &thresholds = first_reference ? corner.t2d_up : corner.t2d_dn;
   if (!pair_masked && !pair_captured) {
@@ -385,7 +400,7 @@ void Analog::finish_pair(double time) {
   reset_end = time + corner.pfd_reset;
 }
 
-void Analog::capture(double time, int n, bool positive, bool calibration, double interval) {
+void Detector::capture(double time, int n, bool positive, bool calibration, double interval) {
   Measurement taken{time, std::min(n, STAGES), positive, calibration, interval};
   auto place = std::upper_bound(captures.begin(), captures.end(), time,
                                 [](double value, const Measurement &item) { return value < item.time; });

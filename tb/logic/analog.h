@@ -52,6 +52,39 @@ struct Measurement {
   double interval;
 };
 
+// pfd and t2d: edges in, codes out at their capture times
+class Detector {
+public:
+  explicit Detector(const Corner &corner) : corner(corner) {}
+
+  void edge(double time, bool reference, bool cal);
+  void calibrate(double time, double period);
+  void hold();
+
+  double next_event() const;
+  void process(double time);
+
+  int code = 0;
+  bool sign = false;
+  std::vector<double> lost_edges;
+  std::vector<Measurement> measurements;
+
+private:
+  const Corner &corner;
+  bool up = false;
+  bool down = false;
+  double first_time = 0;
+  bool first_reference = false;
+  bool pair_masked = false;
+  bool pair_captured = false;
+  double reset_end = -1;
+  std::deque<Measurement> captures;
+
+  double saturation_time() const;
+  void finish_pair(double time);
+  void capture(double time, int n, bool positive, bool calibration, double interval);
+};
+
 class Analog {
 public:
   Analog(const Corner &corner, double scale);
@@ -68,16 +101,12 @@ public:
 
   void advance(double time);
 
-  int code = 0;
-  bool sign = false;
+  Detector detector;
+  std::vector<double> feedback_edges;
 
   // t2d output held at one code, for a broken digitizer
   int forced_code = -1;
   bool forced_sign = false;
-
-  std::vector<double> feedback_edges;
-  std::vector<double> lost_edges;
-  std::vector<Measurement> measurements;
 
 private:
   struct Control {
@@ -109,29 +138,14 @@ private:
   double anchor = NEVER;
   double next_phase = 0;
 
-  // phase detector and t2d
   bool cal = false;
-  bool up = false;
-  bool down = false;
-  double first_time = 0;
-  bool first_reference = false;
-  bool pair_masked = false;
-  bool pair_captured = false;
-  double reset_end = -1;
-
   std::deque<double> references;
   std::deque<Control> controls;
-  std::deque<Measurement> captures;
 
   double phase_at(double time) const;
   double frequency_at(double time) const;
   void move_to(double time);
   double next_feedback(double limit) const;
-  double saturation_time() const;
-
   void feedback_edge(double time);
-  void phase_detector(double time, bool reference);
-  void finish_pair(double time);
-  void capture(double time, int n, bool positive, bool calibration, double interval);
   void apply(const Control &control);
 };

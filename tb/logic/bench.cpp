@@ -104,9 +104,9 @@ void Bench::step() {
   analog.advance(time);
 
   // t2d output register and bus
-  int code = analog.forced_code < 0 ? analog.code : analog.forced_code;
+  int code = analog.forced_code < 0 ? analog.detector.code : analog.forced_code;
   top->therm = static_cast<uint32_t>((1ull << code) - 1);
-  top->sign = analog.forced_code < 0 ? analog.sign : analog.forced_sign;
+  top->sign = analog.forced_code < 0 ? analog.detector.sign : analog.forced_sign;
   bool reading_status = true;
   if (!in_reset && !bus.empty()) {
     Access access = bus.front();

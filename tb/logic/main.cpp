@@ -86,7 +86,7 @@ long start(Bench &bench, int m, int l, int control) {
 // count register against the last calibration measurement of the model
 void check_count(Bench &bench, Outcome &outcome) {
   const Measurement *last = nullptr;
-  for (const auto &taken : bench.analog.measurements)
+  for (const auto &taken : bench.analog.detector.measurements)
     if (taken.calibration)
       last = &taken;
   if (!last) {
@@ -158,7 +158,7 @@ int decision_slips(const Bench &bench) {
       continue;
     double end = bench.trace[cycle].reference;
     double begin = end - 9 * T_REF;
-    for (double time : bench.analog.lost_edges)
+    for (double time : bench.analog.detector.lost_edges)
       if (time >= begin && time < end)
         slips++;
   }
@@ -547,9 +547,38 @@ int run_trace(const std::string &path, int m, double code, long cycles) {
     const Cycle &cycle = bench.last();
     std::printf("%ld state %d status %02x band %d fine %d restart %d cal %d dit %d lock %d t2d %d%c error %.1f ps\n",
                 bench.now() - 1, cycle.status & 7, cycle.status, cycle.band, cycle.fine, cycle.restart, cycle.cal,
-                cycle.dit, cycle.lock, bench.analog.code, bench.analog.sign ? '+' : '-',
+                cycle.dit, cycle.lock, bench.analog.detector.code, bench.analog.detector.sign ? '+' : '-',
                 bench.error(bench.now() - 2) * 1e12);
   }
+  return 0;
+}
+
+// edges from standard input, one a line: "ref TIME" or "fb TIME", rising in time
+int run_probe(const std::string &path) {
+  Corner corner = read_corner(path);
+  Detector detector(corner);
+  char kind[16];
+  double time, last = -NEVER;
+  int line = 0;
+  char buffer[256];
+  while (std::fgets(buffer, sizeof buffer, stdin)) {
+    line++;
+    if (buffer[0] == '#' || buffer[0] == '\n')
+      continue;
+    char extra;
+    if (std::sscanf(buffer, "%15s %lf %c", kind, &time, &extra) != 2 || !std::isfinite(time) || time < last ||
+        (std::strcmp(kind, "ref") != 0 && std::strcmp(kind, "fb") != 0))
+      throw std::runtime_error("probe line " + std::to_string(line) + " unreadable");
+    last = time;
+    while (detector.next_event() <= time)
+      detector.process(detector.next_event());
+    detector.edge(time, std::strcmp(kind, "ref") == 0, false);
+  }
+  while (detector.next_event() != NEVER)
+    detector.process(detector.next_event());
+  for (const auto &taken : detector.measurements)
+    std::printf("code %d sign %d\n", taken.code, taken.sign ? 1 : 0);
+  std::printf("lost %zu\n", detector.lost_edges.size());
   return 0;
 }
 
@@ -560,6 +589,8 @@ int main(int argc, char **argv) {
   try {
     if (args.size() >= 2 && args[0] == "cases")
       return run_cases(args[1], args.size() >= 4 && args[2] == "--only" ? args[3] : "");
+    if (args.size() == 2 && args[0] == "probe")
+      return run_probe(args[1]);
     if (args.size() == 5 && args[0] == "trace")
       return run_trace(args[1], std::atoi(args[2].c_str()), std::atof(args[3].c_str()), std::atol(args[4].c_str()));
     if (args.size() >= 2 && args[0] == "lock") {
@@ -579,6 +610,7 @@ int main(int argc, char **argv) {
     std::fprintf(stderr, "error: %s\n", error.what());
     return 2;
   }
-  std::fprintf(stderr, "usage: %s cases FOLDER [--only TEXT] | lock CORNER [M ...]\n", argv[0]);
+  std::fprintf(stderr, "usage: %s cases FOLDER [--only TEXT] | lock CORNER [M ...] | probe CORNER | "
+                       "trace CORNER M CODE CYCLES\n", argv[0]);
   return 2;
 }

@@ -1,0 +1,170 @@
+"""Tests of the logic bench's harness, its corner files and the Python that reads its output."""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import logic, logic_model  # noqa: E402
+from model import fixed, loop  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "logic"
+
+
+def harness(*arguments, stdin=None):
+    logic_model.check_binary()
+    return subprocess.run([str(logic_model.BINARY), *map(str, arguments)], input=stdin, stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True)
+
+
+def linear_corner(scale=1.0, d0=40e-12, name="linear"):
+    """f = 100 kHz x (X_b + code), bands 0 to 15 from 142 to 1,446 MHz."""
+    table = [[scale * 1e5 * (fixed.XB[band] + code) for code in loop.TABLE_CODES] for band in range(16)]
+    return loop.Corner(table=table, d0=d0, restart_error={m: -0.5e-9 for m in range(4, 9)}, name=name,
+                       pfd_reset=0.6e-9)
+
+
+# lock lines
+
+def test_parse_lock_known_answer():
+    text = "lock 4 700\nlock 5 701\nlock 6 1200\nlock 7 699\nlock 8 2000\n"
+    times = logic_model.parse_lock(text)
+    assert times == {4: pytest.approx(7.0e-6), 5: pytest.approx(7.01e-6), 6: pytest.approx(12.0e-6),
+                     7: pytest.approx(6.99e-6), 8: pytest.approx(20.0e-6)}
+
+
+def test_parse_lock_no_lock_is_infinite():
+    times = logic_model.parse_lock("lock 4 none cal_fail\nlock 5 none\n", ratios=[4, 5])
+    assert times == {4: math.inf, 5: math.inf}
+
+
+@pytest.mark.parametrize("text", [
+    "lock 4 70x\nlock 5 1\nlock 6 1\nlock 7 1\nlock 8 1\n",
+    "lock 4 1\nlock 5 1\nlock 6 1\nlock 7 1\n",
+    "lock 4 1\nlock 4 2\nlock 5 1\nlock 6 1\nlock 7 1\nlock 8 1\n",
+    "lock 9 1\nlock 4 1\nlock 5 1\nlock 6 1\nlock 7 1\nlock 8 1\n",
+    "",
+])
+def test_parse_lock_garbled(text):
+    with pytest.raises(ValueError):
+        logic_model.parse_lock(text)
+
+
+# failures line
+
+def test_bench_failures_counts_misses():
+    text = "case a: pass (lock at 1 us)\ncase b: miss (cal_fail set)\ncase c: miss (x)\nfailures = 2\n"
+    failures, cases = logic.bench_failures(text)
+    assert failures == 2 and len(cases) == 3
+
+
+def test_bench_failures_all_pass():
+    assert logic.bench_failures("case a: pass\ncase b: pass\nfailures = 0\n")[0] == 0
+
+
+@pytest.mark.parametrize("text", [
+    "case a: miss\nfailures = 0\n",
+    "case a: pass\n",
+    "case a: pass\nfailures = 0\nfailures = 0\n",
+    "failures = 0\n",
+    "case a: maybe\nfailures = 0\n",
+])
+def test_bench_failures_garbled(text):
+    with pytest.raises(RuntimeError):
+        logic.bench_failures(text)
+
+
+# corner files
+
+def test_corner_text_fields():
+    corner = linear_corner()
+    lines = {line.split()[0] + (" " + line.split()[1] if line.split()[0] in ("dco", "restart") else ""): line.split()
+             for line in logic_model.corner_text(corner).splitlines()}
+    assert float(lines["dco 3"][2]) == pytest.approx(1e5 * fixed.XB[3])
+    assert float(lines["dco 15"][6]) == pytest.approx(1e5 * (fixed.XB[15] + 1023))
+    assert float(lines["t2d_up"][1]) == pytest.approx(40e-12)
+    assert lines["t2d_up"][1:] == lines["t2d_dn"][1:]
+    assert [float(value) for value in lines["dither"][1:]] == pytest.approx([0, 10e-12, 20e-12, 30e-12])
+    assert float(lines["pfd_reset"][1]) == pytest.approx(0.6e-9)
+    assert float(lines["restart 7"][2]) == pytest.approx(-0.5e-9)
+
+
+def test_corner_text_without_dither_or_reset_fields():
+    corner = linear_corner()
+    del corner.dither_steps
+    del corner.pfd_reset
+    lines = {line.split()[0]: line.split() for line in logic_model.corner_text(corner).splitlines()}
+    assert float(lines["dither"][4]) == pytest.approx(3 * corner.stage_delay / 4)
+    assert float(lines["pfd_reset"][1]) == pytest.approx(0.7e-9)
+
+
+def test_corner_text_refuses_an_unmeasured_band():
+    corner = linear_corner()
+    corner._table = corner.dco_table.copy()
+    corner._table[5] = np.nan
+    with pytest.raises(ValueError):
+        logic_model.corner_text(corner)
+
+
+def test_check_binary(tmp_path):
+    source = tmp_path / "rtl"
+    source.mkdir()
+    binary = tmp_path / "bench"
+    with pytest.raises(RuntimeError, match="missing"):
+        logic_model.check_binary(binary, [source])
+    binary.write_text("")
+    (source / "top.sv").write_text("")
+    os.utime(binary, (1000, 1000))
+    with pytest.raises(RuntimeError, match="older"):
+        logic_model.check_binary(binary, [source])
+    os.utime(binary, None)
+    os.utime(source / "top.sv", (1000, 1000))
+    logic_model.check_binary(binary, [source])
+
+
+@pytest.mark.parametrize("name", ["missing_band", "garbled_number"])
+def test_harness_refuses_a_broken_corner(name):
+    result = harness("lock", CASES / f"{name}.corner", 6)
+    assert result.returncode != 0 and "error" in result.stderr
+
+
+# phase detector and digitizer of the harness
+
+def test_probe_known_codes():
+    # tt: 49.2 ps REF first, 31.8 ps FB first, 711 ps reset, 31 stages end at 8.15 and 5.27 ns
+    result = harness("probe", CASES / "tt.corner", stdin=(CASES / "probe_edges.txt").read_text())
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "code 2 sign 1",     # 100 ps REF first
+        "code 1 sign 1",     # 50 ps REF first
+        "code 9 sign 0",     # 300 ps FB first, past stage 9 at 9.14 d0
+        "code 31 sign 0",    # 9.9 ns FB first, chain end
+        "code 31 sign 1",    # 9 ns REF first, chain end
+        "lost 2",            # a REF edge 200 ps and an FB edge 100 ps into the reset
+    ]
+
+
+def test_probe_refuses_garbled_edges():
+    result = harness("probe", CASES / "tt.corner", stdin="ref 0\nfb 1e-10\nfb soon\n")
+    assert result.returncode != 0
+
+
+# whole loop
+
+def test_lock_times_linear_corner(tmp_path):
+    times = logic_model.lock_times(linear_corner(), tmp_path)
+    assert sorted(times) == [4, 5, 6, 7, 8]
+    assert all(2e-6 < value < 20e-6 for value in times.values())
+
+
+def test_lock_times_out_of_reach(tmp_path):
+    # band 0 starts at 852 MHz, so no M may lock
+    times = logic_model.lock_times(linear_corner(scale=6.0), tmp_path)
+    assert times == {m: math.inf for m in range(4, 9)}
