@@ -74,6 +74,15 @@ double Bench::reference_time(long cycle) const {
   for (const auto &shift : shifts)
     if (cycle >= shift.first)
       offset = shift.second;
+
+  // uniform wander, drawn once for each edge from a fixed seed
+  auto drawn = wander_offsets.find(cycle);
+  if (drawn == wander_offsets.end() && wander_amplitude > 0) {
+    std::uniform_real_distribution<double> uniform(-wander_amplitude, wander_amplitude);
+    drawn = wander_offsets.emplace(cycle, uniform(random)).first;
+  }
+  if (drawn != wander_offsets.end())
+    offset += drawn->second;
   return cycle * T_REF + offset;
 }
 

@@ -1,7 +1,9 @@
 #pragma once
 
 #include <deque>
+#include <map>
 #include <memory>
+#include <random>
 #include <vector>
 
 #include "analog.h"
@@ -23,6 +25,8 @@ constexpr int STATUS_CAL_FAIL = 1 << 5;
 constexpr int STATUS_DIV_ERR = 1 << 6;
 constexpr int TEST_OPEN_LOOP = 1 << 0;
 constexpr int TEST_PRESET = 1 << 1;
+constexpr int STATE_SEARCH = 2;
+constexpr int STATE_ACQUIRE = 3;
 
 struct Cycle {
   double reference;
@@ -66,6 +70,7 @@ public:
   }
 
   void shift_reference(double offset);
+  void wander(double amplitude) { wander_amplitude = amplitude; }
   double reference_time(long cycle) const;
   double error(long cycle) const;
   double largest_error(long from, long to) const;
@@ -86,6 +91,9 @@ private:
   std::unique_ptr<Vrodac_ctrl> top;
   std::deque<Access> bus;
   std::vector<std::pair<long, double>> shifts;
+  double wander_amplitude = 0;
+  mutable std::mt19937 random{20261220};
+  mutable std::map<long, double> wander_offsets;
   int status_seen = 0;
   int read_value = 0;
   bool in_reset = false;

@@ -308,6 +308,63 @@ std::vector<Case> cases(const std::map<std::string, Corner> &corners) {
                       check_lines(bench, outcome);
                     }});
 
+  // acquisition time-out and rail rule
+  list.push_back({"acquire_timeout tt M=6 reference wander of 0.5 ns in acquisition", [&tt](Outcome &outcome) {
+                    Bench bench(tt, scale_for(tt, 6 * F_REF, 400));
+                    bench.reset();
+                    bench.write(DIV, 6);
+                    bench.write(CTRL, CTRL_ENABLE);
+                    std::vector<long> spells;
+                    long entered = -1;
+                    for (long count = 0; count < START_LIMIT && !bench.last().lock && !bench.cal_fail(); count++) {
+                      bool acquiring = (bench.status() & 7) == STATE_ACQUIRE;
+                      bench.wander(acquiring ? 0.5e-9 : 0);
+                      if (acquiring && entered < 0)
+                        entered = bench.now();
+                      if (!acquiring && entered >= 0) {
+                        spells.push_back(bench.now() - entered);
+                        entered = -1;
+                      }
+                      bench.step();
+                    }
+                    outcome.expect(bench.cal_fail(), "cal_fail not set with acquisition held off lock");
+                    outcome.expect(!spells.empty(), "acquisition never ended");
+                    for (long spell : spells)
+                      outcome.expect(spell >= 998 && spell <= 1002,
+                                     "acquisition spell of " + std::to_string(spell) + " cycles, the time-out is 1,000");
+                    outcome.notes.push_back(std::to_string(spells.size()) + " acquisition spells");
+                    check_lines(bench, outcome);
+                  }});
+  list.push_back({"rail_rule tt M=6 DCO 20% slow as acquisition starts", [&tt](Outcome &outcome) {
+                    double scale = scale_for(tt, 6 * F_REF, 400);
+                    Bench bench(tt, scale);
+                    bench.reset();
+                    bench.write(DIV, 6);
+                    bench.write(CTRL, CTRL_ENABLE);
+                    long entered = bench.run_until([&] { return (bench.status() & 7) == STATE_ACQUIRE; }, START_LIMIT);
+                    outcome.expect(entered >= 0, "acquisition never started");
+                    if (entered < 0)
+                      return;
+                    long from = bench.now();
+                    bench.analog.rescale(bench.reference_time(from), 0.8 * scale);
+                    long spell = bench.run_until([&] { return (bench.status() & 7) != STATE_ACQUIRE; }, START_LIMIT);
+                    outcome.expect(spell >= 0 && spell < 990, "acquisition not left before its time-out, " + std::to_string(spell) + " cycles");
+                    if (spell < 0)
+                      return;
+                    int railed = 0;
+                    for (long cycle = bench.now() - 1; cycle >= from && bench.trace[cycle - 2].fine == 1023; cycle--)
+                      railed++;
+                    outcome.expect(railed >= 16 && railed <= 20,
+                                   "fine code at 1023 for " + std::to_string(railed) + " cycles before the rail rule");
+                    long cycles = bench.run_until([&] { return bench.last().lock || bench.cal_fail(); }, START_LIMIT);
+                    outcome.expect(cycles >= 0, "neither LOCK nor cal_fail after the rail rule");
+                    outcome.notes.push_back(std::string("rail for ") + std::to_string(railed) + " cycles, then " +
+                                            (bench.last().lock ? "LOCK" : bench.cal_fail() ? "cal_fail" : "nothing"));
+                    if (bench.last().lock)
+                      check_hold(bench, outcome);
+                    check_lines(bench, outcome);
+                  }});
+
   // divider writes
   for (int m : {7, 4}) {
     list.push_back({"write_m 6 to " + std::to_string(m) + " tt", [&tt, m](Outcome &outcome) {
