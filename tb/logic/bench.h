@@ -27,6 +27,7 @@ constexpr int TEST_OPEN_LOOP = 1 << 0;
 constexpr int TEST_PRESET = 1 << 1;
 constexpr int STATE_SEARCH = 2;
 constexpr int STATE_ACQUIRE = 3;
+constexpr int STATE_LOCKED = 5;
 
 struct Cycle {
   double reference;

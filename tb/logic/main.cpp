@@ -119,6 +119,13 @@ bool lock_expected(Bench &bench, Outcome &outcome, long cycles) {
     return false;
   }
   outcome.notes.push_back(format("lock at %.2f us", (bench.now() - bench.release) * T_REF * 1e6));
+
+  // a cal sample that reached the filter would restart the lock count
+  long entered = bench.now() - 1;
+  while (entered > 0 && (bench.trace[entered - 1].status & 7) == STATE_LOCKED)
+    entered--;
+  long count = bench.now() - 1 - entered;
+  outcome.notes.push_back(std::to_string(count) + " cycles from LOCKED to LOCK");
   check_count(bench, outcome);
   check_hold(bench, outcome);
   outcome.expect(!bench.cal_fail(), "cal_fail set in lock");
