@@ -236,11 +236,11 @@ std::vector<Case> cases(const std::map<std::string, Corner> &corners) {
                   }});
 
   // phase steps in lock at each corner's d0 (R6)
-  for (const char *name : {"tt", "ss", "ff"})
-    for (double step : {0.6e-9, -0.6e-9, 1.0e-9}) {
-      const Corner &corner = corners.at(name);
+  for (const char *name : {"tt", "ss", "ff"}) {
+    const Corner &corner = corners.at(name);
+    for (double step : {corner.d0(), -corner.d0(), 0.6e-9, -0.6e-9, 1.0e-9}) {
       char label[96];
-      std::snprintf(label, sizeof label, "phase_step %s M=6 %+.1f ns", name, step * 1e9);
+      std::snprintf(label, sizeof label, "phase_step %s M=6 %+.3f ns", name, step * 1e9);
       list.push_back({label, [&corner, step](Outcome &outcome) {
                         Bench bench(corner, scale_for(corner, 6 * F_REF, 400));
                         if (!lock_expected(bench, outcome, start(bench, 6, 0, 0)))
@@ -256,6 +256,7 @@ std::vector<Case> cases(const std::map<std::string, Corner> &corners) {
                         check_lines(bench, outcome);
                       }});
     }
+  }
 
   // targets out of reach (R7) and a digitizer stuck at full scale (D1)
   struct Reach {
@@ -571,18 +572,21 @@ int run_cases(const std::string &folder, const std::string &only) {
     std::string detail;
     for (const auto &miss : outcome.misses)
       detail += (detail.empty() ? "" : "; ") + miss;
+    bool first_lock = true;
     for (const auto &note : outcome.notes) {
       detail += (detail.empty() ? "" : "; ") + note;
       double time;
-      if (std::sscanf(note.c_str(), "lock at %lf us", &time) == 1)
+      if (first_lock && std::sscanf(note.c_str(), "lock at %lf us", &time) == 1) {
         slowest = std::max(slowest, time);
+        first_lock = false;
+      }
     }
     std::printf("%s%s%s%s\n", line.c_str(), detail.empty() ? "" : " (", detail.c_str(), detail.empty() ? "" : ")");
     std::fflush(stdout);
     if (!outcome.misses.empty())
       failures++;
   }
-  std::printf("# %d cases, slowest lock %.2f us from reset release\n", count, slowest);
+  std::printf("# %d cases, slowest first lock %.2f us from reset release\n", count, slowest);
   std::printf("failures = %d\n", failures);
   return 0;
 }
