@@ -5,6 +5,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -97,12 +98,13 @@ def test_corner_text_fields():
 
 
 def test_corner_text_without_dither_or_reset_fields():
-    corner = linear_corner()
-    del corner.dither_steps
-    del corner.pfd_reset
+    full = linear_corner(d0=48e-12)
+    corner = types.SimpleNamespace(name="older", dco_table=full.dco_table, t2d_thresholds=full.t2d_thresholds,
+                                   d0=full.d0, pole_hz=full.pole_hz, restart=full.restart)
     lines = {line.split()[0]: line.split() for line in logic_model.corner_text(corner).splitlines()}
-    assert float(lines["dither"][4]) == pytest.approx(3 * corner.stage_delay / 4)
+    assert [float(value) for value in lines["dither"][1:]] == pytest.approx([0, 12e-12, 24e-12, 36e-12])
     assert float(lines["pfd_reset"][1]) == pytest.approx(0.7e-9)
+    assert lines["t2d_dn"][1:] == lines["t2d_up"][1:]
 
 
 def test_corner_text_refuses_an_unmeasured_band():
