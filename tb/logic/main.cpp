@@ -191,6 +191,18 @@ std::vector<Case> cases(const std::map<std::string, Corner> &corners) {
                         }});
       }
 
+  for (int m = M_MIN; m <= M_MAX; m++)
+    for (double position : {0.05, 0.15, 0.85, 0.95}) {
+      const Corner &corner = corners.at("tt_late");
+      char label[96];
+      std::snprintf(label, sizeof label, "band_step tt, restart error reversed, M=%d at %.2f of a step", m, position);
+      list.push_back({label, [&corner, m, position](Outcome &outcome) {
+                        Bench bench(corner, scale_for(corner, m * F_REF, position * BAND_STEP_CODES));
+                        lock_expected(bench, outcome, start(bench, m, 0, 0));
+                        check_lines(bench, outcome);
+                      }});
+    }
+
   // acquisition at the lowest default gain (S2)
   for (int code : {118, 905}) {
     const Corner &corner = corners.at("ss");
@@ -559,6 +571,11 @@ int run_cases(const std::string &folder, const std::string &only) {
   std::map<std::string, Corner> corners;
   for (const char *name : {"tt", "ss", "ff"})
     corners[name] = read_corner(folder + "/" + name + ".corner");
+
+  // first FB edge late instead of early after each restart
+  corners["tt_late"] = corners["tt"];
+  for (double &error : corners["tt_late"].restart)
+    error = -error;
 
   int failures = 0, count = 0;
   double slowest = 0;
