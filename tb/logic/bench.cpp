@@ -130,7 +130,7 @@ void Bench::step() {
     top->reg_we = 0;
   }
 
-  // the reference edge at the pfd carries the dither set one cycle before
+  // the reference edge at the pfd carries the dit set at the falling edge before it
   int dither_before = top->dit;
   bool reading = !top->reg_we;
   top->clk = 1;

@@ -120,7 +120,7 @@ bool lock_expected(Bench &bench, Outcome &outcome, long cycles) {
   }
   outcome.notes.push_back(format("lock at %.2f us", (bench.now() - bench.release) * T_REF * 1e6));
 
-  // a cal sample that reached the filter would restart the lock count
+  // cycles in LOCKED before LOCK
   long entered = bench.now() - 1;
   while (entered > 0 && (bench.trace[entered - 1].status & 7) == STATE_LOCKED)
     entered--;
@@ -145,7 +145,7 @@ void fail_expected(Bench &bench, Outcome &outcome, long cycles) {
   outcome.expect(bench.cal_fail(), "cal_fail not held");
 }
 
-// cycles from `from` until the first cycle where pick() holds, or -1
+// first cycle from `from` on where pick() holds, or -1
 long first(const Bench &bench, long from, const std::function<bool(const Cycle &)> &pick) {
   for (long cycle = from; cycle < bench.now(); cycle++)
     if (pick(bench.trace[cycle]))
