@@ -106,20 +106,25 @@ def default_gains():
 def filter_step(integ, e_q, kp_q, ki_q, frozen=False):
     """One update of the PI filter; returns the new accumulator and fine code.
 
-    frozen keeps the accumulator, so only the proportional path acts (phase alignment).
+    The fine code is (integ + ki e + 32 kp e + 2^15) >> 16, which is the accumulator in 1/32 of a
+    kp lsb plus the proportional term, rounded, and it is taken from the unclamped sum. The
+    accumulator saturates at 0 and INTEG_MAX. frozen keeps the accumulator, so only the
+    proportional path acts (phase alignment).
     """
+    total = integ if frozen else integ + ki_q * e_q
+    fine = min(max((total + 32 * kp_q * e_q + 2**15) >> 16, 0), FINE_MAX)
     if not frozen:
-        integ = min(max(integ + ki_q * e_q, 0), INTEG_MAX)
-    s = (integ >> 5) + kp_q * e_q
-    fine = min(max((s + 1024) >> 11, 0), FINE_MAX)
+        integ = min(max(total, 0), INTEG_MAX)
     return integ, fine
 
 
 def lock_window(e_q, m=None, count_q=None):
-    """True when a sample counts towards lock: |e| <= M * count / 80, or before
-    normalization (count_q None) |e| <= ACQUIRE_LIMIT."""
-    if count_q is None:
+    """True when a sample counts towards lock: |e| <= M * count / 80 after normalization, or
+    |e| <= ACQUIRE_LIMIT before it (m and count_q both None)."""
+    if m is None and count_q is None:
         return abs(e_q) <= ACQUIRE_LIMIT
+    if m is None or count_q is None:
+        raise ValueError("the lock window needs both M and the count")
     return 80 * abs(e_q) <= m * count_q
 
 

@@ -1,9 +1,10 @@
 import numpy as np
 
+from model import fixed
 from model.loop import BANDS, TABLE_CODES, Corner
 
-SEARCH_CODE = 118
-TOP_CODE = 905
+SEARCH_CODE = fixed.SEARCH_CODE
+TOP_BAND = BANDS - 1
 
 
 def _rows(table):
@@ -19,28 +20,69 @@ def _rows(table):
     return rows
 
 
+def search_trials(slow, band=None, retried=False):
+    """Trials of the logic's band search, in order, as (band, code) pairs.
+
+    slow(band, code) is the decision of one trial: True when the DCO runs below the target
+    (the majority of the last nine signs is REF first). With band None the search starts with
+    the binary search on four bits at SEARCH_CODE; with a band it starts at that band's fine
+    trials, as after a move to the neighbour band, and retried tells whether the one move allowed
+    is spent. Returns (trials, result, retried), where result is (band, start code) for
+    acquisition, or None for cal_fail.
+    """
+    trials = []
+
+    def trial(trial_band, code):
+        trials.append((trial_band, code))
+        return bool(slow(trial_band, code))
+
+    if band is None:
+        band = 0
+        for bit in (8, 4, 2, 1):
+            if trial(band | bit, SEARCH_CODE):
+                band |= bit
+
+    half, low, high = fixed.FINE_TRIALS
+    confirm_low, confirm_high = fixed.CONFIRM_CODES
+    while True:
+        upper_half = trial(band, half)
+        upper_quarter = trial(band, high if upper_half else low)
+        start = 512 * upper_half + 256 * upper_quarter + 128
+        if not trial(band, confirm_low):
+            if retried or band == 0:
+                return trials, None, retried
+            band, retried = band - 1, True
+            continue
+        if trial(band, confirm_high):
+            if retried or band == TOP_BAND:
+                return trials, None, retried
+            band, retried = band + 1, True
+            continue
+        return trials, (band, start), retried
+
+
+def neighbour(slow, band, up, retried):
+    """The move after an acquisition time-out or rail: the neighbour band's fine trials and
+    confirms, or cal_fail when the move is spent or there is no band that way."""
+    if retried or (band == TOP_BAND if up else band == 0):
+        return [], None, retried
+    return search_trials(slow, band + 1 if up else band - 1, True)
+
+
 def search(probe, f_target):
     """Band and fine code that hold f_target, with probe(band, code) giving the frequency in Hz.
 
-    The band is found as the logic finds it, by a binary search on four bits with trials at
-    fine code 118 (a trial band is kept when it runs at or below the target). The chosen band
-    must hold f_target between codes 118 and 905, otherwise ValueError is raised. The fine code
-    is interpolated linearly in code between the band's table points and rounded.
+    The band is found as the logic finds it (search_trials), with a trial slow when the DCO runs
+    at or below the target. A search that ends in cal_fail raises ValueError. The fine code is
+    interpolated linearly in code between the band's table points and rounded.
     """
-    band = 0
-    for bit in reversed(range(4)):
-        trial = band | 1 << bit
-        if probe(trial, SEARCH_CODE) <= f_target:
-            band = trial
-
-    low = probe(band, SEARCH_CODE)
-    high = probe(band, TOP_CODE)
-    if not low <= f_target <= high:
-        raise ValueError(
-            f"{f_target / 1e6:.3f} MHz is not held by band {band} between codes "
-            f"{SEARCH_CODE} and {TOP_CODE} ({low / 1e6:.3f} to {high / 1e6:.3f} MHz)")
-
+    _, result, _ = search_trials(lambda band, code: probe(band, code) <= f_target)
+    if result is None:
+        raise ValueError(f"{f_target / 1e6:.3f} MHz: the band search ends in cal_fail")
+    band = result[0]
     row = [probe(band, code) for code in TABLE_CODES]
+    if not row[0] <= f_target <= row[-1]:
+        raise ValueError(f"{f_target / 1e6:.3f} MHz is outside band {band}'s table")
     fine = int(np.floor(np.interp(f_target, row, TABLE_CODES) + 0.5))
     return band, fine
 

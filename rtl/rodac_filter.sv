@@ -14,43 +14,50 @@ module rodac_filter
   output logic [9:0]                    fine_next
 );
 
-  localparam int PRODUCT_WIDTH = GAIN_WIDTH + ERROR_WIDTH + 1;
-  localparam int SUM_WIDTH = PRODUCT_WIDTH + 1;
+  localparam int COMBINED_WIDTH = GAIN_WIDTH + 6;
+  localparam int SUM_WIDTH = COMBINED_WIDTH + ERROR_WIDTH + 1;
 
-  logic [25:0]                       integ;
-  logic [25:0]                       integ_next;
-  logic [25:0]                       integ_clamped;
-  logic [25:0]                       integ_updated;
-  logic signed [PRODUCT_WIDTH-1:0]   integral_product;
-  logic signed [PRODUCT_WIDTH-1:0]   proportional_product;
-  logic signed [SUM_WIDTH-1:0]       integ_sum;
-  logic signed [SUM_WIDTH-1:0]       fine_sum;
-  logic [9:0]                        fine_clamped;
-  logic                              integ_high;
-  logic                              fine_high;
+  logic [25:0]                      integ;
+  logic [25:0]                      integ_next;
+  logic [25:0]                      integ_clamped;
+  logic [COMBINED_WIDTH-1:0]        combined;
+  logic [COMBINED_WIDTH-1:0]        proportional;
+  logic [COMBINED_WIDTH-1:0]        gain;
+  logic [GAIN_WIDTH-1:0]            integral_gain;
+  logic signed [SUM_WIDTH-1:0]      integ_sum;
+  logic signed [SUM_WIDTH-1:0]      fine_sum;
+  logic [9:0]                       fine_clamped;
 
-  assign integral_product = $signed({1'b0, ki}) * error;
-  assign proportional_product = $signed({1'b0, kp}) * error;
+  // both paths in one product: (integ + ki e) / 2^5 + kp e rounded to the fine
+  // code is (integ + (ki + 32 kp) e + 2^15) / 2^16, and the gains are static
+  assign proportional = {1'b0, kp, 5'd0};
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      combined <= '0;
+    else
+      combined <= proportional + {6'd0, ki};
 
-  // integral path
-  assign integ_sum = $signed({{(SUM_WIDTH-26){1'b0}}, integ}) + SUM_WIDTH'(integral_product);
-  assign integ_high = integ_sum[SUM_WIDTH-2:0] > {{(SUM_WIDTH-27){1'b0}}, INTEG_MAX};
-  assign integ_clamped = integ_sum[SUM_WIDTH-1] ? '0 : integ_high ? INTEG_MAX : integ_sum[25:0];
-  assign integ_updated = freeze ? integ : integ_clamped;
+  assign gain = freeze ? proportional : combined;
+  assign integral_gain = freeze ? '0 : ki;
 
-  // proportional path and rounding to the fine code
-  assign fine_sum = $signed({{(SUM_WIDTH-21){1'b0}}, integ_updated[25:5]})
-                  + SUM_WIDTH'(proportional_product)
-                  + $signed(SUM_WIDTH'(1024));
-  assign fine_high = fine_sum[SUM_WIDTH-2:11] > {{(SUM_WIDTH-22){1'b0}}, FINE_MAX};
-  assign fine_clamped = fine_sum[SUM_WIDTH-1] ? '0 : fine_high ? FINE_MAX : fine_sum[20:11];
+  // the fine code is taken from the unclamped sum, so that only one product
+  // lies between the error register and the dac lines; the accumulator
+  // itself saturates
+  assign fine_sum = $signed({{(SUM_WIDTH-26){1'b0}}, integ}) + $signed({1'b0, gain}) * error
+                  + $signed(SUM_WIDTH'(1 << 15));
+  assign fine_clamped = fine_sum[SUM_WIDTH-1] ? '0
+                      : fine_sum[SUM_WIDTH-2:26] != '0 ? FINE_MAX : fine_sum[25:16];
+
+  assign integ_sum = $signed({{(SUM_WIDTH-26){1'b0}}, integ}) + $signed({1'b0, integral_gain}) * error;
+  assign integ_clamped = integ_sum[SUM_WIDTH-1] ? '0
+                       : integ_sum[SUM_WIDTH-2:26] != '0 ? INTEG_MAX : integ_sum[25:0];
 
   always_comb begin
     if (load) begin
       integ_next = {load_fine, 16'd0};
       fine_next = load_fine;
     end else if (update) begin
-      integ_next = integ_updated;
+      integ_next = integ_clamped;
       fine_next = fine_clamped;
     end else begin
       integ_next = integ;

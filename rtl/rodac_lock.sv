@@ -19,7 +19,7 @@ module rodac_lock
   logic [6:0]           good_run;
   logic [3:0]           large_run;
   logic [4:0]           rail_run;
-  logic [3:0]           m;
+  logic [LUT_WIDTH+3:0] extra;
   logic [LUT_WIDTH+3:0] span;
   logic [LUT_WIDTH-1:0] magnitude;
   logic [LUT_WIDTH+6:0] scaled;
@@ -27,13 +27,22 @@ module rodac_lock
   logic                 large_error;
   logic                 at_rail;
 
-  // m * count is the reference period in q.3, registered because both are static
-  assign m = {1'b0, m_sel} + 4'd4;
+  // m * count is the reference period in q.3, formed as 4 count + (m - 4) count
+  // and registered, since both are static
+  always_comb
+    case (m_sel)
+      3'd1:    extra = {4'd0, count};
+      3'd2:    extra = {3'd0, count, 1'b0};
+      3'd3:    extra = {3'd0, count, 1'b0} + {4'd0, count};
+      3'd4:    extra = {2'd0, count, 2'b0};
+      default: extra = '0;
+    endcase
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       span <= '0;
     else
-      span <= m * count;
+      span <= {2'd0, count, 2'b0} + extra;
 
   // |e| <= span / 80 taken as 80 |e| <= span; before normalization a fixed window
   assign magnitude = error[ERROR_WIDTH-1] ? LUT_WIDTH'(-error) : LUT_WIDTH'(error);

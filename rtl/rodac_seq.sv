@@ -102,7 +102,6 @@ module rodac_seq
   assign sample_valid = error_live && !error_tag && (state == ACQUIRE || state == LOCKED);
   assign normalized = state == LOCKED;
   assign filter_update = sample_valid && !hold && !open_loop;
-  assign filter_freeze = align != '0;
   assign gain_default = state != NORMALIZE && state != LOCKED;
   assign count_take = state == NORMALIZE && timer == COUNT_CYCLE;
   assign gain_start = state == NORMALIZE && timer == DIVIDE_CYCLE;
@@ -261,6 +260,7 @@ module rodac_seq
       state <= IDLE;
       timer <= '0;
       align <= '0;
+      filter_freeze <= 1'b0;
       preset_path <= 1'b0;
       band <= '0;
       restart <= 1'b1;
@@ -271,6 +271,7 @@ module rodac_seq
       state <= state_next;
       timer <= timer_next;
       align <= align_next;
+      filter_freeze <= align_next != '0;
       preset_path <= preset_path_next;
       band <= band_next;
       restart <= restart_next;

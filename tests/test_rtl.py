@@ -1,4 +1,4 @@
-"""Icarus tests of the loop logic in rtl/ against model/fixed.py.
+"""Icarus tests of the loop logic in rtl/ against model/fixed.py and model/lockcode.py.
 
 Run `python3 tests/test_rtl.py` to rewrite the stimulus files in
 tests/cases/rtl/ from their fixed seeds.
@@ -16,7 +16,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import fixed  # noqa: E402
+from model import fixed, lockcode  # noqa: E402
 
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases" / "rtl"
@@ -24,9 +24,13 @@ PACKAGE = RTL / "rodac_tables_pkg.sv"
 
 IDLE, SETTLE, SEARCH, ACQUIRE, NORMALIZE, LOCKED, FAIL = range(7)
 CAL_CODE = 20
-RELEASE_SKIP = 2
 GAIN_CYCLES = 17
 PHASE_CYCLES = 32
+BAND_STEP = 787
+DEFAULT_TARGET = 9 * BAND_STEP + 600
+
+# sample k is measured at edge k and moves the fine code at edge k + 3
+PIPELINE = 3
 
 
 # stimulus files
@@ -51,14 +55,14 @@ def filter_vectors():
     lines = []
 
     def load(fine, kp, ki):
-        lines.append(f"0 0 1 {fine} {kp} {ki} 0 00000000")
+        lines.append(f"0 0 1 {fine} {kp} {ki} 0")
 
     def updates(count, kp, ki, largest, positive, hold_share, freeze=0):
         for _ in range(count):
             update = 0 if rng.random() < hold_share else 1
             sign = 1 if rng.random() < positive else 0
-            therm = therm_pattern(rng.randint(0, largest), rng)
-            lines.append(f"{update} {freeze} 0 0 {kp} {ki} {sign} {therm:08x}")
+            error = fixed.error_q(rng.randint(0, largest), sign, rng.randint(0, 3))
+            lines.append(f"{update} {freeze} 0 0 {kp} {ki} {error}")
 
     default_kp, default_ki = fixed.default_gains()
     load(512, default_kp, default_ki)
@@ -68,7 +72,7 @@ def filter_vectors():
     load(1000, 65535, 62911)
     updates(30, 65535, 62911, 31, 0.9, 0.0)
     updates(30, 65535, 62911, 31, 0.1, 0.0)
-    lines.append(f"1 0 1 700 {default_kp} {default_ki} 1 7fffffff")
+    lines.append(f"1 0 1 700 {default_kp} {default_ki} {fixed.error_q(31, 1, 3)}")
     updates(20, default_kp, default_ki, 2, 0.5, 0.0)
 
     # integral path frozen, proportional path acting
@@ -79,9 +83,9 @@ def filter_vectors():
     updates(10, 4000, 3839, 31, 0.2, 0.0, freeze=1)
 
     # half a code exactly, both signs: rounds up
-    for sign in (1, 0):
+    for error in (4, -4):
         load(300, 256, 0)
-        lines.append(f"1 0 0 0 256 0 {sign} 00000000")
+        lines.append(f"1 0 0 0 256 0 {error}")
     return lines
 
 
@@ -100,6 +104,7 @@ def gain_vectors():
         (14, 432, 6, 6),
         (15, 1023, 4, 10),
         (15, 1023, 4, 9),
+        (15, 1023, 4, 8),
         (15, 1023, 4, 19),
     ]
     return [f"{band} {fine} {m} {count}" for band, fine, m, count in cases]
@@ -110,6 +115,22 @@ STIMULUS = {
     "filter_vectors.txt": filter_vectors,
     "gain_vectors.txt": gain_vectors,
 }
+
+# search scenarios: target in fine lsb of a dco whose bands above gap_band sit gap higher,
+# and the trial (counted from 1) whose signs all come out inverted
+SEARCHES = {
+    "middle": (DEFAULT_TARGET, 16, 0, 0),
+    "band_zero": (60, 16, 0, 0),
+    "below_band_zero": (30, 16, 0, 0),
+    "above_band_fifteen": (15 * BAND_STEP + 1000, 16, 0, 0),
+    "gap_up": (5951, 6, 400, 0),
+    "gap_fail": (5706, 6, 400, 0),
+    "slip_down": (DEFAULT_TARGET, 16, 0, 3),
+}
+
+SCENARIOS = ("reset", "registers", "preset", "acquire", "relock", "calfail")
+TIMEOUT_TARGET = 9 * BAND_STEP + 900
+DELAYS = (3, -3, 13, -13, 29)
 
 
 def write_cases():
@@ -162,8 +183,15 @@ def images(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def ctrl_logs(images):
-    return {scenario: simulate(images["tb_ctrl"], f"+{scenario}")
-            for scenario in ("reset", "registers", "preset", "acquire", "relock", "calfail")}
+    logs = {scenario: simulate(images["tb_ctrl"], f"+{scenario}") for scenario in SCENARIOS}
+    for name, (target, gap_band, gap, lie) in SEARCHES.items():
+        logs[name] = simulate(images["tb_ctrl"], "+search", f"+target={target}",
+                              f"+gap_band={gap_band}", f"+gap={gap}", f"+lie={lie}")
+    for scenario in ("timeout", "rail"):
+        logs[scenario] = simulate(images["tb_ctrl"], f"+{scenario}", f"+target={TIMEOUT_TARGET}")
+    for delay in DELAYS:
+        logs[f"delay{delay}"] = simulate(images["tb_ctrl"], "+delay", f"+delay={delay}")
+    return logs
 
 
 # trace of the top level, one record a reference cycle
@@ -178,7 +206,8 @@ class Cycle:
         self.rdata = int(fields[11])
         self.code = int(fields[12])
         self.sign = int(fields[13])
-        self.unknown = int(fields[14])
+        self.dit = int(fields[14])
+        self.unknown = int(fields[15])
 
 
 def thermometer_value(bits, width):
@@ -192,6 +221,7 @@ def trace(lines):
     for fields in records(lines, "C"):
         entry = Cycle(fields)
         cycles[entry.cycle] = entry
+    assert cycles, "no trace"
     return cycles
 
 
@@ -203,36 +233,44 @@ def reads(lines):
     return [tuple(int(value) for value in fields) for fields in records(lines, "R")]
 
 
-def run_loop(cycles, first, last, start_integ, gains_for, lock_clears, held=(), frozen=0):
+def sample_error(cycles, k):
+    return fixed.error_q(cycles[k].code, cycles[k].sign, cycles[k].dit)
+
+
+def sample_usable(cycles, k):
+    """Sample k was measured with the phase detector out of reset, and no cal edge near it."""
+    live = cycles[k - 1].restart == 0 and cycles[k].restart == 0
+    tagged = any(cycles[j].cal for j in (k - 1, k, k + 1) if j in cycles)
+    return live and not tagged
+
+
+def run_loop(cycles, first, last, start_integ, gains_for, held=(), frozen=0):
     """Replay the filter and lock detector from edge `first` to `last`.
 
-    An edge c consumes the code measured at edge c - 2 when the cycle before
-    it was in ACQUIRE or LOCKED with the release skip over, which the caller
-    expresses by `first`, and the filter holds at the edges in `held`. The
-    integral path stays frozen for the first `frozen` valid samples. Returns
-    expected fine codes and lock levels by cycle, and the edges at which
-    acquisition sees lock.
+    Edge c consumes sample c - PIPELINE when the cycle before it was in ACQUIRE or LOCKED and
+    the sample was usable, and the filter holds at the edges in `held`. The lock counters clear
+    where the state changes or lock falls. gains_for(entry) gives kp, ki and the count for the
+    state before an edge (count None before normalization). The integral path stays frozen for
+    the first `frozen` valid samples. Returns expected fine codes and lock levels by cycle, the
+    edges at which acquisition sees lock, and the errors that reached the filter.
     """
     integ = start_integ
     fine = start_integ >> 16
     good_run = large_run = rail_run = 0
     locked = False
-    expected_fine = {}
-    expected_lock = {}
-    acquire_exits = []
+    expected_fine, expected_lock, acquire_exits, errors = {}, {}, [], {}
     for c in range(first, last + 1):
         before = cycles[c - 1]
-        measured = cycles[c - 2]
-        valid = before.state in (ACQUIRE, LOCKED)
+        k = c - PIPELINE
+        valid = before.state in (ACQUIRE, LOCKED) and sample_usable(cycles, k)
         lock_hit = good_run == fixed.LOCK_CYCLES
-        kp, ki, threshold = gains_for(before)
+        kp, ki, count = gains_for(before)
         if before.state == ACQUIRE and lock_hit:
             acquire_exits.append(c)
         lol_hit = locked and (large_run == fixed.LOL_CYCLES or rail_run == fixed.RAIL_CYCLES)
 
-        # lock flag at this edge
         next_locked = locked
-        clear = c in lock_clears
+        clear = cycles[c].state != before.state
         if before.state == LOCKED:
             if locked and lol_hit:
                 next_locked = False
@@ -240,42 +278,58 @@ def run_loop(cycles, first, last, start_integ, gains_for, lock_clears, held=(), 
             elif not locked and lock_hit:
                 next_locked = True
 
-        # counters at this edge
-        error = fixed.error_q(measured.code, measured.sign)
+        error = sample_error(cycles, k)
+        m = before.m_sel + 4
         if clear:
             good_run = 0
         elif valid:
-            if measured.code > fixed.LOCK_CODE:
-                good_run = 0
-            elif good_run < fixed.LOCK_CYCLES:
-                good_run += 1
+            small = fixed.lock_window(error, m, count) if before.state == LOCKED else fixed.lock_window(error)
+            good_run = min(good_run + 1, fixed.LOCK_CYCLES) if small else 0
         if clear or not locked:
-            large_run = rail_run = 0
+            large_run = 0
+        elif valid:
+            large = abs(error) >= fixed.lol_threshold(m, count)
+            large_run = min(large_run + 1, fixed.LOL_CYCLES) if large else 0
+        if clear or fine not in (0, fixed.FINE_MAX):
+            rail_run = 0
         else:
-            if valid:
-                if abs(error) >= threshold:
-                    large_run = min(large_run + 1, fixed.LOL_CYCLES)
-                else:
-                    large_run = 0
-            if fine in (0, fixed.FINE_MAX):
-                rail_run = min(rail_run + 1, fixed.RAIL_CYCLES)
-            else:
-                rail_run = 0
+            rail_run = min(rail_run + 1, fixed.RAIL_CYCLES)
 
-        # filter at this edge
         if valid and c not in held:
-            integ, fine = fixed.filter_step(integ, error, kp, 0 if frozen else ki)
+            integ, fine = fixed.filter_step(integ, error, kp, ki, frozen > 0)
+            errors[c] = error
         if valid and frozen:
             frozen -= 1
         locked = next_locked
         expected_fine[c] = fine
         expected_lock[c] = int(locked)
-    return expected_fine, expected_lock, acquire_exits
+    return expected_fine, expected_lock, acquire_exits, errors
 
 
-# encoder and table
+def trials_in(cycles, first=None, last=None):
+    """(band, fine) of each search trial: the codes on the DAC lines while RESTART is low in SEARCH."""
+    found = []
+    for c in sorted(cycles):
+        if (first is not None and c < first) or (last is not None and c > last):
+            continue
+        entry = cycles[c]
+        if entry.state == SEARCH and entry.restart == 0 and cycles[c - 1].restart == 1:
+            found.append((c, entry.band, entry.fine))
+    return found
 
-def test_tables_match_model(tmp_path):
+
+def search_slow(target, gap_band=16, gap=0, lie=0):
+    trials = []
+
+    def slow(band, code):
+        trials.append((band, code))
+        return (band * BAND_STEP + code + (gap if band > gap_band else 0) < target) != (len(trials) == lie)
+    return slow
+
+
+# tables and arithmetic of the model
+
+def test_tables_match_model():
     spec = importlib.util.spec_from_file_location("gen_tables", RTL / "gen_tables.py")
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
@@ -284,10 +338,94 @@ def test_tables_match_model(tmp_path):
     assert PACKAGE.read_text().splitlines()[0].startswith("// generated by rtl/gen_tables.py")
 
 
+def test_tables_refuse_a_bad_model(monkeypatch):
+    spec = importlib.util.spec_from_file_location("gen_tables", RTL / "gen_tables.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    monkeypatch.setattr(fixed, "ALPHA_Q", [243] * 4)
+    with pytest.raises(ValueError):
+        generator.render()
+    monkeypatch.setattr(fixed, "ALPHA_Q", [243] * 5)
+    monkeypatch.setattr(fixed, "DITHER_SEQUENCE", (0, 2, 2, 3))
+    with pytest.raises(ValueError):
+        generator.render()
+
+
 def test_stimulus_files_current():
     for name, make in STIMULUS.items():
         assert (CASES / name).read_text().splitlines() == make(), name
 
+
+def test_nominal_gain():
+    assert fixed.KN == 39846
+    # G * Kp = alpha_q M C_q kp_q / (X_q 2^19) at a few points, rounded down by at most one kp lsb
+    for band, fine, m, n in ((8, 512, 6, 20), (2, 118, 4, 25), (14, 905, 8, 16)):
+        count = fixed.LUT[n]
+        kp, ki = fixed.gains(band, fine, m, count)
+        loop_gain = fixed.ALPHA_Q[m - 4] * m * count / ((fixed.XB[band] + fine) * 2**11)
+        assert 0.076 - loop_gain / 256 <= loop_gain * kp / 256 <= 0.076
+        assert ki / kp / 32 == pytest.approx(0.03, rel=0.002)
+    kp_default, _ = fixed.default_gains()
+    assert fixed.DEFAULT_LOOP_GAIN * kp_default / 256 == pytest.approx(0.038, rel=0.01)
+    assert fixed.gains(8, 512, 6, 0) is None
+
+
+def test_dither_removes_reference_delay():
+    assert fixed.error_q(0, 1, 2) == 8
+    assert fixed.error_q(5, 0, 3) == -fixed.LUT[5] + 6
+    assert [fixed.dither(k) for k in range(6)] == [0, 2, 1, 3, 0, 2]
+
+    # a reference delayed by dit quarters of d0 shortens the FB-minus-REF interval; over one
+    # dither cycle the corrected errors average to the interval, the opposite sign misses by 6
+    for delay in range(-31, 32, 2):
+        corrected, opposite = [], []
+        for dit in fixed.DITHER_SEQUENCE:
+            measured = delay - fixed.DITHER_STEP_Q * dit
+            n = fixed.stages_passed(abs(measured) / 8)
+            corrected.append(fixed.error_q(n, measured > 0, dit))
+            opposite.append(fixed.error_q(n, measured > 0) - fixed.DITHER_STEP_Q * dit)
+        assert abs(sum(corrected) / 4 - delay) <= 1.0, delay
+        assert abs(sum(opposite) / 4 - delay) >= 4.0, delay
+
+
+def test_lock_window():
+    # 80 |e| <= M C: at M = 6 and C = 334 the window is 25.05
+    assert fixed.lock_window(25, 6, 334) and fixed.lock_window(-25, 6, 334)
+    assert not fixed.lock_window(26, 6, 334) and not fixed.lock_window(-26, 6, 334)
+    assert fixed.lock_window(fixed.ACQUIRE_LIMIT) and not fixed.lock_window(-fixed.ACQUIRE_LIMIT - 1)
+    assert fixed.lol_threshold(8, 334) == 334 and fixed.lol_threshold(4, 334) == 167
+    with pytest.raises(ValueError):
+        fixed.lock_window(10, None, 334)
+
+
+def test_filter_step_known_answers():
+    # (integ + ki e + 32 kp e + 2^15) >> 16, the accumulator clamped on its own
+    assert fixed.filter_step(300 << 16, 4, 256, 0) == (300 << 16, 301)
+    assert fixed.filter_step(300 << 16, -4, 256, 0) == (300 << 16, 300)
+    assert fixed.filter_step(300 << 16, -8, 256, 0) == (300 << 16, 299)
+    assert fixed.filter_step(1000 << 16, 1000, 65535, 62911) == (fixed.INTEG_MAX, fixed.FINE_MAX)
+    assert fixed.filter_step(3 << 16, -1000, 4000, 3839) == (0, 0)
+    assert fixed.filter_step(512 << 16, 100, 214, 205, frozen=True) == (512 << 16, 522)
+
+
+def test_search_model():
+    trials, result, retried = lockcode.search_trials(search_slow(DEFAULT_TARGET))
+    assert [band for band, _ in trials[:4]] == [8, 12, 10, 9]
+    assert trials[4:] == [(9, 512), (9, 768), (9, 40), (9, 983)]
+    assert result == (9, 640) and not retried
+    _, result, _ = lockcode.search_trials(search_slow(15 * BAND_STEP + 1000))
+    assert result is None
+    trials, result, retried = lockcode.search_trials(search_slow(5951, 6, 400))
+    assert retried and result == (7, 128) and trials[-1] == (7, 983)
+    trials, result, retried = lockcode.search_trials(search_slow(DEFAULT_TARGET, lie=3))
+    assert retried and result == (9, 640) and trials[:9] == [(8, 118), (12, 118), (10, 118), (11, 118),
+                                                            (10, 512), (10, 256), (10, 40), (9, 512),
+                                                            (9, 768)]
+    _, result, _ = lockcode.neighbour(search_slow(DEFAULT_TARGET), 9, True, True)
+    assert result is None
+
+
+# encoder and table
 
 def test_encoder_and_lut(images):
     vectors = CASES / "encoder_vectors.txt"
@@ -314,18 +452,22 @@ def test_filter_against_model(images):
     integ = fine = 0
     rails = set()
     for line, (fine_out, fine_next) in zip(lines, results):
-        update, freeze, load, load_fine, kp, ki, sign, therm = line.split()
-        update, freeze, load, load_fine, kp, ki, sign = map(
-            int, (update, freeze, load, load_fine, kp, ki, sign))
+        update, freeze, load, load_fine, kp, ki, error = map(int, line.split())
         if load:
             integ, fine = load_fine << 16, load_fine
         elif update:
-            error = fixed.error_q(bin(int(therm, 16)).count("1"), sign)
-            integ, fine = fixed.filter_step(integ, error, kp, 0 if freeze else ki)
+            integ, fine = fixed.filter_step(integ, error, kp, ki, freeze)
         assert (int(fine_out), int(fine_next)) == (fine, fine), line
         if integ in (0, fixed.INTEG_MAX):
             rails.add(integ)
     assert rails == {0, fixed.INTEG_MAX}
+
+
+def test_filter_refuses_a_garbled_vector(images):
+    vectors = CASES / "garbled_filter_vectors.txt"
+    result = subprocess.run([tool("vvp"), "-n", str(images["tb_filter"]), f"+vectors={vectors}"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr
 
 
 # normalization
@@ -382,10 +524,10 @@ def test_register_block(ctrl_logs):
         (1, 0x08),
         (3, 0), (4, 0), (5, 0),
         (8, 0x03), (3, 5), (4, 0xbc), (5, 0x02),
-        (0, 0x0a),
+        (0, 0x0a), (0, 0x1a),
     ]
     cycles = trace(lines)
-    assert all(entry.unknown == 0 for entry in cycles.values())
+    assert all(entry.unknown == 0 and entry.dit == 0 for entry in cycles.values())
     refused = [cycle for cycle, address, data in writes(lines) if address == 1 and data in (3, 9)]
     for cycle in refused:
         assert cycles[cycle].m_sel == cycles[cycle - 1].m_sel
@@ -394,6 +536,12 @@ def test_register_block(ctrl_logs):
     open_loop = [cycle for cycle, address, data in writes(lines) if address == 8 and data == 3][0]
     assert (cycles[open_loop].band, cycles[open_loop].fine) == (0, 0)
     assert (cycles[open_loop + 1].band, cycles[open_loop + 1].fine) == (5, 700)
+
+
+def check_dither(cycles, first, last):
+    """DIT steps 0, 2, 1, 3 on the samples from `first` to `last`."""
+    steps = [cycles[c].dit for c in range(first, last + 1)]
+    assert steps == [fixed.dither(k) for k in range(len(steps))]
 
 
 def test_preset_sequence(ctrl_logs):
@@ -411,23 +559,25 @@ def test_preset_sequence(ctrl_logs):
 
     # one calibration pulse of four cycles at the start of normalization
     calibration = [c for c in cycles if cycles[c].cal]
-    assert calibration == list(range(settle[-1] + 1, settle[-1] + 5))
+    assert calibration == list(range(settle[-1] + 1, settle[-1] + 1 + fixed.CAL_CYCLES))
     assert all(cycles[c].state == NORMALIZE for c in calibration)
 
-    # restart released once, on entry to LOCKED, after cal and the two hold cycles
+    # dither from normalization on, in step from the second sample after its entry
+    check_dither(cycles, calibration[0] + 2, calibration[0] + 40)
+
+    # restart released once, on entry to LOCKED; the first usable sample moves the code
+    # three edges after it was measured
     release = min(c for c in cycles if c > enable and cycles[c].restart == 0)
-    assert release > calibration[-1] + 3
     assert all(cycles[c].restart == 0 for c in range(release, last + 1))
     assert cycles[release].state == LOCKED
-    assert all(cycles[c].fine == 700 for c in range(settle[0], release + RELEASE_SKIP + 1))
+    assert all(cycles[c].fine == 700 for c in range(settle[0], release + 1 + PIPELINE))
 
     # closed loop with the normalized gains
     count = fixed.LUT[CAL_CODE]
     kp, ki = fixed.gains(5, 700, 8, count)
-    threshold = fixed.lol_threshold(8, count)
-    assert threshold == count
-    fine, lock, _ = run_loop(cycles, release + RELEASE_SKIP + 1, last, 700 << 16,
-                             lambda entry: (kp, ki, threshold), set(), frozen=PHASE_CYCLES)
+    assert fixed.lol_threshold(8, count) == count
+    fine, lock, _, _ = run_loop(cycles, release + 1, last, 700 << 16, lambda entry: (kp, ki, count),
+                                frozen=PHASE_CYCLES)
     for c in fine:
         assert cycles[c].fine == fine[c], c
         assert cycles[c].lock == lock[c], c
@@ -435,10 +585,8 @@ def test_preset_sequence(ctrl_logs):
     assert len({cycles[c].fine for c in fine}) > 10
 
     # the replay without the frozen integral path must not fit the trace
-    unfrozen, _, _ = run_loop(cycles, release + RELEASE_SKIP + 1, last, 700 << 16,
-                              lambda entry: (kp, ki, threshold), set())
-    assert any(cycles[c].fine != unfrozen[c] for c in range(release + RELEASE_SKIP + 1,
-                                                           release + RELEASE_SKIP + 1 + PHASE_CYCLES))
+    unfrozen, _, _, _ = run_loop(cycles, release + 1, last, 700 << 16, lambda entry: (kp, ki, count))
+    assert any(cycles[c].fine != unfrozen[c] for c in unfrozen)
 
     # lost twice: large error with the code in range, then the lower rail
     falls = [c for c in fine if c - 1 in fine and lock[c - 1] and not lock[c]]
@@ -457,40 +605,49 @@ def test_acquire_sequence(ctrl_logs):
     lines = ctrl_logs["acquire"]
     cycles = trace(lines)
     assert all(entry.unknown == 0 for entry in cycles.values())
-    enable = [cycle for cycle, address, data in writes(lines) if address == 0][0]
+    ctrl_writes = [cycle for cycle, address, data in writes(lines) if address == 0]
+    enable, hold_on, hold_off, dither_on = ctrl_writes
     div_writes = [cycle for cycle, address, data in writes(lines) if address == 1]
     l_write, m_write = div_writes[1], div_writes[2]
-    hold_on, hold_off = [cycle for cycle, address, data in writes(lines) if address == 0][1:]
-    hold_edges = set(range(hold_on + 1, hold_off + 1))
 
-    # bias settle, then the BAND register's band at mid code
+    # bias settle, then the search: every trial held in RESTART for TRIAL_PREPARE cycles and
+    # released for TRIAL_SAMPLES + 3 (the release edge, the samples, two pipeline cycles), and
+    # decided on the true signs although the testbench flips every sign outside the last nine
+    # and four of those
     settle = [c for c in cycles if cycles[c].state == SETTLE]
-    assert settle == list(range(enable + 1, enable + 101))
-    search = [c for c in cycles if cycles[c].state == SEARCH and c < m_write]
-    assert search[0] == settle[-1] + 1
-    assert (cycles[search[-1]].band, cycles[search[-1]].fine) == (9, 512)
-    release = search[-1] + 1
-    assert cycles[release].restart == 0 and cycles[release].state == ACQUIRE
-    assert all(cycles[c].restart == 1 for c in range(enable, release))
+    assert settle == list(range(enable + 1, enable + 1 + fixed.SETTLE_CYCLES))
+    expected, result, _ = lockcode.search_trials(search_slow(DEFAULT_TARGET))
+    found = trials_in(cycles, last=m_write)
+    assert [(band, fine) for _, band, fine in found] == expected
+    for c, band, fine in found:
+        assert all(cycles[j].restart == 1 and (cycles[j].band, cycles[j].fine) == (band, fine)
+                   for j in range(c - fixed.TRIAL_PREPARE + 1, c))
+        rise = min(j for j in range(c, c + 60) if cycles[j].restart == 1)
+        assert rise - c == fixed.TRIAL_SAMPLES + 3
+    acquire = min(c for c in cycles if cycles[c].state == ACQUIRE)
+    assert (cycles[acquire].band, cycles[acquire].fine, cycles[acquire].restart) == (*result, 0)
+    assert all(cycles[c].dit == 0 for c in range(enable, acquire + 1))
+    check_dither(cycles, acquire + 2, acquire + 60)
 
-    # acquisition, normalization and lock
+    # normalization: the filter held, the count from the second cal sample
     normalize = [c for c in cycles if cycles[c].state == NORMALIZE]
     assert normalize == list(range(normalize[0], normalize[-1] + 1))
-    assert [c for c in cycles if cycles[c].cal] == normalize[:4]
+    assert [c for c in cycles if cycles[c].cal] == normalize[:fixed.CAL_CYCLES]
     held = cycles[normalize[0]].fine
     assert all(cycles[c].fine == held for c in normalize)
+    cal_samples = [cycles[c + 1].code for c in normalize[:fixed.CAL_CYCLES]]
+    assert cal_samples[1] == CAL_CODE and cal_samples.count(CAL_CODE) == 1
     count = fixed.LUT[CAL_CODE]
-    kp, ki = fixed.gains(9, held, 6, count)
-    threshold = fixed.lol_threshold(6, count)
+    kp, ki = fixed.gains(result[0], held, 6, count)
 
     def gains_for(entry):
-        if entry.state == ACQUIRE:
-            return fixed.default_gains() + (None,)
-        return kp, ki, threshold
+        if entry.state == LOCKED:
+            return kp, ki, count
+        return (*fixed.default_gains(), None)
 
-    clears = {normalize[0], normalize[-1] + 1}
-    fine, lock, exits = run_loop(cycles, release + RELEASE_SKIP + 1, m_write - 1, 512 << 16,
-                                 gains_for, clears, hold_edges)
+    hold_edges = set(range(hold_on + 1, hold_off + 1))
+    fine, lock, exits, _ = run_loop(cycles, acquire + 1, m_write - 1, result[1] << 16, gains_for,
+                                    hold_edges)
     for c in fine:
         assert cycles[c].fine == fine[c], c
         assert cycles[c].lock == lock[c], c
@@ -499,6 +656,7 @@ def test_acquire_sequence(ctrl_logs):
     assert locked >= normalize[-1] + fixed.LOCK_CYCLES
     assert all(cycles[c].adc_en == cycles[c].lock for c in range(enable, l_write + 1))
     assert [value for _, address, value in reads(lines) if address == 7] == [min(kp >> 4, 255)]
+    assert [value for _, address, value in reads(lines) if address == 3] == [result[0]]
 
     # L alone: gate closed, l_sel moved 16 cycles later, gate open 16 after that
     assert cycles[l_write].adc_en == 1
@@ -510,6 +668,10 @@ def test_acquire_sequence(ctrl_logs):
     # hold: the code stays put while the samples keep coming
     assert len({cycles[c].fine for c in range(hold_on, hold_off + 1)}) == 1
     assert len({cycles[c].fine for c in range(hold_off + 1, m_write)}) > 1
+
+    # dither off with the hold released: DIT held at 0 from the second sample after the write
+    assert all(cycles[c].dit == 0 for c in range(hold_off + 2, dither_on + 2))
+    assert any(cycles[c].dit != 0 for c in range(dither_on + 2, m_write))
 
     # new M: restart and gate on the write edge
     entry = cycles[m_write]
@@ -529,7 +691,7 @@ def test_relock(ctrl_logs):
     entry = cycles[falls[0]]
     assert (entry.state, entry.restart, entry.band, entry.fine) == (SETTLE, 1, 5, 700)
     calibration = [c for c in cycles if cycles[c].cal and falls[0] < c < falls[1]]
-    assert len(calibration) == 4
+    assert len(calibration) == fixed.CAL_CYCLES
     assert any(cycles[c].restart == 0 for c in range(calibration[-1], falls[1]))
 
     # restart bit and loss of lock without presets both go to the search
@@ -543,13 +705,92 @@ def test_calibration_failure(ctrl_logs):
     cycles = trace(lines)
     assert all(entry.unknown == 0 for entry in cycles.values())
     calibration = [c for c in cycles if cycles[c].cal]
-    assert len(calibration) == 4
+    assert len(calibration) == fixed.CAL_CYCLES
     failed = [c for c in cycles if cycles[c].state == FAIL]
     assert failed and failed == list(range(failed[0], max(cycles) + 1))
     assert all(cycles[c].restart == 1 and cycles[c].adc_en == 0 and cycles[c].lock == 0
                for c in cycles)
     assert [value for _, address, value in reads(lines) if address == 2] == [FAIL | 0x20]
     assert [value for _, address, value in reads(lines) if address == 6] == [0]
+
+
+@pytest.mark.parametrize("name", list(SEARCHES))
+def test_search(ctrl_logs, name):
+    cycles = trace(ctrl_logs[name])
+    assert all(entry.unknown == 0 for entry in cycles.values())
+    expected, result, _ = lockcode.search_trials(search_slow(*SEARCHES[name]))
+    assert [(band, fine) for _, band, fine in trials_in(cycles)] == expected
+    status = [value for _, address, value in reads(ctrl_logs[name]) if address == 2]
+    last = cycles[max(cycles)]
+    if result is None:
+        assert last.state == FAIL and last.restart == 1 and status == [FAIL | 0x20]
+    else:
+        acquire = min(c for c in cycles if cycles[c].state == ACQUIRE)
+        assert (cycles[acquire].band, cycles[acquire].fine) == result
+        assert status == [ACQUIRE]
+
+
+def test_search_cases_cover_the_rules():
+    outcomes = {name: lockcode.search_trials(search_slow(*case))[1:] for name, case in SEARCHES.items()}
+    assert any(result is not None and retried for result, retried in outcomes.values())
+    assert any(result is None and retried for result, retried in outcomes.values())
+    assert any(result is None and not retried for result, retried in outcomes.values())
+    assert outcomes["slip_down"] == ((9, 640), True)
+
+
+def test_acquisition_timeout(ctrl_logs):
+    lines = ctrl_logs["timeout"]
+    cycles = trace(lines)
+    assert all(entry.unknown == 0 for entry in cycles.values())
+    entries = [c for c in cycles if c - 1 in cycles and cycles[c].state == ACQUIRE
+               and cycles[c - 1].state != ACQUIRE]
+    leaves = [c for c in cycles if c - 1 in cycles and cycles[c].state != ACQUIRE
+              and cycles[c - 1].state == ACQUIRE]
+    assert len(entries) == 2 and len(leaves) == 2
+    for entry, leave in zip(entries, leaves):
+        assert leave - entry == fixed.ACQUIRE_CYCLES
+
+    # the neighbour band in the direction of the code, once, then cal_fail
+    slow = search_slow(TIMEOUT_TARGET)
+    _, (band, _), _ = lockcode.search_trials(slow)
+    up = cycles[leaves[0] - 1].fine >= 512
+    expected, result, _ = lockcode.neighbour(slow, band, up, False)
+    assert [(b, f) for _, b, f in trials_in(cycles, first=leaves[0])] == expected
+    assert (cycles[entries[1]].band, cycles[entries[1]].fine) == result
+    assert cycles[leaves[1]].state == SEARCH and cycles[leaves[1]].restart == 1
+    assert all(cycles[c].state == FAIL for c in range(leaves[1] + 1, max(cycles) + 1))
+    assert [value for _, address, value in reads(lines) if address == 2] == [FAIL | 0x20]
+
+
+def test_acquisition_rail(ctrl_logs):
+    cycles = trace(ctrl_logs["rail"])
+    assert all(entry.unknown == 0 for entry in cycles.values())
+    slow = search_slow(TIMEOUT_TARGET)
+    _, (band, start), _ = lockcode.search_trials(slow)
+    leave = min(c for c in cycles if cycles[c].state == SEARCH and cycles[c - 1].state == ACQUIRE)
+    assert all(cycles[c].fine == fixed.FINE_MAX for c in range(leave - fixed.RAIL_CYCLES - 1, leave))
+    assert cycles[leave - fixed.RAIL_CYCLES - 2].fine < fixed.FINE_MAX
+    found = trials_in(cycles, first=leave)
+    assert found[0][1:] == (band + 1, 512)
+    _, result, _ = lockcode.neighbour(slow, band, True, False)
+    second = min(c for c in cycles if c > leave and cycles[c].state == ACQUIRE)
+    assert (cycles[second].band, cycles[second].fine) == result
+
+
+@pytest.mark.parametrize("delay", DELAYS)
+def test_dither_through_the_logic(ctrl_logs, delay):
+    cycles = trace(ctrl_logs[f"delay{delay}"])
+    assert all(entry.unknown == 0 for entry in cycles.values())
+    release = min(c for c in cycles if cycles[c].state == LOCKED)
+    count = fixed.LUT[CAL_CODE]
+    kp, ki = fixed.gains(5, 700, 6, count)
+    fine, _, _, errors = run_loop(cycles, release + 1, max(cycles), 700 << 16,
+                                  lambda entry: (kp, ki, count), frozen=PHASE_CYCLES)
+    for c in fine:
+        assert cycles[c].fine == fine[c], c
+    window = sorted(errors)[:40]
+    mean = sum(errors[c] for c in window) / len(window)
+    assert abs(mean - delay) <= 1.0
 
 
 if __name__ == "__main__":

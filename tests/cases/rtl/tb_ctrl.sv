@@ -3,10 +3,15 @@
 module tb_ctrl;
 
   localparam int CAL_CODE = 20;
-  localparam int CYCLE_LIMIT = 4000;
+  localparam int CYCLE_LIMIT = 6000;
+  localparam int BAND_STEP = 787;
 
   localparam int SOURCE_FIXED = 0;
   localparam int SOURCE_SMALL = 1;
+  localparam int SOURCE_ALTERNATE = 2;
+  localparam int SOURCE_DELAY = 3;
+
+  localparam logic [2:0] SEARCH = 3'd2;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -24,6 +29,7 @@ module tb_ctrl;
   logic [1:0]  l_sel;
   logic        adc_en;
   logic        lock;
+  logic [1:0]  dit;
   logic [7:0]  reg_rdata;
 
   integer      cycle = 0;
@@ -31,10 +37,26 @@ module tb_ctrl;
   integer      source = SOURCE_FIXED;
   integer      phase_code = 0;
   logic        phase_sign = 1'b0;
+  integer      delay_eighths = 0;
+  integer      interval;
   integer      calibration_index = 0;
   integer      measured_code;
   logic        measured_sign;
+  logic [1:0]  measured_dit;
   logic        clock_on = 1'b0;
+  logic        alternate = 1'b0;
+
+  // dco stand-in for the band search: position in fine lsb, slow below the
+  // target; every sign of trial number lie is inverted
+  integer      target = 9 * BAND_STEP + 600;
+  integer      gap_band = 16;
+  integer      gap = 0;
+  integer      position;
+  integer      trial_sample = 0;
+  logic        restart_before = 1'b1;
+  logic        flip = 1'b0;
+  integer      trial = 0;
+  integer      lie = 0;
 
   rodac_ctrl dut (
     .clk       (clk),
@@ -53,6 +75,7 @@ module tb_ctrl;
     .l_sel     (l_sel),
     .adc_en    (adc_en),
     .lock      (lock),
+    .dit       (dit),
     .reg_rdata (reg_rdata)
   );
 
@@ -64,39 +87,79 @@ module tb_ctrl;
       thermometer[i] = i < count;
   endfunction
 
+  function automatic integer ones(input logic [30:0] bits);
+    ones = 0;
+    for (int i = 0; i < 31; i++)
+      ones += bits[i] === 1'b1;
+  endfunction
+
+  // thermometer count of an interval of eighths of d0, stages of one d0 up to 8
+  function automatic integer stages(input integer eighths);
+    stages = eighths / 8;
+    if (stages > 8)
+      stages = 8;
+  endfunction
+
   // icarus 13 gives $isunknown of a concatenation as 1, so reduce instead
   function automatic logic outputs_unknown();
     outputs_unknown = (^{band_th, fine_th, fine_bin, m_sel, restart, cal,
-                         l_sel, adc_en, lock, reg_rdata}) === 1'bx;
+                         l_sel, adc_en, lock, dit, reg_rdata}) === 1'bx;
   endfunction
 
   task automatic show(input string tag);
-    $display("%s %0d %0d %0d %0d %0d %0d %0d %0d %h %h %0d %0d %0d %0d %0d", tag, cycle,
+    $display("%s %0d %0d %0d %0d %0d %0d %0d %0d %h %h %0d %0d %0d %0d %0d %0d", tag, cycle,
              dut.seq.state, restart, cal, adc_en, lock, l_sel, m_sel, band_th, fine_th,
-             fine_bin, reg_rdata, measured_code, measured_sign, outputs_unknown());
+             fine_bin, reg_rdata, measured_code, measured_sign, measured_dit, outputs_unknown());
   endtask
 
-  // t2d stand-in: cal seen at an edge gives one dco period (a different code
-  // each time, the fourth is CAL_CODE), restart gives a stuck up pulse,
-  // otherwise the scenario's phase code
+  // t2d stand-in, sampled with the values in force at the reference edge: cal
+  // gives one dco period (the second cal sample gives CAL_CODE, the others
+  // differ), restart a stuck up pulse, a search trial the sign of the dco
+  // against the target, otherwise the scenario's source; flip inverts the
+  // trial signs that the vote must ignore and four of its last nine
   always @(posedge clk) begin
     cycle = cycle + 1;
     if (cycle > CYCLE_LIMIT)
       $fatal(1, "cycle limit");
+    measured_dit = dit;
+    trial_sample = restart ? 0 : restart_before ? 1 : trial_sample + 1;
+    if (trial_sample == 1 && dut.seq.state == SEARCH)
+      trial = trial + 1;
+    restart_before = restart;
+    position = ones({16'd0, band_th}) * BAND_STEP + ones(fine_th) * 32 + fine_bin
+             + (ones({16'd0, band_th}) > gap_band ? gap : 0);
+    alternate = !alternate;
     if (cal) begin
-      measured_code = CAL_CODE - 3 + calibration_index % 4;
+      measured_code = calibration_index == 1 ? CAL_CODE : CAL_CODE + 1 + calibration_index;
       measured_sign = 1'b1;
       calibration_index = calibration_index + 1;
     end else if (restart) begin
       measured_code = 31;
       measured_sign = 1'b1;
+    end else if (dut.seq.state == SEARCH) begin
+      measured_code = 31;
+      measured_sign = position < target;
+      if (trial == lie)
+        measured_sign = !measured_sign;
+      if (flip && (trial_sample < 24 || (trial_sample > 24 && trial_sample < 32 && trial_sample % 2 == 1)))
+        measured_sign = !measured_sign;
     end else if (source == SOURCE_SMALL) begin
-      measured_code = {$random(seed)} % 3;
+      measured_code = {$random(seed)} % 2;
       measured_sign = $random(seed);
+    end else if (source == SOURCE_ALTERNATE) begin
+      measured_code = phase_code;
+      measured_sign = alternate;
+    end else if (source == SOURCE_DELAY) begin
+      // the reference input is delayed by dit quarters of d0
+      interval = delay_eighths - 2 * integer'(dit);
+      measured_sign = interval >= 0;
+      measured_code = stages(measured_sign ? interval : -interval);
     end else begin
       measured_code = phase_code;
       measured_sign = phase_sign;
     end
+    if (!cal)
+      calibration_index = 0;
     #1;
     show("C");
     #1;
@@ -137,10 +200,10 @@ module tb_ctrl;
     end
   endtask
 
-  task automatic wait_for_release(input integer limit);
+  task automatic wait_for_state(input logic [2:0] state, input integer limit);
     integer waited;
     waited = 0;
-    while (restart && waited < limit) begin
+    while (dut.seq.state != state && waited < limit) begin
       @(negedge clk);
       waited = waited + 1;
     end
@@ -211,10 +274,13 @@ module tb_ctrl;
     write_register(4'd8, 8'h00);
     write_register(4'd0, 8'h0e);
     read_register(4'd0);
+    write_register(4'd0, 8'h1e);
+    read_register(4'd0);
     wait_cycles(4);
   endtask
 
-  // preset band and fine, normalization with the divider held, then closed loop
+  // preset band and fine, normalization with the divider held, then closed
+  // loop; at M = 8 the loss-of-lock error is the count itself
   task automatic run_preset();
     start_clock();
     write_register(4'd3, 8'h05);
@@ -225,19 +291,18 @@ module tb_ctrl;
     phase_code = 3;
     phase_sign = 1'b1;
     write_register(4'd0, 8'h01);
-    wait_for_release(400);
+    wait_for_state(3'd5, 400);
     wait_cycles(40);
     source = SOURCE_SMALL;
     wait_for_lock(300);
     wait_cycles(20);
 
-    // at M = 8 the loss-of-lock error is the count itself: a code just
-    // under it, then exactly on it
+    // a code under the count, then over it
     source = SOURCE_FIXED;
     phase_code = CAL_CODE - 1;
     phase_sign = 1'b0;
     wait_cycles(12);
-    phase_code = CAL_CODE;
+    phase_code = CAL_CODE + 1;
     wait_cycles(12);
     source = SOURCE_SMALL;
     read_register(4'd2);
@@ -256,25 +321,25 @@ module tb_ctrl;
     wait_cycles(8);
   endtask
 
-  // settle, search at the BAND register, acquisition, normalization, lock,
-  // then an L change and an M change
+  // settle, search with trial signs flipped outside the vote and in a
+  // minority of it, acquisition, normalization, lock, then an L change, a
+  // hold, dither off and on, and an M change
   task automatic run_acquire();
+    flip = 1'b1;
     start_clock();
-    write_register(4'd3, 8'h09);
     write_register(4'd1, 8'h06);
-    phase_code = 5;
-    phase_sign = 1'b1;
-    write_register(4'd0, 8'h01);
-    wait_for_release(400);
-    wait_cycles(30);
     source = SOURCE_SMALL;
-    wait_for_lock(600);
+    write_register(4'd0, 8'h01);
+    wait_for_lock(1200);
     wait_cycles(10);
     read_register(4'd7);
+    read_register(4'd3);
     write_register(4'd1, 8'h26);
     wait_cycles(40);
     write_register(4'd0, 8'h09);
     wait_cycles(20);
+    write_register(4'd0, 8'h11);
+    wait_cycles(12);
     write_register(4'd0, 8'h01);
     wait_cycles(10);
     write_register(4'd1, 8'h27);
@@ -290,7 +355,7 @@ module tb_ctrl;
     write_register(4'd5, 8'h02);
     write_register(4'd8, 8'h02);
     write_register(4'd0, 8'h03);
-    wait_for_release(400);
+    wait_for_state(3'd5, 400);
     source = SOURCE_SMALL;
     wait_for_lock(300);
     wait_cycles(10);
@@ -300,13 +365,13 @@ module tb_ctrl;
     wait_for_unlock(100);
     source = SOURCE_SMALL;
     wait_cycles(2);
-    wait_for_release(400);
+    wait_for_state(3'd5, 400);
     wait_for_lock(300);
     wait_cycles(10);
     write_register(4'd8, 8'h00);
     write_register(4'd0, 8'h07);
-    wait_for_release(400);
-    wait_for_lock(600);
+    wait_cycles(2);
+    wait_for_lock(1200);
     wait_cycles(10);
     source = SOURCE_FIXED;
     wait_for_unlock(100);
@@ -325,6 +390,67 @@ module tb_ctrl;
     read_register(4'd6);
   endtask
 
+  // search alone, to its end: cal_fail or acquisition
+  task automatic run_search();
+    if (!$value$plusargs("target=%d", target))
+      $fatal(1, "no +target");
+    void'($value$plusargs("gap_band=%d", gap_band));
+    void'($value$plusargs("gap=%d", gap));
+    void'($value$plusargs("lie=%d", lie));
+    start_clock();
+    phase_code = 3;
+    source = SOURCE_ALTERNATE;
+    write_register(4'd0, 8'h01);
+    for (int waited = 0; waited < 900 && dut.seq.state != 3'd3 && dut.seq.state != 3'd6; waited++)
+      @(negedge clk);
+    wait_cycles(4);
+    read_register(4'd2);
+  endtask
+
+  // acquisition that never settles: time-out, neighbour band, time-out, fail
+  task automatic run_timeout();
+    if (!$value$plusargs("target=%d", target))
+      $fatal(1, "no +target");
+    start_clock();
+    phase_code = 3;
+    source = SOURCE_ALTERNATE;
+    write_register(4'd0, 8'h01);
+    wait_for_state(3'd6, 3000);
+    wait_cycles(4);
+    read_register(4'd2);
+  endtask
+
+  // acquisition driven into the upper rail, then the band above
+  task automatic run_rail();
+    if (!$value$plusargs("target=%d", target))
+      $fatal(1, "no +target");
+    start_clock();
+    phase_code = 31;
+    phase_sign = 1'b1;
+    source = SOURCE_FIXED;
+    write_register(4'd0, 8'h01);
+    wait_for_state(3'd3, 500);
+    wait_for_state(3'd2, 300);
+    wait_for_state(3'd3, 300);
+    wait_cycles(10);
+  endtask
+
+  // a reference delayed against FB by a fixed amount, measured through the
+  // dither
+  task automatic run_delay();
+    start_clock();
+    write_register(4'd3, 8'h05);
+    write_register(4'd4, 8'hbc);
+    write_register(4'd5, 8'h02);
+    write_register(4'd8, 8'h02);
+    source = SOURCE_DELAY;
+    if (!$value$plusargs("delay=%d", delay_eighths))
+      $fatal(1, "no +delay");
+    write_register(4'd0, 8'h01);
+    wait_for_state(3'd5, 400);
+    wait_cycles(60);
+  endtask
+
   initial begin
     #1;
     rst_n = 1'b0;
@@ -340,6 +466,14 @@ module tb_ctrl;
       run_relock();
     else if ($test$plusargs("calfail"))
       run_calibration_failure();
+    else if ($test$plusargs("search"))
+      run_search();
+    else if ($test$plusargs("timeout"))
+      run_timeout();
+    else if ($test$plusargs("rail"))
+      run_rail();
+    else if ($test$plusargs("delay"))
+      run_delay();
     else
       $fatal(1, "no scenario");
     $display("END %0d", cycle);

@@ -12,26 +12,14 @@ module tb_filter;
   logic [9:0]            load_fine = '0;
   logic [GAIN_WIDTH-1:0] kp = '0;
   logic [GAIN_WIDTH-1:0] ki = '0;
-  logic                  sign = 1'b0;
-  logic [30:0]           therm = '0;
-  logic [4:0]            code;
-  logic [LUT_WIDTH-1:0]  magnitude;
+  integer                error_value;
+  logic signed [ERROR_WIDTH-1:0] error = '0;
   logic [9:0]            fine;
   logic [9:0]            fine_next;
   logic [9:0]            fine_expected;
   integer                file;
   integer                status;
   string                 path;
-
-  rodac_encoder encoder (
-    .therm (therm),
-    .code  (code)
-  );
-
-  rodac_lut table_lookup (
-    .code      (code),
-    .magnitude (magnitude)
-  );
 
   rodac_filter filter (
     .clk             (clk),
@@ -40,8 +28,7 @@ module tb_filter;
     .freeze          (freeze),
     .load            (load),
     .load_fine       (load_fine),
-    .error_sign      (sign),
-    .error_magnitude (magnitude),
+    .error           (error),
     .kp              (kp),
     .ki              (ki),
     .fine            (fine),
@@ -59,8 +46,9 @@ module tb_filter;
     @(negedge clk);
     rst_n = 1'b1;
     while (!$feof(file)) begin
-      status = $fscanf(file, "%d %d %d %d %d %d %d %h\n", update, freeze, load, load_fine, kp, ki, sign, therm);
-      if (status != 8)
+      status = $fscanf(file, "%d %d %d %d %d %d %d\n", update, freeze, load, load_fine, kp, ki, error_value);
+      error = ERROR_WIDTH'(error_value);
+      if (status != 7)
         $fatal(1, "bad vector line");
       #1;
       fine_expected = fine_next;
