@@ -75,6 +75,17 @@ def stages_passed(interval, ratio=RATIO):
     return n
 
 
+def thermometer_count(bits):
+    """Code of a 31-bit thermometer word as the encoder forms it: a three-stage majority
+    (stage -1 set, stage 31 clear) removes single bubbles, and the code is one more than the
+    highest stage still set, or 0."""
+    if not 0 <= bits < 2**STAGES:
+        raise ValueError("the thermometer word has 31 bits")
+    stage = [1] + [(bits >> i) & 1 for i in range(STAGES)] + [0]
+    filtered = [stage[i] + stage[i + 1] + stage[i + 2] >= 2 for i in range(STAGES)]
+    return max((i + 1 for i in range(STAGES) if filtered[i]), default=0)
+
+
 def dither(k):
     """DIT on the k-th reference edge after the dither starts."""
     return DITHER_SEQUENCE[k % len(DITHER_SEQUENCE)]

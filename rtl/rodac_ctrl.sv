@@ -68,7 +68,7 @@ module rodac_ctrl
   logic                  normalized;
 
   logic                  filter_update;
-  logic                  filter_freeze;
+  logic                  filter_freeze_next;
   logic                  filter_load;
   logic [9:0]            filter_load_fine;
   logic [9:0]            fine;
@@ -174,7 +174,7 @@ module rodac_ctrl
     .normalized       (normalized),
     .fine             (fine),
     .filter_update    (filter_update),
-    .filter_freeze    (filter_freeze),
+    .filter_freeze_next (filter_freeze_next),
     .filter_load      (filter_load),
     .filter_load_fine (filter_load_fine),
     .state            (state),
@@ -225,7 +225,7 @@ module rodac_ctrl
     .clk       (clk),
     .rst_n     (rst_sync_n),
     .update    (filter_update),
-    .freeze    (filter_freeze),
+    .freeze_next (filter_freeze_next),
     .load      (filter_load),
     .load_fine (filter_load_fine),
     .error     (error),

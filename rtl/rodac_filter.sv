@@ -4,7 +4,7 @@ module rodac_filter
   input  logic                          clk,
   input  logic                          rst_n,
   input  logic                          update,
-  input  logic                          freeze,
+  input  logic                          freeze_next,
   input  logic                          load,
   input  logic [9:0]                    load_fine,
   input  logic signed [ERROR_WIDTH-1:0] error,
@@ -20,7 +20,6 @@ module rodac_filter
   logic [25:0]                      integ;
   logic [25:0]                      integ_next;
   logic [25:0]                      integ_clamped;
-  logic [COMBINED_WIDTH-1:0]        combined;
   logic [COMBINED_WIDTH-1:0]        proportional;
   logic [COMBINED_WIDTH-1:0]        gain;
   logic [GAIN_WIDTH-1:0]            integral_gain;
@@ -29,16 +28,17 @@ module rodac_filter
   logic [9:0]                       fine_clamped;
 
   // both paths in one product: (integ + ki e) / 2^5 + kp e rounded to the fine
-  // code is (integ + (ki + 32 kp) e + 2^15) / 2^16, and the gains are static
+  // code is (integ + (ki + 32 kp) e + 2^15) / 2^16; the gains are static, so
+  // they are registered with the freeze of the next update already applied
   assign proportional = {1'b0, kp, 5'd0};
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      combined <= '0;
-    else
-      combined <= proportional + {6'd0, ki};
-
-  assign gain = freeze ? proportional : combined;
-  assign integral_gain = freeze ? '0 : ki;
+    if (!rst_n) begin
+      gain <= '0;
+      integral_gain <= '0;
+    end else begin
+      gain <= freeze_next ? proportional : proportional + {6'd0, ki};
+      integral_gain <= freeze_next ? '0 : ki;
+    end
 
   // the fine code is taken from the unclamped sum, so that only one product
   // lies between the error register and the dac lines; the accumulator

@@ -45,7 +45,7 @@ module rodac_seq
   // filter
   input  logic [9:0] fine,
   output logic       filter_update,
-  output logic       filter_freeze,
+  output logic       filter_freeze_next,
   output logic       filter_load,
   output logic [9:0] filter_load_fine,
 
@@ -102,6 +102,7 @@ module rodac_seq
   assign sample_valid = error_live && !error_tag && (state == ACQUIRE || state == LOCKED);
   assign normalized = state == LOCKED;
   assign filter_update = sample_valid && !hold && !open_loop;
+  assign filter_freeze_next = align_next != '0;
   assign gain_default = state != NORMALIZE && state != LOCKED;
   assign count_take = state == NORMALIZE && timer == COUNT_CYCLE;
   assign gain_start = state == NORMALIZE && timer == DIVIDE_CYCLE;
@@ -260,7 +261,6 @@ module rodac_seq
       state <= IDLE;
       timer <= '0;
       align <= '0;
-      filter_freeze <= 1'b0;
       preset_path <= 1'b0;
       band <= '0;
       restart <= 1'b1;
@@ -271,7 +271,6 @@ module rodac_seq
       state <= state_next;
       timer <= timer_next;
       align <= align_next;
-      filter_freeze <= align_next != '0;
       preset_path <= preset_path_next;
       band <= band_next;
       restart <= restart_next;

@@ -47,6 +47,10 @@ def encoder_vectors():
         for sign in (0, 1):
             lines.append(f"{therm_pattern(count):08x} {sign}")
             lines.append(f"{therm_pattern(count, rng):08x} {sign}")
+    # one bubble two or more stages below the top, one stray stage above it
+    for count in range(5, 28):
+        lines.append(f"{therm_pattern(count) & ~(1 << (count // 2)):08x} 1")
+        lines.append(f"{therm_pattern(count) | (1 << (count + 2)):08x} 0")
     return lines
 
 
@@ -430,16 +434,30 @@ def test_search_model():
 def test_encoder_and_lut(images):
     vectors = CASES / "encoder_vectors.txt"
     results = records(simulate(images["tb_encoder"], f"+vectors={vectors}"), "E")
-    assert len(results) == 128
+    assert len(results) == len(vectors.read_text().splitlines())
     seen = set()
     for therm, sign, code, magnitude in results:
-        count = bin(int(therm, 16)).count("1")
+        bits = int(therm, 16)
+        count = fixed.thermometer_count(bits)
         sign, code, magnitude = int(sign), int(code), int(magnitude)
         assert code == count
         signed = magnitude if sign else -magnitude
         assert signed == fixed.error_q(count, sign)
-        seen.add((count, sign))
+        if bits == (1 << count) - 1:
+            seen.add((count, sign))
     assert seen == {(n, s) for n in range(32) for s in (0, 1)}
+
+
+def test_thermometer_count():
+    assert [fixed.thermometer_count(bits) for bits in (0, 0b1, 0b111, 0b1101, 0b100, 0b1110111)] == \
+        [0, 1, 3, 4, 0, 7]
+    assert fixed.thermometer_count(0b1011) == 3
+    for count in range(5, 28):
+        clean = (1 << count) - 1
+        assert fixed.thermometer_count(clean & ~(1 << (count // 2))) == count
+        assert fixed.thermometer_count(clean | (1 << (count + 2))) == count
+    with pytest.raises(ValueError):
+        fixed.thermometer_count(1 << 31)
 
 
 # filter
