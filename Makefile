@@ -3,9 +3,9 @@ BUILD := build
 RTL_PKG := rtl/rodac_tables_pkg.sv
 RTL := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all rtl lint synth loop loop-full blocks test unit signoff clean
+.PHONY: all rtl lint synth logicbench loop loop-full blocks test unit signoff clean
 
-all: rtl lint synth
+all: rtl lint synth logicbench
 
 rtl: $(BUILD)/rodac_ctrl.vvp
 
@@ -25,11 +25,22 @@ $(BUILD)/synth/rodac_ctrl.v: $(RTL)
 	mkdir -p $(BUILD)/synth
 	yosys -q -l $(BUILD)/synth/yosys.log -p "read_slang $(RTL); synth -top rodac_ctrl; stat; write_verilog -noattr $@"
 
+LOGICBENCH := $(BUILD)/logicbench/rodac_logicbench
+LOGICBENCH_SOURCES := $(sort $(wildcard tb/logic/*.cpp tb/logic/*.h))
+
+logicbench: $(LOGICBENCH)
+
+$(LOGICBENCH): $(RTL) $(LOGICBENCH_SOURCES)
+	mkdir -p $(BUILD)/logicbench
+	verilator --cc --exe --build -j 1 -O2 --top-module rodac_ctrl -Mdir $(BUILD)/logicbench/obj \
+		-CFLAGS "-O2 -std=c++17" -o ../rodac_logicbench $(RTL) $(filter %.cpp,$(LOGICBENCH_SOURCES))
+
 loop:
-	$(PYTHON) benches/loop.py loop --corner tt
+	@echo "loop: run folder $(BUILD)/dev/loop/$(or $(CORNER),tt); progress in spec/loop/*/command.log there"
+	signoff sim signoff/rodac.toml loop --corner $(or $(CORNER),tt) --out $(BUILD)/dev/loop/$(or $(CORNER),tt)
 
 loop-full:
-	$(PYTHON) benches/loop.py loop-full --corner tt
+	$(PYTHON) benches/loop.py loop-full --corner $(or $(CORNER),tt)
 
 blocks:
 	$(PYTHON) benches/blocks.py --corner tt

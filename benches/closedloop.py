@@ -1,6 +1,7 @@
 """Closed-loop decks: the blocks, the logic in d_cosim, and the bridges between them."""
 
 import pathlib
+import re
 import subprocess
 
 from benches import spice
@@ -12,11 +13,32 @@ REF_DELAY = 2e-9
 # logic vectors, least significant bit first, as in benches/rodac_ctrl_cosim.v
 LOGIC_IN = (["ckref", "rst_n"] + [f"a{i}" for i in range(4)] + [f"wd{i}" for i in range(8)]
             + ["we", "sign"] + [f"t{i}" for i in range(31)])
-LOGIC_OUT = ([f"b{i}" for i in range(15)] + [f"f{i}" for i in range(31)] + [f"fbin{i}" for i in range(5)]
-             + [f"ms{i}" for i in range(3)] + ["restart", "cal", "ls0", "ls1", "adc_en", "lock"]
-             + [f"rd{i}" for i in range(8)])
-BUS_TO_BLOCKS = LOGIC_OUT[:60]
-DCO_LINES = LOGIC_OUT[:51]
+DCO_LINES = [f"b{i}" for i in range(15)] + [f"f{i}" for i in range(31)] + [f"fbin{i}" for i in range(5)]
+CONTROL_LINES = [f"ms{i}" for i in range(3)] + ["restart", "cal", "ls0", "ls1", "adc_en", "lock"]
+DITHER_LINES = ["dit0", "dit1"]
+READ_LINES = [f"rd{i}" for i in range(8)]
+
+
+def cosim_width(path=None):
+    """Width of the logic's output vector as the cosim wrapper declares it."""
+    path = path or ROOT / "benches" / "rodac_ctrl_cosim.v"
+    match = re.search(r"output\s*\[(\d+)\s*:\s*0\]\s*dout", pathlib.Path(path).read_text())
+    if not match:
+        raise spice.SimError(f"no output vector dout in {path}")
+    return int(match.group(1)) + 1
+
+
+def logic_out(width=None):
+    """The logic's output lines, least significant first; the dither lines come with a 70-bit vector."""
+    width = width or cosim_width()
+    lines = DCO_LINES + CONTROL_LINES + (DITHER_LINES if width == 70 else []) + READ_LINES
+    if len(lines) != width:
+        raise spice.SimError(f"the logic's output vector has {width} bits, which fits no known layout")
+    return lines
+
+
+LOGIC_OUT = logic_out()
+BUS_TO_BLOCKS = [name for name in LOGIC_OUT if name not in READ_LINES]
 
 # behavioural oscillator and divider vector, least significant bit first, as in rodac_behav.v
 BEHAV_DCO_IN = DCO_LINES + [f"ms{i}" for i in range(3)] + ["restart", "lo"]
@@ -116,13 +138,18 @@ def bridges(vdd):
 
 
 TO_LOGIC = ["ckref", "sign"] + [f"t{i}" for i in range(31)]
-# ngspice silently drops subcircuit ports past the hundredth, so the supplies come first and CKV is
-# probed inside (xtop.ckv)
-TOP_PORTS = (["VDD", "VSS", "REF_IN"] + ["n_" + name for name in TO_LOGIC] + ["l_" + name for name in BUS_TO_BLOCKS]
-             + ["ckref", "fb", "ckout", "ckadc"])
 
 
-def core_lines(transistor):
+def subckt_ports(netlist, name):
+    """Ports of a subcircuit as a netlist file declares it."""
+    text = pathlib.Path(netlist).read_text(errors="replace").replace("\n+", " ")
+    match = re.search(rf"^\s*\.subckt\s+{name}\s+([^\n]*)", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise spice.SimError(f"{netlist} holds no subcircuit {name}")
+    return [word for word in match.group(1).split() if "=" not in word]
+
+
+def core_lines(transistor, refbuf_ports=4, t2d_reset=False):
     """The analog core and the kit cells at the logic boundary: n_* nets go to the logic, l_* come from it."""
     lines = []
     for name in BUS_TO_BLOCKS:
@@ -130,11 +157,18 @@ def core_lines(transistor):
     for name in TO_LOGIC:
         lines.append(buf(f"in_{name}", name, f"n_{name}"))
 
-    if "refbuf" in transistor:
+    # the dithered reference (CKREF_D) goes to the PFD and the plain one to the logic
+    if "refbuf" in transistor and refbuf_ports == 7:
+        dither = "dit0 dit1" if "dit0" in BUS_TO_BLOCKS else "VSS VSS"
+        lines.append(f"xrefbuf REF_IN {dither} ckref ckref_d VDD VSS rodac_refbuf")
+        pfd_reference = "ckref_d"
+    elif "refbuf" in transistor:
         lines.append("xrefbuf REF_IN ckref VDD VSS rodac_refbuf")
+        pfd_reference = "ckref"
     else:
         lines.append(buf("refbuf_a", "REF_IN", "ref_mid"))
         lines.append(buf("refbuf_b", "ref_mid", "ckref"))
+        pfd_reference = "ckref"
 
     if {"dco", "divm"} <= transistor:
         lines.append("xdco " + " ".join(DCO_LINES) + " ckv VDD VSS rodac_dco")
@@ -148,8 +182,10 @@ def core_lines(transistor):
         lines.append(buf("behav_ckv", "b_ckv", "ckv"))
 
     if {"pfd", "t2d"} <= transistor:
-        lines.append("xpfd ckref fb restart up dn VDD VSS rodac_pfd")
-        lines.append("xt2d up dn ckv cal ckref " + " ".join(f"t{i}" for i in range(31)) + " sign VDD VSS rodac_t2d")
+        lines.append(f"xpfd {pfd_reference} fb restart up dn VDD VSS rodac_pfd")
+        reset = " n_rst_n" if t2d_reset else ""
+        lines.append(f"xt2d up dn ckv cal ckref{reset} " + " ".join(f"t{i}" for i in range(31))
+                     + " sign VDD VSS rodac_t2d")
     elif {"pfd", "t2d"} & transistor:
         raise ValueError("the PFD and T2D are behavioural together")
     else:
@@ -165,24 +201,12 @@ def core_lines(transistor):
     return lines
 
 
-def top_subcircuit():
-    lines = ["* generated by circuits/gen_top.py from benches/closedloop.py; edit those, not this file",
-             ".subckt rodac_top " + " ".join(TOP_PORTS)]
-    lines += core_lines(ALL_BLOCKS)
-    lines.append(".ends rodac_top")
-    return "\n".join(lines) + "\n"
-
-
 def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vvp, power_window=None):
     """A closed-loop deck. transistor names the blocks simulated on transistors; the rest are behavioural."""
     vdd = ctx.vdd
-    full = transistor >= ALL_BLOCKS
     lines = [f"* rodac closed loop M={m} band={band} fine={fine} on transistors: {' '.join(sorted(transistor)) or 'none'}",
              ctx.preamble()]
-    if full:
-        lines.append(f".include {ROOT / 'circuits' / 'rodac_dco.sp'}")
-        lines.append(f".include {ROOT / 'circuits' / 'rodac_top.sp'}")
-    elif "dco" in transistor:
+    if "dco" in transistor:
         lines.append(f".include {ROOT / 'circuits' / 'rodac_dco.sp'}")
     lines += bridges(vdd)
     lines += [f"vdd VDD 0 {vdd}", "vss VSS 0 0", "vlo lo 0 0"]
@@ -212,14 +236,13 @@ def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vv
     lines.append(f"alogic {vector(cosim_in, '')} {vector(cosim_out, '')} logic")
     lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{cosim_vvp}"] delay=200p')
     lines.append(f"afrom_logic {vector(LOGIC_OUT, 'd_')} {vector(LOGIC_OUT, 'l_')} from_logic")
-    for name in LOGIC_OUT[60:]:
+    for name in READ_LINES:
         lines.append(f"rload_{name} l_{name} 0 1meg")
 
-    if full:
-        lines.append("xtop " + " ".join(TOP_PORTS) + " rodac_top")
-    else:
-        lines += core_lines(transistor)
-    if full or "div2" in transistor:
+    t2d_ports = subckt_ports(ctx.netlist, "rodac_t2d")
+    lines += core_lines(transistor, len(subckt_ports(ctx.netlist, "rodac_refbuf")),
+                        t2d_ports[5].upper() == "RST_N")
+    if "div2" in transistor:
         lines.append("cload_ckout ckout 0 200f")
         lines.append("cload_ckadc ckadc 0 200f")
 
@@ -235,11 +258,13 @@ def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vv
         # XSPICE lowers trtol to 1 for the whole circuit unless told otherwise
         "set xtrtol=7",
         "run",
+        "rusage everything",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.txt v(ckref) v(fb) v(l_lock)",
-        "eprvcd " + " ".join(f"d_{name}" for name in LOGIC_OUT[15:51] + ["restart", "cal", "lock"]
-                             + ["sign"] + [f"t{i}" for i in range(31)]) + " > code.vcd",
+        "eprvcd " + " ".join(f"d_{name}" for name in DCO_LINES[15:] + ["restart", "cal", "lock"]
+                             + ["sign"] + [f"t{i}" for i in range(31)])
+        + (" e_fb e_ckv" if behav_dco else "") + " > code.vcd",
     ]
     if power_window:
         start, end = power_window
@@ -274,74 +299,15 @@ def bench_wrapper(transistor):
     if behav_dco:
         lines.append(f"    rodac_behav oscillator (.din(din[{at_in + len(BEHAV_DCO_IN) - 1}:{at_in}]), "
                      f".dout(dout[{at_out + 1}:{at_out}]));")
+        # the model's own edges, to compare with what reached the netlist
+        lines.append("    initial begin")
+        lines.append('        $dumpfile("behav.vcd");')
+        lines.append("        $dumpvars(1, oscillator.ckv, oscillator.fb, oscillator.fb_out, oscillator.wrap,")
+        lines.append("                  oscillator.count, oscillator.code, oscillator.frequency);")
+        lines.append("    end")
         at_in, at_out = at_in + len(BEHAV_DCO_IN), at_out + 2
     if behav_t2d:
         lines.append(f"    rodac_behav_t2d digitizer (.din(din[{at_in + len(BEHAV_T2D_IN) - 1}:{at_in}]), "
                      f".dout(dout[{at_out + len(BEHAV_T2D_OUT) - 1}:{at_out}]));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
-
-
-# the DCO starts from its operating point and takes some 60 ns to settle, so the ten cycles
-# follow six cycles of settling
-CHECK_SETTLE = 6
-CHECK_CYCLES = CHECK_SETTLE + 10
-CHECK_CAL_EDGE = CHECK_SETTLE + 1
-CHECK_RELEASE_EDGE = CHECK_SETTLE + 2
-CHECK_STEP_EDGE = CHECK_SETTLE + 5
-
-
-def check_deck(ctx, m, band, fine, step):
-    """Ten reference cycles of the whole analog core on transistors, without the logic.
-
-    The logic's outputs come from the bench through the core's own kit buffers: the DAC lines
-    hold the lock code from the start, and after the DCO has settled CAL is high at one REF edge,
-    RESTART falls after the next, and REF is delayed by step three edges later.
-    """
-    vdd = ctx.vdd
-    lines = [f"* rodac analog core, ten cycles at M={m} band={band} fine={fine}", ctx.preamble(),
-             f".include {ROOT / 'circuits' / 'rodac_dco.sp'}", f".include {ROOT / 'circuits' / 'rodac_top.sp'}",
-             f"vdd VDD 0 {vdd}", "vss VSS 0 0"]
-    edges = reference_edges(CHECK_CYCLES, CHECK_STEP_EDGE, step)
-    lines.append(f"vref ref_src 0 {clock_pwl(edges, vdd)}")
-    lines.append("rref ref_src REF_IN 50")
-
-    # logic outputs as the registers would hold them, changing 0.4 ns after a REF edge
-    levels = {f"b{i}": int(band > i) for i in range(15)}
-    levels.update({f"f{i}": int((fine >> 5) > i) for i in range(31)})
-    levels.update({f"fbin{i}": (fine >> i) & 1 for i in range(5)})
-    levels.update({f"ms{i}": ((m - 4) >> i) & 1 for i in range(3)})
-    levels.update({"ls0": 0, "ls1": 0, "adc_en": 1, "lock": 1})
-    for name, level in levels.items():
-        lines.append(f"vl_{name} l_{name} 0 {level * vdd}")
-    after = 0.4e-9
-    cal_on = edges[CHECK_CAL_EDGE - 1] + after
-    cal_off = edges[CHECK_CAL_EDGE] + after
-    release = edges[CHECK_RELEASE_EDGE] + after
-    lines.append(f"vl_cal l_cal 0 {level_pwl([(cal_on, 1), (cal_off, 0)], vdd)}")
-    lines.append(f"vl_restart l_restart 0 {level_pwl([(release, 0)], vdd, initial=1)}")
-
-    lines.append("xtop " + " ".join(TOP_PORTS) + " rodac_top")
-    lines.append("cload_ckout ckout 0 200f")
-    lines.append("cload_ckadc ckadc 0 200f")
-    for name in TO_LOGIC:
-        lines.append(buf(f"logic_{name}", f"n_{name}", f"q_{name}"))
-
-    stop = CHECK_CYCLES * TREF + REF_DELAY
-    probes = ["v(ckref)", "v(fb)", "v(xtop.ckv)", "v(n_sign)"] + [f"v(n_t{i})" for i in range(31)]
-    lines += [
-        f".tran 25p {stop:.6e}",
-        ".option method=trap bypass=1",
-        ".save " + " ".join(probes) + " i(vdd)",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata check.txt " + " ".join(probes),
-        f"meas tran supply_current avg i(vdd) from={edges[CHECK_STEP_EDGE - 1]:.6e} to={edges[-1]:.6e}",
-        f"print -supply_current*{vdd}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", edges

@@ -20,11 +20,22 @@ M_LOOP = 6
 F_LOOP = M_LOOP * 100e6
 STEP = 0.6e-9
 TREF = closedloop.TREF
-CYCLES = 200
-STEP_CYCLE = 130
+# LOCK needs 64 cycles inside its window; the step waits LOCK_MARGIN cycles past the earliest rise seen,
+# and the run goes on for the settling and the 32 cycles of the lock figures
+STEP_CYCLE = 160
+CYCLES = 235
 LAST = 32
+LOCK_MARGIN = 16
+COSIM_DELAY = 200e-12
+
+# failures that still leave figures worth printing; the bench fails on them at its end
+PROBLEMS = []
 SETTLE_TOLERANCE = 0.25     # of the step, the same for model and transistors
 SETTLING_BLOCKS = frozenset({"refbuf", "pfd", "t2d"})
+
+
+def progress(text):
+    print(f"loop: {text}", flush=True)
 
 
 def report(name, value, run):
@@ -86,9 +97,29 @@ def closed_loop(ctx, workdir, transistor, corner, band, fine, cycles=CYCLES, ste
         raise spice.SimError("the divider gave no FB edges in the closed-loop run")
     # REF edges from the first FB edge on; before it the divider is held in restart
     ref = ref[ref > fb[0] - TREF / 2]
-    ref_times, errors = measure.phase_errors(ref, fb)
     traces = vcd.read_vcd(workdir / "code.vcd")
+    if not {"dco", "divm"} <= transistor:
+        check_behavioural_edges(workdir, traces, fb)
+    ref_times, errors = measure.phase_errors(ref, fb)
     return ref_times, errors, traces, figures
+
+
+def rising(trace):
+    return np.array([time for (time, level), (_, before) in zip(trace[1:], trace[:-1]) if level == 1 and before == 0])
+
+
+def check_behavioural_edges(workdir, traces, fb):
+    """Every FB edge of the behavioural divider must reach the cosim output and then the netlist."""
+    model = vcd.read_vcd(pathlib.Path(workdir) / "behav.vcd")
+    model_fb = rising(model["fb_out"])
+    lost = measure.unmatched_edges(model_fb, rising(traces["e_fb"]), COSIM_DELAY, 5e-12)
+    if len(lost):
+        raise spice.SimError(f"the behavioural divider's FB edge at {lost[0] * 1e9:.4f} ns never left d_cosim "
+                             f"({len(lost)} lost)")
+    lost = measure.unmatched_edges(model_fb, fb, COSIM_DELAY, 400e-12)
+    if len(lost):
+        raise spice.SimError(f"the behavioural divider's FB edge at {lost[0] * 1e9:.4f} ns has no FB edge "
+                             f"in the netlist ({len(lost)} lost)")
 
 
 def step_figures(times, errors, t_step, final=0.0):
@@ -99,12 +130,37 @@ def step_figures(times, errors, t_step, final=0.0):
     return settle, overshoot
 
 
+def lock_verdict(lock_trace, t_step, margin=LOCK_MARGIN * TREF):
+    """1 when LOCK rose at least margin before the step and never fell afterwards, else 0."""
+    held = vcd.held_after_rise(lock_trace)
+    rises = [time for time, level in lock_trace if level == 1]
+    return int(held == 1 and rises[0] <= t_step - margin)
+
+
+def settled_window(times, t_step, settle, last=LAST):
+    """The last `last` REF edges, which must all follow the end of the settling."""
+    times = np.asarray(times, dtype=float)
+    if len(times) < last:
+        raise ValueError(f"{len(times)} paired REF edges, {last} needed")
+    settled = times[times > t_step + settle]
+    if len(settled) < last:
+        raise ValueError(f"the error stayed settled for {len(settled)} cycles after the step, {last} needed")
+    return times[-last:]
+
+
 def report_lock(times, errors, traces, run):
     """Lock figures of a closed-loop run; returns its settling time and overshoot."""
     t_step = closedloop.REF_DELAY + STEP_CYCLE * TREF - TREF / 2
-    report("lock_error_ps", measure.lock_error(times, times + errors, last=LAST) * 1e12, run)
-    report("lock_detected", vcd.held_after_rise(traces["d_lock"]), run)
     settle, overshoot = step_figures(times, errors, t_step)
+    try:
+        settled_window(times, t_step, settle)
+    except ValueError as short:
+        PROBLEMS.append(f"{run.split(':')[0]}: {short}")
+    report("lock_error_ps", measure.lock_error(times, times + errors, last=LAST) * 1e12, run)
+    rises = [time for time, level in traces["d_lock"] if level == 1]
+    if rises:
+        report("lock_rise_ns", rises[0] * 1e9, run)
+    report("lock_detected", lock_verdict(traces["d_lock"], t_step), run)
     report("settle_ns", settle * 1e9, run)
     report("overshoot_pct", overshoot, run)
     return settle, overshoot
@@ -130,10 +186,12 @@ def dco_lock_point(ctx, f_target):
 
 
 def loop_bench(ctx):
+    progress("lock point on the DCO transistors")
     band, fine, table = dco_lock_point(ctx, F_LOOP)
     report("loop_band", band, "band search at code 118 on the DCO transistors")
     report("loop_fine", fine, "fine code interpolated in the chosen band (DCO transistors)")
 
+    progress("T2D transfer")
     transfer = t2d.transfer(ctx)
     thresholds = transfer["up"]["thresholds"]
     thresholds_dn = transfer["dn"]["thresholds"]
@@ -144,6 +202,7 @@ def loop_bench(ctx):
 
     # settling run: behavioural oscillator and divider, reference buffer, PFD and T2D on transistors
     # and the logic in d_cosim
+    progress(f"settling run in {ctx.workdir / 'settling'}")
     times, errors, traces, figures = closed_loop(ctx, ctx.workdir / "settling", SETTLING_BLOCKS, corner, band, fine)
     run = "settling run: behavioural DCO and divide-by-M, refbuf, PFD and T2D on transistors, logic in d_cosim"
     settle, overshoot = report_lock(times, errors, traces, run)
@@ -160,81 +219,143 @@ def loop_bench(ctx):
     report("overshoot_error_pct", 100 * abs(model_overshoot - overshoot) / max(overshoot, 1e-9),
            "model against the settling run")
 
-    analog = transistor_check(ctx, band, fine, thresholds)
+    # the check starts from the code that the settling run ended on
+    settled_fine = vcd.fine_code(traces, max(time for time, _ in traces["d_f0"]) + TREF)
+    report("check_fine", settled_fine, run)
+    progress(f"ten-cycle check in {ctx.workdir / 'check'}")
+    analog = transistor_check(ctx, band, settled_fine, thresholds)
+    progress("logic power")
     logic = logic_power(ctx)
     report("power_analog_mw", analog, "ten-cycle transistor run at a 600 MHz DCO, CKOUT and CKADC loaded by 200 fF")
     report("power_logic_mw", logic, "synthesized logic netlist at the typical Liberty corner, activity of a locked loop")
     report("power_mw", analog + logic, "analog core on transistors plus the synthesized logic")
+    if PROBLEMS:
+        raise spice.SimError("; ".join(PROBLEMS))
 
 
-def sample(data, name, time):
-    return float(np.interp(time, data["time"], data[name]))
+# ten-cycle check: the logic starts from the presets, takes the count and releases the divider near
+# edge 18; the reference then steps late at CHECK_LATE and early at CHECK_EARLY
+CHECK_EDGES = 33
+CHECK_LATE = 22
+CHECK_EARLY = 27
+CHECK_STEPS = (0.6e-9, -1.2e-9)
+CHECK_PERIOD_FLOOR = 0.05e-12
+
+
+def count_verdict(count_whole, period, thresholds, lut=fixed.LUT):
+    """Bin read back from COUNT, bin the T2D bench gives for the period, and 1 when within one bin."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if not (np.isfinite(period) and period > 0) or len(thresholds) == 0 or not np.isfinite(thresholds).all():
+        raise ValueError("the count check needs a positive period and the T2D thresholds")
+    expected = int(np.sum(thresholds <= period))
+    read = [n for n, value in enumerate(lut) if value >> 3 == int(count_whole)]
+    if not read:
+        return None, expected, 0
+    return read[0], expected, int(abs(read[0] - expected) <= 1)
+
+
+def correction_verdict(steps, floor=CHECK_PERIOD_FLOOR):
+    """1 when every step's DCO period change opposes its phase error change, and the steps go each way.
+
+    steps: (change of FB minus REF at the step, change of the mean CKV period after the loop's latency).
+    """
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 2 or steps.shape[1] != 2 or len(steps) < 2 or not np.isfinite(steps).all():
+        raise ValueError("the correction check needs two or more finite (error, period) changes")
+    error, period = steps[:, 0], steps[:, 1]
+    each_way = error.max() > 0 > error.min()
+    right = (np.sign(period) == -np.sign(error)) & (abs(period) >= floor)
+    return int(each_way and right.all())
+
+
+def check_deck(ctx, band, fine):
+    """The plain check deck, parameterized for this corner and lock code."""
+    return "\n".join([
+        f"* rodac ten-cycle check at {ctx.corner}, band {band}, fine {fine}",
+        ctx.preamble().rstrip(),
+        f".include {ROOT / 'circuits' / 'rodac_dco.sp'}",
+        f".include {ROOT / 'circuits' / 'rodac_top.sp'}",
+        f".param m={M_LOOP} band={band} fine={fine} edges={CHECK_EDGES} ka={CHECK_LATE} kb={CHECK_EARLY}",
+        f".param step_late={CHECK_STEPS[0]:.4e} step_early={CHECK_STEPS[1]:.4e}",
+        f".include {ROOT / 'benches' / 'loop_check.sp'}",
+        ".end"]) + "\n"
+
+
+def mean_period(edges, start, stop):
+    inside = edges[(edges > start) & (edges <= stop)]
+    if len(inside) < 2:
+        raise ValueError(f"fewer than 2 CKV edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float((inside[-1] - inside[0]) / (len(inside) - 1))
 
 
 def transistor_check(ctx, band, fine, thresholds):
-    """Ten reference cycles of the analog core on transistors, after the DCO has settled: the count,
-    the codes and their correction."""
+    """Ten reference cycles of every analog block on transistors with the logic acting; returns the
+    analog power in mW."""
     workdir = ctx.workdir / "check"
-    deck, edges = closedloop.check_deck(ctx, M_LOOP, band, fine, STEP)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "rodac_bench.v").write_text(closedloop.bench_wrapper(closedloop.ALL_BLOCKS))
+    closedloop.compile_verilog(workdir, "rodac_ctrl", closedloop.logic_sources() + [workdir / "rodac_bench.v"],
+                               top="rodac_bench")
     started = spice.cpu_seconds()
-    figures = spice.run(deck, workdir, "check")
+    spice.run(check_deck(ctx, band, fine), workdir, "check")
     cpu = spice.cpu_seconds() - started
-    if "supply_current" not in figures:
-        raise spice.SimError("the supply current of the transistor check was not measured")
     data = measure.read_wrdata(workdir / "check.txt")
-    half = ctx.vdd / 2
-    ckv = measure.edges(data["time"], data["v(xtop.ckv)"], half)
-    ref = measure.edges(data["time"], data["v(ckref)"], half)
-    fb = measure.edges(data["time"], data["v(fb)"], half)
-    period = float(np.mean(measure.periods(ckv[-12:])))
-    # the period that the calibration measured: CKV edges in the cycle after the CAL edge
-    cal_edge = edges[closedloop.CHECK_CAL_EDGE]
-    cal_ckv = ckv[(ckv > cal_edge) & (ckv < cal_edge + TREF)]
-    cal_period = float(np.mean(measure.periods(cal_ckv)))
+    time, half = data["time"], ctx.vdd / 2
+    ckv = measure.edges(time, data["v(xtop.ckv)"], half)
+    fb = measure.edges(time, data["v(xtop.fb)"], half)
+    ref = measure.edges(time, data["v(xtop.ckref_d)"], half)
+    if len(ref) != CHECK_EDGES:
+        raise spice.SimError(f"the check shows {len(ref)} REF edges at the PFD, {CHECK_EDGES} expected")
 
-    def code_at(edge):
-        """n and sign as the logic samples them at a reference edge."""
-        n = sum(sample(data, f"v(n_t{i})", edge) > half for i in range(31))
-        return n, sample(data, "v(n_sign)", edge) > half
+    # the divider must be running before the first step
+    releases = measure.edges(time, data["v(xtop.restart)"], half, rising=False)
+    if len(releases) == 0 or releases[-1] > ref[CHECK_LATE - 2]:
+        raise spice.SimError("the logic had not released the divider two cycles before the first step")
+    cal = data["v(xtop.cal)"] > half
+    if not cal.any():
+        raise spice.SimError("the logic never raised CAL in the check")
+    cal_start, cal_stop = time[np.flatnonzero(cal)[0]], time[np.flatnonzero(cal)[-1]]
+    cal_period = mean_period(ckv, cal_start, cal_stop)
 
-    # the count: one DCO period measured at the CAL edge, read at the next edge
-    n_cal, _ = code_at(edges[closedloop.CHECK_CAL_EDGE + 1])
-    n_expected = int(np.sum(np.asarray(thresholds) <= cal_period))
-    count_q = fixed.LUT[n_cal]
+    # the count as COUNT reads at the end
+    count_whole = sum(int(data[f"v(REG_RDATA{bit})"][-1] > half) << bit for bit in range(8))
+    n_read, n_expected, count_ok = count_verdict(count_whole, cal_period, thresholds)
 
-    # each measurement after the release against the waveform's own REF-to-FB error
-    mismatches, codes = 0, []
-    for k in range(closedloop.CHECK_RELEASE_EDGE + 1, closedloop.CHECK_CYCLES - 1):
-        ref_k = ref[np.argmin(abs(ref - edges[k]))]
-        error = fb[np.argmin(abs(fb - ref_k))] - ref_k
-        n, sign = code_at(edges[k + 1])
-        n_wave = int(np.sum(np.asarray(thresholds) <= abs(error)))
-        wrong_sign = abs(error) >= thresholds[0] and sign != (error > 0)
-        if wrong_sign or abs(n - n_wave) > 1:
-            mismatches += 1
-        codes.append((k, error, n, sign))
+    # each step: the error it makes, and the period before and after the loop's latency
+    ref_times, errors = measure.phase_errors(ref[CHECK_LATE - 3:], fb)
+    error_at = dict(zip(np.round(ref_times * 1e12).astype(int), errors))
 
-    # the filter's answer to the codes measured after the step
-    kp_q, ki_q = fixed.gains(band, fine, M_LOOP, count_q)
-    integ, moved = fine << 16, fine
-    for k, error, n, sign in codes:
-        if k >= closedloop.CHECK_STEP_EDGE:
-            integ, moved = fixed.filter_step(integ, fixed.error_q(n, sign), kp_q, ki_q)
-    after_step = [error for k, error, _, _ in codes if k >= closedloop.CHECK_STEP_EDGE]
-    # FB late (error > 0) needs a faster DCO, so the code must move with the sign of the error
-    right_way = int(np.sign(moved - fine) == np.sign(np.mean(after_step)) and moved != fine)
+    def error(k):
+        key = int(round(ref[k] * 1e12))
+        if key not in error_at:
+            raise spice.SimError(f"REF edge {k} has no FB edge in the check")
+        return error_at[key]
 
-    run = "ten cycles of the whole analog core on transistors, codes from the bench"
-    report("check_ckv_mhz", 1e-6 / period, run)
-    report("check_cal_ckv_mhz", 1e-6 / cal_period, run + ", CKV in the calibration cycle")
-    report("check_count_n", n_cal, run)
-    report("check_count_expected_n", n_expected, run + ", from the T2D bench thresholds")
-    report("check_count_ok", int(abs(n_cal - n_expected) <= 1), run)
-    report("check_code_mismatches", mismatches, run)
-    report("check_correction_ok", right_way, run + ", filter from the logic's arithmetic")
-    report("check_fine_after_step", moved, run)
+    steps = []
+    for k in (CHECK_LATE, CHECK_EARLY):
+        before = mean_period(ckv, ref[k + 1], ref[k + 3])
+        after = mean_period(ckv, ref[k + 3] + TREF / 2, ref[k + 5] if k + 5 < CHECK_EDGES else time[-1])
+        steps.append((error(k) - error(k - 1), after - before))
+    correction_ok = correction_verdict(steps)
+
+    window = time >= ref[CHECK_LATE - 1]
+    supply = -np.trapezoid(data["i(vdd)"][window], time[window]) / (time[-1] - ref[CHECK_LATE - 1])
+    ckadc = measure.edges(time[window], data["v(CKADC)"][window], half)
+
+    run = "ten-cycle check: every analog block on transistors, logic in d_cosim from the presets"
+    report("check_ckv_mhz", 1e-6 / mean_period(ckv, ref[CHECK_LATE - 4], ref[CHECK_LATE - 1]), run)
+    report("check_cal_ckv_mhz", 1e-6 / cal_period, run + ", CKV while CAL is high")
+    report("check_count_whole", count_whole, run + ", COUNT read on the register bus")
+    report("check_count_n", -1 if n_read is None else n_read, run)
+    report("check_count_expected_n", n_expected, run + ", the T2D bench's thresholds at the CAL period")
+    report("check_count_ok", count_ok, run)
+    for name, (change, period) in zip(("late", "early"), steps):
+        report(f"check_{name}_error_ps", change * 1e12, run + ", FB minus REF change at the step")
+        report(f"check_{name}_period_fs", period * 1e15, run + ", CKV period change after the latency")
+    report("check_correction_ok", correction_ok, run)
+    report("check_ckadc_edges", len(ckadc), run + ", CKADC edges in the power window")
     report("check_cpu_s", cpu, run)
-    return -figures["supply_current"] * ctx.vdd * 1e3
+    return supply * ctx.vdd * 1e3
 
 
 def logic_power(ctx):
@@ -249,12 +370,39 @@ def logic_power(ctx):
 def full_loop_bench(ctx):
     """The whole closed loop on transistors with the logic in d_cosim; hours of CPU at one corner."""
     band, fine, table = dco_lock_point(ctx, F_LOOP)
-    corner = model.Corner(table=table, d0=40e-12, name=ctx.corner)
+    workdir = ctx.workdir / "full"
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "rodac_bench.v").write_text(closedloop.bench_wrapper(closedloop.ALL_BLOCKS))
+    closedloop.compile_verilog(workdir, "rodac_ctrl", closedloop.logic_sources() + [workdir / "rodac_bench.v"],
+                               top="rodac_bench")
+
+    # the check deck run long: one late step, the early step held to zero in the last cycle
+    deck = (check_deck(ctx, band, fine)
+            .replace(f"edges={CHECK_EDGES} ka={CHECK_LATE} kb={CHECK_EARLY}",
+                     f"edges={CYCLES} ka={STEP_CYCLE} kb={CYCLES - 1}")
+            .replace(f"step_late={CHECK_STEPS[0]:.4e} step_early={CHECK_STEPS[1]:.4e}",
+                     f"step_late={STEP:.4e} step_early=0"))
+    progress(f"full loop in {workdir}")
+    started = spice.cpu_seconds()
+    spice.run(deck, workdir, "check")
+    cpu = spice.cpu_seconds() - started
+    data = measure.read_wrdata(workdir / "check.txt")
+    time, half = data["time"], ctx.vdd / 2
+    ref = measure.edges(time, data["v(xtop.ckref_d)"], half)
+    fb = measure.edges(time, data["v(xtop.fb)"], half)
+    ref = ref[ref > fb[0] - TREF / 2]
+    times, errors = measure.phase_errors(ref, fb)
+    lock = data["v(LOCK)"] > half
+    lock_trace = [(0.0, int(lock[0]))] + [(float(time[i]), int(lock[i])) for i in np.flatnonzero(np.diff(lock)) + 1]
+
     run = "full closed loop: every analog block on transistors, logic in d_cosim"
-    times, errors, traces, figures = closed_loop(ctx, ctx.workdir / "full", closedloop.ALL_BLOCKS, corner, band, fine,
-                                                 power_window=(1.0e-6, 1.2e-6))
-    settle, overshoot = report_lock(times, errors, traces, run)
-    report("full_loop_cpu_s", figures["cpu_s"], run)
+    t_step = closedloop.REF_DELAY + STEP_CYCLE * TREF - TREF / 2
+    settle, overshoot = step_figures(times, errors, t_step)
+    report("lock_error_ps", measure.lock_error(times, times + errors, last=LAST) * 1e12, run)
+    report("lock_detected", lock_verdict(lock_trace, t_step), run)
+    report("settle_ns", settle * 1e9, run)
+    report("overshoot_pct", overshoot, run)
+    report("full_loop_cpu_s", cpu, run)
 
 
 def main():
@@ -262,11 +410,16 @@ def main():
     parser.add_argument("bench", choices=["loop", "loop-full"])
     parser.add_argument("--corner", help="run outside signoff at this corner, in build/dev/BENCH/CORNER")
     args = parser.parse_args()
-    if args.corner:
-        ctx = spice.development_context(args.corner, ROOT / "build" / "dev" / args.bench / args.corner)
-    else:
-        ctx = spice.signoff_context()
-    {"loop": loop_bench, "loop-full": full_loop_bench}[args.bench](ctx)
+    try:
+        if args.corner:
+            ctx = spice.development_context(args.corner, ROOT / "build" / "dev" / args.bench / args.corner)
+        else:
+            ctx = spice.signoff_context()
+        progress(f"run folder {ctx.workdir}")
+        {"loop": loop_bench, "loop-full": full_loop_bench}[args.bench](ctx)
+    except (RuntimeError, ValueError, KeyError, OSError) as failure:
+        print(f"{args.bench} failed: {failure}", flush=True)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -316,3 +316,18 @@ def lock_error(ref_edges, fb_edges, last=32):
     if len(errors) < last:
         raise ValueError(f"{len(errors)} paired REF edges, {last} needed")
     return float(abs(worst(errors[-last:])))
+
+
+def unmatched_edges(expected, seen, delay, reach):
+    """Edges of `expected` that have no edge of `seen` within reach of expected + delay."""
+    expected = _sequence(expected, "expected edges")
+    seen = _sequence(seen, "seen edges")
+    if not reach > 0:
+        raise ValueError("reach must be positive")
+    if len(seen) == 0:
+        return expected.copy()
+    due = expected + delay
+    after = np.clip(np.searchsorted(seen, due), 0, len(seen) - 1)
+    before = np.clip(after - 1, 0, len(seen) - 1)
+    nearest = np.minimum(abs(seen[after] - due), abs(seen[before] - due))
+    return expected[nearest > reach]

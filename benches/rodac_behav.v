@@ -26,6 +26,7 @@ module rodac_behav (
     reg fb_out = 1'b0;
     reg wrapped = 1'b0;
     integer count = 0;
+    integer code = 0;
     integer next;
     real frequency;
     real goal;
@@ -61,7 +62,8 @@ module rodac_behav (
         fit;
         frequency = target(ones({16'd0, band_th}), 32 * ones(fine_th) + fine_bin);
         forever begin
-            goal = target(ones({16'd0, band_th}), 32 * ones(fine_th) + fine_bin);
+            code = 32 * ones(fine_th) + fine_bin;
+            goal = target(ones({16'd0, band_th}), code);
             // an unknown code before the first update leaves the oscillator where it was
             if (!(goal > 1e6))
                 goal = frequency > 1e6 ? frequency : 1e8;

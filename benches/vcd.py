@@ -5,8 +5,15 @@ import pathlib
 SCALES = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 
 
+def _vector(bits):
+    return None if any(bit not in "01" for bit in bits.lower()) else int(bits, 2)
+
+
 def read_vcd(path):
-    """Scalar signals of a VCD file as name -> list of (time in seconds, value 0, 1 or None for x/z)."""
+    """Signals of a VCD file as name -> list of (time in seconds, value).
+
+    A scalar reads 0, 1 or None for x/z, a vector an integer or None, a real a float.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise ValueError(f"no VCD file {path}")
@@ -27,8 +34,8 @@ def read_vcd(path):
             index = end + 1
         elif word == "$var":
             end = words.index("$end", index)
-            if end - index < 5 or words[index + 2] != "1":
-                raise ValueError(f"{path}: only scalar signals are read, got {' '.join(words[index:end])}")
+            if end - index < 5 or not words[index + 2].isdigit():
+                raise ValueError(f"{path}: unreadable declaration {' '.join(words[index:end])}")
             codes[words[index + 3]] = words[index + 4]
             traces[words[index + 4]] = []
             index = end + 1
@@ -39,6 +46,17 @@ def read_vcd(path):
                 raise ValueError(f"{path}: time before the timescale")
             now = int(word[1:]) * scale
             index += 1
+        elif word[0] in "bBrR":
+            if index + 1 >= len(words) or words[index + 1] not in codes:
+                raise ValueError(f"{path}: value {word!r} names no known signal")
+            if now is None:
+                now = 0.0
+            try:
+                value = float(word[1:]) if word[0] in "rR" else _vector(word[1:])
+            except ValueError:
+                raise ValueError(f"{path}: unreadable value {word!r}") from None
+            traces[codes[words[index + 1]]].append((now, value))
+            index += 2
         elif word[0] in "01xXzZ" and len(word) > 1:
             if word[1:] not in codes:
                 raise ValueError(f"{path}: unknown signal code {word[1:]!r}")

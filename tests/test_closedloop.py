@@ -1,6 +1,11 @@
+import pathlib
+import subprocess
+
+import numpy as np
 import pytest
 
-from benches import closedloop
+from benches import closedloop, loop, spice
+from model import loop as model
 
 
 def test_vector_lists_the_top_bit_first():
@@ -18,7 +23,8 @@ def test_wrapper_ports_cover_every_bit():
     width_in = len(closedloop.LOGIC_IN) + len(closedloop.BEHAV_DCO_IN) + len(closedloop.BEHAV_T2D_IN)
     assert f"wire [{width_in - 1}:0] din" in text
     assert "input [31:0] din0" in text
-    assert "rodac_ctrl_cosim control (.din(din[46:0]), .dout(dout[67:0]))" in text
+    width_out = len(closedloop.LOGIC_OUT)
+    assert f"rodac_ctrl_cosim control (.din(din[46:0]), .dout(dout[{width_out - 1}:0]))" in text
     logic_only = closedloop.bench_wrapper(closedloop.ALL_BLOCKS)
     assert "rodac_behav" not in logic_only
 
@@ -52,5 +58,119 @@ def test_register_program():
 
 def test_top_fits_ngspice_port_limit():
     # ngspice drops subcircuit ports past the hundredth without a word
-    assert len(closedloop.TOP_PORTS) <= 100
-    assert closedloop.TOP_PORTS[:2] == ["VDD", "VSS"]
+    ports = closedloop.subckt_ports(closedloop.ROOT / "circuits" / "rodac_top.sp", "rodac_top")
+    assert len(ports) <= 100
+    assert ports[:4] == ["VDD", "VSS", "REF_IN", "RST_N"]
+
+
+def test_logic_out_layouts():
+    assert closedloop.logic_out(70)[54:62] == ["restart", "cal", "ls0", "ls1", "adc_en", "lock", "dit0", "dit1"]
+    assert closedloop.logic_out(68)[60:] == [f"rd{i}" for i in range(8)]
+    with pytest.raises(spice.SimError):
+        closedloop.logic_out(69)
+
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def behavioural_run(tmp_path, low=260, high=291, pole=30e6, write_fit=True):
+    """FB edge times of the behavioural oscillator and divider bench in Icarus."""
+    table = np.array([[500e6 + code * 200e6 / 1023 + 20e6 * (band - 6) for code in model.TABLE_CODES]
+                      for band in range(16)])
+    if write_fit:
+        loop.write_dco_fit(tmp_path, table, pole, 150e-12, -1)
+    closedloop.compile_verilog(tmp_path, "behav", [closedloop.ROOT / "benches" / "rodac_behav.v",
+                                                   CASES / "behav" / "behav_tb.v"], tmp_path, top="behav_tb")
+    result = subprocess.run(["vvp", "-n", "behav.vvp", f"+low={low}", f"+high={high}"], cwd=tmp_path,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=True)
+    return np.array([int(line.split()[1]) * 1e-12 for line in result.stdout.splitlines() if line.startswith("fb ")])
+
+
+def test_behavioural_divider_period(tmp_path):
+    # a code that does not change: FB every M CKV periods at the table's frequency
+    fb = behavioural_run(tmp_path, low=512, high=512)
+    frequency = 500e6 + 512 * 200e6 / 1023
+    assert np.diff(fb[5:]) == pytest.approx(6 / frequency, rel=1e-4)
+
+
+def test_behavioural_code_change_at_every_phase(tmp_path):
+    fb = behavioural_run(tmp_path)
+    intervals = np.diff(fb[5:])
+    fast, slow = 6 / (500e6 + 291 * 200e6 / 1023), 6 / (500e6 + 260 * 200e6 / 1023)
+    # no FB edge lost or doubled, whatever the phase of the change
+    assert intervals.min() > fast * (1 - 1e-3)
+    assert intervals.max() < slow * (1 + 1e-3)
+    assert len(fb) > 700
+    # the two codes move the period both ways
+    assert intervals.max() - intervals.min() > 0.5 * (slow - fast)
+
+
+def test_behavioural_needs_its_fit(tmp_path):
+    with pytest.raises(spice.SimError):
+        behavioural_run(tmp_path, write_fit=False)
+
+
+def test_count_verdict():
+    thresholds = [40e-12 * 1.1 ** n for n in range(31)]
+    period = 0.3e-9
+    expected = sum(t <= period for t in thresholds)
+    lut = [8 * (n + 1) for n in range(32)]
+    # COUNT holds whole delays, the LUT value over 8
+    assert loop.count_verdict(expected + 1, period, thresholds, lut) == (expected, expected, 1)
+    assert loop.count_verdict(expected + 2, period, thresholds, lut) == (expected + 1, expected, 1)
+    assert loop.count_verdict(expected + 3, period, thresholds, lut)[2] == 0
+    assert loop.count_verdict(expected - 1, period, thresholds, lut)[2] == 0
+    # a count that no bin gives
+    assert loop.count_verdict(200, period, thresholds, lut) == (None, expected, 0)
+
+
+def test_count_verdict_broken_input():
+    with pytest.raises(ValueError):
+        loop.count_verdict(10, float("nan"), [40e-12])
+    with pytest.raises(ValueError):
+        loop.count_verdict(10, 1.6e-9, [])
+
+
+def test_correction_verdict_signs():
+    # REF late: FB leads (error falls), the DCO must slow down (period rises), and the reverse
+    assert loop.correction_verdict([(-0.6e-9, 2e-12), (1.1e-9, -3.5e-12)]) == 1
+    assert loop.correction_verdict([(1.1e-9, -3.5e-12), (-0.6e-9, 2e-12)]) == 1
+    # a sign stuck one way moves the period the same way after both steps
+    assert loop.correction_verdict([(-0.6e-9, 2e-12), (1.1e-9, 2e-12)]) == 0
+    assert loop.correction_verdict([(-0.6e-9, -2e-12), (1.1e-9, 3.5e-12)]) == 0
+    # both steps one way cannot show the sign
+    assert loop.correction_verdict([(-0.6e-9, 2e-12), (-0.5e-9, 2e-12)]) == 0
+    # a period that does not move
+    assert loop.correction_verdict([(-0.6e-9, 0.0), (1.1e-9, -3.5e-12)]) == 0
+
+
+def test_correction_verdict_broken_input():
+    with pytest.raises(ValueError):
+        loop.correction_verdict([(-0.6e-9, 2e-12)])
+    with pytest.raises(ValueError):
+        loop.correction_verdict([(-0.6e-9, float("nan")), (1.1e-9, -3.5e-12)])
+    with pytest.raises(ValueError):
+        loop.correction_verdict([1.0, 2.0])
+
+
+def test_lock_verdict():
+    step = 1.6e-6
+    early = [(0.0, 0), (1.3e-6, 1)]
+    assert loop.lock_verdict(early, step) == 1
+    # rose 8 ns before the step: no margin
+    assert loop.lock_verdict([(0.0, 0), (step - 8e-9, 1)], step) == 0
+    # fell after the step
+    assert loop.lock_verdict(early + [(1.7e-6, 0), (1.9e-6, 1)], step) == 0
+    assert loop.lock_verdict([(0.0, 0)], step) == 0
+
+
+def test_settled_window():
+    times = 2e-9 + 10e-9 * np.arange(235)
+    step = times[160] - 5e-9
+    window = loop.settled_window(times, step, 150e-9)
+    assert window[0] == pytest.approx(times[-32])
+    # settled too late for 32 cycles
+    with pytest.raises(ValueError):
+        loop.settled_window(times, step, 500e-9)
+    with pytest.raises(ValueError):
+        loop.settled_window(times[:20], step, 0.0)

@@ -356,3 +356,23 @@ def test_step_with_known_final(step_times):
         measure.settling_time(t, error, T_STEP, 0.1 * 0.6e-9, final=0.0)
     with pytest.raises(ValueError):
         measure.overshoot_pct(t, error, T_STEP, initial=0.6e-9, final=float("nan"))
+
+
+def test_unmatched_edges():
+    expected = [10e-9, 20e-9, 30e-9]
+    seen = [10.2e-9, 30.21e-9]
+    lost = measure.unmatched_edges(expected, seen, 0.2e-9, 0.05e-9)
+    assert lost == pytest.approx([20e-9])
+    # the delay counts: without it every edge is 0.2 ns off
+    assert len(measure.unmatched_edges(expected, seen, 0.0, 0.05e-9)) == 3
+    assert len(measure.unmatched_edges(expected, [], 0.2e-9, 0.05e-9)) == 3
+    assert len(measure.unmatched_edges(expected, [10.2e-9, 20.2e-9, 30.2e-9], 0.2e-9, 0.05e-9)) == 0
+
+
+def test_unmatched_edges_bad_input():
+    with pytest.raises(ValueError):
+        measure.unmatched_edges([2e-9, 1e-9], [1e-9], 0.0, 1e-12)
+    with pytest.raises(ValueError):
+        measure.unmatched_edges([1e-9], [float("nan")], 0.0, 1e-12)
+    with pytest.raises(ValueError):
+        measure.unmatched_edges([1e-9], [1e-9], 0.0, 0.0)

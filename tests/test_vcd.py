@@ -55,3 +55,23 @@ def test_bad_files(tmp_path):
     empty.write_text("")
     with pytest.raises(ValueError):
         vcd.read_vcd(empty)
+
+
+def test_vectors_and_reals():
+    traces = vcd.read_vcd(CASES / "model_trace.txt")
+    assert traces["fb_out"] == [(0.0, 0), (pytest.approx(1.5e-12), 1), (pytest.approx(2.5e-12), 0)]
+    assert [value for _, value in traces["count"]] == [0, 5, 0xFFFFFFFE]
+    assert [value for _, value in traces["frequency"]] == [0.0, pytest.approx(6.01e8)]
+    # an unknown bit makes the whole vector unknown
+    assert [value for _, value in traces["code"]] == [None, 10]
+
+
+def test_vector_value_of_unknown_signal(tmp_path):
+    text = (CASES / "model_trace.txt").read_text().replace('b101 "', 'b101 %')
+    broken = tmp_path / "broken.vcd"
+    broken.write_text(text)
+    with pytest.raises(ValueError):
+        vcd.read_vcd(broken)
+    broken.write_text((CASES / "model_trace.txt").read_text().replace("r6.01e8", "r6.0x1e8"))
+    with pytest.raises(ValueError):
+        vcd.read_vcd(broken)
