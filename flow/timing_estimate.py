@@ -52,8 +52,9 @@ def flow_file(*parts):
     return path
 
 
-def synthesize(workdir, lib):
-    """Map as the stock flow's synthesis step does: Kogge-Stone carries, full adder cells, speed script."""
+def synthesize(workdir, lib, adder_cells=True):
+    """Map as the stock flow's synthesis step does: Kogge-Stone carries, full adder cells (unless
+    adder_cells is False, as with the flow's ADDER_MAP_FILE empty), speed script."""
     netlist = workdir / "rodac_ctrl_mapped.v"
     constraints = workdir / "abc.constr"
     constraints.write_text("set_driving_cell sky130_fd_sc_hd__buf_1\nset_load 5\n")
@@ -64,10 +65,12 @@ def synthesize(workdir, lib):
         f"synth -flatten -top rodac_ctrl -extra-map {flow_file('platforms', 'common', 'lcu_kogge_stone.v')}",
         "rename -wire",
         "opt -purge",
-        "extract_fa",
-        f"techmap -map {flow_file('platforms', 'sky130hd', 'cells_adders_hd.v')}",
-        "techmap",
-        "opt -fast -purge",
+        *([
+            "extract_fa",
+            f"techmap -map {flow_file('platforms', 'sky130hd', 'cells_adders_hd.v')}",
+            "techmap",
+            "opt -fast -purge",
+        ] if adder_cells else ["techmap", "opt -fast -purge"]),
         f"techmap -map {flow_file('platforms', 'sky130hd', 'cells_latch_hd.v')}",
         f"dfflibmap {dont_use} -liberty {lib}",
         "opt",
@@ -151,11 +154,11 @@ def parse_path(text):
     return float(slack[0][0]), len(cells) - 1, endpoints[0]
 
 
-def run(workdir):
+def run(workdir, adder_cells=True):
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     lib = liberty()
-    netlist, log = synthesize(workdir, lib)
+    netlist, log = synthesize(workdir, lib, adder_cells)
     report = workdir / "sta"
     script = workdir / "timing.tcl"
     script.write_text(sta_script(netlist, lib, report))
@@ -185,8 +188,10 @@ def run(workdir):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", type=pathlib.Path, default=ROOT / "build" / "timing")
+    parser.add_argument("--no-adder-cells", action="store_true",
+                        help="leave adders to ABC, as the flow does with ADDER_MAP_FILE empty")
     args = parser.parse_args()
-    figures, setup_end, dac_end = run(args.workdir)
+    figures, setup_end, dac_end = run(args.workdir, not args.no_adder_cells)
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"# worst setup path ends at {setup_end}, DAC path at {dac_end}; {CORNER}, "

@@ -86,6 +86,14 @@ def thermometer_count(bits):
     return max((i + 1 for i in range(STAGES) if filtered[i]), default=0)
 
 
+def booth_digits(value, count=4):
+    """Radix-8 Booth digits (-4 to 4) of a non-negative value, least significant first."""
+    if not 0 <= value < 2 ** (3 * count - 1):
+        raise ValueError(f"{value} needs more than {count} radix-8 digits")
+    bit = [0] + [(value >> i) & 1 for i in range(3 * count)]
+    return [-4 * bit[3 * j + 3] + 2 * bit[3 * j + 2] + bit[3 * j + 1] + bit[3 * j] for j in range(count)]
+
+
 def dither(k):
     """DIT on the k-th reference edge after the dither starts."""
     return DITHER_SEQUENCE[k % len(DITHER_SEQUENCE)]

@@ -23,6 +23,14 @@ ALPHA_M_WIDTH = ALPHA_WIDTH + 4
 PHASE_CYCLES = fixed.PHASE_CYCLES
 
 
+def booth_word(value):
+    word = 0
+    for index, digit in enumerate(fixed.booth_digits(value)):
+        field = (1 << (abs(digit) - 1) if digit else 0) | (16 if digit < 0 else 0)
+        word |= field << (5 * index)
+    return word
+
+
 def check_width(name, values, width):
     for value in values:
         if not 0 <= value < 2**width:
@@ -100,6 +108,9 @@ def render():
         "",
     ]
     lines += case_function("lut", 5, LUT_WIDTH, fixed.LUT, "t2d code magnitude, q.3")
+    lines.append("")
+    lines += case_function("booth", 5, 20, [booth_word(value) for value in fixed.LUT],
+                           "radix-8 booth digits of the table, {negative, 4, 3, 2, 1} each")
     lines.append("")
     lines += case_function("dither", 2, 2, list(fixed.DITHER_SEQUENCE), "dither step by sequence position")
     lines.append("")

@@ -23,6 +23,8 @@ module rodac_ctrl
 
   logic                  rst_sync_n;
 
+  logic [4:0]                    sample_code;
+  logic [1:0]                    sample_dit;
   logic                          sample_sign;
   logic                          sample_live;
   logic [LUT_WIDTH-1:0]          sample_magnitude;
@@ -68,7 +70,7 @@ module rodac_ctrl
   logic                  normalized;
 
   logic                  filter_update;
-  logic                  filter_freeze_next;
+  logic                  sample_frozen;
   logic                  filter_load;
   logic [9:0]            filter_load_fine;
   logic [9:0]            fine;
@@ -97,7 +99,9 @@ module rodac_ctrl
     .restart          (restart),
     .cal              (cal),
     .dit_used         (dit_used),
+    .sample_code      (sample_code),
     .sample_sign      (sample_sign),
+    .sample_dit       (sample_dit),
     .sample_live      (sample_live),
     .sample_magnitude (sample_magnitude),
     .error            (error),
@@ -164,6 +168,7 @@ module rodac_ctrl
     .gain_start       (gain_start),
     .gain_done        (gain_done),
     .gain_fail        (gain_fail),
+    .sample_live      (sample_live),
     .error_live       (error_live),
     .error_tag        (error_tag),
     .lock_hit         (lock_hit),
@@ -174,7 +179,7 @@ module rodac_ctrl
     .normalized       (normalized),
     .fine             (fine),
     .filter_update    (filter_update),
-    .filter_freeze_next (filter_freeze_next),
+    .sample_frozen    (sample_frozen),
     .filter_load      (filter_load),
     .filter_load_fine (filter_load_fine),
     .state            (state),
@@ -222,17 +227,19 @@ module rodac_ctrl
   );
 
   rodac_filter filter (
-    .clk       (clk),
-    .rst_n     (rst_sync_n),
-    .update    (filter_update),
-    .freeze_next (filter_freeze_next),
-    .load      (filter_load),
-    .load_fine (filter_load_fine),
-    .error     (error),
-    .kp        (kp),
-    .ki        (ki),
-    .fine      (fine),
-    .fine_next (fine_next)
+    .clk           (clk),
+    .rst_n         (rst_sync_n),
+    .sample_code   (sample_code),
+    .sample_sign   (sample_sign),
+    .sample_dit    (sample_dit),
+    .sample_frozen (sample_frozen),
+    .kp            (kp),
+    .ki            (ki),
+    .update        (filter_update),
+    .load          (filter_load),
+    .load_fine     (filter_load_fine),
+    .fine          (fine),
+    .fine_next     (fine_next)
   );
 
   rodac_lock lock_detect (

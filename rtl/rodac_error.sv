@@ -10,7 +10,9 @@ module rodac_error
   input  logic [1:0]                    dit_used,
 
   // sample k after edge k+1
+  output logic [4:0]                    sample_code,
   output logic                          sample_sign,
+  output logic [1:0]                    sample_dit,
   output logic                          sample_live,
   output logic [LUT_WIDTH-1:0]          sample_magnitude,
 
@@ -20,14 +22,13 @@ module rodac_error
   output logic                          error_tag
 );
 
-  logic [30:0]                   therm_q;
-  logic [1:0]                    dit_q;
-  logic                          restart_last;
-  logic                          cal_last;
-  logic                          tag_q;
-  logic [4:0]                    code;
-  logic signed [ERROR_WIDTH-1:0] signed_magnitude;
-  logic signed [ERROR_WIDTH-1:0] corrected;
+  logic [30:0]          therm_q;
+  logic                 restart_last;
+  logic                 cal_last;
+  logic                 tag_q;
+  logic [LUT_WIDTH-1:0] error_magnitude;
+  logic                 error_sign;
+  logic [1:0]           error_dit;
 
   // a sample is live when the phase detector was out of reset at its edge and
   // the one before; it is tagged when cal was high at its edge, the one before
@@ -36,7 +37,7 @@ module rodac_error
     if (!rst_n) begin
       therm_q <= '0;
       sample_sign <= 1'b0;
-      dit_q <= '0;
+      sample_dit <= '0;
       sample_live <= 1'b0;
       tag_q <= 1'b0;
       restart_last <= 1'b1;
@@ -44,7 +45,7 @@ module rodac_error
     end else begin
       therm_q <= therm;
       sample_sign <= sign;
-      dit_q <= dit_used;
+      sample_dit <= dit_used;
       sample_live <= !restart && !restart_last;
       tag_q <= cal || cal_last;
       restart_last <= restart;
@@ -53,29 +54,32 @@ module rodac_error
 
   rodac_encoder encoder (
     .therm (therm_q),
-    .code  (code)
+    .code  (sample_code)
   );
 
   rodac_lut table_lookup (
-    .code      (code),
+    .code      (sample_code),
     .magnitude (sample_magnitude)
   );
 
-  // sign set is REF first, and the error is FB minus REF; the dither delays
-  // the reference edge, which lowers the measured error, so it is added back
-  assign signed_magnitude = $signed({1'b0, sample_magnitude});
-  assign corrected = (sample_sign ? signed_magnitude : -signed_magnitude)
-                   + $signed(ERROR_WIDTH'(DITHER_STEP_Q * dit_q));
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      error <= '0;
+      error_magnitude <= '0;
+      error_sign <= 1'b0;
+      error_dit <= '0;
       error_live <= 1'b0;
       error_tag <= 1'b0;
     end else begin
-      error <= corrected;
+      error_magnitude <= sample_magnitude;
+      error_sign <= sample_sign;
+      error_dit <= sample_dit;
       error_live <= sample_live;
       error_tag <= tag_q || cal;
     end
+
+  // sign set is REF first, and the error is FB minus REF; the dither delays
+  // the reference edge, which lowers the measured error, so it is added back
+  assign error = (error_sign ? $signed({1'b0, error_magnitude}) : -$signed({1'b0, error_magnitude}))
+               + $signed(ERROR_WIDTH'(DITHER_STEP_Q * error_dit));
 
 endmodule

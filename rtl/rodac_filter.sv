@@ -1,56 +1,143 @@
 module rodac_filter
   import rodac_tables_pkg::*;
 (
-  input  logic                          clk,
-  input  logic                          rst_n,
-  input  logic                          update,
-  input  logic                          freeze_next,
-  input  logic                          load,
-  input  logic [9:0]                    load_fine,
-  input  logic signed [ERROR_WIDTH-1:0] error,
-  input  logic [GAIN_WIDTH-1:0]         kp,
-  input  logic [GAIN_WIDTH-1:0]         ki,
-  output logic [9:0]                    fine,
-  output logic [9:0]                    fine_next
+  input  logic                  clk,
+  input  logic                  rst_n,
+
+  // sample in the first stage
+  input  logic [4:0]            sample_code,
+  input  logic                  sample_sign,
+  input  logic [1:0]            sample_dit,
+  input  logic                  sample_frozen,
+  input  logic [GAIN_WIDTH-1:0] kp,
+  input  logic [GAIN_WIDTH-1:0] ki,
+
+  // same sample one cycle later
+  input  logic                  update,
+  input  logic                  load,
+  input  logic [9:0]            load_fine,
+  output logic [9:0]            fine,
+  output logic [9:0]            fine_next
 );
 
-  localparam int COMBINED_WIDTH = GAIN_WIDTH + 6;
-  localparam int SUM_WIDTH = COMBINED_WIDTH + ERROR_WIDTH + 1;
+  // (integ + ki e) / 2^5 + kp e rounded to the fine code is
+  // (integ + (ki + 32 kp) e + 2^15) / 2^16, taken from the unclamped sum; the
+  // accumulator integ + ki e saturates on its own
+  localparam int WIDTH = 36;
 
-  logic [25:0]                      integ;
-  logic [25:0]                      integ_next;
-  logic [25:0]                      integ_clamped;
-  logic [COMBINED_WIDTH-1:0]        proportional;
-  logic [COMBINED_WIDTH-1:0]        gain;
-  logic [GAIN_WIDTH-1:0]            integral_gain;
-  logic signed [SUM_WIDTH-1:0]      integ_sum;
-  logic signed [SUM_WIDTH-1:0]      fine_sum;
-  logic [9:0]                       fine_clamped;
+  typedef logic [WIDTH-1:0] word_t;
 
-  // both paths in one product: (integ + ki e) / 2^5 + kp e rounded to the fine
-  // code is (integ + (ki + 32 kp) e + 2^15) / 2^16; the gains are static, so
-  // they are registered with the freeze of the next update already applied
-  assign proportional = {1'b0, kp, 5'd0};
+  typedef struct packed {
+    word_t sum;
+    word_t carry;
+  } pair_t;
+
+  typedef struct packed {
+    word_t first;
+    word_t second;
+    word_t third;
+  } rows_t;
+
+  logic [25:0]           integ;
+  logic [25:0]           integ_next;
+  logic [25:0]           integ_clamped;
+  logic [9:0]            fine_clamped;
+  logic [GAIN_WIDTH+5:0] combined;
+  logic [GAIN_WIDTH+7:0] combined_triple;
+  logic [GAIN_WIDTH+1:0] proportional_triple;
+  logic [GAIN_WIDTH+1:0] integral_triple;
+  logic [19:0]           digits;
+  rows_t                 fine_rows;
+  rows_t                 integ_rows;
+  word_t                 fine_sum;
+  word_t                 integ_sum;
+
+  function automatic pair_t compress(input word_t a, input word_t b, input word_t c);
+    compress.sum = a ^ b ^ c;
+    compress.carry = ((a & b) | (a & c) | (b & c)) << 1;
+  endfunction
+
+  // one radix-8 booth row of the multiple m, negated when the digit and the
+  // error sign disagree; the +1 of the negation goes to a correction row
+  function automatic word_t booth_row(input logic [4:0] digit, input logic positive,
+                                      input word_t m, input word_t m3, input int shift);
+    word_t chosen;
+    chosen = digit[0] ? m : digit[1] ? m << 1 : digit[2] ? m3 : digit[3] ? m << 2 : '0;
+    booth_row = ((|digit[3:0] && (digit[4] == positive)) ? ~chosen : chosen) << shift;
+  endfunction
+
+  function automatic word_t corrections(input logic [19:0] word, input logic positive);
+    corrections = '0;
+    for (int j = 0; j < 4; j++)
+      corrections[3 * j] = |word[5 * j +: 4] && (word[5 * j + 4] == positive);
+  endfunction
+
+  // rows of sign * table * m + 2 dit * m, reduced to three in the first stage
+  function automatic rows_t first_stage(input logic [19:0] word, input logic positive,
+                                              input logic [1:0] dither_step, input word_t m,
+                                              input word_t m3, input word_t constant);
+    word_t dither_row;
+    pair_t low;
+    pair_t high;
+    pair_t merged;
+    dither_row = dither_step == 2'd1 ? m << 1 : dither_step == 2'd2 ? m << 2
+               : dither_step == 2'd3 ? m3 << 1 : '0;
+    low = compress(booth_row(word[4:0], positive, m, m3, 0),
+                   booth_row(word[9:5], positive, m, m3, 3),
+                   booth_row(word[14:10], positive, m, m3, 6));
+    high = compress(booth_row(word[19:15], positive, m, m3, 9), dither_row,
+                    corrections(word, positive) | constant);
+    merged = compress(low.sum, low.carry, high.sum);
+    first_stage.first = merged.sum;
+    first_stage.second = merged.carry;
+    first_stage.third = high.carry;
+  endfunction
+
+  // static multiples of the gains
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      gain <= '0;
-      integral_gain <= '0;
+      combined <= '0;
+      combined_triple <= '0;
+      proportional_triple <= '0;
+      integral_triple <= '0;
     end else begin
-      gain <= freeze_next ? proportional : proportional + {6'd0, ki};
-      integral_gain <= freeze_next ? '0 : ki;
+      combined <= {kp, 5'd0} + {6'd0, ki};
+      combined_triple <= {3'd0, kp, 5'd0} + {2'd0, kp, 6'd0} + {8'd0, ki} + {7'd0, ki, 1'b0};
+      proportional_triple <= {2'd0, kp} + {1'd0, kp, 1'b0};
+      integral_triple <= {2'd0, ki} + {1'd0, ki, 1'b0};
     end
 
-  // the fine code is taken from the unclamped sum, so that only one product
-  // lies between the error register and the dac lines; the accumulator
-  // itself saturates
-  assign fine_sum = $signed({{(SUM_WIDTH-26){1'b0}}, integ}) + $signed({1'b0, gain}) * error
-                  + $signed(SUM_WIDTH'(1 << 15));
-  assign fine_clamped = fine_sum[SUM_WIDTH-1] ? '0
-                      : fine_sum[SUM_WIDTH-2:26] != '0 ? FINE_MAX : fine_sum[25:16];
+  // first stage; a frozen sample keeps the accumulator and acts through kp alone
+  assign digits = booth(sample_code);
 
-  assign integ_sum = $signed({{(SUM_WIDTH-26){1'b0}}, integ}) + $signed({1'b0, integral_gain}) * error;
-  assign integ_clamped = integ_sum[SUM_WIDTH-1] ? '0
-                       : integ_sum[SUM_WIDTH-2:26] != '0 ? INTEG_MAX : integ_sum[25:0];
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      fine_rows <= '0;
+      integ_rows <= '0;
+    end else begin
+      fine_rows <= first_stage(digits, sample_sign, sample_dit,
+                               sample_frozen ? WIDTH'({kp, 5'd0}) : WIDTH'(combined),
+                               sample_frozen ? WIDTH'({proportional_triple, 5'd0}) : WIDTH'(combined_triple),
+                               WIDTH'(1 << 15));
+      integ_rows <= first_stage(digits, sample_sign, sample_dit,
+                                sample_frozen ? '0 : WIDTH'(ki),
+                                sample_frozen ? '0 : WIDTH'(integral_triple), '0);
+    end
+
+  // second stage
+  always_comb begin
+    pair_t step;
+    pair_t last;
+    step = compress(WIDTH'(integ), fine_rows.first, fine_rows.second);
+    last = compress(step.sum, step.carry, fine_rows.third);
+    fine_sum = last.sum + last.carry;
+    step = compress(WIDTH'(integ), integ_rows.first, integ_rows.second);
+    last = compress(step.sum, step.carry, integ_rows.third);
+    integ_sum = last.sum + last.carry;
+  end
+
+  assign fine_clamped = fine_sum[WIDTH-1] ? '0 : fine_sum[WIDTH-2:26] != '0 ? FINE_MAX : fine_sum[25:16];
+  assign integ_clamped = integ_sum[WIDTH-1] ? '0 : integ_sum[WIDTH-2:26] != '0 ? INTEG_MAX : integ_sum[25:0];
 
   always_comb begin
     if (load) begin

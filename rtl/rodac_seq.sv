@@ -30,7 +30,8 @@ module rodac_seq
   input  logic       gain_done,
   input  logic       gain_fail,
 
-  // samples leaving the error stage
+  // samples entering and leaving the error stage
+  input  logic       sample_live,
   input  logic       error_live,
   input  logic       error_tag,
 
@@ -45,7 +46,7 @@ module rodac_seq
   // filter
   input  logic [9:0] fine,
   output logic       filter_update,
-  output logic       filter_freeze_next,
+  output logic       sample_frozen,
   output logic       filter_load,
   output logic [9:0] filter_load_fine,
 
@@ -81,9 +82,10 @@ module rodac_seq
   localparam logic [9:0] COUNT_CYCLE = 10'd3;
   localparam logic [9:0] DIVIDE_CYCLE = 10'd4;
 
-  // integral path frozen for the first samples after closing the loop from
-  // the presets, so the phase step from the divider restart does not charge
-  // the slow integral mode
+  // integral path frozen for the first live samples after closing the loop
+  // from the presets, so the phase step from the divider restart does not
+  // charge the slow integral mode; counted as they enter the error stage,
+  // where their product is formed
   localparam int ALIGN_WIDTH = $clog2(PHASE_CYCLES + 1);
   localparam logic [ALIGN_WIDTH-1:0] ALIGN_START = ALIGN_WIDTH'(PHASE_CYCLES);
 
@@ -98,11 +100,13 @@ module rodac_seq
   logic                   cal_next;
   logic                   cal_fail_next;
   logic                   relock_now;
+  logic                   gain_ready;
+  logic                   gain_refused;
 
   assign sample_valid = error_live && !error_tag && (state == ACQUIRE || state == LOCKED);
   assign normalized = state == LOCKED;
   assign filter_update = sample_valid && !hold && !open_loop;
-  assign filter_freeze_next = align_next != '0;
+  assign sample_frozen = align != '0;
   assign gain_default = state != NORMALIZE && state != LOCKED;
   assign count_take = state == NORMALIZE && timer == COUNT_CYCLE;
   assign gain_start = state == NORMALIZE && timer == DIVIDE_CYCLE;
@@ -114,7 +118,7 @@ module rodac_seq
   always_comb begin
     state_next = state;
     timer_next = timer == 10'h3ff ? timer : timer + 10'd1;
-    align_next = align != '0 && sample_valid ? align - 1'b1 : align;
+    align_next = align != '0 && sample_live ? align - 1'b1 : align;
     preset_path_next = preset_path;
     restart_next = restart;
     cal_next = 1'b0;
@@ -185,10 +189,12 @@ module rodac_seq
           lock_clear = 1'b1;
         end
 
+      // the gains reach the products one cycle after they are written, so
+      // the loop closes a cycle after the division ends
       NORMALIZE: begin
         cal_next = timer < CAL_LAST;
-        if (gain_done) begin
-          if (gain_fail) begin
+        if (gain_ready) begin
+          if (gain_refused) begin
             state_next = FAIL;
             cal_fail_next = 1'b1;
             restart_next = 1'b1;
@@ -267,7 +273,11 @@ module rodac_seq
       cal <= 1'b0;
       locked <= 1'b0;
       cal_fail <= 1'b0;
+      gain_ready <= 1'b0;
+      gain_refused <= 1'b0;
     end else begin
+      gain_ready <= gain_done;
+      gain_refused <= gain_fail;
       state <= state_next;
       timer <= timer_next;
       align <= align_next;

@@ -59,14 +59,13 @@ def filter_vectors():
     lines = []
 
     def load(fine, kp, ki):
-        lines.append(f"0 0 1 {fine} {kp} {ki} 0")
+        lines.append(f"0 0 1 {fine} {kp} {ki} 0 0 0")
 
     def updates(count, kp, ki, largest, positive, hold_share, freeze=0):
         for _ in range(count):
             update = 0 if rng.random() < hold_share else 1
             sign = 1 if rng.random() < positive else 0
-            error = fixed.error_q(rng.randint(0, largest), sign, rng.randint(0, 3))
-            lines.append(f"{update} {freeze} 0 0 {kp} {ki} {error}")
+            lines.append(f"{update} {freeze} 0 0 {kp} {ki} {rng.randint(0, largest)} {sign} {rng.randint(0, 3)}")
 
     default_kp, default_ki = fixed.default_gains()
     load(512, default_kp, default_ki)
@@ -76,7 +75,7 @@ def filter_vectors():
     load(1000, 65535, 62911)
     updates(30, 65535, 62911, 31, 0.9, 0.0)
     updates(30, 65535, 62911, 31, 0.1, 0.0)
-    lines.append(f"1 0 1 700 {default_kp} {default_ki} {fixed.error_q(31, 1, 3)}")
+    lines.append(f"1 0 1 700 {default_kp} {default_ki} 31 1 3")
     updates(20, default_kp, default_ki, 2, 0.5, 0.0)
 
     # integral path frozen, proportional path acting
@@ -86,10 +85,10 @@ def filter_vectors():
     load(3, 4000, 3839)
     updates(10, 4000, 3839, 31, 0.2, 0.0, freeze=1)
 
-    # half a code exactly, both signs: rounds up
-    for error in (4, -4):
+    # half a code exactly, both signs (code 0 is 4, less dither step 0): rounds up
+    for sign in (1, 0):
         load(300, 256, 0)
-        lines.append(f"1 0 0 0 256 0 {error}")
+        lines.append(f"1 0 0 0 256 0 0 {sign} 0")
     return lines
 
 
@@ -470,7 +469,8 @@ def test_filter_against_model(images):
     integ = fine = 0
     rails = set()
     for line, (fine_out, fine_next) in zip(lines, results):
-        update, freeze, load, load_fine, kp, ki, error = map(int, line.split())
+        update, freeze, load, load_fine, kp, ki, code, sign, dit = map(int, line.split())
+        error = fixed.error_q(code, sign, dit)
         if load:
             integ, fine = load_fine << 16, load_fine
         elif update:

@@ -4,47 +4,56 @@ module tb_filter;
 
   import rodac_tables_pkg::*;
 
+  localparam int LINES = 1024;
+
   logic                  clk = 1'b0;
   logic                  rst_n = 1'b0;
-  logic                  update = 1'b0;
-  logic                  freeze_next = 1'b0;
-  logic                  load = 1'b0;
-  logic [9:0]            load_fine = '0;
+  logic [4:0]            sample_code = '0;
+  logic                  sample_sign = 1'b0;
+  logic [1:0]            sample_dit = '0;
+  logic                  sample_frozen = 1'b0;
   logic [GAIN_WIDTH-1:0] kp = '0;
   logic [GAIN_WIDTH-1:0] ki = '0;
-  logic signed [ERROR_WIDTH-1:0] error = '0;
+  logic                  update = 1'b0;
+  logic                  load = 1'b0;
+  logic [9:0]            load_fine = '0;
   logic [9:0]            fine;
   logic [9:0]            fine_next;
   logic [9:0]            fine_expected;
   integer                file;
   integer                status;
   integer                count = 0;
-  integer                line_update [0:1023];
-  integer                line_freeze [0:1024];
-  integer                line_load [0:1023];
-  integer                line_fine [0:1023];
-  integer                line_kp [0:1023];
-  integer                line_ki [0:1023];
-  integer                line_error [0:1023];
+  integer                line_update [0:LINES-1];
+  integer                line_frozen [0:LINES-1];
+  integer                line_load [0:LINES-1];
+  integer                line_fine [0:LINES-1];
+  integer                line_kp [0:LINES-1];
+  integer                line_ki [0:LINES-1];
+  integer                line_code [0:LINES-1];
+  integer                line_sign [0:LINES-1];
+  integer                line_dit [0:LINES-1];
   string                 path;
 
   rodac_filter filter (
-    .clk             (clk),
-    .rst_n           (rst_n),
-    .update          (update),
-    .freeze_next     (freeze_next),
-    .load            (load),
-    .load_fine       (load_fine),
-    .error           (error),
-    .kp              (kp),
-    .ki              (ki),
-    .fine            (fine),
-    .fine_next       (fine_next)
+    .clk           (clk),
+    .rst_n         (rst_n),
+    .sample_code   (sample_code),
+    .sample_sign   (sample_sign),
+    .sample_dit    (sample_dit),
+    .sample_frozen (sample_frozen),
+    .kp            (kp),
+    .ki            (ki),
+    .update        (update),
+    .load          (load),
+    .load_fine     (load_fine),
+    .fine          (fine),
+    .fine_next     (fine_next)
   );
 
   always #5 clk = ~clk;
 
-  // the freeze of a line is presented one cycle ahead, as the sequencer does
+  // a line's sample enters the first stage one cycle before its update or
+  // load, with its gains, which change only on load lines
   initial begin
     if (!$value$plusargs("vectors=%s", path))
       $fatal(1, "no +vectors");
@@ -52,33 +61,39 @@ module tb_filter;
     if (file == 0)
       $fatal(1, "cannot open %s", path);
     while (!$feof(file)) begin
-      status = $fscanf(file, "%d %d %d %d %d %d %d\n", line_update[count], line_freeze[count],
+      if (count == LINES)
+        $fatal(1, "too many vector lines");
+      status = $fscanf(file, "%d %d %d %d %d %d %d %d %d\n", line_update[count], line_frozen[count],
                        line_load[count], line_fine[count], line_kp[count], line_ki[count],
-                       line_error[count]);
-      if (status != 7)
+                       line_code[count], line_sign[count], line_dit[count]);
+      if (status != 9)
         $fatal(1, "bad vector line");
       count = count + 1;
     end
     $fclose(file);
-    line_freeze[count] = 0;
 
     @(negedge clk);
     rst_n = 1'b1;
-    freeze_next = line_freeze[0][0];
-    @(negedge clk);
-    for (int i = 0; i < count; i++) begin
-      update = line_update[i][0];
-      load = line_load[i][0];
-      load_fine = 10'(line_fine[i]);
-      kp = GAIN_WIDTH'(line_kp[i]);
-      ki = GAIN_WIDTH'(line_ki[i]);
-      error = ERROR_WIDTH'(line_error[i]);
-      freeze_next = line_freeze[i + 1][0];
+    for (int i = 0; i <= count; i++) begin
+      if (i < count) begin
+        sample_code = 5'(line_code[i]);
+        sample_sign = line_sign[i][0];
+        sample_dit = 2'(line_dit[i]);
+        sample_frozen = line_frozen[i][0];
+        kp = GAIN_WIDTH'(line_kp[i]);
+        ki = GAIN_WIDTH'(line_ki[i]);
+      end
+      if (i > 0) begin
+        update = line_update[i - 1][0];
+        load = line_load[i - 1][0];
+        load_fine = 10'(line_fine[i - 1]);
+      end
       #1;
       fine_expected = fine_next;
       @(posedge clk);
       #1;
-      $display("F %0d %0d", fine, fine_expected);
+      if (i > 0)
+        $display("F %0d %0d", fine, fine_expected);
       @(negedge clk);
     end
     $finish;
