@@ -15,6 +15,7 @@ OUTPUT = ROOT / "rtl" / f"{PACKAGE}.sv"
 
 LUT_WIDTH = 11
 ERROR_WIDTH = LUT_WIDTH + 1
+SCALED_WIDTH = LUT_WIDTH + 7
 XB_WIDTH = 15
 ALPHA_WIDTH = 8
 GAIN_WIDTH = 16
@@ -61,6 +62,7 @@ def render():
     largest_error = max(fixed.LUT) + fixed.DITHER_STEP_Q * max(fixed.DITHER_SEQUENCE)
     check_width("error", [largest_error], ERROR_WIDTH - 1)
     check_width("ACQUIRE_LIMIT", [fixed.ACQUIRE_LIMIT], LUT_WIDTH)
+    check_width("scaled table", [80 * max(fixed.LUT) + 160 * max(fixed.DITHER_SEQUENCE)], SCALED_WIDTH)
     if tuple(fixed.FINE_TRIALS) != (512, 256, 768):
         raise ValueError("the fine trials must split the code range in quarters")
     if sorted(fixed.DITHER_SEQUENCE) != [0, 1, 2, 3]:
@@ -74,7 +76,7 @@ def render():
         f"package {PACKAGE};",
         "",
         f"  localparam int LUT_WIDTH = {LUT_WIDTH};",
-        f"  localparam int ERROR_WIDTH = {ERROR_WIDTH};",
+        f"  localparam int SCALED_WIDTH = {SCALED_WIDTH};",
         f"  localparam int XB_WIDTH = {XB_WIDTH};",
         f"  localparam int ALPHA_WIDTH = {ALPHA_WIDTH};",
         f"  localparam int GAIN_WIDTH = {GAIN_WIDTH};",
@@ -108,6 +110,9 @@ def render():
         "",
     ]
     lines += case_function("lut", 5, LUT_WIDTH, fixed.LUT, "t2d code magnitude, q.3")
+    lines.append("")
+    lines += case_function("lut_scaled", 5, SCALED_WIDTH, [80 * value for value in fixed.LUT],
+                           "80 times the magnitude, for the lock window")
     lines.append("")
     lines += case_function("booth", 5, 20, [booth_word(value) for value in fixed.LUT],
                            "radix-8 booth digits of the table, {negative, 4, 3, 2, 1} each")

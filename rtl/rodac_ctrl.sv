@@ -28,7 +28,10 @@ module rodac_ctrl
   logic                          sample_sign;
   logic                          sample_live;
   logic [LUT_WIDTH-1:0]          sample_magnitude;
-  logic signed [ERROR_WIDTH-1:0] error;
+  logic [LUT_WIDTH-1:0]          error_magnitude;
+  logic [SCALED_WIDTH-1:0]       error_scaled;
+  logic                          error_sign;
+  logic [1:0]                    error_dit;
   logic                          error_live;
   logic                          error_tag;
   logic [1:0]                    dit_used;
@@ -104,7 +107,10 @@ module rodac_ctrl
     .sample_dit       (sample_dit),
     .sample_live      (sample_live),
     .sample_magnitude (sample_magnitude),
-    .error            (error),
+    .error_magnitude  (error_magnitude),
+    .error_scaled     (error_scaled),
+    .error_sign       (error_sign),
+    .error_dit        (error_dit),
     .error_live       (error_live),
     .error_tag        (error_tag)
   );
@@ -249,7 +255,10 @@ module rodac_ctrl
     .sample     (sample_valid),
     .armed      (lock),
     .normalized (normalized),
-    .error      (error),
+    .magnitude  (error_magnitude),
+    .scaled     (error_scaled),
+    .sign       (error_sign),
+    .dit        (error_dit),
     .fine       (fine),
     .m_sel      (m_sel),
     .count      (count),

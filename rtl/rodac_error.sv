@@ -17,7 +17,10 @@ module rodac_error
   output logic [LUT_WIDTH-1:0]          sample_magnitude,
 
   // sample k after edge k+2
-  output logic signed [ERROR_WIDTH-1:0] error,
+  output logic [LUT_WIDTH-1:0]          error_magnitude,
+  output logic [SCALED_WIDTH-1:0]       error_scaled,
+  output logic                          error_sign,
+  output logic [1:0]                    error_dit,
   output logic                          error_live,
   output logic                          error_tag
 );
@@ -26,9 +29,6 @@ module rodac_error
   logic                 restart_last;
   logic                 cal_last;
   logic                 tag_q;
-  logic [LUT_WIDTH-1:0] error_magnitude;
-  logic                 error_sign;
-  logic [1:0]           error_dit;
 
   // a sample is live when the phase detector was out of reset at its edge and
   // the one before; it is tagged when cal was high at its edge, the one before
@@ -65,21 +65,18 @@ module rodac_error
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       error_magnitude <= '0;
+      error_scaled <= '0;
       error_sign <= 1'b0;
       error_dit <= '0;
       error_live <= 1'b0;
       error_tag <= 1'b0;
     end else begin
       error_magnitude <= sample_magnitude;
+      error_scaled <= lut_scaled(sample_code);
       error_sign <= sample_sign;
       error_dit <= sample_dit;
       error_live <= sample_live;
       error_tag <= tag_q || cal;
     end
-
-  // sign set is REF first, and the error is FB minus REF; the dither delays
-  // the reference edge, which lowers the measured error, so it is added back
-  assign error = (error_sign ? $signed({1'b0, error_magnitude}) : -$signed({1'b0, error_magnitude}))
-               + $signed(ERROR_WIDTH'(DITHER_STEP_Q * error_dit));
 
 endmodule

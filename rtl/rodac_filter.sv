@@ -32,11 +32,6 @@ module rodac_filter
     word_t carry;
   } pair_t;
 
-  typedef struct packed {
-    word_t first;
-    word_t second;
-    word_t third;
-  } rows_t;
 
   logic [25:0]           integ;
   logic [25:0]           integ_next;
@@ -47,8 +42,10 @@ module rodac_filter
   logic [GAIN_WIDTH+1:0] proportional_triple;
   logic [GAIN_WIDTH+1:0] integral_triple;
   logic [19:0]           digits;
-  rows_t                 fine_rows;
-  rows_t                 integ_rows;
+  pair_t                 fine_rows;
+  pair_t                 integ_rows;
+  pair_t                 fine_last;
+  pair_t                 integ_last;
   word_t                 fine_sum;
   word_t                 integ_sum;
 
@@ -72,8 +69,8 @@ module rodac_filter
       corrections[3 * j] = |word[5 * j +: 4] && (word[5 * j + 4] == positive);
   endfunction
 
-  // rows of sign * table * m + 2 dit * m, reduced to three in the first stage
-  function automatic rows_t first_stage(input logic [19:0] word, input logic positive,
+  // rows of sign * table * m + 2 dit * m, reduced to two in the first stage
+  function automatic pair_t first_stage(input logic [19:0] word, input logic positive,
                                               input logic [1:0] dither_step, input word_t m,
                                               input word_t m3, input word_t constant);
     word_t dither_row;
@@ -88,9 +85,7 @@ module rodac_filter
     high = compress(booth_row(word[19:15], positive, m, m3, 9), dither_row,
                     corrections(word, positive) | constant);
     merged = compress(low.sum, low.carry, high.sum);
-    first_stage.first = merged.sum;
-    first_stage.second = merged.carry;
-    first_stage.third = high.carry;
+    first_stage = compress(merged.sum, merged.carry, high.carry);
   endfunction
 
   // static multiples of the gains
@@ -125,16 +120,10 @@ module rodac_filter
     end
 
   // second stage
-  always_comb begin
-    pair_t step;
-    pair_t last;
-    step = compress(WIDTH'(integ), fine_rows.first, fine_rows.second);
-    last = compress(step.sum, step.carry, fine_rows.third);
-    fine_sum = last.sum + last.carry;
-    step = compress(WIDTH'(integ), integ_rows.first, integ_rows.second);
-    last = compress(step.sum, step.carry, integ_rows.third);
-    integ_sum = last.sum + last.carry;
-  end
+  assign fine_last = compress(WIDTH'(integ), fine_rows.sum, fine_rows.carry);
+  assign integ_last = compress(WIDTH'(integ), integ_rows.sum, integ_rows.carry);
+  assign fine_sum = fine_last.sum + fine_last.carry;
+  assign integ_sum = integ_last.sum + integ_last.carry;
 
   assign fine_clamped = fine_sum[WIDTH-1] ? '0 : fine_sum[WIDTH-2:26] != '0 ? FINE_MAX : fine_sum[25:16];
   assign integ_clamped = integ_sum[WIDTH-1] ? '0 : integ_sum[WIDTH-2:26] != '0 ? INTEG_MAX : integ_sum[25:0];

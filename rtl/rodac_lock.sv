@@ -7,7 +7,10 @@ module rodac_lock
   input  logic                          sample,
   input  logic                          armed,
   input  logic                          normalized,
-  input  logic signed [ERROR_WIDTH-1:0] error,
+  input  logic [LUT_WIDTH-1:0]          magnitude,
+  input  logic [SCALED_WIDTH-1:0]       scaled,
+  input  logic                          sign,
+  input  logic [1:0]                    dit,
   input  logic [9:0]                    fine,
   input  logic [2:0]                    m_sel,
   input  logic [LUT_WIDTH-1:0]          count,
@@ -21,8 +24,10 @@ module rodac_lock
   logic [4:0]           rail_run;
   logic [LUT_WIDTH+3:0] extra;
   logic [LUT_WIDTH+3:0] span;
-  logic [LUT_WIDTH-1:0] magnitude;
-  logic [LUT_WIDTH+6:0] scaled;
+  logic [LUT_WIDTH-1:0]    error_size;
+  logic [SCALED_WIDTH-1:0] error_scaled;
+  logic [LUT_WIDTH-1:0]    step;
+  logic [SCALED_WIDTH-1:0] step_scaled;
   logic                 small_error;
   logic                 large_error;
   logic                 at_rail;
@@ -44,11 +49,17 @@ module rodac_lock
     else
       span <= {2'd0, count, 2'b0} + extra;
 
+  // |e| and 80 |e| from the table magnitude, its sign and the dither step
+  // added back, with no sum of the signed error on the way
+  assign step = LUT_WIDTH'(DITHER_STEP_Q * dit);
+  assign step_scaled = SCALED_WIDTH'(80 * DITHER_STEP_Q * dit);
+  assign error_size = sign ? magnitude + step : magnitude >= step ? magnitude - step : step - magnitude;
+  assign error_scaled = sign ? scaled + step_scaled
+                      : scaled >= step_scaled ? scaled - step_scaled : step_scaled - scaled;
+
   // |e| <= span / 80 taken as 80 |e| <= span; before normalization a fixed window
-  assign magnitude = error[ERROR_WIDTH-1] ? LUT_WIDTH'(-error) : LUT_WIDTH'(error);
-  assign scaled = {magnitude, 6'd0} + {2'd0, magnitude, 4'd0};
-  assign small_error = normalized ? scaled <= {3'd0, span} : magnitude <= ACQUIRE_LIMIT;
-  assign large_error = {4'd0, magnitude} >= {3'd0, span[LUT_WIDTH+3:3]};
+  assign small_error = normalized ? error_scaled <= SCALED_WIDTH'(span) : error_size <= ACQUIRE_LIMIT;
+  assign large_error = {4'd0, error_size} >= {3'd0, span[LUT_WIDTH+3:3]};
   assign at_rail = fine == 10'd0 || fine == FINE_MAX;
 
   assign lock_hit = good_run == 7'(LOCK_CYCLES);

@@ -2,7 +2,7 @@
 package rodac_tables_pkg;
 
   localparam int LUT_WIDTH = 11;
-  localparam int ERROR_WIDTH = 12;
+  localparam int SCALED_WIDTH = 18;
   localparam int XB_WIDTH = 15;
   localparam int ALPHA_WIDTH = 8;
   localparam int GAIN_WIDTH = 16;
@@ -69,6 +69,44 @@ package rodac_tables_pkg;
       5'd29: lut = 11'd1089;
       5'd30: lut = 11'd1241;
       5'd31: lut = 11'd1325;
+    endcase
+  endfunction
+
+  // 80 times the magnitude, for the lock window
+  function automatic logic [17:0] lut_scaled(input logic [4:0] index);
+    case (index)
+      5'd0: lut_scaled = 18'd320;
+      5'd1: lut_scaled = 18'd880;
+      5'd2: lut_scaled = 18'd1600;
+      5'd3: lut_scaled = 18'd2240;
+      5'd4: lut_scaled = 18'd2880;
+      5'd5: lut_scaled = 18'd3520;
+      5'd6: lut_scaled = 18'd4160;
+      5'd7: lut_scaled = 18'd4800;
+      5'd8: lut_scaled = 18'd5440;
+      5'd9: lut_scaled = 18'd6240;
+      5'd10: lut_scaled = 18'd7120;
+      5'd11: lut_scaled = 18'd8160;
+      5'd12: lut_scaled = 18'd9280;
+      5'd13: lut_scaled = 18'd10640;
+      5'd14: lut_scaled = 18'd12160;
+      5'd15: lut_scaled = 18'd13840;
+      5'd16: lut_scaled = 18'd15760;
+      5'd17: lut_scaled = 18'd18000;
+      5'd18: lut_scaled = 18'd20560;
+      5'd19: lut_scaled = 18'd23440;
+      5'd20: lut_scaled = 18'd26720;
+      5'd21: lut_scaled = 18'd30480;
+      5'd22: lut_scaled = 18'd34720;
+      5'd23: lut_scaled = 18'd39600;
+      5'd24: lut_scaled = 18'd45200;
+      5'd25: lut_scaled = 18'd51520;
+      5'd26: lut_scaled = 18'd58720;
+      5'd27: lut_scaled = 18'd66960;
+      5'd28: lut_scaled = 18'd76400;
+      5'd29: lut_scaled = 18'd87120;
+      5'd30: lut_scaled = 18'd99280;
+      5'd31: lut_scaled = 18'd106000;
     endcase
   endfunction
 
