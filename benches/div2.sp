@@ -1,5 +1,4 @@
 rodac divide-by-2 duty cycle, 800 MHz in, loaded by divide-by-L at L = 1
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=trap
 
 vsup vdd 0 {vdd}
@@ -24,10 +23,11 @@ cadc ckadc 0 200f
 
 .control
 set num_threads=1
-tran 0.2p 64n 0 25p
+* eight output periods once the start-up has passed
+tran 0.2p 32n 0 25p
 let level = v(half)[0]
-meas tran ckout_first when v(ckout)=$&level rise=5
-meas tran ckout_last when v(ckout)=$&level rise=25
+meas tran ckout_first when v(ckout)=$&level rise=4
+meas tran ckout_last when v(ckout)=$&level rise=12
 linearize v(ckout)
 let high = v(ckout) gt tran1.level
 let span = (time ge tran1.ckout_first) and (time lt tran1.ckout_last)

@@ -1,0 +1,226 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import dividers
+
+spice = dividers.spice
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "dividers"
+NS = 1e-9
+PS = 1e-12
+
+
+def fb_train(first, m, period, count):
+    return [first + k * m * period for k in range(count)]
+
+
+# restart error
+
+def test_restart_error_late():
+    ref = [0.0, 10 * NS, 20 * NS]
+    assert dividers.restart_error([10.2 * NS, 20.2 * NS], ref, 0.5 * NS) == pytest.approx(0.2 * NS)
+
+
+def test_restart_error_early():
+    ref = [0.0, 10 * NS, 20 * NS]
+    assert dividers.restart_error([9.7 * NS, 19.7 * NS], ref, 0.5 * NS) == pytest.approx(-0.3 * NS)
+
+
+def test_restart_error_ignores_edges_before_release():
+    ref = [0.0, 10 * NS, 20 * NS]
+    assert dividers.restart_error([0.3 * NS, 9.9 * NS], ref, 0.5 * NS) == pytest.approx(-0.1 * NS)
+
+
+def test_restart_error_due_edge_is_the_next_reference_edge():
+    ref = [0.0, 10 * NS, 20 * NS, 30 * NS]
+    assert dividers.restart_error([20.1 * NS], ref, 10.4 * NS) == pytest.approx(0.1 * NS)
+
+
+@pytest.mark.parametrize("fb, ref, release", [
+    ([0.2 * NS], [0.0, 10 * NS], 0.5 * NS),
+    ([10.2 * NS], [10 * NS, 20 * NS], 0.5 * NS),
+    ([10.2 * NS], [0.0], 0.5 * NS),
+])
+def test_restart_error_broken_input_fails(fb, ref, release):
+    with pytest.raises(ValueError):
+        dividers.restart_error(fb, ref, release)
+
+
+def test_release_is_the_last_fall():
+    time = np.array([0.0, 1, 2, 3, 4, 5]) * NS
+    restart = np.array([1.8, 0.0, 1.8, 1.8, 0.0, 0.0])
+    assert dividers.release_time(time, restart, 0.9) == pytest.approx(3.5 * NS)
+
+
+def test_release_missing_fails():
+    with pytest.raises(ValueError):
+        dividers.release_time(np.array([0.0, 1 * NS]), np.array([1.8, 1.8]), 0.9)
+
+
+# token count
+
+def test_count_one_token():
+    period = 10 * NS / 6
+    fb = fb_train(20.3 * NS, 6, period, 3)
+    assert dividers.count_ok(fb, 10.5 * NS, 42 * NS, 6, period, due=20 * NS)
+
+
+def test_count_double_token_fails():
+    period = 10 * NS / 6
+    fb = sorted(fb_train(20.3 * NS, 6, period, 3) + fb_train(25.3 * NS, 6, period, 3))
+    assert not dividers.count_ok(fb, 10.5 * NS, 42 * NS, 6, period, due=20 * NS)
+
+
+def test_count_lost_token_fails():
+    period = 10 * NS / 6
+    assert not dividers.count_ok([20.3 * NS], 10.5 * NS, 42 * NS, 6, period, due=20 * NS)
+
+
+def test_count_missing_last_edge_fails():
+    period = 10 * NS / 6
+    fb = fb_train(20.3 * NS, 6, period, 2)
+    assert not dividers.count_ok(fb, 10.5 * NS, 42 * NS, 6, period, due=20 * NS)
+
+
+def test_count_wrong_modulus_fails():
+    period = 10 * NS / 6
+    fb = fb_train(20.3 * NS, 5, period, 4)
+    assert not dividers.count_ok(fb, 10.5 * NS, 42 * NS, 6, period, due=20 * NS)
+
+
+@pytest.mark.parametrize("first", [20 * NS + 1.7 * NS, 20 * NS - 1.7 * NS])
+def test_count_first_edge_a_period_off_fails(first):
+    period = 10 * NS / 6
+    fb = fb_train(first, 6, period, 3)
+    assert not dividers.count_ok(fb, 10.5 * NS, first + 21 * NS, 6, period, due=20 * NS)
+
+
+def test_count_without_due_edge():
+    period = 1 / 1.5e9
+    fb = fb_train(8 * NS, 8, period, 4)
+    assert dividers.count_ok(fb, 4 * NS, fb[-1] + 2 * NS, 8, period)
+
+
+def test_count_bad_window_fails():
+    with pytest.raises(ValueError):
+        dividers.count_ok([1 * NS, 2 * NS], 5 * NS, 4 * NS, 6, 1 * NS)
+
+
+def test_restart_case_from_file():
+    result = dividers.restart_case(CASES / "restart_m6.txt", 6, 0.9)
+    assert result["release"] == pytest.approx(10.5 * NS, abs=2 * PS)
+    assert result["error"] == pytest.approx(0.3 * NS, abs=2 * PS)
+    assert result["ok"]
+
+
+def test_restart_case_double_token_from_file():
+    result = dividers.restart_case(CASES / "restart_m6_double.txt", 6, 0.9)
+    assert result["error"] == pytest.approx(0.3 * NS, abs=2 * PS)
+    assert not result["ok"]
+
+
+def test_restart_case_missing_file_fails():
+    with pytest.raises(ValueError):
+        dividers.restart_case(CASES / "no_such_case.txt", 6, 0.9)
+
+
+# restart bounds
+
+def sawtooth(offsets, centre, period):
+    """Error of a release with a CKV edge at each offset from the aperture: late before it, early after."""
+    return [(offset, offset + centre + (period / 2 if offset < 0 else -period / 2)) for offset in offsets]
+
+
+@pytest.mark.parametrize("centre", [40 * PS, -250 * PS])
+def test_bounds_known_answer(centre):
+    period = 1.25 * NS
+    early, late = dividers.restart_bounds(sawtooth([-12 * PS, 12 * PS, -128 * PS, 128 * PS], centre, period), period)
+    assert early == pytest.approx(centre - period / 2)
+    assert late == pytest.approx(centre + period / 2)
+
+
+def test_bounds_take_the_extremes_in_either_order():
+    period = 2.5 * NS
+    samples = [(-2 * PS, 1.30 * NS), (-16 * PS, 1.31 * NS), (2 * PS, -1.21 * NS), (16 * PS, -1.20 * NS)]
+    for order in (samples, samples[::-1]):
+        early, late = dividers.restart_bounds(order, period)
+        assert early == pytest.approx(-1.216 * NS)
+        assert late == pytest.approx(1.326 * NS)
+
+
+def test_bounds_one_side_only_fails():
+    period = 1.25 * NS
+    with pytest.raises(ValueError):
+        dividers.restart_bounds([(1 * PS, 0.1 * NS), (8 * PS, 0.107 * NS)], period)
+
+
+def test_bounds_error_against_the_edge_fails():
+    period = 1.25 * NS
+    samples = [(offset, -error) for offset, error in sawtooth([-12 * PS, 12 * PS, -128 * PS, 128 * PS], 0.0, period)]
+    with pytest.raises(ValueError):
+        dividers.restart_bounds([(o, e - 2 * o) for o, e in samples], period)
+
+
+def test_bounds_no_samples_fail():
+    with pytest.raises(ValueError):
+        dividers.restart_bounds([], 1.25 * NS)
+
+
+# divide-by-L pulses
+
+def square(widths, level=1.8, step=1 * PS):
+    """A waveform whose successive pulse widths, alternately high and low, are given."""
+    time, value, t, high = [0.0], [0.0], 0.0, False
+    for width in widths:
+        t += width
+        time += [t - step, t]
+        value += [level if high else 0.0, 0.0 if high else level]
+        high = not high
+    return np.array(time), np.array(value)
+
+
+def test_shortest_pulse_finds_a_runt():
+    period = 2.5 * NS
+    time, wave = square([10 * NS, 1.25 * NS, 1.25 * NS, 0.3 * NS, 1.25 * NS, 1.25 * NS, 10 * NS])
+    shortest, ratio, count = dividers.shortest_pulses(time, wave, 0.9, [(0.0, 30 * NS, 1)], period)
+    assert shortest == pytest.approx(0.3 * NS, abs=3 * PS)
+    assert ratio == pytest.approx(0.3 / 1.25, abs=0.01)
+    assert count == 6
+
+
+def test_shortest_pulse_clean_train():
+    period = 2.5 * NS
+    time, wave = square([10 * NS] + [1.25 * NS] * 8 + [10 * NS])
+    shortest, ratio, _ = dividers.shortest_pulses(time, wave, 0.9, [(0.0, 30 * NS, 1)], period)
+    assert ratio == pytest.approx(1.0, abs=0.01)
+
+
+def test_shortest_pulse_judged_against_the_smaller_l():
+    period = 2.5 * NS
+    time, wave = square([10 * NS, 5 * NS, 5 * NS, 10 * NS])
+    _, ratio_l4, _ = dividers.shortest_pulses(time, wave, 0.9, [(0.0, 30 * NS, 4)], period)
+    _, ratio_both, _ = dividers.shortest_pulses(time, wave, 0.9, [(0.0, 30 * NS, 4), (12 * NS, 30 * NS, 2)], period)
+    assert ratio_l4 == pytest.approx(1.0, abs=0.01)
+    assert ratio_both == pytest.approx(2.0, abs=0.01)
+
+
+def test_shortest_pulse_broken_wave_fails():
+    with pytest.raises(ValueError):
+        dividers.shortest_pulses(np.array([0.0, 1 * NS]), np.array([0.0, np.nan]), 0.9, [(0.0, 1 * NS, 1)], 1 * NS)
+
+
+# deck settings
+
+def test_deck_setting_missing_fails(tmp_path):
+    ctx = spice.Context(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 1.8, 27)
+    with pytest.raises(spice.SimError):
+        dividers.deck(ctx, "divm_restart", {"let no_such_setting =": "1"})
+
+
+def test_deck_setting_replaced(tmp_path):
+    ctx = spice.Context(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 1.8, 27)
+    text = dividers.deck(ctx, "divm_restart", {"let cycles =": "2"})
+    assert "let cycles = 2" in text.splitlines()
+    assert text.splitlines()[0].startswith("rodac divide-by-M")
