@@ -385,6 +385,31 @@ std::vector<Case> cases(const std::map<std::string, Corner> &corners) {
                     check_lines(bench, outcome);
                   }});
 
+  // one large sample in lock reaches the dac lines at the third edge after it is presented
+  list.push_back({"latency tt M=6 one forced code of +20 in lock", [&tt](Outcome &outcome) {
+                    Bench bench(tt, scale_for(tt, 6 * F_REF, 400));
+                    if (!lock_expected(bench, outcome, start(bench, 6, 0, 0)))
+                      return;
+                    long presented = bench.now();
+                    bench.analog.forced_code = 20;
+                    bench.analog.forced_sign = true;
+                    bench.step();
+                    bench.analog.forced_code = -1;
+                    bench.run(4);
+                    std::string moves;
+                    int first_move = -1;
+                    for (int edge = 0; edge < 5; edge++) {
+                      int move = bench.trace[presented + edge].fine - bench.trace[presented + edge - 1].fine;
+                      moves += (edge ? " " : "") + std::to_string(move);
+                      if (first_move < 0 && move > 8)
+                        first_move = edge;
+                    }
+                    outcome.notes.push_back("fine code moves " + moves + " at edges 0 to 4");
+                    outcome.expect(first_move == 2, "the sample reached the DAC lines at edge " + std::to_string(first_move) +
+                                                        ", not at the third edge after it was presented");
+                    check_lines(bench, outcome);
+                  }});
+
   // divider writes
   for (int m : {7, 4}) {
     list.push_back({"write_m 6 to " + std::to_string(m) + " tt", [&tt, m](Outcome &outcome) {
