@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider benches: divide-by-M restart and count, divide-by-2 and divide-by-L, and the reference buffer."""
+"""Divider benches: divide-by-M restart and count, divide-by-2 and divide-by-L."""
 
 import argparse
 import pathlib
@@ -13,7 +13,6 @@ sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-CELL = "sky130_fd_sc_hd__"
 M_VALUES = (4, 5, 6, 7, 8)
 REF_PERIOD = 10e-9
 SEARCH_M = 6
@@ -25,7 +24,8 @@ APERTURE_CYCLES = 3
 TIMING_CASES = [(m, offset) for m in M_VALUES for offset in (-30e-12, 30e-12)]
 
 # highest CKV the band search can reach, per corner
-FMAX_TEST = {"tt": 1.5e9, "ss": 1.2e9, "ff": 1.5e9, "ss_cold": 1.2e9, "ff_hot": 1.5e9}
+FMAX_TEST = {"tt": 1.5e9, "ss": 1.2e9, "ff": 1.5e9, "ss_cold": 1.2e9, "ff_hot": 1.5e9,
+             "tt_rc_high": 1.5e9, "tt_rc_low": 1.5e9}
 FMAX_DEFAULT = 1.2e9
 LOW_TEST = 300e6
 PERIOD_CYCLES = 2
@@ -185,11 +185,10 @@ def period_figures(ctx):
 
 
 def divm_figures(ctx):
-    aperture, results = restart_sweep(ctx, APERTURE_CASES, APERTURE_CYCLES, "divm_aperture")
+    _, results = restart_sweep(ctx, APERTURE_CASES, APERTURE_CYCLES, "divm_aperture")
     figures = {"divm_aperture_positions": len(results),
                "divm_aperture_failures": sum(not r["ok"] for r in results)}
     search = [r for r in results if r["m"] == SEARCH_M]
-    figures["divm_aperture_after_restart_ps"] = (aperture - search[0]["release"]) * 1e12
 
     inside, worst = True, 0.0
     for m in M_VALUES:
@@ -211,62 +210,20 @@ def divm_figures(ctx):
     return figures
 
 
-# reference buffer
-
-def buf(name, a, x, vdd="vdd"):
-    return f"x{name} {a} 0 0 {vdd} {vdd} {x} {CELL}buf_2"
-
-
-def control(body):
-    return "\n".join([".control", "set num_threads=1", *body, ".endc", ".end", ""])
-
-
-def refbuf_figures(ctx):
-    half = ctx.vdd / 2
-    text = "\n".join([
-        "reference buffer", ctx.preamble(), ".option method=trap",
-        "vsup vdd 0 {vdd}",
-        "vdut vdut 0 {vdd}",
-        "",
-        "* 50 ohm reference source with 100 ps edges",
-        "vref ref_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)",
-        "rref ref_src ref_in 50",
-        "xdut ref_in ckref vdut 0 rodac_refbuf",
-        "",
-        "* PFD and restart flip-flop clocks, logic clock buffer, T2D input, route",
-        f"xpfd ckref vdd vdd 0 0 vdd vdd q1 {CELL}dfrtp_1",
-        f"xrst ckref vdd vdd 0 0 vdd vdd q2 {CELL}dfrtp_1",
-        buf("blogic", "ckref", "o1"),
-        buf("bt2d", "ckref", "o2"),
-        "cw_ckref ckref 0 30f",
-        control([
-            "tran 20p 32n",
-            f"meas tran refbuf_rise_ps trig v(ref_in) val={half} rise=2 targ v(ckref) val={half} rise=2",
-            f"meas tran refbuf_fall_ps trig v(ref_in) val={half} fall=2 targ v(ckref) val={half} fall=2",
-            f"meas tran refbuf_slew_ps trig v(ckref) val={0.1 * ctx.vdd} rise=2 targ v(ckref) val={0.9 * ctx.vdd} rise=2",
-            "meas tran refbuf_idd avg i(vdut) from=12n to=32n",
-            f"dc vref 0 {ctx.vdd} 0.005",
-            f"meas dc refbuf_vup find v(ref_in) when v(ckref)={half} rise=1",
-            f"dc vref {ctx.vdd} 0 -0.005",
-            f"meas dc refbuf_vdown find v(ref_in) when v(ckref)={half} fall=1"])])
-    values = spice.run(text, ctx.workdir, "refbuf")
-    return {"refbuf_rise_ps": need(values, "refbuf_rise_ps") * 1e12,
-            "refbuf_fall_ps": need(values, "refbuf_fall_ps") * 1e12,
-            "refbuf_slew_ps": need(values, "refbuf_slew_ps") * 1e12,
-            "refbuf_hysteresis_mv": (need(values, "refbuf_vup") - need(values, "refbuf_vdown")) * 1e3,
-            "refbuf_power_uw": -need(values, "refbuf_idd") * ctx.vdd * 1e6}
-
-
 # divide-by-2 and divide-by-L
 
 def div2_figures(ctx):
     values = spice.run(deck(ctx, "div2"), ctx.workdir, "div2")
     figures = {"div2_duty_pct": need(values, "duty_pct")}
+
+    # each divider with its buffer lightly loaded, then what the two 200 fF loads add
     values = spice.run(deck(ctx, "divl_power"), ctx.workdir, "divl_power")
+    loaded = light = 0.0
     for name in ("div2", "divl"):
-        figures[f"{name}_power_uw"] = -need(values, f"{name}_idd") * ctx.vdd * 1e6
-    figures["div_output_load_power_uw"] = -(need(values, "div2_idd") + need(values, "divl_idd")
-                                            - need(values, "div2_idd_light") - need(values, "divl_idd_light")) * ctx.vdd * 1e6
+        figures[f"{name}_power_uw"] = -need(values, f"{name}_idd_light") * ctx.vdd * 1e6
+        loaded -= need(values, f"{name}_idd") * ctx.vdd * 1e6
+        light -= need(values, f"{name}_idd_light") * ctx.vdd * 1e6
+    figures["div_output_loads_power_uw"] = loaded - light
     return figures
 
 
@@ -306,7 +263,6 @@ def divl_figures(ctx):
 def figures(ctx):
     result = {}
     result.update(divm_figures(ctx))
-    result.update(refbuf_figures(ctx))
     result.update(div2_figures(ctx))
     result.update(divl_figures(ctx))
     return result
@@ -315,11 +271,10 @@ def figures(ctx):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
-    parser.add_argument("--part", default="all", choices=["all", "divm", "timing", "div2", "divl", "refbuf"])
+    parser.add_argument("--part", default="all", choices=["all", "divm", "timing", "div2", "divl"])
     args = parser.parse_args()
     ctx = spice.development_context(args.corner, spice.ROOT / "build" / "dev" / "dividers" / args.corner)
     parts = {"all": figures, "divm": divm_figures, "div2": div2_figures, "divl": divl_figures,
-             "refbuf": refbuf_figures,
              "timing": lambda c: {f"divm_restart_timing_ps_m{m}": t * 1e12 for m, t in restart_timing(c).items()}}
     started = spice.cpu_seconds()
     for name, value in parts[args.part](ctx).items():
