@@ -2,8 +2,9 @@
 """Setup timing of rodac_ctrl from Yosys mapping and OpenSTA, before place and route.
 
 The logic is mapped to sky130_fd_sc_hd with the slow Liberty corner and timed at 100 MHz with a
-5% derate and no wire load. The figures are the worst setup slack, the slack and cell levels of
-the worst path that ends on a DAC line register, and the number of cells.
+5% derate and the Liberty's default wire load model. The figures are the worst setup slack of the
+reference clock, the slack and cell levels of the worst path that ends on a DAC line register, and
+the cells and area.
 """
 
 import argparse
@@ -19,8 +20,8 @@ CORNER = "sky130_fd_sc_hd__ss_100C_1v60"
 PERIOD_NS = 10.0
 CLOCK = "ckref"
 DERATE = 0.05
-DONT_USE = ["sky130_fd_sc_hd__lpflow_*", "sky130_fd_sc_hd__probe_*", "sky130_fd_sc_hd__clkdly*",
-            "sky130_fd_sc_hd__dlygate*", "sky130_fd_sc_hd__dlymetal*"]
+# the stock flow's dont-use cells for sky130hd
+DONT_USE = ["sky130_fd_sc_hd__probe_p_8", "sky130_fd_sc_hd__probec_p_8", "sky130_fd_sc_hd__lpflow_*"]
 
 # the DAC line registers, as Yosys names them after flattening
 DAC_ENDPOINT = re.compile(r"dac\.(band_th|fine_th|fine_bin)")
@@ -62,7 +63,7 @@ def synthesize(workdir, lib, adder_cells=True):
     script = "; ".join([
         "read_slang " + " ".join(str(path) for path in rtl_sources()),
         "hierarchy -check -top rodac_ctrl",
-        f"synth -flatten -top rodac_ctrl -extra-map {flow_file('platforms', 'common', 'lcu_kogge_stone.v')}",
+        f"synth -flatten -noabc -top rodac_ctrl -extra-map {flow_file('platforms', 'common', 'lcu_kogge_stone.v')}",
         "rename -wire",
         "opt -purge",
         *([
@@ -94,12 +95,12 @@ def synthesize(workdir, lib, adder_cells=True):
 
 
 def cell_count(log):
-    found = re.findall(r"^\s+(\d+)\s+[\d.]+\s+cells$|^\s+Number of cells:\s+(\d+)$|^\s+(\d+) cells$",
-                       log, re.MULTILINE)
-    counts = [int(next(value for value in match if value)) for match in found]
-    if not counts:
+    """Cells and area (um2) of the last Liberty statistics in a Yosys log."""
+    found = re.findall(r"^\s+(\d+)\s+(\d+(?:\.\d+)?(?:[Ee][+-]?\d+)?)\s+cells$", log, re.MULTILINE)
+    if not found:
         raise ValueError("no cell count in the Yosys log")
-    return counts[-1]
+    cells, area = found[-1]
+    return int(cells), float(area)
 
 
 def sta_script(netlist, lib, report):
@@ -129,6 +130,8 @@ def split_paths(text):
         group = re.findall(r"^Path Group: (\S+)", block, re.MULTILINE)
         if len(group) != 1:
             raise ValueError("a path report without its path group")
+        if group[0] in paths:
+            raise ValueError(f"two paths of group {group[0]}")
         paths[group[0]] = block
     if not paths:
         raise ValueError("no path in the report")
@@ -142,16 +145,18 @@ def parse_path(text):
     slack = re.findall(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$", text, re.MULTILINE)
     if len(slack) != 1:
         raise ValueError("expected exactly one slack line in the path report")
-    arrival = text.split("data arrival time")[0]
-    cells = re.findall(r"^\s*-?[\d.]+\s+-?[\d.]+\s+[\^v]\s+\S+/\S+ \((sky130_fd_sc_hd__\w+)\)\s*$",
-                       arrival, re.MULTILINE)
-    if not cells:
-        raise ValueError("no cells on the path")
+    startpoints = re.findall(r"^Startpoint: (\S+)", text, re.MULTILINE)
     endpoints = re.findall(r"^Endpoint: (\S+)", text, re.MULTILINE)
-    if len(endpoints) != 1:
-        raise ValueError("no endpoint in the path report")
-    # the launching flip-flop is not a level
-    return float(slack[0][0]), len(cells) - 1, endpoints[0]
+    if len(startpoints) != 1 or len(endpoints) != 1:
+        raise ValueError("a path report needs one startpoint and one endpoint")
+    arrival = text.split("data arrival time")[0]
+    pins = re.findall(r"^\s*-?[\d.]+\s+-?[\d.]+\s+[\^v]\s+(\S+)/\S+ \(sky130_fd_sc_hd__\w+\)\s*$",
+                      arrival, re.MULTILINE)
+    if not pins:
+        raise ValueError("no cells on the path")
+    # levels are the cells between the launching and the capturing flip-flop
+    levels = sum(1 for instance in pins if instance not in (startpoints[0], endpoints[0]))
+    return float(slack[0][0]), levels, endpoints[0]
 
 
 def run(workdir, adder_cells=True):
@@ -181,7 +186,7 @@ def run(workdir, adder_cells=True):
     }
     if "asynchronous" in paths:
         figures["recovery_slack_ns"] = parse_path(paths["asynchronous"])[0]
-    figures["cells"] = cell_count(log)
+    figures["cells"], figures["area_um2"] = cell_count(log)
     return figures, setup_end, dac_end
 
 

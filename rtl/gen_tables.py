@@ -27,8 +27,8 @@ PHASE_CYCLES = fixed.PHASE_CYCLES
 def booth_word(value):
     word = 0
     for index, digit in enumerate(fixed.booth_digits(value)):
-        field = (1 << (abs(digit) - 1) if digit else 0) | (16 if digit < 0 else 0)
-        word |= field << (5 * index)
+        field = 1 << (abs(digit) - 1 + (4 if digit < 0 else 0)) if digit else 0
+        word |= field << (8 * index)
     return word
 
 
@@ -114,8 +114,8 @@ def render():
     lines += case_function("lut_scaled", 5, SCALED_WIDTH, [80 * value for value in fixed.LUT],
                            "80 times the magnitude, for the lock window")
     lines.append("")
-    lines += case_function("booth", 5, 20, [booth_word(value) for value in fixed.LUT],
-                           "radix-8 booth digits of the table, {negative, 4, 3, 2, 1} each")
+    lines += case_function("booth", 5, 32, [booth_word(value) for value in fixed.LUT],
+                           "radix-8 booth digits of the table, one-hot {-4, -3, -2, -1, 4, 3, 2, 1} each")
     lines.append("")
     lines += case_function("dither", 2, 2, list(fixed.DITHER_SEQUENCE), "dither step by sequence position")
     lines.append("")

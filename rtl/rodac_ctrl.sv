@@ -23,7 +23,7 @@ module rodac_ctrl
 
   logic                  rst_sync_n;
 
-  logic [4:0]                    sample_code;
+  logic [31:0]                   sample_booth;
   logic [1:0]                    sample_dit;
   logic                          sample_sign;
   logic                          sample_live;
@@ -102,7 +102,7 @@ module rodac_ctrl
     .restart          (restart),
     .cal              (cal),
     .dit_used         (dit_used),
-    .sample_code      (sample_code),
+    .sample_booth     (sample_booth),
     .sample_sign      (sample_sign),
     .sample_dit       (sample_dit),
     .sample_live      (sample_live),
@@ -235,8 +235,7 @@ module rodac_ctrl
   rodac_filter filter (
     .clk           (clk),
     .rst_n         (rst_sync_n),
-    .sample_code   (sample_code),
-    .sample_sign   (sample_sign),
+    .sample_booth  (sample_booth),
     .sample_dit    (sample_dit),
     .sample_frozen (sample_frozen),
     .kp            (kp),

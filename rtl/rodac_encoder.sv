@@ -1,11 +1,11 @@
 module rodac_encoder (
   input  logic [30:0] therm,
+  output logic [30:0] top,
   output logic [4:0]  code
 );
 
   logic [32:0] padded;
   logic [30:0] filtered;
-  logic [30:0] top;
 
   // a three-stage majority removes single bubbles, then the highest stage
   // still set gives the code; a popcount would not close in one cycle

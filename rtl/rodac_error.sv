@@ -10,7 +10,7 @@ module rodac_error
   input  logic [1:0]                    dit_used,
 
   // sample k after edge k+1
-  output logic [4:0]                    sample_code,
+  output logic [31:0]                   sample_booth,
   output logic                          sample_sign,
   output logic [1:0]                    sample_dit,
   output logic                          sample_live,
@@ -29,6 +29,9 @@ module rodac_error
   logic                 restart_last;
   logic                 cal_last;
   logic                 tag_q;
+  logic [4:0]           sample_code;
+  logic [30:0]          top;
+  logic [31:0]          booth_positive;
 
   // a sample is live when the phase detector was out of reset at its edge and
   // the one before; it is tagged when cal was high at its edge, the one before
@@ -54,8 +57,21 @@ module rodac_error
 
   rodac_encoder encoder (
     .therm (therm_q),
+    .top   (top),
     .code  (sample_code)
   );
+
+  // booth digits of the signed table value straight from the one-hot stage,
+  // which is faster than through the code; a clear sign swaps each digit's
+  // positive and negative selects
+  always_comb begin
+    booth_positive = top == '0 ? booth(5'd0) : '0;
+    for (int i = 0; i < 31; i++)
+      booth_positive = booth_positive | (top[i] ? booth(5'(i + 1)) : '0);
+    for (int j = 0; j < 4; j++)
+      sample_booth[8 * j +: 8] = sample_sign ? booth_positive[8 * j +: 8]
+                                             : {booth_positive[8 * j +: 4], booth_positive[8 * j + 4 +: 4]};
+  end
 
   rodac_lut table_lookup (
     .code      (sample_code),

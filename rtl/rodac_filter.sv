@@ -5,8 +5,7 @@ module rodac_filter
   input  logic                  rst_n,
 
   // sample in the first stage
-  input  logic [4:0]            sample_code,
-  input  logic                  sample_sign,
+  input  logic [31:0]           sample_booth,
   input  logic [1:0]            sample_dit,
   input  logic                  sample_frozen,
   input  logic [GAIN_WIDTH-1:0] kp,
@@ -22,8 +21,13 @@ module rodac_filter
 
   // (integ + ki e) / 2^5 + kp e rounded to the fine code is
   // (integ + (ki + 32 kp) e + 2^15) / 2^16, taken from the unclamped sum; the
-  // accumulator integ + ki e saturates on its own
-  localparam int WIDTH = 36;
+  // accumulator integ + ki e saturates on its own; the sums are formed
+  // modulo 2^WIDTH, and 2^INTEG_WIDTH for the accumulator, which hold their
+  // true values
+  localparam int WIDTH = 33;
+  localparam int INTEG_WIDTH = 29;
+
+  typedef logic [INTEG_WIDTH-1:0] short_t;
 
   typedef logic [WIDTH-1:0] word_t;
 
@@ -41,49 +45,55 @@ module rodac_filter
   logic [GAIN_WIDTH+7:0] combined_triple;
   logic [GAIN_WIDTH+1:0] proportional_triple;
   logic [GAIN_WIDTH+1:0] integral_triple;
-  logic [19:0]           digits;
   pair_t                 fine_rows;
+  /* verilator lint_off UNUSEDSIGNAL */
   pair_t                 integ_rows;
+  /* verilator lint_on UNUSEDSIGNAL */
+  short_t                integ_row_sum;
+  short_t                integ_row_carry;
   pair_t                 fine_last;
   pair_t                 integ_last;
   word_t                 fine_sum;
+  /* verilator lint_off UNUSEDSIGNAL */
   word_t                 integ_sum;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   function automatic pair_t compress(input word_t a, input word_t b, input word_t c);
     compress.sum = a ^ b ^ c;
     compress.carry = ((a & b) | (a & c) | (b & c)) << 1;
   endfunction
 
-  // one radix-8 booth row of the multiple m, negated when the digit and the
-  // error sign disagree; the +1 of the negation goes to a correction row
-  function automatic word_t booth_row(input logic [4:0] digit, input logic positive,
-                                      input word_t m, input word_t m3, input int shift);
+  // one radix-8 booth row of the multiple m from one-hot selects; the +1 of a
+  // negative digit goes to a correction row
+  function automatic word_t booth_row(input logic [7:0] select, input word_t m, input word_t m3,
+                                      input int shift);
     word_t chosen;
-    chosen = digit[0] ? m : digit[1] ? m << 1 : digit[2] ? m3 : digit[3] ? m << 2 : '0;
-    booth_row = ((|digit[3:0] && (digit[4] == positive)) ? ~chosen : chosen) << shift;
+    chosen = ({WIDTH{select[0]}} & m) | ({WIDTH{select[1]}} & (m << 1))
+           | ({WIDTH{select[2]}} & m3) | ({WIDTH{select[3]}} & (m << 2))
+           | ({WIDTH{select[4]}} & ~m) | ({WIDTH{select[5]}} & ~(m << 1))
+           | ({WIDTH{select[6]}} & ~m3) | ({WIDTH{select[7]}} & ~(m << 2));
+    booth_row = chosen << shift;
   endfunction
 
-  function automatic word_t corrections(input logic [19:0] word, input logic positive);
+  function automatic word_t corrections(input logic [31:0] word);
     corrections = '0;
     for (int j = 0; j < 4; j++)
-      corrections[3 * j] = |word[5 * j +: 4] && (word[5 * j + 4] == positive);
+      corrections[3 * j] = |word[8 * j + 4 +: 4];
   endfunction
 
-  // rows of sign * table * m + 2 dit * m, reduced to two in the first stage
-  function automatic pair_t first_stage(input logic [19:0] word, input logic positive,
-                                              input logic [1:0] dither_step, input word_t m,
-                                              input word_t m3, input word_t constant);
+  // rows of the signed table value times m, plus 2 dit m, reduced to two in
+  // the first stage
+  function automatic pair_t first_stage(input logic [31:0] word, input logic [1:0] dither_step,
+                                        input word_t m, input word_t m3, input word_t constant);
     word_t dither_row;
     pair_t low;
     pair_t high;
     pair_t merged;
     dither_row = dither_step == 2'd1 ? m << 1 : dither_step == 2'd2 ? m << 2
                : dither_step == 2'd3 ? m3 << 1 : '0;
-    low = compress(booth_row(word[4:0], positive, m, m3, 0),
-                   booth_row(word[9:5], positive, m, m3, 3),
-                   booth_row(word[14:10], positive, m, m3, 6));
-    high = compress(booth_row(word[19:15], positive, m, m3, 9), dither_row,
-                    corrections(word, positive) | constant);
+    low = compress(booth_row(word[7:0], m, m3, 0), booth_row(word[15:8], m, m3, 3),
+                   booth_row(word[23:16], m, m3, 6));
+    high = compress(booth_row(word[31:24], m, m3, 9), dither_row, corrections(word) | constant);
     merged = compress(low.sum, low.carry, high.sum);
     first_stage = compress(merged.sum, merged.carry, high.carry);
   endfunction
@@ -103,30 +113,32 @@ module rodac_filter
     end
 
   // first stage; a frozen sample keeps the accumulator and acts through kp alone
-  assign digits = booth(sample_code);
+  assign integ_rows = first_stage(sample_booth, sample_dit, sample_frozen ? '0 : WIDTH'(ki),
+                                  sample_frozen ? '0 : WIDTH'(integral_triple), '0);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       fine_rows <= '0;
-      integ_rows <= '0;
+      integ_row_sum <= '0;
+      integ_row_carry <= '0;
     end else begin
-      fine_rows <= first_stage(digits, sample_sign, sample_dit,
+      fine_rows <= first_stage(sample_booth, sample_dit,
                                sample_frozen ? WIDTH'({kp, 5'd0}) : WIDTH'(combined),
                                sample_frozen ? WIDTH'({proportional_triple, 5'd0}) : WIDTH'(combined_triple),
                                WIDTH'(1 << 15));
-      integ_rows <= first_stage(digits, sample_sign, sample_dit,
-                                sample_frozen ? '0 : WIDTH'(ki),
-                                sample_frozen ? '0 : WIDTH'(integral_triple), '0);
+      integ_row_sum <= integ_rows.sum[INTEG_WIDTH-1:0];
+      integ_row_carry <= integ_rows.carry[INTEG_WIDTH-1:0];
     end
 
   // second stage
   assign fine_last = compress(WIDTH'(integ), fine_rows.sum, fine_rows.carry);
-  assign integ_last = compress(WIDTH'(integ), integ_rows.sum, integ_rows.carry);
+  assign integ_last = compress(WIDTH'(integ), WIDTH'(integ_row_sum), WIDTH'(integ_row_carry));
   assign fine_sum = fine_last.sum + fine_last.carry;
   assign integ_sum = integ_last.sum + integ_last.carry;
 
   assign fine_clamped = fine_sum[WIDTH-1] ? '0 : fine_sum[WIDTH-2:26] != '0 ? FINE_MAX : fine_sum[25:16];
-  assign integ_clamped = integ_sum[WIDTH-1] ? '0 : integ_sum[WIDTH-2:26] != '0 ? INTEG_MAX : integ_sum[25:0];
+  assign integ_clamped = integ_sum[INTEG_WIDTH-1] ? '0
+                       : integ_sum[INTEG_WIDTH-2:26] != '0 ? INTEG_MAX : integ_sum[25:0];
 
   always_comb begin
     if (load) begin

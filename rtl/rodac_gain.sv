@@ -18,15 +18,22 @@ module rodac_gain
 );
 
   localparam int X_WIDTH = XB_WIDTH + 1;
+  localparam int HALF = ALPHA_M_WIDTH / 2;
   localparam int DIVISOR_WIDTH = ALPHA_M_WIDTH + LUT_WIDTH;
   localparam int KI_WIDTH = GAIN_WIDTH + 10;
   localparam logic [KI_WIDTH-1:0] SATURATED_KI_PRODUCT = {GAIN_WIDTH{1'b1}} * KI_RATIO_Q10;
 
   logic                       busy;
   logic                       first;
+  logic                       last;
   logic [3:0]                 step;
   logic [X_WIDTH-1:0]         x;
+  logic [X_WIDTH+7:0]         numerator_high;
+  logic [X_WIDTH+7:0]         numerator_low;
   logic [2*GAIN_WIDTH-1:0]    numerator;
+  logic [ALPHA_M_WIDTH-1:0]   alpha_scaled;
+  logic [LUT_WIDTH+HALF-1:0]  product_high;
+  logic [LUT_WIDTH+HALF-1:0]  product_low;
   logic [DIVISOR_WIDTH-1:0]   product;
 
   // the numerator sits in {remainder, shift} and is divided in place
@@ -35,6 +42,7 @@ module rodac_gain
   logic [DIVISOR_WIDTH-1:0]   divisor;
   logic [DIVISOR_WIDTH:0]     trial;
   logic                       quotient_bit;
+  logic                       quotient_last;
   logic                       saturate;
   logic                       saturate_now;
   logic [GAIN_WIDTH-1:0]      quotient;
@@ -44,27 +52,42 @@ module rodac_gain
   logic [KI_WIDTH-1:0]        ki_result;
   /* verilator lint_on UNUSEDSIGNAL */
 
-  // operands, both products in one cycle
-  assign x = {1'b0, xb(band)} + {{(X_WIDTH-10){1'b0}}, fine};
-  always_comb begin
-    numerator = '0;
-    for (int i = 0; i < GAIN_WIDTH; i++)
-      if (KN[i])
-        numerator = numerator + ({{(2*GAIN_WIDTH-X_WIDTH){1'b0}}, x} << i);
-  end
-  assign product = alpha_m(m_sel) * count;
+  // operands, registered in steps because band, fine, m and the count hold
+  // still through normalization; KN x is ready three cycles after band and
+  // fine, alpha_M M C two cycles after the count
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      alpha_scaled <= '0;
+      x <= '0;
+      numerator_high <= '0;
+      numerator_low <= '0;
+      numerator <= '0;
+      product_high <= '0;
+      product_low <= '0;
+      product <= '0;
+    end else begin
+      alpha_scaled <= alpha_m(m_sel);
+      x <= {1'b0, xb(band)} + {{(X_WIDTH-10){1'b0}}, fine};
+      numerator_high <= x * KN[15:8];
+      numerator_low <= x * KN[7:0];
+      numerator <= {numerator_high, 8'd0} + {8'd0, numerator_low};
+      product_high <= count * alpha_scaled[ALPHA_M_WIDTH-1:HALF];
+      product_low <= count * alpha_scaled[HALF-1:0];
+      product <= {product_high, HALF'(0)} + {HALF'(0), product_low};
+    end
 
   // restoring division, one quotient bit a cycle; a quotient of 2^16 or more
   // shows in the upper half of the numerator and is caught on the first step
   assign trial = {remainder, shift[GAIN_WIDTH-1]} - {1'b0, divisor};
   assign quotient_bit = !trial[DIVISOR_WIDTH];
   assign saturate_now = saturate || (first && remainder >= divisor);
-
-  // ki = (kp * KI_RATIO_Q10) >> 10 built from the quotient bits as they come
-  assign ki_product_next = {ki_product[KI_WIDTH-2:0], 1'b0}
-                         + (quotient_bit ? {{GAIN_WIDTH{1'b0}}, KI_RATIO_Q10} : '0);
   assign quotient = {shift[GAIN_WIDTH-2:0], quotient_bit};
-  assign ki_result = saturate_now ? SATURATED_KI_PRODUCT : ki_product_next;
+
+  // ki = (kp * KI_RATIO_Q10) >> 10 built from the quotient bits, one cycle
+  // behind them
+  assign ki_product_next = {ki_product[KI_WIDTH-2:0], 1'b0}
+                         + (quotient_last ? {{GAIN_WIDTH{1'b0}}, KI_RATIO_Q10} : '0);
+  assign ki_result = saturate ? SATURATED_KI_PRODUCT : ki_product_next;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -73,11 +96,13 @@ module rodac_gain
       ki <= KI_DEF;
       busy <= 1'b0;
       first <= 1'b0;
+      last <= 1'b0;
       step <= '0;
       remainder <= '0;
       shift <= '0;
       divisor <= '0;
       ki_product <= '0;
+      quotient_last <= 1'b0;
       saturate <= 1'b0;
       done <= 1'b0;
       fail <= 1'b0;
@@ -92,6 +117,7 @@ module rodac_gain
         kp <= KP_DEF;
         ki <= KI_DEF;
         busy <= 1'b0;
+        last <= 1'b0;
       end else if (start) begin
         if (count == '0) begin
           done <= 1'b1;
@@ -102,6 +128,7 @@ module rodac_gain
           shift <= numerator[GAIN_WIDTH-1:0];
           divisor <= product;
           ki_product <= '0;
+          quotient_last <= 1'b0;
           saturate <= 1'b0;
           first <= 1'b1;
           step <= '0;
@@ -113,14 +140,18 @@ module rodac_gain
         remainder <= quotient_bit ? trial[DIVISOR_WIDTH-1:0]
                                   : {remainder[DIVISOR_WIDTH-2:0], shift[GAIN_WIDTH-1]};
         shift <= quotient;
+        quotient_last <= quotient_bit;
         ki_product <= ki_product_next;
         step <= step + 4'd1;
         if (step == 4'd15) begin
           kp <= saturate_now ? {GAIN_WIDTH{1'b1}} : quotient;
-          ki <= ki_result[KI_WIDTH-1:10];
-          done <= 1'b1;
           busy <= 1'b0;
+          last <= 1'b1;
         end
+      end else if (last) begin
+        ki <= ki_result[KI_WIDTH-1:10];
+        last <= 1'b0;
+        done <= 1'b1;
       end
     end
 

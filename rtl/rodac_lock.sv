@@ -33,21 +33,21 @@ module rodac_lock
   logic                 at_rail;
 
   // m * count is the reference period in q.3, formed as 4 count + (m - 4) count
-  // and registered, since both are static
-  always_comb
-    case (m_sel)
-      3'd1:    extra = {4'd0, count};
-      3'd2:    extra = {3'd0, count, 1'b0};
-      3'd3:    extra = {3'd0, count, 1'b0} + {4'd0, count};
-      3'd4:    extra = {2'd0, count, 2'b0};
-      default: extra = '0;
-    endcase
-
+  // over two registers, since both are static
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
+    if (!rst_n) begin
+      extra <= '0;
       span <= '0;
-    else
+    end else begin
+      case (m_sel)
+        3'd1:    extra <= {4'd0, count};
+        3'd2:    extra <= {3'd0, count, 1'b0};
+        3'd3:    extra <= {3'd0, count, 1'b0} + {4'd0, count};
+        3'd4:    extra <= {2'd0, count, 2'b0};
+        default: extra <= '0;
+      endcase
       span <= {2'd0, count, 2'b0} + extra;
+    end
 
   // |e| and 80 |e| from the table magnitude, its sign and the dither step
   // added back, with no sum of the signed error on the way

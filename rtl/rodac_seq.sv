@@ -80,7 +80,7 @@ module rodac_seq
   // neighbours are cal samples too
   localparam logic [9:0] CAL_LAST = 10'(CAL_CYCLES - 1);
   localparam logic [9:0] COUNT_CYCLE = 10'd3;
-  localparam logic [9:0] DIVIDE_CYCLE = 10'd4;
+  localparam logic [9:0] DIVIDE_CYCLE = 10'd6;
 
   // integral path frozen for the first live samples after closing the loop
   // from the presets, so the phase step from the divider restart does not

@@ -110,41 +110,41 @@ package rodac_tables_pkg;
     endcase
   endfunction
 
-  // radix-8 booth digits of the table, {negative, 4, 3, 2, 1} each
-  function automatic logic [19:0] booth(input logic [4:0] index);
+  // radix-8 booth digits of the table, one-hot {-4, -3, -2, -1, 4, 3, 2, 1} each
+  function automatic logic [31:0] booth(input logic [4:0] index);
     case (index)
-      5'd0: booth = 20'd56;
-      5'd1: booth = 20'd36;
-      5'd2: booth = 20'd152;
-      5'd3: booth = 20'd280;
-      5'd4: booth = 20'd1688;
-      5'd5: booth = 20'd1624;
-      5'd6: booth = 20'd1592;
-      5'd7: booth = 20'd1048;
-      5'd8: booth = 20'd1080;
-      5'd9: booth = 20'd1106;
-      5'd10: booth = 20'd1153;
-      5'd11: booth = 20'd2706;
-      5'd12: booth = 20'd2616;
-      5'd13: booth = 20'd2100;
-      5'd14: booth = 20'd2176;
-      5'd15: booth = 20'd4692;
-      5'd16: booth = 20'd4148;
-      5'd17: booth = 20'd8961;
-      5'd18: booth = 20'd57345;
-      5'd19: booth = 20'd53908;
-      5'd20: booth = 20'd53330;
-      5'd21: booth = 20'd51220;
-      5'd22: booth = 20'd50754;
-      5'd23: booth = 20'd33361;
-      5'd24: booth = 20'd34356;
-      5'd25: booth = 20'd34872;
-      5'd26: booth = 20'd37138;
-      5'd27: booth = 20'd86068;
-      5'd28: booth = 20'd83492;
-      5'd29: booth = 20'd66561;
-      5'd30: booth = 20'd69761;
-      5'd31: booth = 20'd152148;
+      5'd0: booth = 32'd384;
+      5'd1: booth = 32'd260;
+      5'd2: booth = 32'd1152;
+      5'd3: booth = 32'd2176;
+      5'd4: booth = 32'd82048;
+      5'd5: booth = 32'd73856;
+      5'd6: booth = 32'd69760;
+      5'd7: booth = 32'd65664;
+      5'd8: booth = 32'd65920;
+      5'd9: booth = 32'd66080;
+      5'd10: booth = 32'd66561;
+      5'd11: booth = 32'd147488;
+      5'd12: booth = 32'd135296;
+      5'd13: booth = 32'd131392;
+      5'd14: booth = 32'd132096;
+      5'd15: booth = 32'd270400;
+      5'd16: booth = 32'd262464;
+      5'd17: booth = 32'd557057;
+      5'd18: booth = 32'd25165825;
+      5'd19: booth = 32'd20987968;
+      5'd20: booth = 32'd20972064;
+      5'd21: booth = 32'd18874432;
+      5'd22: booth = 32'd17833986;
+      5'd23: booth = 32'd16785424;
+      5'd24: booth = 32'd16846912;
+      5'd25: booth = 32'd16908672;
+      5'd26: booth = 32'd17041440;
+      5'd27: booth = 32'd37749056;
+      5'd28: booth = 32'd34607108;
+      5'd29: booth = 32'd33619969;
+      5'd30: booth = 32'd33817601;
+      5'd31: booth = 32'd71311424;
     endcase
   endfunction
 

@@ -24,7 +24,7 @@ PACKAGE = RTL / "rodac_tables_pkg.sv"
 
 IDLE, SETTLE, SEARCH, ACQUIRE, NORMALIZE, LOCKED, FAIL = range(7)
 CAL_CODE = 20
-GAIN_CYCLES = 17
+GAIN_CYCLES = 18
 PHASE_CYCLES = 32
 BAND_STEP = 787
 DEFAULT_TARGET = 9 * BAND_STEP + 600
@@ -809,6 +809,44 @@ def test_dither_through_the_logic(ctrl_logs, delay):
     window = sorted(errors)[:40]
     mean = sum(errors[c] for c in window) / len(window)
     assert abs(mean - delay) <= 1.0
+
+
+# timing estimate report reading
+
+def timing_script():
+    spec = importlib.util.spec_from_file_location("timing_estimate", ROOT / "flow" / "timing_estimate.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_timing_report_reading():
+    estimate = timing_script()
+    text = (CASES / "sta_worst.txt").read_text()
+    paths = estimate.split_paths(text)
+    assert sorted(paths) == ["asynchronous", "ckref"]
+    slack, levels, endpoint = estimate.parse_path(paths["ckref"])
+    cells = paths["ckref"].split("data arrival time")[0].count("(sky130_fd_sc_hd__")
+    assert (slack, endpoint) == (0.74, "dac.fine_th[4]$_DFF_PN0_")
+    assert levels == cells - 3 == 17
+    assert estimate.parse_path(paths["asynchronous"])[0] == -33.48
+    assert estimate.cell_count((CASES / "yosys_stat.txt").read_text()) == (8744, 69700.0)
+
+
+def test_timing_report_refuses_garbled_input():
+    estimate = timing_script()
+    text = (CASES / "sta_worst.txt").read_text()
+    ckref = estimate.split_paths(text)["ckref"]
+    with pytest.raises(ValueError):
+        estimate.split_paths(text + ckref)
+    with pytest.raises(ValueError):
+        estimate.parse_path(ckref.replace("slack (MET)", "slack"))
+    with pytest.raises(ValueError):
+        estimate.parse_path(ckref.split("data arrival time")[0])
+    with pytest.raises(ValueError):
+        estimate.split_paths("")
+    with pytest.raises(ValueError):
+        estimate.cell_count("no statistics here")
 
 
 if __name__ == "__main__":

@@ -8,8 +8,7 @@ module tb_filter;
 
   logic                  clk = 1'b0;
   logic                  rst_n = 1'b0;
-  logic [4:0]            sample_code = '0;
-  logic                  sample_sign = 1'b0;
+  logic [31:0]           sample_booth = '0;
   logic [1:0]            sample_dit = '0;
   logic                  sample_frozen = 1'b0;
   logic [GAIN_WIDTH-1:0] kp = '0;
@@ -37,8 +36,7 @@ module tb_filter;
   rodac_filter filter (
     .clk           (clk),
     .rst_n         (rst_n),
-    .sample_code   (sample_code),
-    .sample_sign   (sample_sign),
+    .sample_booth  (sample_booth),
     .sample_dit    (sample_dit),
     .sample_frozen (sample_frozen),
     .kp            (kp),
@@ -51,6 +49,14 @@ module tb_filter;
   );
 
   always #5 clk = ~clk;
+
+  // the table's booth digits, negated for a clear sign, as the error stage gives them
+  function automatic logic [31:0] signed_booth(input integer code, input integer sign);
+    logic [31:0] word;
+    word = booth(5'(code));
+    for (int j = 0; j < 4; j++)
+      signed_booth[8 * j +: 8] = sign != 0 ? word[8 * j +: 8] : {word[8 * j +: 4], word[8 * j + 4 +: 4]};
+  endfunction
 
   // a line's sample enters the first stage one cycle before its update or
   // load, with its gains, which change only on load lines
@@ -76,8 +82,7 @@ module tb_filter;
     rst_n = 1'b1;
     for (int i = 0; i <= count; i++) begin
       if (i < count) begin
-        sample_code = 5'(line_code[i]);
-        sample_sign = line_sign[i][0];
+        sample_booth = signed_booth(line_code[i], line_sign[i]);
         sample_dit = 2'(line_dit[i]);
         sample_frozen = line_frozen[i][0];
         kp = GAIN_WIDTH'(line_kp[i]);

@@ -65,6 +65,9 @@ module tb_gain;
       count_load = 1'b1;
       @(negedge clk);
       count_load = 1'b0;
+
+      // the operands reach the divider through their own registers
+      repeat (3) @(negedge clk);
       start = 1'b1;
       @(negedge clk);
       start = 1'b0;
