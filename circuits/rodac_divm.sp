@@ -4,7 +4,7 @@ xp y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} p
 .ends
 
 .subckt rodac_divm_nand2 a b y VDD VSS wn=0.84 wp=0.84
-xna y a s VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xna y a s VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ two in series
 xnb s b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xpa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xpb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -103,7 +103,7 @@ xpre4 sel4 hold preb4 VDD VSS rodac_divm_nand2
 xpre5 sel5 hold preb5 VDD VSS rodac_divm_nand2
 
 * stage inputs
-xd1 entb1 preb1 d1 VDD VSS rodac_divm_nand2 wn=0.84 wp=0.84
+xd1 entb1 preb1 d1 VDD VSS rodac_divm_nand2
 xd2 hold q1b entb2 preb2 d2 VDD VSS rodac_divm_oai211
 xd3 hold q2b entb3 preb3 d3 VDD VSS rodac_divm_oai211
 xd4 hold q3b entb4 preb4 d4 VDD VSS rodac_divm_oai211
