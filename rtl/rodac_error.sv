@@ -61,6 +61,10 @@ module rodac_error
     .code  (sample_code)
   );
 
+  // sign set is REF first and the error is FB minus REF; the dither delays
+  // the reference edge by dit d0/4, which lowers the measured error, so the
+  // filter and the lock window add DITHER_STEP_Q dit back to the table value
+
   // booth digits of the signed table value straight from the one-hot stage,
   // which is faster than through the code; a clear sign swaps each digit's
   // positive and negative selects

@@ -19,23 +19,20 @@ module rodac_filter
   output logic [9:0]            fine_next
 );
 
-  // (integ + ki e) / 2^5 + kp e rounded to the fine code is
-  // (integ + (ki + 32 kp) e + 2^15) / 2^16, taken from the unclamped sum; the
-  // accumulator integ + ki e saturates on its own; the sums are formed
-  // modulo 2^WIDTH, and 2^INTEG_WIDTH for the accumulator, which hold their
-  // true values
+  // the fine code (integ + ki e) / 2^5 + kp e, rounded, equals
+  // (integ + (ki + 32 kp) e + 2^15) >> 16 and is taken from the unclamped sum,
+  // while the accumulator integ + ki e saturates on its own; the sums are
+  // formed modulo 2^WIDTH and 2^INTEG_WIDTH, which hold their true values
   localparam int WIDTH = 33;
   localparam int INTEG_WIDTH = 29;
 
-  typedef logic [INTEG_WIDTH-1:0] short_t;
-
   typedef logic [WIDTH-1:0] word_t;
+  typedef logic [INTEG_WIDTH-1:0] short_t;
 
   typedef struct packed {
     word_t sum;
     word_t carry;
   } pair_t;
-
 
   logic [25:0]           integ;
   logic [25:0]           integ_next;

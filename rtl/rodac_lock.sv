@@ -49,8 +49,8 @@ module rodac_lock
       span <= {2'd0, count, 2'b0} + extra;
     end
 
-  // |e| and 80 |e| from the table magnitude, its sign and the dither step
-  // added back, with no sum of the signed error on the way
+  // |e| and 80 |e| from the table magnitude, its sign and the dither step,
+  // with no sum of the signed error on the way
   assign step = LUT_WIDTH'(DITHER_STEP_Q * dit);
   assign step_scaled = SCALED_WIDTH'(80 * DITHER_STEP_Q * dit);
   assign error_size = sign ? magnitude + step : magnitude >= step ? magnitude - step : step - magnitude;
