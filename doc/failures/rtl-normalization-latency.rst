@@ -15,3 +15,6 @@ The block grew from 1,121 to 1,852 cells in Yosys generic synthesis (1,601 cells
 sky130_fd_sc_hd with ABC, typical Liberty). tests/test_rtl.py::test_gain_division passes with two added
 vectors, one with a 16-bit quotient (65,300) and one that saturates at the boundary (65,535), and checks the
 17-cycle bound.
+
+The operands were later registered in steps to meet setup timing at the slow corner, and the division
+now takes 18 cycles (see rtl-datapath-timing.rst).
