@@ -44,7 +44,9 @@ module rodac_search
   logic [3:0] trial_band;
   logic [9:0] trial_fine;
 
-  // slow (sign set, REF first) keeps a trial band and moves the fine interval up
+  // slow (sign set, REF first) keeps a trial band and moves the fine interval up;
+  // one move to a neighbour band is allowed a sequence, whether a confirm or
+  // the acquisition asks for it, so two failures cannot walk between bands
   assign votes_next = votes + {3'd0, sample_sign};
   assign slow = votes_next > 4'(VOTE_SAMPLES / 2);
 
