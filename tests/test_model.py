@@ -223,7 +223,7 @@ def test_lock_code_band_and_code():
     assert lock_code(table, 404e6) == (0, 118)
 
 
-@pytest.mark.parametrize("target", [390e6, 403e6, 806e6, 900e6])
+@pytest.mark.parametrize("target", [390e6, 401e6, 808e6, 900e6])
 def test_lock_code_outside(target):
     table = load_case("band_table.json")["table"]
     with pytest.raises(ValueError):
