@@ -298,9 +298,13 @@ def transistor_check(ctx, band, fine, thresholds):
                                top="rodac_bench")
     started = spice.cpu_seconds()
     spice.run(check_deck(ctx, band, fine), workdir, "check")
-    cpu = spice.cpu_seconds() - started
-    data = measure.read_wrdata(workdir / "check.txt")
-    time, half = data["time"], ctx.vdd / 2
+    return check_figures(workdir, ctx.vdd, thresholds, spice.cpu_seconds() - started)
+
+
+def check_figures(workdir, vdd, thresholds, cpu):
+    """Figures of a finished ten-cycle check; returns the analog power in mW."""
+    data = measure.read_wrdata(pathlib.Path(workdir) / "check.txt")
+    time, half = data["time"], vdd / 2
     ckv = measure.edges(time, data["v(xtop.ckv)"], half)
     fb = measure.edges(time, data["v(xtop.fb)"], half)
     ref = measure.edges(time, data["v(xtop.ckref_d)"], half)
@@ -355,7 +359,7 @@ def transistor_check(ctx, band, fine, thresholds):
     report("check_correction_ok", correction_ok, run)
     report("check_ckadc_edges", len(ckadc), run + ", CKADC edges in the power window")
     report("check_cpu_s", cpu, run)
-    return supply * ctx.vdd * 1e3
+    return supply * vdd * 1e3
 
 
 def logic_power(ctx):

@@ -174,4 +174,14 @@ set wr_vecnames
 wrdata check.txt v(xtop.ckv) v(xtop.fb) v(xtop.ckref) v(xtop.ckref_d) v(xtop.restart) v(xtop.cal)
 + v(CKOUT) v(CKADC) v(LOCK) v(REG_RDATA0) v(REG_RDATA1) v(REG_RDATA2) v(REG_RDATA3) v(REG_RDATA4)
 + v(REG_RDATA5) v(REG_RDATA6) v(REG_RDATA7) i(vdd)
+eprvcd xtop.d_restart xtop.d_cal xtop.d_lock xtop.d_sign xtop.d_b0 xtop.d_b1 xtop.d_b2 xtop.d_b3
++ xtop.d_b4 xtop.d_b5 xtop.d_b6 xtop.d_b7 xtop.d_b8 xtop.d_b9 xtop.d_b10 xtop.d_b11 xtop.d_b12
++ xtop.d_b13 xtop.d_b14 xtop.d_f0 xtop.d_f1 xtop.d_f2 xtop.d_f3 xtop.d_f4 xtop.d_f5 xtop.d_f6
++ xtop.d_f7 xtop.d_f8 xtop.d_f9 xtop.d_f10 xtop.d_f11 xtop.d_f12 xtop.d_f13 xtop.d_f14 xtop.d_f15
++ xtop.d_f16 xtop.d_f17 xtop.d_f18 xtop.d_f19 xtop.d_f20 xtop.d_f21 xtop.d_f22 xtop.d_f23 xtop.d_f24
++ xtop.d_f25 xtop.d_f26 xtop.d_f27 xtop.d_f28 xtop.d_f29 xtop.d_f30 xtop.d_fbin0 xtop.d_fbin1
++ xtop.d_fbin2 xtop.d_fbin3 xtop.d_fbin4 xtop.d_t0 xtop.d_t1 xtop.d_t2 xtop.d_t3 xtop.d_t4 xtop.d_t5
++ xtop.d_t6 xtop.d_t7 xtop.d_t8 xtop.d_t9 xtop.d_t10 xtop.d_t11 xtop.d_t12 xtop.d_t13 xtop.d_t14
++ xtop.d_t15 xtop.d_t16 xtop.d_t17 xtop.d_t18 xtop.d_t19 xtop.d_t20 xtop.d_t21 xtop.d_t22 xtop.d_t23
++ xtop.d_t24 xtop.d_t25 xtop.d_t26 xtop.d_t27 xtop.d_t28 xtop.d_t29 xtop.d_t30 > check.vcd
 .endc

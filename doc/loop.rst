@@ -1,91 +1,136 @@
 Closed-loop runs
 ================
 
-The closed loop at M = 6 (600 MHz DCO) is run by ``benches/loop.py``. Each figure printed by a run
-is followed by a comment line that names the run that made it.
+The closed loop at M = 6 (600 MHz DCO) is run by ``benches/loop.py``. Each figure that a run
+prints is followed by a comment line that names the run that made it. ``make loop`` runs the
+bench through ``signoff sim signoff/rodac.toml loop`` at one corner (``CORNER=tt`` by default),
+so it simulates the very header, cell netlist and script that CI simulates. Its run folder is
+``build/dev/loop/<corner>``, and the bench's progress is written to ``command.log`` in the
+corner's folder below it. A run that cannot finish prints ``loop failed:`` with the reason and
+exits with status 1.
 
-Full transistor loop and the two-run form
------------------------------------------
+The whole closed loop on transistors takes about 1 hour 40 minutes of CPU a corner, so bench
+``loop`` uses the two-run form of the specification: a settling run with a behavioural DCO and
+divider, and ten reference cycles with every analog block on transistors.
 
-The whole closed loop on transistors (every analog block and the kit buffers at the logic boundary,
-the logic in ``d_cosim``), ``make loop-full`` at tt, was started on 2026-12-20 at a low scheduling
-priority beside the CI run. It had simulated 1.10 µs of the 2 µs run after 55 minutes of CPU and
-was stopped there at the end of the session, so its lock figures were not reached. The measured
-rate gives about 1 hour 40 minutes of CPU for the whole run at one corner, well over 30 minutes.
+Top level
+---------
 
-Bench ``loop`` therefore uses the two-run form at every corner:
+``circuits/rodac_top.sp`` is the IP: every analog block, the logic in ``d_cosim`` and the kit
+buffers at the logic boundary. Its ports are the IP's pins.
 
-1. The lock point: the band search at code 118 and the chosen band's row of the DCO table, on the
-   DCO transistors at that corner.
-2. The T2D transfer on transistors at that corner, for the model.
-3. The settling run, 2 µs: reference buffer, PFD and T2D on transistors, the logic in ``d_cosim``,
-   every bridge driving or loaded by a kit ``buf_2``; the DCO and divide-by-M are behavioural
-   (``benches/rodac_behav.v``), fitted to the corner's DCO row, with the current-node pole of the
-   plan (30 MHz) and the transistor divider's restart rule (FB M + 1 CKV edges after the edge that
-   sees RESTART low). The logic runs the preset path: DIV, BAND, FINE, TEST.preset and CTRL.enable
-   are written, normalization runs at the preset code, RESTART is released, the proportional path
-   aligns the phase for 32 samples, then the PI filter runs. REF is delayed by 0.6 ns at 1.3 µs.
-   lock_error_ps is the largest REF-to-FB error over the last 32 reference cycles; settling is the
-   time after the step until the error stays within a quarter of the step (150 ps) of zero, and
-   overshoot is the error's excursion past zero in percent of the step.
-4. The model (``model/loop.py``) runs the same step at the same lock code with this corner's DCO
-   row and T2D thresholds; settle_error_pct and overshoot_error_pct compare it with the settling run.
-5. Ten reference cycles of the whole analog core on transistors (``rodac_top``), with the logic's
-   outputs held by the bench at the lock code: CAL at REF edge 1, RESTART released after edge 2, REF
-   delayed by 0.6 ns from edge 5. The count read after the CAL edge is compared with the count that
-   the T2D thresholds give for the measured CKV period, each code after the release with the code
-   that the thresholds give for the waveform's own REF-to-FB error, and the fine code that the
-   logic's arithmetic computes from the codes after the step must move the DCO the right way.
-   The supply current of this run gives the analog power.
-6. The logic's power from its synthesized netlist (``flow/logic_power.py``): Yosys onto the kit's
-   cells, a gate-level Icarus run of the locked loop for the activity, OpenSTA at the typical
-   Liberty corner. The clock tree is not built, so its power and the clock net's are not included.
+.. list-table::
+   :header-rows: 1
 
-Results at the typical corner
------------------------------
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.8 V ±5%
+   * - REF_IN
+     - in
+     - 100 MHz reference
+   * - RST_N
+     - in
+     - reset of the logic and the T2D
+   * - REG_ADDR0 to REG_ADDR3, REG_WDATA0 to REG_WDATA7, REG_WE
+     - in
+     - register write, sampled on CKREF
+   * - REG_RDATA0 to REG_RDATA7
+     - out
+     - register read
+   * - CKOUT, CKADC
+     - out
+     - DCO/2 and CKOUT/L, each buffered for 200 fF
+   * - LOCK
+     - out
+     - lock detect
 
-From ``signoff run signoff/rodac.toml`` in CI on commit 8ca62d9 (2026-12-20), bench ``loop`` at tt:
+The logic runs from ``rodac_ctrl.vvp`` in the simulator's working folder, built by Icarus from
+``rtl/`` and the port wrapper that ``benches/closedloop.py`` writes (``bench_wrapper``), because
+the Icarus bridge of ``d_cosim`` takes at most 32 bits a port. Every bridge drives or is loaded by
+a kit ``buf_2``. Nets between blocks carry wire loads estimated at 0.15 fF/µm from a floorplan with
+the logic beside the analog core: 100 µm from the logic to the DAC and the T2D (15 fF), 120 µm to
+the dividers (18 fF), 80 µm of CKV (12 fF), 40 µm of FB and 20 µm of UP and DN.
+
+Settling run
+------------
+
+The reference buffer, PFD and T2D are on transistors and the logic is in ``d_cosim``. The DCO and
+divide-by-M are behavioural (``benches/rodac_behav.v``), fitted to the DCO row of the chosen band
+at this corner. The logic runs its preset path: DIV, BAND, FINE, TEST (preset start) and CTRL
+(enable) are written, normalization runs at the preset code, RESTART is released, and the PI
+filter takes over. REF is delayed by 0.6 ns at REF edge 160 and the run lasts 235 reference
+cycles.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Run
-   * - lock point
-     - band 6, fine code 260
-     - band search on the DCO transistors
+     - Definition
    * - lock_error_ps
-     - 121.9
-     - settling run
+     - largest |FB − REF| over the last 32 reference cycles
    * - lock_detected
-     - 1 (LOCK rose at 1.29 µs and held)
-     - settling run
-   * - settling time / overshoot
-     - 146.8 ns / 22.1%
-     - settling run
-   * - settling time / overshoot
-     - 137.3 ns / 24.2%
-     - model at the same corner and code
-   * - settle_error_pct / overshoot_error_pct
-     - 6.5 / 9.7
-     - model against the settling run
-   * - CPU of the settling run
-     - 2,542 s
-     - settling run
-   * - power_mw
-     - 5.93 (analog 4.31, logic 1.62)
-     - ten-cycle transistor check and the logic netlist
+     - 1 when LOCK rose at least 16 cycles before the step and never fell afterwards
+   * - settle_ns
+     - time after the step until the error stays within 150 ps (a quarter of the step) of zero
+   * - overshoot_pct
+     - excursion of the error past zero, in percent of the step
 
-In that CI run the ten-cycle check started CAL 10 ns after the start, while the DCO was still
-settling from its operating point (its first periods run near 1 GHz), so it read a count of 16
-against the 19 that the thresholds give at the final 610 MHz, and its power included the start-up.
-The check now lets the DCO settle for six cycles first (commit 32e0f71). Its own run at tt then gave
-a count of 19 against 19 expected (CKV at 612 MHz in the calibration cycle), no code mismatch after
-the release, the fine code moving down after the step as the error asks, and 3.45 mW of analog
-power, so power_mw = 5.07 mW.
+The run fails when fewer than 32 reference cycles follow the end of the settling, so the lock
+figures never sit on the step's tail. The logic's lock window is |e| ≤ M·count/80, which is 125 ps
+at every corner.
 
-At ss the bench stops in the T2D transfer: near zero a stop is lost, the fitted first threshold
-comes out negative and the script exits. At ff the same CI run's settling run gave a lock error of
-123.9 ps with LOCK held from 1.30 µs, 125.4 ns of settling and 23.2% overshoot (band 4, fine code
-671), read from its waveform files with the bench's measurement code.
+The behavioural oscillator and divider dump their own FB edges (``behav.vcd``). Every one of them
+must reach the cosim output 200 ps later (``e_fb`` in ``code.vcd``) and the FB net within 400 ps,
+or the run fails and names the first lost edge. ``tests/test_closedloop.py`` runs the model in
+Icarus with a code change at 200 phases of the divider cycle and checks that no FB edge is lost
+or doubled.
+
+The model (``model/loop.py``) runs the same step at the same lock code with this corner's DCO row
+and T2D thresholds, and settle_error_pct and overshoot_error_pct compare it with the settling run.
+
+Ten-cycle check
+---------------
+
+``benches/loop_check.sp`` is a plain deck that instantiates ``rodac_top`` with every analog block
+on transistors. It is included after the kit, the cell netlist, ``rodac_dco.sp`` and
+``rodac_top.sp`` with the parameters below set, and can be run by hand the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Bench value
+     - Meaning
+   * - m, band, fine
+     - 6, the lock band, the code that the settling run ended on
+     - preset start written to the registers
+   * - edges
+     - 33
+     - reference edges in the run
+   * - ka, step_late
+     - 22, 0.6 ns
+     - first REF edge delayed, and by how much
+   * - kb, step_early
+     - 27, −1.2 ns
+     - first REF edge of the early step, and its change
+
+The logic is reset for 1.5 cycles, the six registers are written on edges 3 to 8, and the bus then
+reads COUNT. The logic settles the DCO for four cycles at the preset code, holds CAL while it takes
+the count, then releases the divider near edge 18, which aligns the phase. The script then checks:
+
+- check_count_ok: the COUNT register, in whole T2D delays, maps to a bin within one bin of the
+  number of the T2D bench's thresholds below the CKV period measured while CAL is high.
+- check_correction_ok: for each step, the change of the FB − REF error at the step and the change
+  of the mean CKV period from the two cycles after the step to the two cycles after the loop's
+  latency. The period must move against the error (a longer period when FB is early), by at least
+  0.05 ps, after both steps, and the two errors must have opposite signs.
+
+The analog power is the mean supply current over the last eleven cycles times VDD, with CKOUT and
+CKADC loaded by 200 fF. The logic holds CKADC gated until LOCK, so check_ckadc_edges shows whether
+the divide-by-L output ran in that window. power_mw adds the logic's power from its synthesized
+netlist (``flow/logic_power.py``).
+
+``make loop-full`` runs the same deck for 235 cycles with one late step at edge 160.
