@@ -105,20 +105,25 @@ def restart_bounds(samples, period):
     """Earliest and latest first FB edge, from (offset, error) pairs taken on both sides of the aperture.
 
     The error follows the CKV edge, so error less offset takes one value on each side of the
-    aperture, a CKV period apart. Pairs on one side only, or values that do not split so, fail.
+    aperture, a CKV period apart. The aperture lies between the offsets of the two sides, and
+    each end is taken at the side of that gap that widens the range. Pairs on one side only, or
+    values that do not split so, fail.
     """
     if not period > 0:
         raise ValueError("period must be positive")
-    values = np.sort([error - offset for offset, error in samples])
+    samples = sorted(samples, key=lambda pair: pair[1] - pair[0])
+    values = np.array([error - offset for offset, error in samples])
     if len(values) < 2 or not np.isfinite(values).all():
         raise ValueError("too few restart samples")
-    gaps = np.diff(values)
-    split = int(np.argmax(gaps)) + 1
+    split = int(np.argmax(np.diff(values))) + 1
     early, late = values[:split], values[split:]
     spread = 0.1 * period
     if np.ptp(early) > spread or np.ptp(late) > spread or abs(late.mean() - early.mean() - period) > spread:
         raise ValueError("restart samples do not fall one CKV period apart on the two sides of the aperture")
-    return float(early.min()), float(late.max())
+    late_offset = max(offset for offset, _ in samples[split:])
+    early_offset = min(offset for offset, _ in samples[:split])
+    return (float(early.min()) + min(late_offset, early_offset),
+            float(late.max()) + max(late_offset, early_offset))
 
 
 # divide-by-M
@@ -154,7 +159,7 @@ def restart_case(path, m, level):
 
 def restart_timing(ctx):
     """{M: first FB edge after RESTART minus the REF edge it is due at}, the centre of its range over CKV phase."""
-    _, results = restart_sweep(ctx, TIMING_CASES, 1, "restart_timing")
+    _, results = restart_sweep(ctx, TIMING_CASES, 2, "restart_timing")
     timing = {}
     for m in M_VALUES:
         mine = [r for r in results if r["m"] == m]

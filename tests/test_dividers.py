@@ -137,8 +137,16 @@ def sawtooth(offsets, centre, period):
 def test_bounds_known_answer(centre):
     period = 1.25 * NS
     early, late = dividers.restart_bounds(sawtooth([-12 * PS, 12 * PS, -128 * PS, 128 * PS], centre, period), period)
-    assert early == pytest.approx(centre - period / 2)
-    assert late == pytest.approx(centre + period / 2)
+    assert early == pytest.approx(centre - period / 2 - 12 * PS)
+    assert late == pytest.approx(centre + period / 2 + 12 * PS)
+
+
+def test_bounds_widen_by_the_gap_around_the_aperture():
+    period = 1.25 * NS
+    samples = sawtooth([-30 * PS, 8 * PS, 30 * PS], 0.0, period)
+    early, late = dividers.restart_bounds(samples, period)
+    assert early == pytest.approx(-period / 2 - 30 * PS)
+    assert late == pytest.approx(period / 2 + 8 * PS)
 
 
 def test_bounds_take_the_extremes_in_either_order():
@@ -146,8 +154,8 @@ def test_bounds_take_the_extremes_in_either_order():
     samples = [(-2 * PS, 1.30 * NS), (-16 * PS, 1.31 * NS), (2 * PS, -1.21 * NS), (16 * PS, -1.20 * NS)]
     for order in (samples, samples[::-1]):
         early, late = dividers.restart_bounds(order, period)
-        assert early == pytest.approx(-1.216 * NS)
-        assert late == pytest.approx(1.326 * NS)
+        assert early == pytest.approx(-1.218 * NS)
+        assert late == pytest.approx(1.328 * NS)
 
 
 def test_bounds_one_side_only_fails():
