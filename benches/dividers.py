@@ -204,6 +204,7 @@ def divm_figures(ctx):
         figures[f"divm_restart_error_ps_m{m}"] = sample * 1e12
         figures[f"divm_restart_early_ps_m{m}"] = early * 1e12
         figures[f"divm_restart_late_ps_m{m}"] = late * 1e12
+        figures[f"divm_restart_centre_ps_m{m}"] = (early + late) / 2 * 1e12
         inside = inside and -period < early and late < period
         worst = max(worst, early, late, key=abs)
     figures["divm_restart_error_ps"] = worst * 1e12
