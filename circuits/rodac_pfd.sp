@@ -10,8 +10,11 @@ xdn FB VDD reset_b VSS VSS VDD VDD DN sky130_fd_sc_hd__dfrtp_2
 * has no valid model bin at ss
 xboth UP DN VSS VSS VDD VDD both_b sky130_fd_sc_hd__nand2_1
 xdelay both_b VSS VSS VDD VDD delay sky130_fd_sc_hd__clkdlybuf4s50_1
+
+* the reset is taken from the delayed and the undelayed product, so it ends as soon as both outputs have
+* fallen instead of one delay cell later. an edge that comes soon after the later edge is then kept.
 * held in reset while the divider restarts, so no reference edge leaves UP pending for the first FB edge
-xreset RESTART delay VSS VSS VDD VDD reset_b sky130_fd_sc_hd__and2b_2  ; drives both reset pins
+xreset delay both_b RESTART VSS VSS VDD VDD reset_b sky130_fd_sc_hd__o21ba_2  ; drives both reset pins
 
 * wire loads
 cw_both_b both_b VSS 1f
