@@ -31,6 +31,17 @@ LOW_TEST = 300e6
 PERIOD_CYCLES = 2
 
 
+CPU_SECONDS = {}
+
+
+def run(text, workdir, name):
+    """spice.run, with the CPU time of each deck kept for the development printout."""
+    started = spice.cpu_seconds()
+    values = spice.run(text, workdir, name)
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + spice.cpu_seconds() - started
+    return values
+
+
 def need(values, name):
     if name not in values:
         raise spice.SimError(f"measurement {name} is missing")
@@ -134,7 +145,7 @@ def restart_sweep(ctx, cases, cycles, tag):
                 "compose case_offset values": " ".join(f"({offset:.4e})" for _, offset in cases),
                 "let cycles =": str(cycles)}
     workdir = ctx.workdir / tag
-    values = spice.run(deck(ctx, "divm_restart", settings), workdir, "divm_restart")
+    values = run(deck(ctx, "divm_restart", settings), workdir, "divm_restart")
     aperture = need(values, "divm_aperture_edge_s")
     results = []
     for index, (m, offset) in enumerate(cases):
@@ -177,7 +188,7 @@ def period_figures(ctx):
                 "compose case_freq values": " ".join(f"{f:.6e}" for _, f in cases),
                 "let cycles =": f"{PERIOD_CYCLES}"}
     workdir = ctx.workdir / "divm_periods"
-    spice.run(deck(ctx, "divm_periods", settings), workdir, "divm_periods")
+    run(deck(ctx, "divm_periods", settings), workdir, "divm_periods")
     half = ctx.vdd / 2
     ok = []
     for index, (m, freq) in enumerate(cases):
@@ -219,11 +230,11 @@ def divm_figures(ctx):
 # divide-by-2 and divide-by-L
 
 def div2_figures(ctx):
-    values = spice.run(deck(ctx, "div2"), ctx.workdir, "div2")
+    values = run(deck(ctx, "div2"), ctx.workdir, "div2")
     figures = {"div2_duty_pct": need(values, "duty_pct")}
 
     # each divider with its buffer lightly loaded, then what the two 200 fF loads add
-    values = spice.run(deck(ctx, "divl_power"), ctx.workdir, "divl_power")
+    values = run(deck(ctx, "divl_power"), ctx.workdir, "divl_power")
     loaded = light = 0.0
     for name in ("div2", "divl"):
         figures[f"{name}_power_uw"] = -need(values, f"{name}_idd_light") * ctx.vdd * 1e6
@@ -254,7 +265,7 @@ def shortest_pulses(time, wave, level, spans, period):
 
 
 def divl_figures(ctx):
-    values = spice.run(deck(ctx, "divl_sequence"), ctx.workdir, "divl_sequence")
+    values = run(deck(ctx, "divl_sequence"), ctx.workdir, "divl_sequence")
     period = 1 / need(values, "divl_ckd_hz")
     spans = [(need(values, f"divl_on_{k}"), need(values, f"divl_off_{k}"), 1 << int(need(values, f"divl_lsel_{k}")))
              for k in range(3)]
@@ -285,7 +296,9 @@ def main():
     started = spice.cpu_seconds()
     for name, value in parts[args.part](ctx).items():
         print(f"{name} = {value:.6g}")
-    print(f"dividers_cpu_s = {spice.cpu_seconds() - started:.1f}")
+    for name, seconds in CPU_SECONDS.items():
+        print(f"cpu_s_{name} = {seconds:.1f}")
+    print(f"cpu_s_dividers = {spice.cpu_seconds() - started:.1f}")
 
 
 if __name__ == "__main__":
