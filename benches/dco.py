@@ -1,4 +1,4 @@
-"""DCO benches: tuning table, gain shape, pushing and power on transistors."""
+"""DCO benches: tuning table, gain shape and gain table, DAC ratios, pushing, power, pole and noise on transistors."""
 
 import argparse
 import math
@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from benches import measure, spice  # noqa: E402
-from model import lockcode  # noqa: E402
+from model import fixed, lockcode  # noqa: E402
 
 DCO_NETLIST = spice.ROOT / "circuits" / "rodac_dco.sp"
 BAND_LINES = [f"B{i}" for i in range(15)]
@@ -23,11 +23,13 @@ UNIT_PER_BAND = 1023 / 1.3
 BASE_UNITS = 1.8 * UNIT_PER_BAND
 
 CODES = (0, 118, 512, 905, 1023)
-BLOCK_CODES = (0, 512, 1023)
+BLOCK_CODES = (0, 1023)
 TARGETS = (400.0, 500.0, 600.0, 700.0, 800.0)
+MULTIPLIERS = (4, 5, 6, 7, 8)
+DAC_DECK = pathlib.Path(__file__).resolve().parent / "dco_dac.sp"
 POWER_TARGET = 600.0
 SETTLE_PERIODS = 5
-COUNT_PERIODS = 12
+COUNT_PERIODS = 6
 FIRST_GUESS_MHZ = 140.0
 
 
@@ -252,20 +254,117 @@ def startup(ctx, band=0, code=0, window_ns=600.0, periods=10):
     return {f"startup_{name}_mhz": _get(figures, f"f_{name}") / 1e6 for name in ("zero", "op")}
 
 
-def figures(ctx):
+def dac_ratios(ctx, bands=range(16)):
+    """DAC output current (A) at fine codes 0 and 1023 of every band, into the ring's own diode."""
+    control = ["set num_threads=1"]
+    previous = None
+    for band in bands:
+        for code in (0, 1023):
+            levels = line_levels(band, code)
+            control += _alter_lines(previous, levels, ctx.vdd)
+            previous = levels
+            control += ["op", f"let i_b{band}c{code} = i(vsense)", f"print i_b{band}c{code}",
+                        f"let v_b{band}c{code} = v(idac)", f"print v_b{band}c{code}"]
+    deck = DAC_DECK.read_text().replace(".include dco_drivers", _drivers(ctx).rstrip())
+    deck = deck.replace(".control", ".control\n" + "\n".join(control), 1)
+    lines = deck.splitlines()
+    figures = spice.run(lines[0] + "\n" + ctx.preamble() + "\n".join(lines[1:]) + "\n", ctx.workdir, "dco_dac")
+    return {(band, code): (_get(figures, f"i_b{band}c{code}"), _get(figures, f"v_b{band}c{code}"))
+            for band in bands for code in (0, 1023)}
+
+
+def dac_units(currents):
+    """Fine unit I_u (A), and X_b = I(b, 0) / I_u per band, from measured DAC currents."""
+    bands = sorted({band for band, _ in currents})
+    unit = float(np.mean([(currents[(b, 1023)] - currents[(b, 0)]) / 1023 for b in bands]))
+    if not unit > 0:
+        raise spice.SimError("DAC fine span is not positive")
+    return unit, {band: currents[(band, 0)] / unit for band in bands}
+
+
+def band_alpha(table, x_b, band, top=1023):
+    """alpha = d ln f / d ln I across one band, with the band's measured intercept X_b."""
+    return math.log(table[(band, top)] / table[(band, 0)]) / math.log((x_b[band] + top) / x_b[band])
+
+
+def gain_table(table, x_b, targets=TARGETS, multipliers=MULTIPLIERS):
+    """Per M: lock band and code, alpha there, the alpha that the logic's X_b needs, and the table's gain error."""
+    rows = {}
+    for m, target in zip(multipliers, targets):
+        band, code = lock_code(table, target)
+        alpha = band_alpha(table, x_b, band)
+        gain = alpha / (x_b[band] + code)
+        table_gain = fixed.ALPHA_Q[m - 4] / 256 / (fixed.XB[band] + code)
+        rows[m] = {"band": band, "code": code, "alpha": alpha, "x_b": x_b[band],
+                   "alpha_for_table_xb": gain * (fixed.XB[band] + code),
+                   "gain_error_pct": 100 * (table_gain / gain - 1)}
+    return rows
+
+
+def worst(values):
+    """The entry of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
+def figures(ctx, noise=True):
+    from benches import ring_noise
+
+    start = spice.cpu_seconds()
     table = tuning(ctx, codes=BLOCK_CODES)
     top = max(CODES)
     result = {"dco_fmin_mhz": table[(0, 0)], "dco_fmax_mhz": table[(15, top)],
               "band_overlap_pct": band_overlap_pct(table)}
     result.update(gain_shape(table))
+    result["tuning_cpu_s"] = spice.cpu_seconds() - start
+
+    currents = dac_ratios(ctx)
+    unit, x_b = dac_units({key: value[0] for key, value in currents.items()})
+    result["dac_unit_na"] = unit * 1e9
+    for band in sorted(x_b):
+        result[f"xb_b{band}"] = x_b[band]
+        result[f"alpha_x_b{band}"] = band_alpha(table, x_b, band)
+    result["dac_top_ua"] = currents[(15, top)][0] * 1e6
+    result["dac_node_top_v"] = currents[(15, top)][1]
+    # the top code must still carry the fine span that the cells give lower down
+    result["dac_top_span_ratio"] = (currents[(15, top)][0] - currents[(15, 0)][0]) / (unit * 1023)
+    rows = gain_table(table, x_b)
+    for m, row in rows.items():
+        for name, value in row.items():
+            result[f"m{m}_{name}"] = value
+    result["gain_table_error_pct"] = worst(row["gain_error_pct"] for row in rows.values())
+
+    mark = spice.cpu_seconds()
     result.update(pushing(ctx, table))
     result.update(power(ctx, table))
+    result["pushing_power_cpu_s"] = spice.cpu_seconds() - mark
     for target in TARGETS:
         band, code = lock_code(table, target)
         result[f"lock_band_{int(target)}"] = band
         result[f"lock_code_{int(target)}"] = code
+
+    mark = spice.cpu_seconds()
+    band, code = lock_code(table, POWER_TARGET)
+    result["pole_hz"] = ring_noise.pole(ctx, band, code)
+    low_band, low_code = lock_code(table, TARGETS[0])
+    result["pole_400_hz"] = ring_noise.pole(ctx, low_band, low_code)
+    result["pole_cpu_s"] = spice.cpu_seconds() - mark
+    if noise:
+        mark = spice.cpu_seconds()
+        gain = (_expected(table, band, code) * 1e6, band_alpha(table, x_b, band))
+        phase = ring_noise.noise(ctx, band, code, gain=gain)
+        result["noise_l1m_dbc"] = phase["l1m_dbc"]
+        result["noise_c3"] = phase["c3"]
+        result["noise_c2"] = phase["c2"]
+        for source, terms in phase["sources"].items():
+            result[f"noise_{source}_c3"] = terms["c3"]
+            result[f"noise_{source}_c2"] = terms["c2"]
+        result["noise_cpu_s"] = spice.cpu_seconds() - mark
     for (band, code), f in table.items():
         result[f"f_b{band}_c{code}"] = f
+    result["cpu_s"] = spice.cpu_seconds() - start
     result["table"] = table
     return result
 
@@ -273,9 +372,9 @@ def figures(ctx):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
-    parser.add_argument("--workdir", help="run folder (default /work/runs/dco/CORNER)")
+    parser.add_argument("--workdir", help="run folder (default build/dev/dco/CORNER)")
     args = parser.parse_args()
-    workdir = pathlib.Path(args.workdir or f"/work/runs/dco/{args.corner}")
+    workdir = pathlib.Path(args.workdir or spice.ROOT / "build" / "dev" / "dco" / args.corner)
     ctx = spice.development_context(args.corner, workdir)
     for name, value in figures(ctx).items():
         if name != "table":

@@ -1,13 +1,23 @@
+.subckt rodac_ring_sink D G VSS w=8 l=1
+xm D G s VSS sky130_fd_pr__nfet_01v8 w={w} l={l} ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ long and degenerated against flicker
+xr s VSS VSS sky130_fd_pr__res_high_po_0p35 l=8 $ about 0.3 V of degeneration at the 600 MHz current
+cw_s s VSS 1f
+.ends
+
 .subckt rodac_ring_cell INP INN OUTP OUTN VN VP VDD VSS
 * input pair
 xm1 OUTN INP tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ steers the whole tail with half the swing
 xm2 OUTP INN tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xm3 tail VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ twice the diode
+xt1 tail VN VSS rodac_ring_sink $ four units, twice the diode
+xt2 tail VN VSS rodac_ring_sink
+xt3 tail VN VSS rodac_ring_sink
+xt4 tail VN VSS rodac_ring_sink
 
 * regenerative pair
 xm6 OUTN OUTP latch VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the gain at the crossing, where the triode load is weakest
 xm7 OUTP OUTN latch VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8 latch VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ half the main tail
+xl1 latch VN VSS rodac_ring_sink $ half the main tail
+xl2 latch VN VSS rodac_ring_sink
 
 * replica-biased loads
 xm4 sn VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ low threshold keeps the load in triode at the top current
@@ -18,7 +28,7 @@ xrp1 OUTN VDD VSS sky130_fd_pr__res_generic_nd w=0.42 l=55 $ linear part of the 
 xrp2 OUTP VDD VSS sky130_fd_pr__res_generic_nd w=0.42 l=55
 
 * stage load
-xco1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ linear capacitance dominates, so f follows I
+xco1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xco2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 cw_tail tail VSS 1f
@@ -27,8 +37,9 @@ cw_latch latch VSS 1f
 
 .subckt rodac_ring IDAC VREF VNB CKV VDDO VDD VSS
 * current node
-xmd IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ half a tail, wide for dac headroom
-xcd IDAC VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ node pole above 30 MHz at the lowest code
+xmd1 IDAC IDAC VSS rodac_ring_sink w=12 l=1.5 $ two units of a tail's W/L and resistor, longer for their own flicker because every tail repeats it
+xmd2 IDAC IDAC VSS rodac_ring_sink w=12 l=1.5
+xcd IDAC VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ the tail gates already load the node, more would pull its pole under 30 MHz
 
 * three stages, one crossing
 xs1 a3n a3p a1p a1n IDAC vp VDD VSS rodac_ring_cell
