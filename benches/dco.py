@@ -354,7 +354,7 @@ def figures(ctx, noise=True):
     if noise:
         mark = spice.cpu_seconds()
         gain = (_expected(table, band, code) * 1e6, band_alpha(table, x_b, band))
-        phase = ring_noise.noise(ctx, band, code, gain=gain)
+        phase = ring_noise.noise(ctx, band, code, gain=gain, devices=False)
         result["noise_l1m_dbc"] = phase["l1m_dbc"]
         result["noise_c3"] = phase["c3"]
         result["noise_c2"] = phase["c2"]

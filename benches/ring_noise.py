@@ -19,12 +19,21 @@ HERE = pathlib.Path(__file__).resolve().parent
 LINES_DECK = HERE / "dco_lines.sp"
 NOISE_DECK = HERE / "ring_noise.sp"
 POLE_DECK = HERE / "dco_pole.sp"
+ISF_DECK = HERE / "ring_isf.sp"
 
 FIT_BAND = (1e4, 1e7)
 ALPHA_SPAN = 64
 POLE_STEP = 128
 POLE_T_STEP = 20e-9
 POLE_SKIP = 2
+BOLTZMANN = 1.380649e-23
+KICKS = 20
+KICK_PERIODS = 5
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 20e-12
+KICK_START = 25e-9
+# the six ring nodes see the same sensitivity shifted in phase and carry their own devices
+RING_NODES = 6
 
 
 def _deck(path, ctx, **params):
@@ -88,7 +97,64 @@ def local_gain(ctx, band, fine, span=ALPHA_SPAN):
     return f_mid, alpha
 
 
-def noise(ctx, band, fine, gain=None):
+def kick_shifts(edges, kicks, period, recover=2.5):
+    """Timing shift (s) of the edges after each kick time against the edges before it, and the kick phase."""
+    edges = np.asarray(edges, float)
+    shifts, phases = [], []
+    for index, t_kick in enumerate(kicks):
+        end = kicks[index + 1] if index + 1 < len(kicks) else edges[-1] + period / 2
+        before = edges[(edges < t_kick) & (edges > t_kick - 3 * period)]
+        after = edges[(edges > t_kick + recover * period) & (edges < end)]
+        if len(before) < 2 or len(after) < 1:
+            raise ValueError(f"kick {index}: too few edges around it")
+        last = before[-1]
+        counts = np.round((after - last) / period)
+        shifts.append(float(np.mean(after - (last + counts * period))))
+        phases.append(((t_kick - last) / period) % 1.0)
+    return np.array(shifts), np.array(phases)
+
+
+def isf(ctx, band, fine, f0, kicks=KICKS, periods=KICK_PERIODS, charge=KICK_CHARGE):
+    """Impulse sensitivity at one ring node from charge kicks in one transient, and the white phase
+    noise of the ring devices from their channel thermal noise along the cycle."""
+    workdir = pathlib.Path(ctx.workdir)
+    (workdir / "ring_isf_wave.txt").unlink(missing_ok=True)
+    spacing = (periods + 1 / kicks) / f0
+    stop = KICK_START + kicks * spacing + 2 / f0
+    deck = _deck(ISF_DECK, ctx, band=band, fine=fine, fine_step=0, t_step=1, t_first=KICK_START,
+                 spacing=spacing, charge=charge, width=KICK_WIDTH)
+    deck = deck.replace("tran 5p 140n 0 5p", f"tran 5p {stop:.6g} 0 5p")
+    spice.run(deck, workdir, "ring_isf")
+    path = workdir / "ring_isf_wave.txt"
+    if not path.exists():
+        raise spice.SimError("ring_isf_wave.txt was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 8 or not np.all(np.isfinite(data)):
+        raise spice.SimError("ring_isf_wave.txt holds no usable data")
+    times, wave = data[:, 0], data[:, 1]
+    conductance = np.abs(data[:, 3]) + np.abs(data[:, 5]) + np.abs(data[:, 7])
+    edges = rising_edges(times, wave, 0.0)
+    settled = edges[(edges > KICK_START - 8 / f0) & (edges < KICK_START)]
+    if len(settled) < 4:
+        raise spice.SimError("ring did not settle before the first kick")
+    period = float(np.mean(np.diff(settled)))
+    centres = KICK_START + KICK_WIDTH / 2 + spacing * np.arange(kicks)
+    try:
+        shifts, phases = kick_shifts(edges, centres, period)
+    except ValueError as error:
+        raise spice.SimError(f"impulse sensitivity: {error}")
+    sensitivity = shifts / charge
+
+    # channel thermal noise of the pair, latch and load devices at the node over the last settled cycle
+    window = (times >= settled[-2]) & (times < settled[-1])
+    cycle = (times[window] - settled[-2]) / period
+    density = 4 * BOLTZMANN * (ctx.temp + 273.15) * np.interp(phases, cycle, conductance[window])
+    c2 = RING_NODES * (1 / period) ** 2 * float(np.mean(sensitivity ** 2 * density)) / 2
+    return {"c2": c2, "period_s": period, "isf_rms_s_per_c": float(np.sqrt(np.mean(sensitivity ** 2))),
+            "isf_mean_s_per_c": float(np.mean(sensitivity)), "kicks": len(shifts)}
+
+
+def noise(ctx, band, fine, gain=None, devices=True):
     """Free-running phase noise at one code: L at 1 MHz (dBc/Hz), c3 and c2, and the split by source."""
     f0, alpha = gain if gain is not None else local_gain(ctx, band, fine)
     workdir = pathlib.Path(ctx.workdir)
@@ -110,10 +176,16 @@ def noise(ctx, band, fine, gain=None):
         "dac": phase_noise_terms(a_dac, b_dac, f0, alpha),
         "mirror_tails": phase_noise_terms(max(a_ring - a_dac, 0.0), max(b_ring - b_dac, 0.0), f0, alpha),
     }
+    extra = {}
+    if devices:
+        ring = isf(ctx, band, fine, f0)
+        # flicker of the ring devices themselves is not estimated: their mean sensitivity is printed instead
+        sources["ring_devices"] = (0.0, ring["c2"])
+        extra = {"isf_rms_s_per_c": ring["isf_rms_s_per_c"], "isf_mean_s_per_c": ring["isf_mean_s_per_c"]}
     c3 = sum(term[0] for term in sources.values())
     c2 = sum(term[1] for term in sources.values())
     return {"l1m_dbc": l_dbc(c3, c2, 1e6), "c3": c3, "c2": c2, "f0_hz": f0, "alpha": alpha,
-            "current_node_v": figures.get("node_v", float("nan")),
+            "current_node_v": figures.get("node_v", float("nan")), **extra,
             "sources": {name: {"c3": term[0], "c2": term[1]} for name, term in sources.items()}}
 
 
@@ -144,10 +216,11 @@ def settling_pole(edges, t_step, skip=POLE_SKIP):
     if abs(final0 - start) < 1e-4 * start:
         raise ValueError("the step did not move the frequency")
 
-    def model(x, final, tau):
-        return final + (start - final) * np.exp(-x / tau)
+    # the amplitude is left free so that the switching delay ahead of the node does not bend tau
+    def model(x, final, amplitude, tau):
+        return final + amplitude * np.exp(-x / tau)
 
-    (final, tau), _ = curve_fit(model, t, f, p0=(final0, 5e-9), maxfev=2000)
+    (final, amplitude, tau), _ = curve_fit(model, t, f, p0=(final0, start - final0, 5e-9), maxfev=4000)
     if not tau > 0:
         raise ValueError("settling does not decay")
     return 1 / (2 * math.pi * tau)

@@ -17,4 +17,4 @@ The pull-up is 8 um long. It passes about 1 uA, which the running bias turns off
 
 Run
 ---
-``/work/runs/dco/t_ss/dco_tuning.sp`` (ss).
+The DCO tuning deck at ss, in a development run.

@@ -24,4 +24,4 @@ and in DAC headroom, which the slow corner (125 C) covers.
 
 Run
 ---
-``/work/runs/dco/bias/b2.sp`` (tt, -40, 27 and 125 C).
+An operating-point deck of the bias alone at tt, at -40, 27 and 125 C, in a development run.

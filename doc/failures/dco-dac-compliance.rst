@@ -20,4 +20,4 @@ within 1% of its value at 0.5 V.
 
 Run
 ---
-``/work/runs/dco/dac/d0.85.sp`` and ``d0.95.sp`` (ss, dc).
+Operating-point decks of the DAC into 0.85 V and 0.95 V at ss, in a development run.

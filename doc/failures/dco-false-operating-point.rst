@@ -21,4 +21,4 @@ block keeps its xhigh_po segments, which are not forced.
 
 Run
 ---
-``/work/runs/dco/ring2/r_tt.sp`` (tt, 26 uA point).
+A ring transient at tt at the 26 uA point, in a development run.

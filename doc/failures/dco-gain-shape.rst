@@ -29,5 +29,5 @@ shape is measured rather than assumed, but the one-value alpha of the plan does 
 
 Run
 ---
-``/work/runs/dco/r*`` and ``/work/runs/dco/ring2`` (tt, ideal current), and the tuning tables of
-``/work/runs/dco/final_*``.
+Ring decks at tt with an ideal current, and the tuning tables of benches/dco.py at each corner, in
+development runs.

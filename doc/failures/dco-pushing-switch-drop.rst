@@ -21,5 +21,6 @@ The band and base steering switches are 3 um wide. The same deck then gives 0.19
 
 Run
 ---
-``/work/runs/dco/diag_w1`` (1 um, 0.455) and ``/work/runs/dco/diag_w3`` (3 um, 0.194), both the
-pushing deck of benches/dco.py at ss on the ss tuning table of ``/work/runs/dco/tune_ss``.
+The pushing deck of benches/dco.py at ss on the ss tuning table, with 1 um switches (0.455) and
+with 3 um switches (0.194), in development runs. The DAC has since moved to PMOS switches to the
+ring (see the note on the DAC switch headroom).

@@ -21,4 +21,4 @@ a few millivolts.
 
 Run
 ---
-``/work/runs/dco/ring/op1.sp`` (tt, operating point), before and after the change.
+A ring operating-point deck at tt, before and after the change, in a development run.

@@ -23,5 +23,4 @@ current.
 
 Run
 ---
-``/work/runs/dco/ring/ring1.sp`` and the variants in ``/work/runs/dco/r*`` (tt, ideal current),
-final shape in ``/work/runs/dco/ring2/v3.sp``.
+Ring transients at tt with an ideal current and their variants, in development runs.

@@ -19,4 +19,4 @@ The delay is made by ``sky130_fd_sc_hd__clkdlybuf4s50_1``, whose long devices ar
 and sit in valid bins. The reset pulse is then 646 ps at tt, 884 ps at ss and 488 ps at ff, above the
 250 ps needed to avoid a dead zone.
 
-Run: ``/work/runs/t2d/dev/pfd_ss.sp`` (schematic, ss).
+Run: a development deck of the PFD alone (schematic, ss).

@@ -20,4 +20,4 @@ output register made of a clocked inverter, an output inverter and a clocked kee
 on stages that need the other polarity). The block is now about 800 devices and a deck loads in about
 35 s.
 
-Run: ``/work/runs/t2d/dev/b1_tt.log`` of the first version (schematic, tt).
+Run: a development run of the T2D bench with the first version (schematic, tt).

@@ -18,4 +18,4 @@ The keeper is clocked by the capture pulse (off while writing), so the write nev
 loop regenerates a marginal value once the pulse ends. The capture drivers were raised to ``buf_8`` and
 ``clkinv_4`` so the pulse reaches the rails on all 32 registers.
 
-Run: ``/work/runs/t2d/dev/b1_tt.log`` (schematic, tt).
+Run: a development run of the T2D bench (schematic, tt).

@@ -19,4 +19,4 @@ The first-edge and second-edge gates are custom NOR2 and NAND2 gates whose serie
 both input orders, followed by kit inverters. The bench also measures the interval at the PFD pins
 (CKREF and FB at half supply), because the T2D's own flip-flops load CKREF more than FB.
 
-Run: ``/work/runs/t2d/dev/b1_tt.log`` (schematic, tt).
+Run: a development run of the T2D bench (schematic, tt).

@@ -19,4 +19,4 @@ Fix
 A 0.5 um2 gate load on the pass-gate node ``fb`` holds ``freeze_b`` back. With it the tt sweep is
 monotonic in both signs. A load of 1.5 um2 overcompensated (code 2 from 0 to 150 ps).
 
-Run: ``/work/runs/t2d/dev/b1_tt.log`` (schematic, tt), then ``/work/runs/t2d/tt/t2d_transfer.log``.
+Run: a development run of the T2D bench (schematic, tt), then the T2D transfer bench at tt.

@@ -19,4 +19,4 @@ the reset. A separate small device pulls each node to its reset level while the 
 off, so nothing fights during the reset and the chain carries no series device. With 1.9/0.8 um
 inverters and the snapshot load, d0 is 42 ps at tt.
 
-Run: ``/work/runs/t2d/dev/stage.sp`` and ``stage2.sp`` (schematic, tt).
+Run: development decks of one stage and of two stages (schematic, tt).

@@ -1,0 +1,37 @@
+DCO ring flicker from the current mirror and the bias
+=====================================================
+
+What failed
+-----------
+The ring's current path set its phase noise. One 8 um by 0.5 um NMOS diode took the whole DAC current
+and was mirrored into every 0.5 um tail, which gave about -78 dBc/Hz at 1 MHz from 600 MHz (tt).
+
+Cause
+-----
+Short, undegenerated devices have a large relative flicker current, and the diode's noise is common
+to every tail, so it moves the frequency with the full gain alpha. Once the mirror was long and
+degenerated, the same analysis showed the bias next: the beta multiplier's flicker reached the DAC
+sources through VPB and the fine reference through VPF. It had been hidden in the first trials
+because the degenerated diode raised the current node until the DAC left saturation, which shunts
+the DAC's own noise (see the note on the DAC switch headroom).
+
+Fix
+---
+Each tail is four unit sinks, each latch tail two and the diode two, every unit an NMOS of W/L = 8
+(8 um by 1 um in the tails, 12 um by 1.5 um in the diode) over a 4 kohm high-resistance poly
+resistor, about 0.15 V of degeneration at 600 MHz. The DAC sources and the multiplier's PMOS are
+16 um by 8 um. VPB, VNB and VPF pass 500 kohm and 1 pF filters (corner about 320 kHz), which settle
+in about 3 us.
+
+Result
+------
+``benches/ring_noise.py`` estimates the current-path phase noise from ``.noise`` at the ring's
+operating point. At tt and 600 MHz it gives about -92 dBc/Hz at 1 MHz, with the DAC and bias near
+-93 and the mirror and tails near -99. The target of -98 dBc/Hz at tt is not met. The DAC sources and
+the bias filter corner are what remain, and a lower filter corner lengthens the bias settling that
+the start-up sequence waits for.
+
+Run
+---
+Operating-point and ``.noise`` decks of the DCO at tt, band 6, codes 0, 512 and 1023, in development
+runs, with the bias and then the DAC replaced by noiseless sources to split the contributions.

@@ -1,0 +1,164 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import dco, ring_noise, spice
+from model import fixed
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "dco"
+
+
+# flicker fit of a relative current noise spectrum (1e-10/f + 1e-17 per Hz)
+def test_fit_flicker_known_spectrum():
+    freqs, density = ring_noise.read_columns(CASES / "spectrum.txt")
+    a, b = ring_noise.fit_flicker(freqs, density)
+    assert a == pytest.approx(1e-10, rel=0.02)
+    assert b == pytest.approx(1e-17, rel=0.05)
+
+
+def test_fit_flicker_garbled_file_fails():
+    with pytest.raises(spice.SimError):
+        ring_noise.read_columns(CASES / "spectrum_garbled.txt")
+
+
+def test_read_columns_missing_file_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        ring_noise.read_columns(tmp_path / "absent.txt")
+
+
+def test_fit_flicker_too_few_points_fails():
+    with pytest.raises(ValueError):
+        ring_noise.fit_flicker([1e3, 1e8], [1e-7, 1e-9])
+
+
+# phase noise terms: 600 MHz, alpha 0.9, S = 1e-13/Hz at 1 MHz gives -78 dBc/Hz
+def test_phase_noise_terms_flicker():
+    c3, c2 = ring_noise.phase_noise_terms(1e-7, 0.0, 600e6, 0.9)
+    assert c3 == pytest.approx(600e6 ** 2 * 0.81 * 1e-7 / 2)
+    assert c2 == 0.0
+    assert ring_noise.l_dbc(c3, c2, 1e6) == pytest.approx(-78.36, abs=0.02)
+
+
+def test_l_dbc_terms_in_both_orders():
+    assert ring_noise.l_dbc(1e9, 0.0, 1e6) == pytest.approx(-90.0)
+    assert ring_noise.l_dbc(0.0, 1e3, 1e6) == pytest.approx(-90.0)
+    assert ring_noise.l_dbc(1e9, 1e3, 1e6) == pytest.approx(-90.0 + 10 * math.log10(2))
+
+
+def test_l_dbc_zero_fails():
+    with pytest.raises(ValueError):
+        ring_noise.l_dbc(0.0, 0.0, 1e6)
+
+
+# edges and first-order settling of the cycle frequency
+def _edges(f_start, f_end, tau, t_step, stop):
+    edges, t = [], 0.0
+    while t < stop:
+        f = f_start if t < t_step else f_end + (f_start - f_end) * math.exp(-(t - t_step) / tau)
+        t += 1 / f
+        edges.append(t)
+    return np.array(edges)
+
+
+def test_rising_edges_interpolates():
+    t = np.linspace(0, 4e-9, 401)
+    wave = 0.9 + 0.9 * np.sin(2 * math.pi * 1e9 * t)
+    edges = ring_noise.rising_edges(t, wave, 0.9)
+    assert np.diff(edges) == pytest.approx([1e-9] * (len(edges) - 1), rel=1e-3)
+    falling = ring_noise.rising_edges(t, -wave + 1.8, 0.9)
+    assert falling[0] == pytest.approx(0.5e-9, rel=1e-3)
+    assert edges[0] == pytest.approx(1e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("f_end", [620e6, 580e6])
+def test_settling_pole_both_signs(f_end):
+    tau = 1 / (2 * math.pi * 30e6)
+    edges = _edges(600e6, f_end, tau, 20e-9, 60e-9)
+    assert ring_noise.settling_pole(edges, 20e-9, skip=0) == pytest.approx(30e6, rel=0.05)
+
+
+def test_settling_pole_slow_step():
+    tau = 1 / (2 * math.pi * 12e6)
+    edges = _edges(600e6, 620e6, tau, 20e-9, 80e-9)
+    assert ring_noise.settling_pole(edges, 20e-9, skip=0) == pytest.approx(12e6, rel=0.05)
+
+
+def test_settling_pole_no_step_fails():
+    edges = _edges(600e6, 600e6, 1e-9, 20e-9, 60e-9)
+    with pytest.raises(ValueError):
+        ring_noise.settling_pole(edges, 20e-9)
+
+
+# dac ratios and the gain table
+def _currents(unit=8e-9, base=1600, per_band=790):
+    table = {}
+    for band in range(16):
+        table[(band, 0)] = (base + per_band * band) * unit
+        table[(band, 1023)] = (base + per_band * band + 1023) * unit
+    return table
+
+
+def test_dac_units_known():
+    unit, x_b = dco.dac_units(_currents())
+    assert unit == pytest.approx(8e-9)
+    assert x_b[0] == pytest.approx(1600)
+    assert x_b[15] == pytest.approx(1600 + 15 * 790)
+
+
+def test_dac_units_reversed_span_fails():
+    currents = {key: -value for key, value in _currents().items()}
+    with pytest.raises(spice.SimError):
+        dco.dac_units(currents)
+
+
+def _table(alpha, x_b, f_bottom=250.0):
+    scale = f_bottom / x_b[0] ** alpha
+    return {(band, code): scale * (x_b[band] + code) ** alpha for band in x_b for code in (0, 1023)}
+
+
+def test_band_alpha_known():
+    _, x_b = dco.dac_units(_currents())
+    table = _table(0.85, x_b)
+    assert dco.band_alpha(table, x_b, 3) == pytest.approx(0.85)
+    assert dco.band_alpha(_table(1.1, x_b), x_b, 3) == pytest.approx(1.1)
+
+
+def test_gain_table_error_sign():
+    # the logic's table assumes alpha 243/256 and X_b = 1416.5 + 786.9 b
+    x_b = {band: fixed.XB[band] for band in range(16)}
+    low = dco.gain_table(_table(0.80, x_b), x_b)
+    high = dco.gain_table(_table(1.10, x_b), x_b)
+    for m in dco.MULTIPLIERS:
+        assert low[m]["gain_error_pct"] == pytest.approx(100 * (243 / 256 / 0.80 - 1))
+        assert high[m]["gain_error_pct"] == pytest.approx(100 * (243 / 256 / 1.10 - 1))
+        assert low[m]["alpha"] == pytest.approx(0.80)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert dco.worst([3.0, -5.0, 4.0]) == -5.0
+    assert dco.worst([-5.0, 3.0, 6.0]) == 6.0
+    with pytest.raises(ValueError):
+        dco.worst([])
+
+
+# impulse sensitivity: edges delayed by a known amount after each kick
+@pytest.mark.parametrize("shift", [3e-12, -2e-12])
+def test_kick_shifts_known(shift):
+    period = 1 / 600e6
+    edges = np.arange(0, 60) * period + 0.1e-9
+    kicks = [10.3 * period, 20.7 * period, 30.5 * period]
+    for t_kick in kicks:
+        edges[edges > t_kick] += shift
+    shifts, phases = ring_noise.kick_shifts(edges, kicks, period)
+    assert shifts == pytest.approx([shift] * 3, abs=1e-15)
+    assert phases == pytest.approx([0.3 - 0.1e-9 / period + 0.0, 0.7 - 0.1e-9 / period, 0.5 - 0.1e-9 / period],
+                                   abs=1e-2)
+
+
+def test_kick_shifts_missing_edges_fails():
+    period = 1 / 600e6
+    edges = np.arange(0, 5) * period
+    with pytest.raises(ValueError):
+        ring_noise.kick_shifts(edges, [10.3 * period], period)
