@@ -86,14 +86,18 @@ def evaluate(edge_list, d0):
             "error_pct": max(errors, key=abs), "history_pct": 100 * history / quarter}
 
 
-def _simulate(ctx):
-    values = spice.run(deck(ctx), ctx.workdir, "dither")
+def results(values, vdd):
+    """Everything the bench reports, from the figures that the deck printed."""
     d0 = stage_delay(values)
-    result = evaluate(edges(values, ctx.vdd), d0)
+    result = evaluate(edges(values, vdd), d0)
     result["d0"] = d0
-    result["power"] = -_number(values, "supply") * ctx.vdd
+    result["power"] = -_number(values, "supply") * vdd
     result["slew"] = _number(values, "ckref_d_slew")
     return result
+
+
+def _simulate(ctx):
+    return results(spice.run(deck(ctx), ctx.workdir, "dither"), ctx.vdd)
 
 
 def figures(ctx):
