@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""PFD and time digitizer: transfer curve, calibration count and timing figures."""
+"""PFD and time digitizer bench: transfer each way, calibration count and timing figures."""
 
 import argparse
 import math
 import pathlib
+import re
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -13,42 +14,74 @@ sys.path.insert(0, str(HERE.parent))
 import spice  # noqa: E402
 from model import fixed  # noqa: E402
 
+DECK = HERE / "t2d.sp"
+PFD = HERE.parent / "circuits" / "rodac_pfd.sp"
 STAGES = fixed.STAGES
-SLOT = 10e-9
-LONG_SLOT = 20e-9
-LEAD = 0.5e-9
-EDGE = 50e-12
-PULSE = 2e-9
+LINEAR = fixed.LINEAR_STAGES
+RATIO = fixed.RATIO
 
-# stop offset search around the first threshold, and the bins checked by single points
-FINE_STEPS = [-0.4, -0.2, 0.0, 0.2, 0.4]
-CHECK_BINS = [0, 3, 7, 11, 15, 19, 23, 27, 30]
+PERIOD = 10e-9
+LEAD = 1e-9
+EDGE = 50e-12
+PULSE = 1e-9
+MARGIN = 4e-9
+HOLD = 0.3e-9
+
+SATURATED = 9e-9
+AFTER_SATURATED = 1e-9
+RECOVERY = 8.6e-9
+AFTER_RECOVERY = 0.12e-9
+# near zero the intervals are spread unevenly, so their codes pin the stop offset to a few ps at any d0
+NEAR = [sign * dt for dt in (24e-12, 29e-12, 37e-12, 42e-12, 86e-12, 179e-12) for sign in (1, -1)]
+FAR = (-0.12e-9, -1e-9)
+FREQUENCIES = (400e6, 600e6, 800e6)
+
+CAPTURE_MIN = 300e-12
+PFD_RESET_MIN = 250e-12
+T1_TOLERANCE = 0.15
+SIGN_CHECK = 10e-12
+
+
+class BenchError(spice.SimError):
+    """A named failure of the bench, as opposed to a simulator crash."""
 
 
 class Slot:
-    def __init__(self, kind, dt=0.0, f_ckv=0.0, length=SLOT):
-        self.kind = kind
+    """One measurement: the FB-minus-REF interval at the sources, or a calibration with CKV at f_ckv."""
+
+    def __init__(self, name, dt=0.0, f_ckv=0.0, length=None):
+        self.name = name
         self.dt = dt
         self.f_ckv = f_ckv
-        self.length = length
+        self.length = length if length is not None else max(PERIOD, abs(dt) + MARGIN)
         self.start = 0.0
 
 
-def _pulses(times, width=PULSE):
+def sequence():
+    slots = [Slot("saturated_ref", SATURATED), Slot("after_saturated", AFTER_SATURATED),
+             Slot("saturated_fb", -SATURATED)]
+    slots += [Slot("near", dt) for dt in NEAR]
+    slots += [Slot("far", dt) for dt in FAR]
+
+    # the REF edge that follows comes 1.4 ns after FB, inside the PFD's recovery, so this slot is one
+    # reference period long instead of the interval plus 4 ns
+    slots += [Slot("recovery", RECOVERY, length=PERIOD), Slot("after_recovery", AFTER_RECOVERY)]
+    slots += [Slot("cal", f_ckv=f) for f in FREQUENCIES]
+    return slots
+
+
+# stimulus
+
+def _pulses(times):
     points = [(0.0, 0)]
     for t in sorted(times):
-        points += [(t, 0), (t + EDGE, 1), (t + width, 1), (t + width + EDGE, 0)]
+        points += [(t, 0), (t + EDGE, 1), (t + PULSE, 1), (t + PULSE + EDGE, 0)]
     return points
 
 
-def _pwl(points):
-    return " ".join(f"{t:.6e} {'{vdd}' if level else '0'}" for t, level in points)
-
-
-def _clock(segments):
-    """CKV as a PWL clock, running only inside the given (start, stop, frequency) windows."""
+def _clock(windows):
     points = [(0.0, 0)]
-    for start, stop, f in segments:
+    for start, stop, f in windows:
         period = 1.0 / f
         t = start
         while t + period <= stop:
@@ -57,251 +90,363 @@ def _clock(segments):
     return points
 
 
-def _deck(ctx, slots):
-    half = ctx.vdd / 2
-    ref, fb, cal_windows, ckv_windows = [], [], [], []
-    t = SLOT
-    for slot in slots:
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {'{vdd}' if level else '0'}" for t, level in points) + ")"
+
+
+def stimulus(slots):
+    """Edge lists of REF, FB, CKV and CAL, and the stop time; a last idle slot gives the final read edge."""
+    ref, fb, cal, ckv = [], [], [], []
+    t = PERIOD
+    for slot in slots + [Slot("idle")]:
         slot.start = t
         lead = t + LEAD
-        if slot.kind == "code":
-            ref.append(lead if slot.dt >= 0 else lead - slot.dt)
-            fb.append(lead + slot.dt if slot.dt >= 0 else lead)
-        elif slot.kind == "up_only":
-            ref.append(lead)
-            fb.append(t + slot.length - 4e-9)
-        elif slot.kind == "dn_only":
-            fb.append(lead)
-            ref.append(t + slot.length - 4e-9)
-        elif slot.kind == "cal":
-            # cal rises after the previous rising reference edge and falls after this one, as the
-            # logic drives it, so the falling edge in between takes it
-            ref.append(lead)
-            fb.append(lead)
-            cal_windows.append((t - SLOT + LEAD + 0.4e-9, lead + 0.4e-9))
-            ckv_windows.append((t - 2e-9, t + slot.length - 0.5e-9, slot.f_ckv))
+        ref.append(lead if slot.dt >= 0 else lead - slot.dt)
+        fb.append(lead + slot.dt if slot.dt >= 0 else lead)
+        if slot.f_ckv:
+            # cal is high across the previous falling reference edge, where the mask takes it
+            rise, fall = lead - PERIOD + 0.4e-9, lead + 0.4e-9
+            if cal and abs(cal[-1][1] - rise) < 1e-12:
+                cal[-1] = (cal[-1][0], fall)
+            else:
+                cal.append((rise, fall))
+            ckv.append((t - 1.5e-9, t + slot.length - 1.5e-9, slot.f_ckv))
         t += slot.length
     stop = t
-
-    cal = [(0.0, 0)]
-    for rise, fall in cal_windows:
-        cal += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
-
-    outputs = " ".join(f"t{i}" for i in range(STAGES))
-    lines = [f"* t2d bench {ctx.corner}", ctx.preamble(), ".option method=trap trtol=1",
-             "vdd VDD 0 {vdd}", "vss VSS 0 0",
-             f"vref ref_src 0 pwl({_pwl(_pulses(ref))})",
-             f"vfb fb_src 0 pwl({_pwl(_pulses(fb))})",
-             f"vckv ckv_src 0 pwl({_pwl(_clock(ckv_windows))})",
-             f"vcal cal_src 0 pwl({_pwl(cal)})",
-             "xdref ref_src VSS VSS VDD VDD ckref sky130_fd_sc_hd__buf_2",
-             "xdfb fb_src VSS VSS VDD VDD fb sky130_fd_sc_hd__buf_2",
-             "xdckv ckv_src VSS VSS VDD VDD ckv sky130_fd_sc_hd__buf_2",
-             "xdcal cal_src VSS VSS VDD VDD cal sky130_fd_sc_hd__buf_2",
-             "xpfd ckref fb VSS up dn VDD VSS rodac_pfd",
-             f"xt2d up dn ckv cal ckref {outputs} sign VDD VSS rodac_t2d"]
-    lines += [f"xload{i} t{i} VSS VSS VDD VDD load{i} sky130_fd_sc_hd__buf_2" for i in range(STAGES)]
-    lines.append("xloads sign VSS VSS VDD VDD loads sky130_fd_sc_hd__buf_2")
-    lines += [".control", "set num_threads=1", f"tran 0.2n {stop:.6e}",
-              "let code = " + " + ".join(f"(v(t{i}) gt {half})" for i in range(STAGES))]
-
-    for i, slot in enumerate(slots):
-        td = f"td={slot.start:.6e}"
-        end = slot.start + slot.length - 0.2e-9
-        lines.append(f"meas tran s{i}_code find code at={end:.6e}")
-        lines.append(f"meas tran s{i}_sign find v(sign) at={end:.6e}")
-        lines.append(f"meas tran s{i}_ref when v(ckref)={half} rise=1 {td}")
-        lines.append(f"meas tran s{i}_fb when v(fb)={half} rise=1 {td}")
-        if slot.kind in ("up_only", "dn_only"):
-            for k in range(1, STAGES + 1):
-                edge = "fall" if k % 2 else "rise"
-                lines.append(f"meas tran s{i}_c{k} when v(xt2d.n{k})={half} {edge}=1 {td}")
-        if slot.kind == "code" and slot.dt == 0.0:
-            lines.append(f"meas tran s{i}_up_rise when v(up)={half} rise=1 {td}")
-            lines.append(f"meas tran s{i}_up_fall when v(up)={half} fall=1 {td}")
-            lines.append(f"meas tran s{i}_dn_rise when v(dn)={half} rise=1 {td}")
-            lines.append(f"meas tran s{i}_dn_fall when v(dn)={half} fall=1 {td}")
-            lines.append(f"meas tran s{i}_capture when v(xt2d.cap_p)={half} rise=1 {td}")
-            lines.append(f"meas tran s{i}_out when v(sign)={half} cross=1 {td}")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    levels = [(0.0, 0)]
+    for rise, fall in cal:
+        levels += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
+    return {"vref": _pwl(_pulses(ref)), "vfb": _pwl(_pulses(fb)), "vckv": _pwl(_clock(ckv)),
+            "vcal": _pwl(levels)}, stop
 
 
-def _simulate(ctx, slots, name):
-    figures = spice.run(_deck(ctx, slots), ctx.workdir, name)
+def deck(ctx, slots):
+    """benches/t2d.sp with this corner's includes, the slot count, the stop time and the edge lists."""
+    sources, stop = stimulus(slots)
+    text = DECK.read_text()
+    lines = text.splitlines()
+
+    # join continuation lines so that each source is one card
+    cards = []
+    for line in lines:
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        else:
+            cards.append(line)
+    out, seen = [], set()
+    for card in cards:
+        name = card.split()[0].lower() if card.strip() else ""
+        if name in sources:
+            nodes = card.split()[1:3]
+            card = f"{name} {nodes[0]} {nodes[1]} {sources[name]}"
+            seen.add(name)
+        elif card.startswith(".param slots="):
+            card = f".param slots={len(slots)}"
+            seen.add("slots")
+        elif card.startswith(".csparam stop="):
+            card = f".csparam stop={stop + 1e-9:.6e}"
+            seen.add("stop")
+        out.append(card)
+    missing = set(sources) | {"slots", "stop"}
+    if missing - seen:
+        raise BenchError(f"{DECK.name} has no line for {sorted(missing - seen)}")
+    out.insert(1, ctx.preamble())
+
+    # the configuration of the T2D alone hands over no PFD, which here is part of the stimulus
+    if not re.search(r"(?im)^\.subckt\s+rodac_pfd\b", pathlib.Path(ctx.netlist).read_text(errors="replace")):
+        out.insert(2, f".include {PFD}")
+    return "\n".join(out) + "\n"
+
+
+# reading the run
+
+SLOT_LINE = re.compile(r"^slot_(\d+) (ref = .*)$")
+STAGE_LINE = re.compile(r"^slot_(\d+) stage_(\d+) = (\S+)$")
+PAIR = re.compile(r"(\w+) = (\S+)")
+KEYS = ("ref", "fb", "up", "dn", "stop", "read", "code", "sign", "held", "held_sign", "clear", "write", "reset", "rearm")
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{where}: not a number ({text})")
+    if not math.isfinite(value):
+        raise BenchError(f"{where}: not a number ({text})")
+    return value
+
+
+def parse(text, count):
+    """Per-slot figures and stage crossings from the deck's echo lines; a missing or garbled line fails."""
+    slots, crossings = {}, {}
+    for line in text.splitlines():
+        line = line.strip()
+        match = SLOT_LINE.match(line)
+        if match:
+            index = int(match.group(1))
+            slots[index] = {key: _number(value, f"slot {index} {key}") for key, value in PAIR.findall(match.group(2))}
+            continue
+        match = STAGE_LINE.match(line)
+        if match:
+            index, stage = int(match.group(1)), int(match.group(2))
+            crossings.setdefault(index, {})[stage] = _number(match.group(3), f"slot {index} stage {stage}")
+    for index in range(1, count + 1):
+        if index not in slots:
+            raise BenchError(f"slot {index} printed no figures")
+        absent = [key for key in KEYS if key not in slots[index]]
+        if absent:
+            raise BenchError(f"slot {index} has no {', '.join(absent)}")
+    return slots, crossings
+
+
+def measurements(slots, figures, crossings):
+    """One entry a slot: signed code, sign, interval at the pins and the timing of capture and reset."""
     results = []
-    for i, slot in enumerate(slots):
-        def get(key, required=True):
-            value = figures.get(f"s{i}_{key}")
-            if value is None and required:
-                raise spice.SimError(f"{name}: slot {i} ({slot.kind}) has no {key}")
-            return value
-        entry = {"kind": slot.kind, "code": int(round(get("code"))), "sign": get("sign") > ctx.vdd / 2,
-                 "ref": get("ref"), "fb": get("fb")}
-        entry["dt"] = entry["fb"] - entry["ref"]
-        if slot.kind in ("up_only", "dn_only"):
-            lead = entry["ref"] if slot.kind == "up_only" else entry["fb"]
-            entry["crossings"] = [0.0] + [get(f"c{k}") - lead for k in range(1, STAGES + 1)]
-        for key in ("up_rise", "up_fall", "dn_rise", "dn_fall", "capture"):
-            if f"s{i}_{key}" in figures:
-                entry[key] = figures[f"s{i}_{key}"]
-        entry["f_ckv"] = slot.f_ckv
+    for index, slot in enumerate(slots, start=1):
+        f = figures[index]
+        where = f"slot {index} ({slot.name}, {slot.dt * 1e12:.0f} ps)"
+
+        # the deck gives every time a zero and every code a -1 before measuring it
+        for key in ("ref", "fb", "read"):
+            if f[key] <= 0:
+                raise BenchError(f"{where}: no {key} edge")
+        for key in ("code", "held"):
+            if not 0 <= f[key] <= STAGES:
+                raise BenchError(f"{where}: no code read")
+        for key in ("up", "dn", "write"):
+            if f[key] <= 0 or f[key] >= f["read"]:
+                raise BenchError(f"{where}: lost {'the ' + key.upper() + ' edge' if key != 'write' else 'the write'}")
+        code = int(round(f["code"]))
+        lead = f["sign"] > 0.5
+        entry = {"name": slot.name, "dt": f["fb"] - f["ref"], "f_ckv": slot.f_ckv, "code": code, "lead": lead,
+                 "signed": code if lead else -code,
+                 "held": int(round(f["held"])) == code and (f["held_sign"] > 0.5) == lead,
+                 "capture": f["write"] - f["stop"], "write_margin": f["read"] - f["write"],
+                 "reset_after_capture": f["reset"] - f["write"], "rearm": f["rearm"] - f["stop"],
+                 "overlap": f["clear"] - max(f["up"], f["dn"])}
+        first = min(f["ref"], f["fb"])
+        stages = crossings.get(index, {})
+        if len(stages) == STAGES and all(stages[n] > first for n in stages):
+            entry["crossings"] = [0.0] + [stages[n] - first for n in range(1, STAGES + 1)]
         results.append(entry)
     return results
 
 
-def _offset(crossings, points):
-    """Interval of stop offsets D consistent with every coded point (threshold t_n = c_n - D)."""
+# the fit
+
+def offset_interval(crossings, points):
+    """Interval of stop offsets D that every coded point allows; threshold n is crossings[n] - D."""
     low, high = -math.inf, math.inf
     for dt, n in points:
+        if not 0 <= n <= STAGES:
+            raise BenchError(f"code {n} is out of range")
         if n > 0:
             low = max(low, crossings[n] - dt)
         if n < STAGES:
             high = min(high, crossings[n + 1] - dt)
     if not (math.isfinite(low) and math.isfinite(high)):
-        raise spice.SimError("code points do not bound the stop offset")
+        raise BenchError("the coded points do not bound the stop offset")
+    if low >= high:
+        raise BenchError(f"empty fit interval: the codes need an offset above {low * 1e12:.1f} ps "
+                         f"and below {high * 1e12:.1f} ps")
     return low, high
 
 
-def _geometry(n):
-    return fixed.stage_time(n)
-
-
-def _ratio(widths):
-    xs = list(range(fixed.LINEAR_STAGES + 1, STAGES + 1))
-    ys = [math.log(widths[k]) for k in xs]
+def slope(xs, ys):
     mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
-    return math.exp(sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs))
+    return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs)
 
 
-def _sign_side(crossings, coded):
-    low, high = _offset(crossings, coded)
+def fit_side(crossings, points):
+    """Thresholds, d0, t1 and r of one side from its chain crossings and its (|interval|, code) points."""
+    if len(crossings) != STAGES + 1 or any(not math.isfinite(c) for c in crossings):
+        raise BenchError("the chain crossings are incomplete")
+    if any(b <= a for a, b in zip(crossings[1:], crossings[2:])):
+        raise BenchError("the chain crossings are not in order")
+    low, high = offset_interval(crossings, points)
     offset = (low + high) / 2
-    thresholds = [None] + [crossings[n] - offset for n in range(1, STAGES + 1)]
-    d0 = thresholds[1]
-    if d0 <= 0:
-        raise spice.SimError(f"first threshold {d0:.3e} is not positive")
-    widths = [None] + [thresholds[1]] + [thresholds[k] - thresholds[k - 1] for k in range(2, STAGES + 1)]
-    error = max(abs(thresholds[n] / (d0 * _geometry(n)) - 1) for n in range(1, STAGES + 1))
-    predicted = lambda dt: sum(1 for n in range(1, STAGES + 1) if thresholds[n] <= dt)
-    misses = [(dt, n, predicted(dt)) for dt, n in coded if predicted(dt) != n]
-    return {"thresholds": thresholds[1:], "d0": d0, "ratio": _ratio(widths), "error_pct": 100 * error,
-            "offset": offset, "offset_spread": (high - low) / 2, "misses": misses}
+    thresholds = [crossings[n] - offset for n in range(1, STAGES + 1)]
+    d0 = slope(list(range(1, LINEAR + 1)), thresholds[:LINEAR])
+    widths = [thresholds[n] - thresholds[n - 1] for n in range(LINEAR, STAGES)]
+    if d0 <= 0 or min(widths) <= 0:
+        raise BenchError("the thresholds do not rise")
+    ratio = math.exp(slope(list(range(LINEAR + 1, STAGES + 1)), [math.log(w) for w in widths]))
+    return {"thresholds": thresholds, "d0": d0, "t1": thresholds[0], "ratio": ratio,
+            "offset": offset, "spread": (high - low) / 2}
 
 
-def _cal_slots(frequencies):
-    slots = []
-    for f in frequencies:
-        slots += [Slot("code", 0.0), Slot("cal", f_ckv=f, length=14e-9)]
-    return slots
+def monotonic(points):
+    """Signed codes against signed intervals; returns the first pair that goes backwards, or None."""
+    ordered = sorted(points)
+    for (dt_a, a), (dt_b, b) in zip(ordered, ordered[1:]):
+        if b < a:
+            return (dt_a, a), (dt_b, b)
+    return None
 
 
-def _first_pass(ctx, frequencies=()):
-    slots = [Slot("code", 0.0), Slot("up_only", length=LONG_SLOT), Slot("dn_only", length=LONG_SLOT),
-             Slot("code", 0.0), Slot("code", 0.0)] + _cal_slots(frequencies)
-    return _simulate(ctx, slots, "t2d_crossings")
+def evaluate(results):
+    """Named failures and the fitted transfer of both sides."""
+    faults = []
+    for r in results:
+        where = f"{r['name']} {r['dt'] * 1e12:.0f} ps"
+        if not r["held"]:
+            faults.append(f"{where}: code not held 300 ps past the read edge")
+        if r["write_margin"] <= 0:
+            faults.append(f"{where}: written after the read edge")
+        if r["f_ckv"]:
+            continue
+        if r["capture"] < CAPTURE_MIN:
+            faults.append(f"{where}: captured {r['capture'] * 1e12:.0f} ps after the stop")
+        if r["overlap"] < PFD_RESET_MIN:
+            faults.append(f"{where}: UP and DN high together for {r['overlap'] * 1e12:.0f} ps only")
+        if r["reset_after_capture"] <= 0:
+            faults.append(f"{where}: chain reset {-r['reset_after_capture'] * 1e12:.0f} ps before the capture")
 
+    by_name = {}
+    for r in results:
+        by_name.setdefault(r["name"], []).append(r)
+    for name in ("saturated_ref", "saturated_fb", "recovery"):
+        r = by_name[name][0]
+        if r["code"] != STAGES:
+            faults.append(f"{name}: code {r['signed']}, the chain end did not stop the measurement")
+    for name in ("after_saturated", "after_recovery"):
+        r = by_name[name][0]
+        if r["signed"] < 0 or not r["lead"]:
+            faults.append(f"{name}: code {r['signed']} for {r['dt'] * 1e12:.0f} ps, REF first")
 
-def _counts(results, frequencies):
-    counts = {}
-    for f, result in zip(frequencies, [r for r in results if r["kind"] == "cal"]):
-        n = result["code"]
-        if n <= 0:
-            raise spice.SimError(f"calibration at {f/1e6:.0f} MHz gave no count")
-        counts[f] = (n, fixed.LUT[n])
-    return counts
-
-
-def transfer(ctx, first=None):
-    """Code against REF-to-FB interval, thresholds, d0, ratio and sign at zero."""
-    if first is None:
-        first = _first_pass(ctx)
-    up = next(r for r in first if r["kind"] == "up_only")
-    dn = next(r for r in first if r["kind"] == "dn_only")
-    if up["code"] != STAGES or dn["code"] != STAGES:
-        raise spice.SimError(f"chain end did not saturate the code ({up['code']}, {dn['code']})")
-    if not up["sign"] or dn["sign"]:
-        raise spice.SimError("sign of a lone UP or DN edge is wrong")
-
-    zero = first[3:5]
-    guess = {}
-    for side, sat in (("up", up), ("dn", dn)):
-        c = sat["crossings"]
-        d0 = (c[fixed.LINEAR_STAGES] - c[1]) / (fixed.LINEAR_STAGES - 1)
-        guess[side] = (c, d0)
-
-    # second pass: points around the first threshold fix the stop offset, single points check the bins
-    slots = []
-    for side, sign in (("up", 1), ("dn", -1)):
-        c, d0 = guess[side]
-        for step in FINE_STEPS:
-            slots.append(Slot("code", sign * max(2e-12, d0 * (1 + step))))
-        predicted = [c[n] - (c[1] - d0) for n in range(STAGES + 1)]
-        for n in CHECK_BINS:
-            dt = 0.5 * d0 if n == 0 else math.sqrt(predicted[n] * predicted[n + 1])
-            slots.append(Slot("code", sign * dt))
-        beyond = 1.08 * predicted[STAGES]
-        slots.append(Slot("code", sign * beyond, length=max(SLOT, beyond + 3e-9)))
-    second = _simulate(ctx, [Slot("code", 0.0)] + slots, "t2d_transfer")[1:]
-
-    points = [(r["dt"], r["code"] if r["sign"] else -r["code"], r["sign"]) for r in zero + second]
+    coded = [r for r in results if not r["f_ckv"] and r["name"] not in ("saturated_ref", "saturated_fb")]
+    near = [(r["dt"], r["signed"]) for r in coded if abs(r["dt"]) < 0.5e-9]
+    backwards = monotonic(near)
+    if backwards:
+        (dt_a, a), (dt_b, b) = backwards
+        faults.append(f"code not monotonic near zero: {a} at {dt_a * 1e12:.1f} ps, {b} at {dt_b * 1e12:.1f} ps")
     sides = {}
-    for side, positive in (("up", True), ("dn", False)):
-        coded = [(abs(r["dt"]), r["code"]) for r in second if (r["dt"] > 0) == positive]
-        wrong_sign = [r for r in second if (r["dt"] > 0) == positive and r["sign"] != positive and r["code"] > 0]
-        if wrong_sign:
-            raise spice.SimError(f"{len(wrong_sign)} {side} points carry the wrong sign")
-        sides[side] = _sign_side(guess[side][0], coded)
+    for side, source, sign in (("up", "saturated_ref", 1), ("dn", "saturated_fb", -1)):
+        crossings = by_name[source][0].get("crossings")
+        if crossings is None:
+            faults.append(f"{source}: the chain did not run to its end")
+            continue
+        own = [r for r in coded if sign * r["dt"] > 0]
+        wrong = [r for r in own if r["code"] > 0 and (r["lead"] != (sign > 0))]
+        if wrong:
+            faults.append(f"{side}: {len(wrong)} codes carry the other side's sign")
+        try:
+            sides[side] = fit_side(crossings, [(abs(r["dt"]), r["code"]) for r in own])
+        except BenchError as error:
+            faults.append(f"{side}: {error}")
+            continue
+        fit = sides[side]
+        if abs(fit["t1"] / fit["d0"] - 1) > T1_TOLERANCE:
+            faults.append(f"{side}: t1 {fit['t1'] * 1e12:.1f} ps is not within 15% of d0 {fit['d0'] * 1e12:.1f} ps")
+        fit["zero_sign_errors"] = sum(1 for r in own if r["code"] == 0 and abs(r["dt"]) > SIGN_CHECK
+                                      and r["lead"] != (sign > 0))
+    return sides, faults
 
-    z = zero[0]
-    return {"points": sorted(points), "up": sides["up"], "dn": sides["dn"],
-            "zero_codes": [(r["dt"], r["code"], r["sign"]) for r in zero],
-            "pfd_reset": (z["up_fall"] - z["up_rise"], z["dn_fall"] - z["dn_rise"]),
-            "capture_delay": z["capture"] - max(z["up_rise"], z["dn_rise"])}
+
+def worse_d0(sides):
+    return max(sides["up"]["d0"], sides["dn"]["d0"])
 
 
-def calibration(ctx, frequencies=(400e6, 600e6, 800e6)):
-    """Captured stage count and count LUT value for CAL with CKV at each frequency."""
-    if isinstance(frequencies, (int, float)):
-        frequencies = (frequencies,)
-    results = _simulate(ctx, [Slot("code", 0.0)] + _cal_slots(frequencies), "t2d_calibration")
-    return _counts(results, frequencies)
-
-
-def figures(ctx):
-    frequencies = (400e6, 600e6, 800e6)
-    first = _first_pass(ctx, frequencies)
-    result = transfer(ctx, first)
-    counts = _counts(first, frequencies)
-    up, dn = result["up"], result["dn"]
-    out = {"t2d_d0_ps": up["d0"] * 1e12, "t2d_d0_dn_ps": dn["d0"] * 1e12,
-           "t2d_ratio": up["ratio"], "t2d_ratio_dn": dn["ratio"],
-           "t2d_max_threshold_error_pct": max(up["error_pct"], dn["error_pct"]),
-           "t2d_offset_spread_ps": max(up["offset_spread"], dn["offset_spread"]) * 1e12,
-           "t2d_code_misses": len(up["misses"]) + len(dn["misses"]),
-           "t2d_span_ns": min(up["thresholds"][-1], dn["thresholds"][-1]) * 1e9,
-           "pfd_reset_ps": max(result["pfd_reset"]) * 1e12,
-           "t2d_capture_delay_ps": result["capture_delay"] * 1e12,
-           "t2d_thresholds": up["thresholds"], "t2d_thresholds_dn": dn["thresholds"]}
-    out["t2d_zero_sign"] = sum(1 for _, _, sign in result["zero_codes"] if sign) / len(result["zero_codes"])
-    out["t2d_zero_code"] = max(code for _, code, _ in result["zero_codes"])
-    for f, (n, lut) in counts.items():
-        out[f"t2d_cal_n_{f/1e6:.0f}"] = n
-        out[f"t2d_cal_lut_{f/1e6:.0f}"] = lut
+def counts(results):
+    out = {}
+    for r in results:
+        if r["f_ckv"]:
+            if r["code"] <= 0:
+                raise BenchError(f"calibration at {r['f_ckv'] / 1e6:.0f} MHz gave no count")
+            out[r["f_ckv"]] = r["code"]
     return out
+
+
+# running
+
+def run(ctx):
+    slots = sequence()
+    started = spice.cpu_seconds()
+    text = _simulate(ctx, slots)
+    figures, crossings = parse(text, len(slots))
+    results = measurements(slots, figures, crossings)
+    sides, faults = evaluate(results)
+    return {"results": results, "sides": sides, "faults": faults, "counts": counts(results),
+            "cpu_s": spice.cpu_seconds() - started}
+
+
+def _simulate(ctx, slots):
+    spice.run(deck(ctx, slots), ctx.workdir, "t2d")
+    return (pathlib.Path(ctx.workdir) / "t2d.log").read_text(errors="replace")
+
+
+def _checked(outcome):
+    if outcome["faults"]:
+        raise BenchError("; ".join(outcome["faults"]))
+    return outcome
+
+
+def transfer(ctx):
+    """Thresholds each way, in seconds, for the loop and the model."""
+    outcome = _checked(run(ctx))
+    return {side: {"thresholds": fit["thresholds"], "d0": fit["d0"], "t1": fit["t1"], "ratio": fit["ratio"]}
+            for side, fit in outcome["sides"].items()}
+
+
+def figures(ctx, outcome=None):
+    """Every figure of the bench; raises BenchError on a named failure."""
+    outcome = _checked(outcome or run(ctx))
+    up, dn = outcome["sides"]["up"], outcome["sides"]["dn"]
+    results = [r for r in outcome["results"] if not r["f_ckv"]]
+    out = {"t2d_d0_ps": worse_d0(outcome["sides"]) * 1e12,
+           "t2d_d0_up_ps": up["d0"] * 1e12, "t2d_d0_dn_ps": dn["d0"] * 1e12,
+           "t2d_t1_up_ps": up["t1"] * 1e12, "t2d_t1_dn_ps": dn["t1"] * 1e12,
+           "t2d_t1_up_d0": up["t1"] / up["d0"], "t2d_t1_dn_d0": dn["t1"] / dn["d0"],
+           "t2d_ratio_up": up["ratio"], "t2d_ratio_dn": dn["ratio"],
+           "t2d_fit_spread_up_ps": up["spread"] * 1e12, "t2d_fit_spread_dn_ps": dn["spread"] * 1e12,
+           "t2d_zero_sign_errors": up["zero_sign_errors"] + dn["zero_sign_errors"],
+           "t2d_span_ns": min(up["thresholds"][-1], dn["thresholds"][-1]) * 1e9,
+           "t2d_capture_min_ps": min(r["capture"] for r in results) * 1e12,
+           "t2d_reset_after_capture_min_ps": min(r["reset_after_capture"] for r in results) * 1e12,
+           "t2d_write_margin_min_ns": min(r["write_margin"] for r in outcome["results"]) * 1e9,
+           "t2d_rearm_max_ns": max(r["rearm"] for r in results) * 1e9,
+           "pfd_overlap_min_ps": min(r["overlap"] for r in results) * 1e12,
+           "t2d_cpu_s": outcome["cpu_s"],
+           "t2d_thresholds_up": up["thresholds"], "t2d_thresholds_dn": dn["thresholds"]}
+    for f, n in outcome["counts"].items():
+        out[f"t2d_cal_n_{f / 1e6:.0f}"] = n
+    return out
+
+
+def table(outcome, stream):
+    for r in outcome["results"]:
+        print(f"{r['name']:>16} {r['dt'] * 1e12:9.1f} ps  code {r['signed']:4d} {'+' if r['lead'] else '-'}  "
+              f"capture {r['capture'] * 1e12:7.0f} ps  reset {r['reset_after_capture'] * 1e12:6.0f} ps  "
+              f"margin {r['write_margin'] * 1e9:6.2f} ns  overlap {r['overlap'] * 1e12:5.0f} ps", file=stream)
+
+
+def report(values, prefix=""):
+    for name, value in values.items():
+        if isinstance(value, list):
+            for index, item in enumerate(value, start=1):
+                print(f"{prefix}{name}_{index}_ps = {item * 1e12:.6g}")
+        else:
+            print(f"{prefix}{name} = {value:.6g}")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS),
+                        help="run outside signoff at this corner, in build/dev/t2d/CORNER")
     args = parser.parse_args()
-    ctx = spice.development_context(args.corner, pathlib.Path("/work/runs/t2d") / args.corner)
-    for name, value in figures(ctx).items():
-        if isinstance(value, list):
-            for index, item in enumerate(value, start=1):
-                print(f"{name}_{index} = {item:.6g}")
-        else:
-            print(f"{name} = {value:.6g}")
+    if args.corner:
+        ctx = spice.development_context(args.corner, HERE.parent / "build" / "dev" / "t2d" / args.corner)
+    else:
+        ctx = spice.signoff_context()
+    try:
+        outcome = run(ctx)
+        if args.corner:
+            table(outcome, sys.stderr)
+        values = figures(ctx, outcome)
+    except spice.SimError as error:
+        print(f"t2d bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    report({name[4:] if name.startswith("t2d_") else name: value for name, value in values.items()})
 
 
 if __name__ == "__main__":

@@ -1,0 +1,25 @@
+T2D misses a measurement that follows a saturated one closely
+=============================================================
+
+At tt a REF edge 1.4 ns after the FB edge of a saturated measurement (REF first by 8.6 ns) was kept by
+the PFD, but the T2D read 0 for the 108 ps interval that it started. The chain was still held in reset
+when the new start reached stage 1, 2.3 ns after that FB edge.
+
+Cause
+-----
+
+Re-arming waited for the PFD to reset (``any`` low) and then for the capture delay cell
+(``clkdlybuf4s50_1``, about 0.95 ns at tt) to fall again before the chain reset was released. A shorter
+kit delay cell (``clkdlybuf4s25_1``) made the write pulse too short, and the output registers kept stale
+codes (16 in every slot at tt). Released from ``done`` alone, the chain reset was skipped whenever the PFD
+had reset before the window closed, because the chain end was then already idle.
+
+Fix
+---
+
+The write window is eight ``and2_1`` gates long, and each gate is also cleared by ``done``, so the window
+is ready again as soon as ``done`` falls. The chain reset is held from the end of the write pulse until
+``done`` falls, and ``done`` is cleared only while that reset is asserted, the chain input ``n0`` is low
+and the chain end is back at its idle level. No timer stands between the reset and the next measurement.
+
+Run: the T2D bench at tt (schematic), run folder ``build/dev/t2d/tt``.

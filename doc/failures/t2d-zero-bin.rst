@@ -1,0 +1,30 @@
+T2D has no zero bin
+===================
+
+At tt, intervals between -17 and +4 ps at the PFD pins read +1 or -1 (and +2 or -2 after the PMOS of the
+first-edge gate was reduced), although the thresholds seen at 50 to 150 ps put the first one near 27 ps.
+Near zero the T2D counted one or two stages too many, so it had no zero bin.
+
+Cause
+-----
+
+The chain was started by the OR of the two edges (``any``), whose pull-downs are in parallel. When the
+second edge came within about 80 ps of the first, both pull-downs helped, and the PMOS stacks stopped
+fighting sooner, so the start came up to 30 ps earlier (89 ps after the first edge at zero against 107 to
+128 ps at 80 ps). The AND that stops the chain (``both``) was 8 ps slower when the edges coincided. The
+time from the start of stage 1 to the freeze, less the interval, fell from 118 to 123 ps at zero to 93 to
+98 ps at 80 ps, so the staircase bent near zero.
+
+Fix
+---
+
+The start is taken from the sign arbiter through a NAND whose stack is split into both orders. Exactly
+one arbiter output falls whatever the interval, so the start no longer depends on when the second edge
+comes. The arbiter is made of ``nand2_4`` cells driven by ``a21o_4``, so its extra delay when the edges
+nearly coincide is short. It only delays the start, so it lowers the code near zero and keeps it
+monotonic. The dummy load on ``won_up`` now matches the sign snapshot on ``won_dn``. With these changes
+the same offset is 22 to 25 ps from 12 to 80 ps on both sides, and the trim load on ``start4`` is
+2 um2.
+
+Run: development decks of the T2D bench with six intervals near zero at tt (schematic), run folder
+``build/dev/t2d/zero``.
