@@ -369,14 +369,32 @@ def figures(ctx, noise=True):
     return result
 
 
+def short_figures(ctx, bands=(0, 7, 8, 15)):
+    """Range ends, one band overlap at mid range and the DAC's headroom: the DCO's shortest bench."""
+    start = spice.cpu_seconds()
+    table = tuning(ctx, codes=BLOCK_CODES, bands=bands)
+    top = max(BLOCK_CODES)
+    result = {"dco_fmin_mhz": table[(0, 0)], "dco_fmax_mhz": table[(15, top)],
+              "band_overlap_7_8_pct": measure.band_overlap_pct(
+                  [(table[(7, 0)], table[(7, top)]), (table[(8, 0)], table[(8, top)])], 0.0, 1e6)}
+    currents = dac_ratios(ctx)
+    unit, _ = dac_units({key: value[0] for key, value in currents.items()})
+    result["dac_top_ua"] = currents[(15, top)][0] * 1e6
+    result["dac_node_top_v"] = currents[(15, top)][1]
+    result["dac_top_span_ratio"] = (currents[(15, top)][0] - currents[(15, 0)][0]) / (unit * 1023)
+    result["cpu_s"] = spice.cpu_seconds() - start
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--workdir", help="run folder (default build/dev/dco/CORNER)")
+    parser.add_argument("--short", action="store_true", help="range ends, one overlap and DAC headroom only")
     args = parser.parse_args()
-    workdir = pathlib.Path(args.workdir or spice.ROOT / "build" / "dev" / "dco" / args.corner)
+    workdir = pathlib.Path(args.workdir or spice.ROOT / "build" / "dev" / "dco" / args.corner).resolve()
     ctx = spice.development_context(args.corner, workdir)
-    for name, value in figures(ctx).items():
+    for name, value in (short_figures(ctx) if args.short else figures(ctx)).items():
         if name != "table":
             print(f"{name} = {value:.6g}")
 

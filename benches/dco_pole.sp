@@ -1,5 +1,5 @@
 rodac dco current-node pole from a fine-code step
-.param band=6 fine=512 fine_step=128 t_step=20n
+.param band=6 fine=512 fine_step=128 t_step=30n
 .include dco_lines.sp
 .option method=trap
 
@@ -18,7 +18,7 @@ cw_ckv CKV 0 20f
 .control
 set num_threads=1
 save v(ckv)
-tran 10p 60n 0 10p
+tran 10p 70n 0 10p
 wrdata dco_pole_ckv.txt v(ckv)
 .endc
 .end

@@ -1,6 +1,6 @@
-.subckt rodac_ring_sink D G VSS w=8 l=1
+.subckt rodac_ring_sink D G VSS w=12 l=1
 xm D G s VSS sky130_fd_pr__nfet_01v8 w={w} l={l} ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ long and degenerated against flicker
-xr s VSS VSS sky130_fd_pr__res_high_po_0p35 l=8 $ about 0.3 V of degeneration at the 600 MHz current
+xr s VSS VSS sky130_fd_pr__res_high_po_0p35 l=4 $ about 0.3 V of degeneration at the 600 MHz current
 cw_s s VSS 1f
 .ends
 
@@ -28,8 +28,8 @@ xrp1 OUTN VDD VSS sky130_fd_pr__res_generic_nd w=0.42 l=55 $ linear part of the 
 xrp2 OUTP VDD VSS sky130_fd_pr__res_generic_nd w=0.42 l=55
 
 * stage load
-xco1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xco2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xco1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xco2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 cw_tail tail VSS 1f
 cw_latch latch VSS 1f
@@ -37,8 +37,8 @@ cw_latch latch VSS 1f
 
 .subckt rodac_ring IDAC VREF VNB CKV VDDO VDD VSS
 * current node
-xmd1 IDAC IDAC VSS rodac_ring_sink w=12 l=1.5 $ two units of a tail's W/L and resistor, longer for their own flicker because every tail repeats it
-xmd2 IDAC IDAC VSS rodac_ring_sink w=12 l=1.5
+xmd1 IDAC IDAC VSS rodac_ring_sink w=18 l=1.5 $ two units of a tail's W/L and resistor, longer for their own flicker because every tail repeats it
+xmd2 IDAC IDAC VSS rodac_ring_sink w=18 l=1.5
 xcd IDAC VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ the tail gates already load the node, more would pull its pole under 30 MHz
 
 * three stages, one crossing

@@ -18,18 +18,27 @@ the DAC's own noise (see the note on the DAC switch headroom).
 Fix
 ---
 Each tail is four unit sinks, each latch tail two and the diode two, every unit an NMOS of W/L = 8
-(8 um by 1 um in the tails, 12 um by 1.5 um in the diode) over a 4 kohm high-resistance poly
-resistor, about 0.15 V of degeneration at 600 MHz. The DAC sources and the multiplier's PMOS are
+(8 um by 1 um in the tails, 12 um by 1.5 um in the diode) over a high-resistance poly
+resistor of 8 um, about 0.3 V of degeneration at 600 MHz. The DAC sources and the multiplier's PMOS are
 16 um by 8 um. VPB, VNB and VPF pass 500 kohm and 1 pF filters (corner about 320 kHz), which settle
 in about 3 us.
 
 Result
 ------
 ``benches/ring_noise.py`` estimates the current-path phase noise from ``.noise`` at the ring's
-operating point. At tt and 600 MHz it gives about -92 dBc/Hz at 1 MHz, with the DAC and bias near
--93 and the mirror and tails near -99. The target of -98 dBc/Hz at tt is not met. The DAC sources and
-the bias filter corner are what remain, and a lower filter corner lengthens the bias settling that
-the start-up sequence waits for.
+operating point. At tt and 600 MHz (band 5, code 833) the DCO bench gives -91.8 dBc/Hz at 1 MHz:
+
+=====================  ==========  =========
+source                 c3          c2
+=====================  ==========  =========
+DAC and bias           2.41e8      285
+mirror and tails       1.09e8      26
+=====================  ==========  =========
+
+The DAC row includes the thermal noise of the diode's own degeneration resistors, which reaches every
+tail through the diode voltage. The target of -98 dBc/Hz at tt is not met. The DAC sources, the bias
+filter corner and the white noise of the degeneration are what remain, and a lower filter corner
+lengthens the bias settling that the start-up sequence waits for.
 
 Run
 ---
