@@ -198,7 +198,14 @@ def loop_bench(ctx):
     report("loop_t2d_d0_ps", thresholds[0] * 1e12, "T2D transfer bench, REF first (transistors)")
     report("loop_t2d_d0_dn_ps", thresholds_dn[0] * 1e12, "T2D transfer bench, FB first (transistors)")
 
-    corner = model.Corner(table=table, thresholds=thresholds, thresholds_dn=thresholds_dn, name=ctx.corner)
+    # the current-node pole from a fine-code step on the DCO transistors, once the DCO bench gives it
+    if hasattr(dco, "pole"):
+        pole, pole_run = dco.pole(ctx, band, fine), "fine-code step on the DCO transistors"
+    else:
+        pole, pole_run = model.DEFAULT_POLE, "the plan's value: the DCO bench gives no pole yet"
+    report("loop_dco_pole_mhz", pole / 1e6, pole_run)
+    corner = model.Corner(table=table, thresholds=thresholds, thresholds_dn=thresholds_dn, pole_hz=pole,
+                          name=ctx.corner)
 
     # settling run: behavioural oscillator and divider, reference buffer, PFD and T2D on transistors
     # and the logic in d_cosim
@@ -220,7 +227,7 @@ def loop_bench(ctx):
            "model against the settling run")
 
     # the check starts from the code that the settling run ended on
-    settled_fine = vcd.fine_code(traces, max(time for time, _ in traces["d_f0"]) + TREF)
+    settled_fine = vcd.fine_code(traces, CYCLES * TREF)
     report("check_fine", settled_fine, run)
     progress(f"ten-cycle check in {ctx.workdir / 'check'}")
     analog = transistor_check(ctx, band, settled_fine, thresholds)

@@ -134,3 +134,86 @@ the divide-by-L output ran in that window. power_mw adds the logic's power from 
 netlist (``flow/logic_power.py``).
 
 ``make loop-full`` runs the same deck for 235 cycles with one late step at edge 160.
+
+Results at the typical corner
+-----------------------------
+
+From ``signoff sim signoff/rodac.toml loop --corner tt`` on commit dace286, run from a clean
+export of that commit. The other blocks were being changed in the working tree at the time, so
+the run used the committed reference buffer (no dither pins) and the committed T2D (no RST_N),
+and the top's copy for that run fed CKREF_D from CKREF through a kit ``buf_2`` and left the T2D's
+reset out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - lock point
+     - band 6, fine code 260
+     - band search on the DCO transistors
+   * - loop_t2d_d0_dn_ps
+     - 31.8
+     - T2D transfer bench, FB first
+   * - lock_error_ps
+     - 105.9
+     - settling run
+   * - lock_detected
+     - 1 (LOCK rose at 1,282 ns, 31 cycles before the step, and held)
+     - settling run
+   * - settle_ns / overshoot_pct
+     - 152.4 / 23.4
+     - settling run
+   * - model_settle_ns / model_overshoot_pct
+     - 539.8 / 28.8
+     - model at the same corner and code
+   * - settle_error_pct / overshoot_error_pct
+     - 254.1 / 23.1
+     - model against the settling run
+   * - CPU of the settling run
+     - 2,306 s
+     - settling run
+
+All 197 FB edges of the behavioural divider reached the cosim output and the FB net, and FB
+intervals stayed between 9.91 and 10.05 ns. The model rows fail with the committed model, which
+does not yet carry the logic's four samples of latency and the dither.
+
+At ss the bench stops in the T2D transfer of the committed T2D (``loop failed: first threshold
+-1.009e-10 is not positive``), after a lock point of band 8, fine code 505.
+
+CPU of the settling run
+-----------------------
+
+At tt the settling run took 2,306 s for 2.35 µs: 44,288 accepted and 3,507 rejected time points,
+247,360 Newton iterations (5.6 a time point), so about 9 ms an iteration. Device evaluation took
+1,288 s, factoring 594 s and solving 290 s, with the default sparse solver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time points after
+     - Count
+     - Of which under 5 ps
+   * - a REF edge (3 ns window: refbuf, PFD, T2D chain and capture)
+     - 4,638
+     - 164
+   * - an FB edge (3 ns window)
+     - 3,969
+     - 102
+   * - a behavioural CKV edge (0.3 ns window, 2,708 edges)
+     - 10,442
+     - 147
+   * - a DAC update (1 ns window, 178 updates)
+     - 3,055
+     - 27
+   * - none of these
+     - 22,183
+     - 1,521
+
+The median step is 46.7 ps and a tenth of the steps are under 9.4 ps; the smallest are about
+1 fs. Half of the time points lie away from every event, most of them at the 100 ps ceiling that
+``.tran 100p`` sets, and a quarter follow CKV edges through the kit buffer into the T2D's CKV
+input. The cost is the size of the circuit at every time point (the T2D and about a hundred kit
+buffers at the logic boundary) more than the number of steps. Neither the step ceiling nor the
+solver was changed, because no run has yet shown either change harmless to the lock figures.
