@@ -176,8 +176,8 @@ reset out.
      - settling run
 
 All 197 FB edges of the behavioural divider reached the cosim output and the FB net, and FB
-intervals stayed between 9.91 and 10.05 ns. The model rows fail with the committed model, which
-does not yet carry the logic's four samples of latency and the dither.
+intervals stayed between 9.91 and 10.05 ns. The model settles 3.5 times slower than the settling
+run, so both model rows fail; this run does not show which of the two is off.
 
 At ss the bench stops in the T2D transfer of the committed T2D (``loop failed: first threshold
 -1.009e-10 is not positive``), after a lock point of band 8, fine code 505.
