@@ -23,7 +23,7 @@ HISTORY_LIMIT_PCT = 1.0
 
 
 def deck(ctx):
-    lines = (DECK.read_text().splitlines())
+    lines = DECK.read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     return "\n".join([lines[0], ctx.preamble().rstrip()] + body) + "\n"
 

@@ -37,20 +37,22 @@ xbdit1 dit1_src 0 0 vdd vdd dit1 sky130_fd_sc_hd__buf_2
 cw_dit0 dit0 0 15f
 cw_dit1 dit1 0 15f
 
-* t2d linear stages on the measured edge: odd nodes fall through the footer, even nodes rise through
-* the header, snapshots tracking
+* t2d linear stages 1 to 8 on the measured edge: odd nodes fall through the footer, even nodes rise
+* through the header, snapshots tracking
 vchain chain_src 0 pulse(0 {vdd} 2n 100p 100p 3n 1)
 rchain chain_src c0 50
 xmfooter vssv vdd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 xmheader vddv 0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-xc1 c0 c1 vdd 0 vdd vssv vdd 0 rodac_t2d_stage
-xc2 c1 c2 vdd 0 vddv 0 vdd 0 rodac_t2d_stage
-xc3 c2 c3 vdd 0 vdd vssv vdd 0 rodac_t2d_stage
-xc4 c3 c4 vdd 0 vddv 0 vdd 0 rodac_t2d_stage
-xc5 c4 c5 vdd 0 vdd vssv vdd 0 rodac_t2d_stage
-xc6 c5 c6 vdd 0 vddv 0 vdd 0 rodac_t2d_stage
-xc7 c6 c7 vdd 0 vdd vssv vdd 0 rodac_t2d_stage
-xc8 c7 c8 vdd 0 vddv 0 vdd 0 rodac_t2d_stage
+cw_vssv vssv 0 16f
+cw_vddv vddv 0 16f
+xc1 c0 c1 vdd 0 vdd vssv vdd 0 rodac_t2d_stage up=0.42
+xc2 c1 c2 vdd 0 vddv 0 vdd 0 rodac_t2d_stage down=0.42
+xc3 c2 c3 vdd 0 vdd vssv vdd 0 rodac_t2d_stage up=0.44
+xc4 c3 c4 vdd 0 vddv 0 vdd 0 rodac_t2d_stage down=0.42
+xc5 c4 c5 vdd 0 vdd vssv vdd 0 rodac_t2d_stage up=0.57
+xc6 c5 c6 vdd 0 vddv 0 vdd 0 rodac_t2d_stage down=0.42
+xc7 c6 c7 vdd 0 vdd vssv vdd 0 rodac_t2d_stage up=0.74
+xc8 c7 c8 vdd 0 vddv 0 vdd 0 rodac_t2d_stage down=0.42
 xf2 c2 x2 0 vdd vdd 0 rodac_t2d_snapshot
 xf3 c3 x3 0 vdd vdd 0 rodac_t2d_snapshot
 xf4 c4 x4 0 vdd vdd 0 rodac_t2d_snapshot

@@ -20,8 +20,8 @@ cw_out OUT VSS 1f
 * one polarity alone tracks d0 only to 6% over the corners, because it is inverted over a part of the
 * swing that moves with supply and temperature
 .subckt rodac_refbuf_load NODE ON ON_B VDD VSS
-xmn ON_B NODE ON_B VSS sky130_fd_pr__nfet_01v8 w=0.53 l=0.5 ad=0.1537 as=0.1537 pd=1.64 ps=1.64  ; d0/8 a node, n and p as 3.2 to 7.6
-xmp ON NODE ON VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmn ON_B NODE ON_B VSS sky130_fd_pr__nfet_01v8 w=0.525 l=0.5 ad=0.1523 as=0.1523 pd=1.63 ps=1.63  ; d0/8 a node, n and p as 3.2 to 7.6
+xmp ON NODE ON VDD sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * the controls are bypassed beside the load, so the channel charge does not wait for their drivers
 xmbn VDD ON_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; over ten times the load's channel
 xmbp VSS ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
