@@ -13,14 +13,14 @@ xload2 CKV 0 VDD 0 0 VDD VDD q_load2 sky130_fd_sc_hd__dfrtp_1
 cw_ckv CKV 0 20f
 
 * kicks into a1p, triangles of the given charge; the spacing is a whole number of periods and a fraction, so the kicks walk through the cycle
-ikick 0 xdco.xring.a1p pulse(0 {2*charge/width} {t_first} {width/2} {width/2} 0 {spacing})
+ikick 0 xdco.xring.a1p pulse(0 {2*charge/width} {t_first} {width/2} {width/2} 1f {spacing})
 
 .ic v(xdco.xring.a1p)={vdd-0.1} v(xdco.xring.a1n)={vdd-0.25}
 
 .control
 set num_threads=1
 save v(xdco.xring.a1p) v(xdco.xring.a1n) @m.xdco.xring.xs1.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1.xm5.msky130_fd_pr__pfet_01v8_lvt[gds]
-tran 5p 140n 0 5p
+tran 10p 140n 0 10p
 wrdata ring_isf_wave.txt v(xdco.xring.a1p)-v(xdco.xring.a1n) @m.xdco.xring.xs1.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1.xm5.msky130_fd_pr__pfet_01v8_lvt[gds]
 .endc
 .end

@@ -28,7 +28,7 @@ POLE_T_STEP = 30e-9
 POLE_SKIP = 2
 BOLTZMANN = 1.380649e-23
 KICKS = 20
-KICK_PERIODS = 5
+KICK_PERIODS = 4
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 20e-12
 KICK_START = 25e-9
@@ -123,7 +123,7 @@ def isf(ctx, band, fine, f0, kicks=KICKS, periods=KICK_PERIODS, charge=KICK_CHAR
     stop = KICK_START + kicks * spacing + 2 / f0
     deck = _deck(ISF_DECK, ctx, band=band, fine=fine, fine_step=0, t_step=1, t_first=KICK_START,
                  spacing=spacing, charge=charge, width=KICK_WIDTH)
-    deck = deck.replace("tran 5p 140n 0 5p", f"tran 5p {stop:.6g} 0 5p")
+    deck = deck.replace("tran 10p 140n 0 10p", f"tran 10p {stop:.6g} 0 10p")
     spice.run(deck, workdir, "ring_isf")
     path = workdir / "ring_isf_wave.txt"
     if not path.exists():
