@@ -301,6 +301,12 @@ def gain_table(table, x_b, targets=TARGETS, multipliers=MULTIPLIERS):
     return rows
 
 
+def pole(ctx, band, fine):
+    """Current-node pole (Hz) from a fine-code step at one band and code."""
+    from benches import ring_noise
+    return ring_noise.pole(ctx, band, fine)
+
+
 def worst(values):
     """The entry of largest magnitude, sign kept."""
     values = list(values)
@@ -309,7 +315,8 @@ def worst(values):
     return max(values, key=abs)
 
 
-def figures(ctx, noise=True):
+def figures(ctx, extras=False):
+    """Rows and gain table of the DCO; with extras also the pole and the current-path noise at 600 MHz."""
     from benches import ring_noise
 
     start = spice.cpu_seconds()
@@ -345,27 +352,32 @@ def figures(ctx, noise=True):
         result[f"lock_band_{int(target)}"] = band
         result[f"lock_code_{int(target)}"] = code
 
-    mark = spice.cpu_seconds()
     band, code = lock_code(table, POWER_TARGET)
-    result["pole_hz"] = ring_noise.pole(ctx, band, code)
-    low_band, low_code = lock_code(table, TARGETS[0])
-    result["pole_400_hz"] = ring_noise.pole(ctx, low_band, low_code)
-    result["pole_cpu_s"] = spice.cpu_seconds() - mark
-    if noise:
-        mark = spice.cpu_seconds()
-        gain = (_expected(table, band, code) * 1e6, band_alpha(table, x_b, band))
-        phase = ring_noise.noise(ctx, band, code, gain=gain, devices=False)
-        result["noise_l1m_dbc"] = phase["l1m_dbc"]
-        result["noise_c3"] = phase["c3"]
-        result["noise_c2"] = phase["c2"]
-        for source, terms in phase["sources"].items():
-            result[f"noise_{source}_c3"] = terms["c3"]
-            result[f"noise_{source}_c2"] = terms["c2"]
-        result["noise_cpu_s"] = spice.cpu_seconds() - mark
-    for (band, code), f in table.items():
-        result[f"f_b{band}_c{code}"] = f
-    result["cpu_s"] = spice.cpu_seconds() - start
+    for (table_band, table_code), f in table.items():
+        result[f"f_b{table_band}_c{table_code}"] = f
     result["table"] = table
+    if not extras:
+        result["cpu_s"] = spice.cpu_seconds() - start
+        return result
+
+    mark = spice.cpu_seconds()
+    result["pole_hz"] = pole(ctx, band, code)
+    low_band, low_code = lock_code(table, TARGETS[0])
+    result["pole_400_hz"] = pole(ctx, low_band, low_code)
+    result["pole_cpu_s"] = spice.cpu_seconds() - mark
+
+    # current path only here: the ring devices' own share needs the kick transient of ring_noise.py
+    mark = spice.cpu_seconds()
+    gain = (_expected(table, band, code) * 1e6, band_alpha(table, x_b, band))
+    phase = ring_noise.noise(ctx, band, code, gain=gain, devices=False)
+    result["noise_l1m_dbc"] = phase["l1m_dbc"]
+    result["noise_c3"] = phase["c3"]
+    result["noise_c2"] = phase["c2"]
+    for source, terms in phase["sources"].items():
+        result[f"noise_{source}_c3"] = terms["c3"]
+        result[f"noise_{source}_c2"] = terms["c2"]
+    result["noise_cpu_s"] = spice.cpu_seconds() - mark
+    result["cpu_s"] = spice.cpu_seconds() - start
     return result
 
 
@@ -394,7 +406,7 @@ def main():
     args = parser.parse_args()
     workdir = pathlib.Path(args.workdir or spice.ROOT / "build" / "dev" / "dco" / args.corner).resolve()
     ctx = spice.development_context(args.corner, workdir)
-    for name, value in (short_figures(ctx) if args.short else figures(ctx)).items():
+    for name, value in (short_figures(ctx) if args.short else figures(ctx, extras=True)).items():
         if name != "table":
             print(f"{name} = {value:.6g}")
 

@@ -15,7 +15,7 @@ xs3 pb su nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1
 
 * cascode gate
 xc1 VPC VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2 VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half the source unit's W/L, sources keep about 0.2 V over saturation
+xc2 VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three quarters of the source's W/L, which lifts the cascode's limit and keeps the sources saturated
 
 * swing reference
 xv1 VREF VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
