@@ -7,9 +7,9 @@ import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
+KIT = "sky130A"
+KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+COMBINED = "libs.tech/combined"
 
 LEAVES = ["rodac_refbuf", "rodac_bias", "rodac_dac", "rodac_ring", "rodac_pfd",
           "rodac_t2d", "rodac_divm", "rodac_div2", "rodac_divl"]
@@ -51,8 +51,19 @@ class Context:
     def preamble(self, kit_cells=True):
         lines = [f".include {self.header}", f".include {self.netlist}"]
         if kit_cells:
-            lines.append(f".include {KIT_CELLS}")
+            lines.append(f".include {kit_root(self.header) / KIT_CELLS}")
         return "\n".join(lines) + "\n"
+
+
+def kit_root(header=None):
+    """The kit folder: $PDK_ROOT, else the one that a signoff header includes its models from."""
+    if os.environ.get("PDK_ROOT"):
+        return pathlib.Path(os.environ["PDK_ROOT"]) / KIT
+    if header is not None:
+        match = re.search(rf"^\.include\s+(\S+?/{KIT})/", pathlib.Path(header).read_text(), re.MULTILINE)
+        if match:
+            return pathlib.Path(match.group(1))
+    raise SimError("PDK_ROOT is not set and no signoff header names the kit")
 
 
 def signoff_context():
@@ -70,7 +81,8 @@ def development_context(corner, workdir):
     process, vdd, temp, res, cap, res_param, cap_param = CORNERS[corner]
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    continuous = COMBINED / "continuous"
+    combined = kit_root() / COMBINED
+    continuous = combined / "continuous"
     header = [f"* {corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
               ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1",
               f".include {continuous}/parameters_fet_{process}.spice",
@@ -78,10 +90,10 @@ def development_context(corner, workdir):
               f".include {continuous}/parameters_cap_{cap_param}.spice"]
     for part in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
         header.append(f".include {continuous}/models_{part}.spice")
-    header += [f".include {COMBINED}/corners/{process}.spice",
-               f".include {COMBINED}/corners/{process}/specialized_cells.spice",
-               f".include {COMBINED}/rescap/res_{res}__cap_{cap}.spice",
-               f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice",
+    header += [f".include {combined}/corners/{process}.spice",
+               f".include {combined}/corners/{process}/specialized_cells.spice",
+               f".include {combined}/rescap/res_{res}__cap_{cap}.spice",
+               f".include {combined}/rescap/res_{res}__cap_{cap}__lin.spice",
                ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
     (workdir / "header.spice").write_text("\n".join(header) + "\n")
     cells = []

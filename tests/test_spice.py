@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import pytest
 
@@ -41,3 +42,20 @@ def test_run_measures_an_rc_step(tmp_path):
 def test_run_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(spice.SimError):
         spice.run(RC_DECK.replace("c1 out 0 1p", "x1 out 0 missing_subcircuit"), tmp_path, "broken")
+
+
+def test_kit_root_from_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n.include /kits/here/sky130A/libs.tech/combined/corners/tt.spice\n")
+    assert spice.kit_root(header) == pathlib.Path("/kits/here/sky130A")
+
+
+def test_kit_root_missing(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models.spice\n")
+    with pytest.raises(spice.SimError):
+        spice.kit_root(header)
+    with pytest.raises(spice.SimError):
+        spice.kit_root()
