@@ -314,7 +314,9 @@ def evaluate(results):
         if r["signed"] < 0 or not r["lead"]:
             faults.append(f"{name}: code {r['signed']} for {r['dt'] * 1e12:.0f} ps, REF first")
 
-    coded = [r for r in results if not r["f_ckv"] and r["name"] not in ("saturated_ref", "saturated_fb")]
+    # the measurement after the recovery slot is held to the staircase that the others give
+    coded = [r for r in results if not r["f_ckv"]
+             and r["name"] not in ("saturated_ref", "saturated_fb", "after_recovery")]
     near = [(r["dt"], r["signed"]) for r in coded if abs(r["dt"]) < 0.5e-9]
     backwards = monotonic(near)
     if backwards:
@@ -338,6 +340,12 @@ def evaluate(results):
         fit = sides[side]
         if abs(fit["t1"] / fit["d0"] - 1) > T1_TOLERANCE:
             faults.append(f"{side}: t1 {fit['t1'] * 1e12:.1f} ps is not within 15% of d0 {fit['d0'] * 1e12:.1f} ps")
+        if side == "up":
+            r = by_name["after_recovery"][0]
+            expected = sum(1 for t in fit["thresholds"] if t <= r["dt"])
+            if r["signed"] != expected:
+                faults.append(f"after_recovery: code {r['signed']} for {r['dt'] * 1e12:.0f} ps where the staircase "
+                              f"gives {expected}")
         fit["zero_sign_errors"] = sum(1 for r in own if r["code"] == 0 and abs(r["dt"]) > SIGN_CHECK
                                       and r["lead"] != (sign > 0))
     return sides, faults

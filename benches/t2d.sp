@@ -21,13 +21,15 @@ vcal cal_src 0 pwl(0 0 11.5n 0 11.55n {vdd} 21.5n {vdd} 21.55n 0)
 vrst rst_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
 
 * kit buffers give every input a real edge and source impedance
+* as in the top level, the PFD takes its own copy of the reference, so REF and FB see equal loads there
 xdref ref_src VSS VSS VDD VDD ckref sky130_fd_sc_hd__buf_2
+xdrefd ref_src VSS VSS VDD VDD ckref_d sky130_fd_sc_hd__buf_2
 xdfb fb_src VSS VSS VDD VDD fb sky130_fd_sc_hd__buf_2
 xdckv ckv_src VSS VSS VDD VDD ckv sky130_fd_sc_hd__buf_2
 xdcal cal_src VSS VSS VDD VDD cal sky130_fd_sc_hd__buf_2
 xdrst rst_src VSS VSS VDD VDD rst_n sky130_fd_sc_hd__buf_2
 
-xpfd ckref fb VSS up dn VDD VSS rodac_pfd
+xpfd ckref_d fb VSS up dn VDD VSS rodac_pfd
 xt2d up dn ckv cal ckref rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
 + t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 sign VDD VSS rodac_t2d
 
@@ -87,9 +89,9 @@ while slot le slots
   let at_ref = 0
   let at_fb = 0
   let at_read = 0
-  meas tran at_ref when v(ckref)=$&half rise=$&slot
+  meas tran at_ref when v(ckref_d)=$&half rise=$&slot
   meas tran at_fb when v(fb)=$&half rise=$&slot
-  meas tran at_read when v(ckref)=$&half rise=$&next
+  meas tran at_read when v(ckref_d)=$&half rise=$&next
   let at_next = 0
   meas tran at_next when v(fb)=$&half rise=$&next
   if at_next gt 0

@@ -9,7 +9,7 @@ xdn FB VDD reset_b VSS VSS VDD VDD DN sky130_fd_sc_hd__dfrtp_2
 * t2d instead of falling into a dead zone. dlygate4sd3_1 is avoided because its 0.42/0.5 um hvt device
 * has no valid model bin at ss
 xboth UP DN VSS VSS VDD VDD both_b sky130_fd_sc_hd__nand2_1
-xdelay both_b VSS VSS VDD VDD delay sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay both_b VSS VSS VDD VDD delay sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * the reset is taken from the delayed and the undelayed product, so it ends as soon as both outputs have
 * fallen instead of one delay cell later. an edge that comes soon after the later edge is then kept.

@@ -103,7 +103,7 @@ xmsa1p start4 start3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xmsa1n start4 start3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsa2p n0 start4 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; as the freeze driver
 xmsa2n n0 start4 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmtrim VSS start4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; sets t1 equal to d0
+xmtrim VSS start4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78  ; sets t1 equal to d0
 
 * delay chain
 * stages 1 to 8 carry no load of their own. from stage 9 on, each load grows so that the stage delay
@@ -143,6 +143,14 @@ xmfooter vssv en VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xmheader vddv en_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 xend n31 VSS VSS VDD VDD chain_end sky130_fd_sc_hd__inv_1
 
+* reset monitor
+* every measurement discharges this node once stage 2 has passed. its reset device is weaker for its load
+* than that of any stage, so it is the last node to come back and shows that the whole chain is reset
+xmmond monitor n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmmonr monitor en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; 95 fF/um against 60 at most in the chain
+xmmonc VSS monitor VSS VSS sky130_fd_pr__nfet_01v8 w=4.7 l=1 ad=1.363 as=1.363 pd=10.98 ps=10.98  ; 40 fF
+xsettling monitor VSS VSS VDD VDD settling sky130_fd_sc_hd__inv_1
+
 * stage snapshots
 xf1 n1 x1 freeze freeze_b VDD VSS rodac_t2d_snapshot
 xf2 n2 x2 freeze freeze_b VDD VSS rodac_t2d_snapshot
@@ -179,11 +187,12 @@ xfs won_dn xs freeze freeze_b VDD VSS rodac_t2d_snapshot
 
 * stop
 * done is set by the second edge, or by the chain end when no second edge comes. it is cleared once the
-* capture is over and both ends of the chain have been seen back at their idle levels
+* chain reset has been asserted after the capture and the chain input, the chain end and the reset monitor
+* are seen back at their idle levels
 xstop both chain_end VSS VSS VDD VDD stop sky130_fd_sc_hd__or2_1
 xset stop done VSS VSS VDD VDD done_b sky130_fd_sc_hd__nor2_1
 xclear rearm done_b VSS VSS VDD VDD done sky130_fd_sc_hd__nor2_1
-xrearm n0 cap_late_n chain_end VSS VSS VDD VDD rearm sky130_fd_sc_hd__nor3_1
+xrearm n0 en settling chain_end VSS VSS VDD VDD rearm sky130_fd_sc_hd__nor4_1
 
 * freeze phases
 * the always-on pass gate stands in for an inverter delay, so both phases switch together
@@ -199,13 +208,21 @@ xmfb2n freeze_b fb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd
 xmskew VSS fb VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  ; holds freeze_b back so both snapshot sides close together
 
 * capture
-* the write pulse opens with the freeze phases and closes one delay cell later
-xlate done_d VSS VSS VDD VDD cap_late sky130_fd_sc_hd__clkdlybuf4s25_1
+* the write pulse opens with the freeze phases and closes eight and2 delays later. every gate of the
+* delay is also cleared by done, so the window is ready again as soon as done falls, however soon the
+* next stop comes
+xdonel done_d VSS VSS VDD VDD done_l sky130_fd_sc_hd__buf_2
+xlate1 done_d done_l VSS VSS VDD VDD late1 sky130_fd_sc_hd__and2_1
+xlate2 late1 done_l VSS VSS VDD VDD late2 sky130_fd_sc_hd__and2_1
+xlate3 late2 done_l VSS VSS VDD VDD late3 sky130_fd_sc_hd__and2_1
+xlate4 late3 done_l VSS VSS VDD VDD late4 sky130_fd_sc_hd__and2_1
+xlate5 late4 done_l VSS VSS VDD VDD late5 sky130_fd_sc_hd__and2_1
+xlate6 late5 done_l VSS VSS VDD VDD late6 sky130_fd_sc_hd__and2_1
+xlate7 late6 done_l VSS VSS VDD VDD late7 sky130_fd_sc_hd__and2_1
+xlate8 late7 done_l VSS VSS VDD VDD cap_late sky130_fd_sc_hd__and2_1
 xwindow cap_late done_d VSS VSS VDD VDD cap_win sky130_fd_sc_hd__and2b_1
 xcapp cap_win VSS VSS VDD VDD cap_p sky130_fd_sc_hd__buf_8
 xcappb cap_win VSS VSS VDD VDD cap_pb sky130_fd_sc_hd__clkinv_4
-xlater cap_late VSS VSS VDD VDD cap_later sky130_fd_sc_hd__buf_1
-xlaten cap_later VSS VSS VDD VDD cap_late_n sky130_fd_sc_hd__inv_1
 
 * chain reset
 * starts when the write pulse has fallen, so the chain is reset only after the capture, and ends as soon
@@ -288,14 +305,15 @@ cw_stop stop VSS 1f
 cw_done done VSS 1f
 cw_done_b done_b VSS 1f
 cw_done_d done_d VSS 2f
+cw_done_l done_l VSS 4f
 cw_rearm rearm VSS 1f
+cw_monitor monitor VSS 1f
+cw_settling settling VSS 1f
 cw_chain_end chain_end VSS 4f
 cw_freeze freeze VSS 16f
 cw_freeze_b freeze_b VSS 16f
 cw_cap_win cap_win VSS 2f
 cw_cap_late cap_late VSS 2f
-cw_cap_later cap_later VSS 1f
-cw_cap_late_n cap_late_n VSS 3f
 cw_cap_p cap_p VSS 16f
 cw_cap_pb cap_pb VSS 16f
 cw_hold hold VSS 1f

@@ -49,7 +49,7 @@ def results_for(up, dn, offset_up=0.4e-9, offset_dn=0.45e-9):
             entry("saturated_fb", -9e-9, -31, crossings_of(dn, offset_dn))]
     for dt in t2d.NEAR + list(t2d.FAR):
         rows.append(entry("near" if abs(dt) < 0.5e-9 else "far", dt, code(up, dt) if dt > 0 else -code(dn, -dt)))
-    rows += [entry("recovery", 8.6e-9, 31), entry("after_recovery", 0.12e-9, code(up, 0.12e-9))]
+    rows += [entry("recovery", 8.6e-9, 31), entry("after_recovery", 0.11e-9, code(up, 0.11e-9))]
     return rows
 
 
@@ -222,3 +222,13 @@ def test_measurements_known_answer():
     assert first["capture"] == pytest.approx(1.2e-9)
     assert first["overlap"] == pytest.approx(0.6e-9)
     assert math.isclose(second["reset_after_capture"], 0.1e-9, rel_tol=1e-6)
+
+
+def test_wrong_code_after_recovery_fails():
+    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
+    rows = results_for(up, dn)
+    assert t2d.evaluate(rows)[1] == []
+    rows[-1]["code"] += 2
+    rows[-1]["signed"] += 2
+    _, faults = t2d.evaluate(rows)
+    assert any(fault.startswith("after_recovery") for fault in faults)

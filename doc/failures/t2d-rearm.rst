@@ -19,7 +19,10 @@ Fix
 
 The write window is eight ``and2_1`` gates long, and each gate is also cleared by ``done``, so the window
 is ready again as soon as ``done`` falls. The chain reset is held from the end of the write pulse until
-``done`` falls, and ``done`` is cleared only while that reset is asserted, the chain input ``n0`` is low
-and the chain end is back at its idle level. No timer stands between the reset and the next measurement.
+``done`` falls, and ``done`` is cleared only while that reset is asserted and the chain input ``n0``, the
+chain end and a reset monitor are back at their idle levels. The monitor is a 40 fF node that stage 2
+discharges in every measurement and that a 0.42 um device resets, so it comes back later than any stage
+(95 fF/um of reset width against at most 60 in the chain). No timer stands between the reset and the
+next measurement.
 
 Run: the T2D bench at tt (schematic), run folder ``build/dev/t2d/tt``.
