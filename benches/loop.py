@@ -240,12 +240,14 @@ def loop_bench(ctx):
         raise spice.SimError("; ".join(PROBLEMS))
 
 
-# ten-cycle check: the logic starts from the presets, takes the count and releases the divider near
-# edge 18; the reference then steps late at CHECK_LATE and early at CHECK_EARLY
-CHECK_EDGES = 33
-CHECK_LATE = 22
-CHECK_EARLY = 27
-CHECK_STEPS = (0.6e-9, -1.2e-9)
+# ten-cycle check: the logic starts from the presets, takes the count while CAL is high near edge 14
+# and releases the divider near edge 36, once the gains are divided out; the divider's first FB edge
+# lands about a CKV period late. The reference then steps late at CHECK_LATE, by more than that
+# residue so the error changes sign, and early at CHECK_EARLY
+CHECK_EDGES = 53
+CHECK_LATE = 42
+CHECK_EARLY = 47
+CHECK_STEPS = (1.2e-9, -2.4e-9)
 CHECK_PERIOD_FLOOR = 0.05e-12
 
 

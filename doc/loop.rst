@@ -108,18 +108,21 @@ on transistors. It is included after the kit, the cell netlist, ``rodac_dco.sp``
      - 6, the lock band, the code that the settling run ended on
      - preset start written to the registers
    * - edges
-     - 33
+     - 53
      - reference edges in the run
    * - ka, step_late
-     - 22, 0.6 ns
+     - 42, 1.2 ns
      - first REF edge delayed, and by how much
    * - kb, step_early
-     - 27, −1.2 ns
+     - 47, −2.4 ns
      - first REF edge of the early step, and its change
 
 The logic is reset for 1.5 cycles, the six registers are written on edges 3 to 8, and the bus then
-reads COUNT. The logic settles the DCO for four cycles at the preset code, holds CAL while it takes
-the count, then releases the divider near edge 18, which aligns the phase. The script then checks:
+reads COUNT. The logic settles the DCO for four cycles at the preset code, holds CAL for four cycles
+from about edge 13 while it takes the count, divides the gains, and releases the divider near edge
+36. At tt the first FB edge then lags REF by about 1.1 ns, which the proportional path takes out at
+some 80 ps a cycle, so the late step is larger than that residue and the error changes sign at each
+step. The run lasts ten cycles past the first step. The script then checks:
 
 - check_count_ok: the COUNT register, in whole T2D delays, maps to a bin within one bin of the
   number of the T2D bench's thresholds below the CKV period measured while CAL is high.
@@ -128,7 +131,7 @@ the count, then releases the divider near edge 18, which aligns the phase. The s
   latency. The period must move against the error (a longer period when FB is early), by at least
   0.05 ps, after both steps, and the two errors must have opposite signs.
 
-The analog power is the mean supply current over the last eleven cycles times VDD, with CKOUT and
+The analog power is the mean supply current from the cycle before the first step to the end, times VDD, with CKOUT and
 CKADC loaded by 200 fF. The logic holds CKADC gated until LOCK, so check_ckadc_edges shows whether
 the divide-by-L output ran in that window. power_mw adds the logic's power from its synthesized
 netlist (``flow/logic_power.py``).
