@@ -220,3 +220,36 @@ The median step is 46.7 ps and a tenth of the steps are under 9.4 ps; the smalle
 input. The cost is the size of the circuit at every time point (the T2D and about a hundred kit
 buffers at the logic boundary) more than the number of steps. Neither the step ceiling nor the
 solver was changed, because no run has yet shown either change harmless to the lock figures.
+
+CPU of the loop bench
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - lock point (DCO tuning)
+     - about 3 minutes of wall time
+     - about 3 minutes of wall time
+     - not recorded
+   * - T2D transfer
+     - about 7 minutes of wall time
+     - stopped (first threshold not positive)
+     - not recorded
+   * - settling run
+     - 2,306 s
+     - not run
+     - stopped unfinished
+   * - model comparison
+     - under 2 s
+     - not run
+     - not run
+   * - ten-cycle check, 33 edges
+     - 1,006 s
+     - not run
+     - not run
+
+The loop bench's aim is 24 CPU-minutes a corner; the settling run alone takes 38 minutes at tt.
