@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the
-plan. Each finding below came with a failing case. The fix is folded into the design, and the last
-column names the test or run that covers it. "Planned" means that the part is not built yet; its
-row stands in ``signoff/pending``.
+The plan was reviewed in four rounds by reviewers who had no part in it. Each finding came with a
+failing case, and the fix is folded into the design. The last column names the test or run that
+covers the finding. A row whose figure is not met yet stands in ``signoff/pending`` with its
+reason, and the column says so.
 
-Findings of the first review
-----------------------------
+First review of the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -19,76 +19,73 @@ Findings of the first review
      - Fix
      - Covered by
    * - R1
-     - With G·Kp = 0.12 the open loop carries z⁻³ (sample at k+1, DAC at k+2), so the closed loop
-       is 3 dB down at 3.9 MHz, 56% above fref/40.
+     - With G·Kp = 0.12 the open loop carries the logic's latency, so the closed loop peaks and is
+       3 dB down at 3.9 MHz, 56% above fref/40.
      - critical
-     - Nominal G·Kp = 0.085 (2.48 MHz, 2.1 dB peaking, 56° margin), default gains at half that,
-       bandwidth taken from the discrete loop with its latency and the DCO pole.
-     - ``tests/test_model.py`` (discrete closed loop against a hand evaluation, both gains).
-       The bandwidth_ratio row is planned: it needs the detector gain in lock (second review, case 1).
+     - Bandwidth taken from the discrete closed loop with its latency and the DCO pole; nominal
+       gain lowered (now G·Kp = 0.076 with four samples, see T1).
+     - ``tests/test_model.py`` (discrete loop against a hand-computed case); bandwidth_ratio in
+       the blocks bench at every corner.
    * - R2
-     - A band search at mid code leaves a 513 MHz target outside the chosen band at M = 5; the
-       divider's restart latency biases each trial by up to 3.5%.
+     - A band search at mid code leaves the target outside the chosen band; the divider's restart
+       latency biases each trial.
      - critical
-     - Trials at code 118, confirm at 40 and 983, neighbour retry; the divider holds a preloaded
-       state in restart so that the first FB edge falls within one CKV period of the next REF edge.
-     - Preloaded restart: ``benches/dividers.py`` (restart error per M at every corner).
-       Band search and its logic bench: planned.
+     - Trials at code 118, fine trials, confirm at 40 and 983, neighbour retry; divider preloaded
+       so the first FB edge falls within one CKV period of its REF edge.
+     - Logic bench group ``band_step`` (every M, eight target positions across each band step, tt,
+       ss and ff, restart error both ways); ``divm_restart_in_period`` in the blocks bench.
    * - R3
-     - A β-multiplier on one resistor type makes the DAC current 1.9× at 125 °C and 0.55× at
-       −40 °C, so the range fails at the crossings.
+     - The DCO's corner factors run the wrong way over temperature, and the range has no margin.
      - critical
-     - Composite bias resistor (xhigh poly with a positive-TC diffusion resistor), ring swing from
-       the same resistor type, 10:1 DAC span, range sized 10% beyond 400 and 800 MHz.
-     - blocks bench: dco_fmin, dco_fmax and band_overlap at every corner; crossings run once,
-       recorded in ``doc/blocks.rst``.
+     - Bias current flat over temperature, swing from the same resistor type, range sized 10%
+       beyond 400 and 800 MHz.
+     - dco_fmin, dco_fmax, band_overlap in the blocks bench at every corner; crossing runs in
+       ``doc/crossings.rst``.
    * - R4
-     - A current-fed single-ended ring has α from 0.87 to 0.53 over corners, so a one-point gain
-       estimate is off by up to 36%.
+     - A current-fed single-ended ring breaks the one-point gain estimate.
      - critical
      - Fixed-swing differential ring with replica-biased loads, α table over M.
-     - blocks bench: α and intercept per band at every corner (``dco_alpha_*``, ``dco_intercept_*``).
+     - Blocks bench: α and intercept per band at every corner (``dco_alpha_*``).
    * - R5
-     - The count lands in the growing stages, where a bin is 14% wide; averaging cannot help.
+     - Count quantization is ±6.5%, not ±6%, because one DCO period lands in the growing stages.
      - major
      - LUT at geometric bin centres, ±7% in the bandwidth budget.
-     - ``tests/test_rtl.py`` (LUT against the formula); count against the T2D curve at each corner:
-       planned with the model's bandwidth row.
+     - ``tests/test_rtl.py`` (LUT against the formula); the model's count per M in the blocks
+       bench (``count_q_m*``).
    * - R6
-     - Loss of lock set in T2D LSBs trips on a 1 ns step at ff; CAL samples reach the filter.
+     - Loss of lock set in T2D LSBs trips on the bench's phase step at ff.
      - major
-     - Loss of lock at M·count/8, filter held two cycles after CAL, a 0.6 ns bench step.
-     - ``tests/test_rtl.py`` (both loss-of-lock rules, the hold after CAL); loop bench
-       lock_detected with the 0.6 ns step.
+     - Loss of lock at M·count/8, CAL samples dropped by tag.
+     - Logic bench group ``phase_step`` (±d0, ±0.6 ns and +1 ns at tt, ss and ff);
+       lock_detect in the loop bench.
    * - R7
      - Acquisition has no time-out, so a target just outside the range hangs with LOCK low.
      - major
-     - 1,000-cycle time-out and the rail rule in acquisition, then cal_fail.
-     - Planned with the band search and the logic bench.
+     - 1,000-cycle time-out and the 16-cycle rail rule, neighbour band once, then cal_fail.
+     - Logic bench groups ``cal_fail``, ``range_edge``, ``acquire_timeout`` and ``rail_rule``.
    * - R8
-     - The full transistor loop is two to three times its CPU estimate.
+     - The full transistor loop takes two to three times its CPU estimate.
      - major
-     - The CPU time of the full run at tt is measured; over 30 minutes the CI loop bench is the
-       two-run form, and the full run is ``make loop-full``.
-     - ``doc/loop.rst`` (recorded CPU time); loop bench (two-run form).
+     - Two-run form in CI; ``make loop-full`` recorded.
+     - ``doc/loop.rst`` (recorded CPU).
    * - R9
      - CI time leaves out fault reruns and repeated block runs.
      - major
-     - Each bench measures only what its rows need; faults aim at short benches.
-     - The CI time in each closing note.
+     - Benches measure only what their rows need; faults aim at short benches.
+     - CPU of each bench in ``doc/loop.rst``; CI time in each closing record.
    * - R10
      - CKADC gets runt pulses on enable and on an L change.
      - minor
-     - Kit clock gate, l_sel changed only with the gate closed, no relock on an L write.
-     - ``benches/dividers.py`` (shortest CKADC pulse over an L-change sequence).
+     - Kit clock gate, l_sel changed with the gate closed, no relock on an L write.
+     - ``benches/dividers.py``: shortest CKADC pulse over an L sequence at every corner.
    * - R11
-     - The logic power was budgeted low.
+     - The logic's power was budgeted low.
      - minor
-     - Budget corrected; the logic's power comes from its synthesized netlist.
-     - power row: planned (the logic's share is not in the figure yet).
+     - Budget corrected; logic power from its synthesized netlist.
+     - power row in the loop bench (``power_logic_mw``).
 
-Findings of the second review
------------------------------
+Second reading of the plan
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -100,31 +97,151 @@ Findings of the second review
      - Fix
      - Covered by
    * - S1
-     - In lock the T2D reads only ±0, so the detector gain is d0/(σ√(2π)), about 3 at the slow
-       corner and 1 at the fast one; a bandwidth row computed with unit gain passes while the real
-       bandwidth varies severalfold.
+     - In lock the T2D is a bang-bang detector, so normalization does not set the bandwidth.
      - critical
-     - To be chosen with the jitter model (dither across d0 is one way). The bandwidth row must
-       come from the simulated staircase with jitter present.
-     - Planned: bandwidth_ratio stays pending until then.
+     - Four-step subtractive dither of the reference edge in steps of d0/4; bandwidth from the
+       simulated staircase with dither and jitter.
+     - ``tests/test_model.py`` (dithered staircase gain); dither steps in the blocks bench
+       (``dither_step_error_pct``); bandwidth_ratio at every corner.
    * - S2
-     - Acquisition overshoot at the lowest gain hits the fine-code rail in both bands and sets
-       cal_fail on a good part (targets at codes 118 and 905).
+     - Acquisition overshoot hits the fine-code rail in both bands and sets cal_fail.
      - major
-     - Two more binary-search trials on the fine code, acquisition from the middle of what remains.
-     - Planned with the band search; logic bench cases at codes 118 and 905 at the lowest gain.
+     - Two fine-code trials after the band is chosen, acquisition from the middle of what is left.
+     - Logic bench group ``lowest_gain`` (codes 118 and 905 at ss, M = 8).
    * - S3
-     - Changing L with the gate open can cut a CKADC pulse; adc_en crosses into the divided clock
-       with no synchronizer.
+     - Changing L can put a runt pulse on CKADC.
      - major
-     - adc_en retimed by two flip-flops on the falling edge of the mux output inside the divider,
-       l_sel changed 16 reference cycles after adc_en falls, then the gate reopens.
-     - ``benches/dividers.py``: divl_min_pulse_ns over an L 1 → 8 → 2 sequence at every corner;
-       ``tests/test_rtl.py`` (L-only change sequence).
+     - adc_en retimed by two flip-flops on the falling edge of the mux output.
+     - ``benches/dividers.py`` (divl_min_pulse_ns over an L sequence); logic bench ``write_l``.
    * - S4
-     - A cycle slip at a band trial's sampling instant gives a single sign the wrong way and ends
-       in cal_fail.
+     - A cycle slip at a trial's sampling instant turns its sign.
      - major
-     - Each trial decided by the majority of the signs over its last nine cycles; the PFD's reset
-       window in the logic bench's model.
-     - Planned with the band search and the logic bench.
+     - Majority of the signs of the last nine samples.
+     - Logic bench group ``trial_slip``; planted fault ``tests/faults/logic_vote_last_sample.patch``.
+
+The first closed loop as built
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The band search is a stub and acquisition can hang.
+     - critical
+     - Search, time-out and rail rule of the sequence.
+     - Logic bench groups ``cal_fail``, ``acquire_timeout``, ``rail_rule``; lock_time.
+   * - D2
+     - The sample-to-DAC path takes 38.5 ns at the slow Liberty corner.
+     - critical
+     - Four samples of latency, Booth products in the first stage.
+     - ``flow/timing_estimate.py`` (sample-to-DAC slack); setup_slack in the flow, pending.
+   * - D3
+     - ``make loop`` fails at tt where CI recorded lock; the two paths simulate different netlists.
+     - critical
+     - ``make loop`` runs signoff's bench; divider and DCO internals traced; named failures.
+     - lock_tt from both commands; ``tests/test_closedloop.py`` (behavioural DCO and divider
+       across a code change at every phase).
+   * - D4
+     - The lock rows do not measure lock.
+     - major
+     - Settling run until 32 settled cycles after the step, LOCK before the step, window
+       M·count/80.
+     - lock_tt, lock_corners and lock_detect in the loop bench.
+   * - D5
+     - The ten-cycle transistor check cannot fail and does not start in lock.
+     - critical
+     - Every analog block on transistors with the logic acting, reference stepped each way.
+     - lock_check_count and lock_check_correction; ``tests/test_closedloop.py``.
+   * - D6
+     - The settling run is only partly fitted to its corner.
+     - major
+     - Pole from a fine-code step and restart timing from the divider bench in the same run.
+     - Loop bench (``loop_pole_mhz`` and restart figures printed with their source).
+   * - D7
+     - The T2D has no zero bin and its first threshold is an offset.
+     - critical
+     - Start path retrimmed so each side reads 0 below t1, t1 within 15% of d0.
+     - T2D bench (``benches/t2d.py``), ``tests/test_t2d.py``; row t2d_d0 in
+       ``signoff/rodac_t2d.toml``.
+   * - D8
+     - At the slow corner the PFD and T2D cannot measure every cycle.
+     - major
+     - Shorter chain, capture before reset, re-arm on the chain's reset, bounded PFD reset.
+     - T2D bench case of a 9 ns interval followed by a 1 ns one, at every corner.
+   * - D9
+     - The T2D bench checks too little.
+     - major
+     - Slots of the interval plus 4 ns; failures on a missed code, an empty fit interval or a
+       non-monotonic code.
+     - ``tests/test_t2d.py`` (fit with known answers, both signs, garbled input).
+   * - D10
+     - Flicker in the ring's current mirror sinks the jitter row.
+     - critical
+     - Long, degenerated mirror and tails.
+     - ``benches/ring_noise.py`` (impulse sensitivity and ``.noise``); jitter row.
+   * - D11
+     - The divide-by-M restart synchronizer can load a second token.
+     - major
+     - Two static kit flip-flops on the divider clock.
+     - ``benches/dividers.py`` aperture sweep (``divm_aperture_failures``).
+   * - D12
+     - The CAL mask flip-flop has no reset.
+     - minor
+     - Reset from RST_N.
+     - T2D bench; Icarus reset test.
+   * - D13
+     - The DCO gain table does not follow the DCO.
+     - minor
+     - α and X_b from the DCO bench over corners and bands.
+     - Blocks bench (α per band, DAC ratios); model rows.
+   * - D14
+     - Netlists written by scripts, no wire loads in the top level, machine paths.
+     - minor
+     - Hand-written netlists with wire loads, run folders under ``build/``.
+     - Every netlist in ``circuits/`` is a source file.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The bandwidth budget's factor of 1.2 does not hold with four samples of latency.
+     - major
+     - Nominal G·Kp = 0.076, gain error budget ±17%.
+     - ``tests/test_model.py`` (2.43 MHz nominal, +19% and −22% at ±17%).
+   * - T2
+     - A dither step that tracks t1 sets the gain to d0/t1.
+     - major
+     - Dither steps of d0/4 from a replica of the linear stage. Note that the model shows the
+       FB-first first threshold still moving the gain in lock (``doc/failures/model-dither-first-threshold.rst``).
+     - Dither bench at every corner; bandwidth_ratio.
+   * - T3
+     - The ring's phase-noise target does not give its line of the jitter budget.
+     - major
+     - Free-running targets of −98 dBc/Hz at tt and −95 dBc/Hz at ss.
+     - ``ring_l1m_dbc`` in the blocks bench; jitter row.
+   * - T4
+     - The hold after CAL is one cycle short once the datapath is pipelined.
+     - minor
+     - CAL tag carried down the pipeline; tagged samples dropped.
+     - ``tests/test_rtl.py``. The logic bench has no case that fails without the tag, because
+       normalization lasts past the CAL samples.
+   * - T5
+     - The CPU budget did not add up.
+     - minor
+     - 14 + 24 + 2 minutes a corner, 145 in all.
+     - CPU of each bench in ``doc/loop.rst``.
