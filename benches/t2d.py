@@ -23,7 +23,10 @@ RATIO = fixed.RATIO
 PERIOD = 10e-9
 LEAD = 1e-9
 EDGE = 50e-12
-PULSE = 1e-9
+# the reference stays high for 3 ns, so the CAL mask, which takes CAL on its falling edge, never changes
+# while a short measurement is running. FB pulses are short, so an FB edge can follow 1.5 ns after another
+REF_PULSE = 3e-9
+FB_PULSE = 1e-9
 MARGIN = 4e-9
 HOLD = 0.3e-9
 
@@ -72,10 +75,10 @@ def sequence():
 
 # stimulus
 
-def _pulses(times):
+def _pulses(times, width):
     points = [(0.0, 0)]
     for t in sorted(times):
-        points += [(t, 0), (t + EDGE, 1), (t + PULSE, 1), (t + PULSE + EDGE, 0)]
+        points += [(t, 0), (t + EDGE, 1), (t + width, 1), (t + width + EDGE, 0)]
     return points
 
 
@@ -116,7 +119,7 @@ def stimulus(slots):
     levels = [(0.0, 0)]
     for rise, fall in cal:
         levels += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
-    return {"vref": _pwl(_pulses(ref)), "vfb": _pwl(_pulses(fb)), "vckv": _pwl(_clock(ckv)),
+    return {"vref": _pwl(_pulses(ref, REF_PULSE)), "vfb": _pwl(_pulses(fb, FB_PULSE)), "vckv": _pwl(_clock(ckv)),
             "vcal": _pwl(levels)}, stop
 
 
