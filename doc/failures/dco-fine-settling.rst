@@ -15,8 +15,10 @@ to charge by about 0.6 V when the cell turned on. A thermometer cell carries onl
 Fix
 ---
 The fine cells dump into a node held near the current node's level by a diode-connected NMOS that one
-I_B keeps biased. The same step then gave 17 MHz (fixed-amplitude fit). This is still under 30 MHz and
-is not fixed.
+I_B keeps biased. After the later changes to the ring's sinks, the DCO bench at tt gives 34.5 MHz at
+600 MHz (band 5, code 316) and 22.2 MHz at 400 MHz (band 2, code 736). The settling has a fast part
+and a slower tail of a few percent, and the fit takes the amplitude free. The 400 MHz point is still
+under 30 MHz and is not fixed.
 
 Run
 ---

@@ -17,28 +17,30 @@ the DAC's own noise (see the note on the DAC switch headroom).
 
 Fix
 ---
-Each tail is four unit sinks, each latch tail two and the diode two, every unit an NMOS of W/L = 8
-(8 um by 1 um in the tails, 12 um by 1.5 um in the diode) over a high-resistance poly
-resistor of 8 um, about 0.3 V of degeneration at 600 MHz. The DAC sources and the multiplier's PMOS are
-16 um by 8 um. VPB, VNB and VPF pass 500 kohm and 1 pF filters (corner about 320 kHz), which settle
+Each tail is four unit sinks, each latch tail two and the diode two, every unit a long NMOS over a
+high-resistance poly resistor of its own (now 12 um by 1 um in the tails and 18 um by 1.5 um in the
+diode, over 4 um of poly). The DAC sources and the multiplier's PMOS are 16 um by 8 um. VPB, VNB and VPF pass 500 kohm and 1 pF filters (corner about 320 kHz), which settle
 in about 3 us.
 
 Result
 ------
 ``benches/ring_noise.py`` estimates the current-path phase noise from ``.noise`` at the ring's
-operating point. At tt and 600 MHz (band 5, code 833) the DCO bench gives -91.8 dBc/Hz at 1 MHz:
+operating point. With the final sinks (see the note on the degeneration headroom), the DCO bench at tt
+and 600 MHz (band 5, code 316) gives -89.7 dBc/Hz at 1 MHz:
 
 =====================  ==========  =========
 source                 c3          c2
 =====================  ==========  =========
-DAC and bias           2.41e8      285
-mirror and tails       1.09e8      26
+DAC and bias           4.62e8      381
+mirror and tails       2.00e8      33
 =====================  ==========  =========
 
 The DAC row includes the thermal noise of the diode's own degeneration resistors, which reaches every
-tail through the diode voltage. The target of -98 dBc/Hz at tt is not met. The DAC sources, the bias
-filter corner and the white noise of the degeneration are what remain, and a lower filter corner
-lengthens the bias settling that the start-up sequence waits for.
+tail through the diode voltage. The ring's own devices, from 20 charge kicks and their channel thermal
+noise along the cycle, add a white term of about c2 = 1.0e3 (-90 dBc/Hz at 1 MHz) at tt. The target of
+-98 dBc/Hz at tt is not met. The DAC sources, the bias filter corner, the white noise of the
+degeneration and the ring's small swing are what remain, and a lower filter corner lengthens the bias
+settling that the start-up sequence waits for.
 
 Run
 ---
