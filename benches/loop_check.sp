@@ -1,7 +1,5 @@
 * rodac ten-cycle check: every analog block on transistors, logic in d_cosim
-* include after the kit, the cells, rodac_dco.sp and rodac_top.sp, with these parameters set:
-* m, band, fine (preset start), ka and kb (REF edges that carry the late and the early step),
-* step_late, step_early (s) and edges (REF edges in all)
+* the including deck sets m, band, fine, edges, ka, kb, step_late and step_early
 
 .param tref=10n ref_delay=2n edge_rise=100p
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
