@@ -202,37 +202,48 @@ def parse(text, count):
     return slots, crossings
 
 
-def measurements(slots, figures, crossings):
-    """One entry a slot: signed code, sign, interval at the pins and the timing of capture and reset."""
+def measurements(slots, figures, crossings, lost=None):
+    """One entry a slot: signed code, sign, interval at the pins and the timing of capture and reset.
+
+    A slot that lost an edge or its write raises, or is left out and named in lost when a list is given.
+    """
     results = []
     for index, slot in enumerate(slots, start=1):
-        f = figures[index]
-        where = f"slot {index} ({slot.name}, {slot.dt * 1e12:.0f} ps)"
-
-        # the deck gives every time a zero and every code a -1 before measuring it
-        for key in ("ref", "fb", "read"):
-            if f[key] <= 0:
-                raise BenchError(f"{where}: no {key} edge")
-        for key in ("code", "held"):
-            if not 0 <= f[key] <= STAGES:
-                raise BenchError(f"{where}: no code read")
-        for key in ("up", "dn", "write"):
-            if f[key] <= 0 or f[key] >= f["read"]:
-                raise BenchError(f"{where}: lost {'the ' + key.upper() + ' edge' if key != 'write' else 'the write'}")
-        code = int(round(f["code"]))
-        lead = f["sign"] > 0.5
-        entry = {"name": slot.name, "dt": f["fb"] - f["ref"], "f_ckv": slot.f_ckv, "code": code, "lead": lead,
-                 "signed": code if lead else -code,
-                 "held": int(round(f["held"])) == code and (f["held_sign"] > 0.5) == lead,
-                 "capture": f["write"] - f["stop"], "write_margin": f["read"] - f["write"],
-                 "reset_after_capture": f["reset"] - f["write"], "rearm": f["rearm"] - f["stop"],
-                 "overlap": f["clear"] - max(f["up"], f["dn"])}
-        first = min(f["ref"], f["fb"])
-        stages = crossings.get(index, {})
-        if len(stages) == STAGES and all(stages[n] > first for n in stages):
-            entry["crossings"] = [0.0] + [stages[n] - first for n in range(1, STAGES + 1)]
-        results.append(entry)
+        try:
+            results.append(_measurement(index, slot, figures[index], crossings))
+        except BenchError as error:
+            if lost is None:
+                raise
+            lost.append(str(error))
     return results
+
+
+def _measurement(index, slot, f, crossings):
+    where = f"slot {index} ({slot.name}, {slot.dt * 1e12:.0f} ps)"
+
+    # the deck gives every time a zero and every code a -1 before measuring it
+    for key in ("ref", "fb", "read"):
+        if f[key] <= 0:
+            raise BenchError(f"{where}: no {key} edge")
+    for key in ("code", "held"):
+        if not 0 <= f[key] <= STAGES:
+            raise BenchError(f"{where}: no code read")
+    for key in ("up", "dn", "write"):
+        if f[key] <= 0 or f[key] >= f["read"]:
+            raise BenchError(f"{where}: lost {'the ' + key.upper() + ' edge' if key != 'write' else 'the write'}")
+    code = int(round(f["code"]))
+    lead = f["sign"] > 0.5
+    entry = {"name": slot.name, "dt": f["fb"] - f["ref"], "f_ckv": slot.f_ckv, "code": code, "lead": lead,
+             "signed": code if lead else -code,
+             "held": int(round(f["held"])) == code and (f["held_sign"] > 0.5) == lead,
+             "capture": f["write"] - f["stop"], "write_margin": f["read"] - f["write"],
+             "reset_after_capture": f["reset"] - f["write"], "rearm": f["rearm"] - f["stop"],
+             "overlap": f["clear"] - max(f["up"], f["dn"])}
+    first = min(f["ref"], f["fb"])
+    stages = crossings.get(index, {})
+    if len(stages) == STAGES and all(stages[n] > first for n in stages):
+        entry["crossings"] = [0.0] + [stages[n] - first for n in range(1, STAGES + 1)]
+    return entry
 
 
 # the fit
@@ -308,26 +319,33 @@ def evaluate(results):
     by_name = {}
     for r in results:
         by_name.setdefault(r["name"], []).append(r)
+    for name in ("saturated_ref", "saturated_fb", "recovery", "after_saturated", "after_recovery"):
+        if name not in by_name:
+            faults.append(f"{name}: no measurement")
+            by_name[name] = [None]
     for name in ("saturated_ref", "saturated_fb", "recovery"):
         r = by_name[name][0]
+        if r is None:
+            continue
         if r["code"] != STAGES:
             faults.append(f"{name}: code {r['signed']}, the chain end did not stop the measurement")
     for name in ("after_saturated", "after_recovery"):
         r = by_name[name][0]
-        if r["signed"] < 0 or not r["lead"]:
+        if r is not None and (r["signed"] < 0 or not r["lead"]):
             faults.append(f"{name}: code {r['signed']} for {r['dt'] * 1e12:.0f} ps, REF first")
 
     # the measurement after the recovery slot is held to the staircase that the others give
     coded = [r for r in results if not r["f_ckv"]
              and r["name"] not in ("saturated_ref", "saturated_fb", "after_recovery")]
     near = [(r["dt"], r["signed"]) for r in coded if abs(r["dt"]) < 0.5e-9]
+    by_name.setdefault("near", [])
     backwards = monotonic(near)
     if backwards:
         (dt_a, a), (dt_b, b) = backwards
         faults.append(f"code not monotonic near zero: {a} at {dt_a * 1e12:.1f} ps, {b} at {dt_b * 1e12:.1f} ps")
     sides = {}
     for side, source, sign in (("up", "saturated_ref", 1), ("dn", "saturated_fb", -1)):
-        crossings = by_name[source][0].get("crossings")
+        crossings = by_name[source][0].get("crossings") if by_name[source][0] else None
         if crossings is None:
             faults.append(f"{source}: the chain did not run to its end")
             continue
@@ -343,8 +361,8 @@ def evaluate(results):
         fit = sides[side]
         if abs(fit["t1"] / fit["d0"] - 1) > T1_TOLERANCE:
             faults.append(f"{side}: t1 {fit['t1'] * 1e12:.1f} ps is not within 15% of d0 {fit['d0'] * 1e12:.1f} ps")
-        if side == "up":
-            r = by_name["after_recovery"][0]
+        r = by_name["after_recovery"][0]
+        if side == "up" and r is not None:
             expected = sum(1 for t in fit["thresholds"] if t <= r["dt"])
             if r["signed"] != expected:
                 faults.append(f"after_recovery: code {r['signed']} for {r['dt'] * 1e12:.0f} ps where the staircase "
@@ -375,10 +393,22 @@ def run(ctx):
     started = spice.cpu_seconds()
     text = _simulate(ctx, slots)
     figures, crossings = parse(text, len(slots))
-    results = measurements(slots, figures, crossings)
+    lost = []
+    results = measurements(slots, figures, crossings, lost)
     sides, faults = evaluate(results)
+    faults = lost + faults
     return {"results": results, "sides": sides, "faults": faults, "counts": counts(results),
-            "cpu_s": spice.cpu_seconds() - started}
+            "slopes": chain_slopes(results), "cpu_s": spice.cpu_seconds() - started}
+
+
+def chain_slopes(results):
+    """d0 of each side from the stage crossings alone, which holds whatever the stop offset."""
+    slopes = {}
+    for side, source in (("up", "saturated_ref"), ("dn", "saturated_fb")):
+        crossings = next((r.get("crossings") for r in results if r["name"] == source), None)
+        if crossings:
+            slopes[side] = slope(list(range(1, LINEAR + 1)), crossings[1:LINEAR + 1])
+    return slopes
 
 
 def _simulate(ctx, slots):
@@ -386,22 +416,28 @@ def _simulate(ctx, slots):
     return (pathlib.Path(ctx.workdir) / "t2d.log").read_text(errors="replace")
 
 
-def _checked(outcome):
-    if outcome["faults"]:
-        raise BenchError("; ".join(outcome["faults"]))
-    return outcome
-
-
 def transfer(ctx):
-    """Thresholds each way, in seconds, for the loop and the model."""
-    outcome = _checked(run(ctx))
+    """Thresholds each way, in seconds, for the loop and the model; fails only if a side could not be fitted."""
+    outcome = run(ctx)
+    if set(outcome["sides"]) != {"up", "dn"}:
+        raise BenchError("; ".join(outcome["faults"]))
     return {side: {"thresholds": fit["thresholds"], "d0": fit["d0"], "t1": fit["t1"], "ratio": fit["ratio"]}
             for side, fit in outcome["sides"].items()}
 
 
 def figures(ctx, outcome=None):
-    """Every figure of the bench; raises BenchError on a named failure."""
-    outcome = _checked(outcome or run(ctx))
+    """Every figure of the bench, with the count of its named failures; fails if a side could not be fitted."""
+    outcome = outcome or run(ctx)
+    if set(outcome["sides"]) != {"up", "dn"}:
+        if set(outcome["slopes"]) != {"up", "dn"}:
+            raise BenchError("; ".join(outcome["faults"]))
+        slopes = outcome["slopes"]
+        out = {"t2d_d0_ps": max(slopes.values()) * 1e12, "t2d_d0_up_ps": slopes["up"] * 1e12,
+               "t2d_d0_dn_ps": slopes["dn"] * 1e12, "t2d_faults": len(outcome["faults"]),
+               "t2d_cpu_s": outcome["cpu_s"]}
+        for f, n in outcome["counts"].items():
+            out[f"t2d_cal_n_{f / 1e6:.0f}"] = n
+        return out
     up, dn = outcome["sides"]["up"], outcome["sides"]["dn"]
     results = [r for r in outcome["results"] if not r["f_ckv"]]
     out = {"t2d_d0_ps": worse_d0(outcome["sides"]) * 1e12,
@@ -417,6 +453,7 @@ def figures(ctx, outcome=None):
            "t2d_write_margin_min_ns": min(r["write_margin"] for r in outcome["results"]) * 1e9,
            "t2d_rearm_max_ns": max(r["rearm"] for r in results) * 1e9,
            "pfd_overlap_min_ps": min(r["overlap"] for r in results) * 1e12,
+           "t2d_faults": len(outcome["faults"]),
            "t2d_cpu_s": outcome["cpu_s"],
            "t2d_thresholds_up": up["thresholds"], "t2d_thresholds_dn": dn["thresholds"]}
     for f, n in outcome["counts"].items():
@@ -458,6 +495,10 @@ def main():
         print(f"t2d bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     report({name[4:] if name.startswith("t2d_") else name: value for name, value in values.items()})
+    if outcome["faults"]:
+        for fault in outcome["faults"]:
+            print(f"t2d bench failed: {fault}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -25,4 +25,9 @@ discharges in every measurement and that a 0.42 um device resets, so it comes ba
 (95 fF/um of reset width against at most 60 in the chain). No timer stands between the reset and the
 next measurement.
 
+This does not yet meet the case that showed the fault. The T2D is re-armed 1.45 ns after the PFD has
+cleared at tt, because the PFD clear, the arbiter, the start path and the re-arm gates follow each other,
+so a REF edge 1.4 ns after FB still finds ``done`` set. Its measurement is frozen when ``done`` is set
+again, about 0.3 ns late, and reads 9 for 121 ps where the staircase gives 3. The bench fails on it.
+
 Run: the T2D bench at tt (schematic), run folder ``build/dev/t2d/tt``.
