@@ -1,6 +1,6 @@
 .subckt rodac_ring_sink D G VSS w=12 l=1
 xm D G s VSS sky130_fd_pr__nfet_01v8 w={w} l={l} ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ long and degenerated against flicker
-xr s VSS VSS sky130_fd_pr__res_high_po_0p35 l=4 $ about 0.12 V at 600 MHz, as much as the dac's headroom at ss leaves
+xr s VSS VSS sky130_fd_pr__res_high_po_0p35 l=2.5 $ about 0.08 V at 600 MHz, as much as the pushing at ss, 800 MHz allows
 cw_s s VSS 1f
 .ends
 
