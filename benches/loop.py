@@ -331,7 +331,7 @@ def check_figures(workdir, vdd, thresholds, cpu):
     cal_period = mean_period(ckv, cal_start, cal_stop)
 
     # the count as COUNT reads at the end
-    count_whole = sum(int(data[f"v(REG_RDATA{bit})"][-1] > half) << bit for bit in range(8))
+    count_whole = sum(int(data[f"v(reg_rdata{bit})"][-1] > half) << bit for bit in range(8))
     n_read, n_expected, count_ok = count_verdict(count_whole, cal_period, thresholds)
 
     # each step: the error it makes, and the period before and after the loop's latency
@@ -353,7 +353,7 @@ def check_figures(workdir, vdd, thresholds, cpu):
 
     window = time >= ref[CHECK_LATE - 1]
     supply = -np.trapezoid(data["i(vdd)"][window], time[window]) / (time[-1] - ref[CHECK_LATE - 1])
-    ckadc = measure.edges(time[window], data["v(CKADC)"][window], half)
+    ckadc = measure.edges(time[window], data["v(ckadc)"][window], half)
 
     run = "ten-cycle check: every analog block on transistors, logic in d_cosim from the presets"
     report("check_ckv_mhz", 1e-6 / mean_period(ckv, ref[CHECK_LATE - 4], ref[CHECK_LATE - 1]), run)
@@ -405,7 +405,7 @@ def full_loop_bench(ctx):
     fb = measure.edges(time, data["v(xtop.fb)"], half)
     ref = ref[ref > fb[0] - TREF / 2]
     times, errors = measure.phase_errors(ref, fb)
-    lock = data["v(LOCK)"] > half
+    lock = data["v(lock)"] > half
     lock_trace = [(0.0, int(lock[0]))] + [(float(time[i]), int(lock[i])) for i in np.flatnonzero(np.diff(lock)) + 1]
 
     run = "full closed loop: every analog block on transistors, logic in d_cosim"
