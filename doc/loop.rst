@@ -182,6 +182,35 @@ All 197 FB edges of the behavioural divider reached the cosim output and the FB 
 intervals stayed between 9.91 and 10.05 ns. The model settles 3.5 times slower than the settling
 run, so both model rows fail; this run does not show which of the two is off.
 
+The ten-cycle check at tt ran from the same export, with the header and cell netlist of that run,
+from the settled code 263, outside ``signoff sim`` (the bench stopped at the pin names in its
+first analysis, a fault fixed since), and its waveforms were measured with the bench's own code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - check_ckv_mhz (before the first step) / check_cal_ckv_mhz
+     - 603.4 / 603.1
+   * - COUNT / bin read / bin from the T2D bench at the CAL period
+     - 36 whole delays / 19 / 19
+   * - check_count_ok
+     - 1
+   * - late step: FB − REF change / CKV period change
+     - −1,223 ps / +17.9 ps
+   * - early step: FB − REF change / CKV period change
+     - +2,493 ps / −31.6 ps
+   * - check_correction_ok
+     - 1
+   * - analog power (CKADC gated, 0 edges in the window)
+     - 2.76 mW
+   * - CPU of the check, 53 edges
+     - 1,140 s (of which 113 s of subcircuit expansion)
+
+The logic keeps CKADC gated until LOCK, which the check never reaches, so this power leaves out the
+divide-by-L output and its 200 fF load.
+
 At ss the bench stops in the T2D transfer of the committed T2D (``loop failed: first threshold
 -1.009e-10 is not positive``), after a lock point of band 8, fine code 505.
 
@@ -247,8 +276,12 @@ CPU of the loop bench
      - under 2 s
      - not run
      - not run
-   * - ten-cycle check, 33 edges
+   * - ten-cycle check, 33 edges (ended before the release)
      - 1,006 s
+     - not run
+     - not run
+   * - ten-cycle check, 53 edges
+     - 1,140 s
      - not run
      - not run
 
