@@ -209,7 +209,8 @@ first analysis, a fault fixed since), and its waveforms were measured with the b
      - 1,140 s (of which 113 s of subcircuit expansion)
 
 The logic keeps CKADC gated until LOCK, which the check never reaches, so this power leaves out the
-divide-by-L output and its 200 fF load.
+divide-by-L output and its 200 fF load. ``flow/logic_power.py`` on the same export gave 3.33 mW for
+the logic (5,806 cells, no clock tree), so power_mw would be 6.09 mW with CKADC stopped.
 
 At ss the bench stops in the T2D transfer of the committed T2D (``loop failed: first threshold
 -1.009e-10 is not positive``), after a lock point of band 8, fine code 505.
