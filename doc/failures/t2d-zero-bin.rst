@@ -23,8 +23,11 @@ one arbiter output falls whatever the interval, so the start no longer depends o
 comes. The arbiter is made of ``nand2_4`` cells driven by ``a21o_4``, so its extra delay when the edges
 nearly coincide is short. It only delays the start, so it lowers the code near zero and keeps it
 monotonic. The dummy load on ``won_up`` now matches the sign snapshot on ``won_dn``. With these changes
-the same offset is 22 to 25 ps from 12 to 80 ps on both sides, and the trim load on ``start4`` is
-2 um2.
+the same offset is 22 to 25 ps from 12 to 80 ps on both sides, and with a trim load of 2.1 um2 on
+``start4`` the T2D reads 0 up to 30 ps each way at tt, with t1 at 1.08 d0 on both sides.
+
+The fix holds at tt only. At ss the arbiter resolves more slowly, the zero bin widens and the fit of
+either side is empty (by 16 and 19 ps). At ff t1 is 0.65 d0 REF first and 0.85 d0 FB first.
 
 Run: development decks of the T2D bench with six intervals near zero at tt (schematic), run folder
 ``build/dev/t2d/zero``.
