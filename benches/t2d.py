@@ -453,9 +453,10 @@ def figures(ctx, outcome=None):
            "t2d_write_margin_min_ns": min(r["write_margin"] for r in outcome["results"]) * 1e9,
            "t2d_rearm_max_ns": max(r["rearm"] for r in results) * 1e9,
            "pfd_overlap_min_ps": min(r["overlap"] for r in results) * 1e12,
+           "pfd_reset_ps": max(r["overlap"] for r in results) * 1e12,
            "t2d_faults": len(outcome["faults"]),
            "t2d_cpu_s": outcome["cpu_s"],
-           "t2d_thresholds_up": up["thresholds"], "t2d_thresholds_dn": dn["thresholds"]}
+           "t2d_thresholds": up["thresholds"], "t2d_thresholds_dn": dn["thresholds"]}
     for f, n in outcome["counts"].items():
         out[f"t2d_cal_n_{f / 1e6:.0f}"] = n
     return out
