@@ -25,22 +25,22 @@ in about 3 us.
 Result
 ------
 ``benches/ring_noise.py`` estimates the current-path phase noise from ``.noise`` at the ring's
-operating point. With the final sinks (see the note on the degeneration headroom), the DCO bench at tt
-and 600 MHz (band 5, code 316) gives -89.7 dBc/Hz at 1 MHz:
+operating point. With the final sinks (2.5 um resistors, see the notes on the degeneration headroom
+and the pushing), the DCO bench gives at 600 MHz:
 
-=====================  ==========  =========
-source                 c3          c2
-=====================  ==========  =========
-DAC and bias           4.62e8      381
-mirror and tails       2.00e8      33
-=====================  ==========  =========
+======  ================  =========  =====  ===============  ======
+corner  L at 1 MHz         DAC c3     c2     mirror, tails c3  c2
+======  ================  =========  =====  ===============  ======
+tt      -88.8 dBc/Hz       5.01e8     502    2.92e8           36
+ss      -91.7 dBc/Hz       2.77e8     260    1.12e8           31
+======  ================  =========  =====  ===============  ======
 
-The DAC row includes the thermal noise of the diode's own degeneration resistors, which reaches every
-tail through the diode voltage. The ring's own devices, from 20 charge kicks and their channel thermal
-noise along the cycle, add a white term of about c2 = 1.0e3 (-90 dBc/Hz at 1 MHz) at tt. The target of
--98 dBc/Hz at tt is not met. The DAC sources, the bias filter corner, the white noise of the
-degeneration and the ring's small swing are what remain, and a lower filter corner lengthens the bias
-settling that the start-up sequence waits for.
+The DAC columns include the thermal noise of the diode's own degeneration resistors, which reaches
+every tail through the diode voltage. The ring's own devices, from 20 charge kicks and their channel
+thermal noise along the cycle, added a white term of about c2 = 1.0e3 (-90 dBc/Hz at 1 MHz) at tt with
+4 um resistors. The targets of -98 dBc/Hz at tt and -95 dBc/Hz at ss are not met. The DAC sources, the
+bias filter corner, the ring's small swing and the degeneration that the DAC's headroom at ss allows
+are what remain.
 
 Run
 ---
