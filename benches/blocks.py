@@ -8,31 +8,84 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import dco, dividers, spice, t2d  # noqa: E402
+import numpy as np  # noqa: E402
+
+from benches import dco, dither, dividers, logic_model, ring_noise, spice, t2d  # noqa: E402
 from benches.loop import report  # noqa: E402
+from model import lockcode, rows  # noqa: E402
+from model import loop as model  # noqa: E402
 
 ROWS = ("dco_fmin_mhz", "dco_fmax_mhz", "band_overlap_pct", "pushing_pct")
+M_NOISE = 6
+TRANSISTORS = "(transistors)"
+
+
+def model_table(ctx, measured):
+    """The DCO table at the model's codes, taking the codes the tuning bench did not run."""
+    missing = sorted({int(code) for code in model.TABLE_CODES} - {code for _, code in measured})
+    if missing:
+        measured = dict(measured)
+        measured.update(dco.tuning(ctx, codes=tuple(missing)))
+    table = np.array([[measured[(band, int(code))] * 1e6 for code in model.TABLE_CODES]
+                      for band in range(model.BANDS)])
+    return table
 
 
 def blocks_bench(ctx):
     oscillator = dco.figures(ctx)
-    run = "DCO tuning bench (transistors)"
+    run = f"DCO tuning bench {TRANSISTORS}"
     for name in ROWS:
         report(name, oscillator[name], run)
     for name, value in oscillator.items():
         if name != "table" and not name.startswith("f_b") and isinstance(value, (int, float)) and name not in ROWS:
             report(name if name.startswith("dco") else f"dco_{name}", value, run)
 
-    digitizer = t2d.figures(ctx)
+    outcome = t2d.run(ctx)
+    digitizer = t2d.figures(ctx, outcome)
     for name, value in digitizer.items():
         if isinstance(value, list):
             for index, item in enumerate(value, start=1):
-                report(f"{name}_{index}_ps", item * 1e12, "T2D transfer bench (transistors)")
+                report(f"{name}_{index}_ps", item * 1e12, f"T2D transfer bench {TRANSISTORS}")
         else:
-            report(name, value, "T2D transfer bench (transistors)")
+            report(name, value, f"T2D transfer bench {TRANSISTORS}")
+    for fault in outcome["faults"]:
+        print(f"# t2d fault: {fault}")
 
-    for name, value in dividers.figures(ctx).items():
-        report(name, value, "divider and reference buffer benches (transistors)")
+    for name, value in dither.figures(ctx).items():
+        report(name, value, f"dither delay bench against the T2D stage {TRANSISTORS}")
+
+    divider = dividers.figures(ctx)
+    for name, value in divider.items():
+        report(name, value, f"divider benches {TRANSISTORS}")
+    restart = {m: divider[f"divm_restart_centre_ps_m{m}"] * 1e-12 for m in range(4, 9)}
+
+    # the model needs both sides of the T2D fitted; without them its rows are not printed and fail
+    if "t2d_thresholds" not in digitizer:
+        print(f"blocks: model rows not taken at {ctx.corner}: the T2D transfer has no fit "
+              f"({'; '.join(outcome['faults'])})", file=sys.stderr)
+        return
+
+    # model inputs from this corner's block runs
+    table = model_table(ctx, oscillator["table"])
+    band, fine = lockcode.lock_code(table, M_NOISE * model.F_REF)
+    pole = dco.pole(ctx, band, fine)
+    report("dco_pole_mhz", pole / 1e6, f"fine-code step on the DCO at band {band} code {fine} {TRANSISTORS}")
+    dco_noise = ring_noise.noise(ctx, band, fine)
+    report("ring_l1m_dbc", dco_noise["l1m_dbc"],
+           "free-running phase noise at 1 MHz, an estimate from the ring's impulse sensitivity and .noise")
+    corner = model.Corner(table=table, thresholds=digitizer["t2d_thresholds"],
+                          thresholds_dn=digitizer["t2d_thresholds_dn"], pole_hz=pole,
+                          dither_steps=dither.steps(ctx), pfd_reset=digitizer["pfd_reset_ps"] * 1e-12,
+                          restart_error=restart, name=ctx.corner)
+
+    for name, value in rows.figures(corner, dco_noise).items():
+        report(name, value, rows.note(name))
+
+    locks = logic_model.lock_times(corner, ctx.workdir / "lock_time")
+    run = "model: cold start of the RTL in Verilator closed around the model with this corner's figures"
+    for m, seconds in locks.items():
+        report(f"lock_time_m{m}_us", seconds * 1e6, run)
+    report("lock_time_us", max(locks.values()) * 1e6, run + ", worst over M")
 
 
 def main():
@@ -43,7 +96,11 @@ def main():
         ctx = spice.development_context(args.corner, ROOT / "build" / "dev" / "blocks" / args.corner)
     else:
         ctx = spice.signoff_context()
-    blocks_bench(ctx)
+    try:
+        blocks_bench(ctx)
+    except (spice.SimError, ValueError, KeyError, OSError) as failure:
+        print(f"blocks failed: {failure}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

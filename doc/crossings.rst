@@ -1,0 +1,105 @@
+Crossings
+=========
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's
+ranges allow, besides the three sign-off corners. The crossings are selected by name in
+``benches/spice.py`` (``development_context``), and every figure below comes from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - −40 °C
+     - high
+   * - ff_hot
+     - ff
+     - 1.71 V
+     - 125 °C
+     - low
+   * - tt_rc_high
+     - tt
+     - 1.80 V
+     - 27 °C
+     - high
+   * - tt_rc_low
+     - tt
+     - 1.80 V
+     - 27 °C
+     - low
+
+Dividers
+--------
+
+``python3 benches/dividers.py --corner C --part all``. Every crossing meets its figures: no
+aperture failure in 20 releases, the restart range inside one CKV period at every M, and no runt
+pulse on CKADC over the L sequence. The dividers use no kit resistor or capacitor, so the two
+passive crossings print the tt figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Aperture failures
+     - Restart range at M = 8 (ps)
+     - Restart range at M = 4 (ps)
+     - div2 duty (%)
+     - Shortest CKADC pulse (ns)
+   * - ss_cold
+     - 0 of 20
+     - −469 to 797
+     - −1738 to 784
+     - 49.68
+     - 1.2351
+   * - ff_hot
+     - 0 of 20
+     - −727 to 539
+     - −1970 to 546
+     - 50.344
+     - 1.26442
+   * - tt_rc_high, tt_rc_low
+     - 0 of 20
+     - −689 to 577
+     - −1934 to 587
+     - 50.28
+     - 1.2552
+
+Reference buffer and dither
+---------------------------
+
+``python3 benches/dither.py --corner C``. The dither steps must lie within 3% of d0/4, with d0
+measured on the T2D's own stage in the same run. Two crossings miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Steps (ps)
+     - d0/4 (ps)
+     - Worst step error (%)
+     - Result
+   * - ss_cold
+     - 8.498, 8.575, 8.508
+     - 9.569
+     - −11.19
+     - missed
+   * - ff_hot
+     - 7.985, 7.872, 8.020
+     - 7.726
+     - 3.80
+     - missed
+   * - tt_rc_high, tt_rc_low
+     - 7.661, 7.625, 7.678
+     - 7.727
+     - −1.33
+     - met
+
+At ss_cold the switched loads lose 12% against the stage's own load. The same deck at ss, −40 °C
+and 1.89 V gives −2.76%, so the loss comes from the high thresholds at the low supply. Both misses
+stand in ``signoff/pending`` under ``crossing-dither-ss_cold`` and ``crossing-dither-ff_hot``.
