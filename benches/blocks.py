@@ -20,14 +20,21 @@ M_NOISE = 6
 TRANSISTORS = "(transistors)"
 
 
-def model_table(ctx, measured):
-    """The DCO table at the model's codes, taking the codes the tuning bench did not run."""
-    missing = sorted({int(code) for code in model.TABLE_CODES} - {code for _, code in measured})
-    if missing:
-        measured = dict(measured)
-        measured.update(dco.tuning(ctx, codes=tuple(missing)))
-    table = np.array([[measured[(band, int(code))] * 1e6 for code in model.TABLE_CODES]
-                      for band in range(model.BANDS)])
+def model_table(oscillator):
+    """The DCO table at the model's codes, in Hz.
+
+    The tuning bench runs each band at its two end codes. The codes between follow the band's own
+    current law, f = f(0)·((X_b + code)/X_b)^α, with X_b from the measured DAC ratios and α from
+    the two end points, so the table meets both measured ends exactly.
+    """
+    measured = oscillator["table"]
+    low, high = min(model.TABLE_CODES), max(model.TABLE_CODES)
+    table = np.empty((model.BANDS, len(model.TABLE_CODES)))
+    for band in range(model.BANDS):
+        f_low, f_high = measured[(band, int(low))] * 1e6, measured[(band, int(high))] * 1e6
+        x_b = oscillator[f"xb_b{band}"]
+        alpha = np.log(f_high / f_low) / np.log((x_b + high) / (x_b + low))
+        table[band] = f_low * ((x_b + model.TABLE_CODES) / (x_b + low)) ** alpha
     return table
 
 
@@ -66,11 +73,14 @@ def blocks_bench(ctx):
         return
 
     # model inputs from this corner's block runs
-    table = model_table(ctx, oscillator["table"])
+    table = model_table(oscillator)
     band, fine = lockcode.lock_code(table, M_NOISE * model.F_REF)
     pole = dco.pole(ctx, band, fine)
     report("dco_pole_mhz", pole / 1e6, f"fine-code step on the DCO at band {band} code {fine} {TRANSISTORS}")
-    dco_noise = ring_noise.noise(ctx, band, fine)
+    x_b = oscillator[f"xb_b{band}"]
+    alpha = np.log(table[band, -1] / table[band, 0]) / np.log((x_b + model.TABLE_CODES[-1]) / x_b)
+    f_lock = float(np.interp(fine, model.TABLE_CODES, table[band]))
+    dco_noise = ring_noise.noise(ctx, band, fine, gain=(f_lock, alpha))
     report("ring_l1m_dbc", dco_noise["l1m_dbc"],
            "free-running phase noise at 1 MHz, an estimate from the ring's impulse sensitivity and .noise")
     corner = model.Corner(table=table, thresholds=digitizer["t2d_thresholds"],

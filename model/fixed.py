@@ -42,8 +42,10 @@ TRIAL_SAMPLES = 32
 VOTE_SAMPLES = 9
 
 # DCO gain tables: band current in fine lsb, and alpha_M in q0.8 by M - 4
+# alpha_M follows the DCO bench at tt and ss, where the lock lands in bands 2 to 8 and the ring's
+# local alpha runs from 1.14 down to 0.83 with this X_b
 XB = [round(1416.5 + 786.9 * band) for band in range(16)]
-ALPHA_Q = [243] * 5
+ALPHA_Q = [293, 247, 222, 213, 212]
 
 
 def stage_time(n, ratio=RATIO):

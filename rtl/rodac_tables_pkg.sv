@@ -4,7 +4,7 @@ package rodac_tables_pkg;
   localparam int LUT_WIDTH = 11;
   localparam int SCALED_WIDTH = 18;
   localparam int XB_WIDTH = 15;
-  localparam int ALPHA_WIDTH = 8;
+  localparam int ALPHA_WIDTH = 9;
   localparam int GAIN_WIDTH = 16;
   localparam int ALPHA_M_WIDTH = ALPHA_WIDTH + 4;
 
@@ -181,26 +181,26 @@ package rodac_tables_pkg;
   endfunction
 
   // alpha_m by m - 4, q0.8
-  function automatic logic [7:0] alpha(input logic [2:0] index);
+  function automatic logic [8:0] alpha(input logic [2:0] index);
     case (index)
-      3'd0: alpha = 8'd243;
-      3'd1: alpha = 8'd243;
-      3'd2: alpha = 8'd243;
-      3'd3: alpha = 8'd243;
-      3'd4: alpha = 8'd243;
-      default: alpha = 8'd243;
+      3'd0: alpha = 9'd293;
+      3'd1: alpha = 9'd247;
+      3'd2: alpha = 9'd222;
+      3'd3: alpha = 9'd213;
+      3'd4: alpha = 9'd212;
+      default: alpha = 9'd212;
     endcase
   endfunction
 
   // alpha_m * m by m - 4
-  function automatic logic [11:0] alpha_m(input logic [2:0] index);
+  function automatic logic [12:0] alpha_m(input logic [2:0] index);
     case (index)
-      3'd0: alpha_m = 12'd972;
-      3'd1: alpha_m = 12'd1215;
-      3'd2: alpha_m = 12'd1458;
-      3'd3: alpha_m = 12'd1701;
-      3'd4: alpha_m = 12'd1944;
-      default: alpha_m = 12'd1944;
+      3'd0: alpha_m = 13'd1172;
+      3'd1: alpha_m = 13'd1235;
+      3'd2: alpha_m = 13'd1332;
+      3'd3: alpha_m = 13'd1491;
+      3'd4: alpha_m = 13'd1696;
+      default: alpha_m = 13'd1696;
     endcase
   endfunction
 

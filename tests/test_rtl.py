@@ -367,7 +367,8 @@ def test_nominal_gain():
         kp, ki = fixed.gains(band, fine, m, count)
         loop_gain = fixed.ALPHA_Q[m - 4] * m * count / ((fixed.XB[band] + fine) * 2**11)
         assert 0.076 - loop_gain / 256 <= loop_gain * kp / 256 <= 0.076
-        assert ki / kp / 32 == pytest.approx(0.03, rel=0.002)
+        # ki is kp * 983 >> 10, so the ratio is good to one lsb of ki
+        assert ki / kp / 32 == pytest.approx(0.03, abs=0.03 / ki)
     kp_default, _ = fixed.default_gains()
     assert fixed.DEFAULT_LOOP_GAIN * kp_default / 256 == pytest.approx(0.038, rel=0.01)
     assert fixed.gains(8, 512, 6, 0) is None
