@@ -126,13 +126,14 @@ def test_band_alpha_known():
 
 
 def test_gain_table_error_sign():
-    # the logic's table assumes alpha 243/256 and X_b = 1416.5 + 786.9 b
+    # the logic's table holds alpha_M and its own X_b
     x_b = {band: fixed.XB[band] for band in range(16)}
     low = dco.gain_table(_table(0.80, x_b), x_b)
     high = dco.gain_table(_table(1.10, x_b), x_b)
     for m in dco.MULTIPLIERS:
-        assert low[m]["gain_error_pct"] == pytest.approx(100 * (243 / 256 / 0.80 - 1))
-        assert high[m]["gain_error_pct"] == pytest.approx(100 * (243 / 256 / 1.10 - 1))
+        table_alpha = fixed.ALPHA_Q[m - 4] / 256
+        assert low[m]["gain_error_pct"] == pytest.approx(100 * (table_alpha / 0.80 - 1))
+        assert high[m]["gain_error_pct"] == pytest.approx(100 * (table_alpha / 1.10 - 1))
         assert low[m]["alpha"] == pytest.approx(0.80)
 
 
