@@ -49,6 +49,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run signoff/rodac_t2d.toml
 	signoff run signoff/rodac.toml
 
 test: unit signoff
