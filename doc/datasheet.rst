@@ -71,7 +71,7 @@ Registers
      - Fields
    * - CTRL
      - 0
-     - bit 0 enable, bit 1 auto_relock, bit 2 restart (self-clearing), bit 3 hold
+     - bit 0 enable, bit 1 auto_relock, bit 2 restart (self-clearing), bit 3 hold, bit 4 dither_off
    * - DIV
      - 1
      - M in bits 3:0 (4 to 8; another value refuses the write and sets div_err), L code in bits 5:4
@@ -101,27 +101,42 @@ The sequencer states are IDLE 0, SETTLE 1, SEARCH 2, ACQUIRE 3, NORMALIZE 4, LOC
 Operation
 ---------
 
-After reset and a write of CTRL.enable the sequencer waits 100 reference cycles for the bias, picks
-the band, acquires lock with half the nominal gains, normalizes and closes the loop with the
-normalized gains. In normalization the filter is held, CAL makes the T2D measure one DCO period on
-four reference edges, the count is taken from the last of them, and the filter stays held two more
-cycles. The loop gain is G = α_M·M·count/(X_b + fine), and the gains are Kp = 0.085/G and
-Ki = 0.03·Kp, with X_b from the DAC's current ratios and α_M from a five-entry table over M.
+After reset and a write of CTRL.enable the sequencer waits 100 reference cycles for the bias and
+then searches the band. The search is binary on four bits at fine code 118, the middle of the
+overlap with the band above. Each trial holds the divider in restart for 4 cycles with the trial
+code on the DAC, releases it, and after 32 samples takes the majority of the signs of the last
+nine, so one cycle slip cannot turn it. Two trials on the fine code follow in the chosen band
+(512, then 256 or 768), then confirm trials at codes 40 and 983. A failed confirm moves to the
+neighbour band once; a second failure sets cal_fail.
+
+Acquisition runs with half the nominal gains from the middle of the fine interval that the search
+left, for at most 1,000 cycles. A time-out or the fine code at a rail for 16 cycles moves to the
+neighbour band once (the same single move as the confirm), then sets cal_fail. From acquisition on
+the dither steps DIT through 0, 2, 1, 3 on successive reference edges; the reference buffer delays
+the PFD's reference input by DIT·d0/4, and the logic adds 2 LSB of the LUT's q.3 scale per step
+back to the sample that carried it. CTRL.dither_off holds DIT at 0 and stops the correction.
+
+Normalization holds the filter, raises CAL for four cycles so that the T2D measures one DCO period,
+takes the count from the second CAL sample, and drops every sample that a CAL edge may have
+touched by a tag carried down the pipeline. The loop gain is G = α_M·M·count/(X_b + fine), and the
+gains are Kp = 0.076/G and Ki = 0.03·Kp, with X_b from the DAC's current ratios and α_M from a
+five-entry table over M taken from the DCO bench.
+
+LOCK rises after 64 consecutive samples with |e| ≤ M·count/80, which is 125 ps at every corner.
+Loss of lock is |e| ≥ M·count/8 (an eighth of the reference period) for 8 samples, or the fine
+code at a rail for 16 cycles; it sets lol, and with auto_relock the sequence starts again at the
+band search. A write of M restarts the sequence with CKADC gated. A write of L alone gates CKADC,
+changes the divider select 16 reference cycles later and opens the gate 16 cycles after that,
+with no relock.
 
 The preset path (TEST.preset) skips the band search and acquisition: the DAC takes the BAND and
 FINE presets with the divider held in restart, normalization runs at that code, and the divider is
-released on a CKREF edge. For the first 32 samples after the release only the proportional path
-acts, so that the initial phase error, up to one DCO period from the divider restart, does not
-charge the integrator. The full PI filter runs after that.
+released on a CKREF edge. The first samples after the release act on the proportional path only,
+so the initial phase error does not charge the integrator. The closed-loop benches start this way.
 
-LOCK rises after 64 consecutive samples with a code magnitude of 2 or less. Loss of lock is a phase
-error of at least an eighth of the reference period (M·count/8 in T2D units) for 8 samples, or the
-fine code at a rail for 16 cycles; it sets lol, and with auto_relock the sequence starts again. A
-write of M restarts the sequence with CKADC gated. A write of L alone gates CKADC, changes the
-divider select 16 reference cycles later and opens the gate 16 cycles after that, with no relock.
-
-Timing of a sample: the T2D code of reference edge k is registered at edge k+1, and the filter
-moves the DAC at edge k+2, so FB edge k+3 is the first to carry the correction.
+Timing of a sample: the T2D code of reference edge k is registered at edge k+1, the LUT value with
+the dither correction at k+2, and the DAC moves at k+3, so FB edge k+4 is the first to carry the
+correction. DIT changes on the falling CKREF edge, half a cycle before the edge that it delays.
 
 Blocks and what changed in the port
 -----------------------------------
@@ -137,39 +152,46 @@ smart L divider and M up to 1023. RODAC keeps its structure and changes the bloc
      - Circuit
      - Change in the port and the reason
    * - rodac_refbuf
-     - Schmitt inverter and buffer to CKREF
-     - none; the reference range is one frequency
+     - Schmitt inverter and buffer to CKREF; a dither delay to CKREF_D built from eight replicas of
+       the T2D's linear stage with switched loads in the ratio of that stage's own load, selected by
+       DIT[1:0]
+     - CKREF_D and DIT added: the dither keeps the detector's average gain near one in lock, where
+       the phase error is smaller than one T2D stage
    * - rodac_bias
      - β-multiplier with a start-up leg on an n-diffusion and xhigh poly resistor; gives the DAC
        gate and cascode biases and the ring's swing reference from the same resistor type
      - added: the swing reference makes the DCO gain follow 1/(R·C) instead of the devices, which
        a 1.8 V ring needs to cover 400 to 800 MHz at every corner
    * - rodac_dac
-     - PMOS cascode current cells, 15 band cells of I_B, base 1.8·I_B, 10-bit fine (31 thermometer
-       cells of 32 I_u and binary 1 to 16 I_u, full scale 1.3·I_B); complementary steering keeps
-       every cell on
+     - PMOS cascode current cells of 16/8 µm in one parameterized cell, 15 band cells of I_B, base
+       1.8·I_B, 10-bit fine (31 thermometer cells of 32·I_u and binary 1 to 16·I_u, full scale
+       1.3·I_B); PMOS switches to the ring, fine cells dump into a biased node
      - coarse bands added: the published DAC covered its range with one 10-bit code; at 1.8 V a
-       10:1 span with a fine LSB of about 80 kHz needs bands
+       10:1 span with a fine LSB below 150 kHz needs bands
    * - rodac_ring
-     - three differential stages, NMOS pair with a cross-coupled half tail, PMOS triode loads set
-       by a replica amplifier to the swing reference, MIM decoupling on the current node,
-       differential to CMOS converter and CKV buffer
+     - three differential stages, NMOS pair, PMOS triode loads set by a replica amplifier to the
+       swing reference; the diode and every tail built from long unit sinks (12/1 µm over a kit
+       poly resistor) to keep their flicker down; MIM decoupling on the current node; differential
+       to CMOS converter and CKV buffer
      - differential with a fixed swing instead of the published current-starved stages, so that
-       f is close to proportional to the DAC current over PVT, as normalization assumes
+       f stays close to proportional to the DAC current over PVT, as normalization assumes
    * - rodac_pfd
      - two kit flip-flops, NAND and a kit delay cell in the reset path (at least 250 ps); held in
        reset while the divider restarts
      - restart input added, so that no reference edge leaves UP pending at the first FB edge
    * - rodac_t2d
-     - start on the first of UP and DN, stop on the second, arbiter for the sign, 31 inverter
-       stages (8 of d0, then growing by r = 1.14 through load ratio), snapshots and output
-       registers captured after the stop, self-terminating; CAL measures one CKV period
-     - same code format (signed 6 bits); r set by load ratio so that it tracks PVT
+     - sign arbiter on UP and DN, chain start taken from the arbiter, 31 placements of one stage
+       subcircuit (8 of d0, then growing by r = 1.14 through load ratio), a write window of eight
+       gates cleared by the chain's done, chain reset after the capture, re-arm on the chain's own
+       reset seen complete; CAL measures one CKV period, its mask flip-flop reset by RST_N
+     - RST_N added for the CAL mask; same code format (signed 6 bits); r set by load ratio so that
+       it tracks PVT
    * - rodac_divm
-     - eight TSPC flip-flops carrying one token, re-entry stage chosen by M; held with the token
-       preloaded while RESTART is high, released through a CKV synchronizer
+     - eight TSPC stages carrying one token, entry stage chosen by M; RESTART passes two static kit
+       flip-flops on the divider clock before it holds the token in the entry stage; FB taken from
+       the seventh stage and retimed by CKV
      - M limited to 4 to 8; the preloaded restart puts the first FB edge within one DCO period of
-       the next REF edge, which the band search needs
+       the REF edge it is due at, which the band search needs
    * - rodac_div2
      - TSPC divide-by-2 and CKOUT buffer for 200 fF
      - none
@@ -179,10 +201,12 @@ smart L divider and M up to 1023. RODAC keeps its structure and changes the bloc
      - the smart L divider of the published design is replaced by a power-of-two divider for the
        ADC clock, gated so that the ADC sees only whole pulses
    * - rodac_ctrl
-     - encoder, LUT, PI filter, normalization with a serial divider, DAC decoders, sequencer, lock
-       detect, registers
-     - LUT at geometric bin centres with ±0 mapped to ±d0/2; loss of lock in reference-period
-       terms; phase alignment after a preset start
+     - thermometer encoder, LUT with Booth digits, dither sequence and correction, PI filter in
+       two pipeline stages, normalization with a serial divider, DAC decoders, sequencer with band
+       search, lock and loss-of-lock detection, registers
+     - LUT at geometric bin centres with ±0 mapped to ±d0/2; four samples of latency so that the
+       datapath can close at 100 MHz; loss of lock and the lock window in reference-period terms;
+       dither, which the published loop did not need
 
 Performance
 -----------
