@@ -66,29 +66,34 @@ yet stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Use
 
-| Command | What it does |
-|---|---|
-| `make loop` | the closed loop at the typical corner (two-run form), printing its lock figures |
-| `make test` | the unit tests, then `signoff run signoff/rodac.toml` whole |
+| Command | What it does | Time |
+|---|---|---|
+| `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
+| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 75 minutes of CPU at tt |
+| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | see the CI time below |
 
-`make` builds everything from source: the logic for ngspice's `d_cosim`, the generated top-level
-netlist, a lint and a synthesis of the logic. `make loop-full` runs the whole closed loop on
-transistors at the typical corner, which takes hours (see `doc/loop.rst`).
+`make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
+to `spec/loop/<corner>/command.log` below it, and the last line of the command is signoff's
+verdict on the rows of that bench. A run that cannot finish prints `loop failed:` with its reason
+and exits non-zero. `make loop-full` runs the whole closed loop on transistors, which takes hours
+(see `doc/loop.rst`). `make logicbench` builds the Verilator logic bench, which `make` also does.
 
 The project needs these tools on the path: `signoff` (the sign-off command; its last line is the
-verdict), ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Verilator, Yosys with
-`read_slang`, OpenSTA (`sta`), and the SKY130 kit in `$PDK_ROOT`. Python packages are in
-`requirements.txt`. `.ci/run` installs what is missing and runs `make test`.
+verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with XSPICE and its Icarus bridge,
+Icarus Verilog, Verilator, Yosys with `read_slang`, OpenSTA (`sta`), and the SKY130 kit in
+`$PDK_ROOT`. Python packages are in `requirements.txt`. `.ci/run` installs what is missing and
+runs `make` and `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block; `rodac_dco.sp` and the generated `rodac_top.sp` are the levels above |
+| `circuits/` | one hand-written SPICE subcircuit a block; `rodac_dco.sp` and `rodac_top.sp` are the levels above |
 | `rtl/` | the logic, synthesizable SystemVerilog, top `rodac_ctrl` |
 | `benches/` | the benches that signoff runs, the behavioural models of the settling run, measurement code |
 | `model/` | the phase-domain model of the loop and the logic's fixed-point arithmetic |
-| `flow/` | the logic's power from its synthesized netlist |
+| `flow/` | the logic's power from its synthesized netlist, and a first timing estimate |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests; `tests/cases/` holds the inputs they use |
+| `tests/` | unit tests; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
+| `tb/` | the Icarus reset test and the Verilator logic bench |
 | `doc/` | datasheet, design review, run records and failure notes |
