@@ -231,11 +231,16 @@ def loop_bench(ctx):
     report("check_fine", settled_fine, run)
     progress(f"ten-cycle check in {ctx.workdir / 'check'}")
     analog = transistor_check(ctx, band, settled_fine, thresholds)
+    progress("divide-by-L output power")
+    ckadc = ckadc_power(ctx)
     progress("logic power")
     logic = logic_power(ctx)
-    report("power_analog_mw", analog, "ten-cycle transistor run at a 600 MHz DCO, CKOUT and CKADC loaded by 200 fF")
+    report("power_analog_mw", analog, "ten-cycle transistor run at a 600 MHz DCO, CKOUT loaded by 200 fF, "
+           "CKADC gated by the logic until LOCK")
+    report("power_ckadc_mw", ckadc, "divider power deck at a 600 MHz DCO and L = 1: divide-by-L with its buffer "
+           "and the CKADC share of the two 200 fF loads (transistors); its divider stages are counted twice")
     report("power_logic_mw", logic, "synthesized logic netlist at the typical Liberty corner, activity of a locked loop")
-    report("power_mw", analog + logic, "analog core on transistors plus the synthesized logic")
+    report("power_mw", analog + ckadc + logic, "analog core on transistors, CKADC running, plus the synthesized logic")
     if PROBLEMS:
         raise spice.SimError("; ".join(PROBLEMS))
 
@@ -369,6 +374,12 @@ def check_figures(workdir, vdd, thresholds, cpu):
     report("check_ckadc_edges", len(ckadc), run + ", CKADC edges in the power window")
     report("check_cpu_s", cpu, run)
     return supply * vdd * 1e3
+
+
+def ckadc_power(ctx):
+    """What a running CKADC adds to the check, which the logic keeps gated until LOCK, in mW."""
+    figures = dividers.div2_figures(ctx)
+    return (figures["divl_power_uw"] + figures["div_output_loads_power_uw"] / 2) * 1e-3
 
 
 def logic_power(ctx):
