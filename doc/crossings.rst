@@ -103,3 +103,31 @@ measured on the T2D's own stage in the same run. Two crossings miss.
 At ss_cold the switched loads lose 12% against the stage's own load. The same deck at ss, −40 °C
 and 1.89 V gives −2.76%, so the loss comes from the high thresholds at the low supply. Both misses
 stand in ``signoff/pending`` under ``crossing-dither-ss_cold`` and ``crossing-dither-ff_hot``.
+
+Time digitizer
+--------------
+
+``python3 benches/t2d.py --corner C``. The T2D bench fails at both crossings, as it does at the
+sign-off corners (see ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - d0 REF first / FB first (ps)
+     - t1/d0 REF first / FB first
+     - CAL count at 400 / 600 / 800 MHz
+     - Failures
+   * - ss_cold
+     - 38.68 / 38.63
+     - fits empty; reads ±2 from 25 to 87 ps
+     - 24 / 20 / 18
+     - recovery measurement lost
+   * - ff_hot
+     - 31.16 / 31.11
+     - 0.599 / 0.583
+     - 25 / 22 / 20
+     - t1 outside 15% of d0 both ways; the measurement after the recovery slot reads 9 for 4
+
+The T2D bench was not run with high and low passives, and the DCO bench was not run at the
+crossings with the final ring and DAC. Both stand in ``signoff/pending``.
