@@ -211,45 +211,96 @@ smart L divider and M up to 1023. RODAC keeps its structure and changes the bloc
 Performance
 -----------
 
-The table of results, with the run behind each figure, is in the README and in ``doc/loop.rst``.
-Figures of the blocks at tt from the blocks bench of the same CI run (schematic):
+The table of results, with the run behind each row, is in the README and in ``doc/loop.rst``.
+Figures of the blocks from the blocks bench of the CI run on commit f190510 (schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
      - ff
    * - DCO range (MHz)
-     - 135 to 1168
-     - 164 to 1407
+     - 140 to 1292
+     - 113 to 995
+     - 168 to 1550
    * - least band overlap (%)
-     - 26.5
-     - 27.7
-   * - α over all bands, worst band
-     - 0.90, 0.83
-     - 0.90, 0.87
-   * - DCO core / CKV buffer power at 600 MHz (mW)
-     - 1.51 / 0.19
-     - 1.14 / 0.20
-   * - T2D first threshold, REF first / FB first (ps)
-     - 49.2 / 31.8
-     - 29.3 / 16.7
-   * - PFD reset pulse (ps)
-     - 711
-     - 533
-   * - divide-by-M restart error, worst (ps)
-     - −1416
-     - −1489
+     - 24.4
+     - 26.4
+     - 24.3
+   * - α_M table against the DCO, worst gain error (%)
+     - −4.6
+     - +4.5
+     - −9.3
+   * - DCO core / CKV converter power at 600 MHz (mW)
+     - 1.33 / 0.20
+     - 1.83 / 0.19
+     - 1.02 / 0.20
+   * - current-node pole at the M = 6 lock code (MHz)
+     - 43.2
+     - not taken
+     - 44.8
+   * - free-running phase noise at 1 MHz, 600 MHz (dBc/Hz, estimate)
+     - −86.3
+     - not taken
+     - −83.9
+   * - T2D d0, worse side (ps)
+     - 31.2
+     - 40.2
+     - 24.3
+   * - T2D first threshold over d0, REF first / FB first
+     - 1.08 / 1.08
+     - fits empty
+     - 0.65 / 0.85
+   * - PFD reset overlap, widest (ps)
+     - 589
+     - not taken
+     - 448
+   * - dither step error against d0/4 (%)
+     - −1.40
+     - +1.17
+     - +0.36
+   * - reference buffer with dither, power at 100 MHz (µW)
+     - 219
+     - 203
+     - 239
+   * - divide-by-M aperture failures in 20 releases
+     - 0
+     - 0
+     - 0
    * - divide-by-2 duty, nominal (%)
-     - 50.1
-     - 49.6
+     - 50.28
+     - 50.98
+     - 49.75
    * - shortest CKADC pulse over an L change (ns)
-     - 1.247
-     - 1.250
+     - 1.255
+     - 1.242
+     - 1.252
 
-Known weaknesses: α falls to 0.83 in the middle bands at tt (the plan asks for 0.9), the bias
-current moves −17% and +21% over temperature, the T2D never reads ±0 near zero (it reads ±1 there)
-and loses a stop near zero at ss, and a first timing estimate of the logic (Yosys and ABC onto the
-kit's cells, OpenROAD's repair without placement) gives negative setup slack at the slow Liberty
-corner for the path from the sampled code through the filter to the DAC registers.
+The model rows at tt and ff (jitter by source at the worst M, in ps rms, an estimate from
+simulated sensitivities and device noise) are DAC current 17.1 and 20.2, mirror and tails 9.6 and
+11.1, ring devices 17.6 and 22.3, T2D quantization 2.5 and 1.8, code rounding and dither residue
+1.0 and 3.0, reference (−150 dBc/Hz assumed) 0.13 and 0.14.
+
+Plots made by ``doc/plots.py`` at tt from the schematic: ``doc/plots/dco_tuning.png`` (16 bands),
+``doc/plots/t2d_transfer.png`` (both ways), ``doc/plots/phase_noise.png`` (by source, model
+estimate) and ``doc/plots/lock_transient.png`` (the settling run).
+
+Known weaknesses
+----------------
+
+- The free-running DCO reaches −86 dBc/Hz at 1 MHz at tt against the −98 dBc/Hz of its budget
+  line, so the jitter row misses by nearly a factor of two. The DAC sources and the ring's own
+  devices share it almost equally.
+- The T2D's arbiter resolves too slowly near zero at ss, where its fits are empty, and the
+  measurement after a saturated one is misread at tt and lost at ss. At ff its first threshold
+  REF first is 0.65·d0.
+- The dithered detector gain follows the FB-first first threshold
+  (``doc/failures/model-dither-first-threshold.rst``).
+- The model settles differently from the settling run (rows model_settling and model_overshoot).
+- The α_M table misses the ±4% line at ff (−9.3%), because the lock lands in other bands there.
+- A first timing estimate of the logic gives −2.66 ns of setup slack at ss_100C_1v60 with the
+  stock adder cells (the sample-to-DAC path itself has +1.34 ns), and the logic is about 7,300
+  cells against the 2,500 of the budget.
+- The loop bench takes about three times its CPU budget (``doc/loop.rst``).
