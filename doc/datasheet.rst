@@ -284,8 +284,9 @@ simulated sensitivities and device noise) are DAC current 17.1 and 20.2, mirror 
 1.0 and 3.0, reference (−150 dBc/Hz assumed) 0.13 and 0.14.
 
 Plots made by ``doc/plots.py`` at tt from the schematic: ``doc/plots/dco_tuning.png`` (16 bands),
-``doc/plots/t2d_transfer.png`` (both ways), ``doc/plots/phase_noise.png`` (by source, model
-estimate) and ``doc/plots/lock_transient.png`` (the settling run).
+``doc/plots/t2d_transfer.png`` (both ways) and ``doc/plots/phase_noise.png`` (by source, model
+estimate). The lock transient is not plotted, because the settling run of the CI run stopped
+before its end (``doc/failures/loop-lost-fb-edge.rst``).
 
 Known weaknesses
 ----------------
@@ -298,7 +299,9 @@ Known weaknesses
   REF first is 0.65·d0.
 - The dithered detector gain follows the FB-first first threshold
   (``doc/failures/model-dither-first-threshold.rst``).
-- The model settles differently from the settling run (rows model_settling and model_overshoot).
+- The settling run at tt loses FB edges inside ``d_cosim`` (``doc/failures/loop-lost-fb-edge.rst``),
+  so no lock figure was taken in this release, and an earlier run at tt had the model settling
+  3.5 times slower than the settling run.
 - The α_M table misses the ±4% line at ff (−9.3%), because the lock lands in other bands there.
 - A first timing estimate of the logic gives −2.66 ns of setup slack at ss_100C_1v60 with the
   stock adder cells (the sample-to-DAC path itself has +1.34 ns), and the logic is about 7,300

@@ -251,39 +251,63 @@ input. The cost is the size of the circuit at every time point (the T2D and abou
 buffers at the logic boundary) more than the number of steps. Neither the step ceiling nor the
 solver was changed, because no run has yet shown either change harmless to the lock figures.
 
-CPU of the loop bench
----------------------
+CPU of each bench in CI
+-----------------------
+
+From the CI run on commit f190510 (clean clone, 8 cores, benches of the three corners run side by
+side). The blocks bench's parts print their own CPU; the wall time of a bench is that of its
+command log, with one ngspice at a time in each bench.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part
+   * - Bench, part
      - tt
      - ss
      - ff
-   * - lock point (DCO tuning)
-     - about 3 minutes of wall time
-     - about 3 minutes of wall time
+     - Budget a corner
+   * - blocks: DCO tuning, pushing and power
+     - 849 s
+     - 806 s
+     - 924 s
+     -
+   * - blocks: T2D transfer
+     - 447 s
+     - 341 s
+     - 493 s
+     -
+   * - blocks: whole bench, wall
+     - 31 min
+     - 24 min (model rows not taken)
+     - 34 min
+     - 14 min
+   * - loop: lock point and T2D transfer, wall
+     - 13.8 min
+     - 10.8 min, then stopped in the T2D fit
+     - 17.1 min
+     -
+   * - loop: settling run
+     - stopped at 1.80 µs after about 64 min (lost FB edges)
+     - not run
+     - over 66 min, not recorded
+     -
+   * - loop: ten-cycle check
+     - not run
+     - not run
      - not recorded
-   * - T2D transfer
-     - about 7 minutes of wall time
-     - stopped (first threshold not positive)
+     -
+   * - loop: whole bench, wall
+     - about 80 min, failed
+     - 10.8 min
      - not recorded
-   * - settling run
-     - 2,306 s
-     - not run
-     - stopped unfinished
-   * - model comparison
-     - under 2 s
-     - not run
-     - not run
-   * - ten-cycle check, 33 edges (ended before the release)
-     - 1,006 s
-     - not run
-     - not run
-   * - ten-cycle check, 53 edges
-     - 1,140 s
-     - not run
-     - not run
+     - 24 min
+   * - T2D configuration (``signoff/rodac_t2d.toml``), three corners side by side, wall
+     - 9 min
+     -
+     -
+     -
 
-The loop bench's aim is 24 CPU-minutes a corner; the settling run alone takes 38 minutes at tt.
+The blocks and loop benches are both more than twice their budgets. The blocks bench spends most
+of its time in the DCO tuning sweep (about 12 s of transient a point) and the T2D deck (22 slots,
+about 10 s each plus 40 s to load); the loop bench in its settling run, whose time goes as the
+table above shows. Neither was cut in this run.

@@ -34,35 +34,42 @@ REF_IN -> refbuf -> CKREF -----------------------------------+------------------
 
 ## Results
 
-Figures from `signoff run signoff/rodac.toml` in CI on commit 8ca62d9 (2026-12-20). Every analog
-figure comes from the schematic (no block is drawn yet); "model" marks the loop model. The closed
-loop runs in the two-run form (`doc/loop.rst`).
+Figures from `signoff run signoff/rodac.toml` in CI on commit f190510 (2026-12-20, clean clone,
+empty HOME). Every analog figure comes from the schematic, because no block is drawn yet; "model"
+marks the phase-domain model fed with the same run's block figures. The closed loop runs in the
+two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| dco_fmin (MHz) | ≤ 400 | 135.1 | not taken | 163.8 | blocks: DCO tuning |
-| dco_fmax (MHz) | ≥ 800 | 1167.8 | not taken | 1406.7 | blocks: DCO tuning |
-| band_overlap (%) | ≥ 10 | 26.5 | not taken | 27.7 | blocks: DCO tuning |
-| pushing (%/%) | ≤ 0.4 at ss | | not taken | | blocks: DCO pushing |
-| duty_cycle (%) | 48 to 52, 16 samples | 49.9 to 50.3 | | | div2 deck, mismatch |
-| lock_tt (ps) | ≤ 150 | 121.9 | | | loop: settling run |
-| lock_corners (ps) | ≤ 150 | 121.9 | not taken | 123.9 | loop: settling run |
-| lock_detect | 1 | 1 | not taken | 1 | loop: settling run |
-| model_settling (%) | ≤ 20 | 6.5 | not taken | not recorded here | loop: model against settling run |
-| model_overshoot (%) | ≤ 20 | 9.7 | not taken | not recorded here | loop: model against settling run |
-| power (mW) | ≤ 12 (stretch 8) | 5.93 | | | loop: ten-cycle transistor check plus the logic netlist |
-| logic_reset | 0 | 0 | | | logic: Icarus reset test |
-| bandwidth_ratio, jitter, lock_time | | pending | | | model not built |
-| logic_bench, setup/hold slack, route violations | | pending | | | bench and flow not built |
+| dco_fmin (MHz) | ≤ 400 | 140.1 | 113.5 | 167.9 | blocks: DCO tuning, schematic |
+| dco_fmax (MHz) | ≥ 800 | 1291.7 | 995.0 | 1550.4 | blocks: DCO tuning, schematic |
+| band_overlap (%) | ≥ 10 | 24.4 | 26.4 | 24.3 | blocks: DCO tuning, schematic |
+| pushing (%/%) | ≤ 0.4 at ss | 0.239 | 0.355 | 0.214 | blocks: DCO pushing, schematic |
+| bandwidth_ratio (%) | ≤ 25 | 20.5 | not taken | 18.7 | blocks: model with this corner's blocks |
+| jitter (ps) | ≤ 15 (stretch 12) | 26.5 | not taken | 32.2 | blocks: model estimate from simulated sensitivities and device noise |
+| lock_time (µs) | ≤ 20 | 7.83 | not taken | 7.15 | blocks: RTL in Verilator around the model |
+| duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | div2 deck, mismatch, schematic |
+| lock_tt, lock_corners (ps) | ≤ 150 | not taken | not taken | not recorded | loop: settling run |
+| lock_detect | 1 | not taken | not taken | not recorded | loop: settling run |
+| lock_check_count | 1 | not taken | not taken | not recorded | loop: ten-cycle check, schematic |
+| lock_check_correction | 1 | not taken | not taken | not recorded | loop: ten-cycle check, schematic |
+| model_settling (%) | ≤ 20 | not taken | not taken | not recorded | loop: model against the settling run |
+| model_overshoot (%) | ≤ 20 | not taken | not taken | not recorded | loop: model against the settling run |
+| power (mW) | ≤ 12 (stretch 8) | not taken | | | loop: ten-cycle check, CKADC deck, logic netlist |
+| logic_bench (failures) | 0 | 0 | | | logic: Verilator bench, 207 cases |
+| logic_reset (unknowns) | 0 | 0 | | | logic: Icarus reset test |
+| setup_slack, hold_slack, route_violations | | pending | | | the logic's flow is not built |
 
-"Not taken": the T2D transfer fit fails at ss (a stop is lost near zero), which stops the blocks
-and loop benches there before their figures are taken. The DCO alone, benched separately, met its
-rows at ss (110 to 940 MHz, 25.7% overlap, 0.30 %/% pushing). The full loop on transistors needs
-about 1 h 40 min of CPU at one corner, so CI runs the two-run form.
-
-
-Only `SIGNOFF PASS` is signed off. The run above ends `SIGNOFF OPEN`: every figure that is not met
-yet stands in `signoff/pending` with its reason, and CI prints that list.
+"Not taken" at tt: the settling run stopped at 1.80 µs, where two FB edges of the behavioural
+divider never left `d_cosim` (`loop failed: the behavioural divider's FB edge at 1802.8267 ns
+never left d_cosim (2 lost)`), so lock_tt and power, met in the previous release, are missed in
+this one. The bench's own check named the lost edges instead of reading a false lock. At ff the
+settling run was still going when these figures were written, so they are not recorded here.
+At ss the T2D's fits are empty (its arbiter resolves too slowly near zero, and the
+measurement after a saturated one is lost), so the model rows and the loop bench stop there. The
+T2D alone is judged in `signoff/rodac_t2d.toml`, where its bench fails its own checks at every
+corner. Jitter misses because the free-running DCO reaches about −86 dBc/Hz at 1 MHz from
+600 MHz (tt), against the −98 dBc/Hz that its line of the budget needs.
 
 ## Use
 
@@ -70,13 +77,16 @@ yet stands in `signoff/pending` with its reason, and CI prints that list.
 |---|---|---|
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
 | `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 75 minutes of CPU at tt |
-| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | see the CI time below |
+| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | over 2 hours on 8 cores (see below) |
 
 `make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
 to `spec/loop/<corner>/command.log` below it, and the last line of the command is signoff's
 verdict on the rows of that bench. A run that cannot finish prints `loop failed:` with its reason
 and exits non-zero. `make loop-full` runs the whole closed loop on transistors, which takes hours
 (see `doc/loop.rst`). `make logicbench` builds the Verilator logic bench, which `make` also does.
+`python3 doc/plots.py blocks` remakes the plots in `doc/plots/` at tt from the schematic, and
+`python3 doc/plots.py lock --settling FOLDER` the lock transient from a loop run's settling
+folder. The plots need matplotlib, which CI does not install because it draws no plot.
 
 The project needs these tools on the path: `signoff` (the sign-off command; its last line is the
 verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with XSPICE and its Icarus bridge,
