@@ -145,8 +145,9 @@ The first closed loop as built
      - ``make loop`` fails at tt where CI recorded lock; the two paths simulate different netlists.
      - critical
      - ``make loop`` runs signoff's bench; divider and DCO internals traced; named failures.
-     - lock_tt from both commands; ``tests/test_closedloop.py`` (behavioural DCO and divider
-       across a code change at every phase).
+     - ``tests/test_closedloop.py`` (behavioural DCO and divider across a code change at every
+       phase); the settling run's own check of every FB edge. Open: the CI run at tt lost two FB
+       edges inside ``d_cosim`` (``doc/failures/loop-lost-fb-edge.rst``), so lock_tt is pending.
    * - D4
      - The lock rows do not measure lock.
      - major
