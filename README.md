@@ -49,12 +49,12 @@ two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which
 | jitter (ps) | ≤ 15 (stretch 12) | 26.5 | not taken | 32.2 | blocks: model estimate from simulated sensitivities and device noise |
 | lock_time (µs) | ≤ 20 | 7.83 | not taken | 7.15 | blocks: RTL in Verilator around the model |
 | duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | div2 deck, mismatch, schematic |
-| lock_tt, lock_corners (ps) | ≤ 150 | not taken | not taken | not recorded | loop: settling run |
-| lock_detect | 1 | not taken | not taken | not recorded | loop: settling run |
-| lock_check_count | 1 | not taken | not taken | not recorded | loop: ten-cycle check, schematic |
-| lock_check_correction | 1 | not taken | not taken | not recorded | loop: ten-cycle check, schematic |
-| model_settling (%) | ≤ 20 | not taken | not taken | not recorded | loop: model against the settling run |
-| model_overshoot (%) | ≤ 20 | not taken | not taken | not recorded | loop: model against the settling run |
+| lock_tt, lock_corners (ps) | ≤ 150 | not taken | not taken | no value | loop: settling run |
+| lock_detect | 1 | not taken | not taken | no value | loop: settling run |
+| lock_check_count | 1 | not taken | not taken | no value | loop: ten-cycle check, schematic |
+| lock_check_correction | 1 | not taken | not taken | no value | loop: ten-cycle check, schematic |
+| model_settling (%) | ≤ 20 | not taken | not taken | no value | loop: model against the settling run |
+| model_overshoot (%) | ≤ 20 | not taken | not taken | no value | loop: model against the settling run |
 | power (mW) | ≤ 12 (stretch 8) | not taken | | | loop: ten-cycle check, CKADC deck, logic netlist |
 | logic_bench (failures) | 0 | 0 | | | logic: Verilator bench, 207 cases |
 | logic_reset (unknowns) | 0 | 0 | | | logic: Icarus reset test |
@@ -64,7 +64,7 @@ two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which
 divider never left `d_cosim` (`loop failed: the behavioural divider's FB edge at 1802.8267 ns
 never left d_cosim (2 lost)`), so lock_tt and power, met in the previous release, are missed in
 this one. The bench's own check named the lost edges instead of reading a false lock. At ff the
-settling run was still going when these figures were written, so they are not recorded here.
+settling run was still going near the bench's 110-minute limit, and the bench gave no value.
 At ss the T2D's fits are empty (its arbiter resolves too slowly near zero, and the
 measurement after a saturated one is lost), so the model rows and the loop bench stop there. The
 T2D alone is judged in `signoff/rodac_t2d.toml`, where its bench fails its own checks at every
@@ -77,7 +77,7 @@ corner. Jitter misses because the free-running DCO reaches about −86 dBc/Hz at
 |---|---|---|
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
 | `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 75 minutes of CPU at tt |
-| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | over 2 hours on 8 cores (see below) |
+| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | 118 minutes on 8 cores, 312 CPU-minutes, in the CI run on f190510 |
 
 `make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
 to `spec/loop/<corner>/command.log` below it, and the last line of the command is signoff's
