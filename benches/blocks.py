@@ -31,10 +31,9 @@ def model_table(oscillator):
     low, high = min(model.TABLE_CODES), max(model.TABLE_CODES)
     table = np.empty((model.BANDS, len(model.TABLE_CODES)))
     for band in range(model.BANDS):
-        f_low, f_high = measured[(band, int(low))] * 1e6, measured[(band, int(high))] * 1e6
         x_b = oscillator[f"xb_b{band}"]
-        alpha = np.log(f_high / f_low) / np.log((x_b + high) / (x_b + low))
-        table[band] = f_low * ((x_b + model.TABLE_CODES) / (x_b + low)) ** alpha
+        alpha = dco.band_alpha(measured, {band: x_b}, band, top=high)
+        table[band] = measured[(band, int(low))] * 1e6 * ((x_b + model.TABLE_CODES) / (x_b + low)) ** alpha
     return table
 
 
@@ -77,8 +76,7 @@ def blocks_bench(ctx):
     band, fine = lockcode.lock_code(table, M_NOISE * model.F_REF)
     pole = dco.pole(ctx, band, fine)
     report("dco_pole_mhz", pole / 1e6, f"fine-code step on the DCO at band {band} code {fine} {TRANSISTORS}")
-    x_b = oscillator[f"xb_b{band}"]
-    alpha = np.log(table[band, -1] / table[band, 0]) / np.log((x_b + model.TABLE_CODES[-1]) / x_b)
+    alpha = dco.band_alpha(oscillator["table"], {band: oscillator[f"xb_b{band}"]}, band)
     f_lock = float(np.interp(fine, model.TABLE_CODES, table[band]))
     dco_noise = ring_noise.noise(ctx, band, fine, gain=(f_lock, alpha))
     report("ring_l1m_dbc", dco_noise["l1m_dbc"],

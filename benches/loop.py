@@ -198,12 +198,8 @@ def loop_bench(ctx):
     report("loop_t2d_d0_ps", thresholds[0] * 1e12, "T2D transfer bench, REF first (transistors)")
     report("loop_t2d_d0_dn_ps", thresholds_dn[0] * 1e12, "T2D transfer bench, FB first (transistors)")
 
-    # the current-node pole from a fine-code step on the DCO transistors, once the DCO bench gives it
-    if hasattr(dco, "pole"):
-        pole, pole_run = dco.pole(ctx, band, fine), "fine-code step on the DCO transistors"
-    else:
-        pole, pole_run = model.DEFAULT_POLE, "the plan's value: the DCO bench gives no pole yet"
-    report("loop_dco_pole_mhz", pole / 1e6, pole_run)
+    pole = dco.pole(ctx, band, fine)
+    report("loop_dco_pole_mhz", pole / 1e6, "fine-code step on the DCO transistors")
     corner = model.Corner(table=table, thresholds=thresholds, thresholds_dn=thresholds_dn, pole_hz=pole,
                           name=ctx.corner)
 
