@@ -23,11 +23,11 @@ cadc ckadc 0 200f
 
 .control
 set num_threads=1
-* eight output periods once the start-up has passed
-tran 0.2p 32n 0 25p
+* four output periods once the start-up has passed
+tran 0.2p 21n 0 25p
 let level = v(half)[0]
 meas tran ckout_first when v(ckout)=$&level rise=4
-meas tran ckout_last when v(ckout)=$&level rise=12
+meas tran ckout_last when v(ckout)=$&level rise=8
 linearize v(ckout)
 let high = v(ckout) gt tran1.level
 let span = (time ge tran1.ckout_first) and (time lt tran1.ckout_last)

@@ -20,8 +20,10 @@ SEARCH_M = 6
 # CKV edges at offsets from the aperture found at M = 6, on both sides of it for every M
 APERTURE_CASES = ([(6, offset * 1e-12) for offset in (-10, -3, 3, 10)]
                   + [(m, offset * 1e-12) for m in (4, 5, 7, 8) for offset in (-30, -8, 8, 30)])
-APERTURE_CYCLES = 3
-TIMING_CASES = [(m, offset) for m in M_VALUES for offset in (-30e-12, 30e-12)]
+# Each count runs two REF periods, to the second FB edge. A second token or a lost one shows within
+# the M cycles after the first FB edge, and the ring is synchronous once the synchronizer has settled.
+APERTURE_CYCLES = 2
+RELEASES_PER_RUN = 4
 
 # highest CKV the band search can reach, per corner
 FMAX_TEST = {"tt": 1.5e9, "ss": 1.2e9, "ff": 1.5e9, "ss_cold": 1.2e9, "ff_hot": 1.5e9,
@@ -140,7 +142,12 @@ def restart_bounds(samples, period):
 # divide-by-M
 
 def restart_sweep(ctx, cases, cycles, tag):
-    """Releases at the given (M, offset) cases; per case M, offset, error, count, release and idd."""
+    """Releases at the given (M, offset) cases; per case M, offset, error, count, release and idd.
+
+    The deck releases four cases of one M in each run, so cases come in runs of four.
+    """
+    if not cases or len(cases) % RELEASES_PER_RUN:
+        raise ValueError("restart cases must come in runs of four")
     settings = {"compose case_m values": " ".join(str(m) for m, _ in cases),
                 "compose case_offset values": " ".join(f"({offset:.4e})" for _, offset in cases),
                 "let cycles =": str(cycles)}
@@ -148,37 +155,59 @@ def restart_sweep(ctx, cases, cycles, tag):
     values = run(deck(ctx, "divm_restart", settings), workdir, "divm_restart")
     aperture = need(values, "divm_aperture_edge_s")
     results = []
-    for index, (m, offset) in enumerate(cases):
-        result = restart_case(workdir / f"divm_restart_{index}.txt", m, ctx.vdd / 2)
-        result.update(offset=offset, idd=need(values, f"divm_idd_{index}"))
-        results.append(result)
+    for batch in range(len(cases) // RELEASES_PER_RUN):
+        group = cases[batch * RELEASES_PER_RUN:(batch + 1) * RELEASES_PER_RUN]
+        results += restart_run(workdir / f"divm_restart_batch_{batch}.txt", [m for m, _ in group],
+                               ctx.vdd / 2, cycles)
+    for index, ((_, offset), result) in enumerate(zip(cases, results)):
+        idd = need(values, f"divm_idd_{index}")
+        if not idd < 0:
+            raise spice.SimError(f"no supply current measured for restart case {index}")
+        result.update(offset=offset, idd=idd)
     return aperture, results
 
 
+def restart_result(edges, m, release, stop):
+    """Restart error and FB count of one release, counting FB edges from the release to stop."""
+    ref, fb = edges
+    period = REF_PERIOD / m
+    fb = fb[fb <= stop]
+    due = due_edge(ref, release)
+    return {"m": m, "period": period, "release": release, "error": restart_error(fb, ref, release),
+            "ok": count_ok(fb, release, stop, m, period, due=due)}
+
+
 def restart_case(path, m, level):
-    """Release, restart error and FB count of one restart waveform."""
+    """Release, restart error and FB count of a waveform with one release, counted to its end."""
     data = waves(path)
     time = data["time"]
     release = release_time(time, data["v(restart)"], level)
-    ref = measure.edges(time, data["v(ckref)"], level)
-    fb = measure.edges(time, data["v(fb)"], level)
-    period = REF_PERIOD / m
-    due = due_edge(ref, release)
-    return {"m": m, "period": period, "release": release, "error": restart_error(fb, ref, release),
-            "ok": count_ok(fb, release, time[-1], m, period, due=due)}
+    edges = (measure.edges(time, data["v(ckref)"], level), measure.edges(time, data["v(fb)"], level))
+    return restart_result(edges, m, release, float(time[-1]))
 
 
-def restart_timing(ctx):
-    """{M: first FB edge after RESTART minus the REF edge it is due at}, the centre of its range over CKV phase."""
-    _, results = restart_sweep(ctx, TIMING_CASES, 2, "restart_timing")
-    timing = {}
-    for m in M_VALUES:
-        mine = [r for r in results if r["m"] == m]
-        if not all(r["ok"] for r in mine):
-            raise spice.SimError(f"divide-by-M miscounts after a restart at M = {m}")
-        early, late = restart_bounds([(r["offset"], r["error"]) for r in mine], REF_PERIOD / m)
-        timing[m] = (early + late) / 2
-    return timing
+def restart_run(path, ms, level, cycles):
+    """Results of a waveform with one release for each M in ms, in order.
+
+    Each count ends a CKV period and 1 ns after the REF edge on which its last FB edge is due, and
+    must end before RESTART is set again for the next release.
+    """
+    data = waves(path)
+    time = data["time"]
+    falls = measure.edges(time, data["v(restart)"], level, rising=False)
+    rises = measure.edges(time, data["v(restart)"], level, rising=True)
+    if len(falls) != len(ms):
+        raise ValueError(f"{len(falls)} releases in a run of {len(ms)}")
+    edges = (measure.edges(time, data["v(ckref)"], level), measure.edges(time, data["v(fb)"], level))
+    results = []
+    for release, m in zip(falls, ms):
+        stop = due_edge(edges[0], release) + (cycles - 1) * REF_PERIOD + REF_PERIOD / m + 1e-9
+        later = rises[rises > release]
+        end = later[0] if len(later) else time[-1]
+        if stop > end:
+            raise ValueError(f"the count after the release at {release:.4g} s is cut short")
+        results.append(restart_result(edges, m, float(release), stop))
+    return results
 
 
 def period_figures(ctx):
@@ -288,11 +317,11 @@ def figures(ctx):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
-    parser.add_argument("--part", default="all", choices=["all", "divm", "timing", "div2", "divl"])
+    parser.add_argument("--part", default="all", choices=["all", "divm", "div2", "divl"])
+    parser.add_argument("--folder", default="dividers", help="run folder under build/dev, one for each corner")
     args = parser.parse_args()
-    ctx = spice.development_context(args.corner, spice.ROOT / "build" / "dev" / "dividers" / args.corner)
-    parts = {"all": figures, "divm": divm_figures, "div2": div2_figures, "divl": divl_figures,
-             "timing": lambda c: {f"divm_restart_timing_ps_m{m}": t * 1e12 for m, t in restart_timing(c).items()}}
+    ctx = spice.development_context(args.corner, spice.ROOT / "build" / "dev" / args.folder / args.corner)
+    parts = {"all": figures, "divm": divm_figures, "div2": div2_figures, "divl": divl_figures}
     started = spice.cpu_seconds()
     for name, value in parts[args.part](ctx).items():
         print(f"{name} = {value:.6g}")

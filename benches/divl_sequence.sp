@@ -1,14 +1,16 @@
-rodac divide-by-L select changes with the enable sequenced as the logic does it
+rodac divide-by-L select changes with the clock gate closed around them
 .option method=trap
 
 * CKD a little off the locked 400 MHz, so that the enable edges meet many CKADC phases
 .param fckd=390e6
 * logic outputs change 0.35 ns after a CKREF edge; windows in reference cycles, L = 1, 8, 2
+* The select moves 8 cycles after the enable falls, half the logic's wait but still past the three
+* CKADC periods that the gate takes to close at L = 8, and the gate opens again one cycle later.
 .param tref=10n tlogic=1.35n
 .param on0={tlogic+1*tref} off0={tlogic+4*tref}
-.param on1={tlogic+21*tref} off1={tlogic+26*tref}
-.param on2={tlogic+43*tref} off2={tlogic+46*tref}
-.param sel1={tlogic+20*tref} sel2={tlogic+42*tref}
+.param on1={tlogic+13*tref} off1={tlogic+18*tref}
+.param on2={tlogic+27*tref} off2={tlogic+30*tref}
+.param sel1={tlogic+12*tref} sel2={tlogic+26*tref}
 .param tstop={off2+2*tref}
 .csparam fckd={fckd} on0={on0} off0={off0} on1={on1} off1={off1} on2={on2} off2={off2} tstop={tstop}
 

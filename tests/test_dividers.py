@@ -126,6 +126,50 @@ def test_restart_case_missing_file_fails():
         dividers.restart_case(CASES / "no_such_case.txt", 6, 0.9)
 
 
+# runs of releases
+
+def test_run_known_answer():
+    results = dividers.restart_run(CASES / "restart_run_m6.txt", [6, 6], 0.9, 2)
+    assert [r["release"] for r in results] == pytest.approx([10.5 * NS, 40.5 * NS], abs=2 * PS)
+    assert results[0]["error"] == pytest.approx(0.3 * NS, abs=2 * PS)
+    assert results[1]["error"] == pytest.approx(-0.8 * NS, abs=2 * PS)
+    assert all(r["ok"] for r in results)
+
+
+def test_run_double_token_fails_its_own_release_only():
+    results = dividers.restart_run(CASES / "restart_run_m6_double.txt", [6, 6], 0.9, 2)
+    assert results[0]["ok"]
+    assert not results[1]["ok"]
+
+
+def test_run_longer_count_than_the_window_fails():
+    with pytest.raises(ValueError):
+        dividers.restart_run(CASES / "restart_run_m6.txt", [6, 6], 0.9, 3)
+
+
+def test_run_restart_set_inside_a_count_fails():
+    with pytest.raises(ValueError):
+        dividers.restart_run(CASES / "restart_run_m6_short.txt", [6, 6], 0.9, 2)
+
+
+@pytest.mark.parametrize("ms", [[6], [6, 6, 6]])
+def test_run_release_count_mismatch_fails(ms):
+    with pytest.raises(ValueError):
+        dividers.restart_run(CASES / "restart_run_m6.txt", ms, 0.9, 2)
+
+
+def test_run_missing_file_fails():
+    with pytest.raises(ValueError):
+        dividers.restart_run(CASES / "no_such_run.txt", [6, 6], 0.9, 2)
+
+
+def test_sweep_cases_not_in_runs_of_four_fail(tmp_path):
+    ctx = spice.Context(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 1.8, 27)
+    with pytest.raises(ValueError):
+        dividers.restart_sweep(ctx, dividers.APERTURE_CASES[:6], 2, "sweep")
+    assert not (tmp_path / "sweep").exists()
+
+
 # restart bounds
 
 def sawtooth(offsets, centre, period):
