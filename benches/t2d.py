@@ -60,17 +60,31 @@ class Slot:
         self.start = 0.0
 
 
-def sequence():
-    slots = [Slot("saturated_ref", SATURATED), Slot("after_saturated", AFTER_SATURATED),
-             Slot("saturated_fb", -SATURATED)]
-    slots += [Slot("near", dt) for dt in NEAR]
-    slots += [Slot("far", dt) for dt in FAR]
+def sequence(transfer_only=False):
+    """The slots of a run. The transfer alone needs the chain end each way and the coded points."""
+    coded = [Slot("near", dt) for dt in NEAR] + [Slot("far", dt) for dt in FAR]
+    if transfer_only:
+        return [Slot("saturated_ref", SATURATED), Slot("saturated_fb", -SATURATED)] + coded
 
+    # the recovery slot runs the chain to its end REF first, so it also gives that side's crossings.
     # the REF edge that follows comes 1.4 ns after FB, inside the PFD's recovery, so this slot is one
     # reference period long instead of the interval plus 4 ns
+    slots = [Slot("saturated_fb", -SATURATED), Slot("after_saturated", AFTER_SATURATED)] + coded
     slots += [Slot("recovery", RECOVERY, length=PERIOD), Slot("after_recovery", AFTER_RECOVERY)]
     slots += [Slot("cal", f_ckv=f) for f in FREQUENCIES]
     return slots
+
+
+def chain_sources(slots):
+    """The slots whose stage crossings give each side's chain: a saturated slot, or the recovery slot."""
+    names = [slot.name for slot in slots]
+    sources = {}
+    for side, choices in (("up", ("saturated_ref", "recovery")), ("dn", ("saturated_fb",))):
+        found = [name for name in choices if name in names]
+        if not found:
+            raise BenchError(f"no slot runs the {side} chain to its end")
+        sources[side] = found[0]
+    return sources
 
 
 # stimulus
@@ -98,10 +112,10 @@ def _pwl(points):
 
 
 def stimulus(slots):
-    """Edge lists of REF, FB, CKV and CAL, and the stop time; a last idle slot gives the final read edge."""
+    """Edge lists of REF, FB, CKV and CAL, the read time of the last slot and the stop time."""
     ref, fb, cal, ckv = [], [], [], []
     t = PERIOD
-    for slot in slots + [Slot("idle")]:
+    for slot in slots:
         slot.start = t
         lead = t + LEAD
         ref.append(lead if slot.dt >= 0 else lead - slot.dt)
@@ -115,17 +129,23 @@ def stimulus(slots):
                 cal.append((rise, fall))
             ckv.append((t - 1.5e-9, t + slot.length - 1.5e-9, slot.f_ckv))
         t += slot.length
-    stop = t
+
+    # no edge follows the last slot, so its code is read where the next first edge would come
+    last_read = t + LEAD
     levels = [(0.0, 0)]
     for rise, fall in cal:
         levels += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
     return {"vref": _pwl(_pulses(ref, REF_PULSE)), "vfb": _pwl(_pulses(fb, FB_PULSE)), "vckv": _pwl(_clock(ckv)),
-            "vcal": _pwl(levels)}, stop
+            "vcal": _pwl(levels)}, last_read, last_read + HOLD + 0.2e-9
 
 
 def deck(ctx, slots):
-    """benches/t2d.sp with this corner's includes, the slot count, the stop time and the edge lists."""
-    sources, stop = stimulus(slots)
+    """benches/t2d.sp with this corner's includes, the slot count, the times and the edge lists."""
+    sources, last_read, stop = stimulus(slots)
+    chains = chain_sources(slots)
+    names = [slot.name for slot in slots]
+    values = {"slots": str(len(slots)), "last_read": f"{last_read:.6e}", "stop": f"{stop:.6e}",
+              "chain_up": str(names.index(chains["up"]) + 1), "chain_dn": str(names.index(chains["dn"]) + 1)}
     text = DECK.read_text()
     lines = text.splitlines()
 
@@ -139,26 +159,27 @@ def deck(ctx, slots):
     out, seen = [], set()
     for card in cards:
         name = card.split()[0].lower() if card.strip() else ""
+        match = PARAM_CARD.match(card)
         if name in sources:
             nodes = card.split()[1:3]
             card = f"{name} {nodes[0]} {nodes[1]} {sources[name]}"
             seen.add(name)
-        elif card.startswith(".param slots="):
-            card = f".param slots={len(slots)}"
-            seen.add("slots")
-        elif card.startswith(".csparam stop="):
-            card = f".csparam stop={stop + 1e-9:.6e}"
-            seen.add("stop")
+        elif match and match.group(2) in values:
+            card = f"{match.group(1)} {match.group(2)}={values[match.group(2)]}"
+            seen.add(match.group(2))
         out.append(card)
-    missing = set(sources) | {"slots", "stop"}
-    if missing - seen:
-        raise BenchError(f"{DECK.name} has no line for {sorted(missing - seen)}")
+    missing = (set(sources) | set(values)) - seen
+    if missing:
+        raise BenchError(f"{DECK.name} has no line for {sorted(missing)}")
     out.insert(1, ctx.preamble())
 
     # the configuration of the T2D alone hands over no PFD, which here is part of the stimulus
     if not re.search(r"(?im)^\.subckt\s+rodac_pfd\b", pathlib.Path(ctx.netlist).read_text(errors="replace")):
         out.insert(2, f".include {PFD}")
     return "\n".join(out) + "\n"
+
+
+PARAM_CARD = re.compile(r"^(\.c?s?param)\s+(\w+)=")
 
 
 # reading the run
@@ -298,8 +319,8 @@ def monotonic(points):
     return None
 
 
-def evaluate(results):
-    """Named failures and the fitted transfer of both sides."""
+def evaluate(results, transfer_only=False):
+    """Named failures and the fitted transfer of both sides, for a whole run or the transfer alone."""
     faults = []
     for r in results:
         where = f"{r['name']} {r['dt'] * 1e12:.0f} ps"
@@ -319,9 +340,13 @@ def evaluate(results):
     by_name = {}
     for r in results:
         by_name.setdefault(r["name"], []).append(r)
+    sources = {"up": "saturated_ref" if "saturated_ref" in by_name or transfer_only else "recovery",
+               "dn": "saturated_fb"}
+    required = set(sources.values()) | (set() if transfer_only else {"recovery", "after_saturated", "after_recovery"})
     for name in ("saturated_ref", "saturated_fb", "recovery", "after_saturated", "after_recovery"):
         if name not in by_name:
-            faults.append(f"{name}: no measurement")
+            if name in required:
+                faults.append(f"{name}: no measurement")
             by_name[name] = [None]
     for name in ("saturated_ref", "saturated_fb", "recovery"):
         r = by_name[name][0]
@@ -344,7 +369,8 @@ def evaluate(results):
         (dt_a, a), (dt_b, b) = backwards
         faults.append(f"code not monotonic near zero: {a} at {dt_a * 1e12:.1f} ps, {b} at {dt_b * 1e12:.1f} ps")
     sides = {}
-    for side, source, sign in (("up", "saturated_ref", 1), ("dn", "saturated_fb", -1)):
+    for side, sign in (("up", 1), ("dn", -1)):
+        source = sources[side]
         crossings = by_name[source][0].get("crossings") if by_name[source][0] else None
         if crossings is None:
             faults.append(f"{source}: the chain did not run to its end")
@@ -388,14 +414,14 @@ def counts(results):
 
 # running
 
-def run(ctx):
-    slots = sequence()
+def run(ctx, transfer_only=False):
+    slots = sequence(transfer_only)
     started = spice.cpu_seconds()
     text = _simulate(ctx, slots)
     figures, crossings = parse(text, len(slots))
     lost = []
     results = measurements(slots, figures, crossings, lost)
-    sides, faults = evaluate(results)
+    sides, faults = evaluate(results, transfer_only)
     faults = lost + faults
     return {"results": results, "sides": sides, "faults": faults, "counts": counts(results),
             "slopes": chain_slopes(results), "cpu_s": spice.cpu_seconds() - started}
@@ -404,8 +430,8 @@ def run(ctx):
 def chain_slopes(results):
     """d0 of each side from the stage crossings alone, which holds whatever the stop offset."""
     slopes = {}
-    for side, source in (("up", "saturated_ref"), ("dn", "saturated_fb")):
-        crossings = next((r.get("crossings") for r in results if r["name"] == source), None)
+    for side, names in (("up", ("saturated_ref", "recovery")), ("dn", ("saturated_fb",))):
+        crossings = next((r.get("crossings") for r in results if r["name"] in names and r.get("crossings")), None)
         if crossings:
             slopes[side] = slope(list(range(1, LINEAR + 1)), crossings[1:LINEAR + 1])
     return slopes
@@ -417,8 +443,12 @@ def _simulate(ctx, slots):
 
 
 def transfer(ctx):
-    """Thresholds each way, in seconds, for the loop and the model; fails only if a side could not be fitted."""
-    outcome = run(ctx)
+    """Thresholds each way, in seconds, for the loop and the model; fails only if a side could not be fitted.
+
+    It runs the chain end each way and the coded points alone, without the recovery and calibration slots,
+    so none of their checks is made here.
+    """
+    outcome = run(ctx, transfer_only=True)
     if set(outcome["sides"]) != {"up", "dn"}:
         raise BenchError("; ".join(outcome["faults"]))
     return {side: {"thresholds": fit["thresholds"], "d0": fit["d0"], "t1": fit["t1"], "ratio": fit["ratio"]}
@@ -481,14 +511,17 @@ def report(values, prefix=""):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=sorted(spice.CORNERS),
-                        help="run outside signoff at this corner, in build/dev/t2d/CORNER")
+                        help="run outside signoff at this corner, in build/dev/FOLDER/CORNER")
+    parser.add_argument("--folder", default="t2d", help="run folder under build/dev for --corner")
+    parser.add_argument("--transfer", action="store_true",
+                        help="run only the slots of the transfer, as the loop bench does")
     args = parser.parse_args()
     if args.corner:
-        ctx = spice.development_context(args.corner, HERE.parent / "build" / "dev" / "t2d" / args.corner)
+        ctx = spice.development_context(args.corner, HERE.parent / "build" / "dev" / args.folder / args.corner)
     else:
         ctx = spice.signoff_context()
     try:
-        outcome = run(ctx)
+        outcome = run(ctx, args.transfer)
         if args.corner:
             table(outcome, sys.stderr)
         values = figures(ctx, outcome)

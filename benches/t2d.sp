@@ -1,21 +1,25 @@
 * rodac pfd and time digitizer, one code for each reference period
 * a run needs the corner header, the leaf cells and the kit's standard cells included ahead of this deck.
-* benches/t2d.py adds them and sets the slot count, the stop time and the four edge lists below. the
-* default lists give three slots: REF first by 100 ps, FB first by 100 ps, and CAL with CKV at 600 MHz.
+* benches/t2d.py adds them and sets the slot count, the times and the four edge lists below. the default
+* lists give three slots: REF first by 100 ps, FB first by 100 ps, and CAL with CKV at 600 MHz. the chain
+* runs to its end in none of them, so no stage crossing is printed
 .param slots=3
 .csparam slots={slots}
-.csparam stop=41n
+.csparam last_read=31n
+.csparam stop=31.5n
 .csparam hold=0.3n
-.option method=trap trtol=1
+.csparam chain_up=0
+.csparam chain_dn=0
+.option method=trap trtol=0.5
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * stimulus
 vref ref_src 0 pwl(0 0 1n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0 11.1n 0 11.15n {vdd} 12.6n {vdd} 12.65n 0
-+ 21n 0 21.05n {vdd} 22.5n {vdd} 22.55n 0 31n 0 31.05n {vdd} 32.5n {vdd} 32.55n 0)
++ 21n 0 21.05n {vdd} 22.5n {vdd} 22.55n 0)
 vfb fb_src 0 pwl(0 0 1.1n 0 1.15n {vdd} 2.6n {vdd} 2.65n 0 11n 0 11.05n {vdd} 12.5n {vdd} 12.55n 0
-+ 21n 0 21.05n {vdd} 22.5n {vdd} 22.55n 0 31n 0 31.05n {vdd} 32.5n {vdd} 32.55n 0)
++ 21n 0 21.05n {vdd} 22.5n {vdd} 22.55n 0)
 vckv ckv_src 0 pulse(0 {vdd} 19.5n 50p 50p 783p 1.667n 7)
 vcal cal_src 0 pwl(0 0 11.5n 0 11.55n {vdd} 21.5n {vdd} 21.55n 0)
 vrst rst_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
@@ -80,9 +84,10 @@ let code = code + (v(t25) gt half) + (v(t26) gt half) + (v(t27) gt half) + (v(t2
 let code = code + (v(t30) gt half)
 let lead = v(sign) gt half
 
-* every slot opens with its first edge. its code is read at the next slot's first edge, and again 300 ps
-* later. the stop is the second edge, or the chain end if that comes first. a measure that fails leaves the value it was given before, zero, which the script
-* takes as a missing figure
+* every slot opens with its first edge. its code is read at the next slot's first edge, or at last_read
+* after the last slot, and again 300 ps later. the stop is the second edge, or the chain end if that comes
+* first. a measure that fails leaves the value it was given before, zero, which the script takes as a
+* missing figure
 let slot = 1
 while slot le slots
   let next = slot + 1
@@ -91,13 +96,17 @@ while slot le slots
   let at_read = 0
   meas tran at_ref when v(ckref_d)=$&half rise=$&slot
   meas tran at_fb when v(fb)=$&half rise=$&slot
-  meas tran at_read when v(ckref_d)=$&half rise=$&next
-  let at_next = 0
-  meas tran at_next when v(fb)=$&half rise=$&next
-  if at_next gt 0
-    if at_next lt at_read
-      let at_read = at_next
+  if slot lt slots
+    meas tran at_read when v(ckref_d)=$&half rise=$&next
+    let at_next = 0
+    meas tran at_next when v(fb)=$&half rise=$&next
+    if at_next gt 0
+      if at_next lt at_read
+        let at_read = at_next
+      end
     end
+  else
+    let at_read = last_read
   end
   let first = at_ref
   if at_fb lt at_ref
@@ -139,24 +148,29 @@ while slot le slots
   let slot = slot + 1
 end
 
-* stage crossings after the first edge of every slot. only slots in which the chain runs to its end give
-* all 31, the others run on into the next slot
-let slot = 1
-while slot le slots
-  let at_first = 0
-  meas tran at_first when v(xt2d.n0)=$&half rise=$&slot
-  let stage = 1
-  while stage le 31
-    let at_cross = 0
-    if stage % 2 eq 1
-      meas tran at_cross when v(xt2d.n$&stage)=$&half fall=1 td=$&at_first
-    else
-      meas tran at_cross when v(xt2d.n$&stage)=$&half rise=1 td=$&at_first
-    end
-    echo "slot_$&slot stage_$&stage = $&at_cross"
-    let stage = stage + 1
+* stage crossings after the first edge of the two slots that run the chain to its end, one each way
+let side = 0
+while side lt 2
+  let slot = chain_up
+  if side eq 1
+    let slot = chain_dn
   end
-  let slot = slot + 1
+  if slot gt 0
+    let at_first = 0
+    meas tran at_first when v(xt2d.n0)=$&half rise=$&slot
+    let stage = 1
+    while stage le 31
+      let at_cross = 0
+      if stage % 2 eq 1
+        meas tran at_cross when v(xt2d.n$&stage)=$&half fall=1 td=$&at_first
+      else
+        meas tran at_cross when v(xt2d.n$&stage)=$&half rise=1 td=$&at_first
+      end
+      echo "slot_$&slot stage_$&stage = $&at_cross"
+      let stage = stage + 1
+    end
+  end
+  let side = side + 1
 end
 .endc
 .end

@@ -232,3 +232,113 @@ def test_wrong_code_after_recovery_fails():
     rows[-1]["signed"] += 2
     _, faults = t2d.evaluate(rows)
     assert any(fault.startswith("after_recovery") for fault in faults)
+
+
+# sequences and the deck
+
+def test_transfer_sequence_has_only_what_the_fit_needs():
+    slots = t2d.sequence(transfer_only=True)
+    names = [slot.name for slot in slots]
+    assert names[:2] == ["saturated_ref", "saturated_fb"]
+    assert set(names[2:]) == {"near", "far"}
+    assert len(slots) == 2 + len(t2d.NEAR) + len(t2d.FAR)
+    assert t2d.chain_sources(slots) == {"up": "saturated_ref", "dn": "saturated_fb"}
+
+
+def test_whole_sequence_takes_the_ref_chain_from_recovery():
+    slots = t2d.sequence()
+    names = [slot.name for slot in slots]
+    assert "saturated_ref" not in names
+    assert names.count("cal") == len(t2d.FREQUENCIES)
+    assert names.index("after_recovery") == names.index("recovery") + 1
+    assert t2d.chain_sources(slots) == {"up": "recovery", "dn": "saturated_fb"}
+
+
+def test_chain_source_missing_fails():
+    with pytest.raises(t2d.BenchError, match="dn chain"):
+        t2d.chain_sources([t2d.Slot("saturated_ref", 9e-9), t2d.Slot("near", 30e-12)])
+
+
+def test_last_slot_is_read_where_the_next_edge_would_come():
+    slots = [t2d.Slot("near", 30e-12), t2d.Slot("cal", f_ckv=600e6)]
+    _, last_read, stop = t2d.stimulus(slots)
+    assert last_read == pytest.approx(slots[-1].start + slots[-1].length + t2d.LEAD)
+    assert stop > last_read + t2d.HOLD
+
+
+class Context:
+    def __init__(self, netlist):
+        self.netlist = CASES / netlist
+
+    def preamble(self):
+        return "* corner\n"
+
+
+def test_deck_sets_counts_times_and_chain_slots():
+    slots = t2d.sequence()
+    text = t2d.deck(Context("cells_with_pfd.spice"), slots)
+    _, last_read, stop = t2d.stimulus(slots)
+    assert f".csparam slots={len(slots)}" in text
+    assert f".csparam last_read={last_read:.6e}" in text
+    assert f".csparam stop={stop:.6e}" in text
+    names = [slot.name for slot in slots]
+    assert f".csparam chain_up={names.index('recovery') + 1}" in text
+    assert f".csparam chain_dn={names.index('saturated_fb') + 1}" in text
+    assert "rodac_pfd.sp" not in text
+
+
+def test_deck_adds_the_pfd_when_the_netlist_has_none():
+    text = t2d.deck(Context("cells_without_pfd.spice"), t2d.sequence(transfer_only=True))
+    assert "rodac_pfd.sp" in text
+    assert ".csparam chain_up=1" in text and ".csparam chain_dn=2" in text
+
+
+def test_deck_without_a_parameter_line_fails(monkeypatch, tmp_path):
+    broken = tmp_path / "t2d.sp"
+    broken.write_text(t2d.DECK.read_text().replace(".csparam last_read=31n\n", ""))
+    monkeypatch.setattr(t2d, "DECK", broken)
+    with pytest.raises(t2d.BenchError, match="last_read"):
+        t2d.deck(Context("cells_with_pfd.spice"), t2d.sequence())
+
+
+# the transfer alone and the whole run without a saturated REF slot
+
+def transfer_rows(up, dn):
+    return [row for row in results_for(up, dn) if row["name"] in ("saturated_ref", "saturated_fb", "near", "far")]
+
+
+def test_transfer_known_answer():
+    up, dn = staircase(31e-12, 30e-12), staircase(28e-12, 29e-12)
+    sides, faults = t2d.evaluate(transfer_rows(up, dn), transfer_only=True)
+    assert faults == []
+    assert sides["up"]["d0"] == pytest.approx(31e-12, rel=1e-9)
+    assert sides["dn"]["d0"] == pytest.approx(28e-12, rel=1e-9)
+
+
+def test_transfer_without_a_saturated_slot_fails():
+    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
+    rows = [row for row in transfer_rows(up, dn) if row["name"] != "saturated_ref"]
+    sides, faults = t2d.evaluate(rows, transfer_only=True)
+    assert "up" not in sides
+    assert any(fault.startswith("saturated_ref") for fault in faults)
+
+
+def test_whole_run_fits_the_ref_side_from_recovery():
+    up, dn = staircase(30e-12, 29e-12), staircase(34e-12, 36e-12)
+    rows = results_for(up, dn)
+    recovery = next(row for row in rows if row["name"] == "recovery")
+    recovery["crossings"] = rows[0]["crossings"]
+    rows = rows[1:]
+    sides, faults = t2d.evaluate(rows)
+    assert faults == []
+    assert sides["up"]["d0"] == pytest.approx(30e-12, rel=1e-9)
+    assert t2d.chain_slopes(rows)["up"] == pytest.approx(30e-12, rel=1e-9)
+
+
+def test_whole_run_without_recovery_fails():
+    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
+    rows = [row for row in results_for(up, dn)[1:] if not row["name"].endswith("recovery")]
+    sides, faults = t2d.evaluate(rows)
+    assert "up" not in sides
+    assert any(fault == "recovery: no measurement" for fault in faults)
+    assert any(fault == "after_recovery: no measurement" for fault in faults)

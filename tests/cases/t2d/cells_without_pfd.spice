@@ -1,0 +1,3 @@
+* leaf cells without the pfd
+.subckt rodac_t2d UP DN
+.ends
