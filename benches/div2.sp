@@ -1,5 +1,5 @@
 rodac divide-by-2 duty cycle, 800 MHz in, loaded by divide-by-L at L = 1
-.option method=trap
+.option method=trap klu
 
 vsup vdd 0 {vdd}
 vhalf half 0 {vdd/2}

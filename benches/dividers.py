@@ -177,15 +177,6 @@ def restart_result(edges, m, release, stop):
             "ok": count_ok(fb, release, stop, m, period, due=due)}
 
 
-def restart_case(path, m, level):
-    """Release, restart error and FB count of a waveform with one release, counted to its end."""
-    data = waves(path)
-    time = data["time"]
-    release = release_time(time, data["v(restart)"], level)
-    edges = (measure.edges(time, data["v(ckref)"], level), measure.edges(time, data["v(fb)"], level))
-    return restart_result(edges, m, release, float(time[-1]))
-
-
 def restart_run(path, ms, level, cycles):
     """Results of a waveform with one release for each M in ms, in order.
 

@@ -1,5 +1,5 @@
 rodac divide-by-2 and divide-by-L supply current at 600 MHz in, L = 1
-.option method=trap
+.option method=trap klu
 
 vsup vdd 0 {vdd}
 vdiv2 vdiv2 0 {vdd}

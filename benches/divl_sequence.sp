@@ -1,5 +1,5 @@
 rodac divide-by-L select changes with the clock gate closed around them
-.option method=trap
+.option method=trap klu
 
 * CKD a little off the locked 400 MHz, so that the enable edges meet many CKADC phases
 .param fckd=390e6

@@ -1,5 +1,5 @@
 rodac divide-by-M count at the ends of the CKV range
-.option method=trap
+.option method=trap klu
 
 vsup vdd 0 {vdd}
 vdut vdut 0 {vdd}

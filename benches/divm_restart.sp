@@ -1,5 +1,5 @@
 rodac divide-by-M restart released through the synchronizer aperture
-.option method=trap
+.option method=trap klu
 
 vsup vdd 0 {vdd}
 vdut vdut 0 {vdd}

@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from benches import dividers
+from benches import dividers, measure
 
 spice = dividers.spice
 
@@ -108,22 +108,31 @@ def test_count_bad_window_fails():
         dividers.count_ok([1 * NS, 2 * NS], 5 * NS, 4 * NS, 6, 1 * NS)
 
 
-def test_restart_case_from_file():
-    result = dividers.restart_case(CASES / "restart_m6.txt", 6, 0.9)
+def single_release(path):
+    """Result of a waveform with one release, its FB edges counted to the end of the file."""
+    data = dividers.waves(path)
+    time = data["time"]
+    release = dividers.release_time(time, data["v(restart)"], 0.9)
+    edges = (measure.edges(time, data["v(ckref)"], 0.9), measure.edges(time, data["v(fb)"], 0.9))
+    return dividers.restart_result(edges, 6, release, float(time[-1]))
+
+
+def test_restart_result_from_file():
+    result = single_release(CASES / "restart_m6.txt")
     assert result["release"] == pytest.approx(10.5 * NS, abs=2 * PS)
     assert result["error"] == pytest.approx(0.3 * NS, abs=2 * PS)
     assert result["ok"]
 
 
-def test_restart_case_double_token_from_file():
-    result = dividers.restart_case(CASES / "restart_m6_double.txt", 6, 0.9)
+def test_restart_result_double_token_from_file():
+    result = single_release(CASES / "restart_m6_double.txt")
     assert result["error"] == pytest.approx(0.3 * NS, abs=2 * PS)
     assert not result["ok"]
 
 
-def test_restart_case_missing_file_fails():
+def test_restart_waveform_missing_file_fails():
     with pytest.raises(ValueError):
-        dividers.restart_case(CASES / "no_such_case.txt", 6, 0.9)
+        single_release(CASES / "no_such_case.txt")
 
 
 # runs of releases
