@@ -140,8 +140,8 @@ while batch < length(case_m) / 4
     let case = case + 1
   end
 
-  * each count ends a CKV period and 1 ns after the REF edge on which its last FB edge is due, and
-  * RESTART is set 0.5 ns later, which leaves the REF buffer's delay to spare
+  * each count ends a CKV period and 1 ns after the REF edge on which its last FB edge is due.
+  * RESTART is set 0.5 ns later, because the count is timed from the buffered REF edge.
   let stop0 = release + cycles * 1e-8 + period + 1n
   let stop1 = stop0 + spacing
   let stop2 = stop1 + spacing
