@@ -30,6 +30,10 @@ DAC_DECK = pathlib.Path(__file__).resolve().parent / "dco_dac.sp"
 POWER_TARGET = 600.0
 SETTLE_PERIODS = 5
 COUNT_PERIODS = 6
+# the window runs one predicted period past the last counted edge and allows the point to run 8%
+# slower than predicted; a slower point leaves its last edge unmeasured, which fails
+STOP_MARGIN_PERIODS = 1.0
+STOP_MARGIN_SLOW = 0.08
 FIRST_GUESS_MHZ = 140.0
 
 
@@ -49,11 +53,9 @@ def line_levels(band, fine):
 
 
 def _drivers(ctx):
-    rows = []
-    for line in LINES:
-        rows.append(f"vs_{line} s_{line} VSS 0")
-        rows.append(f"xbuf_{line} s_{line} VSS VSS VDD VDD {line} sky130_fd_sc_hd__buf_2")
-    return "\n".join(rows) + "\n"
+    # every line holds still through a transient, and a static line needs no buffer because the
+    # switch gates draw no current; the pole bench buffers the lines that step
+    return "".join(f"vs_{line} {line} VSS 0\n" for line in LINES)
 
 
 def _ckv_load():
@@ -72,7 +74,7 @@ def _kick(ctx, prefix):
 
 def _dco_deck(ctx, title):
     return (f"* {title}\n" + ctx.preamble() + f".include {DCO_NETLIST}\n"
-            + ".option method=trap\n"
+            + ".option method=trap klu\n"
             + f"vdd VDD 0 {ctx.vdd}\nvss VSS 0 0\n"
             + _drivers(ctx)
             + "xdco " + " ".join(LINES) + " CKV VDD VSS rodac_dco\n"
@@ -94,7 +96,7 @@ def _measure_block(tag, units, previous_units, periods, vdd):
     return [
         f"let fpred = $fprev * {units / previous_units:.6f}",
         "let tstep = 1 / (50 * fpred * 1.15)",
-        f"let tstop = {last + 2} / (0.8 * fpred)",
+        f"let tstop = {last + STOP_MARGIN_PERIODS} / ({1 - STOP_MARGIN_SLOW} * fpred)",
         "tran $&tstep $&tstop 0 $&tstep",
         f"meas tran ta_{tag} when v(ckv)={half} rise={SETTLE_PERIODS}",
         f"meas tran tb_{tag} when v(ckv)={half} rise={last}",
@@ -190,7 +192,7 @@ def pushing(ctx, table, targets=TARGETS, step=0.01):
         for name, scale in (("l", 1 - step), ("h", 1 + step)):
             supply = ctx.vdd * scale
             control.append(f"alter vdd dc = {supply:.5f}")
-            # the dac lines follow the supply through their buffers
+            # the dac lines follow the supply, as their drivers would
             control += [f"alter vs_{line} dc = {supply:.5f}" for line in LINES if levels[line]]
             control.append(f"set fprev = \"{_expected(table, band, code) * 1e6:.6g}\"")
             control += _measure_block(f"p{index}{name}", 1.0, 1.0, COUNT_PERIODS, supply)
@@ -209,7 +211,7 @@ def power(ctx, table, target=POWER_TARGET):
     band, code = lock_code(table, target)
     levels = line_levels(band, code)
     lines = " ".join(LINES)
-    deck = (f"* dco power\n" + ctx.preamble() + ".option method=trap\n"
+    deck = (f"* dco power\n" + ctx.preamble() + ".option method=trap klu\n"
             + f"vdd VDD 0 {ctx.vdd}\nvddo VDDO 0 {ctx.vdd}\nvss VSS 0 0\n"
             + _drivers(ctx)
             + "xbias vpb vpc vnb vref VDD VSS rodac_bias\n"
@@ -217,8 +219,8 @@ def power(ctx, table, target=POWER_TARGET):
             + "xring idac vref vnb CKV VDDO VDD VSS rodac_ring\n"
             + "cw_vpb vpb VSS 10f\ncw_vpc vpc VSS 10f\ncw_vnb vnb VSS 5f\ncw_vref vref VSS 5f\ncw_idac idac VSS 5f\n"
             + _ckv_load() + _kick(ctx, "xring"))
-    # line buffers and clock loads draw from their own source, so vdd carries the dco core alone
-    deck = "\n".join(row.replace(" VSS VSS VDD VDD ", " VSS VSS VDDL VDDL ") if row.startswith(("xbuf_", "xload"))
+    # clock loads draw from their own source, so vdd carries the dco core alone
+    deck = "\n".join(row.replace(" VSS VSS VDD VDD ", " VSS VSS VDDL VDDL ") if row.startswith("xload")
                      else row for row in deck.splitlines()) + "\n"
     deck += f"vddl VDDL 0 {ctx.vdd}\n"
     control = ["set num_threads=1", "save v(ckv) i(vdd) i(vddo)"]

@@ -1,5 +1,6 @@
 rodac dco dac output current into the ring's diode, one operating point a code
 .include dco_drivers
+.option klu
 
 vdd VDD 0 {vdd}
 vddo VDDO 0 {vdd}

@@ -1,103 +1,52 @@
-* dac lines through kit buffers: band and fine before the step, fine_step added at t_step
-vs_B0 s_B0 0 {(band > 0) ? vdd : 0}
-vs_B1 s_B1 0 {(band > 1) ? vdd : 0}
-vs_B2 s_B2 0 {(band > 2) ? vdd : 0}
-vs_B3 s_B3 0 {(band > 3) ? vdd : 0}
-vs_B4 s_B4 0 {(band > 4) ? vdd : 0}
-vs_B5 s_B5 0 {(band > 5) ? vdd : 0}
-vs_B6 s_B6 0 {(band > 6) ? vdd : 0}
-vs_B7 s_B7 0 {(band > 7) ? vdd : 0}
-vs_B8 s_B8 0 {(band > 8) ? vdd : 0}
-vs_B9 s_B9 0 {(band > 9) ? vdd : 0}
-vs_B10 s_B10 0 {(band > 10) ? vdd : 0}
-vs_B11 s_B11 0 {(band > 11) ? vdd : 0}
-vs_B12 s_B12 0 {(band > 12) ? vdd : 0}
-vs_B13 s_B13 0 {(band > 13) ? vdd : 0}
-vs_B14 s_B14 0 {(band > 14) ? vdd : 0}
-vs_F0 s_F0 0 pwl(0 {(floor(fine/32) > 0) ? vdd : 0} {t_step} {(floor(fine/32) > 0) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 0) ? vdd : 0})
-vs_F1 s_F1 0 pwl(0 {(floor(fine/32) > 1) ? vdd : 0} {t_step} {(floor(fine/32) > 1) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 1) ? vdd : 0})
-vs_F2 s_F2 0 pwl(0 {(floor(fine/32) > 2) ? vdd : 0} {t_step} {(floor(fine/32) > 2) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 2) ? vdd : 0})
-vs_F3 s_F3 0 pwl(0 {(floor(fine/32) > 3) ? vdd : 0} {t_step} {(floor(fine/32) > 3) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 3) ? vdd : 0})
-vs_F4 s_F4 0 pwl(0 {(floor(fine/32) > 4) ? vdd : 0} {t_step} {(floor(fine/32) > 4) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 4) ? vdd : 0})
-vs_F5 s_F5 0 pwl(0 {(floor(fine/32) > 5) ? vdd : 0} {t_step} {(floor(fine/32) > 5) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 5) ? vdd : 0})
-vs_F6 s_F6 0 pwl(0 {(floor(fine/32) > 6) ? vdd : 0} {t_step} {(floor(fine/32) > 6) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 6) ? vdd : 0})
-vs_F7 s_F7 0 pwl(0 {(floor(fine/32) > 7) ? vdd : 0} {t_step} {(floor(fine/32) > 7) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 7) ? vdd : 0})
-vs_F8 s_F8 0 pwl(0 {(floor(fine/32) > 8) ? vdd : 0} {t_step} {(floor(fine/32) > 8) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 8) ? vdd : 0})
-vs_F9 s_F9 0 pwl(0 {(floor(fine/32) > 9) ? vdd : 0} {t_step} {(floor(fine/32) > 9) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 9) ? vdd : 0})
-vs_F10 s_F10 0 pwl(0 {(floor(fine/32) > 10) ? vdd : 0} {t_step} {(floor(fine/32) > 10) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 10) ? vdd : 0})
-vs_F11 s_F11 0 pwl(0 {(floor(fine/32) > 11) ? vdd : 0} {t_step} {(floor(fine/32) > 11) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 11) ? vdd : 0})
-vs_F12 s_F12 0 pwl(0 {(floor(fine/32) > 12) ? vdd : 0} {t_step} {(floor(fine/32) > 12) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 12) ? vdd : 0})
-vs_F13 s_F13 0 pwl(0 {(floor(fine/32) > 13) ? vdd : 0} {t_step} {(floor(fine/32) > 13) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 13) ? vdd : 0})
-vs_F14 s_F14 0 pwl(0 {(floor(fine/32) > 14) ? vdd : 0} {t_step} {(floor(fine/32) > 14) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 14) ? vdd : 0})
-vs_F15 s_F15 0 pwl(0 {(floor(fine/32) > 15) ? vdd : 0} {t_step} {(floor(fine/32) > 15) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 15) ? vdd : 0})
-vs_F16 s_F16 0 pwl(0 {(floor(fine/32) > 16) ? vdd : 0} {t_step} {(floor(fine/32) > 16) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 16) ? vdd : 0})
-vs_F17 s_F17 0 pwl(0 {(floor(fine/32) > 17) ? vdd : 0} {t_step} {(floor(fine/32) > 17) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 17) ? vdd : 0})
-vs_F18 s_F18 0 pwl(0 {(floor(fine/32) > 18) ? vdd : 0} {t_step} {(floor(fine/32) > 18) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 18) ? vdd : 0})
-vs_F19 s_F19 0 pwl(0 {(floor(fine/32) > 19) ? vdd : 0} {t_step} {(floor(fine/32) > 19) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 19) ? vdd : 0})
-vs_F20 s_F20 0 pwl(0 {(floor(fine/32) > 20) ? vdd : 0} {t_step} {(floor(fine/32) > 20) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 20) ? vdd : 0})
-vs_F21 s_F21 0 pwl(0 {(floor(fine/32) > 21) ? vdd : 0} {t_step} {(floor(fine/32) > 21) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 21) ? vdd : 0})
-vs_F22 s_F22 0 pwl(0 {(floor(fine/32) > 22) ? vdd : 0} {t_step} {(floor(fine/32) > 22) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 22) ? vdd : 0})
-vs_F23 s_F23 0 pwl(0 {(floor(fine/32) > 23) ? vdd : 0} {t_step} {(floor(fine/32) > 23) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 23) ? vdd : 0})
-vs_F24 s_F24 0 pwl(0 {(floor(fine/32) > 24) ? vdd : 0} {t_step} {(floor(fine/32) > 24) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 24) ? vdd : 0})
-vs_F25 s_F25 0 pwl(0 {(floor(fine/32) > 25) ? vdd : 0} {t_step} {(floor(fine/32) > 25) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 25) ? vdd : 0})
-vs_F26 s_F26 0 pwl(0 {(floor(fine/32) > 26) ? vdd : 0} {t_step} {(floor(fine/32) > 26) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 26) ? vdd : 0})
-vs_F27 s_F27 0 pwl(0 {(floor(fine/32) > 27) ? vdd : 0} {t_step} {(floor(fine/32) > 27) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 27) ? vdd : 0})
-vs_F28 s_F28 0 pwl(0 {(floor(fine/32) > 28) ? vdd : 0} {t_step} {(floor(fine/32) > 28) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 28) ? vdd : 0})
-vs_F29 s_F29 0 pwl(0 {(floor(fine/32) > 29) ? vdd : 0} {t_step} {(floor(fine/32) > 29) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 29) ? vdd : 0})
-vs_F30 s_F30 0 pwl(0 {(floor(fine/32) > 30) ? vdd : 0} {t_step} {(floor(fine/32) > 30) ? vdd : 0} {t_step+30p} {(floor((fine+fine_step)/32) > 30) ? vdd : 0})
-vs_FB0 s_FB0 0 pwl(0 {(floor(fine/1) - 2*floor(fine/2)) * vdd} {t_step} {(floor(fine/1) - 2*floor(fine/2)) * vdd} {t_step+30p} {(floor((fine+fine_step)/1) - 2*floor((fine+fine_step)/2)) * vdd})
-vs_FB1 s_FB1 0 pwl(0 {(floor(fine/2) - 2*floor(fine/4)) * vdd} {t_step} {(floor(fine/2) - 2*floor(fine/4)) * vdd} {t_step+30p} {(floor((fine+fine_step)/2) - 2*floor((fine+fine_step)/4)) * vdd})
-vs_FB2 s_FB2 0 pwl(0 {(floor(fine/4) - 2*floor(fine/8)) * vdd} {t_step} {(floor(fine/4) - 2*floor(fine/8)) * vdd} {t_step+30p} {(floor((fine+fine_step)/4) - 2*floor((fine+fine_step)/8)) * vdd})
-vs_FB3 s_FB3 0 pwl(0 {(floor(fine/8) - 2*floor(fine/16)) * vdd} {t_step} {(floor(fine/8) - 2*floor(fine/16)) * vdd} {t_step+30p} {(floor((fine+fine_step)/8) - 2*floor((fine+fine_step)/16)) * vdd})
-vs_FB4 s_FB4 0 pwl(0 {(floor(fine/16) - 2*floor(fine/32)) * vdd} {t_step} {(floor(fine/16) - 2*floor(fine/32)) * vdd} {t_step+30p} {(floor((fine+fine_step)/16) - 2*floor((fine+fine_step)/32)) * vdd})
-xbuf_B0 s_B0 0 0 VDD VDD B0 sky130_fd_sc_hd__buf_2
-xbuf_B1 s_B1 0 0 VDD VDD B1 sky130_fd_sc_hd__buf_2
-xbuf_B2 s_B2 0 0 VDD VDD B2 sky130_fd_sc_hd__buf_2
-xbuf_B3 s_B3 0 0 VDD VDD B3 sky130_fd_sc_hd__buf_2
-xbuf_B4 s_B4 0 0 VDD VDD B4 sky130_fd_sc_hd__buf_2
-xbuf_B5 s_B5 0 0 VDD VDD B5 sky130_fd_sc_hd__buf_2
-xbuf_B6 s_B6 0 0 VDD VDD B6 sky130_fd_sc_hd__buf_2
-xbuf_B7 s_B7 0 0 VDD VDD B7 sky130_fd_sc_hd__buf_2
-xbuf_B8 s_B8 0 0 VDD VDD B8 sky130_fd_sc_hd__buf_2
-xbuf_B9 s_B9 0 0 VDD VDD B9 sky130_fd_sc_hd__buf_2
-xbuf_B10 s_B10 0 0 VDD VDD B10 sky130_fd_sc_hd__buf_2
-xbuf_B11 s_B11 0 0 VDD VDD B11 sky130_fd_sc_hd__buf_2
-xbuf_B12 s_B12 0 0 VDD VDD B12 sky130_fd_sc_hd__buf_2
-xbuf_B13 s_B13 0 0 VDD VDD B13 sky130_fd_sc_hd__buf_2
-xbuf_B14 s_B14 0 0 VDD VDD B14 sky130_fd_sc_hd__buf_2
-xbuf_F0 s_F0 0 0 VDD VDD F0 sky130_fd_sc_hd__buf_2
-xbuf_F1 s_F1 0 0 VDD VDD F1 sky130_fd_sc_hd__buf_2
-xbuf_F2 s_F2 0 0 VDD VDD F2 sky130_fd_sc_hd__buf_2
-xbuf_F3 s_F3 0 0 VDD VDD F3 sky130_fd_sc_hd__buf_2
-xbuf_F4 s_F4 0 0 VDD VDD F4 sky130_fd_sc_hd__buf_2
-xbuf_F5 s_F5 0 0 VDD VDD F5 sky130_fd_sc_hd__buf_2
-xbuf_F6 s_F6 0 0 VDD VDD F6 sky130_fd_sc_hd__buf_2
-xbuf_F7 s_F7 0 0 VDD VDD F7 sky130_fd_sc_hd__buf_2
-xbuf_F8 s_F8 0 0 VDD VDD F8 sky130_fd_sc_hd__buf_2
-xbuf_F9 s_F9 0 0 VDD VDD F9 sky130_fd_sc_hd__buf_2
-xbuf_F10 s_F10 0 0 VDD VDD F10 sky130_fd_sc_hd__buf_2
-xbuf_F11 s_F11 0 0 VDD VDD F11 sky130_fd_sc_hd__buf_2
-xbuf_F12 s_F12 0 0 VDD VDD F12 sky130_fd_sc_hd__buf_2
-xbuf_F13 s_F13 0 0 VDD VDD F13 sky130_fd_sc_hd__buf_2
-xbuf_F14 s_F14 0 0 VDD VDD F14 sky130_fd_sc_hd__buf_2
-xbuf_F15 s_F15 0 0 VDD VDD F15 sky130_fd_sc_hd__buf_2
-xbuf_F16 s_F16 0 0 VDD VDD F16 sky130_fd_sc_hd__buf_2
-xbuf_F17 s_F17 0 0 VDD VDD F17 sky130_fd_sc_hd__buf_2
-xbuf_F18 s_F18 0 0 VDD VDD F18 sky130_fd_sc_hd__buf_2
-xbuf_F19 s_F19 0 0 VDD VDD F19 sky130_fd_sc_hd__buf_2
-xbuf_F20 s_F20 0 0 VDD VDD F20 sky130_fd_sc_hd__buf_2
-xbuf_F21 s_F21 0 0 VDD VDD F21 sky130_fd_sc_hd__buf_2
-xbuf_F22 s_F22 0 0 VDD VDD F22 sky130_fd_sc_hd__buf_2
-xbuf_F23 s_F23 0 0 VDD VDD F23 sky130_fd_sc_hd__buf_2
-xbuf_F24 s_F24 0 0 VDD VDD F24 sky130_fd_sc_hd__buf_2
-xbuf_F25 s_F25 0 0 VDD VDD F25 sky130_fd_sc_hd__buf_2
-xbuf_F26 s_F26 0 0 VDD VDD F26 sky130_fd_sc_hd__buf_2
-xbuf_F27 s_F27 0 0 VDD VDD F27 sky130_fd_sc_hd__buf_2
-xbuf_F28 s_F28 0 0 VDD VDD F28 sky130_fd_sc_hd__buf_2
-xbuf_F29 s_F29 0 0 VDD VDD F29 sky130_fd_sc_hd__buf_2
-xbuf_F30 s_F30 0 0 VDD VDD F30 sky130_fd_sc_hd__buf_2
-xbuf_FB0 s_FB0 0 0 VDD VDD FB0 sky130_fd_sc_hd__buf_2
-xbuf_FB1 s_FB1 0 0 VDD VDD FB1 sky130_fd_sc_hd__buf_2
-xbuf_FB2 s_FB2 0 0 VDD VDD FB2 sky130_fd_sc_hd__buf_2
-xbuf_FB3 s_FB3 0 0 VDD VDD FB3 sky130_fd_sc_hd__buf_2
-xbuf_FB4 s_FB4 0 0 VDD VDD FB4 sky130_fd_sc_hd__buf_2
+* dac lines held at one band and fine code; a static line needs no buffer because the switch gates draw no current
+vs_B0 B0 0 {(band > 0) ? vdd : 0}
+vs_B1 B1 0 {(band > 1) ? vdd : 0}
+vs_B2 B2 0 {(band > 2) ? vdd : 0}
+vs_B3 B3 0 {(band > 3) ? vdd : 0}
+vs_B4 B4 0 {(band > 4) ? vdd : 0}
+vs_B5 B5 0 {(band > 5) ? vdd : 0}
+vs_B6 B6 0 {(band > 6) ? vdd : 0}
+vs_B7 B7 0 {(band > 7) ? vdd : 0}
+vs_B8 B8 0 {(band > 8) ? vdd : 0}
+vs_B9 B9 0 {(band > 9) ? vdd : 0}
+vs_B10 B10 0 {(band > 10) ? vdd : 0}
+vs_B11 B11 0 {(band > 11) ? vdd : 0}
+vs_B12 B12 0 {(band > 12) ? vdd : 0}
+vs_B13 B13 0 {(band > 13) ? vdd : 0}
+vs_B14 B14 0 {(band > 14) ? vdd : 0}
+vs_F0 F0 0 {(floor(fine/32) > 0) ? vdd : 0}
+vs_F1 F1 0 {(floor(fine/32) > 1) ? vdd : 0}
+vs_F2 F2 0 {(floor(fine/32) > 2) ? vdd : 0}
+vs_F3 F3 0 {(floor(fine/32) > 3) ? vdd : 0}
+vs_F4 F4 0 {(floor(fine/32) > 4) ? vdd : 0}
+vs_F5 F5 0 {(floor(fine/32) > 5) ? vdd : 0}
+vs_F6 F6 0 {(floor(fine/32) > 6) ? vdd : 0}
+vs_F7 F7 0 {(floor(fine/32) > 7) ? vdd : 0}
+vs_F8 F8 0 {(floor(fine/32) > 8) ? vdd : 0}
+vs_F9 F9 0 {(floor(fine/32) > 9) ? vdd : 0}
+vs_F10 F10 0 {(floor(fine/32) > 10) ? vdd : 0}
+vs_F11 F11 0 {(floor(fine/32) > 11) ? vdd : 0}
+vs_F12 F12 0 {(floor(fine/32) > 12) ? vdd : 0}
+vs_F13 F13 0 {(floor(fine/32) > 13) ? vdd : 0}
+vs_F14 F14 0 {(floor(fine/32) > 14) ? vdd : 0}
+vs_F15 F15 0 {(floor(fine/32) > 15) ? vdd : 0}
+vs_F16 F16 0 {(floor(fine/32) > 16) ? vdd : 0}
+vs_F17 F17 0 {(floor(fine/32) > 17) ? vdd : 0}
+vs_F18 F18 0 {(floor(fine/32) > 18) ? vdd : 0}
+vs_F19 F19 0 {(floor(fine/32) > 19) ? vdd : 0}
+vs_F20 F20 0 {(floor(fine/32) > 20) ? vdd : 0}
+vs_F21 F21 0 {(floor(fine/32) > 21) ? vdd : 0}
+vs_F22 F22 0 {(floor(fine/32) > 22) ? vdd : 0}
+vs_F23 F23 0 {(floor(fine/32) > 23) ? vdd : 0}
+vs_F24 F24 0 {(floor(fine/32) > 24) ? vdd : 0}
+vs_F25 F25 0 {(floor(fine/32) > 25) ? vdd : 0}
+vs_F26 F26 0 {(floor(fine/32) > 26) ? vdd : 0}
+vs_F27 F27 0 {(floor(fine/32) > 27) ? vdd : 0}
+vs_F28 F28 0 {(floor(fine/32) > 28) ? vdd : 0}
+vs_F29 F29 0 {(floor(fine/32) > 29) ? vdd : 0}
+vs_F30 F30 0 {(floor(fine/32) > 30) ? vdd : 0}
+vs_FB0 FB0 0 {(floor(fine/1) - 2*floor(fine/2)) * vdd}
+vs_FB1 FB1 0 {(floor(fine/2) - 2*floor(fine/4)) * vdd}
+vs_FB2 FB2 0 {(floor(fine/4) - 2*floor(fine/8)) * vdd}
+vs_FB3 FB3 0 {(floor(fine/8) - 2*floor(fine/16)) * vdd}
+vs_FB4 FB4 0 {(floor(fine/16) - 2*floor(fine/32)) * vdd}

@@ -20,11 +20,12 @@ LINES_DECK = HERE / "dco_lines.sp"
 NOISE_DECK = HERE / "ring_noise.sp"
 POLE_DECK = HERE / "dco_pole.sp"
 ISF_DECK = HERE / "ring_isf.sp"
+ISF_TRAN = "tran 20p 140n 0 20p"
 
 FIT_BAND = (1e4, 1e7)
 ALPHA_SPAN = 64
 POLE_STEP = 128
-POLE_T_STEP = 30e-9
+POLE_T_STEP = 20e-9
 POLE_SKIP = 2
 BOLTZMANN = 1.380649e-23
 KICKS = 20
@@ -123,7 +124,9 @@ def isf(ctx, band, fine, f0, kicks=KICKS, periods=KICK_PERIODS, charge=KICK_CHAR
     stop = KICK_START + kicks * spacing + 2 / f0
     deck = _deck(ISF_DECK, ctx, band=band, fine=fine, fine_step=0, t_step=1, t_first=KICK_START,
                  spacing=spacing, charge=charge, width=KICK_WIDTH)
-    deck = deck.replace("tran 10p 140n 0 10p", f"tran 10p {stop:.6g} 0 10p")
+    if ISF_TRAN not in deck:
+        raise spice.SimError(f"{ISF_DECK.name} has no '{ISF_TRAN}' line to set the window on")
+    deck = deck.replace(ISF_TRAN, f"tran 20p {stop:.6g} 0 20p")
     spice.run(deck, workdir, "ring_isf")
     path = workdir / "ring_isf_wave.txt"
     if not path.exists():
@@ -228,6 +231,9 @@ def settling_pole(edges, t_step, skip=POLE_SKIP):
 
 def pole(ctx, band, fine, step=POLE_STEP):
     """Current-node pole (Hz) from a step of the fine code at one band and code."""
+    # the deck buffers only the thermometer lines, so the step must move no binary line
+    if step % 32:
+        raise spice.SimError(f"pole step of {step} codes is not a whole number of thermometer cells")
     workdir = pathlib.Path(ctx.workdir)
     (workdir / "dco_pole_ckv.txt").unlink(missing_ok=True)
     step = step if fine + step <= 1023 else -step

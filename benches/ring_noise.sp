@@ -18,6 +18,7 @@ bring iring 0 v = v(xdco.xring.xs1.xt1.s) + v(xdco.xring.xs1.xt2.s) + v(xdco.xri
 + + v(xdco.xring.xsr.xt1.s) + v(xdco.xring.xsr.xt2.s) + v(xdco.xring.xsr.xt3.s) + v(xdco.xring.xsr.xt4.s) + v(xdco.xring.xsr.xl1.s) + v(xdco.xring.xsr.xl2.s) 
 bdac idac 0 v = v(xdco.xring.xmd1.s) + v(xdco.xring.xmd2.s)
 
+* the default sparse solver stays here, because klu breaks .noise
 .control
 set num_threads=1
 op

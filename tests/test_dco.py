@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -163,3 +164,137 @@ def test_kick_shifts_missing_edges_fails():
     edges = np.arange(0, 5) * period
     with pytest.raises(ValueError):
         ring_noise.kick_shifts(edges, [10.3 * period], period)
+
+
+# line sources of the decks: levels against the logic's code split
+BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
+
+
+def _level(expression, band, fine, vdd=1.8):
+    text = expression.strip("{}").replace("floor", "math.floor")
+    condition = re.fullmatch(r"\((.*)\) \? vdd : 0", text)
+    if condition:
+        return vdd if eval(condition.group(1), {"math": math, "band": band, "fine": fine}) else 0.0
+    return eval(text, {"math": math, "band": band, "fine": fine, "vdd": vdd})
+
+
+def _sources(path):
+    sources = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"vs_(\w+) (\S+) 0 (.*)$", line)
+        if match:
+            assert match.group(1) not in sources
+            sources[match.group(1)] = (match.group(2), match.group(3))
+    return sources
+
+
+@pytest.mark.parametrize("band, fine", [(0, 0), (5, 415), (15, 1023), (9, 32), (3, 31)])
+def test_static_lines_follow_the_code(band, fine):
+    sources = _sources(BENCHES / "dco_lines.sp")
+    assert sorted(sources) == sorted(dco.LINES)
+    levels = dco.line_levels(band, fine)
+    for line, (node, value) in sources.items():
+        assert node == line
+        assert _level(value, band, fine) == (1.8 if levels[line] else 0.0)
+
+
+@pytest.mark.parametrize("band, fine, step", [(5, 415, 128), (2, 980, -128), (0, 0, 128)])
+def test_pole_lines_step_only_thermometer_cells(band, fine, step):
+    sources = _sources(BENCHES / "dco_pole.sp")
+    assert sorted(sources) == sorted(dco.LINES)
+    before, after = dco.line_levels(band, fine), dco.line_levels(band, fine + step)
+    deck = (BENCHES / "dco_pole.sp").read_text()
+    for line, (node, value) in sources.items():
+        if line.startswith("F") and not line.startswith("FB"):
+            # through a kit buffer, from the level before the step to the level after it
+            assert node == f"s_{line}"
+            assert f"xbuf_{line} s_{line} 0 0 VDD VDD {line} sky130_fd_sc_hd__buf_2" in deck
+            points = re.fullmatch(r"pwl\(0 (\{.*?\}) \{t_step\} (\{.*?\}) \{t_step\+30p\} (\{.*?\})\)", value)
+            assert points
+            start, hold, end = (_level(points.group(k).replace("fine_step", str(step)), band, fine)
+                                for k in (1, 2, 3))
+            assert start == hold == (1.8 if before[line] else 0.0)
+            assert end == (1.8 if after[line] else 0.0)
+        else:
+            assert node == line
+            assert _level(value, band, fine) == (1.8 if before[line] else 0.0) == (1.8 if after[line] else 0.0)
+
+
+def test_pole_step_off_the_thermometer_fails():
+    with pytest.raises(spice.SimError):
+        ring_noise.pole(None, 5, 415, step=100)
+
+
+def test_pole_step_on_the_thermometer_reaches_the_run(monkeypatch, tmp_path):
+    class Reached(Exception):
+        pass
+
+    def run(deck, workdir, name):
+        assert ".param band=5 fine=415 fine_step=-128" in deck
+        raise Reached
+
+    class Context:
+        workdir = tmp_path
+
+        def preamble(self):
+            return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(Reached):
+        ring_noise.pole(Context(), 5, 415, step=-128)
+
+
+# tuning points: static drivers, and a window that fails a point far slower than predicted
+def test_tuning_drivers_are_static_sources():
+    rows = dco._drivers(None).splitlines()
+    assert rows == [f"vs_{line} {line} VSS 0" for line in dco.LINES]
+
+
+def _window(fprev, units=1.0, previous=1.0):
+    rows = dco._measure_block("x", units, previous, dco.COUNT_PERIODS, 1.8)
+    values = {"fprev": fprev}
+    for row in rows:
+        match = re.fullmatch(r"let (\w+) = (.*)", row)
+        if match and match.group(1) in ("fpred", "tstep", "tstop"):
+            values[match.group(1)] = eval(match.group(2).replace("$fprev", "fprev"), {}, values)
+    return values
+
+
+@pytest.mark.parametrize("speed, covered", [(1.0, True), (0.92, True), (1.25, True), (0.8, False)])
+def test_tuning_window_against_the_point_speed(speed, covered):
+    # the last counted rise of a ring that starts at phase zero falls at that many of its own periods
+    values = _window(600e6)
+    assert values["fpred"] == pytest.approx(600e6)
+    assert values["tstep"] == pytest.approx(1 / (57.5 * 600e6))
+    last_rise = (dco.SETTLE_PERIODS + dco.COUNT_PERIODS + 0.3) / (600e6 * speed)
+    assert (last_rise < values["tstop"]) is covered
+
+
+def test_tuning_window_scales_with_current():
+    assert _window(500e6, units=1.2, previous=1.0)["fpred"] == pytest.approx(600e6)
+    assert _window(600e6, units=1.0, previous=1.2)["fpred"] == pytest.approx(500e6)
+
+
+def test_missing_or_bad_measurement_fails():
+    with pytest.raises(spice.SimError):
+        dco._get({}, "f_b0c0")
+    with pytest.raises(spice.SimError):
+        dco._get({"f_b0c0": -1.0}, "f_b0c0")
+    assert dco._get({"f_b0c0": 2.0}, "f_b0c0") == 2.0
+
+
+def test_isf_deck_without_its_window_line_fails(monkeypatch, tmp_path):
+    deck = tmp_path / "ring_isf.sp"
+    deck.write_text((BENCHES / "ring_isf.sp").read_text().replace(ring_noise.ISF_TRAN, "tran 20p 50n"))
+
+    class Context:
+        workdir = tmp_path
+
+        def preamble(self):
+            return ""
+
+    monkeypatch.setattr(ring_noise, "ISF_DECK", deck)
+    monkeypatch.setattr(spice, "run", lambda *args: pytest.fail("the deck ran"))
+    with pytest.raises(spice.SimError):
+        ring_noise.isf(Context(), 5, 415, 600e6)
+    assert ring_noise.ISF_TRAN in (BENCHES / "ring_isf.sp").read_text()
