@@ -184,10 +184,11 @@ PARAM_CARD = re.compile(r"^(\.c?s?param)\s+(\w+)=")
 
 # reading the run
 
-SLOT_LINE = re.compile(r"^slot_(\d+) (ref = .*)$")
+SLOT_LINE = re.compile(r"^slot_(\d+) ((?:base = \S+ )?ref = .*)$")
 STAGE_LINE = re.compile(r"^slot_(\d+) stage_(\d+) = (\S+)$")
 PAIR = re.compile(r"(\w+) = (\S+)")
 KEYS = ("ref", "fb", "up", "dn", "stop", "read", "code", "sign", "held", "held_sign", "clear", "write", "reset", "rearm")
+TIMES = ("ref", "fb", "up", "dn", "stop", "read", "clear", "write", "reset", "rearm")
 
 
 def _number(text, where):
@@ -220,6 +221,14 @@ def parse(text, count):
         absent = [key for key in KEYS if key not in slots[index]]
         if absent:
             raise BenchError(f"slot {index} has no {', '.join(absent)}")
+
+    # times printed from the slot's REF edge go back to the run's time
+    for index, figures in slots.items():
+        base = figures.pop("base", 0.0)
+        for key in TIMES:
+            figures[key] += base
+        for stage in crossings.get(index, {}):
+            crossings[index][stage] += base
     return slots, crossings
 
 

@@ -144,11 +144,25 @@ while slot le slots
   meas tran at_write when v(xt2d.cap_p)=$&half fall=1 td=$&stop
   meas tran at_reset when v(xt2d.en)=$&half fall=1 td=$&stop
   meas tran at_rearm when v(xt2d.en)=$&half rise=1 td=$&stop
-  echo "slot_$&slot ref = $&at_ref fb = $&at_fb up = $&at_up dn = $&at_dn stop = $&stop read = $&at_read code = $&read_code sign = $&read_lead held = $&held_code held_sign = $&held_lead clear = $&at_clear write = $&at_write reset = $&at_reset rearm = $&at_rearm"
+
+  * echo prints six digits, 1 ps late in the run, so times go out from the slot's REF edge
+  let base = at_ref
+  let at_ref = at_ref - base
+  let at_fb = at_fb - base
+  let at_up = at_up - base
+  let at_dn = at_dn - base
+  let stop = stop - base
+  let at_read = at_read - base
+  let at_clear = at_clear - base
+  let at_write = at_write - base
+  let at_reset = at_reset - base
+  let at_rearm = at_rearm - base
+  echo "slot_$&slot base = $&base ref = $&at_ref fb = $&at_fb up = $&at_up dn = $&at_dn stop = $&stop read = $&at_read code = $&read_code sign = $&read_lead held = $&held_code held_sign = $&held_lead clear = $&at_clear write = $&at_write reset = $&at_reset rearm = $&at_rearm"
   let slot = slot + 1
 end
 
-* stage crossings after the first edge of the two slots that run the chain to its end, one each way
+* stage crossings after the first edge of the two slots that run the chain to its end, one each way,
+* from the same REF edge as the slot's own times
 let side = 0
 while side lt 2
   let slot = chain_up
@@ -156,6 +170,8 @@ while side lt 2
     let slot = chain_dn
   end
   if slot gt 0
+    let at_base = 0
+    meas tran at_base when v(ckref_d)=$&half rise=$&slot
     let at_first = 0
     meas tran at_first when v(xt2d.n0)=$&half rise=$&slot
     let stage = 1
@@ -166,6 +182,7 @@ while side lt 2
       else
         meas tran at_cross when v(xt2d.n$&stage)=$&half rise=1 td=$&at_first
       end
+      let at_cross = at_cross - at_base
       echo "slot_$&slot stage_$&stage = $&at_cross"
       let stage = stage + 1
     end

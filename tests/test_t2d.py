@@ -342,3 +342,19 @@ def test_whole_run_without_recovery_fails():
     assert "up" not in sides
     assert any(fault == "recovery: no measurement" for fault in faults)
     assert any(fault == "after_recovery: no measurement" for fault in faults)
+
+
+def test_parse_times_from_the_ref_edge_known_answer():
+    absolute = t2d.parse((CASES / "two_slots.log").read_text(), 2)
+    relative = t2d.parse((CASES / "two_slots_from_ref.log").read_text(), 2)
+    for index in (1, 2):
+        for key, value in absolute[0][index].items():
+            assert relative[0][index][key] == pytest.approx(value, abs=1e-18)
+    for stage, value in absolute[1][1].items():
+        assert relative[1][1][stage] == pytest.approx(value, abs=1e-18)
+
+
+def test_parse_garbled_base_fails():
+    text = (CASES / "two_slots_from_ref.log").read_text().replace("base = 1.1E-09", "base = 1.1E-0x", 1)
+    with pytest.raises(t2d.BenchError, match="not a number"):
+        t2d.parse(text, 2)

@@ -31,3 +31,24 @@ so a REF edge 1.4 ns after FB still finds ``done`` set. Its measurement is froze
 again, about 0.3 ns late, and reads 9 for 121 ps where the staircase gives 3. The bench fails on it.
 
 Run: the T2D bench at tt (schematic), run folder ``build/dev/t2d/tt``.
+
+Open
+----
+
+With the bench at ``trtol`` = 0.5 the case reads the same (9 for 120 ps at tt). In a four-slot deck of
+the case at tt, the REF edge that follows the saturated measurement comes at 31.09 ns and both PFD
+outputs are high by 31.43 ns, while ``en`` rises only at 31.94 ns, 1.45 ns after the PFD cleared at
+30.50 ns. On the way, ``n0`` falls 0.39 ns after ``first`` because of the trimmed start path, and
+``hold`` falls 0.33 ns after ``done``. ``rearm`` is still high when the stop comes, so ``done`` is set
+only at 32.05 ns and the chain, released at 31.94 ns, runs until the freeze at 32.34 ns.
+
+Two gate changes were run at tt. Taking ``rearm`` from ``first`` instead of ``n0`` releases the chain at
+31.56 ns, 80 ps before the stop, and the case reads 3 as it should, but the extra gate on ``first``
+delays the start by 16 ps, so t1 rises to 48.9 ps (1.57 d0) each way. A separate ``nand2_1`` on both
+arbiter outputs, with the start trim narrowed from 2.1 to 1.97 um, keeps t1 at 33.5 ps (1.08 d0) each
+way and reads 4 where the staircase gives 3. Neither was taken. A shorter PFD reset, which holds UP and
+DN together for 585 ps at tt where 250 ps is enough to avoid a dead zone, would give the release more
+room than either.
+
+Run: the T2D bench and four-slot decks of the recovery case at tt (schematic), run folders
+``build/dev/t2d-cpu/full05``, ``rec_tt``, ``rearm`` and ``fix`` below ``build/dev/t2d-cpu``.
