@@ -10,7 +10,7 @@
 .csparam hold=0.3n
 .csparam chain_up=0
 .csparam chain_dn=0
-.option method=trap trtol=0.5
+.option method=trap trtol=0.5 klu
 
 vdd VDD 0 {vdd}
 vss VSS 0 0

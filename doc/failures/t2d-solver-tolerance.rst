@@ -43,6 +43,10 @@ Fix
 ---
 
 The deck runs trap at ``trtol`` = 0.5, which stays within 1.1 ps of 0.25 in this case and costs about
-26% more iterations than ``trtol`` = 1.
+26% more iterations than ``trtol`` = 1. It also selects KLU, which in the same case cut the factor and
+solve time from 7.7 to 3.2 s with the codes unchanged.
+
+The deck also printed every time with six digits, so times late in a run (past 100 ns) came out to the
+nearest picosecond. Each slot now prints its times from its own REF edge, which it prints once.
 
 Run: development decks of the two slots at tt (schematic), run folders ``build/dev/t2d-cpu/conv*``.
