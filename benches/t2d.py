@@ -404,6 +404,8 @@ def evaluate(results, transfer_only=False):
                               f"gives {expected}")
         fit["zero_sign_errors"] = sum(1 for r in own if r["code"] == 0 and abs(r["dt"]) > SIGN_CHECK
                                       and r["lead"] != (sign > 0))
+    if "up" not in sides and by_name["after_recovery"][0] is not None:
+        faults.append("after_recovery: no REF-first staircase to hold it to")
     return sides, faults
 
 

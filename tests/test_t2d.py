@@ -358,3 +358,11 @@ def test_parse_garbled_base_fails():
     text = (CASES / "two_slots_from_ref.log").read_text().replace("base = 1.1E-09", "base = 1.1E-0x", 1)
     with pytest.raises(t2d.BenchError, match="not a number"):
         t2d.parse(text, 2)
+
+
+def test_recovery_check_without_a_ref_fit_fails():
+    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
+    rows = results_for(up, dn)
+    rows[0]["crossings"] = rows[0]["crossings"][:20]
+    _, faults = t2d.evaluate(rows)
+    assert "after_recovery: no REF-first staircase to hold it to" in faults
