@@ -43,6 +43,8 @@ CAPTURE_MIN = 300e-12
 PFD_RESET_MIN = 250e-12
 T1_TOLERANCE = 0.15
 SIGN_CHECK = 10e-12
+# the deck's own timing error at trtol 0.5, so bounds that cross by less are one offset
+FIT_SLACK = 1e-12
 
 
 class BenchError(spice.SimError):
@@ -290,7 +292,7 @@ def offset_interval(crossings, points):
             high = min(high, crossings[n + 1] - dt)
     if not (math.isfinite(low) and math.isfinite(high)):
         raise BenchError("the coded points do not bound the stop offset")
-    if low >= high:
+    if low >= high + FIT_SLACK:
         raise BenchError(f"empty fit interval: the codes need an offset above {low * 1e12:.1f} ps "
                          f"and below {high * 1e12:.1f} ps")
     return low, high
@@ -316,7 +318,7 @@ def fit_side(crossings, points):
         raise BenchError("the thresholds do not rise")
     ratio = math.exp(slope(list(range(LINEAR + 1, STAGES + 1)), [math.log(w) for w in widths]))
     return {"thresholds": thresholds, "d0": d0, "t1": thresholds[0], "ratio": ratio,
-            "offset": offset, "spread": (high - low) / 2}
+            "offset": offset, "spread": max(high - low, 0.0) / 2}
 
 
 def monotonic(points):

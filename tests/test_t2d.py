@@ -366,3 +366,18 @@ def test_recovery_check_without_a_ref_fit_fails():
     rows[0]["crossings"] = rows[0]["crossings"][:20]
     _, faults = t2d.evaluate(rows)
     assert "after_recovery: no REF-first staircase to hold it to" in faults
+
+
+def test_bounds_crossing_by_less_than_the_solver_error_fit():
+    thresholds = staircase(30e-12, 30e-12)
+    crossings = crossings_of(thresholds, 0.4e-9)
+    low, high = t2d.offset_interval(crossings, [(60e-12, 2), (60.5e-12, 1)])
+    assert low - high == pytest.approx(0.5e-12)
+    fit = t2d.fit_side(crossings, [(60e-12, 2), (60.5e-12, 1)] + points_for(thresholds, [1e-9]))
+    assert fit["spread"] == 0.0
+
+
+def test_bounds_crossing_by_more_than_the_solver_error_fail():
+    crossings = crossings_of(staircase(30e-12, 30e-12), 0.4e-9)
+    with pytest.raises(t2d.BenchError, match="empty fit interval"):
+        t2d.offset_interval(crossings, [(60e-12, 2), (62e-12, 1)])

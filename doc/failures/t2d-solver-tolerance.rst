@@ -49,4 +49,8 @@ solve time from 7.7 to 3.2 s with the codes unchanged.
 The deck also printed every time with six digits, so times late in a run (past 100 ns) came out to the
 nearest picosecond. Each slot now prints its times from its own REF edge, which it prints once.
 
+Bounds of the fit that cross by less than 1 ps, the deck's own timing error, are taken as one offset.
+At ff the REF-first bounds crossed by 0.6 ps (codes 2 at 37.3 ps and 3 at 86.3 ps), so the bench
+reported an empty fit where the first threshold is 12.2 ps (0.50 d0).
+
 Run: development decks of the two slots at tt (schematic), run folders ``build/dev/t2d-cpu/conv*``.
