@@ -1,5 +1,6 @@
 """Closed-loop decks: the blocks, the logic in d_cosim, and the bridges between them."""
 
+import math
 import pathlib
 import re
 import subprocess
@@ -8,6 +9,10 @@ from benches import spice
 
 ROOT = spice.ROOT
 TREF = 10e-9
+M_MAX = 8
+# GHz a volt; the first segment keeps the frequency positive while the operating point is found
+OSCILLATOR_MODEL = (".model oscillator d_osc(cntl_array=[0 0.01 1] freq_array=[1e6 1e7 1e9] duty_cycle=0.5 "
+                    "init_phase=0 rise_delay=1e-12 fall_delay=1e-12)")
 REF_DELAY = 2e-9
 
 # logic vectors, least significant bit first, as in benches/rodac_ctrl_cosim.v
@@ -40,10 +45,11 @@ def logic_out(width=None):
 LOGIC_OUT = logic_out()
 BUS_TO_BLOCKS = [name for name in LOGIC_OUT if name not in READ_LINES]
 
-# behavioural oscillator and divider vector, least significant bit first, as in rodac_behav.v
-BEHAV_DCO_IN = DCO_LINES + [f"ms{i}" for i in range(3)] + ["restart", "lo"]
 BEHAV_T2D_IN = ["ckref", "fb", "ckv", "cal", "restart"]
 BEHAV_T2D_OUT = [f"t{i}" for i in range(31)] + ["sign"]
+
+# logic outputs traced in every closed-loop run
+TRACED = DCO_LINES + ["ms0", "ms1", "ms2", "restart", "cal", "lock", "dit0", "dit1"]
 
 ALL_BLOCKS = frozenset({"refbuf", "dco", "pfd", "t2d", "divm", "div2", "divl"})
 
@@ -153,7 +159,8 @@ def core_lines(transistor, refbuf_ports=4, t2d_reset=False):
     """The analog core and the kit cells at the logic boundary: n_* nets go to the logic, l_* come from it."""
     lines = []
     for name in BUS_TO_BLOCKS:
-        lines.append(buf(f"out_{name}", f"l_{name}", name))
+        if name in driven_lines(transistor):
+            lines.append(buf(f"out_{name}", f"l_{name}", name))
     for name in TO_LOGIC:
         lines.append(buf(f"in_{name}", name, f"n_{name}"))
 
@@ -176,8 +183,9 @@ def core_lines(transistor, refbuf_ports=4, t2d_reset=False):
     elif {"dco", "divm"} & transistor:
         raise ValueError("the DCO and divide-by-M are behavioural together")
     else:
-        lines.append(f"ato_behav {vector(BEHAV_DCO_IN, '')} {vector(BEHAV_DCO_IN, 'e_')} to_logic")
-        lines.append("afrom_behav [e_fb e_ckv] [b_fb b_ckv] from_logic")
+        # the T2D's CKV pin sees the oscillator only around a CAL request
+        lines.append("aenable [ckv_d ckv_enable] ckv_gated gate")
+        lines.append("afrom_behav [fb_d ckv_gated] [b_fb b_ckv] from_logic")
         lines.append(buf("behav_fb", "b_fb", "fb"))
         lines.append(buf("behav_ckv", "b_ckv", "ckv"))
 
@@ -201,7 +209,85 @@ def core_lines(transistor, refbuf_ports=4, t2d_reset=False):
     return lines
 
 
-def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vvp, power_window=None):
+def driven_lines(transistor):
+    """Logic outputs that reach a block on transistors through a kit buffer."""
+    lines = {"restart", "cal", "dit0", "dit1"}
+    if "dco" in transistor:
+        lines |= set(DCO_LINES)
+    if "divm" in transistor:
+        lines |= {"ms0", "ms1", "ms2"}
+    if "divl" in transistor:
+        lines |= {"ls0", "ls1", "adc_en"}
+    return lines
+
+
+def oscillator_lines(vdd, table_hz, pole_hz, table_codes):
+    """A behavioural DCO: the code read off the logic's lines, the benched table, the current-node
+    pole as an RC, and an XSPICE oscillator in GHz a volt."""
+    band = "+".join(f"v(l_b{i})" for i in range(15))
+    fine = "+".join(f"v(l_f{i})" for i in range(31))
+    binary = "+".join(f"{1 << i}*v(l_fbin{i})" for i in range(5))
+    # a band the lock point did not bench takes the nearest benched band's row
+    benched = [index for index, row in enumerate(table_hz) if not any(math.isnan(value) for value in row)]
+    if not benched:
+        raise spice.SimError("the behavioural DCO has no benched band")
+    terms = []
+    for index in range(len(table_hz)):
+        row = table_hz[min(benched, key=lambda band: abs(band - index))]
+        points = ", ".join(f"{code}, {value / 1e9:.7f}" for code, value in zip(table_codes, row))
+        terms.append(f"(v(vband)>={index - 0.5})*(v(vband)<{index + 0.5})*pwl(v(vcode), {points})")
+    tau = 1 / (2 * math.pi * pole_hz)
+    return [
+        f"bband vband 0 v = ({band})/{vdd}",
+        f"bcode vcode 0 v = (32*({fine})+{binary})/{vdd}",
+        "btarget vtarget 0 v = " + " + ".join(terms),
+        "rpole vtarget vctl 1k",
+        f"cpole vctl 0 {tau / 1e3:.6e}",
+        "aosc vctl ckv_d oscillator",
+        OSCILLATOR_MODEL,
+        ".model gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
+    ]
+
+
+def divider_lines(m, preload, fb_delay=200e-12):
+    """A behavioural divide-by-M of XSPICE flip-flops, one-hot, clocked by the behavioural CKV.
+
+    While RESTART is high the count is held at the preload; FB rises on the edge that wraps the
+    count, M - preload edges after the release, and stays high for M/2 counts. XSPICE primitives
+    are used because ngspice backs up their state with a rejected time step, which it cannot do
+    for d_cosim.
+    """
+    if not -M_MAX < preload < m:
+        raise ValueError(f"preload {preload} does not fit M = {m}")
+    chain = [f"pre_{count}".replace("-", "m") for count in range(preload, m)] + [f"wrap_{count}" for count in range(m)]
+    lines = ["ainv_restart d_restart run inverter",
+             f"a{chain[0]} d_restart ckv_d NULL NULL {chain[0]} NULL flop"]
+    for index, state in enumerate(chain[1:], start=1):
+        source = chain[index - 1]
+        if state == "wrap_0":
+            lines.append(f"aenter [{chain[index - 1]} wrap_{m - 1}] enter_0 either")
+            source = "enter_0"
+        lines.append(f"anext_{state} [{source} run] next_{state} both")
+        lines.append(f"a{state} next_{state} ckv_d NULL NULL {state} NULL flop")
+    high = " ".join(f"wrap_{count}" for count in range(m // 2))
+    lines += [
+        f"afb [{high}] fb_d fb_or",
+        ".model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model both d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model either d_or(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)",
+        f".model fb_or d_or(rise_delay={fb_delay:.3e} fall_delay={fb_delay:.3e})",
+        # the T2D's CKV pin needs the oscillator from a CAL request to the end of its capture
+        "acal_1 d_cal d_ckref NULL NULL cal_1 NULL flop",
+        "acal_2 cal_1 d_ckref NULL NULL cal_2 NULL flop",
+        "acal_3 cal_2 d_ckref NULL NULL cal_3 NULL flop",
+        "aenable_or [d_cal cal_1 cal_2 cal_3] ckv_enable either",
+    ]
+    return lines
+
+
+def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vvp, power_window=None,
+              oscillator=None, preload=-1):
     """A closed-loop deck. transistor names the blocks simulated on transistors; the rest are behavioural."""
     vdd = ctx.vdd
     lines = [f"* rodac closed loop M={m} band={band} fine={fine} on transistors: {' '.join(sorted(transistor)) or 'none'}",
@@ -227,8 +313,9 @@ def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vv
     cosim_in = ["d_" + name for name in LOGIC_IN]
     cosim_out = ["d_" + name for name in LOGIC_OUT]
     if behav_dco:
-        cosim_in += ["e_" + name for name in BEHAV_DCO_IN]
-        cosim_out += ["e_ckv", "e_fb"]
+        if oscillator is None:
+            raise ValueError("a behavioural DCO needs its table and pole")
+        lines += oscillator_lines(vdd, *oscillator) + divider_lines(m, preload)
     if behav_t2d:
         cosim_in += ["g_" + name for name in BEHAV_T2D_IN]
         cosim_out += ["g_" + name for name in BEHAV_T2D_OUT]
@@ -248,10 +335,10 @@ def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vv
 
     # a transistor ring needs about 50 steps a cycle; with a behavioural oscillator only edges need steps
     stop = cycles * TREF
-    step_size = "25p" if "dco" in transistor else "100p"
+    step_size = "25p" if "dco" in transistor else "250p"
     lines += [
         f".tran {step_size} {stop:.6e}",
-        ".option method=trap bypass=1",
+        ".option method=trap bypass=1 klu",
         ".save v(ckref) v(fb) v(l_lock) i(vdd)",
         ".control",
         "set num_threads=1",
@@ -262,9 +349,9 @@ def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vv
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.txt v(ckref) v(fb) v(l_lock)",
-        "eprvcd " + " ".join(f"d_{name}" for name in DCO_LINES[15:] + ["restart", "cal", "lock"]
-                             + ["sign"] + [f"t{i}" for i in range(31)])
-        + (" e_fb e_ckv" if behav_dco else "") + " > code.vcd",
+        # eprvcd takes at most 93 names
+        "eprvcd " + " ".join(f"d_{name}" for name in TRACED)
+        + (" fb_d ckv_d ckv_enable" if behav_dco else "") + " > code.vcd",
     ]
     if power_window:
         start, end = power_window
@@ -281,10 +368,9 @@ def chunks(width, prefix):
 
 def bench_wrapper(transistor):
     """Verilog that puts the logic, and any behavioural block of a run, behind one input and one output vector."""
-    behav_dco = not {"dco", "divm"} <= transistor
     behav_t2d = not {"pfd", "t2d"} <= transistor
-    width_in = len(LOGIC_IN) + behav_dco * len(BEHAV_DCO_IN) + behav_t2d * len(BEHAV_T2D_IN)
-    width_out = len(LOGIC_OUT) + behav_dco * 2 + behav_t2d * len(BEHAV_T2D_OUT)
+    width_in = len(LOGIC_IN) + behav_t2d * len(BEHAV_T2D_IN)
+    width_out = len(LOGIC_OUT) + behav_t2d * len(BEHAV_T2D_OUT)
     ports_in, ports_out = chunks(width_in, "din"), chunks(width_out, "dout")
     lines = ["`timescale 1ps/1fs", "// generated by benches/closedloop.py for one closed-loop run",
              "module rodac_bench ("]
@@ -295,17 +381,12 @@ def bench_wrapper(transistor):
     lines.append(f"    wire [{width_out - 1}:0] dout;")
     lines.append(f"    assign {{{', '.join(name for name, _, _ in ports_out)}}} = dout;")
     lines.append(f"    rodac_ctrl_cosim control (.din(din[{len(LOGIC_IN) - 1}:0]), .dout(dout[{len(LOGIC_OUT) - 1}:0]));")
+    # what left the Verilog, to compare with what reached the netlist
+    lines.append("    initial begin")
+    lines.append('        $dumpfile("cosim.vcd");')
+    lines.append("        $dumpvars(1, dout);")
+    lines.append("    end")
     at_in, at_out = len(LOGIC_IN), len(LOGIC_OUT)
-    if behav_dco:
-        lines.append(f"    rodac_behav oscillator (.din(din[{at_in + len(BEHAV_DCO_IN) - 1}:{at_in}]), "
-                     f".dout(dout[{at_out + 1}:{at_out}]));")
-        # the model's own edges, to compare with what reached the netlist
-        lines.append("    initial begin")
-        lines.append('        $dumpfile("behav.vcd");')
-        lines.append("        $dumpvars(1, oscillator.ckv, oscillator.fb, oscillator.fb_out, oscillator.wrap,")
-        lines.append("                  oscillator.count, oscillator.code, oscillator.frequency);")
-        lines.append("    end")
-        at_in, at_out = at_in + len(BEHAV_DCO_IN), at_out + 2
     if behav_t2d:
         lines.append(f"    rodac_behav_t2d digitizer (.din(din[{at_in + len(BEHAV_T2D_IN) - 1}:{at_in}]), "
                      f".dout(dout[{at_out + len(BEHAV_T2D_OUT) - 1}:{at_out}]));")

@@ -154,9 +154,11 @@ xload_lock LOCK VSS VSS VDD VDD lock_q sky130_fd_sc_hd__buf_1
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* a transistor ring needs about 50 steps a cycle
-.tran 25p {ref_delay + edges * tref}
-.option method=trap bypass=1
+* a transistor ring needs about 50 steps a cycle, 33 ps at 600 MHz
+.tran 33p {ref_delay + edges * tref}
+* start the ring from a small differential step, as noise does on silicon
+.ic v(xtop.xdco.xring.a1p)={vdd - 0.1} v(xtop.xdco.xring.a1n)={vdd - 0.25}
+.option method=trap bypass=1 klu
 .save v(xtop.ckv) v(xtop.fb) v(xtop.ckref) v(xtop.ckref_d) v(xtop.restart) v(xtop.cal) v(CKOUT) v(CKADC)
 + v(LOCK) v(REG_RDATA0) v(REG_RDATA1) v(REG_RDATA2) v(REG_RDATA3) v(REG_RDATA4) v(REG_RDATA5)
 + v(REG_RDATA6) v(REG_RDATA7) i(vdd)

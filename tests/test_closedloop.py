@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from benches import closedloop, loop, spice
+from benches import closedloop, loop, measure, spice
 from model import loop as model
 
 
@@ -20,7 +20,7 @@ def test_chunks_of_at_most_32_bits():
 
 def test_wrapper_ports_cover_every_bit():
     text = closedloop.bench_wrapper(frozenset())
-    width_in = len(closedloop.LOGIC_IN) + len(closedloop.BEHAV_DCO_IN) + len(closedloop.BEHAV_T2D_IN)
+    width_in = len(closedloop.LOGIC_IN) + len(closedloop.BEHAV_T2D_IN)
     assert f"wire [{width_in - 1}:0] din" in text
     assert "input [31:0] din0" in text
     width_out = len(closedloop.LOGIC_OUT)
@@ -73,12 +73,23 @@ def test_logic_out_layouts():
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
-def behavioural_run(tmp_path, low=260, high=291, pole=30e6, write_fit=True):
+def write_fit(workdir, table_hz, pole_hz, fb_delay, preload):
+    lines = ["task fit;", "    begin", f"        pole_tau_ps = {1e12 / (2 * np.pi * pole_hz):.3f};",
+             f"        fb_delay_ps = {fb_delay * 1e12:.3f};", f"        preload = {int(preload)};"]
+    lines += [f"        code_point[{index}] = {int(code)};" for index, code in enumerate(model.TABLE_CODES)]
+    for band in range(16):
+        for index in range(len(model.TABLE_CODES)):
+            lines.append(f"        table_mhz[{band * len(model.TABLE_CODES) + index}] = {table_hz[band][index] / 1e6:.6f};")
+    lines += ["    end", "endtask"]
+    (pathlib.Path(workdir) / "rodac_behav_fit.vh").write_text("\n".join(lines) + "\n")
+
+
+def behavioural_run(tmp_path, low=260, high=291, pole=30e6, fit=True):
     """FB edge times of the behavioural oscillator and divider bench in Icarus."""
     table = np.array([[500e6 + code * 200e6 / 1023 + 20e6 * (band - 6) for code in model.TABLE_CODES]
                       for band in range(16)])
-    if write_fit:
-        loop.write_dco_fit(tmp_path, table, pole, 150e-12, -1)
+    if fit:
+        write_fit(tmp_path, table, pole, 150e-12, -1)
     closedloop.compile_verilog(tmp_path, "behav", [closedloop.ROOT / "benches" / "rodac_behav.v",
                                                    CASES / "behav" / "behav_tb.v"], tmp_path, top="behav_tb")
     result = subprocess.run(["vvp", "-n", "behav.vvp", f"+low={low}", f"+high={high}"], cwd=tmp_path,
@@ -107,7 +118,49 @@ def test_behavioural_code_change_at_every_phase(tmp_path):
 
 def test_behavioural_needs_its_fit(tmp_path):
     with pytest.raises(spice.SimError):
-        behavioural_run(tmp_path, write_fit=False)
+        behavioural_run(tmp_path, fit=False)
+
+
+def divider_run(tmp_path, m, preload):
+    """CKV and FB rising edges of the behavioural divider in a small XSPICE deck, with RESTART
+    released at 10.45 ns."""
+    deck = "\n".join([
+        "* behavioural divider",
+        "vrestart restart 0 pwl(0 1.8 10.4n 1.8 10.5n 0)",
+        "vcal cal 0 0",
+        "vref ref 0 pulse(0 1.8 5n 10p 10p 5n 10n)",
+        "aadc [restart cal ref] [d_restart d_cal d_ckref] adc",
+        ".model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)",
+        "vcontrol control 0 0.625",
+        "aosc control ckv_d oscillator",
+        closedloop.OSCILLATOR_MODEL,
+        *closedloop.divider_lines(m, preload),
+        "adac [fb_d ckv_d] [fb ckv] dac",
+        ".model dac dac_bridge(out_low=0 out_high=1.8 t_rise=1p t_fall=1p)",
+        "rfb fb 0 1k", "rckv ckv 0 1k",
+        ".tran 10p 100n",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata divider.txt v(ckv) v(fb)", ".endc",
+        ".end"]) + "\n"
+    spice.run(deck, tmp_path, "divider")
+    data = measure.read_wrdata(tmp_path / "divider.txt")
+    return measure.edges(data["time"], data["v(ckv)"], 0.9), measure.edges(data["time"], data["v(fb)"], 0.9)
+
+
+@pytest.mark.parametrize("m, preload", [(6, -1), (6, 0), (5, 2), (8, -1)])
+def test_behavioural_divider_restart(tmp_path, m, preload):
+    ckv, fb = divider_run(tmp_path, m, preload)
+    released = ckv[ckv > 10.5e-9]
+    # the first FB edge M - preload CKV edges after the release, then one every M edges
+    assert np.sum(released < fb[0] - 0.1e-9) == m - preload
+    assert np.diff(fb) == pytest.approx(m * np.diff(ckv).mean(), rel=1e-3)
+    assert len(fb) > 5
+
+
+def test_behavioural_divider_preload_range():
+    with pytest.raises(ValueError):
+        closedloop.divider_lines(6, 6)
+    with pytest.raises(ValueError):
+        closedloop.divider_lines(6, -9)
 
 
 def test_count_verdict():
@@ -174,3 +227,43 @@ def test_settled_window():
         loop.settled_window(times, step, 500e-9)
     with pytest.raises(ValueError):
         loop.settled_window(times[:20], step, 0.0)
+
+
+def test_bit_changes():
+    trace = [(0.0, None), (1e-9, 0b01), (2e-9, 0b11), (3e-9, 0b10)]
+    assert loop.bit_changes(trace, 0) == [(0.0, None), (1e-9, 1), (3e-9, 0)]
+    assert loop.bit_changes(trace, 1) == [(0.0, None), (1e-9, 0), (2e-9, 1)]
+
+
+def write_cosim_vcd(path, changes, width):
+    lines = ["$timescale 1fs $end", f"$var wire {width} ! dout [{width - 1}:0] $end", "$enddefinitions $end"]
+    for time, value in changes:
+        lines += [f"#{int(round(time * 1e15))}", f"b{value:0{width}b} !"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_lost_outputs(tmp_path):
+    width = len(closedloop.LOGIC_OUT)
+    restart = 1 << closedloop.LOGIC_OUT.index("restart")
+    cal = 1 << closedloop.LOGIC_OUT.index("cal")
+    write_cosim_vcd(tmp_path / "cosim.vcd", [(0.0, restart), (10e-9, 0), (20e-9, cal), (25e-9, 0)], width)
+    delay = loop.COSIM_DELAY
+    traces = {"d_restart": [(0.0, 1), (10e-9 + delay, 0)],
+              "d_cal": [(0.0, 0), (20e-9 + delay, 1), (25e-9 + delay, 0)]}
+    assert loop.lost_outputs(tmp_path, traces, ["restart", "cal"]) == []
+    # a release that never reached its node, and a CAL that fell late
+    traces["d_restart"] = [(0.0, 1)]
+    traces["d_cal"] = [(0.0, 0), (20e-9 + delay, 1), (26e-9 + delay, 0)]
+    lost = loop.lost_outputs(tmp_path, traces, ["restart", "cal"])
+    assert [(name, level) for _, name, level in lost] == [("restart", 0), ("cal", 0)]
+    assert lost[0][0] == pytest.approx(10e-9)
+
+
+def test_lost_outputs_broken_input(tmp_path):
+    width = len(closedloop.LOGIC_OUT)
+    write_cosim_vcd(tmp_path / "cosim.vcd", [(0.0, 0)], width)
+    with pytest.raises(spice.SimError):
+        loop.lost_outputs(tmp_path, {}, ["restart"])
+    (tmp_path / "cosim.vcd").write_text("")
+    with pytest.raises(ValueError):
+        loop.lost_outputs(tmp_path, {"d_restart": []}, ["restart"])
