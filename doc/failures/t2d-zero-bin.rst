@@ -31,3 +31,24 @@ either side is empty (by 16 and 19 ps). At ff t1 is 0.65 d0 REF first and 0.85 d
 
 Run: development decks of the T2D bench with six intervals near zero at tt (schematic), run folder
 ``build/dev/t2d/zero``.
+
+Open
+----
+
+With the bench at ``trtol`` = 0.5 and times printed to 0.01 ps, the ss and ff cases read as follows.
+
+At ff the fit holds each way, but the first bin is too narrow: t1 is 12.2 ps (0.50 d0) REF first and
+15.0 ps (0.62 d0) FB first, with d0 at 24.2 ps. Intervals of 23.7 ps read 1 each way. At tt t1 is
+1.08 d0 each way, so the trim on ``start4``, a MOS capacitor, does not track the gates of the stop path
+over the corners, and no single trim puts both corners within 15%.
+
+At ss the fit is empty each way, by 15.8 ps REF first and 19.9 ps FB first, but not near zero. The
+points that conflict are 43.2 ps (code 1) against 88.2 and 178.6 ps (codes 1 and 3) REF first, and
+120.2 ps (code 3) against 179.4 ps (code 3) FB first. Held to the odd stages alone (falling) or to the
+even stages alone (rising), the REF-first codes fit, and the odd stages need an offset at least 15.8 ps
+larger than the even ones (FB first, the odd stages alone miss by 3.2 ps). The odd stages are therefore recorded as passed earlier, against their
+mid-rail crossings, than the even stages, and the bins alternate in width by about that much around
+d0 = 40.1 ps. The PFD outputs match the intervals at the pins within 2 ps. A snapshot gate
+(0.84/0.42 um) that trips away from mid-rail at this corner would do this, which has not been checked.
+
+Run: the T2D bench at tt, ss and ff (schematic), run folder ``build/dev/t2d-cpu/final``.
