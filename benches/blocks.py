@@ -46,7 +46,8 @@ def blocks_bench(ctx):
         if name != "table" and not name.startswith("f_b") and isinstance(value, (int, float)) and name not in ROWS:
             report(name if name.startswith("dco") else f"dco_{name}", value, run)
 
-    outcome = t2d.run(ctx)
+    # the transfer each way; the recovery, calibration and long-interval cases are the T2D bench's own
+    outcome = t2d.run(ctx, transfer_only=True)
     digitizer = t2d.figures(ctx, outcome)
     for name, value in digitizer.items():
         if isinstance(value, list):

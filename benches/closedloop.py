@@ -327,8 +327,10 @@ def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vv
         lines.append(f"rload_{name} l_{name} 0 1meg")
 
     t2d_ports = subckt_ports(ctx.netlist, "rodac_t2d")
-    lines += core_lines(transistor, len(subckt_ports(ctx.netlist, "rodac_refbuf")),
-                        t2d_ports[5].upper() == "RST_N")
+    refbuf_ports = len(subckt_ports(ctx.netlist, "rodac_refbuf"))
+    lines += core_lines(transistor, refbuf_ports, t2d_ports[5].upper() == "RST_N")
+    # the reference edge that the PFD sees, after the dither delay
+    reference = "ckref_d" if "refbuf" in transistor and refbuf_ports == 7 else "ckref"
     if "div2" in transistor:
         lines.append("cload_ckout ckout 0 200f")
         lines.append("cload_ckadc ckadc 0 200f")
@@ -339,7 +341,7 @@ def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vv
     lines += [
         f".tran {step_size} {stop:.6e}",
         ".option method=trap bypass=1 klu",
-        ".save v(ckref) v(fb) v(l_lock) i(vdd)",
+        f".save v({reference}) v(fb) v(l_lock) i(vdd)",
         ".control",
         "set num_threads=1",
         # XSPICE lowers trtol to 1 for the whole circuit unless told otherwise
@@ -348,7 +350,7 @@ def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vv
         "rusage everything",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt v(ckref) v(fb) v(l_lock)",
+        f"wrdata loop.txt v({reference}) v(fb) v(l_lock)",
         # eprvcd takes at most 93 names
         "eprvcd " + " ".join(f"d_{name}" for name in TRACED)
         + (" fb_d ckv_d ckv_enable" if behav_dco else "") + " > code.vcd",

@@ -74,7 +74,8 @@ def closed_loop(ctx, workdir, transistor, corner, band, fine, cycles=CYCLES, ste
     figures["cpu_s"] = spice.cpu_seconds() - started
     data = measure.read_wrdata(workdir / "loop.txt")
     half = ctx.vdd / 2
-    ref = measure.edges(data["time"], data["v(ckref)"], half)
+    reference = data["v(ckref_d)"] if "v(ckref_d)" in data else data["v(ckref)"]
+    ref = measure.edges(data["time"], reference, half)
     fb = measure.edges(data["time"], data["v(fb)"], half)
     if len(fb) < 2:
         raise spice.SimError("the divider gave no FB edges in the closed-loop run")

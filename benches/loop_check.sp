@@ -156,8 +156,9 @@ vss VSS 0 0
 
 * a transistor ring needs about 50 steps a cycle, 33 ps at 600 MHz
 .tran 33p {ref_delay + edges * tref}
-* start the ring from a small differential step, as noise does on silicon
-.ic v(xtop.xdco.xring.a1p)={vdd - 0.1} v(xtop.xdco.xring.a1n)={vdd - 0.25}
+* the simulator holds the symmetric ring at its symmetric operating point for good; 10 nA into
+* one node stands in for the mismatch and noise that start it on silicon
+isym 0 xtop.xdco.xring.a1p dc 10n
 .option method=trap bypass=1 klu
 .save v(xtop.ckv) v(xtop.fb) v(xtop.ckref) v(xtop.ckref_d) v(xtop.restart) v(xtop.cal) v(CKOUT) v(CKADC)
 + v(LOCK) v(REG_RDATA0) v(REG_RDATA1) v(REG_RDATA2) v(REG_RDATA3) v(REG_RDATA4) v(REG_RDATA5)

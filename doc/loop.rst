@@ -58,11 +58,24 @@ Settling run
 ------------
 
 The reference buffer, PFD and T2D are on transistors and the logic is in ``d_cosim``. The DCO and
-divide-by-M are behavioural (``benches/rodac_behav.v``), fitted to the DCO row of the chosen band
-at this corner. The logic runs its preset path: DIV, BAND, FINE, TEST (preset start) and CTRL
-(enable) are written, normalization runs at the preset code, RESTART is released, and the PI
-filter takes over. REF is delayed by 0.6 ns at REF edge 160 and the run lasts 235 reference
-cycles.
+divide-by-M are behavioural and sit in the netlist as XSPICE models, not in ``d_cosim``. The DCO
+reads the band and fine code off the logic's code lines, looks it up in the table that the lock
+point measured on the DCO transistors at this corner (piecewise linear between the table's codes;
+a band the lock point did not measure takes the row of the nearest one), passes it through an RC
+at the current-node pole from the fine-code step, and drives an XSPICE oscillator. The
+divide-by-M is a one-hot chain of XSPICE flip-flops clocked by that oscillator: held at the preload
+(−1) while RESTART is high, its first FB edge comes M − preload CKV edges after the release. The
+preload is a constant of the bench, not yet taken from the divider bench. The T2D's CKV pin sees
+the oscillator only from a CAL request to the third reference edge after CAL falls, the only
+window in which the T2D uses it; the ten-cycle check runs CKV without a gap. ngspice can drop a
+``d_cosim`` output posted in a time step that it then rejects (see the failure note on lost FB
+edges), so every change of a logic output in the Verilog (dumped to ``cosim.vcd``) is compared
+with its node, and the run fails on the first one that never arrived.
+
+The logic runs its preset path: DIV, BAND, FINE, TEST (preset start) and CTRL (enable) are
+written, normalization runs at the preset code, RESTART is released, and the PI filter takes over.
+REF is delayed by 0.6 ns at REF edge 160 and the run lasts 235 reference cycles, with steps of at
+most 250 ps and the KLU solver.
 
 .. list-table::
    :header-rows: 1
