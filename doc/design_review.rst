@@ -145,9 +145,11 @@ The first closed loop as built
      - ``make loop`` fails at tt where CI recorded lock; the two paths simulate different netlists.
      - critical
      - ``make loop`` runs signoff's bench; divider and DCO internals traced; named failures.
-     - ``tests/test_closedloop.py`` (behavioural DCO and divider across a code change at every
-       phase); the settling run's own check of every FB edge. Open: the CI run at tt lost two FB
-       edges inside ``d_cosim`` (``doc/failures/loop-lost-fb-edge.rst``), so lock_tt is pending.
+     - ``tests/test_closedloop.py`` (the XSPICE divide-by-M's restart rule at four M and preload
+       pairs, the lost-output check each way and with broken input); the settling run's and the
+       check's own comparison of every logic output change with its node. ``d_cosim`` dropped
+       outputs posted in rejected time steps, so the behavioural DCO and divider now sit in the
+       netlist as XSPICE models (``doc/failures/loop-lost-fb-edge.rst``).
    * - D4
      - The lock rows do not measure lock.
      - major
@@ -163,7 +165,9 @@ The first closed loop as built
      - The settling run is only partly fitted to its corner.
      - major
      - Pole from a fine-code step and restart timing from the divider bench in the same run.
-     - Loop bench (``loop_pole_mhz`` and restart figures printed with their source).
+     - Loop bench (``loop_dco_pole_mhz`` and the DCO table from the lock point, printed with
+       their source). Open: the behavioural divider's preload (−1) is a constant of the bench,
+       not yet taken from the divider bench's restart figures.
    * - D7
      - The T2D has no zero bin and its first threshold is an offset.
      - critical
