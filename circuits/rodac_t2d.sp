@@ -103,7 +103,7 @@ xmsa1p start4 start3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xmsa1n start4 start3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsa2p n0 start4 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; as the freeze driver
 xmsa2n n0 start4 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmtrim VSS start4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78  ; sets t1 equal to d0
+xmtrim VSS start4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.97 l=1 ad=0.5713 as=0.5713 pd=4.52 ps=4.52  ; sets t1 equal to d0
 
 * delay chain
 * stages 1 to 8 carry no load of their own. from stage 9 on, each load grows so that the stage delay
@@ -187,12 +187,17 @@ xfs won_dn xs freeze freeze_b VDD VSS rodac_t2d_snapshot
 
 * stop
 * done is set by the second edge, or by the chain end when no second edge comes. it is cleared once the
-* chain reset has been asserted after the capture and the chain input, the chain end and the reset monitor
-* are seen back at their idle levels
+* chain reset has been asserted after the capture and the arbiter, the chain end and the reset monitor are
+* seen back at their idle levels
 xstop both chain_end VSS VSS VDD VDD stop sky130_fd_sc_hd__or2_1
 xset stop done VSS VSS VDD VDD done_b sky130_fd_sc_hd__nor2_1
 xclear rearm done_b VSS VSS VDD VDD done sky130_fd_sc_hd__nor2_1
-xrearm n0 en settling chain_end VSS VSS VDD VDD rearm sky130_fd_sc_hd__nor4_1
+
+* the arbiter is watched through its own nand, so the re-arm does not wait for the trimmed start path to
+* fall. that path is idle again long before the chain reset ends. the latest input is on the pin next to
+* the output
+xpending won_up won_dn VSS VSS VDD VDD pending sky130_fd_sc_hd__nand2_1  ; same load on both arbiter sides
+xrearm chain_end settling en pending VSS VSS VDD VDD rearm sky130_fd_sc_hd__nor4_1
 
 * freeze phases
 * the always-on pass gate stands in for an inverter delay, so both phases switch together
@@ -307,6 +312,7 @@ cw_done_b done_b VSS 1f
 cw_done_d done_d VSS 2f
 cw_done_l done_l VSS 4f
 cw_rearm rearm VSS 1f
+cw_pending pending VSS 1f
 cw_monitor monitor VSS 1f
 cw_settling settling VSS 1f
 cw_chain_end chain_end VSS 4f

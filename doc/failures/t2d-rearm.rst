@@ -35,20 +35,24 @@ Run: the T2D bench at tt (schematic), run folder ``build/dev/t2d/tt``.
 Open
 ----
 
-With the bench at ``trtol`` = 0.5 the case reads the same (9 for 120 ps at tt). In a four-slot deck of
-the case at tt, the REF edge that follows the saturated measurement comes at 31.09 ns and both PFD
-outputs are high by 31.43 ns, while ``en`` rises only at 31.94 ns, 1.45 ns after the PFD cleared at
-30.50 ns. On the way, ``n0`` falls 0.39 ns after ``first`` because of the trimmed start path, and
-``hold`` falls 0.33 ns after ``done``. ``rearm`` is still high when the stop comes, so ``done`` is set
-only at 32.05 ns and the chain, released at 31.94 ns, runs until the freeze at 32.34 ns.
+The PFD reset now ends sooner (see the note on the PFD overlap), and ``rearm`` watches the arbiter
+through its own ``nand2_1`` on both arbiter outputs, on the ``nor4`` pin next to the output, instead of
+waiting for ``n0`` at the end of the trimmed start path. The start trim is 1.97 um wide to make up for
+the extra gate on the arbiter. With these changes the chain reset is released at 31.30 ns at tt, ahead
+of the next stop, and t1 stays at 1.08 d0 each way, but the case still reads 4 where the staircase gives
+3. At ff t1 is now 0.62 d0 each way (0.50 REF first before). The case reads 4 as well when the next REF
+edge comes 1.7 or 5.4 ns after FB, and the register bits form a clean thermometer, while the same interval in the first slot of a deck reads 3. Something that outlives
+the saturated measurement by more than 5 ns lengthens the next one by about one stage, and it has not
+been found.
 
-Two gate changes were run at tt. Taking ``rearm`` from ``first`` instead of ``n0`` releases the chain at
-31.56 ns, 80 ps before the stop, and the case reads 3 as it should, but the extra gate on ``first``
-delays the start by 16 ps, so t1 rises to 48.9 ps (1.57 d0) each way. A separate ``nand2_1`` on both
-arbiter outputs, with the start trim narrowed from 2.1 to 1.97 um, keeps t1 at 33.5 ps (1.08 d0) each
-way and reads 4 where the staircase gives 3. Neither was taken. A shorter PFD reset, which holds UP and
-DN together for 585 ps at tt where 250 ps is enough to avoid a dead zone, would give the release more
-room than either.
+At ss the case is lost before the re-arm matters. The saturated measurement ends at the chain end about
+8 ns after REF and is written 1.95 ns later, 0.04 ns before the next read, so the next measurement
+finds ``done`` still set and is never written. This needs the shorter chain span at ss.
 
-Run: the T2D bench and four-slot decks of the recovery case at tt (schematic), run folders
-``build/dev/t2d-cpu/full05``, ``rec_tt``, ``rearm`` and ``fix`` below ``build/dev/t2d-cpu``.
+Earlier trials at tt, before the PFD change: taking ``rearm`` from ``first`` read 3 as it should, but the
+extra gate on ``first`` delayed the start by 16 ps, so t1 rose to 48.9 ps (1.57 d0) each way. The
+separate ``nand2_1`` read 4. Moving ``n0`` to the fast pin of the ``nor4`` alone, after the PFD change,
+reads 5.
+
+Run: the T2D bench at tt, ss and ff and four-slot decks of the case at tt (schematic), run folders
+below ``build/dev/t2d-fix``.
