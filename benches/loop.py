@@ -202,8 +202,9 @@ def loop_bench(ctx):
     transfer = t2d.transfer(ctx)
     thresholds = transfer["up"]["thresholds"]
     thresholds_dn = transfer["dn"]["thresholds"]
-    report("loop_t2d_d0_ps", thresholds[0] * 1e12, "T2D transfer bench, REF first (transistors)")
-    report("loop_t2d_d0_dn_ps", thresholds_dn[0] * 1e12, "T2D transfer bench, FB first (transistors)")
+    for side, name in (("up", "REF first"), ("dn", "FB first")):
+        report(f"loop_t2d_d0_{side}_ps", transfer[side]["d0"] * 1e12, f"T2D transfer bench, {name} (transistors)")
+        report(f"loop_t2d_t1_{side}_ps", transfer[side]["t1"] * 1e12, f"T2D transfer bench, {name} (transistors)")
 
     pole = dco.pole(ctx, band, fine)
     report("loop_dco_pole_mhz", pole / 1e6, "fine-code step on the DCO transistors")
