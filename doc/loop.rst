@@ -130,6 +130,11 @@ on transistors. It is included after the kit, the cell netlist, ``rodac_dco.sp``
      - 47, −2.4 ns
      - first REF edge of the early step, and its change
 
+The deck takes steps of at most 33 ps (50 a cycle at 600 MHz) with the KLU solver, and injects
+10 nA into one node of the ring's first stage for the whole run: the simulator otherwise keeps the
+symmetric ring at its symmetric operating point, where mismatch and noise would start it on
+silicon. Every change of a logic output is compared with its node, as in the settling run.
+
 The logic is reset for 1.5 cycles, the six registers are written on edges 3 to 8, and the bus then
 reads COUNT. The logic settles the DCO for four cycles at the preset code, holds CAL for four cycles
 from about edge 13 while it takes the count, divides the gains, and releases the divider near edge
@@ -151,124 +156,76 @@ netlist (``flow/logic_power.py``).
 
 ``make loop-full`` runs the same deck for 235 cycles with one late step at edge 160.
 
-Results at the typical corner
------------------------------
+Results
+-------
 
-From ``signoff sim signoff/rodac.toml loop --corner tt`` on commit dace286, run from a clean
-export of that commit. The other blocks were being changed in the working tree at the time, so
-the run used the committed reference buffer (no dither pins) and the committed T2D (no RST_N),
-and the top's copy for that run fed CKREF_D from CKREF through a kit ``buf_2`` and left the T2D's
-reset out.
+From the CI run on commit 030dddb (``signoff run signoff/rodac.toml``, clean clone, 8 cores,
+schematic). The lock point and table come from the DCO transistors of each corner, the T2D
+thresholds from its transfer run in the same bench.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Run
-   * - lock point
-     - band 6, fine code 260
-     - band search on the DCO transistors
-   * - loop_t2d_d0_dn_ps
-     - 31.8
-     - T2D transfer bench, FB first
+     - tt
+     - ss
+     - ff
+   * - loop_band / loop_fine
+     - 5 / 406
+     - stopped in the T2D transfer
+     - 4 / 313
+   * - loop_dco_pole_mhz
+     - 41.13
+     -
+     - 46.78
    * - lock_error_ps
-     - 105.9
-     - settling run
-   * - lock_detected
-     - 1 (LOCK rose at 1,282 ns, 31 cycles before the step, and held)
-     - settling run
+     - did not settle
+     -
+     - 98.9
+   * - LOCK rise
+     - never
+     -
+     - 1,252 ns
    * - settle_ns / overshoot_pct
-     - 152.4 / 23.4
-     - settling run
+     - did not settle
+     -
+     - 137.8 / 19.6
    * - model_settle_ns / model_overshoot_pct
-     - 539.8 / 28.8
-     - model at the same corner and code
+     -
+     -
+     - 126.9 / 23.4
    * - settle_error_pct / overshoot_error_pct
-     - 254.1 / 23.1
-     - model against the settling run
+     -
+     -
+     - 7.9 / 19.4
+   * - ten-cycle check
+     - not run
+     -
+     - the ring did not start before CAL
    * - CPU of the settling run
-     - 2,306 s
-     - settling run
+     - about 20 min
+     -
+     - 1,402 s
 
-All 197 FB edges of the behavioural divider reached the cosim output and the FB net, and FB
-intervals stayed between 9.91 and 10.05 ns. The model settles 3.5 times slower than the settling
-run, so both model rows fail; this run does not show which of the two is off.
-
-The ten-cycle check at tt ran from the same export, with the header and cell netlist of that run,
-from the settled code 263, outside ``signoff sim`` (the bench stopped at the pin names in its
-first analysis, a fault fixed since), and its waveforms were measured with the bench's own code.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - check_ckv_mhz (before the first step) / check_cal_ckv_mhz
-     - 603.4 / 603.1
-   * - COUNT / bin read / bin from the T2D bench at the CAL period
-     - 36 whole delays / 19 / 19
-   * - check_count_ok
-     - 1
-   * - late step: FB − REF change / CKV period change
-     - −1,223 ps / +17.9 ps
-   * - early step: FB − REF change / CKV period change
-     - +2,493 ps / −31.6 ps
-   * - check_correction_ok
-     - 1
-   * - analog power (CKADC gated, 0 edges in the window)
-     - 2.76 mW
-   * - CPU of the check, 53 edges
-     - 1,140 s (of which 113 s of subcircuit expansion)
-
-The logic keeps CKADC gated until LOCK, which the check never reaches, so this power leaves out the
-divide-by-L output and its 200 fF load. ``flow/logic_power.py`` on the same export gave 3.33 mW for
-the logic (5,806 cells, no clock tree), so power_mw would be 6.09 mW with CKADC stopped.
-
-At ss the bench stops in the T2D transfer of the committed T2D (``loop failed: first threshold
--1.009e-10 is not positive``), after a lock point of band 8, fine code 505.
-
-CPU of the settling run
------------------------
-
-At tt the settling run took 2,306 s for 2.35 µs: 44,288 accepted and 3,507 rejected time points,
-247,360 Newton iterations (5.6 a time point), so about 9 ms an iteration. Device evaluation took
-1,288 s, factoring 594 s and solving 290 s, with the default sparse solver.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Time points after
-     - Count
-     - Of which under 5 ps
-   * - a REF edge (3 ns window: refbuf, PFD, T2D chain and capture)
-     - 4,638
-     - 164
-   * - an FB edge (3 ns window)
-     - 3,969
-     - 102
-   * - a behavioural CKV edge (0.3 ns window, 2,708 edges)
-     - 10,442
-     - 147
-   * - a DAC update (1 ns window, 178 updates)
-     - 3,055
-     - 27
-   * - none of these
-     - 22,183
-     - 1,521
-
-The median step is 46.7 ps and a tenth of the steps are under 9.4 ps; the smallest are about
-1 fs. Half of the time points lie away from every event, most of them at the 100 ps ceiling that
-``.tran 100p`` sets, and a quarter follow CKV edges through the kit buffer into the T2D's CKV
-input. The cost is the size of the circuit at every time point (the T2D and about a hundred kit
-buffers at the logic boundary) more than the number of steps. Neither the step ceiling nor the
-solver was changed, because no run has yet shown either change harmless to the lock figures.
+At tt the settling run came to rest 90 to 115 ps early and LOCK never rose; after the step the
+error stayed 170 to 350 ps early (``doc/failures/loop-tt-pfd-rearm.rst``). A development run of the
+same deck at tt on the PFD and T2D of commit fa816c2, with the DCO table of the previous CI run
+and a 42.5 MHz pole, locked: 121 ps over the last 32 cycles, LOCK at 1,262 ns, settling 133 ns and
+overshoot 23%, and the model at the same corner and code gave 132.6 ns and 23.9%. No logic output
+change was lost in either run. At ff the check's ring started only at 527 ns
+(``doc/failures/loop-check-ff-ring.rst``). A development run of the check at tt on fa816c2's
+circuits, with the 10 nA start offset, gave CKV 603.6 MHz, a late step of −1,251 ps with the CKV
+period 15.7 ps longer and an early step of +2,446 ps with it 27.7 ps shorter (correction 1), and
+COUNT 54, bin 22, where the T2D transfer at tt puts the CAL period of 1,655 ps in bin 22; its
+analog power was 3.53 mW, and it took 1,058 s of CPU.
 
 CPU of each bench in CI
 -----------------------
 
-From the CI run on commit f190510 (clean clone, 8 cores, benches of the three corners run side by
-side). The blocks bench's parts print their own CPU; the wall time of a bench is that of its
+From the CI run on commit 030dddb (clean clone, 8 cores, benches of the three corners run side by
+side): 49.5 minutes of wall time and 131.7 CPU-minutes for the whole of ``.ci/run``. The loop
+bench stopped after its settling run at tt and after its T2D transfer at ss, so a run in which
+both go on to the check would add about 40 CPU-minutes. The wall time of a bench is that of its
 command log, with one ngspice at a time in each bench.
 
 .. list-table::
@@ -279,48 +236,37 @@ command log, with one ngspice at a time in each bench.
      - ss
      - ff
      - Budget a corner
-   * - blocks: DCO tuning, pushing and power
-     - 849 s
-     - 806 s
-     - 924 s
+   * - blocks: DCO tuning, pushing and power (CPU)
+     - 267 s
+     - 266 s
+     - 298 s
      -
-   * - blocks: T2D transfer
-     - 447 s
-     - 341 s
-     - 493 s
+   * - blocks: T2D transfer (CPU)
+     - 262 s
+     - 242 s
+     - 289 s
      -
    * - blocks: whole bench, wall
-     - 31 min
-     - 24 min (model rows not taken)
-     - 34 min
      - 14 min
-   * - loop: lock point and T2D transfer, wall
-     - 13.8 min
-     - 10.8 min, then stopped in the T2D fit
-     - 17.1 min
-     -
-   * - loop: settling run
-     - stopped at 1.80 µs after about 64 min (lost FB edges)
+     - 10 min (model rows not taken)
+     - 15 min
+     - 14 min
+   * - loop: settling run (CPU)
+     - about 20 min, did not settle
      - not run
-     - over 66 min, not recorded
-     -
-   * - loop: ten-cycle check
-     - not run
-     - not run
-     - not recorded
+     - 1,402 s
      -
    * - loop: whole bench, wall
-     - about 80 min, failed
-     - 10.8 min
-     - not recorded
+     - 25 min, stopped after the settling run
+     - 5 min, stopped in the T2D transfer
+     - 42 min
      - 24 min
    * - T2D configuration (``signoff/rodac_t2d.toml``), three corners side by side, wall
-     - 9 min
+     - 6 min
      -
      -
      -
 
-The blocks and loop benches are both more than twice their budgets. The blocks bench spends most
-of its time in the DCO tuning sweep (about 12 s of transient a point) and the T2D deck (22 slots,
-about 10 s each plus 40 s to load); the loop bench in its settling run, whose time goes as the
-table above shows. Neither was cut in this run.
+The loop bench is over its budget mainly in its two long runs, the settling run (about 20 CPU
+minutes) and the ten-cycle check (about 18 CPU minutes at tt in development), each with the T2D
+and reference buffer on transistors at every time point.

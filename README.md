@@ -34,7 +34,7 @@ REF_IN -> refbuf -> CKREF -----------------------------------+------------------
 
 ## Results
 
-Figures from `signoff run signoff/rodac.toml` in CI on commit f190510 (2026-12-20, clean clone,
+Figures from `signoff run signoff/rodac.toml` in CI on commit 030dddb (2026-12-21, clean clone,
 empty HOME). Every analog figure comes from the schematic, because no block is drawn yet; "model"
 marks the phase-domain model fed with the same run's block figures. The closed loop runs in the
 two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which CI prints.
@@ -43,41 +43,42 @@ two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which
 |---|---|---|---|---|---|
 | dco_fmin (MHz) | ≤ 400 | 140.1 | 113.5 | 167.9 | blocks: DCO tuning, schematic |
 | dco_fmax (MHz) | ≥ 800 | 1291.7 | 995.0 | 1550.4 | blocks: DCO tuning, schematic |
-| band_overlap (%) | ≥ 10 | 24.4 | 26.4 | 24.3 | blocks: DCO tuning, schematic |
-| pushing (%/%) | ≤ 0.4 at ss | 0.239 | 0.355 | 0.214 | blocks: DCO pushing, schematic |
-| bandwidth_ratio (%) | ≤ 25 | 20.5 | not taken | 18.7 | blocks: model with this corner's blocks |
-| jitter (ps) | ≤ 15 (stretch 12) | 26.5 | not taken | 32.2 | blocks: model estimate from simulated sensitivities and device noise |
+| band_overlap (%) | ≥ 10 | 24.4 | 26.4 | 24.2 | blocks: DCO tuning, schematic |
+| pushing (%/%) | ≤ 0.4 at ss | 0.226 | 0.355 | 0.214 | blocks: DCO pushing, schematic |
+| bandwidth_ratio (%) | ≤ 25 | 19.8 | not taken | 32.1 | blocks: model with this corner's blocks |
+| jitter (ps) | ≤ 15 (stretch 12) | 26.5 | not taken | 31.4 | blocks: model estimate from simulated sensitivities and device noise |
 | lock_time (µs) | ≤ 20 | 7.83 | not taken | 7.15 | blocks: RTL in Verilator around the model |
 | duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | div2 deck, mismatch, schematic |
-| lock_tt, lock_corners (ps) | ≤ 150 | not taken | not taken | no value | loop: settling run |
-| lock_detect | 1 | not taken | not taken | no value | loop: settling run |
+| lock_tt, lock_corners (ps) | ≤ 150 | did not settle | not taken | 98.9 | loop: settling run |
+| lock_detect | 1 | LOCK never rose | not taken | 1 | loop: settling run |
 | lock_check_count | 1 | not taken | not taken | no value | loop: ten-cycle check, schematic |
 | lock_check_correction | 1 | not taken | not taken | no value | loop: ten-cycle check, schematic |
-| model_settling (%) | ≤ 20 | not taken | not taken | no value | loop: model against the settling run |
-| model_overshoot (%) | ≤ 20 | not taken | not taken | no value | loop: model against the settling run |
+| model_settling (%) | ≤ 20 | not taken | not taken | 7.9 | loop: model against the settling run |
+| model_overshoot (%) | ≤ 20 | not taken | not taken | 19.4 | loop: model against the settling run |
 | power (mW) | ≤ 12 (stretch 8) | not taken | | | loop: ten-cycle check, CKADC deck, logic netlist |
 | logic_bench (failures) | 0 | 0 | | | logic: Verilator bench, 207 cases |
 | logic_reset (unknowns) | 0 | 0 | | | logic: Icarus reset test |
 | setup_slack, hold_slack, route_violations | | pending | | | the logic's flow is not built |
 
-"Not taken" at tt: the settling run stopped at 1.80 µs, where two FB edges of the behavioural
-divider never left `d_cosim` (`loop failed: the behavioural divider's FB edge at 1802.8267 ns
-never left d_cosim (2 lost)`), so lock_tt and power, met in the previous release, are missed in
-this one. The bench's own check named the lost edges instead of reading a false lock. At ff the
-settling run was still going near the bench's 110-minute limit, and the bench gave no value.
-At ss the T2D's fits are empty (its arbiter resolves too slowly near zero, and the
-measurement after a saturated one is lost), so the model rows and the loop bench stop there. The
-T2D alone is judged in `signoff/rodac_t2d.toml`, where its bench fails its own checks at every
-corner. Jitter misses because the free-running DCO reaches about −86 dBc/Hz at 1 MHz from
-600 MHz (tt), against the −98 dBc/Hz that its line of the budget needs.
+The settling run now has its behavioural DCO and divider in the netlist as XSPICE models, and
+every change of a logic output is checked against its node, because ngspice's `d_cosim` dropped
+outputs posted in rejected time steps (the lost FB edges of the previous release). At ff it locks
+(98.9 ps, LOCK at 1,252 ns, settling 138 ns, overshoot 19.6%, the model within 7.9% and 19.4%).
+At tt, on the PFD with the shorter reset and the T2D that re-arms on its arbiter, it rests about
+100 ps early and LOCK never rises; a development run on the previous PFD and T2D locked at tt
+with 121 ps (`doc/failures/loop-tt-pfd-rearm.rst`). At ff the ten-cycle check stops because the
+ring does not start before CAL. At ss the T2D's FB-first fit is empty, so the model rows and the
+loop bench stop there. The T2D alone is judged in `signoff/rodac_t2d.toml`, where its bench fails
+its own checks at every corner. Jitter misses because the free-running DCO reaches about
+−86 dBc/Hz at 1 MHz from 600 MHz (tt), against the −98 dBc/Hz that its line of the budget needs.
 
 ## Use
 
 | Command | What it does | Time |
 |---|---|---|
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
-| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 75 minutes of CPU at tt |
-| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | 118 minutes on 8 cores, 312 CPU-minutes, in the CI run on f190510 |
+| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 42 minutes of CPU at ff, in the CI run on 030dddb |
+| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | 49.5 minutes on 8 cores, 132 CPU-minutes, in the CI run on 030dddb (the loop bench stopped early at tt and ss) |
 
 `make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
 to `spec/loop/<corner>/command.log` below it, and the last line of the command is signoff's
