@@ -285,8 +285,8 @@ simulated sensitivities and device noise) are DAC current 17.1 and 20.2, mirror 
 
 Plots made by ``doc/plots.py`` at tt from the schematic: ``doc/plots/dco_tuning.png`` (16 bands),
 ``doc/plots/t2d_transfer.png`` (both ways) and ``doc/plots/phase_noise.png`` (by source, model
-estimate). The lock transient is not plotted, because the settling run of the CI run stopped
-before its end (``doc/failures/loop-lost-fb-edge.rst``).
+estimate). The lock transient is not plotted, because the settling run of the CI run on 030dddb
+did not settle at tt (``doc/failures/loop-tt-pfd-rearm.rst``).
 
 Known weaknesses
 ----------------
@@ -294,16 +294,23 @@ Known weaknesses
 - The free-running DCO reaches −86 dBc/Hz at 1 MHz at tt against the −98 dBc/Hz of its budget
   line, so the jitter row misses by nearly a factor of two. The DAC sources and the ring's own
   devices share it almost equally.
-- The T2D's arbiter resolves too slowly near zero at ss, where its fits are empty, and the
-  measurement after a saturated one is misread at tt and lost at ss. At ff its first threshold
-  REF first is 0.65·d0.
+- The T2D's FB-first fit is empty at ss and its first threshold REF first is 1.84·d0 there; the
+  measurement after a saturated one reads 4 for 3 at tt and is lost at ss. At ff its first
+  thresholds are 0.63·d0 each way.
 - The dithered detector gain follows the FB-first first threshold
   (``doc/failures/model-dither-first-threshold.rst``).
-- The settling run at tt loses FB edges inside ``d_cosim`` (``doc/failures/loop-lost-fb-edge.rst``),
-  so no lock figure was taken in this release, and an earlier run at tt had the model settling
-  3.5 times slower than the settling run.
+- The settling run at tt, on the PFD with the shorter reset and the T2D that re-arms on its
+  arbiter, rests about 100 ps early and LOCK never rises (``doc/failures/loop-tt-pfd-rearm.rst``);
+  at ff it locks with 98.9 ps and the model settles within 7.9% of it. The lost FB edges of the
+  previous release are gone with the behavioural DCO and divider in the netlist
+  (``doc/failures/loop-lost-fb-edge.rst``).
+- In the ten-cycle check at ff the ring does not start before CAL
+  (``doc/failures/loop-check-ff-ring.rst``), and the simulator needs a 10 nA offset to start the
+  symmetric ring at all.
 - The α_M table misses the ±4% line at ff (−9.3%), because the lock lands in other bands there.
 - A first timing estimate of the logic gives −2.66 ns of setup slack at ss_100C_1v60 with the
   stock adder cells (the sample-to-DAC path itself has +1.34 ns), and the logic is about 7,300
   cells against the 2,500 of the budget.
-- The loop bench takes about three times its CPU budget (``doc/loop.rst``).
+- The loop bench takes 42 minutes at ff against its 24-minute budget, in its settling run and
+  ten-cycle check; the whole CI run took 132 CPU-minutes with the loop bench stopping early at tt
+  and ss (``doc/loop.rst``).
