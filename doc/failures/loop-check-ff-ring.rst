@@ -8,8 +8,12 @@ offset that starts the ring at tt (see the note on the ring start in the ten-cyc
 one edge at time zero and none until 527 ns, 134 ns after RESTART fell, so CAL had no DCO period
 to count.
 
-Cause: not established. Either the ring's symmetric operating point is stable at ff at the reset
-code or at band 4, which would be a start-up fault on silicon, or 10 nA is too small a seed at
-ff. The DCO start-up bench was not run at ff.
+Cause: the seed, not the ring. In a development run of the DCO deck at ff, band 4, code 313,
+a 4 mV differential step at the operating point grew to the full 235 mV swing within a nanosecond,
+so the symmetric point is unstable there as at tt. A fixed offset current only moves that point;
+the ring leaves it when a change of code disturbs it asymmetrically, which at tt the preset code
+did and at ff it did not.
 
-Fix: none yet; lock_check_count and lock_check_correction stand in ``signoff/pending``.
+Fix: none yet; lock_check_count and lock_check_correction stand in ``signoff/pending``. The next
+step is a short current pulse into the same node after the preset code has reached the DAC, in
+place of the fixed 10 nA.
