@@ -10,9 +10,9 @@ to count.
 
 Cause: the seed, not the ring. In a development run of the DCO deck at ff, band 4, code 313,
 a 4 mV differential step at the operating point grew to the full 235 mV swing within a nanosecond,
-so the symmetric point is unstable there as at tt. A fixed offset current only moves that point;
-the ring leaves it when a change of code disturbs it asymmetrically, which at tt the preset code
-did and at ff it did not.
+so the symmetric point is unstable there as at tt. A fixed offset current only moves that point,
+so the ring leaves it only when something disturbs it asymmetrically; at tt the change from the
+reset code to the preset code presumably did, at ff it did not.
 
 Fix: none yet; lock_check_count and lock_check_correction stand in ``signoff/pending``. The next
 step is a short current pulse into the same node after the preset code has reached the DAC, in
