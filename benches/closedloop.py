@@ -9,7 +9,6 @@ from benches import spice
 
 ROOT = spice.ROOT
 TREF = 10e-9
-M_MAX = 8
 # GHz a volt; the first segment keeps the frequency positive while the operating point is found
 OSCILLATOR_MODEL = (".model oscillator d_osc(cntl_array=[0 0.01 1] freq_array=[1e6 1e7 1e9] duty_cycle=0.5 "
                     "init_phase=0 rise_delay=1e-12 fall_delay=1e-12)")
@@ -257,7 +256,7 @@ def divider_lines(m, preload, fb_delay=200e-12):
     are used because ngspice backs up their state with a rejected time step, which it cannot do
     for d_cosim.
     """
-    if not -M_MAX < preload < m:
+    if not -m < preload < m:
         raise ValueError(f"preload {preload} does not fit M = {m}")
     chain = [f"pre_{count}".replace("-", "m") for count in range(preload, m)] + [f"wrap_{count}" for count in range(m)]
     lines = ["ainv_restart d_restart run inverter",

@@ -2,7 +2,6 @@
 """Bench loop: the closed loop at M = 6 in its two-run form, and the whole loop on transistors."""
 
 import argparse
-import math
 import pathlib
 import subprocess
 import sys
@@ -82,17 +81,9 @@ def closed_loop(ctx, workdir, transistor, corner, band, fine, cycles=CYCLES, ste
     # REF edges from the first FB edge on; before it the divider is held in restart
     ref = ref[ref > fb[0] - TREF / 2]
     traces = vcd.read_vcd(workdir / "code.vcd")
-    lost = lost_outputs(workdir, traces, closedloop.TRACED)
-    if lost:
-        time, name, level = lost[0]
-        raise spice.SimError(f"{len(lost)} logic output changes never reached the netlist, the first {name} "
-                             f"to {level} at {time * 1e9:.4f} ns")
+    require_outputs(workdir, traces, closedloop.TRACED, "the settling run")
     ref_times, errors = measure.phase_errors(ref, fb)
     return ref_times, errors, traces, figures
-
-
-def rising(trace):
-    return np.array([time for (time, level), (_, before) in zip(trace[1:], trace[:-1]) if level == 1 and before == 0])
 
 
 def bit_changes(trace, bit):
@@ -127,6 +118,14 @@ def lost_outputs(workdir, traces, names, prefix="d_"):
             for time in measure.unmatched_edges(expected, seen, COSIM_DELAY, 5e-12) if expected else []:
                 lost.append((time, name, level))
     return sorted(lost)
+
+
+def require_outputs(workdir, traces, names, run, prefix="d_"):
+    lost = lost_outputs(workdir, traces, names, prefix)
+    if lost:
+        time, name, level = lost[0]
+        raise spice.SimError(f"{len(lost)} logic output changes never reached the netlist in {run}, the first "
+                             f"{name} to {level} at {time * 1e9:.4f} ns")
 
 
 def step_figures(times, errors, t_step, final=0.0):
@@ -321,12 +320,8 @@ def transistor_check(ctx, band, fine, thresholds):
 
 def check_figures(workdir, vdd, thresholds, cpu):
     """Figures of a finished ten-cycle check; returns the analog power in mW."""
-    lost = lost_outputs(workdir, vcd.read_vcd(pathlib.Path(workdir) / "check.vcd"),
-                        closedloop.DCO_LINES + ["restart", "cal", "lock"], prefix="xtop.d_")
-    if lost:
-        when, name, level = lost[0]
-        raise spice.SimError(f"{len(lost)} logic output changes never reached the netlist in the check, the first "
-                             f"{name} to {level} at {when * 1e9:.4f} ns")
+    require_outputs(workdir, vcd.read_vcd(pathlib.Path(workdir) / "check.vcd"),
+                    closedloop.DCO_LINES + ["restart", "cal", "lock"], "the check", prefix="xtop.d_")
     data = measure.read_wrdata(pathlib.Path(workdir) / "check.txt")
     time, half = data["time"], vdd / 2
     ckv = measure.edges(time, data["v(xtop.ckv)"], half)

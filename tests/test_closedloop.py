@@ -267,3 +267,13 @@ def test_lost_outputs_broken_input(tmp_path):
     (tmp_path / "cosim.vcd").write_text("")
     with pytest.raises(ValueError):
         loop.lost_outputs(tmp_path, {"d_restart": []}, ["restart"])
+
+
+def test_require_outputs(tmp_path):
+    width = len(closedloop.LOGIC_OUT)
+    restart = 1 << closedloop.LOGIC_OUT.index("restart")
+    write_cosim_vcd(tmp_path / "cosim.vcd", [(0.0, restart), (10e-9, 0)], width)
+    arrived = {"d_restart": [(0.0, 1), (10e-9 + loop.COSIM_DELAY, 0)]}
+    loop.require_outputs(tmp_path, arrived, ["restart"], "a run")
+    with pytest.raises(spice.SimError, match="restart to 0 at 10.0000 ns"):
+        loop.require_outputs(tmp_path, {"d_restart": [(0.0, 1)]}, ["restart"], "a run")
