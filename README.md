@@ -77,8 +77,8 @@ its own checks at every corner. Jitter misses because the free-running DCO reach
 | Command | What it does | Time |
 |---|---|---|
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
-| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 42 minutes of CPU at ff, in the CI run on 030dddb |
-| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | 49.5 minutes on 8 cores, 132 CPU-minutes, in the CI run on 030dddb (the loop bench stopped early at tt and ss) |
+| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | 25 minutes at tt on a clean clone of 662a199, where it ends with `loop failed: never settles within 1.5e-10 of 0` and exits 1; 42 minutes at ff in the CI run on 030dddb |
+| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | 49.5 minutes on 8 cores, 132 CPU-minutes, in the CI run on 030dddb, and 53.2 minutes and 129 CPU-minutes on 662a199 (the loop bench stopped early at tt and ss) |
 
 `make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
 to `spec/loop/<corner>/command.log` below it, and the last line of the command is signoff's
