@@ -286,7 +286,7 @@ def divider_lines(m, preload, fb_delay=200e-12):
 
 
 def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vvp, power_window=None,
-              oscillator=None, preload=-1):
+              oscillator=None, preload=-1, fb_delay=200e-12):
     """A closed-loop deck. transistor names the blocks simulated on transistors; the rest are behavioural."""
     vdd = ctx.vdd
     lines = [f"* rodac closed loop M={m} band={band} fine={fine} on transistors: {' '.join(sorted(transistor)) or 'none'}",
@@ -314,7 +314,7 @@ def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vv
     if behav_dco:
         if oscillator is None:
             raise ValueError("a behavioural DCO needs its table and pole")
-        lines += oscillator_lines(vdd, *oscillator) + divider_lines(m, preload)
+        lines += oscillator_lines(vdd, *oscillator) + divider_lines(m, preload, fb_delay)
     if behav_t2d:
         cosim_in += ["g_" + name for name in BEHAV_T2D_IN]
         cosim_out += ["g_" + name for name in BEHAV_T2D_OUT]

@@ -201,6 +201,48 @@ def restart_run(path, ms, level, cycles):
     return results
 
 
+def restart_rule(data, level):
+    """CKV edges from each release to its first FB edge, and FB's delay after the last of them.
+
+    A release just after the synchronizer's aperture counts from the next CKV edge, one just before it
+    from the edge before the release, so across the aperture the count takes two values a period apart.
+    """
+    time = data["time"]
+    releases = measure.edges(time, data["v(restart)"], level, rising=False)
+    ckv = measure.edges(time, data["v(ckv)"], level)
+    fb = measure.edges(time, data["v(fb)"], level)
+    rule = []
+    for release in releases:
+        after = fb[fb > release]
+        if len(after) == 0:
+            raise ValueError(f"no FB edge after the release at {release:.4g} s")
+        clocks = ckv[(ckv > release) & (ckv < after[0])]
+        if len(clocks) == 0:
+            raise ValueError(f"no CKV edge between the release at {release:.4g} s and FB")
+        rule.append((len(clocks), float(after[0] - clocks[-1])))
+    if not rule:
+        raise ValueError("no release in the restart waveform")
+    return rule
+
+
+def behavioural_restart(ctx, m):
+    """Preload and FB delay of the settling run's divider, fitted to this corner's divide-by-M.
+
+    The behavioural divider counts M - preload CKV edges after the release, so it takes the count of
+    a release on the late side of the aperture, which is where nearly every release falls.
+    """
+    cases = [(m, offset * 1e-12) for offset in (-10, -3, 3, 10)]
+    restart_sweep(ctx, cases, APERTURE_CYCLES, "divm_rule")
+    rule = restart_rule(waves(ctx.workdir / "divm_rule" / "divm_restart_batch_0.txt"), ctx.vdd / 2)
+    counts = sorted({count for count, _ in rule})
+    if len(counts) > 2 or counts[-1] - counts[0] > 1:
+        raise spice.SimError(f"divide-by-{m} restart counts {counts} do not straddle one aperture")
+    preload = m - counts[-1]
+    if not -m < preload < m:
+        raise spice.SimError(f"divide-by-{m} restart count {counts[-1]} gives no preload")
+    return preload, float(np.median([delay for _, delay in rule]))
+
+
 def period_figures(ctx):
     top = FMAX_TEST.get(ctx.corner, FMAX_DEFAULT)
     cases = [(4, top), (8, top), (4, LOW_TEST)]

@@ -52,7 +52,7 @@ def write_t2d_fit(workdir, thresholds, capture_delay):
 
 
 def closed_loop(ctx, workdir, transistor, corner, band, fine, cycles=CYCLES, step_cycle=STEP_CYCLE,
-                capture_delay=300e-12, preload=-1, power_window=None):
+                capture_delay=300e-12, preload=-1, fb_delay=200e-12, power_window=None):
     """One closed-loop run; returns the paired REF edges and FB-minus-REF errors, the lock trace and figures."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -67,7 +67,8 @@ def closed_loop(ctx, workdir, transistor, corner, band, fine, cycles=CYCLES, ste
     sources.append(workdir / "rodac_bench.v")
     vvp = closedloop.compile_verilog(workdir, "cosim", sources, workdir, top="rodac_bench")
     deck = closedloop.loop_deck(ctx, M_LOOP, band, fine, cycles, step_cycle, STEP, transistor, vvp,
-                                power_window=power_window, oscillator=oscillator, preload=preload)
+                                power_window=power_window, oscillator=oscillator, preload=preload,
+                                fb_delay=fb_delay)
     started = spice.cpu_seconds()
     figures = spice.run(deck, workdir, "loop")
     figures["cpu_s"] = spice.cpu_seconds() - started
@@ -83,6 +84,13 @@ def closed_loop(ctx, workdir, transistor, corner, band, fine, cycles=CYCLES, ste
     traces = vcd.read_vcd(workdir / "code.vcd")
     require_outputs(workdir, traces, closedloop.TRACED, "the settling run")
     ref_times, errors = measure.phase_errors(ref, fb)
+    if "fb_d" in traces:
+        # the bridge and kit buffer between the behavioural divider and the PFD add to its FB delay
+        digital = np.array([time for time, level in traces["fb_d"] if level == 1])
+        later = [fb[fb >= time][0] - time for time in digital if np.any(fb >= time)]
+        if not later:
+            raise spice.SimError("no FB edge follows the behavioural divider's output")
+        figures["fb_path_s"] = float(np.median(later))
     return ref_times, errors, traces, figures
 
 
@@ -207,16 +215,21 @@ def loop_bench(ctx):
 
     pole = dco.pole(ctx, band, fine)
     report("loop_dco_pole_mhz", pole / 1e6, "fine-code step on the DCO transistors")
+    preload, fb_delay = dividers.behavioural_restart(ctx, M_LOOP)
+    report("loop_divm_preload", preload, "restart count on the divide-by-M transistors")
+    report("loop_divm_fb_delay_ps", fb_delay * 1e12, "restart on the divide-by-M transistors")
     corner = model.Corner(table=table, thresholds=thresholds, thresholds_dn=thresholds_dn, pole_hz=pole,
                           name=ctx.corner)
 
     # settling run: behavioural oscillator and divider, reference buffer, PFD and T2D on transistors
     # and the logic in d_cosim
     progress(f"settling run in {ctx.workdir / 'settling'}")
-    times, errors, traces, figures = closed_loop(ctx, ctx.workdir / "settling", SETTLING_BLOCKS, corner, band, fine)
+    times, errors, traces, figures = closed_loop(ctx, ctx.workdir / "settling", SETTLING_BLOCKS, corner, band, fine,
+                                                 preload=preload, fb_delay=fb_delay)
     run = "settling run: behavioural DCO and divide-by-M, refbuf, PFD and T2D on transistors, logic in d_cosim"
     settle, overshoot = report_lock(times, errors, traces, run)
     report("settling_run_cpu_s", figures["cpu_s"], run)
+    report("settling_fb_path_ps", figures["fb_path_s"] * 1e12, run + ", bridge and buffer after the divider")
 
     # the model at the same corner and code, with the same step
     trace = model.simulate(corner, M_LOOP, band, fine, CYCLES - 40, phase_step=STEP, step_cycle=STEP_CYCLE - 40)

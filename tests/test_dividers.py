@@ -285,3 +285,44 @@ def test_deck_setting_replaced(tmp_path):
     text = dividers.deck(ctx, "divm_restart", {"let cycles =": "2"})
     assert "let cycles = 2" in text.splitlines()
     assert text.splitlines()[0].startswith("rodac divide-by-M")
+
+
+def pulses(time, edges, width):
+    """A 0/1.8 V wave that is high for width after each edge."""
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave[(time >= edge) & (time < edge + width)] = 1.8
+    return wave
+
+
+def restart_wave(release, fb_edge, period=1.6e-9):
+    time = np.arange(0, 20e-9, 1e-12)
+    ckv = np.arange(0.5e-9, 20e-9, period)
+    return {"time": time, "v(restart)": np.where(time < release, 1.8, 0.0),
+            "v(ckv)": pulses(time, ckv, period / 2), "v(fb)": pulses(time, [fb_edge], 2e-9)}
+
+
+def test_restart_rule_known_answer():
+    # CKV edges at 0.5 + 1.6 k ns; release at 3.0 ns, six edges up to 11.7 ns, FB 350 ps after
+    rule = dividers.restart_rule(restart_wave(3.0e-9, 12.05e-9), 0.9)
+    assert rule[0][0] == 6
+    assert rule[0][1] == pytest.approx(350e-12, abs=3e-12)
+
+
+def test_restart_rule_fewer_edges_before_the_aperture():
+    rule = dividers.restart_rule(restart_wave(3.0e-9, 10.45e-9), 0.9)
+    assert rule[0][0] == 5
+
+
+def test_restart_rule_without_fb_fails():
+    wave = restart_wave(3.0e-9, 12.05e-9)
+    wave["v(fb)"] = np.zeros_like(wave["time"])
+    with pytest.raises(ValueError):
+        dividers.restart_rule(wave, 0.9)
+
+
+def test_restart_rule_without_release_fails():
+    wave = restart_wave(3.0e-9, 12.05e-9)
+    wave["v(restart)"] = np.zeros_like(wave["time"])
+    with pytest.raises(ValueError):
+        dividers.restart_rule(wave, 0.9)
