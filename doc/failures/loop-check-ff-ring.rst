@@ -1,19 +1,26 @@
-Ring in the ten-cycle check does not start at ff
-================================================
+Ring in the ten-cycle check does not reach CKV at ff
+====================================================
 
-Run: the loop bench of the CI run on commit 030dddb at ff (band 4, code 314).
+Run: the loop bench of the CI run on commit 030dddb at ff (band 4, code 314), and development runs
+of the same check deck at ff with the ring's nodes saved.
 
-The check stopped with ``fewer than 2 CKV edges between 132.567 and 172.536 ns``. The 10 nA
-offset that starts the ring at tt (see the note on the ring start in the ten-cycle check) gave
-one edge at time zero and none until 527 ns, 134 ns after RESTART fell, so CAL had no DCO period
-to count.
+The check stopped with ``fewer than 2 CKV edges between 132.567 and 172.536 ns``: CKV showed one
+edge at time zero and none until 521 ns, so CAL had no DCO period to count.
 
-Cause: the seed, not the ring. In a development run of the DCO deck at ff, band 4, code 313,
-a 4 mV differential step at the operating point grew to the full 235 mV swing within a nanosecond,
-so the symmetric point is unstable there as at tt. A fixed offset current only moves that point,
-so the ring leaves it only when something disturbs it asymmetrically; at tt the change from the
-reset code to the preset code presumably did, at ff it did not.
+First reading, now withdrawn: the seed. A 4 mV differential step at the operating point of the DCO
+deck grows to full swing within a nanosecond at ff, so the symmetric point is unstable, and a short
+current pulse after the preset code was expected to start the ring. Three 2 fC kicks into the first
+stage at 95, 100 and 105 ns changed nothing.
 
-Fix: none yet; lock_check_count and lock_check_correction stand in ``signoff/pending``. The next
-step is a short current pulse into the same node after the preset code has reached the DAC, in
-place of the fixed 10 nA.
+What the saved nodes show: the ring does oscillate from about 95 ns, when the preset code reaches
+the DAC, but at about 1.63 GHz with ±0.21 V of differential swing around a 1.75 V common mode, and
+the differential-to-full-swing converter does not follow it, so CKV stays low. The DCO deck at the
+same corner and code runs at 600 MHz, starting from an initial condition that puts the first stage
+100 and 250 mV under the supply. The load bias (vp) was still falling, 1.03 V at 90 ns to 0.77 V at
+310 ns, and the current node rising, 0.84 V to 0.96 V, so the swing loop had not settled in 200 ns.
+Presumed cause, not yet confirmed: from the symmetric operating point the ring at ff and −40 °C
+starts in a second, faster mode with a small swing, which the slow swing loop lets persist.
+
+Fix: none yet; lock_check_count and lock_check_correction stand in ``signoff/pending``. The ring
+must start in its own mode from the operating point at every corner, which the DCO bench does not
+test today.
