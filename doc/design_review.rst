@@ -165,9 +165,10 @@ The first closed loop as built
      - The settling run is only partly fitted to its corner.
      - major
      - Pole from a fine-code step and restart timing from the divider bench in the same run.
-     - Loop bench (``loop_dco_pole_mhz`` and the DCO table from the lock point, printed with
-       their source). Open: the behavioural divider's preload (−1) is a constant of the bench,
-       not yet taken from the divider bench's restart figures.
+     - Loop bench: ``loop_dco_pole_mhz``, the DCO table from the lock point, and
+       ``loop_divm_preload`` and ``loop_divm_fb_delay_ps`` from four releases of the divide-by-M
+       transistors around its aperture (0 and 350 ps at tt in a development run);
+       ``tests/test_dividers.py`` for the restart rule.
    * - D7
      - The T2D has no zero bin and its first threshold is an offset.
      - critical
