@@ -20,9 +20,9 @@ F_LOOP = M_LOOP * 100e6
 STEP = 0.6e-9
 TREF = closedloop.TREF
 # LOCK needs 64 cycles inside its window; the step waits LOCK_MARGIN cycles past the earliest rise seen,
-# and the run goes on for the settling and the 32 cycles of the lock figures
+# and the run goes on for the settling, up to 23 cycles, and the 32 cycles of the lock figures
 STEP_CYCLE = 160
-CYCLES = 235
+CYCLES = 215
 LAST = 32
 LOCK_MARGIN = 16
 COSIM_DELAY = 200e-12
