@@ -36,6 +36,15 @@ STOP_MARGIN_PERIODS = 1.0
 STOP_MARGIN_SLOW = 0.08
 FIRST_GUESS_MHZ = 140.0
 
+# start from the operating point at the reset code, then a step to the lock point
+START_DECK = pathlib.Path(__file__).resolve().parent / "dco_start.sp"
+START_STEP_NS = 5.0
+START_RUN_NS = 120.0
+START_LIMIT_NS = 40.0
+START_TOLERANCE = 0.02
+START_PERIODS = 8
+START_TRACES = ("ckv", "vpb", "vnb", "vref", "idac", "vp", "a1p", "a1n")
+
 
 def current_units(band, fine):
     return BASE_UNITS + band * UNIT_PER_BAND + fine
@@ -256,6 +265,89 @@ def startup(ctx, band=0, code=0, window_ns=600.0, periods=10):
     return {f"startup_{name}_mhz": _get(figures, f"f_{name}") / 1e6 for name in ("zero", "op")}
 
 
+def start_deck(ctx, band, fine, band0=0, fine0=0, step_ns=START_STEP_NS, run_ns=START_RUN_NS):
+    """The start-up deck with its code step and run length, behind this corner's header."""
+    lines = START_DECK.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.startswith(".param band="):
+            line = (f".param band={band} fine={fine} band0={band0} fine0={fine0} t_step={step_ns}n "
+                    f"t_stop={step_ns + run_ns}n offset=10n")
+        body.append(line)
+    if not any(line.startswith(".param band=") for line in lines):
+        raise spice.SimError(f"{START_DECK.name} has no parameter line")
+    return lines[0] + "\n" + ctx.preamble() + f".include {DCO_NETLIST}\n" + "\n".join(body) + "\n"
+
+
+def start_time(edges, period, t_step, tolerance=START_TOLERANCE, periods=START_PERIODS):
+    """Time (s) from t_step to the first CKV edge from which every period to the end of the run
+    lies within tolerance of period, over at least periods of them; None if the ring never gets there."""
+    edges = np.asarray(edges, float)
+    if not period > 0 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("start-up edges or expected period unusable")
+    edges = edges[edges > t_step]
+    if len(edges) < periods + 1:
+        return None
+    good = np.abs(np.diff(edges) / period - 1) <= tolerance
+    # the last bad period ends where the settled run begins
+    bad = np.nonzero(~good)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if len(good) - first < periods:
+        return None
+    return float(edges[first] - t_step)
+
+
+def start_verdict(start, limit_ns=START_LIMIT_NS):
+    """1 if the ring settled at its frequency within limit_ns of the code step, else 0."""
+    return int(start is not None and start * 1e9 <= limit_ns)
+
+
+def read_trace(path, names=START_TRACES):
+    """Time and named columns of a wrdata file of time and value pairs; a short or garbled file fails."""
+    path = pathlib.Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise spice.SimError(f"{path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise spice.SimError(f"{path.name} is garbled: {error}")
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names) or not np.all(np.isfinite(data)):
+        raise spice.SimError(f"{path.name} holds no usable data")
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def start_check(ctx, table, target=POWER_TARGET, step_ns=START_STEP_NS, run_ns=START_RUN_NS):
+    """Start from the operating point at the reset code (band 0, code 0), no initial condition, then the
+    code lines step to the lock point of target through kit buffers; CKV must reach the frequency of
+    the kicked tuning run at that code within START_LIMIT_NS."""
+    mark = spice.cpu_seconds()
+    band, code = lock_code(table, target)
+    # the table's end codes alone would leave up to 1% of interpolation error at ss
+    expected = tuning(ctx, codes=(code,), bands=[band])[(band, code)] * 1e6
+    workdir = pathlib.Path(ctx.workdir)
+    trace = workdir / "dco_start.txt"
+    if trace.exists():
+        trace.unlink()
+    spice.run(start_deck(ctx, band, code, step_ns=step_ns, run_ns=run_ns), workdir, "dco_start")
+    from benches import ring_noise
+    times, waves = read_trace(trace)
+    edges = ring_noise.rising_edges(times, waves["ckv"], ctx.vdd / 2)
+    start = start_time(edges, 1 / expected, step_ns * 1e-9)
+    late = edges[edges > (step_ns + run_ns / 2) * 1e-9]
+    result = {"dco_start_band": band, "dco_start_code": code, "dco_start_expected_mhz": expected / 1e6,
+              "dco_start_edges": len(edges[edges > step_ns * 1e-9]),
+              "dco_start_ok": start_verdict(start)}
+    # a ring that never settles reports the run's length after the step, flagged by dco_start_ok = 0
+    result["dco_start_ns"] = start * 1e9 if start is not None else run_ns
+    if len(late) > 1:
+        result["dco_start_late_mhz"] = (len(late) - 1) / (late[-1] - late[0]) / 1e6
+    # bias at the operating point, against which a larger deck's own starting point can be held
+    for name in ("vpb", "vnb", "vref"):
+        result[f"dco_op_{name}_v"] = float(waves[name][0])
+    result["dco_start_cpu_s"] = spice.cpu_seconds() - mark
+    return result
+
+
 def dac_ratios(ctx, bands=range(16)):
     """DAC output current (A) at fine codes 0 and 1023 of every band, into the ring's own diode."""
     control = ["set num_threads=1"]
@@ -349,6 +441,9 @@ def figures(ctx, extras=False):
     result.update(pushing(ctx, table))
     result.update(power(ctx, table))
     result["pushing_power_cpu_s"] = spice.cpu_seconds() - mark
+
+    result.update(start_check(ctx, table))
+
     for target in TARGETS:
         band, code = lock_code(table, target)
         result[f"lock_band_{int(target)}"] = band
@@ -405,12 +500,26 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--workdir", help="run folder (default build/dev/dco/CORNER)")
     parser.add_argument("--short", action="store_true", help="range ends, one overlap and DAC headroom only")
+    parser.add_argument("--start", action="store_true", help="tuning table and the start-up check only")
     args = parser.parse_args()
     workdir = pathlib.Path(args.workdir or spice.ROOT / "build" / "dev" / "dco" / args.corner).resolve()
     ctx = spice.development_context(args.corner, workdir)
-    for name, value in (short_figures(ctx) if args.short else figures(ctx, extras=True)).items():
+    if args.short:
+        result = short_figures(ctx)
+    elif args.start:
+        start = spice.cpu_seconds()
+        result = start_check(ctx, tuning(ctx, codes=BLOCK_CODES))
+        result["cpu_s"] = spice.cpu_seconds() - start
+    else:
+        result = figures(ctx, extras=True)
+    for name, value in result.items():
         if name != "table":
             print(f"{name} = {value:.6g}")
+    if result.get("dco_start_ok", 1) != 1:
+        print(f"dco start-up check failed at {args.corner}: CKV not within {START_TOLERANCE:.0%} of "
+              f"{result['dco_start_expected_mhz']:.1f} MHz within {START_LIMIT_NS:g} ns of the code step",
+              file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

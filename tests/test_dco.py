@@ -298,3 +298,161 @@ def test_isf_deck_without_its_window_line_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SimError):
         ring_noise.isf(Context(), 5, 415, 600e6)
     assert ring_noise.ISF_TRAN in (BENCHES / "ring_isf.sp").read_text()
+
+
+# start-up from the operating point: edges of a ring that settles to its period after the code step
+def _settling_edges(t_begin, f_start, f_end, tau, stop, glitch=None):
+    edges, t = [], t_begin
+    while t < stop:
+        f = f_end + (f_start - f_end) * math.exp(-(t - t_begin) / tau)
+        t += 1 / f
+        if glitch is not None and abs(t - glitch) < 0.5 / f_end:
+            t += 0.3 / f_end
+        edges.append(t)
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("f_start", [400e6, 800e6])
+def test_start_time_settling_both_signs(f_start):
+    # 2% of 600 MHz is reached ln(|f_start - 600|/12) time constants after the ring starts
+    tau, t_step, t_begin = 5e-9, 5e-9, 8e-9
+    edges = _settling_edges(t_begin, f_start, 600e6, tau, 125e-9)
+    start = dco.start_time(edges, 1 / 600e6, t_step)
+    expected = t_begin - t_step + tau * math.log(abs(f_start - 600e6) / 12e6)
+    assert start == pytest.approx(expected, abs=1.7e-9)
+    assert dco.start_verdict(start) == 1
+
+
+def test_start_time_counts_from_the_last_bad_period():
+    edges = _settling_edges(6e-9, 600e6, 600e6, 5e-9, 125e-9, glitch=50e-9)
+    start = dco.start_time(edges, 1 / 600e6, 5e-9)
+    assert start == pytest.approx(45e-9, abs=2e-9)
+    assert dco.start_verdict(start) == 0
+
+
+def test_start_time_stuck_ring():
+    assert dco.start_time([0.2e-9], 1 / 600e6, 5e-9) is None
+    assert dco.start_verdict(None) == 0
+
+
+def test_start_time_fast_small_mode_is_no_start():
+    # the ring running at 1.63 GHz instead of 600 MHz has edges but never the right period
+    edges = np.arange(1, 190) / 1.63e9 + 5e-9
+    assert dco.start_time(edges, 1 / 600e6, 5e-9) is None
+
+
+def test_start_verdict_limit():
+    assert dco.start_verdict(dco.START_LIMIT_NS * 1e-9) == 1
+    assert dco.start_verdict(dco.START_LIMIT_NS * 1.01e-9) == 0
+
+
+@pytest.mark.parametrize("edges, period", [([1e-9, 3e-9, 2e-9, 4e-9], 1e-9), ([1e-9, float("nan"), 3e-9], 1e-9),
+                                           ([1e-9, 2e-9, 3e-9], 0.0)])
+def test_start_time_broken_input_fails(edges, period):
+    with pytest.raises(ValueError):
+        dco.start_time(edges, period, 0.0)
+
+
+def _start_context(tmp_path):
+    class Context:
+        workdir = tmp_path
+        vdd = 1.8
+
+        def preamble(self):
+            return ""
+    return Context()
+
+
+def _flat_table():
+    return {(band, code): 400.0 + 25 * band + 0.03 * code for band in range(16) for code in (0, 1023)}
+
+
+def test_start_check_without_trace_fails(monkeypatch, tmp_path):
+    # a trace left by an earlier run must not stand in for this one
+    (tmp_path / "dco_start.txt").write_text("0 0\n1e-9 1.8\n")
+    monkeypatch.setattr(spice, "run", lambda deck, workdir, name: {})
+    monkeypatch.setattr(dco, "tuning", lambda ctx, codes, bands: {(bands[0], codes[0]): 600.0})
+    with pytest.raises(spice.SimError):
+        dco.start_check(_start_context(tmp_path), _flat_table())
+
+
+def test_start_check_reads_the_run(monkeypatch, tmp_path):
+    table = _flat_table()
+    band, code = dco.lock_code(table, dco.POWER_TARGET)
+    expected = 603.0e6
+    monkeypatch.setattr(dco, "tuning", lambda ctx, codes, bands: {(bands[0], codes[0]): expected / 1e6})
+
+    def run(deck, workdir, name):
+        assert f".param band={band} fine={code} band0=0 fine0=0 t_step=5.0n" in deck
+        times = np.arange(0, 125e-9, 20e-12)
+        phase = np.where(times > 12e-9, (times - 12e-9) * expected, 0.0)
+        wave = np.where(phase % 1 < 0.5, 1.8, 0.0) * (times > 12e-9)
+        columns = [times, wave]
+        for level in (1.05, 0.99, 1.55, 0.75, 1.33, 1.7, 1.7):
+            columns += [times, np.full_like(times, level)]
+        np.savetxt(pathlib.Path(workdir) / "dco_start.txt", np.column_stack(columns))
+        return {}
+
+    monkeypatch.setattr(spice, "run", run)
+    result = dco.start_check(_start_context(tmp_path), table)
+    assert result["dco_start_ok"] == 1
+    assert result["dco_start_ns"] == pytest.approx(7.0, abs=1 / expected * 1e9 + 0.05)
+    assert result["dco_start_late_mhz"] == pytest.approx(expected / 1e6, rel=1e-3)
+    assert (result["dco_op_vpb_v"], result["dco_op_vnb_v"], result["dco_op_vref_v"]) == (1.05, 0.99, 1.55)
+
+
+@pytest.mark.parametrize("text", ["0 0 0 1\n1e-9 1.8 1e-9 1\n", "0 0\nabc 1\n", ""])
+def test_read_trace_short_or_garbled_fails(tmp_path, text):
+    (tmp_path / "trace.txt").write_text(text)
+    with pytest.raises(spice.SimError):
+        dco.read_trace(tmp_path / "trace.txt")
+
+
+def test_start_deck_without_its_parameter_line_fails(monkeypatch, tmp_path):
+    deck = tmp_path / "dco_start.sp"
+    deck.write_text((BENCHES / "dco_start.sp").read_text().replace(".param band=", ".param bandx="))
+    monkeypatch.setattr(dco, "START_DECK", deck)
+    with pytest.raises(spice.SimError):
+        dco.start_deck(_start_context(tmp_path), 4, 314)
+
+
+@pytest.mark.parametrize("band, fine", [(4, 314), (15, 1023), (0, 31), (9, 32)])
+def test_start_lines_step_from_the_reset_code(band, fine):
+    sources = _sources(BENCHES / "dco_start.sp")
+    assert sorted(sources) == sorted(dco.LINES)
+    before, after = dco.line_levels(0, 0), dco.line_levels(band, fine)
+    deck = (BENCHES / "dco_start.sp").read_text()
+    for line, (node, value) in sources.items():
+        assert node == f"s_{line}"
+        assert f"xbuf_{line} s_{line} 0 0 VDD VDD {line} sky130_fd_sc_hd__buf_2" in deck
+        points = re.fullmatch(r"pwl\(0 (\{.*?\}) \{t_step\} (\{.*?\}) \{t_step\+30p\} (\{.*?\})\)", value)
+        assert points
+        start, hold = (_level(points.group(k).replace("band0", "0").replace("fine0", "0"), band, fine)
+                       for k in (1, 2))
+        end = _level(points.group(3), band, fine)
+        assert start == hold == (1.8 if before[line] else 0.0)
+        assert end == (1.8 if after[line] else 0.0)
+
+
+@pytest.mark.parametrize("frequency", [1.63e9, 0.0])
+def test_start_check_wrong_mode_or_stuck_ring_fails(monkeypatch, tmp_path, frequency):
+    monkeypatch.setattr(dco, "tuning", lambda ctx, codes, bands: {(bands[0], codes[0]): 603.0})
+
+    def run(deck, workdir, name):
+        times = np.arange(0, 125e-9, 20e-12)
+        wave = np.where(((times - 12e-9) * frequency) % 1 < 0.5, 1.8, 0.0) * (times > 12e-9)
+        columns = [times, wave]
+        for level in (0.35, 0.71, 1.8, 0.9, 0.8, 1.7, 1.7):
+            columns += [times, np.full_like(times, level)]
+        np.savetxt(pathlib.Path(workdir) / "dco_start.txt", np.column_stack(columns))
+        return {}
+
+    monkeypatch.setattr(spice, "run", run)
+    result = dco.start_check(_start_context(tmp_path), _flat_table())
+    assert result["dco_start_ok"] == 0
+    assert result["dco_start_ns"] == dco.START_RUN_NS
+    if frequency:
+        assert result["dco_start_late_mhz"] == pytest.approx(1630.0, rel=2e-3)
+    else:
+        # one edge, then CKV stuck high
+        assert result["dco_start_edges"] == 1 and "dco_start_late_mhz" not in result
