@@ -15,12 +15,31 @@ cw_ckv CKV 0 20f
 * kicks into a1p, triangles of the given charge; the spacing is a whole number of periods and a fraction, so the kicks walk through the cycle
 ikick 0 xdco.xring.a1p pulse(0 {2*charge/width} {t_first} {width/2} {width/2} 1f {spacing})
 
+* swing probe: a small current into the swing reference moves the swing both ways before the first kick
+iswing 0 xdco.vref dc 0
+
 .ic v(xdco.xring.a1p)={vdd-0.1} v(xdco.xring.a1n)={vdd-0.25}
 
 .control
 set num_threads=1
-save v(xdco.xring.a1p) v(xdco.xring.a1n) @m.xdco.xring.xs1.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1.xm5.msky130_fd_pr__pfet_01v8_lvt[gds]
+save v(xdco.xring.a1p) v(xdco.xring.a1n) v(xdco.xring.rn) v(VDD) @m.xdco.xring.xs1a.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1a.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1a.xm5.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xdco.xring.xs1b.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1b.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1b.xm5.msky130_fd_pr__pfet_01v8_lvt[gds]
+alter iswing dc = 60n
+tran 20p 24n 0 20p
+let wave = v(xdco.xring.a1p) - v(xdco.xring.a1n)
+let swing = v(VDD) - v(xdco.xring.rn)
+meas tran swing_ta_up when wave=0 rise=6
+meas tran swing_tb_up when wave=0 rise=14
+meas tran swing_up avg swing from=swing_ta_up to=swing_tb_up
+alter iswing dc = -60n
+tran 20p 24n 0 20p
+let wave = v(xdco.xring.a1p) - v(xdco.xring.a1n)
+let swing = v(VDD) - v(xdco.xring.rn)
+meas tran swing_ta_down when wave=0 rise=6
+meas tran swing_tb_down when wave=0 rise=14
+meas tran swing_down avg swing from=swing_ta_down to=swing_tb_down
+print swing_ta_up swing_tb_up swing_up swing_ta_down swing_tb_down swing_down
+alter iswing dc = 0
 tran 20p 140n 0 20p
-wrdata ring_isf_wave.txt v(xdco.xring.a1p)-v(xdco.xring.a1n) @m.xdco.xring.xs1.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1.xm5.msky130_fd_pr__pfet_01v8_lvt[gds]
+wrdata ring_isf_wave.txt v(xdco.xring.a1p)-v(xdco.xring.a1n) @m.xdco.xring.xs1a.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1a.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1a.xm5.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xdco.xring.xs1b.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1b.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1b.xm5.msky130_fd_pr__pfet_01v8_lvt[gds]
 .endc
 .end

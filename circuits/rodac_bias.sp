@@ -15,18 +15,21 @@ xs3 pb su nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1
 
 * cascode gate
 xc1 VPC VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2 VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three quarters of the source's W/L, which lifts the cascode's limit and keeps the sources saturated
+xc2 VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the source's W/L keeps the sources saturated, so the cascode gate's own noise stays off the current
 
 * swing reference
-xv1 VREF VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xv1 vs VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr3 VDD v1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5 $ two copies of the multiplier resistor, V_SW = 2 I_B R
 xr4 v1 v2 VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
 xr5 v2 v3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
-xr6 v3 VREF VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
+xr6 v3 vs VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
+xrfv vs VREF VSS sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 500 kohm and 4 pF to the supply take the reference's noise off the swing, which moves the frequency
+xcfv VREF VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+cw_vs vs VSS 2f
 cw_vref VREF VSS 2f
 
 * output filters
-xrfp pb VPB VSS sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 500 kohm and 1 pF take the multiplier's flicker off the dac and the swing, and settle in 3 us
+xrfp pb VPB VSS sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 500 kohm against 1 pF and the dac sources' own gate load take the multiplier's flicker off the dac and the swing
 xcfp VPB VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrfn nb VNB VSS sky130_fd_pr__res_xhigh_po_0p35 l=88
 xcfn VNB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -13,7 +13,7 @@ cw_c c VSS 1f
 xf1 fr VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one I_B
 xf2 fr fr VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 xf3 pf fr VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_B / 8
-xf4 pf pf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=102 $ 102 fine units at I_B / 8 set the fine full scale to 1.3 I_B in weak inversion
+xf4 pf pf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=102 $ 102 fine units at I_B / 8, four to a fine unit, set the fine full scale to 1.3 band cells in weak inversion
 xrf pf VPF VSS sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 500 kohm and 1 pF take the reference's flicker off the fine cells
 xcf VPF VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cw_pf pf VSS 1f
@@ -21,69 +21,69 @@ cw_vpf VPF VSS 3f
 cw_fr fr VSS 1f
 
 * fine dump node, held near the current node so that a fine cell's cascode drain moves little when it switches
-xdp dump VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one I_B keeps the sink biased with every fine cell on
-xdn dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xdp dump VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ a band cell's current keeps the sink biased with every fine cell on
+xdn dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 cw_dump dump VSS 5f
 
 * base current, always on
-xbase VDD VPB VPC IOUT VSS VDD VSS rodac_dac_cell ws=14.4 ms=2 wc=7.2 wo=2 $ 1.8 I_B
+xbase VDD VPB VPC IOUT VSS VDD VSS rodac_dac_cell ws=14.4 ms=8 wc=28.8 wo=8 $ 1.8 band cells
 
-* band cells, I_B each
-xc0 B0 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc1 B1 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc2 B2 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc3 B3 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc4 B4 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc5 B5 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc6 B6 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc7 B7 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc8 B8 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc9 B9 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc10 B10 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc11 B11 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc12 B12 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc13 B13 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
-xc14 B14 VPB VPC IOUT VSS VDD VSS rodac_dac_cell
+* band cells, four bias units each, so the dac carries a ring stage's current and its white noise weighs less
+xc0 B0 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc1 B1 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc2 B2 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc3 B3 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc4 B4 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc5 B5 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc6 B6 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc7 B7 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc8 B8 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc9 B9 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc10 B10 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc11 B11 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc12 B12 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc13 B13 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
+xc14 B14 VPB VPC IOUT VSS VDD VSS rodac_dac_cell ms=4 wc=16 wo=4
 
 * fine thermometer cells, 32 I_u each
-xt0 F0 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt1 F1 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt2 F2 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt3 F3 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt4 F4 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt5 F5 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt6 F6 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt7 F7 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt8 F8 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt9 F9 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt10 F10 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt11 F11 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt12 F12 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt13 F13 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt14 F14 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt15 F15 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt16 F16 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt17 F17 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt18 F18 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt19 F19 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt20 F20 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt21 F21 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt22 F22 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt23 F23 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt24 F24 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt25 F25 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt26 F26 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt27 F27 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt28 F28 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt29 F29 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
-xt30 F30 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=0.42 wo=0.42
+xt0 F0 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt1 F1 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt2 F2 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt3 F3 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt4 F4 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt5 F5 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt6 F6 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt7 F7 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt8 F8 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt9 F9 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt10 F10 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt11 F11 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt12 F12 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt13 F13 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt14 F14 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt15 F15 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt16 F16 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt17 F17 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt18 F18 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt19 F19 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt20 F20 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt21 F21 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt22 F22 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt23 F23 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt24 F24 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt25 F25 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt26 F26 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt27 F27 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt28 F28 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt29 F29 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
+xt30 F30 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=128 wc=1.68 wo=1.68
 
 * fine binary cells
-xu0 FB0 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=1 wc=0.42 wo=0.42
-xu1 FB1 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=2 wc=0.42 wo=0.42
-xu2 FB2 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=4 wc=0.42 wo=0.42
-xu3 FB3 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=8 wc=0.42 wo=0.42
-xu4 FB4 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=16 wc=0.42 wo=0.42
+xu0 FB0 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=4 wc=1.68 wo=1.68
+xu1 FB1 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=8 wc=1.68 wo=1.68
+xu2 FB2 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=16 wc=1.68 wo=1.68
+xu3 FB3 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=32 wc=1.68 wo=1.68
+xu4 FB4 VPF VPC IOUT dump VDD VSS rodac_dac_cell ws=0.42 ls=4 ms=64 wc=1.68 wo=1.68
 
 cw_iout IOUT VSS 15f
 .ends

@@ -37,14 +37,23 @@ cw_latch latch VSS 1f
 
 .subckt rodac_ring IDAC VREF VNB CKV VDDO VDD VSS
 * current node
-xmd1 IDAC IDAC VSS rodac_ring_sink w=18 l=1.5 $ two units of a tail's W/L and resistor, longer for their own flicker because every tail repeats it
+xmd1 IDAC IDAC VSS rodac_ring_sink w=18 l=1.5 $ eight units of a tail's W/L and resistor, longer for their own flicker because every tail repeats it
 xmd2 IDAC IDAC VSS rodac_ring_sink w=18 l=1.5
+xmd3 IDAC IDAC VSS rodac_ring_sink w=18 l=1.5 $ as many units as a stage's tails, so the dac and the diode carry a stage's current and their white noise weighs less
+xmd4 IDAC IDAC VSS rodac_ring_sink w=18 l=1.5
+xmd5 IDAC IDAC VSS rodac_ring_sink w=18 l=1.5
+xmd6 IDAC IDAC VSS rodac_ring_sink w=18 l=1.5
+xmd7 IDAC IDAC VSS rodac_ring_sink w=18 l=1.5
+xmd8 IDAC IDAC VSS rodac_ring_sink w=18 l=1.5
 xcd IDAC VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ the tail gates already load the node, more would pull its pole under 30 MHz
 
-* three stages, one crossing
-xs1 a3n a3p a1p a1n IDAC vp VDD VSS rodac_ring_cell
-xs2 a1p a1n a2p a2n IDAC vp VDD VSS rodac_ring_cell
-xs3 a2p a2n a3p a3n IDAC vp VDD VSS rodac_ring_cell
+* three stages, one crossing, two cells each
+xs1a a3n a3p a1p a1n IDAC vp VDD VSS rodac_ring_cell $ two cells halve the white noise of the ring's own devices
+xs1b a3n a3p a1p a1n IDAC vp VDD VSS rodac_ring_cell
+xs2a a1p a1n a2p a2n IDAC vp VDD VSS rodac_ring_cell
+xs2b a1p a1n a2p a2n IDAC vp VDD VSS rodac_ring_cell
+xs3a a2p a2n a3p a3n IDAC vp VDD VSS rodac_ring_cell
+xs3b a2p a2n a3p a3n IDAC vp VDD VSS rodac_ring_cell
 cw_a1p a1p VSS 2f
 cw_a1n a1n VSS 2f
 cw_a2p a2p VSS 2f
@@ -53,7 +62,7 @@ cw_a3p a3p VSS 2f
 cw_a3n a3n VSS 2f
 
 * replica stage, fully switched
-xsr VDD VSS rp rn IDAC vp VDD VSS rodac_ring_cell
+xsr VDD VSS rp rn IDAC vp VDD VSS rodac_ring_cell $ one cell, because it needs only the stages' current density
 
 * load bias amplifier
 xa1 ad rn at VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ replica low level
