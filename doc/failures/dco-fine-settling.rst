@@ -14,12 +14,14 @@ to charge by about 0.6 V when the cell turned on. A thermometer cell carries onl
 
 Fix
 ---
-The fine cells dump into a node held near the current node's level by a diode-connected NMOS that one
-I_B keeps biased. After the later changes to the ring's sinks, the DCO bench at tt gives 34.5 MHz at
-600 MHz (band 5, code 316) and 22.2 MHz at 400 MHz (band 2, code 736). The settling has a fast part
-and a slower tail of a few percent, and the fit takes the amplitude free. The 400 MHz point is still
-under 30 MHz and is not fixed.
+The fine cells dump into a node held near the current node's level by a diode-connected NMOS that a
+band cell's current keeps biased. With the DAC and the diode later at four times the current (see the
+note on the phase noise), and the pole fitted on the edge count, the DCO bench gives 65.5 MHz at 600
+MHz (band 5, code 119) and 56.7 MHz at 400 MHz (band 2, code 640) at tt, and 49.2 MHz and 55.2 MHz at
+ff. At ss the step overshoots by about a quarter, which the first-order fit reads as 94.7 MHz and 133
+MHz.
 
 Run
 ---
-``benches/dco_pole.sp`` through ``ring_noise.pole`` at tt, band 6, code 512, in development runs.
+``benches/dco_pole.sp`` through ``ring_noise.pole`` at tt, band 6, code 512, and the DCO bench at tt,
+ss and ff, in development runs.

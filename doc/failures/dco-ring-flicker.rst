@@ -40,7 +40,7 @@ every tail through the diode voltage. The ring's own devices, from 20 charge kic
 thermal noise along the cycle, added a white term of about c2 = 1.0e3 (-90 dBc/Hz at 1 MHz) at tt with
 4 um resistors. The targets of -98 dBc/Hz at tt and -95 dBc/Hz at ss are not met. The DAC sources, the
 bias filter corner, the ring's small swing and the degeneration that the DAC's headroom at ss allows
-are what remain.
+are what remain. The note on the phase noise takes these up.
 
 Run
 ---
