@@ -43,6 +43,7 @@ CAPTURE_MIN = 300e-12
 PFD_RESET_MIN = 250e-12
 T1_TOLERANCE = 0.15
 SIGN_CHECK = 10e-12
+RELEASE_MIN = 150e-12
 # the deck's own timing error at trtol 0.5, so bounds that cross by less are one offset
 FIT_SLACK = 1e-12
 
@@ -189,8 +190,9 @@ PARAM_CARD = re.compile(r"^(\.c?s?param)\s+(\w+)=")
 SLOT_LINE = re.compile(r"^slot_(\d+) ((?:base = \S+ )?ref = .*)$")
 STAGE_LINE = re.compile(r"^slot_(\d+) stage_(\d+) = (\S+)$")
 PAIR = re.compile(r"(\w+) = (\S+)")
-KEYS = ("ref", "fb", "up", "dn", "stop", "read", "code", "sign", "held", "held_sign", "clear", "write", "reset", "rearm")
-TIMES = ("ref", "fb", "up", "dn", "stop", "read", "clear", "write", "reset", "rearm")
+KEYS = ("ref", "fb", "up", "dn", "stop", "read", "code", "sign", "held", "held_sign", "clear", "write", "reset", "rearm",
+        "freeze", "release", "unstart")
+TIMES = ("ref", "fb", "up", "dn", "stop", "read", "clear", "write", "reset", "rearm", "freeze", "release", "unstart")
 
 
 def _number(text, where):
@@ -250,6 +252,13 @@ def measurements(slots, figures, crossings, lost=None):
     return results
 
 
+def _since(f, later, earlier):
+    """Time from one event to another, or None when the deck found either of them missing (zero)."""
+    if f[later] <= 0 or f[earlier] <= 0:
+        return None
+    return f[later] - f[earlier]
+
+
 def _measurement(index, slot, f, crossings):
     where = f"slot {index} ({slot.name}, {slot.dt * 1e12:.0f} ps)"
 
@@ -270,7 +279,9 @@ def _measurement(index, slot, f, crossings):
              "held": int(round(f["held"])) == code and (f["held_sign"] > 0.5) == lead,
              "capture": f["write"] - f["stop"], "write_margin": f["read"] - f["write"],
              "reset_after_capture": f["reset"] - f["write"], "rearm": f["rearm"] - f["stop"],
-             "overlap": f["clear"] - max(f["up"], f["dn"])}
+             "overlap": f["clear"] - max(f["up"], f["dn"]),
+             "release_margin": _since(f, "release", "freeze"), "start_margin": _since(f, "unstart", "freeze"),
+             "start_idle": _since(f, "rearm", "unstart")}
     first = min(f["ref"], f["fb"])
     stages = crossings.get(index, {})
     if len(stages) == STAGES and all(stages[n] > first for n in stages):
@@ -339,6 +350,11 @@ def evaluate(results, transfer_only=False):
             faults.append(f"{where}: code not held 300 ps past the read edge")
         if r["write_margin"] <= 0:
             faults.append(f"{where}: written after the read edge")
+        for key, event in (("release_margin", "arbiter"), ("start_margin", "start")):
+            if r[key] is None:
+                faults.append(f"{where}: no freeze or no {event} release")
+            elif r[key] < RELEASE_MIN:
+                faults.append(f"{where}: {event} released {r[key] * 1e12:.0f} ps after the freeze")
         if r["f_ckv"]:
             continue
         if r["capture"] < CAPTURE_MIN:
@@ -347,6 +363,10 @@ def evaluate(results, transfer_only=False):
             faults.append(f"{where}: UP and DN high together for {r['overlap'] * 1e12:.0f} ps only")
         if r["reset_after_capture"] <= 0:
             faults.append(f"{where}: chain reset {-r['reset_after_capture'] * 1e12:.0f} ps before the capture")
+        if r["start_idle"] is None:
+            faults.append(f"{where}: no start release or no chain release")
+        elif r["start_idle"] <= 0:
+            faults.append(f"{where}: chain released {-r['start_idle'] * 1e12:.0f} ps before its start fell")
 
     by_name = {}
     for r in results:
@@ -409,6 +429,12 @@ def evaluate(results, transfer_only=False):
     if "up" not in sides and by_name["after_recovery"][0] is not None:
         faults.append("after_recovery: no REF-first staircase to hold it to")
     return sides, faults
+
+
+def least(results, key):
+    """The smallest of one timing figure over the slots, or None when a slot missed it (a named fault)."""
+    values = [r[key] for r in results]
+    return None if not values or any(v is None for v in values) else min(values)
 
 
 def worse_d0(sides):
@@ -478,6 +504,7 @@ def figures(ctx, outcome=None):
         out = {"t2d_d0_ps": max(slopes.values()) * 1e12, "t2d_d0_up_ps": slopes["up"] * 1e12,
                "t2d_d0_dn_ps": slopes["dn"] * 1e12, "t2d_faults": len(outcome["faults"]),
                "t2d_cpu_s": outcome["cpu_s"]}
+        out.update(margins(outcome["results"], [r for r in outcome["results"] if not r["f_ckv"]]))
         for f, n in outcome["counts"].items():
             out[f"t2d_cal_n_{f / 1e6:.0f}"] = n
         return out
@@ -495,6 +522,7 @@ def figures(ctx, outcome=None):
            "t2d_reset_after_capture_min_ps": min(r["reset_after_capture"] for r in results) * 1e12,
            "t2d_write_margin_min_ns": min(r["write_margin"] for r in outcome["results"]) * 1e9,
            "t2d_rearm_max_ns": max(r["rearm"] for r in results) * 1e9,
+
            "pfd_overlap_min_ps": min(r["overlap"] for r in results) * 1e12,
            "pfd_reset_ps": max(r["overlap"] for r in results) * 1e12,
            "t2d_faults": len(outcome["faults"]),
@@ -502,6 +530,19 @@ def figures(ctx, outcome=None):
            "t2d_thresholds": up["thresholds"], "t2d_thresholds_dn": dn["thresholds"]}
     for f, n in outcome["counts"].items():
         out[f"t2d_cal_n_{f / 1e6:.0f}"] = n
+    out.update(margins(outcome["results"], results))
+    return out
+
+
+def margins(every, coded):
+    """The least margins around the freeze, in ps; one that a slot missed is left out, its fault named."""
+    out = {}
+    for name, rows, key in (("t2d_release_margin_min_ps", every, "release_margin"),
+                            ("t2d_start_margin_min_ps", every, "start_margin"),
+                            ("t2d_start_idle_min_ps", coded, "start_idle")):
+        value = least(rows, key)
+        if value is not None:
+            out[name] = value * 1e12
     return out
 
 
@@ -509,7 +550,12 @@ def table(outcome, stream):
     for r in outcome["results"]:
         print(f"{r['name']:>16} {r['dt'] * 1e12:9.1f} ps  code {r['signed']:4d} {'+' if r['lead'] else '-'}  "
               f"capture {r['capture'] * 1e12:7.0f} ps  reset {r['reset_after_capture'] * 1e12:6.0f} ps  "
-              f"margin {r['write_margin'] * 1e9:6.2f} ns  overlap {r['overlap'] * 1e12:5.0f} ps", file=stream)
+              f"margin {r['write_margin'] * 1e9:6.2f} ns  overlap {r['overlap'] * 1e12:5.0f} ps  "
+              f"release {_ps(r['release_margin'])} ps  start {_ps(r['start_margin'])} ps", file=stream)
+
+
+def _ps(value):
+    return "  none" if value is None else f"{value * 1e12:6.0f}"
 
 
 def report(values, prefix=""):

@@ -143,7 +143,43 @@ while slot le slots
   meas tran at_clear when v(up)=$&half fall=1 td=$&stop
   meas tran at_write when v(xt2d.cap_p)=$&half fall=1 td=$&stop
   meas tran at_reset when v(xt2d.en)=$&half fall=1 td=$&stop
-  meas tran at_rearm when v(xt2d.en)=$&half rise=1 td=$&stop
+  if at_reset gt 0
+    meas tran at_rearm when v(xt2d.en)=$&half rise=1 td=$&at_reset
+  end
+
+  * the freeze must close the sign and chain snapshots before the arbiter lets go, and before the start
+  * falls back into the chain. each is taken after this measurement's own arbiter decision and start,
+  * because a calibration can still be running when the next slot opens. the loser's output can dip and
+  * recover while the arbiter resolves, so the release is the later rise that comes before both are high
+  let at_busy = 0
+  let at_idle = 0
+  let at_freeze = 0
+  let at_release = 0
+  let at_release_up = 0
+  let at_release_dn = 0
+  let at_start = 0
+  let at_unstart = 0
+  meas tran at_busy when v(xt2d.pending)=$&half rise=1 td=$&first
+  if at_busy gt 0
+    meas tran at_idle when v(xt2d.pending)=$&half fall=1 td=$&at_busy
+    meas tran at_freeze when v(xt2d.freeze)=$&half rise=1 td=$&at_busy
+    meas tran at_release_up when v(xt2d.won_up)=$&half rise=1 td=$&at_busy
+    meas tran at_release_dn when v(xt2d.won_dn)=$&half rise=1 td=$&at_busy
+  end
+  if at_idle gt 0
+    if at_release_up le at_idle
+      let at_release = at_release_up
+    end
+    if at_release_dn le at_idle
+      if at_release_dn gt at_release
+        let at_release = at_release_dn
+      end
+    end
+  end
+  meas tran at_start when v(xt2d.n0)=$&half rise=1 td=$&first
+  if at_start gt 0
+    meas tran at_unstart when v(xt2d.n0)=$&half fall=1 td=$&at_start
+  end
 
   * echo prints six digits, 1 ps late in the run, so times go out from the slot's REF edge
   let base = at_ref
@@ -157,7 +193,10 @@ while slot le slots
   let at_write = at_write - base
   let at_reset = at_reset - base
   let at_rearm = at_rearm - base
-  echo "slot_$&slot base = $&base ref = $&at_ref fb = $&at_fb up = $&at_up dn = $&at_dn stop = $&stop read = $&at_read code = $&read_code sign = $&read_lead held = $&held_code held_sign = $&held_lead clear = $&at_clear write = $&at_write reset = $&at_reset rearm = $&at_rearm"
+  let at_freeze = at_freeze - base
+  let at_release = at_release - base
+  let at_unstart = at_unstart - base
+  echo "slot_$&slot base = $&base ref = $&at_ref fb = $&at_fb up = $&at_up dn = $&at_dn stop = $&stop read = $&at_read code = $&read_code sign = $&read_lead held = $&held_code held_sign = $&held_lead clear = $&at_clear write = $&at_write reset = $&at_reset rearm = $&at_rearm freeze = $&at_freeze release = $&at_release unstart = $&at_unstart"
   let slot = slot + 1
 end
 

@@ -57,8 +57,10 @@ xcstart CKV cal_sync cal_go VSS VSS VDD VDD cal_start sky130_fd_sc_hd__dfrtp_1
 xcstop CKV cal_start cal_go VSS VSS VDD VDD cal_stop sky130_fd_sc_hd__dfrtp_1
 
 * edge select
-xedgeup UP pass cal_start VSS VSS VDD VDD edge_up sky130_fd_sc_hd__a21o_4
-xedgedn DN pass cal_stop VSS VSS VDD VDD edge_dn sky130_fd_sc_hd__a21o_4
+* each edge holds itself until the chain reset begins, so the arbiter, the start and the stop stay put
+* through the capture however soon the pfd resets
+xedgeup UP pass edge_up en cal_start VSS VSS VDD VDD edge_up sky130_fd_sc_hd__a221o_4
+xedgedn DN pass edge_dn en cal_stop VSS VSS VDD VDD edge_dn sky130_fd_sc_hd__a221o_4
 
 * first and second edge
 * each series stack is split into both input orders, so a REF-first and an FB-first measurement see the

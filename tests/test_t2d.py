@@ -36,7 +36,8 @@ INTERVALS = [dt for dt in t2d.NEAR if dt > 0] + [0.12e-9, 1e-9]
 def entry(name, dt, signed, crossings=None):
     result = {"name": name, "dt": dt, "f_ckv": 0.0, "code": abs(signed), "lead": signed > 0 or (signed == 0 and dt > 0),
               "signed": signed, "held": True, "capture": 600e-12, "write_margin": 1e-9,
-              "reset_after_capture": 80e-12, "rearm": 2e-9, "overlap": 500e-12}
+              "reset_after_capture": 80e-12, "rearm": 2e-9, "overlap": 500e-12,
+              "release_margin": 1e-9, "start_margin": 1.3e-9, "start_idle": 0.4e-9}
     if crossings is not None:
         result["crossings"] = crossings
     return result
@@ -199,7 +200,8 @@ def test_parse_known_log():
 
 
 @pytest.mark.parametrize("name, message", [("garbled.log", "not a number"), ("missing_slot.log", "slot 2 printed"),
-                                           ("missing_key.log", "has no write")])
+                                           ("missing_key.log", "has no write"),
+                                           ("missing_release.log", "has no release")])
 def test_parse_broken_log_fails(name, message):
     with pytest.raises(t2d.BenchError, match=message):
         t2d.parse((CASES / name).read_text(), 2)
@@ -222,6 +224,75 @@ def test_measurements_known_answer():
     assert first["capture"] == pytest.approx(1.2e-9)
     assert first["overlap"] == pytest.approx(0.6e-9)
     assert math.isclose(second["reset_after_capture"], 0.1e-9, rel_tol=1e-6)
+
+
+def test_release_margin_known_answer_each_sign():
+    figures, crossings = t2d.parse((CASES / "two_slots.log").read_text(), 2)
+    slots = [t2d.Slot("near", 100e-12), t2d.Slot("near", -100e-12)]
+    first, second = t2d.measurements(slots, figures, crossings)
+    assert first["release_margin"] == pytest.approx(1.0e-9)
+    assert first["start_margin"] == pytest.approx(1.2e-9)
+    assert second["release_margin"] == pytest.approx(-0.1e-9)
+    assert second["start_margin"] == pytest.approx(0.6e-9)
+
+
+def test_missing_release_is_a_fault():
+    figures, crossings = t2d.parse((CASES / "two_slots.log").read_text(), 2)
+    figures[1]["release"] = 0.0
+    slots = [t2d.Slot("near", 100e-12), t2d.Slot("near", -100e-12)]
+    first, _ = t2d.measurements(slots, figures, crossings)
+    assert first["release_margin"] is None and first["start_margin"] == pytest.approx(1.2e-9)
+    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
+    rows = results_for(up, dn)
+    rows[4]["release_margin"] = None
+    _, faults = t2d.evaluate(rows)
+    assert f"{rows[4]['name']} {rows[4]['dt'] * 1e12:.0f} ps: no freeze or no arbiter release" in faults
+    assert "t2d_release_margin_min_ps" not in t2d.margins(rows, rows)
+
+
+def test_release_before_the_freeze_fails():
+    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
+    rows = results_for(up, dn)
+    rows[4]["release_margin"] = -11e-12
+    rows[5]["release_margin"] = t2d.RELEASE_MIN + 5e-12
+    rows[6]["start_margin"] = t2d.RELEASE_MIN - 5e-12
+    _, faults = t2d.evaluate(rows)
+    assert [fault for fault in faults if "released" in fault] == [
+        f"{rows[4]['name']} {rows[4]['dt'] * 1e12:.0f} ps: arbiter released -11 ps after the freeze",
+        f"{rows[6]['name']} {rows[6]['dt'] * 1e12:.0f} ps: start released 145 ps after the freeze"]
+
+
+def test_chain_released_before_its_start_fell_fails():
+    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
+    rows = results_for(up, dn)
+    rows[4]["start_idle"] = -30e-12
+    rows[5]["start_idle"] = 10e-12
+    _, faults = t2d.evaluate(rows)
+    assert [fault for fault in faults if "before its start fell" in fault] == [
+        f"{rows[4]['name']} {rows[4]['dt'] * 1e12:.0f} ps: chain released 30 ps before its start fell"]
+
+
+def test_start_idle_known_answer():
+    figures, crossings = t2d.parse((CASES / "two_slots.log").read_text(), 2)
+    slots = [t2d.Slot("near", 100e-12), t2d.Slot("near", -100e-12)]
+    first, second = t2d.measurements(slots, figures, crossings)
+    assert first["start_idle"] == pytest.approx(0.5e-9)
+    assert second["start_idle"] == pytest.approx(1.1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_release_margin_figure_is_the_least(order):
+    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
+    rows = results_for(up, dn)
+    rows[3]["release_margin"], rows[9]["release_margin"] = [400e-12, 250e-12][::order]
+    for row in rows:
+        row["release_margin"] = min(row["release_margin"], 500e-12)
+    outcome = {"results": rows, "faults": [], "counts": {}, "cpu_s": 1.0, "slopes": {}}
+    outcome["sides"], _ = t2d.evaluate(rows)
+    values = t2d.figures(None, outcome)
+    assert values["t2d_release_margin_min_ps"] == pytest.approx(250)
+    assert values["t2d_start_margin_min_ps"] == pytest.approx(1300)
+    assert values["t2d_start_idle_min_ps"] == pytest.approx(400)
 
 
 def test_wrong_code_after_recovery_fails():

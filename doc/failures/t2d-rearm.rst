@@ -56,3 +56,15 @@ reads 5.
 
 Run: the T2D bench at tt, ss and ff and four-slot decks of the case at tt (schematic), run folders
 below ``build/dev/t2d-fix``.
+
+Later
+-----
+
+Once the edge selects hold the arbiter until the chain reset begins (see the note on the arbiter
+release), the case reads 3 at tt, as the staircase gives. Before that change the arbiter was released
+58 ps ahead of the freeze in this case and in every other slot, which read right, so how the hold cures
+the extra stage here has not been traced. At ss the case is still lost, for the reason above: the
+saturated measurement is written 0.01 ns before the next read.
+
+Run: the T2D bench at tt and ss (schematic), run folders ``build/dev/t2d-race/hold`` and
+``build/dev/t2d-race/holdf``.

@@ -52,3 +52,20 @@ d0 = 40.1 ps. The PFD outputs match the intervals at the pins within 2 ps. A sna
 (0.84/0.42 um) that trips away from mid-rail at this corner would do this, which has not been checked.
 
 Run: the T2D bench at tt, ss and ff (schematic), run folder ``build/dev/t2d-cpu/final``.
+
+With the edge selects holding the arbiter until the chain reset (see the note on the arbiter release),
+t1 is unchanged at tt (33.5 ps each way, d0 31.1 ps) and at ff (15.1 ps REF first and 15.0 ps FB first,
+d0 24.2 ps). At ss t1 is 73.7 ps REF first with d0 at 40.1 ps, and the FB-first fit is still empty (the
+codes need an offset above 1170.0 ps and below 1150.2 ps).
+
+A start path with ``inv_1`` in place of the two ``nor2_1`` and a 1.1 um ``res_xhigh_po_0p35`` into the
+gate of the last start driver, in place of the MOS trim, was tried. A deck of the start path alone
+gave its delay against the old path as 0.8 ps shorter at tt, 32 ps shorter at ss and 11 ps longer at ff.
+In the T2D bench t1 stayed at 33.5 ps each way at tt, and at ss both sides fitted, but t1 fell to
+12.7 ps REF first and 12.5 ps FB first (0.31 d0), far below what the deck of the path alone gave. At ff
+the operating point did not converge (singular matrix at ``freeze``), and at tt ngspice printed
+range errors during gmin stepping, so the change was not kept.
+
+Run: the T2D bench at tt, ss and ff (schematic), run folders ``build/dev/t2d-race/holdf``,
+``build/dev/t2d-race/hold`` and ``build/dev/t2d-race/rc``, and decks of the start path alone in
+``build/dev/t2d-race/path``.
