@@ -33,5 +33,9 @@ The bench now prints and checks, in every measurement, the time from the freeze 
 release (at least 150 ps) and to the fall of the chain input ``n0``, and checks that the chain reset
 does not end before ``n0`` has fallen.
 
-Runs: the settling deck at tt with the T2D's internal nodes traced, and the T2D bench at tt before and
-after the fix (schematic), run folders ``build/dev/t2d-race/base2`` and ``build/dev/t2d-race/hold``.
+With the fix the least release margin is 1532 ps at tt, 2155 ps at ss and 1175 ps at ff, and the
+bench at tt passes.
+
+Runs: the settling deck at tt with the T2D's internal nodes traced, and the T2D bench at tt before the
+fix and at tt, ss and ff after it (schematic), run folders ``build/dev/t2d-race/base2`` and
+``build/dev/t2d-race/final``.
