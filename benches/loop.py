@@ -19,10 +19,11 @@ M_LOOP = 6
 F_LOOP = M_LOOP * 100e6
 STEP = 0.6e-9
 TREF = closedloop.TREF
-# LOCK needs 64 cycles inside its window; the step waits LOCK_MARGIN cycles past the earliest rise seen,
-# and the run goes on for the settling, up to 23 cycles, and the 32 cycles of the lock figures
+# LOCK needs 64 cycles inside its window; the step waits LOCK_MARGIN cycles past the earliest rise seen.
+# The run then goes on for the settling and the 32 cycles of the lock figures, long enough for the
+# overshoot's slow integral tail to have decayed (at 215 cycles the last 32 still held 143 ps at tt)
 STEP_CYCLE = 160
-CYCLES = 215
+CYCLES = 235
 LAST = 32
 LOCK_MARGIN = 16
 COSIM_DELAY = 200e-12
