@@ -61,6 +61,10 @@ four times the area, made the ring's frequency wobble by 0.5% from cycle to cycl
 transient (0.02% without it), so the amplifier went back to its old sizes. Step 5 is the circuit that
 is kept.
 
+A last try gave step 5 an input pair of four times the area at the same current and a vp capacitor
+of twice the area. It halved the relative swing noise at 1 MHz (7.9e-15 to 4.0e-15/Hz), but the
+frequency after a fine-code step rang from cycle to cycle by 0.044% against 0.011%, so it was not kept.
+
 A first try at step 1 put ``m=2`` on the subcircuit instances. ngspice then doubled the MOSFETs but not
 the kit's resistors, whose ``mult`` is not used, so the degeneration doubled and the ring ran at
 905 MHz with alpha of 0.29. The units are written out instead.
@@ -88,7 +92,9 @@ ss      120.8      1041.3     24.3         0.311       94.7 MHz     3.61 mW
 ff      176.1      1610.3     23.2         0.186       49.2 MHz     2.18 mW
 ======  =========  =========  ===========  ==========  ===========  ==========
 
-The core power at tt rose from 1.33 mW. At ss the fine-code step overshoots by about a quarter of
+The core power at tt rose from 1.33 mW. Through the model at tt the integrated jitter is 21.0 ps
+(worst at M = 8), of which the DAC gives 8.3 ps, the mirror and tails 5.4 ps, the ring's own devices
+13.9 ps and the swing 12.0 ps. Without the swing source it would be 17.3 ps, against 26.5 ps before. At ss the fine-code step overshoots by about a quarter of
 the step, which a first-order fit reads as a fast pole.
 
 The ring's own devices remain the largest share. Halving them again needs the ring's current doubled
