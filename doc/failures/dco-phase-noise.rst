@@ -65,6 +65,10 @@ A last try gave step 5 an input pair of four times the area at the same current 
 of twice the area. It halved the relative swing noise at 1 MHz (7.9e-15 to 4.0e-15/Hz), but the
 frequency after a fine-code step rang from cycle to cycle by 0.044% against 0.011%, so it was not kept.
 
+The DAC's source gates now load VPB and VPF about four times as much, so their 500 kohm filters
+settle more slowly. A try with 125 kohm in both met a singular matrix in one operating point of the
+tuning deck at tt (band 13), which the bench counts as a failure, so the filters stay as they were.
+
 A first try at step 1 put ``m=2`` on the subcircuit instances. ngspice then doubled the MOSFETs but not
 the kit's resistors, whose ``mult`` is not used, so the degeneration doubled and the ring ran at
 905 MHz with alpha of 0.29. The units are written out instead.
