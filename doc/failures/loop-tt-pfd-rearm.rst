@@ -22,6 +22,6 @@ Fix: each edge select of the T2D holds its own output until the chain reset begi
 the start and the stop stay put through the capture whatever the PFD does (commit dc3f85a). The
 T2D bench now checks that margin in every measurement. With it the settling run at tt locked
 within about 20 ps before the step, LOCK rose at 1,262 ns, and the step settled in 136 ns with
-23.9% overshoot, against 133.0 ns and 23.8% from the model at the same corner. That run was 215 cycles long, and the largest
-error over its last 32 cycles was 143 ps, still in the overshoot's tail, so the run is back to 235
-cycles.
+23.9% overshoot, against 133.0 ns and 23.8% from the model at the same corner. That run was 215
+cycles long, and the largest error over its last 32 cycles was 143 ps, still in the overshoot's
+tail, so the run is back to 235 cycles.
