@@ -15,16 +15,20 @@ xmsn sn OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 cw_out OUT VSS 1f
 .ends
 
-* switched load, a scaled copy of the next stage's gates
-* each mos capacitor is cut off by raising (nmos) or lowering (pmos) its source and drain. a load of
-* one polarity alone tracks d0 only to 6% over the corners, because it is inverted over a part of the
-* swing that moves with supply and temperature
-.subckt rodac_refbuf_load NODE ON ON_B VDD VSS
-xmn ON_B NODE ON_B VSS sky130_fd_pr__nfet_01v8 w=0.525 l=0.5 ad=0.1523 as=0.1523 pd=1.63 ps=1.63  ; d0/8 a node, n and p as 3.2 to 7.6
-xmp ON NODE ON VDD sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* the controls are bypassed beside the load, so the channel charge does not wait for their drivers
-xmbn VDD ON_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; over ten times the load's channel
-xmbp VSS ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* switched loads
+* each mos capacitor is cut off by raising (nmos) or lowering (pmos) its source and drain. a rising node
+* carries an nmos and a falling node a pmos, so each load is inverted only once its node has passed the
+* threshold and, like the next stage, waits longer for it at the slow cold corner. the opposite
+* polarities fall 10% behind d0 at ss, 1.71 V and -40 C
+.subckt rodac_refbuf_rise NODE ON ON_B VDD VSS w=2.53
+xmn ON_B NODE ON_B VSS sky130_fd_pr__nfet_01v8 w={w} l=0.5 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}  ; a rise and a fall unit give d0/4
+* the control is bypassed beside the load, so the channel charge does not wait for its driver
+xmb VDD ON_B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; over ten times the load's channel
+.ends
+
+.subckt rodac_refbuf_fall NODE ON ON_B VDD VSS w=1.47
+xmp ON NODE ON VDD sky130_fd_pr__pfet_01v8 w={w} l=0.5 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xmb VSS ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; over ten times the load's channel
 .ends
 
 .subckt rodac_refbuf REF_IN DIT0 DIT1 CKREF CKREF_D VDD VSS
@@ -56,12 +60,12 @@ xs6 s5 s6 VDD VSS VDD vssv rodac_refbuf_stage
 xs7 s6 s7 VDD VSS vddv VSS rodac_refbuf_stage
 xmfooter vssv VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  ; t2d footer and header
 xmheader vddv VSS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-xl0a s1 dit0_p dit0_n VDD VSS rodac_refbuf_load
-xl0b s2 dit0_p dit0_n VDD VSS rodac_refbuf_load
-xl1a s3 dit1_p dit1_n VDD VSS rodac_refbuf_load
-xl1b s4 dit1_p dit1_n VDD VSS rodac_refbuf_load
-xl1c s5 dit1_p dit1_n VDD VSS rodac_refbuf_load
-xl1d s6 dit1_p dit1_n VDD VSS rodac_refbuf_load
+xl0a s1 dit0_p dit0_n VDD VSS rodac_refbuf_rise
+xl0b s2 dit0_p dit0_n VDD VSS rodac_refbuf_fall
+xl1a s3 dit1_p dit1_n VDD VSS rodac_refbuf_rise
+xl1b s4 dit1_p dit1_n VDD VSS rodac_refbuf_fall
+xl1c s5 dit1_p dit1_n VDD VSS rodac_refbuf_rise
+xl1d s6 dit1_p dit1_n VDD VSS rodac_refbuf_fall
 
 * output driver
 xmo1p s8 s7 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
