@@ -24,3 +24,6 @@ down through a footer and up through a header of the T2D's sizes. The mean step 
 0.991 at tt, 1.004 at ss and 1.001 at ff.
 
 Run: dither bench, development runs at tt, ss and ff, and tt at 1.89 V and at -40 C (schematic).
+
+These loads missed d0/4 at ss, 1.71 V and -40 C and were replaced by one device a node, as described in
+"Dither steps short of d0/4 at the slow cold crossing".
