@@ -41,11 +41,12 @@ TRIAL_PREPARE = 4             # cycles with RESTART high and the trial codes on 
 TRIAL_SAMPLES = 32
 VOTE_SAMPLES = 9
 
-# DCO gain tables: band current in fine lsb, and alpha_M in q0.8 by M - 4
-# alpha_M follows the DCO bench at tt and ss, where the lock lands in bands 2 to 8 and the ring's
-# local alpha runs from 1.14 down to 0.83 with this X_b
-XB = [round(1416.5 + 786.9 * band) for band in range(16)]
-ALPHA_Q = [293, 247, 222, 213, 212]
+# DCO gain tables by band: band current in fine lsb, and alpha in q0.8
+# each band is centred over the DCO bench at tt, ss and ff, at the corners where a target from
+# 400 to 800 MHz locks in that band. Bands 1, 11 and 12 follow the corner that reaches them with
+# 10% of range to spare, and bands 0 and 13 to 15, which no target reaches, all three corners.
+XB = [1412, 2173, 2953, 3759, 4519, 5277, 6076, 6857, 7676, 8450, 9231, 9976, 10726, 11446, 12234, 12967]
+ALPHA_Q = [264, 277, 275, 264, 241, 223, 213, 204, 200, 201, 203, 201, 193, 205, 194, 178]
 
 
 def stage_time(n, ratio=RATIO):
@@ -116,7 +117,7 @@ def gains(band, fine, m, count_q):
     if count_q == 0:
         return None
     x_q = XB[band] + fine
-    kp_q = min((KN * x_q) // (ALPHA_Q[m - 4] * m * count_q), 2**16 - 1)
+    kp_q = min((KN * x_q) // (ALPHA_Q[band] * m * count_q), 2**16 - 1)
     return kp_q, (kp_q * KI_RATIO_Q10) >> 10
 
 

@@ -56,8 +56,7 @@ def render():
     check_width("ALPHA_Q", fixed.ALPHA_Q, ALPHA_WIDTH)
     check_width("KN", [fixed.KN], GAIN_WIDTH)
     check_width("KP_DEF", [fixed.KP_DEF], GAIN_WIDTH)
-    alpha_m = [alpha * (index + 4) for index, alpha in enumerate(fixed.ALPHA_Q)]
-    check_width("ALPHA_Q * M", alpha_m, ALPHA_M_WIDTH)
+    check_width("ALPHA_Q * M", [alpha * 8 for alpha in fixed.ALPHA_Q], ALPHA_M_WIDTH)
     check_width("INTEG_MAX", [fixed.INTEG_MAX], 26)
     largest_error = max(fixed.LUT) + fixed.DITHER_STEP_Q * max(fixed.DITHER_SEQUENCE)
     check_width("error", [largest_error], ERROR_WIDTH - 1)
@@ -67,7 +66,7 @@ def render():
         raise ValueError("the fine trials must split the code range in quarters")
     if sorted(fixed.DITHER_SEQUENCE) != [0, 1, 2, 3]:
         raise ValueError("the dither sequence must visit each of the four steps once")
-    if len(fixed.LUT) != 32 or len(fixed.XB) != 16 or len(fixed.ALPHA_Q) != 5:
+    if len(fixed.LUT) != 32 or len(fixed.XB) != 16 or len(fixed.ALPHA_Q) != 16:
         raise ValueError("table lengths do not match the RTL ports")
 
     ki_default = (fixed.KP_DEF * fixed.KI_RATIO_Q10) >> 10
@@ -121,9 +120,7 @@ def render():
     lines.append("")
     lines += case_function("xb", 4, XB_WIDTH, fixed.XB, "band current in fine lsb")
     lines.append("")
-    lines += case_function("alpha", 3, ALPHA_WIDTH, fixed.ALPHA_Q, "alpha_m by m - 4, q0.8")
-    lines.append("")
-    lines += case_function("alpha_m", 3, ALPHA_M_WIDTH, alpha_m, "alpha_m * m by m - 4")
+    lines += case_function("alpha", 4, ALPHA_WIDTH, fixed.ALPHA_Q, "ring alpha by band, q0.8")
     lines += ["", "endpackage", ""]
     return "\n".join(lines)
 

@@ -31,6 +31,7 @@ module rodac_gain
   logic [X_WIDTH+7:0]         numerator_high;
   logic [X_WIDTH+7:0]         numerator_low;
   logic [2*GAIN_WIDTH-1:0]    numerator;
+  logic [3:0]                 m;
   logic [ALPHA_M_WIDTH-1:0]   alpha_scaled;
   logic [LUT_WIDTH+HALF-1:0]  product_high;
   logic [LUT_WIDTH+HALF-1:0]  product_low;
@@ -53,8 +54,10 @@ module rodac_gain
   /* verilator lint_on UNUSEDSIGNAL */
 
   // operands, registered in steps because band, fine, m and the count hold
-  // still through normalization; KN x is ready three cycles after band and
-  // fine, alpha_M M C two cycles after the count
+  // still through normalization; KN x and alpha_b M C are ready three cycles
+  // after band and fine, and two after the count
+  assign m = {1'b0, m_sel} + 4'd4;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       alpha_scaled <= '0;
@@ -66,7 +69,7 @@ module rodac_gain
       product_low <= '0;
       product <= '0;
     end else begin
-      alpha_scaled <= alpha_m(m_sel);
+      alpha_scaled <= {{(ALPHA_M_WIDTH-ALPHA_WIDTH){1'b0}}, alpha(band)} * {{(ALPHA_M_WIDTH-4){1'b0}}, m};
       x <= {1'b0, xb(band)} + {{(X_WIDTH-10){1'b0}}, fine};
       numerator_high <= x * KN[15:8];
       numerator_low <= x * KN[7:0];

@@ -161,46 +161,44 @@ package rodac_tables_pkg;
   // band current in fine lsb
   function automatic logic [14:0] xb(input logic [3:0] index);
     case (index)
-      4'd0: xb = 15'd1416;
-      4'd1: xb = 15'd2203;
-      4'd2: xb = 15'd2990;
-      4'd3: xb = 15'd3777;
-      4'd4: xb = 15'd4564;
-      4'd5: xb = 15'd5351;
-      4'd6: xb = 15'd6138;
-      4'd7: xb = 15'd6925;
-      4'd8: xb = 15'd7712;
-      4'd9: xb = 15'd8499;
-      4'd10: xb = 15'd9286;
-      4'd11: xb = 15'd10072;
-      4'd12: xb = 15'd10859;
-      4'd13: xb = 15'd11646;
-      4'd14: xb = 15'd12433;
-      4'd15: xb = 15'd13220;
+      4'd0: xb = 15'd1412;
+      4'd1: xb = 15'd2173;
+      4'd2: xb = 15'd2953;
+      4'd3: xb = 15'd3759;
+      4'd4: xb = 15'd4519;
+      4'd5: xb = 15'd5277;
+      4'd6: xb = 15'd6076;
+      4'd7: xb = 15'd6857;
+      4'd8: xb = 15'd7676;
+      4'd9: xb = 15'd8450;
+      4'd10: xb = 15'd9231;
+      4'd11: xb = 15'd9976;
+      4'd12: xb = 15'd10726;
+      4'd13: xb = 15'd11446;
+      4'd14: xb = 15'd12234;
+      4'd15: xb = 15'd12967;
     endcase
   endfunction
 
-  // alpha_m by m - 4, q0.8
-  function automatic logic [8:0] alpha(input logic [2:0] index);
+  // ring alpha by band, q0.8
+  function automatic logic [8:0] alpha(input logic [3:0] index);
     case (index)
-      3'd0: alpha = 9'd293;
-      3'd1: alpha = 9'd247;
-      3'd2: alpha = 9'd222;
-      3'd3: alpha = 9'd213;
-      3'd4: alpha = 9'd212;
-      default: alpha = 9'd212;
-    endcase
-  endfunction
-
-  // alpha_m * m by m - 4
-  function automatic logic [12:0] alpha_m(input logic [2:0] index);
-    case (index)
-      3'd0: alpha_m = 13'd1172;
-      3'd1: alpha_m = 13'd1235;
-      3'd2: alpha_m = 13'd1332;
-      3'd3: alpha_m = 13'd1491;
-      3'd4: alpha_m = 13'd1696;
-      default: alpha_m = 13'd1696;
+      4'd0: alpha = 9'd264;
+      4'd1: alpha = 9'd277;
+      4'd2: alpha = 9'd275;
+      4'd3: alpha = 9'd264;
+      4'd4: alpha = 9'd241;
+      4'd5: alpha = 9'd223;
+      4'd6: alpha = 9'd213;
+      4'd7: alpha = 9'd204;
+      4'd8: alpha = 9'd200;
+      4'd9: alpha = 9'd201;
+      4'd10: alpha = 9'd203;
+      4'd11: alpha = 9'd201;
+      4'd12: alpha = 9'd193;
+      4'd13: alpha = 9'd205;
+      4'd14: alpha = 9'd194;
+      4'd15: alpha = 9'd178;
     endcase
   endfunction
 

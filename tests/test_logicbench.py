@@ -26,7 +26,7 @@ def harness(*arguments, stdin=None):
 
 
 def linear_corner(scale=1.0, d0=40e-12, name="linear"):
-    """f = 100 kHz x (X_b + code), bands 0 to 15 from 142 to 1,446 MHz."""
+    """f = 100 kHz x (X_b + code), bands 0 to 15 from 141 to 1,399 MHz."""
     table = [[scale * 1e5 * (fixed.XB[band] + code) for code in loop.TABLE_CODES] for band in range(16)]
     return loop.Corner(table=table, d0=d0, restart_error={m: -0.5e-9 for m in range(4, 9)}, name=name,
                        pfd_reset=0.6e-9)

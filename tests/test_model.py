@@ -76,11 +76,11 @@ def test_bandwidth_grows_with_latency_and_gain():
 
 
 def test_loop_gain_of_ideal_corner():
-    # period 1/600 MHz = 138.9 d0 reads as bin 29, count 1089/8; alpha is 1 against the table's alpha_6
+    # period 1/600 MHz = 138.9 d0 reads as bin 29, count 1089/8; alpha is 1 against the table's alpha of band 5
     corner = ideal_corner()
     assert loop.calibration_count(corner, 5, 512) == 1089
     g_kp, ki_over_kp = loop.loop_gain(corner, 6, 5, 512)
-    expected = fixed.KN / 2**19 * (1 / (600e6 * 12e-12)) / (fixed.ALPHA_Q[2] / 256 * 1089 / 8)
+    expected = fixed.KN / 2**19 * (1 / (600e6 * 12e-12)) / (fixed.ALPHA_Q[5] / 256 * 1089 / 8)
     assert g_kp == pytest.approx(expected, rel=0.01)
     assert ki_over_kp == pytest.approx(0.03, rel=0.01)
 
@@ -406,7 +406,8 @@ def test_rows_of_a_linear_corner():
     # M = 6: one period of 41.67 d0 reads as bin 20 (39.09 to 44.58 d0), LUT 334
     assert result["count_q_m6"] == 334
     detector_gain = result["detector_gain_m6"]
-    g_kp = fixed.KN / 2**19 * (1 / (600e6 * D0)) / (334 / 8) / (fixed.ALPHA_Q[2] / 256) * detector_gain
+    alpha = fixed.ALPHA_Q[result["band_m6"]] / 256
+    g_kp = fixed.KN / 2**19 * (1 / (600e6 * D0)) / (334 / 8) / alpha * detector_gain
     hand = hand_figures(g_kp, 0.03, latency=4)
     assert result["bw_mhz_m6"] * 1e6 == pytest.approx(hand[0], rel=0.01)
     assert 0.9 < detector_gain < 1.05

@@ -109,6 +109,8 @@ def gain_vectors():
         (15, 1023, 4, 9),
         (15, 1023, 4, 8),
         (15, 1023, 4, 19),
+        (7, 189, 7, 3),
+        (11, 603, 4, 8),
     ]
     return [f"{band} {fine} {m} {count}" for band, fine, m, count in cases]
 
@@ -345,10 +347,14 @@ def test_tables_refuse_a_bad_model(monkeypatch):
     spec = importlib.util.spec_from_file_location("gen_tables", RTL / "gen_tables.py")
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
-    monkeypatch.setattr(fixed, "ALPHA_Q", [243] * 4)
+    # a table by M, and an alpha past the divisor's width
+    monkeypatch.setattr(fixed, "ALPHA_Q", [243] * 5)
     with pytest.raises(ValueError):
         generator.render()
-    monkeypatch.setattr(fixed, "ALPHA_Q", [243] * 5)
+    monkeypatch.setattr(fixed, "ALPHA_Q", [243] * 15 + [512])
+    with pytest.raises(ValueError):
+        generator.render()
+    monkeypatch.setattr(fixed, "ALPHA_Q", [243] * 16)
     monkeypatch.setattr(fixed, "DITHER_SEQUENCE", (0, 2, 2, 3))
     with pytest.raises(ValueError):
         generator.render()
@@ -365,7 +371,7 @@ def test_nominal_gain():
     for band, fine, m, n in ((8, 512, 6, 20), (2, 118, 4, 25), (14, 905, 8, 16)):
         count = fixed.LUT[n]
         kp, ki = fixed.gains(band, fine, m, count)
-        loop_gain = fixed.ALPHA_Q[m - 4] * m * count / ((fixed.XB[band] + fine) * 2**11)
+        loop_gain = fixed.ALPHA_Q[band] * m * count / ((fixed.XB[band] + fine) * 2**11)
         assert 0.076 - loop_gain / 256 <= loop_gain * kp / 256 <= 0.076
         # ki is kp * 983 >> 10, so the ratio is good to one lsb of ki
         assert ki / kp / 32 == pytest.approx(0.03, abs=0.03 / ki)
