@@ -74,7 +74,8 @@ Reference buffer and dither
 ---------------------------
 
 ``python3 benches/dither.py --corner C``. The dither steps must lie within 3% of d0/4, with d0
-measured on the T2D's own stage in the same run. Two crossings miss.
+measured on the T2D's own stage in the same run. Every crossing meets it (development runs of the
+dither bench on commit 0a62a49, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -85,24 +86,24 @@ measured on the T2D's own stage in the same run. Two crossings miss.
      - Worst step error (%)
      - Result
    * - ss_cold
-     - 8.498, 8.575, 8.508
-     - 9.569
-     - −11.19
-     - missed
+     - 9.508, 9.787, 9.526
+     - 9.568
+     - +2.28
+     - met
    * - ff_hot
-     - 7.985, 7.872, 8.020
+     - 7.717, 7.662, 7.769
      - 7.726
-     - 3.80
-     - missed
+     - −0.83
+     - met
    * - tt_rc_high, tt_rc_low
-     - 7.661, 7.625, 7.678
+     - 7.655, 7.729, 7.699
      - 7.727
-     - −1.33
+     - −0.94
      - met
 
-At ss_cold the switched loads lose 12% against the stage's own load. The same deck at ss, −40 °C
-and 1.89 V gives −2.76%, so the loss comes from the high thresholds at the low supply. Both misses
-stand in ``signoff/pending`` under ``crossing-dither-ss_cold`` and ``crossing-dither-ff_hot``.
+The earlier loads, an NMOS and a PMOS capacitor on every node, missed by −11.2% at ss_cold and
++3.8% at ff_hot; the cause and the attempts are in ``doc/failures/refbuf-crossings.rst``. ss_cold
+keeps only 0.7% of margin.
 
 Time digitizer
 --------------
