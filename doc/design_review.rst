@@ -204,8 +204,11 @@ The first closed loop as built
    * - D13
      - The DCO gain table does not follow the DCO.
      - minor
-     - α and X_b from the DCO bench over corners and bands.
-     - Blocks bench (α per band, DAC ratios); model rows.
+     - α and X_b by band (α_b in q0.8, 16 entries), centred over the DCO bench at tt, ss and ff at
+       every lock point of 400 to 800 MHz. The worst gain error there is ±3.9% (band 3, ss and
+       ff), within the ±4% line.
+     - Blocks bench (α per band, DAC ratios, gain error of the table at each M); model rows;
+       ``tests/test_rtl.py`` (gains of the RTL against the model).
    * - D14
      - Netlists written by scripts, no wire loads in the top level, machine paths.
      - minor
