@@ -279,6 +279,21 @@ def start_deck(ctx, band, fine, band0=0, fine0=0, step_ns=START_STEP_NS, run_ns=
     return lines[0] + "\n" + ctx.preamble() + f".include {DCO_NETLIST}\n" + "\n".join(body) + "\n"
 
 
+BIAS_DECK = pathlib.Path(__file__).resolve().parent / "dco_bias.sp"
+BIAS_NODES = ("xbias.pb", "xbias.nb", "xbias.vs", "vpb", "vnb", "vpc", "vref", "xdac.pf", "xdac.vpf")
+
+
+def bias_point(ctx):
+    """Voltages of the DCO's bias nodes, by name inside rodac_dco, at the operating point of the DCO alone."""
+    lines = BIAS_DECK.read_text().splitlines()
+    deck = lines[0] + "\n" + ctx.preamble() + f".include {DCO_NETLIST}\n" + "\n".join(lines[1:]) + "\n"
+    values = spice.run(deck, ctx.workdir, "dco_bias")
+    missing = [node for node in BIAS_NODES if f"bias_{node}" not in values]
+    if missing:
+        raise spice.SimError(f"the DCO bias point has no {', '.join(missing)}")
+    return {node: values[f"bias_{node}"] for node in BIAS_NODES}
+
+
 def start_time(edges, period, t_step, tolerance=START_TOLERANCE, periods=START_PERIODS):
     """Time (s) from t_step to the first CKV edge from which every period to the end of the run
     lies within tolerance of period, over at least periods of them; None if the ring never gets there."""

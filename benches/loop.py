@@ -299,8 +299,13 @@ def correction_verdict(steps, floor=CHECK_PERIOD_FLOOR):
     return int(each_way and right.all())
 
 
-def check_deck(ctx, band, fine):
-    """The plain check deck, parameterized for this corner and lock code."""
+def check_deck(ctx, band, fine, bias):
+    """The plain check deck, parameterized for this corner and lock code.
+
+    The operating point of the whole top can settle the DCO's bias into a false state that its
+    microsecond filters would hold through the run, so the bias nodes start where the DCO alone puts them.
+    """
+    start = [f".ic v(xtop.xdco.{node})={value:.6f}" for node, value in bias.items()]
     return "\n".join([
         f"* rodac ten-cycle check at {ctx.corner}, band {band}, fine {fine}",
         ctx.preamble().rstrip(),
@@ -308,8 +313,24 @@ def check_deck(ctx, band, fine):
         f".include {ROOT / 'circuits' / 'rodac_top.sp'}",
         f".param m={M_LOOP} band={band} fine={fine} edges={CHECK_EDGES} ka={CHECK_LATE} kb={CHECK_EARLY}",
         f".param step_late={CHECK_STEPS[0]:.4e} step_early={CHECK_STEPS[1]:.4e}",
+        *start,
         f".include {ROOT / 'benches' / 'loop_check.sp'}",
         ".end"]) + "\n"
+
+
+BIAS_TOLERANCE = 0.02
+BIAS_TRACES = ("vpb", "vnb", "vref")
+
+
+def bias_verdict(data, bias, tolerance=BIAS_TOLERANCE):
+    """The check's DCO bias at time zero against the DCO alone; raises naming the first node off."""
+    for node in BIAS_TRACES:
+        column = data.get(f"v(xtop.xdco.{node})")
+        if column is None or len(column) == 0 or node not in bias:
+            raise spice.SimError(f"the check has no starting value of the DCO's {node}")
+        if not abs(column[0] - bias[node]) <= tolerance:
+            raise spice.SimError(f"the check starts with the DCO's {node} at {column[0]:.4f} V, "
+                                 f"{bias[node]:.4f} V in the DCO alone")
 
 
 def mean_period(edges, start, stop):
@@ -324,19 +345,21 @@ def transistor_check(ctx, band, fine, thresholds):
     analog power in mW."""
     workdir = ctx.workdir / "check"
     workdir.mkdir(parents=True, exist_ok=True)
+    bias = dco.bias_point(ctx)
     (workdir / "rodac_bench.v").write_text(closedloop.bench_wrapper(closedloop.ALL_BLOCKS))
     closedloop.compile_verilog(workdir, "rodac_ctrl", closedloop.logic_sources() + [workdir / "rodac_bench.v"],
                                top="rodac_bench")
     started = spice.cpu_seconds()
-    spice.run(check_deck(ctx, band, fine), workdir, "check")
-    return check_figures(workdir, ctx.vdd, thresholds, spice.cpu_seconds() - started)
+    spice.run(check_deck(ctx, band, fine, bias), workdir, "check")
+    return check_figures(workdir, ctx.vdd, thresholds, spice.cpu_seconds() - started, bias)
 
 
-def check_figures(workdir, vdd, thresholds, cpu):
+def check_figures(workdir, vdd, thresholds, cpu, bias):
     """Figures of a finished ten-cycle check; returns the analog power in mW."""
     require_outputs(workdir, vcd.read_vcd(pathlib.Path(workdir) / "check.vcd"),
                     closedloop.DCO_LINES + ["restart", "cal", "lock"], "the check", prefix="xtop.d_")
     data = measure.read_wrdata(pathlib.Path(workdir) / "check.txt")
+    bias_verdict(data, bias)
     time, half = data["time"], vdd / 2
     ckv = measure.edges(time, data["v(xtop.ckv)"], half)
     fb = measure.edges(time, data["v(xtop.fb)"], half)

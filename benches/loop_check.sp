@@ -162,7 +162,7 @@ isym 0 xtop.xdco.xring.a1p dc 10n
 .option method=trap bypass=1 klu
 .save v(xtop.ckv) v(xtop.fb) v(xtop.ckref) v(xtop.ckref_d) v(xtop.restart) v(xtop.cal) v(CKOUT) v(CKADC)
 + v(LOCK) v(REG_RDATA0) v(REG_RDATA1) v(REG_RDATA2) v(REG_RDATA3) v(REG_RDATA4) v(REG_RDATA5)
-+ v(REG_RDATA6) v(REG_RDATA7) i(vdd)
++ v(REG_RDATA6) v(REG_RDATA7) i(vdd) v(xtop.xdco.vpb) v(xtop.xdco.vnb) v(xtop.xdco.vref)
 
 .control
 set num_threads=1
@@ -174,7 +174,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata check.txt v(xtop.ckv) v(xtop.fb) v(xtop.ckref) v(xtop.ckref_d) v(xtop.restart) v(xtop.cal)
 + v(CKOUT) v(CKADC) v(LOCK) v(REG_RDATA0) v(REG_RDATA1) v(REG_RDATA2) v(REG_RDATA3) v(REG_RDATA4)
-+ v(REG_RDATA5) v(REG_RDATA6) v(REG_RDATA7) i(vdd)
++ v(REG_RDATA5) v(REG_RDATA6) v(REG_RDATA7) i(vdd) v(xtop.xdco.vpb) v(xtop.xdco.vnb) v(xtop.xdco.vref)
 eprvcd xtop.d_restart xtop.d_cal xtop.d_lock xtop.d_sign xtop.d_b0 xtop.d_b1 xtop.d_b2 xtop.d_b3
 + xtop.d_b4 xtop.d_b5 xtop.d_b6 xtop.d_b7 xtop.d_b8 xtop.d_b9 xtop.d_b10 xtop.d_b11 xtop.d_b12
 + xtop.d_b13 xtop.d_b14 xtop.d_f0 xtop.d_f1 xtop.d_f2 xtop.d_f3 xtop.d_f4 xtop.d_f5 xtop.d_f6

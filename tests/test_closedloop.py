@@ -277,3 +277,28 @@ def test_require_outputs(tmp_path):
     loop.require_outputs(tmp_path, arrived, ["restart"], "a run")
     with pytest.raises(spice.SimError, match="restart to 0 at 10.0000 ns"):
         loop.require_outputs(tmp_path, {"d_restart": [(0.0, 1)]}, ["restart"], "a run")
+
+
+BIAS = {"vpb": 1.05, "vnb": 0.99, "vref": 1.55}
+
+
+def bias_data(vpb=1.05, vnb=0.99, vref=1.55):
+    return {"v(xtop.xdco.vpb)": np.array([vpb, 0.5]), "v(xtop.xdco.vnb)": np.array([vnb, 0.5]),
+            "v(xtop.xdco.vref)": np.array([vref, 0.5])}
+
+
+def test_bias_verdict_accepts_the_dco_alone_state():
+    loop.bias_verdict(bias_data(vpb=1.06, vref=1.54), BIAS)
+
+
+@pytest.mark.parametrize("node, value", [("vpb", 0.354), ("vnb", 0.714), ("vref", 7e-5), ("vpb", 1.08)])
+def test_bias_verdict_names_a_false_start(node, value):
+    with pytest.raises(spice.SimError, match=node):
+        loop.bias_verdict(bias_data(**{node: value}), BIAS)
+
+
+def test_bias_verdict_without_the_trace_fails():
+    data = bias_data()
+    del data["v(xtop.xdco.vref)"]
+    with pytest.raises(spice.SimError):
+        loop.bias_verdict(data, BIAS)
