@@ -1,26 +1,27 @@
 Ring in the ten-cycle check does not reach CKV at ff
 ====================================================
 
-Run: the loop bench of the CI run on commit 030dddb at ff (band 4, code 314), and development runs
-of the same check deck at ff with the ring's nodes saved.
+Run: the loop bench of the CI run on commit 030dddb at ff (band 4, code 314), development runs of
+the same check deck at ff with the DCO's nodes saved, and the DCO start-up deck
+(``benches/dco_start.sp``) at tt, ss and ff.
 
 The check stopped with ``fewer than 2 CKV edges between 132.567 and 172.536 ns``: CKV showed one
 edge at time zero and none until 521 ns, so CAL had no DCO period to count.
 
-First reading, now withdrawn: the seed. A 4 mV differential step at the operating point of the DCO
-deck grows to full swing within a nanosecond at ff, so the symmetric point is unstable, and a short
-current pulse after the preset code was expected to start the ring. Three 2 fC kicks into the first
-stage at 95, 100 and 105 ns changed nothing.
+Two readings were withdrawn. A missing seed: three 2 fC kicks into the first stage after the preset
+code changed nothing. A second, faster mode of the ring: the ring ran at 1.3 to 1.7 GHz with
+±0.21 V of swing, but with its stages a third of a period apart, so in its own mode.
 
-What the saved nodes show: the ring does oscillate from about 95 ns, when the preset code reaches
-the DAC, but at about 1.63 GHz with ±0.21 V of differential swing around a 1.75 V common mode, and
-the differential-to-full-swing converter does not follow it, so CKV stays low. The DCO deck at the
-same corner and code runs at 600 MHz, starting from an initial condition that puts the first stage
-100 and 250 mV under the supply. The load bias (vp) was still falling, 1.03 V at 90 ns to 0.77 V at
-310 ns, and the current node rising, 0.84 V to 0.96 V, so the swing loop had not settled in 200 ns.
-Presumed cause, not yet confirmed: from the symmetric operating point the ring at ff and −40 °C
-starts in a second, faster mode with a small swing, which the slow swing loop lets persist.
+Cause: the check starts from a false operating point. The operating point of the whole top, found
+by gmin stepping with device bypass on, put the DCO's bias at VPB 0.354 V, VNB 0.714 V and VREF
+near zero, against 1.050, 0.989 and 1.549 V for the DCO alone at ff; without bypass the same
+operating point does not converge at all. The bias filters (VPB's time constant is about 35 µs
+with the DAC's gates on it) then held that state through the run, so the DAC gave far more current
+than the code asked for, the ring ran near 1.6 GHz, and the converter to full swing could not
+follow it. The DCO alone starts at 600 MHz from its own operating point at every corner.
 
-Fix: none yet; lock_check_count and lock_check_correction stand in ``signoff/pending``. The ring
-must start in its own mode from the operating point at every corner, which the DCO bench does not
-test today.
+Fix: the check deck starts the DCO's bias nodes (the multiplier, VPB, VNB, VPC, VREF and the fine
+gate bias) at the operating point of the DCO alone, found by a small deck in the same run
+(``benches/dco_bias.sp``), and the bench stops by name when VPB, VNB or VREF start more than 20 mV
+from it. The DCO bench gained a start-up check from its own operating point
+(``dco_start_ok``), which passes at tt, ss and ff.
