@@ -64,8 +64,12 @@ point measured on the DCO transistors at this corner (piecewise linear between t
 a band the lock point did not measure takes the row of the nearest one), passes it through an RC
 at the current-node pole from the fine-code step, and drives an XSPICE oscillator. The
 divide-by-M is a one-hot chain of XSPICE flip-flops clocked by that oscillator: held at the preload
-(−1) while RESTART is high, its first FB edge comes M − preload CKV edges after the release. The
-preload is a constant of the bench, not yet taken from the divider bench. The T2D's CKV pin sees
+while RESTART is high, its first FB edge comes M − preload CKV edges after the release. The preload
+and the delay from the last CKV edge to FB come from four releases of the divide-by-M transistors
+around their aperture at this corner (``loop_divm_preload`` and ``loop_divm_fb_delay_ps``; 0 and
+350 ps at tt). A release a little after a CKV edge counts from the next one, which is where nearly
+every release falls, so the preload takes that count. The bridge and kit buffer between the
+behavioural divider and the PFD add ``settling_fb_path_ps`` (about 110 ps at tt). The T2D's CKV pin sees
 the oscillator only from a CAL request to the third reference edge after CAL falls, the only
 window in which the T2D uses it; the ten-cycle check runs CKV without a gap. ngspice can drop a
 ``d_cosim`` output posted in a time step that it then rejects (see the failure note on lost FB
@@ -133,7 +137,11 @@ on transistors. It is included after the kit, the cell netlist, ``rodac_dco.sp``
 The deck takes steps of at most 33 ps (50 a cycle at 600 MHz) with the KLU solver, and injects
 10 nA into one node of the ring's first stage for the whole run: the simulator otherwise keeps the
 symmetric ring at its symmetric operating point, where mismatch and noise would start it on
-silicon. Every change of a logic output is compared with its node, as in the settling run.
+silicon. The operating point of the whole top can put the DCO's bias into a false state that the
+bias filters then hold for microseconds (see the failure note on the ff check), so the bias nodes
+start where a small deck of the DCO alone puts them at this corner (``benches/dco_bias.sp``), and
+the bench stops by name when VPB, VNB or VREF start more than 20 mV away from that. Every change of
+a logic output is compared with its node, as in the settling run.
 
 The logic is reset for 1.5 cycles, the six registers are written on edges 3 to 8, and the bus then
 reads COUNT. The logic settles the DCO for four cycles at the preset code, holds CAL for four cycles
