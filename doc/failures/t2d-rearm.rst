@@ -68,3 +68,17 @@ saturated measurement is written 0.01 ns before the next read.
 
 Run: the T2D bench at tt and ss (schematic), run folders ``build/dev/t2d-race/hold`` and
 ``build/dev/t2d-race/holdf``.
+
+With the write window cut from eight to four ``and2_1`` gates, the saturated measurement of the recovery
+slot at ss was written 0.41 ns before the next read (0.01 ns before), and every other code was unchanged,
+but the next measurement was still lost. The chain reset begins 0.50 ns after the write and lasts
+2.35 ns, until the reset monitor is back, so ``done`` is cleared 2.4 ns after the next REF edge, while the
+freeze of that measurement is due about 0.9 ns after it. The capture alone cannot recover the case at
+ss. The chain reset, and the monitor that bounds it, must end about 1.5 ns sooner.
+
+The same run lost the first FB edge of the deck (the DN output did not rise until the second FB edge),
+as did both runs of the start-path copies, while the committed netlist in the same tree did not. Each
+change moved the deck's power-up state, and the bench holds the PFD's ``RESTART`` low from the start. The
+change was not kept.
+
+Run: the T2D bench at ss (schematic), run folders ``build/dev/t2d-t1/c`` and ``build/dev/t2d-t1/head``.

@@ -69,3 +69,27 @@ range errors during gmin stepping, so the change was not kept.
 Run: the T2D bench at tt, ss and ff (schematic), run folders ``build/dev/t2d-race/holdf``,
 ``build/dev/t2d-race/hold`` and ``build/dev/t2d-race/rc``, and decks of the start path alone in
 ``build/dev/t2d-race/path``.
+
+The delays of the two paths were measured in a deck of the PFD and the T2D alone, with one interval of
+100 ps REF first. From the edge selects the start reaches ``n0`` in 492 ps at tt and 655 ps at ss, and
+the stop reaches ``freeze`` in 567 ps and 747 ps, so the stop is 74.3 ps longer at tt and 91.8 ps longer
+at ss. The start is not short of gates. The arbiter and ``first`` (127 ps at tt) take as long as
+``both_b``, ``both`` and the stop ``or2`` (132 ps). The difference comes mostly from the loads on ``done``
+and ``done_d`` (the latch feedback, the capture gates and the ``freeze_b`` pass gate), which the start
+path does not carry.
+
+With these delays and stage 1 switching 29 ps after ``n0`` at tt (41 ps at ss), the freeze must come
+about 79 ps after stage 1 crosses mid-rail at tt, and about 125 ps at ss, before the snapshot records
+the stage as passed. That is 2.5 d0 at tt and 3.1 d0 at ss. This snapshot offset, not the path
+difference, sets t1 and its spread over the corners. A start path that copies the stop path gives t1
+equal to the stage 1 delay plus this offset, about 3.5 d0 at tt and 4.1 d0 at ss, so it cannot bring t1
+to d0 by itself.
+
+Two such copies were run at ss and not kept. With an ``or2_1`` ahead of ``start1``, the latch gates on
+the pins of ``xset`` and ``xclear``, and the loads of ``done``, ``done_d`` and ``freeze`` copied onto
+``start2``, ``start3`` and ``n0`` in place of the trim, an interval of 179 ps read 0 each way (3 before)
+and 1000 ps read 14 (16 before). With the copied loads alone, 179 ps read 1 each way and 1000 ps read
+15. Both runs also lost the first FB edge of the deck (see the note on the re-arm).
+
+Run: decks of the two paths at tt and ss, and the T2D bench at ss (schematic), run folders below
+``build/dev/t2d-t1``.
