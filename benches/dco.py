@@ -397,13 +397,14 @@ def band_alpha(table, x_b, band, top=1023):
 
 
 def gain_table(table, x_b, targets=TARGETS, multipliers=MULTIPLIERS):
-    """Per M: lock band and code, alpha there, the alpha that the logic's X_b needs, and the table's gain error."""
+    """Per M: lock band and code, alpha there, the alpha that the logic's X_b needs, and the gain error of
+    the logic's table for that band."""
     rows = {}
     for m, target in zip(multipliers, targets):
         band, code = lock_code(table, target)
         alpha = band_alpha(table, x_b, band)
         gain = alpha / (x_b[band] + code)
-        table_gain = fixed.ALPHA_Q[m - 4] / 256 / (fixed.XB[band] + code)
+        table_gain = fixed.ALPHA_Q[band] / 256 / (fixed.XB[band] + code)
         rows[m] = {"band": band, "code": code, "alpha": alpha, "x_b": x_b[band],
                    "alpha_for_table_xb": gain * (fixed.XB[band] + code),
                    "gain_error_pct": 100 * (table_gain / gain - 1)}

@@ -127,15 +127,41 @@ def test_band_alpha_known():
 
 
 def test_gain_table_error_sign():
-    # the logic's table holds alpha_M and its own X_b
+    # the logic's table holds alpha and X_b by band
     x_b = {band: fixed.XB[band] for band in range(16)}
     low = dco.gain_table(_table(0.80, x_b), x_b)
     high = dco.gain_table(_table(1.10, x_b), x_b)
     for m in dco.MULTIPLIERS:
-        table_alpha = fixed.ALPHA_Q[m - 4] / 256
-        assert low[m]["gain_error_pct"] == pytest.approx(100 * (table_alpha / 0.80 - 1))
-        assert high[m]["gain_error_pct"] == pytest.approx(100 * (table_alpha / 1.10 - 1))
+        assert low[m]["gain_error_pct"] == pytest.approx(100 * (fixed.ALPHA_Q[low[m]["band"]] / 256 / 0.80 - 1))
+        assert high[m]["gain_error_pct"] == pytest.approx(100 * (fixed.ALPHA_Q[high[m]["band"]] / 256 / 1.10 - 1))
         assert low[m]["alpha"] == pytest.approx(0.80)
+    assert all(row["gain_error_pct"] > 0 for row in low.values())
+    assert all(row["gain_error_pct"] < 0 for row in high.values())
+
+
+def _band_table(alphas, x_b, f_bottom=250.0):
+    # each band starts on one curve and rises with its own alpha across the fine range
+    table = {}
+    for band in x_b:
+        table[(band, 0)] = f_bottom * (x_b[band] / x_b[0]) ** 0.9
+        table[(band, 1023)] = table[(band, 0)] * ((x_b[band] + 1023) / x_b[band]) ** alphas[band]
+    return table
+
+
+def test_gain_table_follows_the_band():
+    # a DCO with the logic's own alpha in every band: no gain error at any M
+    x_b = {band: fixed.XB[band] for band in range(16)}
+    rows = dco.gain_table(_band_table([alpha / 256 for alpha in fixed.ALPHA_Q], x_b), x_b)
+    assert len({row["band"] for row in rows.values()}) >= 4
+    for row in rows.values():
+        assert row["alpha"] == pytest.approx(fixed.ALPHA_Q[row["band"]] / 256)
+        assert row["gain_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_gain_table_out_of_range_fails():
+    x_b = {band: fixed.XB[band] for band in range(16)}
+    with pytest.raises(spice.SimError):
+        dco.gain_table(_table(0.80, x_b, f_bottom=50.0), x_b)
 
 
 def test_worst_keeps_sign_in_both_orders():
