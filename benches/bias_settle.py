@@ -1,0 +1,184 @@
+"""DCO cold start: time from the supply reaching 95% until the ring frequency holds within 1% of its
+final value, with the code at one band and fine code; bias nodes against the operating point."""
+
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import numpy as np  # noqa: E402
+
+from benches import dco, ring_noise, spice  # noqa: E402
+
+DECK = pathlib.Path(__file__).resolve().parent / "bias_settle.sp"
+SUPPLY_FRACTION = 0.95
+TOLERANCE = 0.01
+# the final value is the mean of the run's last tenth; a trace that still moves by more than a fifth
+# of the tolerance across that tenth, or whose trend there spans the tolerance over the whole run,
+# has not settled
+FINAL_FRACTION = 0.1
+DRIFT_FRACTION = 0.2
+# cycle frequency averaged over this many periods, to keep a ring's small ripple out of the decision
+AVERAGE_PERIODS = 8
+NODES = ("vpb", "vnb", "vref", "vpf")
+
+
+def supply_time(times, supply, level):
+    """First time the supply reaches level."""
+    times, supply = np.asarray(times, float), np.asarray(supply, float)
+    index = np.nonzero(supply >= level)[0]
+    if len(index) == 0:
+        raise ValueError("the supply never reaches its level")
+    return float(times[index[0]])
+
+
+def settle_time(times, values, start, tolerance=TOLERANCE):
+    """Time after start from which values stay within tolerance of their final value, or None.
+
+    The final value is the mean over the last FINAL_FRACTION of the record. None means that the
+    record is still moving there, or that it leaves the band inside that window."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 10:
+        raise ValueError("times and values must be equal one-dimensional records of ten points or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("the record holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise")
+    if not times[0] <= start < times[-1]:
+        raise ValueError("start lies outside the record")
+    tail_start = times[-1] - FINAL_FRACTION * (times[-1] - start)
+    tail = times >= tail_start
+    if tail.sum() < 2:
+        raise ValueError("too few points in the final window")
+    final = values[tail].mean()
+    if final == 0:
+        raise ValueError("the final value is zero")
+    band = tolerance * abs(final)
+    if np.ptp(values[tail]) > DRIFT_FRACTION * band:
+        return None
+    # a slow drift that looks flat over the window still leaves the band over the whole record
+    slope = np.polyfit(times[tail] - times[tail].mean(), values[tail], 1)[0]
+    if abs(slope) * (times[-1] - start) > band:
+        return None
+    outside = np.nonzero((np.abs(values - final) > band) & (times >= start))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(times) or times[last + 1] >= tail_start:
+        return None
+    return float(times[last + 1] - start)
+
+
+def cycle_frequency(edges, periods=AVERAGE_PERIODS):
+    """Frequency averaged over periods cycles, at the middle of each window; (times, frequencies)."""
+    edges = np.asarray(edges, float)
+    if len(edges) < periods + 10:
+        raise ValueError("too few ring cycles")
+    span = edges[periods:] - edges[:-periods]
+    return (edges[periods:] + edges[:-periods]) / 2, periods / span
+
+
+def read_record(path):
+    """Times, supply, CKV and the bias nodes from the deck's wrdata file; a short or broken file fails."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise spice.SimError(f"{path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise spice.SimError(f"{path.name} does not parse: {error}")
+    columns = 2 * (2 + len(NODES))
+    if data.shape[0] < 10 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise spice.SimError(f"{path.name} holds no usable data")
+    nodes = {name: data[:, 5 + 2 * k] for k, name in enumerate(NODES)}
+    return data[:, 0], data[:, 1], data[:, 3], nodes
+
+
+def _deck(ctx, band, fine, stop_us, ramp_ns, warm):
+    lines = DECK.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.startswith(".param band="):
+            line = f".param band={band} fine={fine} t_ramp={ramp_ns:g}n t_stop={stop_us:g}u warm={warm}"
+        body.append(line)
+    return lines[0] + "\n" + ctx.preamble() + f".include {dco.DCO_NETLIST}\n" + "\n".join(body) + "\n"
+
+
+def figures(ctx, band, fine, stop_us, ramp_ns=100.0):
+    start = spice.cpu_seconds()
+
+    # operating point at full supply, then the cold start
+    warm = spice.run(_deck(ctx, band, fine, 0.001, ramp_ns, 1), ctx.workdir, "bias_settle_op")
+    missing = [name for name in NODES if f"op_{name}" not in warm]
+    if missing:
+        raise spice.SimError(f"operating point of {', '.join(missing)} is missing")
+    # the warm run writes the same record, which must not stand in for the cold one
+    (ctx.workdir / "bias_settle.txt").unlink(missing_ok=True)
+    spice.run(_deck(ctx, band, fine, stop_us, ramp_ns, 0), ctx.workdir, "bias_settle")
+    times, supply, ckv, nodes = read_record(ctx.workdir / "bias_settle.txt")
+
+    result = {}
+    try:
+        ready = supply_time(times, supply, SUPPLY_FRACTION * ctx.vdd)
+    except ValueError as error:
+        raise spice.SimError(f"bias settle: {error}")
+    edges = ring_noise.rising_edges(times, ckv, ctx.vdd / 2)
+    edges = edges[edges > ready]
+    result["bias_supply_95_ns"] = ready * 1e9
+    result["bias_run_us"] = stop_us
+    result["bias_cycles"] = len(edges)
+
+    # a ring that has not started, or runs too few cycles for the average, has not settled
+    frequency_settle = None
+    if len(edges) >= AVERAGE_PERIODS + 10:
+        centres, freqs = cycle_frequency(edges)
+        final = freqs[centres >= centres[-1] - FINAL_FRACTION * (centres[-1] - ready)].mean()
+        result["bias_final_mhz"] = final / 1e6
+        if centres[0] <= ready + 1e-6 <= centres[-1]:
+            result["bias_error_1us_pct"] = 100 * (np.interp(ready + 1e-6, centres, freqs) / final - 1)
+        if centres[0] > ready:
+            centres, freqs = np.concatenate([[ready], centres]), np.concatenate([[0.0], freqs])
+        try:
+            frequency_settle = settle_time(centres, freqs, ready)
+        except ValueError as error:
+            raise spice.SimError(f"bias settle: {error}")
+    result["bias_settle_ok"] = 0 if frequency_settle is None else 1
+    if frequency_settle is not None:
+        result["bias_settle_us"] = frequency_settle * 1e6
+    else:
+        # only a lower bound when the run ends before the ring settles
+        result["bias_settle_min_us"] = (times[-1] - ready) * 1e6
+
+    # bias nodes against the operating point at full supply
+    for name, values in nodes.items():
+        target = warm[f"op_{name}"]
+        result[f"bias_{name}_op_v"] = target
+        if times[-1] >= ready + 1e-6:
+            result[f"bias_{name}_error_1us_mv"] = 1e3 * (np.interp(ready + 1e-6, times, values) - target)
+        result[f"bias_{name}_error_end_mv"] = 1e3 * (values[-1] - target)
+    result["bias_settle_cpu_s"] = spice.cpu_seconds() - start
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--fine", type=int, required=True)
+    parser.add_argument("--stop-us", type=float, default=3.0, help="run length after the start of the ramp")
+    parser.add_argument("--workdir", help="run folder (default build/dev/dco/settle_CORNER)")
+    args = parser.parse_args()
+    workdir = pathlib.Path(args.workdir or spice.ROOT / "build" / "dev" / "dco" / f"settle_{args.corner}").resolve()
+    ctx = spice.development_context(args.corner, workdir)
+    result = figures(ctx, args.band, args.fine, args.stop_us)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    if not result["bias_settle_ok"]:
+        print(f"dco frequency not within {TOLERANCE:.0%} of its final value by the end of the run at "
+              f"{args.corner}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
