@@ -108,8 +108,11 @@ keeps only 0.7% of margin.
 Time digitizer
 --------------
 
-``python3 benches/t2d.py --corner C``. The T2D bench fails at both crossings, as it does at the
-sign-off corners (see ``signoff/pending``).
+``python3 benches/t2d.py --corner C``. The T2D bench fails at both crossings, as it does at ss and
+ff (see ``signoff/pending``); the ss_cold and ff_hot rows below are from the T2D before its edge
+selects held the arbiter (commit dc3f85a) and were not rerun. With high and with low passives at tt
+it passes with the figures of tt (development runs on commit 10b8aee, schematic, 387 and 379 CPU
+seconds): the T2D has no kit resistor or capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +132,11 @@ sign-off corners (see ``signoff/pending``).
      - 0.599 / 0.583
      - 25 / 22 / 20
      - t1 outside 15% of d0 both ways; the measurement after the recovery slot reads 9 for 4
+   * - tt_rc_high, tt_rc_low
+     - 31.12 / 31.13
+     - 1.076 / 1.077
+     - 25 / 22 / 20
+     - none
 
-The T2D bench was not run with high and low passives, and the DCO bench was not run at the
-crossings with the final ring and DAC. Both stand in ``signoff/pending``.
+The DCO bench was not run at the crossings with the final ring and DAC; it stands in
+``signoff/pending``.

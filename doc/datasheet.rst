@@ -118,9 +118,10 @@ back to the sample that carried it. CTRL.dither_off holds DIT at 0 and stops the
 
 Normalization holds the filter, raises CAL for four cycles so that the T2D measures one DCO period,
 takes the count from the second CAL sample, and drops every sample that a CAL edge may have
-touched by a tag carried down the pipeline. The loop gain is G = α_M·M·count/(X_b + fine), and the
-gains are Kp = 0.076/G and Ki = 0.03·Kp, with X_b from the DAC's current ratios and α_M from a
-five-entry table over M taken from the DCO bench.
+touched by a tag carried down the pipeline. The loop gain is G = α_b·M·count/(X_b + fine), and the
+gains are Kp = 0.076/G and Ki = 0.03·Kp, with α_b and X_b from a 16-entry table by band, centred
+over the DCO bench at tt, ss and ff. The band, not M, sets the table entry, because one M locks in
+different bands at different corners and α falls with the band's current.
 
 LOCK rises after 64 consecutive samples with |e| ≤ M·count/80, which is 125 ps at every corner.
 Loss of lock is |e| ≥ M·count/8 (an eighth of the reference period) for 8 samples, or the fine
@@ -291,26 +292,31 @@ did not settle at tt (``doc/failures/loop-tt-pfd-rearm.rst``).
 Known weaknesses
 ----------------
 
-- The free-running DCO reaches −86 dBc/Hz at 1 MHz at tt against the −98 dBc/Hz of its budget
-  line, so the jitter row misses by nearly a factor of two. The DAC sources and the ring's own
-  devices share it almost equally.
-- The T2D's FB-first fit is empty at ss and its first threshold REF first is 1.84·d0 there; the
-  measurement after a saturated one reads 4 for 3 at tt and is lost at ss. At ff its first
-  thresholds are 0.63·d0 each way.
+- The free-running DCO reaches −88.3 dBc/Hz at 1 MHz from 600 MHz at tt and −90.8 at ss
+  (``benches/ring_noise.py`` at the lock point, development runs on commit 82af328, schematic,
+  with the swing reference counted as a source) against the −98 and −95 dBc/Hz of its budget line,
+  so the model's jitter at tt is 21.0 ps against the 15 ps row. The ring's own devices (13.9 ps)
+  and the swing reference and load amplifier (12.0 ps) now dominate; the attempts are in
+  ``doc/failures/dco-phase-noise.rst``. The DAC at four times the current doubled the DCO core's
+  power, to 2.78 mW at tt.
+- The T2D's first threshold is 1.84·d0 REF first at ss, where the FB-first fit is empty because the
+  bins alternate in width, and 0.62·d0 at ff; the measurement after a saturated one is lost at ss.
+  One trimmed start path cannot track both corners, and a start path that copies the stop path
+  leaves the snapshot's own offset of 2.5 to 3 d0 (``doc/failures/t2d-zero-bin.rst``). The model
+  rows and the loop bench are therefore not taken at ss.
 - The dithered detector gain follows the FB-first first threshold
   (``doc/failures/model-dither-first-threshold.rst``).
-- The settling run at tt, on the PFD with the shorter reset and the T2D that re-arms on its
-  arbiter, rests about 100 ps early and LOCK never rises (``doc/failures/loop-tt-pfd-rearm.rst``);
-  at ff it locks with 98.9 ps and the model settles within 7.9% of it. The lost FB edges of the
-  previous release are gone with the behavioural DCO and divider in the netlist
-  (``doc/failures/loop-lost-fb-edge.rst``).
-- In the ten-cycle check at ff the ring does not start before CAL
-  (``doc/failures/loop-check-ff-ring.rst``), and the simulator needs a 10 nA offset to start the
-  symmetric ring at all.
-- The α_M table misses the ±4% line at ff (−9.3%), because the lock lands in other bands there.
-- A first timing estimate of the logic gives −2.66 ns of setup slack at ss_100C_1v60 with the
-  stock adder cells (the sample-to-DAC path itself has +1.34 ns), and the logic is about 7,300
-  cells against the 2,500 of the budget.
-- The loop bench takes 42 minutes at ff against its 24-minute budget, in its settling run and
-  ten-cycle check; the whole CI run took 132 CPU-minutes with the loop bench stopping early at tt
-  and ss (``doc/loop.rst``).
+- The α_b table holds the gain within ±3.9% at every lock point from 400 to 800 MHz at tt, ss and
+  ff, 0.1% inside its ±4% line; band 3 sets the worst figure, and a target of 360 MHz at ss would
+  miss by 8.4% (``doc/failures/rtl-alpha-by-band.rst``).
+- The DCO's bias does not settle within the 1 µs that the sequencer waits after enable: the
+  filters on VPB and the fine gate bias see about 50 pF of DAC gates, and from a cold start the
+  multiplier's 7 µA charges them for far longer (``benches/bias_settle.py`` at tt, not settled
+  after 1.5 µs; ``doc/failures/dco-bias-settling.rst``). The model's cold-start lock time takes the
+  1 µs of the plan, so its lock_time figure is optimistic by the difference.
+- A first timing estimate of the logic gives −1.48 ns of setup slack at ss_100C_1v60 in the PI
+  filter's accumulator (the sample-to-DAC path has +1.70 ns), and the logic is about 7,600 cells
+  against the 2,500 of the budget.
+- The loop bench takes about 45 CPU-minutes a corner where it runs to its end, against its
+  24-minute budget, in its settling run (about 20 minutes) and ten-cycle check (about 18); see
+  ``doc/loop.rst``.
