@@ -138,5 +138,44 @@ seconds): the T2D has no kit resistor or capacitor.
      - 25 / 22 / 20
      - none
 
-The DCO bench was not run at the crossings with the final ring and DAC; it stands in
-``signoff/pending``.
+Oscillator
+----------
+
+``python3 benches/dco.py --corner C``, on the ring and DAC of commit 82af328 (development runs of 375 to 392 CPU seconds each on
+commit 10b8aee, schematic). Every DCO row is met at every crossing, and the ring starts from its
+own operating point within 27 ns. The gain table by band, fitted to tt, ss and ff, misses its ±4%
+line at ff_hot and tt_rc_high, which stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range (MHz)
+     - Least overlap (%)
+     - Pushing (%/%)
+     - Core power at 600 MHz (mW)
+     - Gain table error (%)
+   * - ss_cold
+     - 139.1 to 1271.1
+     - 18.3
+     - 0.181
+     - 2.26
+     - +2.5
+   * - ff_hot
+     - 160.5 to 1342.7
+     - 28.5
+     - 0.204
+     - 3.06
+     - −7.5
+   * - tt_rc_high
+     - 120.6 to 1141.2
+     - 23.3
+     - 0.167
+     - 2.58
+     - −7.8
+   * - tt_rc_low
+     - 181.9 to 1592.5
+     - 22.9
+     - 0.171
+     - 3.09
+     - +4.0
