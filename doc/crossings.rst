@@ -141,9 +141,9 @@ seconds): the T2D has no kit resistor or capacitor.
 Oscillator
 ----------
 
-``python3 benches/dco.py --corner C``, on the ring and DAC of commit 82af328 (development runs of 375 to 392 CPU seconds each on
-commit 10b8aee, schematic). Every DCO row is met at every crossing, and the ring starts from its
-own operating point within 27 ns. The gain table by band, fitted to tt, ss and ff, misses its ±4%
+``python3 benches/dco.py --corner C``, on the ring and DAC of commit 82af328 (development runs on
+commit 10b8aee, schematic, 375 to 392 CPU seconds each). Every DCO row is met at every crossing,
+and the ring starts from its own operating point within 27 ns. The gain table by band, fitted to tt, ss and ff, misses its ±4%
 line at ff_hot and tt_rc_high, which stands in ``signoff/pending``.
 
 .. list-table::
