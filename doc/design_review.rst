@@ -159,8 +159,12 @@ The first closed loop as built
    * - D5
      - The ten-cycle transistor check cannot fail and does not start in lock.
      - critical
-     - Every analog block on transistors with the logic acting, reference stepped each way.
-     - lock_check_count and lock_check_correction; ``tests/test_closedloop.py``.
+     - Every analog block on transistors with the logic acting, reference stepped each way; the
+       DCO's bias starts at the DCO's own operating point, checked within 20 mV.
+     - lock_check_count and lock_check_correction; ``tests/test_closedloop.py`` (count and
+       correction verdicts, the bias start each way). Met at tt in a development run; open at ss.
+       A false operating point of the whole top stopped the check at ff
+       (``doc/failures/loop-check-ff-ring.rst``).
    * - D6
      - The settling run is only partly fitted to its corner.
      - major
@@ -172,25 +176,32 @@ The first closed loop as built
    * - D7
      - The T2D has no zero bin and its first threshold is an offset.
      - critical
-     - Start path retrimmed so each side reads 0 below t1, t1 within 15% of d0.
+     - Start path retrimmed so each side reads 0 below t1, t1 within 15% of d0; the edge selects
+       hold the arbiter until the chain reset, so sign and chain are frozen first.
      - T2D bench (``benches/t2d.py``), ``tests/test_t2d.py``; row t2d_d0 in
-       ``signoff/rodac_t2d.toml``.
+       ``signoff/rodac_t2d.toml``. Met at tt (1.08·d0 each way); open at ss (1.84·d0, FB-first fit
+       empty) and ff (0.62·d0), ``doc/failures/t2d-zero-bin.rst``.
    * - D8
      - At the slow corner the PFD and T2D cannot measure every cycle.
      - major
      - Shorter chain, capture before reset, re-arm on the chain's reset, bounded PFD reset.
-     - T2D bench case of a 9 ns interval followed by a 1 ns one, at every corner.
+     - T2D bench case of a 9 ns interval followed by a 1 ns one, at every corner. Met at tt and
+       ff; at ss the chain reset ends about 1.5 ns too late and the measurement is lost.
    * - D9
      - The T2D bench checks too little.
      - major
      - Slots of the interval plus 4 ns; failures on a missed code, an empty fit interval or a
        non-monotonic code.
-     - ``tests/test_t2d.py`` (fit with known answers, both signs, garbled input).
+     - ``tests/test_t2d.py`` (fit with known answers, both signs, garbled input). The bench also
+       checks in every measurement that the arbiter and the chain's start are released at least
+       150 ps after the freeze (``doc/failures/t2d-arbiter-release.rst``).
    * - D10
      - Flicker in the ring's current mirror sinks the jitter row.
      - critical
-     - Long, degenerated mirror and tails.
-     - ``benches/ring_noise.py`` (impulse sensitivity and ``.noise``); jitter row.
+     - Long, degenerated mirror and tails; DAC at four times the current, two cells a ring stage.
+     - ``benches/ring_noise.py`` (impulse sensitivity and ``.noise``, the swing reference counted);
+       jitter row, open: −88.3 dBc/Hz at tt and about 21 ps of jitter
+       (``doc/failures/dco-phase-noise.rst``).
    * - D11
      - The divide-by-M restart synchronizer can load a second token.
      - major
