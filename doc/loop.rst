@@ -167,65 +167,67 @@ netlist (``flow/logic_power.py``).
 Results
 -------
 
-From the CI run on commit 030dddb (``signoff run signoff/rodac.toml``, clean clone, 8 cores,
-schematic). The lock point and table come from the DCO transistors of each corner, the T2D
-thresholds from its transfer run in the same bench.
+From development runs of the loop bench (``python3 benches/loop.py loop --corner C``) on commit
+10b8aee, schematic: the DCO at four times the DAC current, the T2D whose edge selects hold the
+arbiter, and the gain table by band. The lock point and table come from the DCO transistors of each
+corner, the T2D thresholds from its transfer run in the same bench. At ss the bench stops in its T2D
+transfer, where the FB-first fit is empty (``doc/failures/t2d-zero-bin.rst``).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss
      - ff
    * - loop_band / loop_fine
-     - 5 / 406
-     - stopped in the T2D transfer
-     - 4 / 313
+     - 5 / 114
+     - 3 / 878
    * - loop_dco_pole_mhz
-     - 41.13
-     -
-     - 46.78
-   * - lock_error_ps
-     - did not settle
-     -
-     - 98.9
+     - 65.75
+     - 49.23
+   * - loop_divm_preload / loop_divm_fb_delay_ps
+     - 0 / 349.9
+     - 0 / 285.4
+   * - lock_error_ps (last 32 of 235 cycles)
+     - 81.7
+     - 120.9
    * - LOCK rise
-     - never
-     -
      - 1,252 ns
+     - 1,322 ns
    * - settle_ns / overshoot_pct
-     - did not settle
-     -
-     - 137.8 / 19.6
+     - 119.3 / 21.8
+     - 134.0 / 24.5
    * - model_settle_ns / model_overshoot_pct
-     -
-     -
-     - 126.9 / 23.4
+     - 128.9 / 23.6
+     - 147.5 / 24.9
    * - settle_error_pct / overshoot_error_pct
+     - 8.0 / 8.1
+     - 10.1 / 1.4
+   * - check: CKV / CKV while CAL is high (MHz)
+     - 604.3 / 604.2
+     - see below
+   * - check: COUNT, bin read / bin expected
+     - 54, 22 / 22
      -
+   * - check: late step error / CKV period change
+     - −1,254 ps / +17.5 ps
      -
-     - 7.9 / 19.4
-   * - ten-cycle check
-     - not run
+   * - check: early step error / CKV period change
+     - +2,435 ps / −32.9 ps
      -
-     - the ring did not start before CAL
-   * - CPU of the settling run
-     - about 20 min
+   * - check_count_ok / check_correction_ok
+     - 1 / 1
      -
-     - 1,402 s
+   * - power: analog / CKADC / logic / whole (mW)
+     - 4.96 / 0.32 / 3.99 / 9.27
+     -
+   * - CPU: settling run / check
+     - 1,171 s / 1,113 s
+     - 1,472 s / see below
 
-At tt the settling run came to rest 90 to 115 ps early and LOCK never rose; after the step the
-error stayed 170 to 350 ps early (``doc/failures/loop-tt-pfd-rearm.rst``). A development run of the
-same deck at tt on the PFD and T2D of commit fa816c2, with the DCO table of the previous CI run
-and a 42.5 MHz pole, locked: 121 ps over the last 32 cycles, LOCK at 1,262 ns, settling 133 ns and
-overshoot 23%, and the model at the same corner and code gave 132.6 ns and 23.9%. No logic output
-change was lost in either run. At ff the check's ring started only at 527 ns
-(``doc/failures/loop-check-ff-ring.rst``). A development run of the check at tt on fa816c2's
-circuits, with the 10 nA start offset, gave CKV 603.6 MHz, a late step of −1,251 ps with the CKV
-period 15.7 ps longer and an early step of +2,446 ps with it 27.7 ps shorter (correction 1), and
-COUNT 54, bin 22, where the T2D transfer at tt puts the CAL period of 1,655 ps in bin 22; its
-analog power was 3.53 mW, and it took 1,058 s of CPU.
+No logic output change was lost in any run. At tt the loop rests within about 20 ps of zero before
+the step; before the T2D's edge selects held the arbiter it rested 100 ps early and never raised
+LOCK (``doc/failures/loop-tt-pfd-rearm.rst``).
 
 CPU of each bench in CI
 -----------------------
