@@ -34,6 +34,8 @@ $(LOGICBENCH): $(RTL) $(LOGICBENCH_SOURCES)
 	mkdir -p $(BUILD)/logicbench
 	verilator --cc --exe --build -j 1 -O2 --top-module rodac_ctrl -Mdir $(BUILD)/logicbench/obj \
 		-CFLAGS "-O2 -std=c++17" -o ../rodac_logicbench $(RTL) $(filter %.cpp,$(LOGICBENCH_SOURCES))
+	# verilator skips an unchanged model, which would leave the binary older than a rewritten package
+	touch $@
 
 loop:
 	@echo "loop: run folder $(BUILD)/dev/loop/$(or $(CORNER),tt); progress in spec/loop/*/command.log there"
