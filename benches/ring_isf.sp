@@ -24,14 +24,14 @@ iswing 0 xdco.vref dc 0
 set num_threads=1
 save v(xdco.xring.a1p) v(xdco.xring.a1n) v(xdco.xring.rn) v(VDD) @m.xdco.xring.xs1a.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1a.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1a.xm5.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xdco.xring.xs1b.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1b.xm7.msky130_fd_pr__nfet_01v8[gm] @m.xdco.xring.xs1b.xm5.msky130_fd_pr__pfet_01v8_lvt[gds]
 alter iswing dc = 60n
-tran 20p 24n 0 20p
+tran 20p 32n 0 20p
 let wave = v(xdco.xring.a1p) - v(xdco.xring.a1n)
 let swing = v(VDD) - v(xdco.xring.rn)
 meas tran swing_ta_up when wave=0 rise=6
 meas tran swing_tb_up when wave=0 rise=14
 meas tran swing_up avg swing from=swing_ta_up to=swing_tb_up
 alter iswing dc = -60n
-tran 20p 24n 0 20p
+tran 20p 32n 0 20p
 let wave = v(xdco.xring.a1p) - v(xdco.xring.a1n)
 let swing = v(VDD) - v(xdco.xring.rn)
 meas tran swing_ta_down when wave=0 rise=6
