@@ -1,7 +1,7 @@
 Swing probe window too short at ff
 ==================================
 
-Run: the blocks bench of the CI run on commit fc68ed8 at ff (band 4, code 121), schematic.
+Run: the blocks bench of the CI run on commit 206fc5b at ff (band 4, code 121), schematic.
 
 The bench stopped with ``swing probe: swing_tb_down is missing or not positive``, so the model
 rows were not taken at ff. The swing probe times eight DCO periods between the sixth and the
