@@ -205,29 +205,33 @@ transfer, where the FB-first fit is empty (``doc/failures/t2d-zero-bin.rst``).
      - 10.1 / 1.4
    * - check: CKV / CKV while CAL is high (MHz)
      - 604.3 / 604.2
-     - see below
+     - 758.6 / 764.9
    * - check: COUNT, bin read / bin expected
      - 54, 22 / 22
-     -
+     - 54, 22 / 22
    * - check: late step error / CKV period change
      - −1,254 ps / +17.5 ps
-     -
+     - −3,277 ps / +25.7 ps
    * - check: early step error / CKV period change
      - +2,435 ps / −32.9 ps
-     -
+     - +577 ps / +3.6 ps
    * - check_count_ok / check_correction_ok
      - 1 / 1
-     -
+     - 1 / 0
    * - power: analog / CKADC / logic / whole (mW)
      - 4.96 / 0.32 / 3.99 / 9.27
-     -
+     - 6.06 / 0.35 / 3.99 / 10.39
    * - CPU: settling run / check
      - 1,171 s / 1,113 s
-     - 1,472 s / see below
+     - 1,472 s / 1,347 s
 
 No logic output change was lost in any run. At tt the loop rests within about 20 ps of zero before
 the step; before the T2D's edge selects held the arbiter it rested 100 ps early and never raised
-LOCK (``doc/failures/loop-tt-pfd-rearm.rst``).
+LOCK (``doc/failures/loop-tt-pfd-rearm.rst``). At ff the check now starts from a valid bias, but its
+DCO runs at 759 MHz at the settled code, 26% above the DCO bench's figure for that code: VPB falls
+45 mV within 20 ns of the start although it starts at the value of the DCO alone, and the cause is
+not traced. The count is right for the period the T2D saw, but FB runs away from REF, so the
+correction check fails there.
 
 CPU of each bench in CI
 -----------------------
