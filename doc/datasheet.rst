@@ -213,7 +213,7 @@ Performance
 -----------
 
 The table of results, with the run behind each row, is in the README and in ``doc/loop.rst``.
-Figures of the blocks from the blocks bench of the CI run on commit f190510 (schematic):
+Figures of the blocks from the blocks bench of the CI run on commit 206fc5b (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -223,49 +223,49 @@ Figures of the blocks from the blocks bench of the CI run on commit f190510 (sch
      - ss
      - ff
    * - DCO range (MHz)
-     - 140 to 1292
-     - 113 to 995
-     - 168 to 1550
+     - 147 to 1348
+     - 121 to 1041
+     - 175 to 1606
    * - least band overlap (%)
-     - 24.4
-     - 26.4
+     - 23.1
      - 24.3
-   * - α_M table against the DCO, worst gain error (%)
-     - −4.6
-     - +4.5
-     - −9.3
+     - 23.3
+   * - α_b table against the DCO, worst gain error (%)
+     - −2.1
+     - −3.9
+     - −2.3
    * - DCO core / CKV converter power at 600 MHz (mW)
-     - 1.33 / 0.20
-     - 1.83 / 0.19
-     - 1.02 / 0.20
+     - 2.78 / 0.19
+     - 3.61 / 0.19
+     - 2.16 / 0.20
    * - current-node pole at the M = 6 lock code (MHz)
-     - 43.2
+     - 65.5
      - not taken
-     - 44.8
+     - 56.2
    * - free-running phase noise at 1 MHz, 600 MHz (dBc/Hz, estimate)
-     - −86.3
+     - −88.3
      - not taken
-     - −83.9
-   * - T2D d0, worse side (ps)
-     - 31.2
-     - 40.2
-     - 24.3
+     - −85.7 (development run after 6ce343b)
+   * - T2D d0, REF first / FB first (ps)
+     - 31.13 / 31.11
+     - 40.10 / 40.09
+     - 24.17 / 24.16
    * - T2D first threshold over d0, REF first / FB first
      - 1.08 / 1.08
-     - fits empty
-     - 0.65 / 0.85
-   * - PFD reset overlap, widest (ps)
-     - 589
+     - fit empty
+     - 0.63 / 0.86
+   * - PFD reset overlap, least (ps)
+     - 399
      - not taken
-     - 448
+     - 299
    * - dither step error against d0/4 (%)
-     - −1.40
-     - +1.17
-     - +0.36
+     - −0.84
+     - −0.91
+     - −0.91
    * - reference buffer with dither, power at 100 MHz (µW)
-     - 219
-     - 203
-     - 239
+     - 190
+     - 176
+     - 206
    * - divide-by-M aperture failures in 20 releases
      - 0
      - 0
@@ -279,15 +279,15 @@ Figures of the blocks from the blocks bench of the CI run on commit f190510 (sch
      - 1.242
      - 1.252
 
-The model rows at tt and ff (jitter by source at the worst M, in ps rms, an estimate from
-simulated sensitivities and device noise) are DAC current 17.1 and 20.2, mirror and tails 9.6 and
-11.1, ring devices 17.6 and 22.3, T2D quantization 2.5 and 1.8, code rounding and dither residue
-1.0 and 3.0, reference (−150 dBc/Hz assumed) 0.13 and 0.14.
+The model rows at tt (jitter by source at the worst M, in ps rms, an estimate from simulated
+sensitivities and device noise) are DAC current 8.2, mirror and tails 5.4, ring devices 13.8,
+swing reference and load amplifier 11.9, T2D quantization 2.4, code rounding and dither residue
+1.2 and reference (−150 dBc/Hz assumed) 0.13, for 20.9 in all.
 
 Plots made by ``doc/plots.py`` at tt from the schematic: ``doc/plots/dco_tuning.png`` (16 bands),
 ``doc/plots/t2d_transfer.png`` (both ways) and ``doc/plots/phase_noise.png`` (by source, model
-estimate). The lock transient is not plotted, because the settling run of the CI run on 030dddb
-did not settle at tt (``doc/failures/loop-tt-pfd-rearm.rst``).
+estimate), and ``doc/plots/lock_transient.png`` from the settling run at tt of a development run of
+the loop bench on commit 10b8aee.
 
 Known weaknesses
 ----------------

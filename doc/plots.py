@@ -94,8 +94,10 @@ def noise_plot(corner_model, dco_noise, corner):
 
 def lock_plot(folder, corner):
     data = measure.read_wrdata(folder / "loop.txt")
-    half = max(data["v(ckref)"]) / 2
-    ref = measure.edges(data["time"], data["v(ckref)"], half)
+    # the PFD sees the dithered reference where the run saved it
+    reference = data["v(ckref_d)"] if "v(ckref_d)" in data else data["v(ckref)"]
+    half = max(reference) / 2
+    ref = measure.edges(data["time"], reference, half)
     fb = measure.edges(data["time"], data["v(fb)"], half)
     ref = ref[ref > fb[0] - 5e-9]
     times, errors = measure.phase_errors(ref, fb)
