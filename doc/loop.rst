@@ -236,51 +236,45 @@ correction check fails there.
 CPU of each bench in CI
 -----------------------
 
-From the CI run on commit 030dddb (clean clone, 8 cores, benches of the three corners run side by
-side): 49.5 minutes of wall time and 131.7 CPU-minutes for the whole of ``.ci/run``. The loop
-bench stopped after its settling run at tt and after its T2D transfer at ss, so a run in which
-both go on to the check would add about 40 CPU-minutes. The wall time of a bench is that of its
-command log, with one ngspice at a time in each bench.
+From the CI run on commit 206fc5b (clean clone, 8 cores, benches of the three corners run side by
+side, with ``make loop`` at tt on another clone beside it): 83.9 minutes of wall time and 221 CPU-minutes for the whole of ``.ci/run``. Where the loop bench runs to
+its end it needs about 45 CPU-minutes a corner against its budget of 24, and the whole run is over
+its budget of 145 CPU-minutes even with the loop bench stopping at ss after its T2D transfer.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench, part
+   * - Bench, part (CPU)
      - tt
      - ss
      - ff
      - Budget a corner
-   * - blocks: DCO tuning, pushing and power (CPU)
-     - 267 s
-     - 266 s
-     - 298 s
+   * - blocks: DCO tuning, pushing, power and start-up
+     - 436 s
+     - 414 s
+     - 480 s
      -
-   * - blocks: T2D transfer (CPU)
-     - 262 s
-     - 242 s
-     - 289 s
+   * - blocks: T2D transfer
+     - 322 s
+     - 293 s
+     - 407 s
      -
-   * - blocks: whole bench, wall
-     - 14 min
-     - 10 min (model rows not taken)
-     - 15 min
-     - 14 min
-   * - loop: settling run (CPU)
-     - about 20 min, did not settle
+   * - loop: settling run
+     - 1,746 s
      - not run
-     - 1,402 s
+     - 2,196 s
      -
-   * - loop: whole bench, wall
-     - 25 min, stopped after the settling run
-     - 5 min, stopped in the T2D transfer
-     - 42 min
+   * - loop: ten-cycle check
+     - 1,226 s
+     - not run
+     - 1,521 s
+     -
+   * - loop: whole bench, budget
+     -
+     -
+     -
      - 24 min
-   * - T2D configuration (``signoff/rodac_t2d.toml``), three corners side by side, wall
-     - 6 min
-     -
-     -
-     -
 
-The loop bench is over its budget mainly in its two long runs, the settling run (about 20 CPU
-minutes) and the ten-cycle check (about 18 CPU minutes at tt in development), each with the T2D
-and reference buffer on transistors at every time point.
+The loop bench is over its budget in its two long runs, the settling run and the ten-cycle check,
+each with the T2D and reference buffer on transistors at every time point and, in the check, the
+whole DCO with its ring at two cells a stage.

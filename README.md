@@ -34,51 +34,53 @@ REF_IN -> refbuf -> CKREF -----------------------------------+------------------
 
 ## Results
 
-Figures from `signoff run signoff/rodac.toml` in CI on commit 030dddb (2026-12-21, clean clone,
+Figures from `signoff run signoff/rodac.toml` in CI on commit 206fc5b (2026-12-21, clean clone,
 empty HOME). Every analog figure comes from the schematic, because no block is drawn yet; "model"
 marks the phase-domain model fed with the same run's block figures. The closed loop runs in the
 two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| dco_fmin (MHz) | ≤ 400 | 140.1 | 113.5 | 167.9 | blocks: DCO tuning, schematic |
-| dco_fmax (MHz) | ≥ 800 | 1291.7 | 995.0 | 1550.4 | blocks: DCO tuning, schematic |
-| band_overlap (%) | ≥ 10 | 24.4 | 26.4 | 24.2 | blocks: DCO tuning, schematic |
-| pushing (%/%) | ≤ 0.4 at ss | 0.226 | 0.355 | 0.214 | blocks: DCO pushing, schematic |
-| bandwidth_ratio (%) | ≤ 25 | 19.8 | not taken | 32.1 | blocks: model with this corner's blocks |
-| jitter (ps) | ≤ 15 (stretch 12) | 26.5 | not taken | 31.4 | blocks: model estimate from simulated sensitivities and device noise |
-| lock_time (µs) | ≤ 20 | 7.83 | not taken | 7.15 | blocks: RTL in Verilator around the model |
+| dco_fmin (MHz) | ≤ 400 | 147.0 | 120.7 | 175.2 | blocks: DCO tuning, schematic |
+| dco_fmax (MHz) | ≥ 800 | 1348.3 | 1041.3 | 1605.9 | blocks: DCO tuning, schematic |
+| band_overlap (%) | ≥ 10 | 23.1 | 24.3 | 23.3 | blocks: DCO tuning, schematic |
+| pushing (%/%) | ≤ 0.4 at ss | 0.159 | 0.313 | 0.187 | blocks: DCO pushing, schematic |
+| bandwidth_ratio (%) | ≤ 25 | 21.5 | not taken | not taken | blocks: model with this corner's blocks |
+| jitter (ps) | ≤ 15 (stretch 12) | 20.9 | not taken | not taken | blocks: model estimate from simulated sensitivities and device noise |
+| lock_time (µs) | ≤ 20 | 8.55 | not taken | not taken | blocks: RTL in Verilator around the model |
 | duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | div2 deck, mismatch, schematic |
-| lock_tt, lock_corners (ps) | ≤ 150 | did not settle | not taken | 98.9 | loop: settling run |
-| lock_detect | 1 | LOCK never rose | not taken | 1 | loop: settling run |
-| lock_check_count | 1 | not taken | not taken | no value | loop: ten-cycle check, schematic |
-| lock_check_correction | 1 | not taken | not taken | no value | loop: ten-cycle check, schematic |
-| model_settling (%) | ≤ 20 | not taken | not taken | 7.9 | loop: model against the settling run |
-| model_overshoot (%) | ≤ 20 | not taken | not taken | 19.4 | loop: model against the settling run |
-| power (mW) | ≤ 12 (stretch 8) | not taken | | | loop: ten-cycle check, CKADC deck, logic netlist |
+| lock_tt, lock_corners (ps) | ≤ 150 | 100.1 | not taken | 93.3 | loop: settling run |
+| lock_detect | 1 | 1 | not taken | 1 | loop: settling run |
+| lock_check_count | 1 | 1 | not taken | 1 | loop: ten-cycle check, schematic |
+| lock_check_correction | 1 | 1 | not taken | 1 | loop: ten-cycle check, schematic |
+| model_settling (%) | ≤ 20 | 2.6 | not taken | 3.6 | loop: model against the settling run |
+| model_overshoot (%) | ≤ 20 | 7.8 | not taken | 0.1 | loop: model against the settling run |
+| power (mW) | ≤ 12 (stretch 8) | 9.26 | | | loop: ten-cycle check, CKADC deck, logic netlist |
 | logic_bench (failures) | 0 | 0 | | | logic: Verilator bench, 207 cases |
 | logic_reset (unknowns) | 0 | 0 | | | logic: Icarus reset test |
 | setup_slack, hold_slack, route_violations | | pending | | | the logic's flow is not built |
 
-The settling run now has its behavioural DCO and divider in the netlist as XSPICE models, and
-every change of a logic output is checked against its node, because ngspice's `d_cosim` dropped
-outputs posted in rejected time steps (the lost FB edges of the previous release). At ff it locks
-(98.9 ps, LOCK at 1,252 ns, settling 138 ns, overshoot 19.6%, the model within 7.9% and 19.4%).
-At tt, on the PFD with the shorter reset and the T2D that re-arms on its arbiter, it rests about
-100 ps early and LOCK never rises; a development run on the previous PFD and T2D locked at tt
-with 121 ps (`doc/failures/loop-tt-pfd-rearm.rst`). At ff the ten-cycle check stops because the
-ring does not start before CAL. At ss the T2D's FB-first fit is empty, so the model rows and the
-loop bench stop there. The T2D alone is judged in `signoff/rodac_t2d.toml`, where its bench fails
-its own checks at every corner. Jitter misses because the free-running DCO reaches about
-−86 dBc/Hz at 1 MHz from 600 MHz (tt), against the −98 dBc/Hz that its line of the budget needs.
+At tt the loop now locks: the T2D's edge selects hold its arbiter until the chain reset, so its
+sign and chain are frozen before the PFD's reset lets the arbiter go; before that it read the
+wrong sign about half the time in lock and the loop rested 100 ps early
+(`doc/failures/loop-tt-pfd-rearm.rst`). At ss the T2D's FB-first fit is empty and its first
+threshold is 1.84·d0 REF first, so the model rows and the loop bench stop there; at ff its first
+threshold is 0.62·d0. At ff in this run the blocks bench stopped in its swing probe, whose window
+was too short there, so signoff took none of its ff figures and the run ended SIGNOFF FAIL on
+dco_fmin, dco_fmax and band_overlap, whose ff values the bench had printed as 175.2 MHz, 1605.9 MHz
+and 23.3% (mended in 6ce343b, `doc/failures/dco-swing-probe-window.rst`). The DCO's DAC now carries four times the current and each ring stage is
+two cells, for −88.3 dBc/Hz at 1 MHz from 600 MHz at tt against the −98 dBc/Hz of its budget line,
+so jitter still misses. The DCO's bias does not settle within the 1 µs that the sequencer waits
+after enable (`doc/failures/dco-bias-settling.rst`). The T2D alone is judged in
+`signoff/rodac_t2d.toml`, where its bench passes at tt and fails at ss and ff.
 
 ## Use
 
 | Command | What it does | Time |
 |---|---|---|
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
-| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | 25 minutes at tt on a clean clone of 662a199, where it ends with `loop failed: never settles within 1.5e-10 of 0` and exits 1; 42 minutes at ff in the CI run on 030dddb |
-| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | 49.5 minutes on 8 cores, 132 CPU-minutes, in the CI run on 030dddb, and 53.2 minutes and 129 CPU-minutes on 662a199 (the loop bench stopped early at tt and ss) |
+| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | 59 minutes and 58 CPU-minutes at tt on a clean clone of fc68ed8 with CI running beside it, every tt row of the bench met |
+| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | 83.9 minutes on 8 cores and 221 CPU-minutes in the CI run on 206fc5b, with `make loop` beside it; over the 145 CPU-minute budget (`doc/loop.rst`) |
 
 `make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
 to `spec/loop/<corner>/command.log` below it, and the last line of the command is signoff's
