@@ -6,7 +6,49 @@ import pytest
 
 from benches import ring_noise, spice
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases" / "ring_noise"
+SPLIT = """Title: rodac ring current noise at one band and fine code
+Date: Mon Dec 21 05:14:44  2026
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 9
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise.m.xdco.xring.xmd1.xm.msky130_fd_pr__nfet_01v8\tvoltage-density
+\t3\tonoise.m.xdco.xring.xmd1.xm.msky130_fd_pr__nfet_01v8.1overf\tvoltage-density
+\t4\tonoise.m.xdco.xring.xmd1.xm.msky130_fd_pr__nfet_01v8.id\tvoltage-density
+\t5\tonoise_r.xdco.xring.xmd1.xr.x0.rend1\tvoltage-density
+\t6\tonoise_r.xdco.xring.xmd1.xr.x0.rend1_thermal\tvoltage-density
+\t7\tonoise.m.xdco.xdac.xc0.xs.msky130_fd_pr__pfet_01v8_lvt\tvoltage-density
+\t8\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.000000000000000e+04
+\t1.0e-3
+\t3.0e-8
+\t2.9e-8
+\t0.77e-8
+\t4.0e-8
+\t4.0e-8
+\t1.0e-8
+\t5.1e-8
+ 1\t1.000000000000000e+06
+\t1.0e-3
+\t1.0e-8
+\t0.6e-8
+\t0.8e-8
+\t2.0e-8
+\t2.0e-8
+\t2.0e-8
+\t3.0e-8
+"""
+
+
+def write_split(folder, points=2):
+    """The hand-written noise summary, written where the test reads it; a wrong point count makes it short."""
+    path = folder / "split.raw"
+    path.write_text(SPLIT.replace("No. Points: 2", f"No. Points: {points}"))
+    return path
 
 
 def _edges(f_start, f_end, tau, t_step, stop, delay=0.0):
@@ -19,16 +61,16 @@ def _edges(f_start, f_end, tau, t_step, stop, delay=0.0):
 
 
 # element split of a noise summary
-def test_read_raw_known_file():
-    vectors = ring_noise.read_raw(CASES / "split.raw")
+def test_read_raw_known_file(tmp_path):
+    vectors = ring_noise.read_raw(write_split(tmp_path))
     assert vectors["frequency"] == pytest.approx([1e4, 1e6])
     assert vectors["onoise_spectrum"] == pytest.approx([5.1e-8, 3.0e-8])
     assert len(vectors) == 9
 
 
-def test_read_raw_short_file_fails():
+def test_read_raw_short_file_fails(tmp_path):
     with pytest.raises(spice.SimError):
-        ring_noise.read_raw(CASES / "split_short.raw")
+        ring_noise.read_raw(write_split(tmp_path, points=3))
 
 
 def test_read_raw_missing_file_fails(tmp_path):
@@ -36,8 +78,8 @@ def test_read_raw_missing_file_fails(tmp_path):
         ring_noise.read_raw(tmp_path / "absent.raw")
 
 
-def test_element_contributions_keep_totals_only():
-    elements = ring_noise.element_contributions(ring_noise.read_raw(CASES / "split.raw"))
+def test_element_contributions_keep_totals_only(tmp_path):
+    elements = ring_noise.element_contributions(ring_noise.read_raw(write_split(tmp_path)))
     assert sorted(elements) == ["xdco.xdac.xc0.xs.msky130_fd_pr__pfet_01v8_lvt",
                                 "xdco.xring.xmd1.xm.msky130_fd_pr__nfet_01v8",
                                 "xdco.xring.xmd1.xr.x0.rend1"]
@@ -45,8 +87,8 @@ def test_element_contributions_keep_totals_only():
     assert elements["xdco.xring.xmd1.xr.x0.rend1"] == pytest.approx([16e-16, 4e-16])
 
 
-def test_group_contributions_sums_by_instance():
-    elements = ring_noise.element_contributions(ring_noise.read_raw(CASES / "split.raw"))
+def test_group_contributions_sums_by_instance(tmp_path):
+    elements = ring_noise.element_contributions(ring_noise.read_raw(write_split(tmp_path)))
     groups = ring_noise.group_contributions(elements, 3)
     assert groups["xdco.xring.xmd1"] == pytest.approx([25e-16, 5e-16])
     assert groups["xdco.xdac.xc0"] == pytest.approx([1e-16, 4e-16])
