@@ -276,7 +276,12 @@ def start_deck(ctx, band, fine, band0=0, fine0=0, step_ns=START_STEP_NS, run_ns=
         body.append(line)
     if not any(line.startswith(".param band=") for line in lines):
         raise spice.SimError(f"{START_DECK.name} has no parameter line")
-    return lines[0] + "\n" + ctx.preamble() + f".include {DCO_NETLIST}\n" + "\n".join(body) + "\n"
+    return behind_header(ctx, lines[0], body)
+
+
+def behind_header(ctx, title, body):
+    """A DCO deck: its title line, this corner's header and cells, the DCO netlist, then its body."""
+    return title + "\n" + ctx.preamble() + f".include {DCO_NETLIST}\n" + "\n".join(body) + "\n"
 
 
 BIAS_DECK = pathlib.Path(__file__).resolve().parent / "dco_bias.sp"
@@ -286,8 +291,7 @@ BIAS_NODES = ("xbias.pb", "xbias.nb", "xbias.vs", "vpb", "vnb", "vpc", "vref", "
 def bias_point(ctx):
     """Voltages of the DCO's bias nodes, by name inside rodac_dco, at the operating point of the DCO alone."""
     lines = BIAS_DECK.read_text().splitlines()
-    deck = lines[0] + "\n" + ctx.preamble() + f".include {DCO_NETLIST}\n" + "\n".join(lines[1:]) + "\n"
-    values = spice.run(deck, ctx.workdir, "dco_bias")
+    values = spice.run(behind_header(ctx, lines[0], lines[1:]), ctx.workdir, "dco_bias")
     missing = [node for node in BIAS_NODES if f"bias_{node}" not in values]
     if missing:
         raise spice.SimError(f"the DCO bias point has no {', '.join(missing)}")
