@@ -443,7 +443,7 @@ def full_loop_bench(ctx):
                                top="rodac_bench")
 
     # the check deck run long: one late step, the early step held to zero in the last cycle
-    deck = (check_deck(ctx, band, fine)
+    deck = (check_deck(ctx, band, fine, dco.bias_point(ctx))
             .replace(f"edges={CHECK_EDGES} ka={CHECK_LATE} kb={CHECK_EARLY}",
                      f"edges={CYCLES} ka={STEP_CYCLE} kb={CYCLES - 1}")
             .replace(f"step_late={CHECK_STEPS[0]:.4e} step_early={CHECK_STEPS[1]:.4e}",
