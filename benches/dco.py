@@ -286,16 +286,36 @@ def behind_header(ctx, title, body):
 
 BIAS_DECK = pathlib.Path(__file__).resolve().parent / "dco_bias.sp"
 BIAS_NODES = ("xbias.pb", "xbias.nb", "xbias.vs", "vpb", "vnb", "vpc", "vref", "xdac.pf", "xdac.vpf")
+DAC_CELLS = ("xbase",) + tuple(f"xc{i}" for i in range(15)) + tuple(f"xt{i}" for i in range(31)) + tuple(
+    f"xu{i}" for i in range(5))
+# a dac cell that starts without current pulls vpb down through its source's gate as it turns on,
+# and the bias filter holds the error for tens of microseconds
+START_NODES = BIAS_NODES + ("idac",) + tuple(f"xdac.{cell}.{node}" for cell in DAC_CELLS for node in ("s", "c"))
+START_MARGIN = 0.05
+
+
+def dco_nodes(values, vdd, prefix="xdco."):
+    """Node voltages inside rodac_dco, by name inside it, from the figures of an operating point.
+
+    The bias, the current node and every DAC cell's source and cascode nodes must be there, and no node
+    may lie outside the supply rails."""
+    nodes = {name[len(prefix):]: float(value) for name, value in values.items() if name.startswith(prefix)}
+    missing = [node for node in START_NODES if node not in nodes]
+    if missing:
+        raise spice.SimError(f"the DCO operating point has no {', '.join(missing[:4])}"
+                             + (f" and {len(missing) - 4} more nodes" if len(missing) > 4 else ""))
+    outside = [node for node, value in nodes.items()
+               if not (np.isfinite(value) and -START_MARGIN <= value <= vdd + START_MARGIN)]
+    if outside:
+        raise spice.SimError(f"the DCO operating point puts {outside[0]} at {nodes[outside[0]]:.4g} V, "
+                             f"outside the {vdd:g} V supply")
+    return nodes
 
 
 def bias_point(ctx):
-    """Voltages of the DCO's bias nodes, by name inside rodac_dco, at the operating point of the DCO alone."""
+    """Voltages of every node inside rodac_dco, by name inside it, at the operating point of the DCO alone."""
     lines = BIAS_DECK.read_text().splitlines()
-    values = spice.run(behind_header(ctx, lines[0], lines[1:]), ctx.workdir, "dco_bias")
-    missing = [node for node in BIAS_NODES if f"bias_{node}" not in values]
-    if missing:
-        raise spice.SimError(f"the DCO bias point has no {', '.join(missing)}")
-    return {node: values[f"bias_{node}"] for node in BIAS_NODES}
+    return dco_nodes(spice.run(behind_header(ctx, lines[0], lines[1:]), ctx.workdir, "dco_bias"), ctx.vdd)
 
 
 def start_time(edges, period, t_step, tolerance=START_TOLERANCE, periods=START_PERIODS):

@@ -482,3 +482,66 @@ def test_start_check_wrong_mode_or_stuck_ring_fails(monkeypatch, tmp_path, frequ
     else:
         # one edge, then CKV stuck high
         assert result["dco_start_edges"] == 1 and "dco_start_late_mhz" not in result
+
+
+# operating point of the DCO alone, every node, as the larger decks start from it
+def _operating_point(name="operating_point.txt"):
+    return spice.parse_figures((CASES / name).read_text())
+
+
+def test_dco_nodes_known_listing():
+    nodes = dco.dco_nodes(_operating_point(), 1.89)
+    assert len(nodes) == 332
+    assert nodes["vpb"] == pytest.approx(1.04997)
+    assert nodes["xdac.xc5.s"] == pytest.approx(1.57705)
+    assert nodes["xdac.xu4.c"] > 0
+    # nodes outside the dco and branch currents stay out
+    assert "ckv" not in nodes and not any("#" in node or node.startswith("xdco") for node in nodes)
+
+
+def test_dco_nodes_missing_cell_node_fails():
+    values = _operating_point()
+    del values["xdco.xdac.xt17.s"]
+    with pytest.raises(spice.SimError, match="xdac.xt17.s"):
+        dco.dco_nodes(values, 1.89)
+
+
+@pytest.mark.parametrize("value", [1.89 + 0.2, -0.2])
+def test_dco_nodes_outside_the_rails_fails(value):
+    values = _operating_point()
+    values["xdco.xring.a1p"] = value
+    with pytest.raises(spice.SimError, match="xring.a1p"):
+        dco.dco_nodes(values, 1.89)
+
+
+def test_dco_nodes_at_the_rails_pass():
+    values = _operating_point()
+    values["xdco.xring.a1p"], values["xdco.xring.a1n"] = 1.89 + 0.04, -0.04
+    assert dco.dco_nodes(values, 1.89)["xring.a1n"] == -0.04
+
+
+def test_dco_nodes_garbled_listing_fails():
+    with pytest.raises(spice.SimError):
+        dco.dco_nodes(_operating_point("operating_point_garbled.txt"), 1.89)
+
+
+def test_bias_point_reads_the_run(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, workdir, name):
+        decks.append(deck)
+        return _operating_point()
+
+    monkeypatch.setattr(spice, "run", run)
+    context = _start_context(tmp_path)
+    context.vdd = 1.89
+    nodes = dco.bias_point(context)
+    assert nodes["vref"] == pytest.approx(1.549361)
+    assert decks[0].splitlines()[0] == dco.BIAS_DECK.read_text().splitlines()[0]
+    assert "print all" in decks[0]
+
+
+def test_bias_point_empty_run_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, workdir, name: {})
+    with pytest.raises(spice.SimError):
+        dco.bias_point(_start_context(tmp_path))
