@@ -74,13 +74,13 @@ Fix
 The DCO's operating-point deck now lists every node of the DCO alone at the reset code, and the check
 starts every one of them there, so the DCO no longer depends on the whole top's operating point. The
 bench fails by name when that listing lacks a bias node, the current node or any DAC cell's source
-or cascode node, or puts a node outside the supply.
+or cascode node, or puts a node outside the supply. The deck takes 8.5 CPU seconds at ff.
 
 The whole top's operating point at ff still ends in true gmin stepping with the lines at 0.88 V, so
 the blocks outside the DCO still start from that state.
 
 The ten-cycle check at ff (band 4, code 120) was run again with every DCO node set, in a development
-run on commit d14c312, against the CI run on commit 206fc5b:
+run on commit d14c312 (1,745 CPU seconds), against the CI run on commit 206fc5b:
 
 ====================================  ===================  ===================
 figure                                nine bias nodes set  every DCO node set
