@@ -363,7 +363,10 @@ def check_figures(workdir, vdd, thresholds, cpu, bias):
     time, half = data["time"], vdd / 2
     ckv = measure.edges(time, data["v(xtop.ckv)"], half)
     fb = measure.edges(time, data["v(xtop.fb)"], half)
+    # the reference input can start near its trip point, so the operating point's own settling
+    # may cross mid-rail well before the first source edge
     ref = measure.edges(time, data["v(xtop.ckref_d)"], half)
+    ref = ref[ref > closedloop.REF_DELAY / 2]
     if len(ref) != CHECK_EDGES:
         raise spice.SimError(f"the check shows {len(ref)} REF edges at the PFD, {CHECK_EDGES} expected")
 
