@@ -93,3 +93,7 @@ COUNT bin, read and expected          22, 22               24, 24
 check_count_ok                        1                    1
 check_correction_ok                   1                    1
 ====================================  ===================  ===================
+
+At tt (band 5, code 116), where the whole top's operating point converges, the same check with every
+DCO node set ran at 604.8 MHz before the first step and 604.1 MHz while CAL was high, against 604.3
+and 604.3 MHz in the CI run, and both of its figures passed (1,355 CPU seconds).
