@@ -322,15 +322,21 @@ BIAS_TOLERANCE = 0.02
 BIAS_TRACES = ("vpb", "vnb", "vref")
 
 
-def bias_verdict(data, bias, tolerance=BIAS_TOLERANCE):
-    """The check's DCO bias at time zero against the DCO alone; raises naming the first node off."""
+def bias_verdict(data, bias, at=(0.0,), tolerance=BIAS_TOLERANCE):
+    """The check's DCO bias at each time of at against the DCO alone; raises naming the first node off.
+
+    The start alone is not enough: a DAC cell that starts without current pulls VPB as it turns on,
+    and the bias filter holds that error through the run.
+    """
     for node in BIAS_TRACES:
         column = data.get(f"v(xtop.xdco.{node})")
-        if column is None or len(column) == 0 or node not in bias:
-            raise spice.SimError(f"the check has no starting value of the DCO's {node}")
-        if not abs(column[0] - bias[node]) <= tolerance:
-            raise spice.SimError(f"the check starts with the DCO's {node} at {column[0]:.4f} V, "
-                                 f"{bias[node]:.4f} V in the DCO alone")
+        if column is None or len(column) == 0 or node not in bias or "time" not in data:
+            raise spice.SimError(f"the check has no trace of the DCO's {node}")
+        for time in at:
+            value = float(np.interp(time, data["time"], column))
+            if not abs(value - bias[node]) <= tolerance:
+                raise spice.SimError(f"the check has the DCO's {node} at {value:.4f} V at {time * 1e9:.1f} ns, "
+                                     f"{bias[node]:.4f} V in the DCO alone")
 
 
 def mean_period(edges, start, stop):
@@ -359,7 +365,6 @@ def check_figures(workdir, vdd, thresholds, cpu, bias):
     require_outputs(workdir, vcd.read_vcd(pathlib.Path(workdir) / "check.vcd"),
                     closedloop.DCO_LINES + ["restart", "cal", "lock"], "the check", prefix="xtop.d_")
     data = measure.read_wrdata(pathlib.Path(workdir) / "check.txt")
-    bias_verdict(data, bias)
     time, half = data["time"], vdd / 2
     ckv = measure.edges(time, data["v(xtop.ckv)"], half)
     fb = measure.edges(time, data["v(xtop.fb)"], half)
@@ -369,6 +374,7 @@ def check_figures(workdir, vdd, thresholds, cpu, bias):
     ref = ref[ref > closedloop.REF_DELAY / 2]
     if len(ref) != CHECK_EDGES:
         raise spice.SimError(f"the check shows {len(ref)} REF edges at the PFD, {CHECK_EDGES} expected")
+    bias_verdict(data, bias, at=(0.0, ref[CHECK_LATE - 1]))
 
     # the divider must be running before the first step
     releases = measure.edges(time, data["v(xtop.restart)"], half, rising=False)

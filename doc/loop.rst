@@ -138,10 +138,11 @@ The deck takes steps of at most 33 ps (50 a cycle at 600 MHz) with the KLU solve
 10 nA into one node of the ring's first stage for the whole run: the simulator otherwise keeps the
 symmetric ring at its symmetric operating point, where mismatch and noise would start it on
 silicon. The operating point of the whole top can put the DCO's bias into a false state that the
-bias filters then hold for microseconds (see the failure note on the ff check), so the bias nodes
-start where a small deck of the DCO alone puts them at this corner (``benches/dco_bias.sp``), and
-the bench stops by name when VPB, VNB or VREF start more than 20 mV away from that. Every change of
-a logic output is compared with its node, as in the settling run.
+bias filters then hold for microseconds (see the failure note on the ff check), so every node of
+the DCO starts where a small deck of the DCO alone puts it at this corner (``benches/dco_bias.sp``).
+The bench stops by name when VPB, VNB or VREF lie more than 20 mV from that value at the start or at
+the reference edge before the first step. Every change of a logic output is compared with its node,
+as in the settling run.
 
 The logic is reset for 1.5 cycles, the six registers are written on edges 3 to 8, and the bus then
 reads COUNT. The logic settles the DCO for four cycles at the preset code, holds CAL for four cycles

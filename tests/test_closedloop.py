@@ -282,9 +282,12 @@ def test_require_outputs(tmp_path):
 BIAS = {"vpb": 1.05, "vnb": 0.99, "vref": 1.55}
 
 
-def bias_data(vpb=1.05, vnb=0.99, vref=1.55):
-    return {"v(xtop.xdco.vpb)": np.array([vpb, 0.5]), "v(xtop.xdco.vnb)": np.array([vnb, 0.5]),
-            "v(xtop.xdco.vref)": np.array([vref, 0.5])}
+def bias_data(vpb=1.05, vnb=0.99, vref=1.55, late_vpb=None):
+    """Bias traces at 0, 400 and 500 ns; late_vpb moves VPB from 400 ns on."""
+    late = vpb if late_vpb is None else late_vpb
+    return {"time": np.array([0.0, 400e-9, 500e-9]),
+            "v(xtop.xdco.vpb)": np.array([vpb, late, 0.5]), "v(xtop.xdco.vnb)": np.array([vnb, vnb, 0.5]),
+            "v(xtop.xdco.vref)": np.array([vref, vref, 0.5])}
 
 
 def test_bias_verdict_accepts_the_dco_alone_state():
@@ -295,6 +298,12 @@ def test_bias_verdict_accepts_the_dco_alone_state():
 def test_bias_verdict_names_a_false_start(node, value):
     with pytest.raises(spice.SimError, match=node):
         loop.bias_verdict(bias_data(**{node: value}), BIAS)
+
+
+def test_bias_verdict_names_a_bias_that_drifts_before_the_step():
+    loop.bias_verdict(bias_data(late_vpb=1.06), BIAS, at=(0.0, 400e-9))
+    with pytest.raises(spice.SimError, match="vpb at 1.0070 V at 400.0 ns"):
+        loop.bias_verdict(bias_data(late_vpb=1.007), BIAS, at=(0.0, 400e-9))
 
 
 def test_bias_verdict_without_the_trace_fails():
