@@ -35,61 +35,94 @@ Run: development decks of the T2D bench with six intervals near zero at tt (sche
 Open
 ----
 
-With the bench at ``trtol`` = 0.5 and times printed to 0.01 ps, the ss and ff cases read as follows.
+The first threshold is t1 = s1 + S - D, where s1 is the delay of stage 1, S the snapshot aperture (how
+long before the freeze crosses mid-rail a stage must cross it to be recorded as passed) and D the stop
+path (edge selects to ``freeze``) less the start path (edge selects to ``n0``). A trim moves t1 at one
+corner only, so S and D must follow d0 over the corners. With the circuit as it stands, D is 74 ps at tt
+and 92 ps at ss, and S is 79 ps at tt and 125 ps at ss, so t1 reads as follows.
 
-At ff the fit holds each way, but the first bin is too narrow: t1 is 12.2 ps (0.50 d0) REF first and
-15.0 ps (0.62 d0) FB first, with d0 at 24.2 ps. Intervals of 23.7 ps read 1 each way. At tt t1 is
-1.08 d0 each way, so the trim on ``start4``, a MOS capacitor, does not track the gates of the stop path
-over the corners, and no single trim puts both corners within 15%.
+.. list-table::
+   :header-rows: 1
 
-At ss the fit is empty each way, by 15.8 ps REF first and 19.9 ps FB first, but not near zero. The
-points that conflict are 43.2 ps (code 1) against 88.2 and 178.6 ps (codes 1 and 3) REF first, and
-120.2 ps (code 3) against 179.4 ps (code 3) FB first. Held to the odd stages alone (falling) or to the
-even stages alone (rising), the REF-first codes fit, and the odd stages need an offset at least 15.8 ps
-larger than the even ones (FB first, the odd stages alone miss by 3.2 ps). The odd stages are therefore recorded as passed earlier, against their
-mid-rail crossings, than the even stages, and the bins alternate in width by about that much around
-d0 = 40.1 ps. The PFD outputs match the intervals at the pins within 2 ps. A snapshot gate
-(0.84/0.42 um) that trips away from mid-rail at this corner would do this, which has not been checked.
+   * - Circuit
+     - tt t1/d0, REF / FB first
+     - ss t1/d0
+     - ff t1/d0
+     - Faults tt / ss / ff
+   * - as it stands (d0 31.1, 40.1, 24.2 ps)
+     - 1.08 / 1.08
+     - 1.84 / fit empty
+     - 0.62 / 0.62
+     - 0 / 3 / 2
+   * - A: transmission-gate snapshot, freeze from ``stop`` (``or2_1``), ``first`` into the two start inverters, no trim
+     - -5.77 / -5.77
+     - not run
+     - not run
+     - 2 / - / -
+   * - D: as A with ``or2_4`` and a 0.85 um trim
+     - 0.66 / lost
+     - first slot lost
+     - 0.44 / 0.44
+     - 5 / 6 / 2
+   * - E: as D with a 1.5 um trim, and the PFD reset at power-up in the deck
+     - 0.85 / 0.85
+     - 1.75 / 1.66
+     - 0.81 / 0.92
+     - 2 / 4 / 1
+   * - F: as E with 1 um transmission gates
+     - fit empty
+     - fit empty
+     - not run
+     - 3 / 4 / -
 
-Run: the T2D bench at tt, ss and ff (schematic), run folder ``build/dev/t2d-cpu/final``.
+None was kept. In A the weak ``or2_1`` took 264 ps to drive both freeze phases. In D the first slot lost
+its measurement at tt (the chain stopped at stage 20 for 13 ns) and its DN edge at ss, as earlier circuits
+did when the power-up state of the deck moved. For E and F the deck held the PFD in reset by ``RESTART``
+for the first 0.5 ns and limited the step to 50 ps, and the first slot was then measured at every corner.
+That deck is not the bench's. In E d0 is 31.9, 41.2 and 24.8 ps at tt, ss and ff, the least release
+margin 1786, 2481 and 1378 ps and the least start margin 1950, 2694 and 1504 ps. In F the codes no longer
+fit one offset (179 ps read 5 and 86 ps read 3 at tt), probably because every later stage now couples
+into the held snapshots through the larger gates, and d0 rose to 34.5 ps at tt and 44.8 ps at ss.
 
-With the edge selects holding the arbiter until the chain reset (see the note on the arbiter release),
-t1 is unchanged at tt (33.5 ps each way, d0 31.1 ps) and at ff (15.1 ps REF first and 15.0 ps FB first,
-d0 24.2 ps). At ss t1 is 73.7 ps REF first with d0 at 40.1 ps, and the FB-first fit is still empty (the
-codes need an offset above 1170.0 ps and below 1150.2 ps).
+The apertures of the snapshots were measured in a deck of three stages, one snapshot and register on an
+odd and an even node, and the freeze phase generator with its full load. The transmission gate closes
+alike for both polarities, which is why the FB-first fit exists at ss in E.
 
-A start path with ``inv_1`` in place of the two ``nor2_1`` and a 1.1 um ``res_xhigh_po_0p35`` into the
-gate of the last start driver, in place of the MOS trim, was tried. A deck of the start path alone
-gave its delay against the old path as 0.8 ps shorter at tt, 32 ps shorter at ss and 11 ps longer at ff.
-In the T2D bench t1 stayed at 33.5 ps each way at tt, and at ss both sides fitted, but t1 fell to
-12.7 ps REF first and 12.5 ps FB first (0.31 d0), far below what the deck of the path alone gave. At ff
-the operating point did not converge (singular matrix at ``freeze``), and at tt ngspice printed
-range errors during gmin stepping, so the change was not kept.
+.. list-table::
+   :header-rows: 1
 
-Run: the T2D bench at tt, ss and ff (schematic), run folders ``build/dev/t2d-race/holdf``,
-``build/dev/t2d-race/hold`` and ``build/dev/t2d-race/rc``, and decks of the start path alone in
-``build/dev/t2d-race/path``.
+   * - Snapshot, S odd / even (ps)
+     - tt
+     - ss
+     - ff
+   * - clocked inverter
+     - 79.4 / 75.6
+     - 92.8 / 121.3
+     - 62.9 / 64.7
+   * - transmission gate, 0.42 um
+     - 31.7 / 37.8
+     - 48.9 / 48.8
+     - 35.6 / 33.8
+   * - inverter and 0.42 um transmission gate
+     - 69.3 / 54.4
+     - 89.0 / 89.9
+     - 59.5 / 50.2
 
-The delays of the two paths were measured in a deck of the PFD and the T2D alone, with one interval of
-100 ps REF first. From the edge selects the start reaches ``n0`` in 492 ps at tt and 655 ps at ss, and
-the stop reaches ``freeze`` in 567 ps and 747 ps, so the stop is 74.3 ps longer at tt and 91.8 ps longer
-at ss. The start is not short of gates. The arbiter and ``first`` (127 ps at tt) take as long as
-``both_b``, ``both`` and the stop ``or2`` (132 ps). The difference comes mostly from the loads on ``done``
-and ``done_d`` (the latch feedback, the capture gates and the ``freeze_b`` pass gate), which the start
-path does not carry.
+In the T2D of E, path decks give D = 29.6, 39.7 and 34.3 ps and s1 = 29.0, 40.9 and 21.7 ps at tt, ss
+and ff, so S is 28, 69 and 34 ps (t1 taken at the middle of each fit). D now tracks the gates, but S at ss is twice its value at tt, because
+both devices of the gate have little overdrive near mid-rail at 1.71 V. A sampler with full gate drive and
+no polarity of its own (a sense amplifier on each stage, or a chain that stops at the freeze, so that no
+later stage couples into the held nodes) has not been tried.
 
-With these delays and stage 1 switching 29 ps after ``n0`` at tt (41 ps at ss), the freeze must come
-about 79 ps after stage 1 crosses mid-rail at tt, and about 125 ps at ss, before the snapshot records
-the stage as passed. That is 2.5 d0 at tt and 3.1 d0 at ss. This snapshot offset, not the path
-difference, sets t1 and its spread over the corners. A start path that copies the stop path gives t1
-equal to the stage 1 delay plus this offset, about 3.5 d0 at tt and 4.1 d0 at ss, so it cannot bring t1
-to d0 by itself.
+Earlier, a start path of ``inv_1`` with a 1.1 um ``res_xhigh_po_0p35`` into the last start driver gave t1
+at 0.31 d0 at ss and did not converge at ff. Copies of the loads of ``done``, ``done_d`` and ``freeze`` on the
+start path read 0 for 179 ps at ss, since they add the path difference but not the aperture.
 
-Two such copies were run at ss and not kept. With an ``or2_1`` ahead of ``start1``, the latch gates on
-the pins of ``xset`` and ``xclear``, and the loads of ``done``, ``done_d`` and ``freeze`` copied onto
-``start2``, ``start3`` and ``n0`` in place of the trim, an interval of 179 ps read 0 each way (3 before)
-and 1000 ps read 14 (16 before). With the copied loads alone, 179 ps read 1 each way and 1000 ps read
-15. Both runs also lost the first FB edge of the deck (see the note on the re-arm).
+The measurement after a saturated one is still lost at ss in every circuit above. In E the saturated
+measurement ends at the chain end 7.84 ns after its REF edge, is written at 9.79 ns, and the chain reset
+lasts from 10.29 to 12.38 ns, while the next start reaches stage 1 about 0.93 ns after the next REF edge
+at 10 ns. Write and reset must end about 1.5 ns sooner. Freeze from ``stop`` does not help, because the
+next write still waits for ``done`` to clear.
 
-Run: decks of the two paths at tt and ss, and the T2D bench at ss (schematic), run folders below
-``build/dev/t2d-t1``.
+Runs: the T2D bench at tt, ss and ff (schematic), run folders below ``build/dev/t2d-t1b``, and decks of the
+snapshot and of the two paths in ``build/dev/t2d-t1b/probe``.
