@@ -140,8 +140,9 @@ symmetric ring at its symmetric operating point, where mismatch and noise would 
 silicon. The operating point of the whole top can put the DCO's bias into a false state that the
 bias filters then hold for microseconds (see the failure note on the ff check), so every node of
 the DCO starts where a small deck of the DCO alone puts it at this corner (``benches/dco_bias.sp``).
-The bench stops by name when VPB, VNB or VREF lie more than 20 mV from that value at the start or at
-the reference edge before the first step. Every change of a logic output is compared with its node,
+The bench stops by name when VPB, VNB or VREF lie more than 20 mV from that value at the start, or
+VPB or VREF at the reference edge before the first step. VNB is not judged there, because it follows
+the running ring away from the static point (by 22.5 mV at ss). Every change of a logic output is compared with its node,
 as in the settling run.
 
 The logic is reset for 1.5 cycles, the six registers are written on edges 3 to 8, and the bus then

@@ -306,6 +306,14 @@ def test_bias_verdict_names_a_bias_that_drifts_before_the_step():
         loop.bias_verdict(bias_data(late_vpb=1.007), BIAS, at=(0.0, 400e-9))
 
 
+def test_bias_verdict_judges_only_the_nodes_it_is_given():
+    data = bias_data()
+    data["v(xtop.xdco.vnb)"] = np.array([0.99, 1.02, 0.5])
+    loop.bias_verdict(data, BIAS, at=(400e-9,), nodes=("vpb", "vref"))
+    with pytest.raises(spice.SimError, match="vnb"):
+        loop.bias_verdict(data, BIAS, at=(400e-9,))
+
+
 def test_bias_verdict_without_the_trace_fails():
     data = bias_data()
     del data["v(xtop.xdco.vref)"]
