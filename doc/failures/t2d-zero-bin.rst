@@ -107,6 +107,10 @@ alike for both polarities, which is why the FB-first fit exists at ss in E.
      - 69.3 / 54.4
      - 89.0 / 89.9
      - 59.5 / 50.2
+   * - transmission gate, 1 um
+     - 25.6 / 37.1
+     - 36.6 / 44.1
+     - not run
 
 In the T2D of E, path decks give D = 29.6, 39.7 and 34.3 ps and s1 = 29.0, 40.9 and 21.7 ps at tt, ss
 and ff, so S is 28, 69 and 34 ps (t1 taken at the middle of each fit). D now tracks the gates, but S at ss is twice its value at tt, because
