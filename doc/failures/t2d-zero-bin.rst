@@ -79,7 +79,10 @@ None was kept. In A the weak ``or2_1`` took 264 ps to drive both freeze phases. 
 its measurement at tt (the chain stopped at stage 20 for 13 ns) and its DN edge at ss, as earlier circuits
 did when the power-up state of the deck moved. For E and F the deck held the PFD in reset by ``RESTART``
 for the first 0.5 ns and limited the step to 50 ps, and the first slot was then measured at every corner.
-That deck is not the bench's. In E d0 is 31.9, 41.2 and 24.8 ps at tt, ss and ff, the least release
+That deck is not the bench's. On the circuit as it stands the same deck reads as before at ss (t1 73.6 ps
+REF first, FB-first fit empty) and t1 at 0.60 d0 each way at ff, but at tt the measurement after the
+saturated one reads 4 where the staircase gives 3 (t1 33.9 ps each way), so that case at tt lies within
+the solver's error and the bench keeps its deck. In E d0 is 31.9, 41.2 and 24.8 ps at tt, ss and ff, the least release
 margin 1786, 2481 and 1378 ps and the least start margin 1950, 2694 and 1504 ps. In F the codes no longer
 fit one offset (179 ps read 5 and 86 ps read 3 at tt), probably because every later stage now couples
 into the held snapshots through the larger gates, and d0 rose to 34.5 ps at tt and 44.8 ps at ss.
