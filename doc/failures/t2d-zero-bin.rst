@@ -133,3 +133,20 @@ next write still waits for ``done`` to clear.
 
 Runs: the T2D bench at tt, ss and ff (schematic), run folders below ``build/dev/t2d-t1b``, and decks of the
 snapshot and of the two paths in ``build/dev/t2d-t1b/probe``.
+
+A replica capture was also tried on the circuit as it stands. The freeze was issued only after
+``done_d`` had passed a replica stage (loaded by a second stage), a replica snapshot with its clocks
+held on and a replica register, and the start path carried copies of the loads on ``done_d``, a stage,
+an ``inv_1`` in place of the snapshot's inversion, a register and a ``buf_4``. The T2D grew by about 9%
+in transistors. With a 1.97 um2 trim t1 read 0.26 d0 each way at tt, 0.05 d0 at ff and 0.83 d0 FB first at
+ss, so t1 - d0 was -22.9, -6.7 and -23.1 ps at tt, ss and ff, a spread of 16 ps against 43 ps before.
+A trim of 2.85 um2 brought tt back to 1.08 d0. In a deck of the replica alone its delay from the stage
+output to the register input was 127.8, 179.5 and 96.2 ps (4.1, 4.5 and 4.0 d0), about 50 ps longer than
+the snapshot's own aperture at every corner, and the ``inv_1`` standing in for the snapshot's inversion
+does not follow ss. The longer start path also let the chain reset end 53 ps (tt) before the start fell
+in the saturated and recovery slots, and at ss the recovery and the measurement after it lost their
+writes, because the write window still opens at ``done_d`` while the freeze now comes a replica delay
+later. None of it was kept.
+
+Runs: the T2D bench at tt, ss and ff with the replica (schematic), and decks of the replica alone at the
+three corners, run folders below ``build/dev/t2d-replica``.
