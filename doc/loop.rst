@@ -169,79 +169,87 @@ netlist (``flow/logic_power.py``).
 Results
 -------
 
-From development runs of the loop bench (``python3 benches/loop.py loop --corner C``) on commit
-10b8aee, schematic: the DCO at four times the DAC current, the T2D whose edge selects hold the
-arbiter, and the gain table by band. The lock point and table come from the DCO transistors of each
-corner, the T2D thresholds from its transfer run in the same bench. At ss the bench stops in its T2D
-transfer, where the FB-first fit is empty (``doc/failures/t2d-zero-bin.rst``).
+From development runs of the loop bench (``python3 benches/loop.py loop --corner C``), schematic. The
+lock point and table come from the DCO transistors of each corner, the T2D thresholds from its
+transfer run in the same bench. The tt run is on commit bcaf40f. At ss the bench stops in its T2D
+transfer, where the FB-first fit is empty (``doc/failures/t2d-zero-bin.rst``), so the ss column comes
+from a development copy in which the REF-first fit stood in for the FB-first one: its settling run is on
+commit 354b23f and its check, run alone, on 4f6037b. That copy is not the bench, and its model figures
+at ss rest on a T2D curve that the T2D bench rejects. The ff column is in the README, from CI.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ff
+     - ss (REF-first fit both ways)
    * - loop_band / loop_fine
      - 5 / 114
-     - 3 / 878
+     - 6 / 500
    * - loop_dco_pole_mhz
      - 65.75
-     - 49.23
+     - 95.76
    * - loop_divm_preload / loop_divm_fb_delay_ps
      - 0 / 349.9
-     - 0 / 285.4
+     - 0 / 457.1
    * - lock_error_ps (last 32 of 235 cycles)
      - 81.7
-     - 120.9
+     - 139.5
    * - LOCK rise
      - 1,252 ns
-     - 1,322 ns
+     - 1,233 ns
    * - settle_ns / overshoot_pct
      - 119.3 / 21.8
-     - 134.0 / 24.5
+     - 396.9 / 25.5
    * - model_settle_ns / model_overshoot_pct
      - 128.9 / 23.6
-     - 147.5 / 24.9
+     - 524.9 / 27.9
    * - settle_error_pct / overshoot_error_pct
      - 8.0 / 8.1
-     - 10.1 / 1.4
+     - 32.2 / 9.0
    * - check: CKV / CKV while CAL is high (MHz)
-     - 604.3 / 604.2
-     - 758.6 / 764.9
+     - 604.5 / 604.1
+     - 606.8 / 608.4
    * - check: COUNT, bin read / bin expected
      - 54, 22 / 22
-     - 54, 22 / 22
+     - 41, 20 / 20
    * - check: late step error / CKV period change
-     - −1,254 ps / +17.5 ps
-     - −3,277 ps / +25.7 ps
+     - −1,259 ps / +15.4 ps
+     - −1,302 ps / +14.7 ps
    * - check: early step error / CKV period change
-     - +2,435 ps / −32.9 ps
-     - +577 ps / +3.6 ps
+     - +2,434 ps / −34.1 ps
+     - +2,350 ps / −29.4 ps
    * - check_count_ok / check_correction_ok
      - 1 / 1
-     - 1 / 0
+     - 1 / 1
    * - power: analog / CKADC / logic / whole (mW)
      - 4.96 / 0.32 / 3.99 / 9.27
-     - 6.06 / 0.35 / 3.99 / 10.39
+     - 5.60 (analog)
    * - CPU: settling run / check
-     - 1,171 s / 1,113 s
-     - 1,472 s / 1,347 s
+     - 1,514 s / 1,499 s
+     - 1,592 s / 847 s
 
-No logic output change was lost in any run. At tt the loop rests within about 20 ps of zero before
-the step; before the T2D's edge selects held the arbiter it rested 100 ps early and never raised
-LOCK (``doc/failures/loop-tt-pfd-rearm.rst``). At ff the check now starts from a valid bias, but its
-DCO runs at 759 MHz at the settled code, 26% above the DCO bench's figure for that code: VPB falls
-45 mV within 20 ns of the start although it starts at the value of the DCO alone, and the cause is
-not traced. The count is right for the period the T2D saw, but FB runs away from REF, so the
-correction check fails there.
+No logic output change was lost in any run. At ss the loop locks and the check passes, but the
+settling is more than three times as slow as at tt, because the first threshold of 1.84 d0 widens
+the zero bin and lowers the detector's gain. The model, given the REF-first curve on both sides,
+makes it slower still (32% against the 20% of model_settling). The check at ss first counted one
+reference edge too many (``doc/failures/loop-check-ss-ref-edge.rst``). At ff the check's DCO now
+runs at the DCO bench's frequency, since every node of the DCO starts where the DCO alone puts it
+(``doc/failures/loop-check-ff-ring.rst``). In CI on 1a764af the ff check gave CKV at 603.9 MHz,
+COUNT 70 (bin 24, as the T2D transfer gives for the period), a late step of −1,248 ps with the
+period 16.8 ps longer, an early step of +2,455 ps with it 31.3 ps shorter, and 4.61 mW of analog
+power, in 2,149 s of CPU.
 
 CPU of each bench in CI
 -----------------------
 
-From the CI run on commit 206fc5b (clean clone, 8 cores, benches of the three corners run side by
-side, with ``make loop`` at tt on another clone beside it): 83.9 minutes of wall time and 221 CPU-minutes for the whole of ``.ci/run``. Where the loop bench runs to
-its end it needs about 45 CPU-minutes a corner against its budget of 24, and the whole run is over
-its budget of 145 CPU-minutes even with the loop bench stopping at ss after its T2D transfer.
+From the CI run on commit 1a764af (clean clone, 8 cores, benches of the three corners run side by
+side, with ``make loop`` at tt on another clone beside it): 99.0 minutes of wall time and 257
+CPU-minutes for the whole of ``.ci/run``. Where the loop bench runs to its end it needs about 65
+CPU-minutes a corner against its budget of 24, so the whole run is far over its budget of 145
+CPU-minutes even with the loop bench stopping at ss after its T2D transfer, and a machine of 2 cores
+would not finish it inside 120 minutes. Runs side by side on 8 cores take more CPU than alone: the
+development runs at tt gave 1,514 s for the settling run and 1,499 s for the check.
 
 .. list-table::
    :header-rows: 1
@@ -252,24 +260,24 @@ its budget of 145 CPU-minutes even with the loop bench stopping at ss after its 
      - ff
      - Budget a corner
    * - blocks: DCO tuning, pushing, power and start-up
-     - 436 s
-     - 414 s
-     - 480 s
+     - 475 s
+     - 439 s
+     - 536 s
      -
    * - blocks: T2D transfer
-     - 322 s
-     - 293 s
-     - 407 s
+     - 372 s
+     - 331 s
+     - 461 s
      -
    * - loop: settling run
-     - 1,746 s
+     - 1,845 s
      - not run
-     - 2,196 s
+     - 2,358 s
      -
    * - loop: ten-cycle check
-     - 1,226 s
+     - 1,774 s
      - not run
-     - 1,521 s
+     - 2,149 s
      -
    * - loop: whole bench, budget
      -
@@ -279,4 +287,7 @@ its budget of 145 CPU-minutes even with the loop bench stopping at ss after its 
 
 The loop bench is over its budget in its two long runs, the settling run and the ten-cycle check,
 each with the T2D and reference buffer on transistors at every time point and, in the check, the
-whole DCO with its ring at two cells a stage.
+whole DCO with its ring at two cells a stage. Looser solver settings were tried on 80 cycles of the
+settling run at tt: steps of up to 1 ns in place of 250 ps saved 7%, and ``reltol`` = 2e-3 saved 30%
+but moved the reference buffer's delay by 20 to 30 ps and its dither steps with it, so neither was
+kept. The check already takes the 33 ps steps that a 600 MHz ring needs.

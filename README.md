@@ -34,7 +34,7 @@ REF_IN -> refbuf -> CKREF -----------------------------------+------------------
 
 ## Results
 
-Figures from `signoff run signoff/rodac.toml` in CI on commit 206fc5b (2026-12-21, clean clone,
+Figures from `signoff run signoff/rodac.toml` in CI on commit 1a764af (2026-12-21, clean clone,
 empty HOME). Every analog figure comes from the schematic, because no block is drawn yet; "model"
 marks the phase-domain model fed with the same run's block figures. The closed loop runs in the
 two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which CI prints.
@@ -45,9 +45,9 @@ two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which
 | dco_fmax (MHz) | ≥ 800 | 1348.3 | 1041.3 | 1605.9 | blocks: DCO tuning, schematic |
 | band_overlap (%) | ≥ 10 | 23.1 | 24.3 | 23.3 | blocks: DCO tuning, schematic |
 | pushing (%/%) | ≤ 0.4 at ss | 0.159 | 0.313 | 0.187 | blocks: DCO pushing, schematic |
-| bandwidth_ratio (%) | ≤ 25 | 21.5 | not taken | not taken | blocks: model with this corner's blocks |
-| jitter (ps) | ≤ 15 (stretch 12) | 20.9 | not taken | not taken | blocks: model estimate from simulated sensitivities and device noise |
-| lock_time (µs) | ≤ 20 | 8.55 | not taken | not taken | blocks: RTL in Verilator around the model |
+| bandwidth_ratio (%) | ≤ 25 | 21.5 | not taken | 8.8 | blocks: model with this corner's blocks |
+| jitter (ps) | ≤ 15 (stretch 12) | 20.9 | not taken | 24.6 | blocks: model estimate from simulated sensitivities and device noise |
+| lock_time (µs) | ≤ 20 | 8.55 | not taken | 7.27 | blocks: RTL in Verilator around the model |
 | duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | div2 deck, mismatch, schematic |
 | lock_tt, lock_corners (ps) | ≤ 150 | 100.1 | not taken | 93.3 | loop: settling run |
 | lock_detect | 1 | 1 | not taken | 1 | loop: settling run |
@@ -55,32 +55,30 @@ two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which
 | lock_check_correction | 1 | 1 | not taken | 1 | loop: ten-cycle check, schematic |
 | model_settling (%) | ≤ 20 | 2.6 | not taken | 3.6 | loop: model against the settling run |
 | model_overshoot (%) | ≤ 20 | 7.8 | not taken | 0.1 | loop: model against the settling run |
-| power (mW) | ≤ 12 (stretch 8) | 9.26 | | | loop: ten-cycle check, CKADC deck, logic netlist |
+| power (mW) | ≤ 12 (stretch 8) | 9.28 | | | loop: ten-cycle check, CKADC deck, logic netlist |
 | logic_bench (failures) | 0 | 0 | | | logic: Verilator bench, 207 cases |
 | logic_reset (unknowns) | 0 | 0 | | | logic: Icarus reset test |
 | setup_slack, hold_slack, route_violations | | pending | | | the logic's flow is not built |
 
-At tt the loop now locks: the T2D's edge selects hold its arbiter until the chain reset, so its
-sign and chain are frozen before the PFD's reset lets the arbiter go; before that it read the
-wrong sign about half the time in lock and the loop rested 100 ps early
-(`doc/failures/loop-tt-pfd-rearm.rst`). At ss the T2D's FB-first fit is empty and its first
-threshold is 1.84·d0 REF first, so the model rows and the loop bench stop there; at ff its first
-threshold is 0.62·d0. At ff in this run the blocks bench stopped in its swing probe, whose window
-was too short there, so signoff took none of its ff figures and the run ended SIGNOFF FAIL on
-dco_fmin, dco_fmax and band_overlap, whose ff values the bench had printed as 175.2 MHz, 1605.9 MHz
-and 23.3% (mended in 6ce343b, `doc/failures/dco-swing-probe-window.rst`). The DCO's DAC now carries four times the current and each ring stage is
-two cells, for −88.3 dBc/Hz at 1 MHz from 600 MHz at tt against the −98 dBc/Hz of its budget line,
-so jitter still misses. The DCO's bias does not settle within the 1 µs that the sequencer waits
-after enable (`doc/failures/dco-bias-settling.rst`). The T2D alone is judged in
-`signoff/rodac_t2d.toml`, where its bench passes at tt and fails at ss and ff.
+At ss the T2D's FB-first fit is empty and its first threshold is 1.84·d0 REF first, so the model
+rows and the loop bench stop there; at ff its first threshold is 0.63·d0 REF first and 0.86·d0 FB
+first. In a development copy in which the REF-first fit stood in for the FB-first one, the loop at
+ss locked (139.5 ps, LOCK at 1,233 ns) and the ten-cycle check passed both its checks, but the
+settling was three times as slow as at tt and the model missed it by 32% (`doc/loop.rst`). The
+check's DCO at ff now runs at the DCO bench's frequency, since every node of the DCO starts where the
+DCO alone puts it (`doc/failures/loop-check-ff-ring.rst`). The DCO reaches −88.3 dBc/Hz at 1 MHz
+from 600 MHz at tt against the −98 dBc/Hz of its budget line, so jitter still misses. The DCO's
+bias does not settle within the 1 µs that the sequencer waits after enable
+(`doc/failures/dco-bias-settling.rst`). The T2D alone is judged in `signoff/rodac_t2d.toml`, where its
+bench passes at tt and fails at ss and ff.
 
 ## Use
 
 | Command | What it does | Time |
 |---|---|---|
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
-| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | 59 minutes and 58 CPU-minutes at tt on a clean clone of fc68ed8 with CI running beside it, every tt row of the bench met |
-| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | 83.9 minutes on 8 cores and 221 CPU-minutes in the CI run on 206fc5b, with `make loop` beside it; over the 145 CPU-minute budget (`doc/loop.rst`) |
+| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | 70 minutes and 69 CPU-minutes at tt on a clean clone of 1a764af with CI running beside it, every tt row of the bench met (power_stretch missed) |
+| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | 99 minutes on 8 cores and 257 CPU-minutes in the CI run on 1a764af, with `make loop` beside it; over the 145 CPU-minute budget, so a 2-core machine would not finish inside 120 minutes (`doc/loop.rst`) |
 
 `make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
 to `spec/loop/<corner>/command.log` below it, and the last line of the command is signoff's
