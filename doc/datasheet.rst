@@ -213,7 +213,7 @@ Performance
 -----------
 
 The table of results, with the run behind each row, is in the README and in ``doc/loop.rst``.
-Figures of the blocks from the blocks bench of the CI run on commit 206fc5b (schematic):
+Figures of the blocks from the blocks bench of the CI run on commit 1a764af (schematic), whose circuits are those of 206fc5b:
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +245,7 @@ Figures of the blocks from the blocks bench of the CI run on commit 206fc5b (sch
    * - free-running phase noise at 1 MHz, 600 MHz (dBc/Hz, estimate)
      - −88.3
      - not taken
-     - −85.7 (development run after 6ce343b)
+     - −85.9
    * - T2D d0, REF first / FB first (ps)
      - 31.13 / 31.11
      - 40.10 / 40.09
@@ -295,15 +295,18 @@ Known weaknesses
 - The free-running DCO reaches −88.3 dBc/Hz at 1 MHz from 600 MHz at tt and −90.8 at ss
   (``benches/ring_noise.py`` at the lock point, development runs on commit 82af328, schematic,
   with the swing reference counted as a source) against the −98 and −95 dBc/Hz of its budget line,
-  so the model's jitter at tt is 21.0 ps against the 15 ps row. The ring's own devices (13.9 ps)
-  and the swing reference and load amplifier (12.0 ps) now dominate; the attempts are in
+  so the model's jitter is 20.9 ps at tt and 24.6 ps at ff (CI on 1a764af) against the 15 ps row. The
+  ring's own devices (13.8 ps at tt) and the swing reference and load amplifier (11.9 ps) now dominate; the attempts are in
   ``doc/failures/dco-phase-noise.rst``. The DAC at four times the current doubled the DCO core's
   power, to 2.78 mW at tt.
 - The T2D's first threshold is 1.84·d0 REF first at ss, where the FB-first fit is empty because the
-  bins alternate in width, and 0.62·d0 at ff; the measurement after a saturated one is lost at ss.
-  One trimmed start path cannot track both corners, and a start path that copies the stop path
-  leaves the snapshot's own offset of 2.5 to 3 d0 (``doc/failures/t2d-zero-bin.rst``). The model
-  rows and the loop bench are therefore not taken at ss.
+  bins alternate in width, and 0.63·d0 REF first and 0.86·d0 FB first at ff; the measurement after a
+  saturated one is lost at ss. One trimmed start path cannot track both corners, a start path that
+  copies the stop path leaves the snapshot's own aperture of 2 to 3 d0, a transmission-gate snapshot
+  has an aperture at ss twice its tt value, and a replica capture in the stop path is about 50 ps
+  longer than the aperture it copies (``doc/failures/t2d-zero-bin.rst``). The model rows and the loop
+  bench are therefore not taken at ss. In a development copy given the REF-first curve both ways the
+  loop locks at ss and the check passes, but settling takes three times as long as at tt.
 - The dithered detector gain follows the FB-first first threshold
   (``doc/failures/model-dither-first-threshold.rst``).
 - The α_b table holds the gain within ±3.9% at every lock point from 400 to 800 MHz at tt, ss and
@@ -317,6 +320,6 @@ Known weaknesses
 - A first timing estimate of the logic gives −1.48 ns of setup slack at ss_100C_1v60 in the PI
   filter's accumulator (the sample-to-DAC path has +1.70 ns), and the logic is about 7,600 cells
   against the 2,500 of the budget.
-- The loop bench takes about 45 CPU-minutes a corner where it runs to its end, against its
-  24-minute budget, in its settling run (about 20 minutes) and ten-cycle check (about 18); see
-  ``doc/loop.rst``.
+- The loop bench takes about 65 CPU-minutes a corner in CI where it runs to its end, against its
+  24-minute budget, in its settling run (31 to 39 minutes) and ten-cycle check (30 to 36); the whole
+  CI takes 257 CPU-minutes against 145 (``doc/loop.rst``).
