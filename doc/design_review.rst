@@ -159,12 +159,14 @@ The first closed loop as built
    * - D5
      - The ten-cycle transistor check cannot fail and does not start in lock.
      - critical
-     - Every analog block on transistors with the logic acting, reference stepped each way; the
-       DCO's bias starts at the DCO's own operating point, checked within 20 mV.
+     - Every analog block on transistors with the logic acting, reference stepped each way; every
+       DCO node starts at the DCO's own operating point, and the bias is checked within 20 mV at the
+       start and before the first step.
      - lock_check_count and lock_check_correction; ``tests/test_closedloop.py`` (count and
-       correction verdicts, the bias start each way). Met at tt in a development run; open at ss.
-       A false operating point of the whole top stopped the check at ff
-       (``doc/failures/loop-check-ff-ring.rst``).
+       correction verdicts, the bias each way) and ``tests/test_dco.py`` (the DCO's node list).
+       Met at tt and ff in CI on 1a764af; not taken at ss, where a development check with the
+       REF-first curve both ways passed. The DAC cells' false state at the top's operating point had
+       made the ff check's DCO run 27% fast (``doc/failures/loop-check-ff-ring.rst``).
    * - D6
      - The settling run is only partly fitted to its corner.
      - major
@@ -180,7 +182,8 @@ The first closed loop as built
        hold the arbiter until the chain reset, so sign and chain are frozen first.
      - T2D bench (``benches/t2d.py``), ``tests/test_t2d.py``; row t2d_d0 in
        ``signoff/rodac_t2d.toml``. Met at tt (1.08·d0 each way); open at ss (1.84·d0, FB-first fit
-       empty) and ff (0.62·d0), ``doc/failures/t2d-zero-bin.rst``.
+       empty) and ff (0.63 and 0.86·d0); the snapshot, copied-path and replica-capture attempts
+       are in ``doc/failures/t2d-zero-bin.rst``.
    * - D8
      - At the slow corner the PFD and T2D cannot measure every cycle.
      - major
