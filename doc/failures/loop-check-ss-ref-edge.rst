@@ -29,5 +29,5 @@ and VREF again at the reference edge before the first step, and VNB at the start
 
 Run
 ---
-Development runs of the loop bench and of the check alone at ss (schematic), run folders below
-``build/dev/lead``.
+Development runs of the loop bench and of the check alone at ss (schematic), run folders
+``build/dev/loop/ss`` and ``build/dev/check_only/ss`` of their source copies.
