@@ -12,24 +12,23 @@ The design ports the loop of "A PVT Tolerant 0.18MHz to 600MHz Self-Calibrated D
 CMOS Process" (ISSCC 2004, paper 26.10).
 
 ```
-REF_IN -> refbuf -> CKREF -----------------------------------+----------------------+
-                      |                                       | logic clock          |
-                      v                                       v                      |
-                  +-------+  UP, DN  +-------+  therm, sign  +---------------------+ |
-            +---->|  PFD  |--------->|  T2D  |-------------->| rodac_ctrl          | |
-            |     +-------+          +-------+               | encoder, LUT, PI,   | |
-            |                            ^ CAL               | normalization,      | |
-            | FB                         |                   | sequencer, lock,    | |
-            |     +------------+         +-------------------| registers           | |
-            +-----| divide by M|<------- RESTART, m_sel -----+---------------------+ |
-                  +------------+                                 | band, fine         |
-                        ^                                        v                    |
-                        |          +--------------------------------------+           |
-                        +--- CKV --| DCO: bias, DAC (bands + 10-bit fine),|           |
-                        |          | three-stage differential ring        |           |
-                        |          +--------------------------------------+           |
-                        v
-                  divide by 2 (TSPC) -> CKOUT -> divide by L, clock gate -> CKADC
+REF_IN -> refbuf (Schmitt, buffer) -> CKREF -------------------------------+ logic clock
+               |                                                          |
+               | dither line, tap DIT[2:0] * 5 d0/8  <-------- DIT[2:0] --+
+               v CKREF_D                                                  |
+          +-------+  UP, DN  +-------+  therm, sign  +------------------------------+
+    +---->|  PFD  |--------->|  T2D  |-------------->| rodac_ctrl                   |
+    |     +-------+          +-------+               | encoder, LUT, dither         |
+    |                            ^ CAL               | subtraction, PI filter, gain,|
+    | FB                         +-------------------| sequencer, lock, registers   |
+    |     +-------------+                            +------------------------------+
+    +-----| divide by M |<-------- RESTART, m_sel ----------|          | band, fine
+          +-------------+                                              v
+                ^          +----------------------------------------------+
+                +--- CKV --| DCO: bias, DAC (bands + 10-bit fine), ring   |
+                |          +----------------------------------------------+
+                v
+          divide by 2 (TSPC) -> CKOUT -> divide by L, clock gate -> CKADC
 ```
 
 ## Results
