@@ -19,7 +19,7 @@ LOGIC_IN = (["ckref", "rst_n"] + [f"a{i}" for i in range(4)] + [f"wd{i}" for i i
             + ["we", "sign"] + [f"t{i}" for i in range(31)])
 DCO_LINES = [f"b{i}" for i in range(15)] + [f"f{i}" for i in range(31)] + [f"fbin{i}" for i in range(5)]
 CONTROL_LINES = [f"ms{i}" for i in range(3)] + ["restart", "cal", "ls0", "ls1", "adc_en", "lock"]
-DITHER_LINES = ["dit0", "dit1"]
+DITHER_LINES = ["dit0", "dit1", "dit2"]
 READ_LINES = [f"rd{i}" for i in range(8)]
 
 
@@ -33,9 +33,9 @@ def cosim_width(path=None):
 
 
 def logic_out(width=None):
-    """The logic's output lines, least significant first; the dither lines come with a 70-bit vector."""
+    """The logic's output lines, least significant first; the dither lines come with a 71-bit vector."""
     width = width or cosim_width()
-    lines = DCO_LINES + CONTROL_LINES + (DITHER_LINES if width == 70 else []) + READ_LINES
+    lines = DCO_LINES + CONTROL_LINES + (DITHER_LINES if width == 71 else []) + READ_LINES
     if len(lines) != width:
         raise spice.SimError(f"the logic's output vector has {width} bits, which fits no known layout")
     return lines
@@ -48,7 +48,7 @@ BEHAV_T2D_IN = ["ckref", "fb", "ckv", "cal", "restart"]
 BEHAV_T2D_OUT = [f"t{i}" for i in range(31)] + ["sign"]
 
 # logic outputs traced in every closed-loop run
-TRACED = DCO_LINES + ["ms0", "ms1", "ms2", "restart", "cal", "lock", "dit0", "dit1"]
+TRACED = DCO_LINES + ["ms0", "ms1", "ms2", "restart", "cal", "lock"] + DITHER_LINES
 
 ALL_BLOCKS = frozenset({"refbuf", "dco", "pfd", "t2d", "divm", "div2", "divl"})
 
@@ -164,8 +164,8 @@ def core_lines(transistor, refbuf_ports=4, t2d_reset=False):
         lines.append(buf(f"in_{name}", name, f"n_{name}"))
 
     # the dithered reference (CKREF_D) goes to the PFD and the plain one to the logic
-    if "refbuf" in transistor and refbuf_ports == 7:
-        dither = "dit0 dit1" if "dit0" in BUS_TO_BLOCKS else "VSS VSS"
+    if "refbuf" in transistor and refbuf_ports == 8:
+        dither = " ".join(DITHER_LINES) if "dit0" in BUS_TO_BLOCKS else "VSS VSS VSS"
         lines.append(f"xrefbuf REF_IN {dither} ckref ckref_d VDD VSS rodac_refbuf")
         pfd_reference = "ckref_d"
     elif "refbuf" in transistor:
@@ -210,7 +210,7 @@ def core_lines(transistor, refbuf_ports=4, t2d_reset=False):
 
 def driven_lines(transistor):
     """Logic outputs that reach a block on transistors through a kit buffer."""
-    lines = {"restart", "cal", "dit0", "dit1"}
+    lines = {"restart", "cal"} | set(DITHER_LINES)
     if "dco" in transistor:
         lines |= set(DCO_LINES)
     if "divm" in transistor:
@@ -329,7 +329,7 @@ def loop_deck(ctx, m, band, fine, cycles, step_cycle, step, transistor, cosim_vv
     refbuf_ports = len(subckt_ports(ctx.netlist, "rodac_refbuf"))
     lines += core_lines(transistor, refbuf_ports, t2d_ports[5].upper() == "RST_N")
     # the reference edge that the PFD sees, after the dither delay
-    reference = "ckref_d" if "refbuf" in transistor and refbuf_ports == 7 else "ckref"
+    reference = "ckref_d" if "refbuf" in transistor and refbuf_ports == 8 else "ckref"
     if "div2" in transistor:
         lines.append("cload_ckout ckout 0 200f")
         lines.append("cload_ckadc ckadc 0 200f")

@@ -49,8 +49,8 @@ def corner_text(corner):
     steps = getattr(corner, "dither_steps", None)
     if steps is None:
         d0 = getattr(corner, "stage_delay", corner.d0)
-        steps = [k * d0 / 4 for k in range(4)]
-    steps = _values(steps, 4, "the dither")
+        steps = [k * 5 * d0 / 8 for k in range(8)]
+    steps = _values(steps, 8, "the dither")
     pfd_reset = float(getattr(corner, "pfd_reset", DEFAULT_PFD_RESET))
 
     lines = [f"name {corner.name or 'corner'}"]

@@ -3,7 +3,7 @@
 // ngspice d_cosim wrapper (Icarus, simulation="ivlng"), one vector each way
 module rodac_ctrl_cosim (
   input  [46:0] din,
-  output [69:0] dout
+  output [70:0] dout
 );
 
   rodac_ctrl ctrl (
@@ -23,8 +23,8 @@ module rodac_ctrl_cosim (
     .l_sel     (dout[57:56]),
     .adc_en    (dout[58]),
     .lock      (dout[59]),
-    .dit       (dout[61:60]),
-    .reg_rdata (dout[69:62])
+    .dit       (dout[62:60]),
+    .reg_rdata (dout[70:63])
   );
 
 endmodule

@@ -17,9 +17,9 @@ INTEG_MAX = FINE_MAX * 2**16 + 2**16 - 1
 # samples from a reference edge to the first FB edge that carries its correction
 LATENCY = 4
 
-# dither, in LUT units (q.3 of d0)
-DITHER_SEQUENCE = (0, 2, 1, 3)
-DITHER_STEP_Q = 2
+# dither, in LUT units (q.3 of d0): positions of DIT times 5 d0/8
+DITHER_SEQUENCE = (0, 4, 2, 6, 1, 5, 3, 7)
+DITHER_STEP_Q = 5
 
 # lock and loss of lock
 LOCK_CODE = 2
@@ -66,8 +66,9 @@ def bin_centre(n):
 
 LUT = [math.floor(8 * bin_centre(n) + 0.5) for n in range(STAGES + 1)]
 
-# acquisition window: codes up to LOCK_CODE with any dither step
-ACQUIRE_LIMIT = LUT[LOCK_CODE] + DITHER_STEP_Q * max(DITHER_SEQUENCE)
+# acquisition window on the corrected sample: an error within LOCK_CODE bins, with a bin of
+# quantization, since the dither moves the measured interval across the linear stages
+ACQUIRE_LIMIT = LUT[LOCK_CODE + 1]
 
 
 def stages_passed(interval, ratio=RATIO):
@@ -102,11 +103,22 @@ def dither(k):
     return DITHER_SEQUENCE[k % len(DITHER_SEQUENCE)]
 
 
+def dither_digits(dit):
+    """Radix-8 digits (low, high) of DITHER_STEP_Q * dit, low from -4 to 3 and high from 0 to 4,
+    as the filter adds the dither in two Booth rows."""
+    value = DITHER_STEP_Q * dit
+    low = (value + 4) % 8 - 4
+    high = (value - low) // 8
+    if not 0 <= high <= 4:
+        raise ValueError(f"dither value {value} needs more than two radix-8 digits")
+    return low, high
+
+
 def error_q(n, sign, dit=0):
     """Signed error of a sample, in LUT units.
 
     sign set means REF first (FB late, DCO slow), and the error is FB minus REF. The dither
-    delays the PFD's reference input by dit * d0/4, which lowers the measured error by
+    delays the PFD's reference input by dit * 5 d0/8, which lowers the measured error by
     DITHER_STEP_Q * dit, so that much is added back.
     """
     return (LUT[n] if sign else -LUT[n]) + DITHER_STEP_Q * dit

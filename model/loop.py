@@ -38,8 +38,8 @@ class Corner:
     pole_hz: DCO current-node pole.
     restart_error: first FB edge after RESTART minus the REF edge it is due at, in seconds,
     either one value or a dict from M to value.
-    dither_steps: delay of the PFD's reference edge for DIT = 0, 1, 2, 3, in seconds; k/4 of the
-    stage delay when not given, as the dither's replica of the linear stage gives.
+    dither_steps: delay of the PFD's reference edge for DIT = 0 to 7, in seconds; 5k/8 of the
+    stage delay when not given, as the dither's taps on a line that replicates the linear stage give.
     pfd_reset: PFD reset time; a REF edge that falls inside it is lost.
     """
 
@@ -96,11 +96,11 @@ class Corner:
             raise ValueError("DCO pole must be a positive frequency")
 
         if self.dither_steps is None:
-            self.dither_steps = [k * self.stage_delay / 4 for k in range(4)]
+            self.dither_steps = [k * 5 * self.stage_delay / 8 for k in range(8)]
         steps = np.asarray(self.dither_steps, dtype=float)
-        if steps.shape != (4,) or not np.all(np.isfinite(steps)) or steps[0] < 0 \
+        if steps.shape != (8,) or not np.all(np.isfinite(steps)) or steps[0] < 0 \
                 or np.any(np.diff(steps) <= 0):
-            raise ValueError("dither needs four delays, not negative and rising with DIT")
+            raise ValueError("dither needs eight delays, not negative and rising with DIT")
         self.dither_steps = steps
 
         if not 0 < self.pfd_reset < T_REF / 2:

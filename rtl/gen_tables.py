@@ -24,11 +24,15 @@ ALPHA_M_WIDTH = ALPHA_WIDTH + 4
 PHASE_CYCLES = fixed.PHASE_CYCLES
 
 
+def booth_select(digit):
+    """One-hot select {-4, -3, -2, -1, 4, 3, 2, 1} of one radix-8 digit, 0 for a zero digit."""
+    return 1 << (abs(digit) - 1 + (4 if digit < 0 else 0)) if digit else 0
+
+
 def booth_word(value):
     word = 0
     for index, digit in enumerate(fixed.booth_digits(value)):
-        field = 1 << (abs(digit) - 1 + (4 if digit < 0 else 0)) if digit else 0
-        word |= field << (8 * index)
+        word |= booth_select(digit) << (8 * index)
     return word
 
 
@@ -61,11 +65,11 @@ def render():
     largest_error = max(fixed.LUT) + fixed.DITHER_STEP_Q * max(fixed.DITHER_SEQUENCE)
     check_width("error", [largest_error], ERROR_WIDTH - 1)
     check_width("ACQUIRE_LIMIT", [fixed.ACQUIRE_LIMIT], LUT_WIDTH)
-    check_width("scaled table", [80 * max(fixed.LUT) + 160 * max(fixed.DITHER_SEQUENCE)], SCALED_WIDTH)
+    check_width("scaled table", [80 * largest_error], SCALED_WIDTH)
     if tuple(fixed.FINE_TRIALS) != (512, 256, 768):
         raise ValueError("the fine trials must split the code range in quarters")
-    if sorted(fixed.DITHER_SEQUENCE) != [0, 1, 2, 3]:
-        raise ValueError("the dither sequence must visit each of the four steps once")
+    if sorted(fixed.DITHER_SEQUENCE) != list(range(8)):
+        raise ValueError("the dither sequence must visit each of the eight positions once")
     if len(fixed.LUT) != 32 or len(fixed.XB) != 16 or len(fixed.ALPHA_Q) != 16:
         raise ValueError("table lengths do not match the RTL ports")
 
@@ -116,7 +120,15 @@ def render():
     lines += case_function("booth", 5, 32, [booth_word(value) for value in fixed.LUT],
                            "radix-8 booth digits of the table, one-hot {-4, -3, -2, -1, 4, 3, 2, 1} each")
     lines.append("")
-    lines += case_function("dither", 2, 2, list(fixed.DITHER_SEQUENCE), "dither step by sequence position")
+    lines += case_function("dither", 3, 3, list(fixed.DITHER_SEQUENCE), "dither position by sequence position")
+    lines.append("")
+    digits = [fixed.dither_digits(dit) for dit in range(8)]
+    lines += case_function("dither_low", 3, 8, [booth_select(low) for low, _ in digits],
+                           "booth select of the low radix-8 digit of DITHER_STEP_Q dit")
+    lines.append("")
+    lines += case_function("dither_high", 3, 8, [booth_select(high) for _, high in digits],
+                           "booth select of the high radix-8 digit of DITHER_STEP_Q dit")
+
     lines.append("")
     lines += case_function("xb", 4, XB_WIDTH, fixed.XB, "band current in fine lsb")
     lines.append("")

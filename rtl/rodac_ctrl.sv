@@ -17,24 +17,24 @@ module rodac_ctrl
   output logic [1:0]  l_sel,
   output logic        adc_en,
   output logic        lock,
-  output logic [1:0]  dit,
+  output logic [2:0]  dit,
   output logic [7:0]  reg_rdata
 );
 
   logic                  rst_sync_n;
 
   logic [31:0]                   sample_booth;
-  logic [1:0]                    sample_dit;
+  logic [2:0]                    sample_dit;
   logic                          sample_sign;
   logic                          sample_live;
   logic [LUT_WIDTH-1:0]          sample_magnitude;
   logic [LUT_WIDTH-1:0]          error_magnitude;
   logic [SCALED_WIDTH-1:0]       error_scaled;
   logic                          error_sign;
-  logic [1:0]                    error_dit;
+  logic [2:0]                    error_dit;
   logic                          error_live;
   logic                          error_tag;
-  logic [1:0]                    dit_used;
+  logic [2:0]                    dit_used;
   logic                          dither_active;
 
   logic                  enable;

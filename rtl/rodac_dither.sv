@@ -4,12 +4,12 @@ module rodac_dither
   input  logic       clk,
   input  logic       rst_n,
   input  logic       active,
-  output logic [1:0] dit,
-  output logic [1:0] dit_used
+  output logic [2:0] dit,
+  output logic [2:0] dit_used
 );
 
-  logic [1:0] position;
-  logic [1:0] planned;
+  logic [2:0] position;
+  logic [2:0] planned;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -17,18 +17,14 @@ module rodac_dither
       planned <= '0;
       dit_used <= '0;
     end else begin
-      position <= active ? position + 2'd1 : 2'd0;
-      planned <= active ? dither(position) : 2'd0;
+      position <= active ? position + 3'd1 : 3'd0;
+      planned <= active ? dither(position) : 3'd0;
       dit_used <= planned;
     end
 
-  // dit moves on the falling edge, so it has settled in the reference buffer
-  // half a cycle before the edge it delays; that edge is the next rising one,
-  // whose sample sees planned one edge later as dit_used
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n)
-      dit <= '0;
-    else
-      dit <= planned;
+  // the reference buffer takes dit once the falling reference edge has left
+  // its line, so planned delays the next rising edge, whose sample sees it one
+  // edge later as dit_used
+  assign dit = planned;
 
 endmodule

@@ -7,12 +7,12 @@ module rodac_error
   input  logic                          sign,
   input  logic                          restart,
   input  logic                          cal,
-  input  logic [1:0]                    dit_used,
+  input  logic [2:0]                    dit_used,
 
   // sample k after edge k+1
   output logic [31:0]                   sample_booth,
   output logic                          sample_sign,
-  output logic [1:0]                    sample_dit,
+  output logic [2:0]                    sample_dit,
   output logic                          sample_live,
   output logic [LUT_WIDTH-1:0]          sample_magnitude,
 
@@ -20,7 +20,7 @@ module rodac_error
   output logic [LUT_WIDTH-1:0]          error_magnitude,
   output logic [SCALED_WIDTH-1:0]       error_scaled,
   output logic                          error_sign,
-  output logic [1:0]                    error_dit,
+  output logic [2:0]                    error_dit,
   output logic                          error_live,
   output logic                          error_tag
 );
@@ -62,7 +62,7 @@ module rodac_error
   );
 
   // sign set is REF first and the error is FB minus REF; the dither delays
-  // the reference edge by dit d0/4, which lowers the measured error, so the
+  // the reference edge by dit 5 d0/8, which lowers the measured error, so the
   // filter and the lock window add DITHER_STEP_Q dit back to the table value
 
   // booth digits of the signed table value straight from the one-hot stage,

@@ -6,7 +6,7 @@ module rodac_filter
 
   // sample in the first stage
   input  logic [31:0]           sample_booth,
-  input  logic [1:0]            sample_dit,
+  input  logic [2:0]            sample_dit,
   input  logic                  sample_frozen,
   input  logic [GAIN_WIDTH-1:0] kp,
   input  logic [GAIN_WIDTH-1:0] ki,
@@ -72,27 +72,34 @@ module rodac_filter
     booth_row = chosen << shift;
   endfunction
 
-  function automatic word_t corrections(input logic [31:0] word);
+  // the low digits of the table and of the dither share bit 0, so their two
+  // corrections are summed into bits 0 and 1
+  function automatic word_t corrections(input logic [31:0] word, input logic dither_negative);
     corrections = '0;
-    for (int j = 0; j < 4; j++)
+    for (int j = 1; j < 4; j++)
       corrections[3 * j] = |word[8 * j + 4 +: 4];
+    corrections[0] = |word[7:4] ^ dither_negative;
+    corrections[1] = |word[7:4] & dither_negative;
   endfunction
 
-  // rows of the signed table value times m, plus 2 dit m, reduced to two in
-  // the first stage
-  function automatic pair_t first_stage(input logic [31:0] word, input logic [1:0] dither_step,
+  // rows of the signed table value times m, plus DITHER_STEP_Q dit m as two
+  // radix-8 digits, reduced to two in the first stage
+  function automatic pair_t first_stage(input logic [31:0] word, input logic [2:0] position,
                                         input word_t m, input word_t m3, input word_t constant);
-    word_t dither_row;
+    logic [7:0] dither_low_select;
     pair_t low;
     pair_t high;
     pair_t merged;
-    dither_row = dither_step == 2'd1 ? m << 1 : dither_step == 2'd2 ? m << 2
-               : dither_step == 2'd3 ? m3 << 1 : '0;
+    pair_t joined;
+    dither_low_select = dither_low(position);
     low = compress(booth_row(word[7:0], m, m3, 0), booth_row(word[15:8], m, m3, 3),
                    booth_row(word[23:16], m, m3, 6));
-    high = compress(booth_row(word[31:24], m, m3, 9), dither_row, corrections(word) | constant);
+    high = compress(booth_row(word[31:24], m, m3, 9), booth_row(dither_low_select, m, m3, 0),
+                    booth_row(dither_high(position), m, m3, 3));
     merged = compress(low.sum, low.carry, high.sum);
-    first_stage = compress(merged.sum, merged.carry, high.carry);
+    joined = compress(merged.sum, merged.carry, high.carry);
+    first_stage = compress(joined.sum, joined.carry,
+                           corrections(word, |dither_low_select[7:4]) | constant);
   endfunction
 
   // static multiples of the gains

@@ -10,7 +10,7 @@ module rodac_lock
   input  logic [LUT_WIDTH-1:0]          magnitude,
   input  logic [SCALED_WIDTH-1:0]       scaled,
   input  logic                          sign,
-  input  logic [1:0]                    dit,
+  input  logic [2:0]                    dit,
   input  logic [9:0]                    fine,
   input  logic [2:0]                    m_sel,
   input  logic [LUT_WIDTH-1:0]          count,

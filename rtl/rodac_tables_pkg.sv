@@ -14,8 +14,8 @@ package rodac_tables_pkg;
   localparam logic [9:0] KI_RATIO_Q10 = 10'd983;
   localparam logic [9:0] FINE_MAX = 10'd1023;
   localparam logic [25:0] INTEG_MAX = 26'd67108863;
-  localparam logic [LUT_WIDTH-1:0] ACQUIRE_LIMIT = 11'd26;
-  localparam int DITHER_STEP_Q = 2;
+  localparam logic [LUT_WIDTH-1:0] ACQUIRE_LIMIT = 11'd28;
+  localparam int DITHER_STEP_Q = 5;
   localparam int LOCK_CYCLES = 64;
   localparam int LOL_CYCLES = 8;
   localparam int RAIL_CYCLES = 16;
@@ -148,13 +148,45 @@ package rodac_tables_pkg;
     endcase
   endfunction
 
-  // dither step by sequence position
-  function automatic logic [1:0] dither(input logic [1:0] index);
+  // dither position by sequence position
+  function automatic logic [2:0] dither(input logic [2:0] index);
     case (index)
-      2'd0: dither = 2'd0;
-      2'd1: dither = 2'd2;
-      2'd2: dither = 2'd1;
-      2'd3: dither = 2'd3;
+      3'd0: dither = 3'd0;
+      3'd1: dither = 3'd4;
+      3'd2: dither = 3'd2;
+      3'd3: dither = 3'd6;
+      3'd4: dither = 3'd1;
+      3'd5: dither = 3'd5;
+      3'd6: dither = 3'd3;
+      3'd7: dither = 3'd7;
+    endcase
+  endfunction
+
+  // booth select of the low radix-8 digit of DITHER_STEP_Q dit
+  function automatic logic [7:0] dither_low(input logic [2:0] index);
+    case (index)
+      3'd0: dither_low = 8'd0;
+      3'd1: dither_low = 8'd64;
+      3'd2: dither_low = 8'd2;
+      3'd3: dither_low = 8'd16;
+      3'd4: dither_low = 8'd128;
+      3'd5: dither_low = 8'd1;
+      3'd6: dither_low = 8'd32;
+      3'd7: dither_low = 8'd4;
+    endcase
+  endfunction
+
+  // booth select of the high radix-8 digit of DITHER_STEP_Q dit
+  function automatic logic [7:0] dither_high(input logic [2:0] index);
+    case (index)
+      3'd0: dither_high = 8'd0;
+      3'd1: dither_high = 8'd1;
+      3'd2: dither_high = 8'd1;
+      3'd3: dither_high = 8'd2;
+      3'd4: dither_high = 8'd4;
+      3'd5: dither_high = 8'd4;
+      3'd6: dither_high = 8'd8;
+      3'd7: dither_high = 8'd8;
     endcase
   endfunction
 

@@ -29,7 +29,7 @@ module rodac_reset_tb;
   logic [2:0] m_sel;
   logic restart, cal, adc_en, lock;
   logic [1:0] l_sel;
-  logic [1:0] dit;
+  logic [2:0] dit;
   logic [7:0] reg_rdata;
 
   rodac_ctrl dut (.*);
@@ -40,6 +40,7 @@ module rodac_reset_tb;
   integer cycle = 0;
   integer target = 9 * BAND_STEP + 600;
   integer position;
+  integer interval;
   logic checking = 1'b0;
   logic toggle = 1'b0;
 
@@ -62,13 +63,15 @@ module rodac_reset_tb;
   endfunction
 
   // dco and t2d stand-in: slow below the target code in search, a small
-  // error of either sign otherwise, one dco period under cal
+  // error of either sign otherwise, one dco period under cal. the reference
+  // edge carries dit 5 d0/8 of delay, taken in eighths of d0
   always @(posedge clk) begin
     cycle = cycle + 1;
     if (cycle > CYCLE_LIMIT)
       $fatal(1, "cycle limit");
     position = ones({16'd0, band_th}) * BAND_STEP + ones(fine_th) * 32 + fine_bin;
     toggle = !toggle;
+    interval = (toggle ? 4 : -4) - 5 * integer'(dit);
     #1;
     if (cal) begin
       therm <= thermometer(CAL_CODE);
@@ -77,8 +80,8 @@ module rodac_reset_tb;
       therm <= thermometer(31);
       sign <= position < target;
     end else begin
-      therm <= thermometer(1);
-      sign <= toggle;
+      therm <= thermometer((interval < 0 ? -interval : interval) / 8);
+      sign <= interval >= 0;
     end
   end
 

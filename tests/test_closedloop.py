@@ -64,10 +64,12 @@ def test_top_fits_ngspice_port_limit():
 
 
 def test_logic_out_layouts():
-    assert closedloop.logic_out(70)[54:62] == ["restart", "cal", "ls0", "ls1", "adc_en", "lock", "dit0", "dit1"]
+    assert closedloop.logic_out(71)[54:63] == ["restart", "cal", "ls0", "ls1", "adc_en", "lock",
+                                                "dit0", "dit1", "dit2"]
     assert closedloop.logic_out(68)[60:] == [f"rd{i}" for i in range(8)]
-    with pytest.raises(spice.SimError):
-        closedloop.logic_out(69)
+    for width in (69, 70):
+        with pytest.raises(spice.SimError):
+            closedloop.logic_out(width)
 
 
 CASES = pathlib.Path(__file__).parent / "cases"

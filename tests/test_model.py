@@ -131,16 +131,18 @@ def test_four_samples_of_latency():
 def test_dither_sequence_and_compensation():
     corner = ideal_corner()
     trace = loop.simulate(corner, 6, 5, 512, 40)
-    assert list(trace.dither[:8]) == [0, 2, 1, 3, 0, 2, 1, 3]
+    assert list(trace.dither[:10]) == [0, 4, 2, 6, 1, 5, 3, 7, 0, 4]
 
     # without the dither the same loop reads only the LUT values
     plain = loop.simulate(corner, 6, 5, 512, 40, dither=False)
     assert not plain.dither.any()
     assert set(np.abs(plain.code[10:])) <= set(fixed.LUT)
 
-    # a run that holds FB exactly on REF reads -d0/2 plus the step it added back on every edge
+    # a run that holds FB exactly on REF reads FB first by the dither delay, then adds that step back
     held = loop.simulate(corner, 6, 5, 512, 12, gains=(0, 0))
-    expected = [-fixed.LUT[0] + fixed.DITHER_STEP_Q * dit for dit in held.dither]
+    expected = [fixed.error_q(fixed.stages_passed(5 * dit / 8), 0, dit) for dit in held.dither]
+    assert list(held.dither[4:10]) == [1, 5, 3, 7, 0, 4]
+    assert expected[4:10] == [1, -3, 4, -1, -4, 0]
     assert list(held.code[4:10]) == expected[4:10]
 
 
@@ -254,12 +256,12 @@ def test_corner_needs_rising_dither_and_a_pfd_reset():
     data = load_case("ideal_corner.json")
     table = data["table"]
     corner = loop.Corner(table=table, d0=40e-12)
-    assert list(corner.dither_steps) == pytest.approx([0, 10e-12, 20e-12, 30e-12], abs=1e-18)
+    assert list(corner.dither_steps) == pytest.approx([25e-12 * k for k in range(8)], abs=1e-18)
     assert corner.stage_delay == pytest.approx(40e-12)
     with pytest.raises(ValueError):
-        loop.Corner(table=table, d0=40e-12, dither_steps=[0, 20e-12, 10e-12, 30e-12])
+        loop.Corner(table=table, d0=40e-12, dither_steps=[0, 50e-12, 25e-12] + [25e-12 * k for k in range(3, 8)])
     with pytest.raises(ValueError):
-        loop.Corner(table=table, d0=40e-12, dither_steps=[0, 10e-12, 20e-12])
+        loop.Corner(table=table, d0=40e-12, dither_steps=[25e-12 * k for k in range(4)])
     with pytest.raises(ValueError):
         loop.Corner(table=table, d0=40e-12, pfd_reset=0.0)
     with pytest.raises(ValueError):

@@ -65,7 +65,7 @@ def filter_vectors():
         for _ in range(count):
             update = 0 if rng.random() < hold_share else 1
             sign = 1 if rng.random() < positive else 0
-            lines.append(f"{update} {freeze} 0 0 {kp} {ki} {rng.randint(0, largest)} {sign} {rng.randint(0, 3)}")
+            lines.append(f"{update} {freeze} 0 0 {kp} {ki} {rng.randint(0, largest)} {sign} {rng.randint(0, 7)}")
 
     default_kp, default_ki = fixed.default_gains()
     load(512, default_kp, default_ki)
@@ -75,7 +75,7 @@ def filter_vectors():
     load(1000, 65535, 62911)
     updates(30, 65535, 62911, 31, 0.9, 0.0)
     updates(30, 65535, 62911, 31, 0.1, 0.0)
-    lines.append(f"1 0 1 700 {default_kp} {default_ki} 31 1 3")
+    lines.append(f"1 0 1 700 {default_kp} {default_ki} 31 1 7")
     updates(20, default_kp, default_ki, 2, 0.5, 0.0)
 
     # integral path frozen, proportional path acting
@@ -381,12 +381,16 @@ def test_nominal_gain():
 
 
 def test_dither_removes_reference_delay():
-    assert fixed.error_q(0, 1, 2) == 8
-    assert fixed.error_q(5, 0, 3) == -fixed.LUT[5] + 6
-    assert [fixed.dither(k) for k in range(6)] == [0, 2, 1, 3, 0, 2]
+    assert fixed.error_q(0, 1, 2) == 14
+    assert fixed.error_q(5, 0, 3) == -fixed.LUT[5] + 15
+    assert [fixed.dither(k) for k in range(10)] == [0, 4, 2, 6, 1, 5, 3, 7, 0, 4]
+    assert [fixed.dither_digits(dit) for dit in (1, 4, 7)] == [(-3, 1), (-4, 3), (3, 4)]
+    for dit in range(8):
+        low, high = fixed.dither_digits(dit)
+        assert 8 * high + low == 5 * dit
 
-    # a reference delayed by dit quarters of d0 shortens the FB-minus-REF interval; over one
-    # dither cycle the corrected errors average to the interval, the opposite sign misses by 6
+    # a reference delayed by dit times 5 d0/8 shortens the FB-minus-REF interval; over one
+    # dither cycle the corrected errors average to the interval, the opposite sign misses by 35
     for delay in range(-31, 32, 2):
         corrected, opposite = [], []
         for dit in fixed.DITHER_SEQUENCE:
@@ -394,8 +398,8 @@ def test_dither_removes_reference_delay():
             n = fixed.stages_passed(abs(measured) / 8)
             corrected.append(fixed.error_q(n, measured > 0, dit))
             opposite.append(fixed.error_q(n, measured > 0) - fixed.DITHER_STEP_Q * dit)
-        assert abs(sum(corrected) / 4 - delay) <= 1.0, delay
-        assert abs(sum(opposite) / 4 - delay) >= 4.0, delay
+        assert abs(sum(corrected) / 8 - delay) <= 1.0, delay
+        assert abs(sum(opposite) / 8 - delay) >= 30.0, delay
 
 
 def test_lock_window():

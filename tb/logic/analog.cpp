@@ -46,7 +46,7 @@ void rising(const std::string &path, int line, const std::array<double, N> &valu
 //   pole HZ                            DCO current-node pole
 //   t2d_up T1 .. T31                   T2D thresholds in s, REF first (sign 1)
 //   t2d_dn T1 .. T31                   the same, FB first (sign 0)
-//   dither D0 D1 D2 D3                 delay of the REF edge at the PFD for DIT = 0 to 3, in s
+//   dither D0 .. D7                    delay of the REF edge at the PFD for DIT = 0 to 7, in s
 //   pfd_reset S                        PFD reset time; an edge inside it is lost
 //   restart M S                        first FB edge after RESTART minus the REF edge it is due at, M = 4 to 8
 // Every keyword is required, each band and M exactly once.
@@ -125,7 +125,7 @@ Corner read_corner(const std::string &path) {
       std::copy(values.begin(), values.end(), thresholds.begin());
       rising(path, line, thresholds);
     } else if (key == "dither") {
-      expect(4);
+      expect(8);
       for (double value : values)
         if (value < 0 || value >= CONTROL_DELAY)
           corner_error(path, line, "dither delay out of range");

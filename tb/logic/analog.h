@@ -29,7 +29,7 @@ struct Corner {
   double pole_hz = 0;
   std::array<double, STAGES> t2d_up{};
   std::array<double, STAGES> t2d_dn{};
-  std::array<double, 4> dither{};
+  std::array<double, 8> dither{};
   double pfd_reset = 0;
   std::array<double, M_MAX - M_MIN + 1> restart{};
 

@@ -130,12 +130,13 @@ void Bench::step() {
     top->reg_we = 0;
   }
 
-  // the reference edge at the pfd carries the dit set at the falling edge before it
+  // the reference buffer takes dit at the falling edge before this one, so the edge carries the
+  // value that the last rising edge set
   int dither_before = top->dit;
   bool reading = !top->reg_we;
   top->clk = 1;
   top->eval();
-  analog.reference_edge(time + corner.dither[dither_before & 3]);
+  analog.reference_edge(time + corner.dither[dither_before & 7]);
 
   Cycle now_cycle{};
   now_cycle.reference = time;
@@ -152,7 +153,7 @@ void Bench::step() {
   now_cycle.adc_en = top->adc_en;
   now_cycle.restart = top->restart;
   now_cycle.cal = top->cal;
-  now_cycle.dit = top->dit;
+  now_cycle.dit = dither_before;
 
   int m = std::min(static_cast<int>(top->m_sel), M_MAX - M_MIN) + M_MIN;
   analog.control(time + CONTROL_DELAY, band, now_cycle.fine, top->restart, top->cal, m,

@@ -553,7 +553,7 @@ std::vector<Case> cases(const std::map<std::string, Corner> &corners) {
                   }});
 
   // dither
-  list.push_back({"dither steps 0, 2, 1, 3 in lock tt M=6", [&tt](Outcome &outcome) {
+  list.push_back({"dither steps 0, 4, 2, 6, 1, 5, 3, 7 in lock tt M=6", [&tt](Outcome &outcome) {
                     Bench bench(tt, scale_for(tt, 6 * F_REF, 400));
                     long cycles = start(bench, 6, 0, 0);
                     bool still = true;
@@ -562,11 +562,11 @@ std::vector<Case> cases(const std::map<std::string, Corner> &corners) {
                     outcome.expect(still, "DIT moved during the bias settle");
                     if (!lock_expected(bench, outcome, cycles))
                       return;
-                    const int next[4] = {2, 3, 1, 0};
+                    const int next[8] = {4, 5, 6, 7, 2, 3, 1, 0};
                     bool ordered = true;
                     for (long cycle = bench.now() - 64; cycle < bench.now(); cycle++)
                       ordered = ordered && bench.trace[cycle].dit == next[bench.trace[cycle - 1].dit];
-                    outcome.expect(ordered, "DIT does not step 0, 2, 1, 3 in lock");
+                    outcome.expect(ordered, "DIT does not step 0, 4, 2, 6, 1, 5, 3, 7 in lock");
                     check_lines(bench, outcome);
                   }});
   list.push_back({"dither_off from cold start tt M=6", [&tt](Outcome &outcome) {

@@ -29,7 +29,7 @@ module tb_ctrl;
   logic [1:0]  l_sel;
   logic        adc_en;
   logic        lock;
-  logic [1:0]  dit;
+  logic [2:0]  dit;
   logic [7:0]  reg_rdata;
 
   integer      cycle = 0;
@@ -39,10 +39,12 @@ module tb_ctrl;
   logic        phase_sign = 1'b0;
   integer      delay_eighths = 0;
   integer      interval;
+  integer      small_code;
+  logic        small_sign;
   integer      calibration_index = 0;
   integer      measured_code;
   logic        measured_sign;
-  logic [1:0]  measured_dit;
+  logic [2:0]  measured_dit;
   logic        clock_on = 1'b0;
   logic        alternate = 1'b0;
 
@@ -100,6 +102,19 @@ module tb_ctrl;
       stages = 8;
   endfunction
 
+  // code whose table value lies nearest an interval of eighths of d0
+  function automatic integer nearest_code(input integer eighths);
+    integer size;
+    size = eighths < 0 ? -eighths : eighths;
+    nearest_code = 0;
+    for (int n = 1; n < 32; n++)
+      if ((size > integer'(rodac_tables_pkg::lut(5'(n))) ? size - integer'(rodac_tables_pkg::lut(5'(n)))
+                                                          : integer'(rodac_tables_pkg::lut(5'(n))) - size)
+          < (size > integer'(rodac_tables_pkg::lut(5'(nearest_code))) ? size - integer'(rodac_tables_pkg::lut(5'(nearest_code)))
+                                                                      : integer'(rodac_tables_pkg::lut(5'(nearest_code))) - size))
+        nearest_code = n;
+  endfunction
+
   // icarus 13 gives $isunknown of a concatenation as 1, so reduce instead
   function automatic logic outputs_unknown();
     outputs_unknown = (^{band_th, fine_th, fine_bin, m_sel, restart, cal,
@@ -143,20 +158,24 @@ module tb_ctrl;
         measured_sign = !measured_sign;
       if (flip && (trial_sample < 24 || (trial_sample > 24 && trial_sample < 32 && trial_sample % 2 == 1)))
         measured_sign = !measured_sign;
-    end else if (source == SOURCE_SMALL) begin
-      measured_code = {$random(seed)} % 2;
-      measured_sign = $random(seed);
     end else if (source == SOURCE_ALTERNATE) begin
       measured_code = phase_code;
       measured_sign = alternate;
     end else if (source == SOURCE_DELAY) begin
-      // the reference input is delayed by dit quarters of d0
-      interval = delay_eighths - 2 * integer'(dit);
+      // the reference input is delayed by dit times 5 d0/8
+      interval = delay_eighths - 5 * integer'(dit);
       measured_sign = interval >= 0;
       measured_code = stages(measured_sign ? interval : -interval);
     end else begin
-      measured_code = phase_code;
-      measured_sign = phase_sign;
+      // an error of the table value of that code and sign, read through the
+      // reference delay of dit times 5 d0/8
+      small_code = {$random(seed)} % 2;
+      small_sign = $random(seed);
+      interval = source == SOURCE_SMALL ? (small_sign ? 1 : -1) * integer'(rodac_tables_pkg::lut(5'(small_code)))
+                                        : (phase_sign ? 1 : -1) * integer'(rodac_tables_pkg::lut(5'(phase_code)));
+      interval = interval - 5 * integer'(dit);
+      measured_sign = interval >= 0;
+      measured_code = nearest_code(interval);
     end
     if (!cal)
       calibration_index = 0;

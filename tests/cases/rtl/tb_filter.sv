@@ -9,7 +9,7 @@ module tb_filter;
   logic                  clk = 1'b0;
   logic                  rst_n = 1'b0;
   logic [31:0]           sample_booth = '0;
-  logic [1:0]            sample_dit = '0;
+  logic [2:0]            sample_dit = '0;
   logic                  sample_frozen = 1'b0;
   logic [GAIN_WIDTH-1:0] kp = '0;
   logic [GAIN_WIDTH-1:0] ki = '0;
@@ -83,7 +83,7 @@ module tb_filter;
     for (int i = 0; i <= count; i++) begin
       if (i < count) begin
         sample_booth = signed_booth(line_code[i], line_sign[i]);
-        sample_dit = 2'(line_dit[i]);
+        sample_dit = 3'(line_dit[i]);
         sample_frozen = line_frozen[i][0];
         kp = GAIN_WIDTH'(line_kp[i]);
         ki = GAIN_WIDTH'(line_ki[i]);
