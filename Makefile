@@ -3,7 +3,7 @@ BUILD := build
 RTL_PKG := rtl/rodac_tables_pkg.sv
 RTL := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all rtl lint synth logicbench loop loop-full blocks test unit signoff clean
+.PHONY: all rtl lint synth logicbench loop loop-full blocks dither-mc test unit signoff clean
 
 all: rtl lint synth logicbench
 
@@ -46,6 +46,9 @@ loop-full:
 
 blocks:
 	$(PYTHON) benches/blocks.py --corner tt
+
+dither-mc:
+	$(PYTHON) benches/dither.py --corner tt --samples 16
 
 unit:
 	$(PYTHON) -m pytest -q tests

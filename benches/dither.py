@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Dither steps of the reference buffer against the T2D's own stage delay."""
+"""Dither positions of the reference buffer against the T2D's own stage delay."""
 
 import argparse
+import concurrent.futures
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -11,15 +13,19 @@ sys.path.insert(0, str(ROOT))
 from benches import spice  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parent / "dither.sp"
-EDGES = 9
-RUNNING = (2, 3, 4, 5)
-ORDER = (0, 2, 1, 3)
-CODES = 4
+EDGES = 10
+RUNNING = tuple(range(2, 10))
+ORDER = (0, 4, 2, 6, 1, 5, 3, 7)
+CODES = 8
+BITS = 3
 CHAIN_STAGES = 4
-STEP_LIMIT_PCT = 3.0
-# a code's delay may move by this share of d0/4 with its predecessor, so the load has settled
-# well inside the reference period
-HISTORY_LIMIT_PCT = 1.0
+# positions in d0: DIT times 5/8
+STEP_D0 = 5 / 8
+POSITION_LIMIT_D0 = 0.02
+# code 0 after code 7 against code 0 after code 0, so the select has settled well inside the period
+HISTORY_LIMIT_D0 = 0.005
+# mismatch samples run side by side, one ngspice process each
+WORKERS = 2
 
 
 def deck(ctx):
@@ -49,9 +55,9 @@ def edges(values, vdd):
         delay = _number(values, f"delay_{edge}")
         if not 0 < delay < 5e-9:
             raise spice.SimError(f"edge {edge}: delay {delay:.4g} s was not measured")
-        low = _level(_number(values, f"dit0_{edge}"), vdd, f"dit0 at edge {edge}")
-        high = _level(_number(values, f"dit1_{edge}"), vdd, f"dit1 at edge {edge}")
-        result.append((low + 2 * high, delay))
+        code = sum(_level(_number(values, f"dit{bit}_{edge}"), vdd, f"dit{bit} at edge {edge}") << bit
+                   for bit in range(BITS))
+        result.append((code, delay))
     return result
 
 
@@ -64,7 +70,7 @@ def stage_delay(values):
 
 
 def evaluate(edge_list, d0):
-    """Delays by code, steps, their worst error against d0/4, and the largest history effect."""
+    """Delays by code, each position against DIT 5 d0/8 in d0, the worst, and the history effect."""
     if len(edge_list) != EDGES:
         raise ValueError(f"{len(edge_list)} edges, {EDGES} expected")
     if not d0 > 0:
@@ -76,14 +82,13 @@ def evaluate(edge_list, d0):
     for code, delay in running:
         delays[code] = delay
 
-    quarter = d0 / 4
-    steps = [delays[code + 1] - delays[code] for code in range(CODES - 1)]
-    errors = [100 * (step / quarter - 1) for step in steps]
+    positions = [(delay - delays[0]) / d0 for delay in delays]
+    errors = [position - STEP_D0 * code for code, position in enumerate(positions)]
 
     # edge 1 follows the reset, so its history is not the loop's
     history = max(abs(delay - delays[code]) for code, delay in edge_list[1:])
-    return {"delays": delays, "steps": steps, "quarter": quarter,
-            "error_pct": max(errors, key=abs), "history_pct": 100 * history / quarter}
+    return {"delays": delays, "positions": positions, "errors": errors,
+            "worst": max(errors, key=abs), "history": history / d0}
 
 
 def results(values, vdd):
@@ -96,42 +101,110 @@ def results(values, vdd):
     return result
 
 
+_RUNS = {}
+
+
 def _simulate(ctx):
-    return results(spice.run(deck(ctx), ctx.workdir, "dither"), ctx.vdd)
+    # figures and steps of one corner come from one run
+    key = (str(ctx.header), str(ctx.netlist), str(ctx.workdir))
+    if key not in _RUNS:
+        _RUNS[key] = results(spice.run(deck(ctx), ctx.workdir, "dither"), ctx.vdd)
+    return _RUNS[key]
 
 
 def figures(ctx):
     result = _simulate(ctx)
-    out = {f"dither_delay_{code}_ps": delay * 1e12 for code, delay in enumerate(result["delays"])}
-    out.update({f"dither_step_{index}_ps": step * 1e12 for index, step in enumerate(result["steps"], start=1)})
-    out["dither_d0_ps"] = result["d0"] * 1e12
-    out["dither_quarter_d0_ps"] = result["quarter"] * 1e12
-    out["dither_step_error_pct"] = result["error_pct"]
-    out["dither_history_pct"] = result["history_pct"]
-    out["dither_ckref_d_slew_ps"] = result["slew"] * 1e12
+    out = {f"dither.pos{code}_error_d0": error for code, error in enumerate(result["errors"])}
+    out["dither.worst_error_d0"] = result["worst"]
+    out["dither.history_d0"] = result["history"]
+    out.update({f"dither.delay{code}_ps": delay * 1e12 for code, delay in enumerate(result["delays"])})
+    out["dither.d0_ps"] = result["d0"] * 1e12
+    out["dither.ckref_d_slew_ps"] = result["slew"] * 1e12
     out["refbuf_dither_power_uw"] = result["power"] * 1e6
     return out
 
 
 def steps(ctx):
-    """Added delay of codes 0 to 3 in seconds, code 0 being zero."""
+    """Added delay of codes 0 to 7 in seconds, code 0 being zero."""
     delays = _simulate(ctx)["delays"]
     return [delay - delays[0] for delay in delays]
+
+
+def failed(values):
+    return (abs(values["dither.worst_error_d0"]) > POSITION_LIMIT_D0
+            or values["dither.history_d0"] > HISTORY_LIMIT_D0)
+
+
+def mismatch_header(text, seed):
+    """A corner header with the kit's mismatch switched on and its own seed."""
+    switched, found = re.subn(r"^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1", text, flags=re.M)
+    seeded, seeds = re.subn(r"^\.option seed=\d+$", f".option seed={seed}", switched, flags=re.M)
+    if found != 1 or seeds != 1:
+        raise spice.SimError("the corner header has no single mismatch switch and seed to set")
+    return seeded
+
+
+def sample_context(corner, workdir, seed):
+    ctx = spice.development_context(corner, workdir)
+    ctx.header.write_text(mismatch_header(ctx.header.read_text(), seed))
+    return ctx
+
+
+def mismatch(nominal, samples):
+    """Each sample's position errors in d0 of the run without mismatch, and the worst over all.
+
+    Mismatch also moves the bench's own T2D replica, so every sample is judged against the d0 of
+    the run without mismatch, which leaves the reference buffer's own spread."""
+    d0 = nominal["d0"]
+    if not d0 > 0:
+        raise ValueError(f"d0 = {d0} is not positive")
+    if not samples:
+        raise ValueError("no mismatch samples")
+    worst = []
+    for delays in samples:
+        if len(delays) != CODES:
+            raise ValueError(f"a sample has {len(delays)} delays, {CODES} expected")
+        errors = [(delay - delays[0]) / d0 - STEP_D0 * code for code, delay in enumerate(delays)]
+        worst.append(max(errors, key=abs))
+    return {"sample_worst": worst, "worst": max(worst, key=abs)}
+
+
+def mismatch_run(corner, count, workdir):
+    nominal = results(spice.run(deck(spice.development_context(corner, workdir / "nominal")),
+                                workdir / "nominal", "dither"), spice.CORNERS[corner][1])
+
+    def sample(seed):
+        ctx = sample_context(corner, workdir / f"sample{seed}", seed)
+        return results(spice.run(deck(ctx), ctx.workdir, "dither"), ctx.vdd)["delays"]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        delays = list(pool.map(sample, range(1, count + 1)))
+    return nominal, mismatch(nominal, delays)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", required=True, choices=sorted(spice.CORNERS),
                         help="run outside signoff at this corner, in build/dev/dither/CORNER")
+    parser.add_argument("--samples", type=int, default=0,
+                        help="mismatch samples with seeds 1 to N, in build/dev/dither_mc/CORNER")
     args = parser.parse_args()
+    if args.samples > 0:
+        nominal, spread = mismatch_run(args.corner, args.samples, ROOT / "build" / "dev" / "dither_mc" / args.corner)
+        print(f"dither_mc.d0_ps = {nominal['d0'] * 1e12:.6g}")
+        print(f"dither_mc.nominal_worst_error_d0 = {nominal['worst']:.6g}")
+        for seed, worst in enumerate(spread["sample_worst"], start=1):
+            print(f"dither_mc.sample{seed}_worst_error_d0 = {worst:.6g}")
+        print(f"dither_mc.worst_error_d0 = {spread['worst']:.6g}")
+        print(f"dither_mc_cpu_s = {spice.cpu_seconds():.1f}")
+        sys.exit(1 if abs(spread["worst"]) > POSITION_LIMIT_D0 else 0)
+
     ctx = spice.development_context(args.corner, ROOT / "build" / "dev" / "dither" / args.corner)
     values = figures(ctx)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"dither_cpu_s = {spice.cpu_seconds():.1f}")
-    failed = (abs(values["dither_step_error_pct"]) > STEP_LIMIT_PCT
-              or values["dither_history_pct"] > HISTORY_LIMIT_PCT)
-    sys.exit(1 if failed else 0)
+    sys.exit(1 if failed(values) else 0)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ vhalf half 0 {vdd/2}
 * 50 ohm reference source with 100 ps edges
 vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rref ref_src ref_in 50
-xdut ref_in dit0 dit1 ckref ckref_d vdut 0 rodac_refbuf
+xdut ref_in dit0 dit1 dit2 ckref ckref_d vdut 0 rodac_refbuf
 
 * logic clock loads: restart flip-flop, clock buffer, t2d calibration mask
 xrst ckref vdd vdd 0 0 vdd vdd q_rst sky130_fd_sc_hd__dfrtp_1
@@ -27,15 +27,18 @@ xpfd ckref_d vdd vdd 0 0 vdd vdd up sky130_fd_sc_hd__dfrtp_2
 cw_ckref_d ckref_d 0 8f
 
 * dither code from kit buffers, changing 0.4 ns after each rising reference edge as the logic's
-* flip-flops do. codes by edge: 0 0 2 1 3 3 1 2 0. edges 2 to 5 carry the running order, and edges 6 to 9
-* give each code another predecessor
-vdit0 dit0_src 0 pwl(0 0 21.4n 0 21.5n {vdd} 61.4n {vdd} 61.5n 0)
-vdit1 dit1_src 0 pwl(0 0 11.4n 0 11.5n {vdd} 21.4n {vdd} 21.5n 0 31.4n 0 31.5n {vdd} 51.4n {vdd} 51.5n 0
-+ 61.4n 0 61.5n {vdd} 71.4n {vdd} 71.5n 0)
+* flip-flops do. codes by edge: 0 0 4 2 6 1 5 3 7 0. edges 2 to 9 carry the running order, and edge 10
+* gives code 0 the last code as its predecessor
+vdit0 dit0_src 0 pwl(0 0 41.4n 0 41.5n {vdd} 81.4n {vdd} 81.5n 0)
+vdit1 dit1_src 0 pwl(0 0 21.4n 0 21.5n {vdd} 41.4n {vdd} 41.5n 0 61.4n 0 61.5n {vdd} 81.4n {vdd} 81.5n 0)
+vdit2 dit2_src 0 pwl(0 0 11.4n 0 11.5n {vdd} 21.4n {vdd} 21.5n 0 31.4n 0 31.5n {vdd} 41.4n {vdd} 41.5n 0
++ 51.4n 0 51.5n {vdd} 61.4n {vdd} 61.5n 0 71.4n 0 71.5n {vdd} 81.4n {vdd} 81.5n 0)
 xbdit0 dit0_src 0 0 vdd vdd dit0 sky130_fd_sc_hd__buf_2
 xbdit1 dit1_src 0 0 vdd vdd dit1 sky130_fd_sc_hd__buf_2
+xbdit2 dit2_src 0 0 vdd vdd dit2 sky130_fd_sc_hd__buf_2
 cw_dit0 dit0 0 15f
 cw_dit1 dit1 0 15f
+cw_dit2 dit2 0 15f
 
 * t2d linear stages 1 to 8 on the measured edge: odd nodes fall through the footer, even nodes rise
 * through the header, snapshots tracking
@@ -67,16 +70,19 @@ let level = v(half)[0]
 
 * every reference edge: delay and the code it carried
 let edge = 1
-while edge le 9
+while edge le 10
   meas tran delay trig v(ckref) val=$&level rise=$&edge targ v(ckref_d) val=$&level rise=$&edge
   meas tran code0 find v(dit0) when v(ckref)=$&level rise=$&edge
   meas tran code1 find v(dit1) when v(ckref)=$&level rise=$&edge
+  meas tran code2 find v(dit2) when v(ckref)=$&level rise=$&edge
   echo "delay_$&edge = $&delay"
   echo "dit0_$&edge = $&code0"
   echo "dit1_$&edge = $&code1"
+  echo "dit2_$&edge = $&code2"
   let delay = -1
   let code0 = -1
   let code1 = -1
+  let code2 = -1
   let edge = edge + 1
 end
 
@@ -84,8 +90,8 @@ end
 meas tran chain_span trig v(c2) val=$&level rise=1 targ v(c6) val=$&level rise=1
 echo "chain_span = $&chain_span"
 
-* reference buffer supply over four running cycles
-meas tran supply avg i(vdut) from=11n to=51n
+* reference buffer supply over eight running cycles
+meas tran supply avg i(vdut) from=11n to=91n
 echo "supply = $&supply"
 * pfd clock edge
 let low = 0.2 * level

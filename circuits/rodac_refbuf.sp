@@ -1,37 +1,57 @@
 * rodac reference buffer and dither delay
 
-* replica of the t2d linear stage with its reset devices, load and snapshot input
-.subckt rodac_refbuf_stage IN OUT VDD VSS PU PD
-xmp OUT IN PU VDD sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78  ; t2d stage sizes
-xmn OUT IN PD VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmset OUT VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; reset devices, off
-xmclr OUT VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfall VSS OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; linear-stage load
-xmrise VDD OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsp sp OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; snapshot input, tracking
-xmspc x VSS sp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmsnc x VDD sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsn sn OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_out OUT VSS 1f
+* dither line unit
+* the main inverters replicate the t2d's linear stage (rodac_t2d_stage, its drive devices), so the unit
+* delay follows d0 over corners. a plain line of them steps 0.78 d0, and only every other node rises,
+* so the unit carries a true and a complement inverter: a rising edge then reaches one of them at every
+* unit. each node is also driven from the other line two units back, which brings the step down to
+* 5 d0/8 and pulls both lines into step, so rise and fall delays average out as in d0
+.subckt rodac_refbuf_unit A_IN B_IN A_SKIP B_SKIP A B VDD VSS skip=3.19
+xmap A A_IN VDD VDD sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78  ; t2d stage devices
+xman A A_IN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmbp B B_IN VDD VDD sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78
+xmbn B B_IN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+
+* feed-forward from two units back, same p to n ratio as the stage
+xmfap A B_SKIP VDD VDD sky130_fd_pr__pfet_01v8 w={2.375*skip} l=0.15 ad={0.689*skip} as={0.689*skip}
++ pd={4.75*skip+0.58} ps={4.75*skip+0.58}  ; sets the step to 5 d0/8
+xmfan A B_SKIP VSS VSS sky130_fd_pr__nfet_01v8 w={skip} l=0.15 ad={0.29*skip} as={0.29*skip}
++ pd={2*skip+0.58} ps={2*skip+0.58}
+xmfbp B A_SKIP VDD VDD sky130_fd_pr__pfet_01v8 w={2.375*skip} l=0.15 ad={0.689*skip} as={0.689*skip}
++ pd={4.75*skip+0.58} ps={4.75*skip+0.58}
+xmfbn B A_SKIP VSS VSS sky130_fd_pr__nfet_01v8 w={skip} l=0.15 ad={0.29*skip} as={0.29*skip}
++ pd={2*skip+0.58} ps={2*skip+0.58}
+
+* cross-coupled pair, holds the lines complementary
+xmcap A B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; weak against the stage
+xmcan A B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcbp B A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcbn B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* junction load
+* the feed-forward alone leaves the step 0.9% longer against d0 at ff than at tt. a drain junction
+* load moves the other way, longer at ss and shorter at ff, so the two together hold the step within
+* 0.6% of its tt ratio at ss and ff
+xmja A VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.2 as=0.1218 pd=3.4 ps=1.42  ; off, drain only
+xmjap A VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=1.2 as=0.1218 pd=3.4 ps=1.42
+xmjb B VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.2 as=0.1218 pd=3.4 ps=1.42
+xmjbp B VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=1.2 as=0.1218 pd=3.4 ps=1.42
+
+cw_a A VSS 1f
+cw_b B VSS 1f
 .ends
 
-* switched loads
-* each mos capacitor is cut off by raising (nmos) or lowering (pmos) its source and drain. a rising node
-* carries an nmos and a falling node a pmos, so each load is inverted only once its node has passed the
-* threshold and, like the next stage, waits longer for it at the slow cold corner. the opposite
-* polarities fall 10% behind d0 at ss, 1.71 V and -40 C
-.subckt rodac_refbuf_rise NODE ON ON_B VDD VSS w=2.53
-xmn ON_B NODE ON_B VSS sky130_fd_pr__nfet_01v8 w={w} l=0.5 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}  ; a rise and a fall unit give d0/4
-* the control is bypassed beside the load, so the channel charge does not wait for its driver
-xmb VDD ON_B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; over ten times the load's channel
+* tap select leg, a tri-state inverter
+* every line node carries one, so every unit sees the same load. the select devices sit next to the
+* output, so the idle legs keep their own inner nodes off the shared output while the line passes
+.subckt rodac_refbuf_leg TAP OUT SEL SEL_B VDD VSS
+xmp pu TAP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; light load on the line
+xmpe OUT SEL_B pu VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn pd TAP VSS VSS sky130_fd_pr__nfet_01v8 w=0.53 l=0.15 ad=0.1537 as=0.1537 pd=1.64 ps=1.64  ; the rising tap pulls the shared node down
+xmne OUT SEL pd VSS sky130_fd_pr__nfet_01v8 w=0.53 l=0.15 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
 .ends
 
-.subckt rodac_refbuf_fall NODE ON ON_B VDD VSS w=1.47
-xmp ON NODE ON VDD sky130_fd_pr__pfet_01v8 w={w} l=0.5 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-xmb VSS ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; over ten times the load's channel
-.ends
-
-.subckt rodac_refbuf REF_IN DIT0 DIT1 CKREF CKREF_D VDD VSS
+.subckt rodac_refbuf REF_IN DIT0 DIT1 DIT2 CKREF CKREF_D VDD VSS
 
 * schmitt inverter
 xmp1 pa REF_IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; input stack, twice the nmos for mobility
@@ -45,52 +65,113 @@ xmnf na sb VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.7
 xmdp CKREF sb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; logic clock, 30 fF of route and the dither input
 xmdn CKREF sb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* dither delay
-* falling nodes pull down through a footer and rising nodes pull up through a header, as in the t2d
-* chain. every loaded node carries one load unit, since a node's delay grows less than linearly with
-* its load, and the lsb and msb each load rising and falling nodes alike, so each step follows the mean
-* of the t2d's rise and fall delays
-xs0 CKREF s0 VDD VSS VDD vssv rodac_refbuf_stage
-xs1 s0 s1 VDD VSS vddv VSS rodac_refbuf_stage
-xs2 s1 s2 VDD VSS VDD vssv rodac_refbuf_stage
-xs3 s2 s3 VDD VSS vddv VSS rodac_refbuf_stage
-xs4 s3 s4 VDD VSS VDD vssv rodac_refbuf_stage
-xs5 s4 s5 VDD VSS vddv VSS rodac_refbuf_stage
-xs6 s5 s6 VDD VSS VDD vssv rodac_refbuf_stage
-xs7 s6 s7 VDD VSS vddv VSS rodac_refbuf_stage
-xmfooter vssv VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  ; t2d footer and header
-xmheader vddv VSS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-xl0a s1 dit0_p dit0_n VDD VSS rodac_refbuf_rise
-xl0b s2 dit0_p dit0_n VDD VSS rodac_refbuf_fall
-xl1a s3 dit1_p dit1_n VDD VSS rodac_refbuf_rise
-xl1b s4 dit1_p dit1_n VDD VSS rodac_refbuf_fall
-xl1c s5 dit1_p dit1_n VDD VSS rodac_refbuf_rise
-xl1d s6 dit1_p dit1_n VDD VSS rodac_refbuf_fall
+* line start
+* the complement comes from an inverter and the true phase from an always-on pass gate, which stands
+* in for an inverter delay, so both lines start together; the eight lead units take out the rest
+xmsp start_b CKREF VDD VDD sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78
+xmsn start_b CKREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmtp start_t VSS CKREF VDD sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78  ; as the inverter
+xmtn start_t VDD CKREF VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+
+* dither line
+* when CKREF rises, even a nodes and odd b nodes rise. positions 0 to 7 are the rising nodes of units
+* 8 to 15, and units 16 and 17 load the last taps as every other tap is loaded
+xu0 start_b start_t start_t start_b a0 b0 VDD VSS rodac_refbuf_unit
+xu1 a0 b0 start_b start_t a1 b1 VDD VSS rodac_refbuf_unit
+xu2 a1 b1 a0 b0 a2 b2 VDD VSS rodac_refbuf_unit
+xu3 a2 b2 a1 b1 a3 b3 VDD VSS rodac_refbuf_unit
+xu4 a3 b3 a2 b2 a4 b4 VDD VSS rodac_refbuf_unit
+xu5 a4 b4 a3 b3 a5 b5 VDD VSS rodac_refbuf_unit
+xu6 a5 b5 a4 b4 a6 b6 VDD VSS rodac_refbuf_unit
+xu7 a6 b6 a5 b5 a7 b7 VDD VSS rodac_refbuf_unit
+xu8 a7 b7 a6 b6 a8 b8 VDD VSS rodac_refbuf_unit
+xu9 a8 b8 a7 b7 a9 b9 VDD VSS rodac_refbuf_unit
+xu10 a9 b9 a8 b8 a10 b10 VDD VSS rodac_refbuf_unit
+xu11 a10 b10 a9 b9 a11 b11 VDD VSS rodac_refbuf_unit
+xu12 a11 b11 a10 b10 a12 b12 VDD VSS rodac_refbuf_unit
+xu13 a12 b12 a11 b11 a13 b13 VDD VSS rodac_refbuf_unit
+xu14 a13 b13 a12 b12 a14 b14 VDD VSS rodac_refbuf_unit
+xu15 a14 b14 a13 b13 a15 b15 VDD VSS rodac_refbuf_unit
+xu16 a15 b15 a14 b14 a16 b16 VDD VSS rodac_refbuf_unit
+xu17 a16 b16 a15 b15 a17 b17 VDD VSS rodac_refbuf_unit
+
+* tap select
+xt0 a8 sel_n sel0 sel0_b VDD VSS rodac_refbuf_leg
+xt1 b9 sel_n sel1 sel1_b VDD VSS rodac_refbuf_leg
+xt2 a10 sel_n sel2 sel2_b VDD VSS rodac_refbuf_leg
+xt3 b11 sel_n sel3 sel3_b VDD VSS rodac_refbuf_leg
+xt4 a12 sel_n sel4 sel4_b VDD VSS rodac_refbuf_leg
+xt5 b13 sel_n sel5 sel5_b VDD VSS rodac_refbuf_leg
+xt6 a14 sel_n sel6 sel6_b VDD VSS rodac_refbuf_leg
+xt7 b15 sel_n sel7 sel7_b VDD VSS rodac_refbuf_leg
+
+* idle legs on every other node
+xda0 a0 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb0 b0 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda1 a1 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb1 b1 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda2 a2 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb2 b2 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda3 a3 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb3 b3 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda4 a4 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb4 b4 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda5 a5 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb5 b5 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda6 a6 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb6 b6 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda7 a7 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb7 b7 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb8 b8 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda9 a9 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb10 b10 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda11 a11 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb12 b12 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda13 a13 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb14 b14 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda15 a15 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda16 a16 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb16 b16 idle VSS VDD VDD VSS rodac_refbuf_leg
+xda17 a17 idle VSS VDD VDD VSS rodac_refbuf_leg
+xdb17 b17 idle VSS VDD VDD VSS rodac_refbuf_leg
 
 * output driver
-xmo1p s8 s7 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmo1n s8 s7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo2p CKREF_D s8 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pfd clock pin and route
-xmo2n CKREF_D s8 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmop CKREF_D sel_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pfd clock pin and route
+xmon CKREF_D sel_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* load controls
-* the code is retimed on the falling reference edge, so no load moves while an edge is in the chain
-xr0 CKREF DIT0 VDD VSS VSS VDD VDD dit0_r sky130_fd_sc_hd__dfrtn_1
-xr1 CKREF DIT1 VDD VSS VSS VDD VDD dit1_r sky130_fd_sc_hd__dfrtn_1
-xc0n dit0_r VSS VSS VDD VDD dit0_n sky130_fd_sc_hd__inv_4  ; settles the bypass within 2 ns
-xc0p dit0_n VSS VSS VDD VDD dit0_p sky130_fd_sc_hd__inv_4
-xc1n dit1_r VSS VSS VDD VDD dit1_n sky130_fd_sc_hd__inv_8  ; twice the loads of the lsb
-xc1p dit1_n VSS VSS VDD VDD dit1_p sky130_fd_sc_hd__inv_8
+* select
+* the code is retimed when the falling reference edge has left the line, so no select moves while
+* either edge is on its way through a tap
+xr0 b17 DIT0 VDD VSS VSS VDD VDD dit0_r sky130_fd_sc_hd__dfrtn_1
+xr1 b17 DIT1 VDD VSS VSS VDD VDD dit1_r sky130_fd_sc_hd__dfrtn_1
+xr2 b17 DIT2 VDD VSS VSS VDD VDD dit2_r sky130_fd_sc_hd__dfrtn_1
+xn0 dit0_r VSS VSS VDD VDD dit0_n sky130_fd_sc_hd__inv_1
+xn1 dit1_r VSS VSS VDD VDD dit1_n sky130_fd_sc_hd__inv_1
+xn2 dit2_r VSS VSS VDD VDD dit2_n sky130_fd_sc_hd__inv_1
+xs0 dit0_n dit1_n dit2_n VSS VSS VDD VDD sel0_b sky130_fd_sc_hd__nand3_1
+xs1 dit0_r dit1_n dit2_n VSS VSS VDD VDD sel1_b sky130_fd_sc_hd__nand3_1
+xs2 dit0_n dit1_r dit2_n VSS VSS VDD VDD sel2_b sky130_fd_sc_hd__nand3_1
+xs3 dit0_r dit1_r dit2_n VSS VSS VDD VDD sel3_b sky130_fd_sc_hd__nand3_1
+xs4 dit0_n dit1_n dit2_r VSS VSS VDD VDD sel4_b sky130_fd_sc_hd__nand3_1
+xs5 dit0_r dit1_n dit2_r VSS VSS VDD VDD sel5_b sky130_fd_sc_hd__nand3_1
+xs6 dit0_n dit1_r dit2_r VSS VSS VDD VDD sel6_b sky130_fd_sc_hd__nand3_1
+xs7 dit0_r dit1_r dit2_r VSS VSS VDD VDD sel7_b sky130_fd_sc_hd__nand3_1
+xe0 sel0_b VSS VSS VDD VDD sel0 sky130_fd_sc_hd__inv_1
+xe1 sel1_b VSS VSS VDD VDD sel1 sky130_fd_sc_hd__inv_1
+xe2 sel2_b VSS VSS VDD VDD sel2 sky130_fd_sc_hd__inv_1
+xe3 sel3_b VSS VSS VDD VDD sel3 sky130_fd_sc_hd__inv_1
+xe4 sel4_b VSS VSS VDD VDD sel4 sky130_fd_sc_hd__inv_1
+xe5 sel5_b VSS VSS VDD VDD sel5 sky130_fd_sc_hd__inv_1
+xe6 sel6_b VSS VSS VDD VDD sel6 sky130_fd_sc_hd__inv_1
+xe7 sel7_b VSS VSS VDD VDD sel7 sky130_fd_sc_hd__inv_1
 
 * wire loads
 cw_ref_in REF_IN VSS 2f
 cw_sb sb VSS 1f
 cw_dit0 DIT0 VSS 1f
 cw_dit1 DIT1 VSS 1f
-cw_vssv vssv VSS 6f
-cw_vddv vddv VSS 6f
-cw_dit0_n dit0_n VSS 2f
-cw_dit0_p dit0_p VSS 2f
-cw_dit1_n dit1_n VSS 4f
-cw_dit1_p dit1_p VSS 4f
+cw_dit2 DIT2 VSS 1f
+cw_sel_n sel_n VSS 4f  ; joins the eight taps
+cw_idle idle VSS 4f
+cw_retime b17 VSS 3f
 .ends

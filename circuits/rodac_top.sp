@@ -16,7 +16,7 @@ cw_route X VSS {cw}
 
 * reference and dither
 cw_ref_in REF_IN VSS 8f  ; 50 um from the pad
-xrefbuf REF_IN dit0 dit1 ckref ckref_d VDD VSS rodac_refbuf
+xrefbuf REF_IN dit0 dit1 dit2 ckref ckref_d VDD VSS rodac_refbuf
 cw_ckref_d ckref_d VSS 5f  ; 30 um to the pfd
 
 * oscillator and dividers
@@ -141,19 +141,19 @@ alogic
 + [d_t30 d_t29 d_t28 d_t27 d_t26 d_t25 d_t24 d_t23 d_t22 d_t21 d_t20 d_t19 d_t18 d_t17 d_t16 d_t15
 + d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_sign d_we
 + d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_a3 d_a2 d_a1 d_a0 d_rst_n d_ckref]
-+ [d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_dit1 d_dit0 d_lock d_adc_en d_ls1 d_ls0 d_cal
++ [d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_dit2 d_dit1 d_dit0 d_lock d_adc_en d_ls1 d_ls0 d_cal
 + d_restart d_ms2 d_ms1 d_ms0 d_fbin4 d_fbin3 d_fbin2 d_fbin1 d_fbin0 d_f30 d_f29 d_f28 d_f27
 + d_f26 d_f25 d_f24 d_f23 d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11
 + d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_b14 d_b13 d_b12 d_b11 d_b10 d_b9 d_b8
 + d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 + rodac_logic
 afrom_logic
-+ [d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_dit1 d_dit0 d_lock d_adc_en d_ls1 d_ls0 d_cal
++ [d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_dit2 d_dit1 d_dit0 d_lock d_adc_en d_ls1 d_ls0 d_cal
 + d_restart d_ms2 d_ms1 d_ms0 d_fbin4 d_fbin3 d_fbin2 d_fbin1 d_fbin0 d_f30 d_f29 d_f28 d_f27
 + d_f26 d_f25 d_f24 d_f23 d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11
 + d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_b14 d_b13 d_b12 d_b11 d_b10 d_b9 d_b8
 + d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
-+ [l_rd7 l_rd6 l_rd5 l_rd4 l_rd3 l_rd2 l_rd1 l_rd0 l_dit1 l_dit0 l_lock l_adc_en l_ls1 l_ls0 l_cal
++ [l_rd7 l_rd6 l_rd5 l_rd4 l_rd3 l_rd2 l_rd1 l_rd0 l_dit2 l_dit1 l_dit0 l_lock l_adc_en l_ls1 l_ls0 l_cal
 + l_restart l_ms2 l_ms1 l_ms0 l_fbin4 l_fbin3 l_fbin2 l_fbin1 l_fbin0 l_f30 l_f29 l_f28 l_f27
 + l_f26 l_f25 l_f24 l_f23 l_f22 l_f21 l_f20 l_f19 l_f18 l_f17 l_f16 l_f15 l_f14 l_f13 l_f12 l_f11
 + l_f10 l_f9 l_f8 l_f7 l_f6 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0 l_b14 l_b13 l_b12 l_b11 l_b10 l_b9 l_b8
@@ -222,6 +222,7 @@ xout_ls1 l_ls1 ls1 VDD VSS rodac_top_drive cw=18f
 xout_adc_en l_adc_en adc_en VDD VSS rodac_top_drive cw=18f
 xout_dit0 l_dit0 dit0 VDD VSS rodac_top_drive cw=15f
 xout_dit1 l_dit1 dit1 VDD VSS rodac_top_drive cw=15f
+xout_dit2 l_dit2 dit2 VDD VSS rodac_top_drive cw=15f
 
 * logic to pins
 xout_rd0 l_rd0 REG_RDATA0 VDD VSS rodac_top_drive cw=1f

@@ -92,7 +92,7 @@ def test_corner_text_fields():
     assert float(lines["dco 15"][6]) == pytest.approx(1e5 * (fixed.XB[15] + 1023))
     assert float(lines["t2d_up"][1]) == pytest.approx(40e-12)
     assert lines["t2d_up"][1:] == lines["t2d_dn"][1:]
-    assert [float(value) for value in lines["dither"][1:]] == pytest.approx([0, 10e-12, 20e-12, 30e-12])
+    assert [float(value) for value in lines["dither"][1:]] == pytest.approx([25e-12 * k for k in range(8)])
     assert float(lines["pfd_reset"][1]) == pytest.approx(0.6e-9)
     assert float(lines["restart 7"][2]) == pytest.approx(-0.5e-9)
 
@@ -102,7 +102,7 @@ def test_corner_text_without_dither_or_reset_fields():
     corner = types.SimpleNamespace(name="older", dco_table=full.dco_table, t2d_thresholds=full.t2d_thresholds,
                                    d0=full.d0, pole_hz=full.pole_hz, restart=full.restart)
     lines = {line.split()[0]: line.split() for line in logic_model.corner_text(corner).splitlines()}
-    assert [float(value) for value in lines["dither"][1:]] == pytest.approx([0, 12e-12, 24e-12, 36e-12])
+    assert [float(value) for value in lines["dither"][1:]] == pytest.approx([30e-12 * k for k in range(8)])
     assert float(lines["pfd_reset"][1]) == pytest.approx(0.7e-9)
     assert lines["t2d_dn"][1:] == lines["t2d_up"][1:]
 
