@@ -6,7 +6,7 @@
 * so the unit carries a true and a complement inverter: a rising edge then reaches one of them at every
 * unit. each node is also driven from the other line two units back, which brings the step down to
 * 5 d0/8 and pulls both lines into step, so rise and fall delays average out as in d0
-.subckt rodac_refbuf_unit A_IN B_IN A_SKIP B_SKIP A B VDD VSS skip=3.19
+.subckt rodac_refbuf_unit A_IN B_IN A_SKIP B_SKIP A B VDD VSS skip=3.4
 xmap A A_IN VDD VDD sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78  ; t2d stage devices
 xman A A_IN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xmbp B B_IN VDD VDD sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78
@@ -31,24 +31,22 @@ xmcbn B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * junction load
 * the feed-forward alone leaves the step 0.9% longer against d0 at ff than at tt. a drain junction
 * load moves the other way, longer at ss and shorter at ff, so the two together hold the step within
-* 0.6% of its tt ratio at ss and ff
-xmja A VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.2 as=0.1218 pd=3.4 ps=1.42  ; off, drain only
-xmjap A VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=1.2 as=0.1218 pd=3.4 ps=1.42
-xmjb B VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.2 as=0.1218 pd=3.4 ps=1.42
-xmjbp B VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=1.2 as=0.1218 pd=3.4 ps=1.42
+* 0.8% of its tt ratio at ss and ff
+xmja A VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.0 as=0.1218 pd=3.0 ps=1.42  ; off, drain only
+xmjap A VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=1.0 as=0.1218 pd=3.0 ps=1.42
+xmjb B VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.0 as=0.1218 pd=3.0 ps=1.42
+xmjbp B VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=1.0 as=0.1218 pd=3.0 ps=1.42
 
 cw_a A VSS 1f
 cw_b B VSS 1f
 .ends
 
-* tap select leg, a tri-state inverter
-* every line node carries one, so every unit sees the same load. the select devices sit next to the
-* output, so the idle legs keep their own inner nodes off the shared output while the line passes
-.subckt rodac_refbuf_leg TAP OUT SEL SEL_B VDD VSS
-xmp pu TAP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; light load on the line
-xmpe OUT SEL_B pu VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn pd TAP VSS VSS sky130_fd_pr__nfet_01v8 w=0.53 l=0.15 ad=0.1537 as=0.1537 pd=1.64 ps=1.64  ; the rising tap pulls the shared node down
-xmne OUT SEL pd VSS sky130_fd_pr__nfet_01v8 w=0.53 l=0.15 ad=0.1537 as=0.1537 pd=1.64 ps=1.64
+* tap select gate
+* every line node carries one, so every unit sees the same load. the line's own unit drives the shared
+* node through the selected gate, so no small device of a single tap sets its delay
+.subckt rodac_refbuf_gate TAP OUT SEL SEL_B VDD VSS
+xmn TAP SEL OUT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; low resistance and mismatch against the shared node
+xmp TAP SEL_B OUT VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
 .subckt rodac_refbuf REF_IN DIT0 DIT1 DIT2 CKREF CKREF_D VDD VSS
@@ -96,48 +94,50 @@ xu16 a15 b15 a14 b14 a16 b16 VDD VSS rodac_refbuf_unit
 xu17 a16 b16 a15 b15 a17 b17 VDD VSS rodac_refbuf_unit
 
 * tap select
-xt0 a8 sel_n sel0 sel0_b VDD VSS rodac_refbuf_leg
-xt1 b9 sel_n sel1 sel1_b VDD VSS rodac_refbuf_leg
-xt2 a10 sel_n sel2 sel2_b VDD VSS rodac_refbuf_leg
-xt3 b11 sel_n sel3 sel3_b VDD VSS rodac_refbuf_leg
-xt4 a12 sel_n sel4 sel4_b VDD VSS rodac_refbuf_leg
-xt5 b13 sel_n sel5 sel5_b VDD VSS rodac_refbuf_leg
-xt6 a14 sel_n sel6 sel6_b VDD VSS rodac_refbuf_leg
-xt7 b15 sel_n sel7 sel7_b VDD VSS rodac_refbuf_leg
+xt0 a8 sel sel0 sel0_b VDD VSS rodac_refbuf_gate
+xt1 b9 sel sel1 sel1_b VDD VSS rodac_refbuf_gate
+xt2 a10 sel sel2 sel2_b VDD VSS rodac_refbuf_gate
+xt3 b11 sel sel3 sel3_b VDD VSS rodac_refbuf_gate
+xt4 a12 sel sel4 sel4_b VDD VSS rodac_refbuf_gate
+xt5 b13 sel sel5 sel5_b VDD VSS rodac_refbuf_gate
+xt6 a14 sel sel6 sel6_b VDD VSS rodac_refbuf_gate
+xt7 b15 sel sel7 sel7_b VDD VSS rodac_refbuf_gate
 
-* idle legs on every other node
-xda0 a0 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb0 b0 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda1 a1 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb1 b1 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda2 a2 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb2 b2 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda3 a3 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb3 b3 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda4 a4 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb4 b4 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda5 a5 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb5 b5 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda6 a6 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb6 b6 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda7 a7 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb7 b7 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb8 b8 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda9 a9 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb10 b10 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda11 a11 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb12 b12 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda13 a13 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb14 b14 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda15 a15 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda16 a16 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb16 b16 idle VSS VDD VDD VSS rodac_refbuf_leg
-xda17 a17 idle VSS VDD VDD VSS rodac_refbuf_leg
-xdb17 b17 idle VSS VDD VDD VSS rodac_refbuf_leg
+* idle gates on every other node
+xda0 a0 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb0 b0 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda1 a1 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb1 b1 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda2 a2 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb2 b2 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda3 a3 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb3 b3 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda4 a4 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb4 b4 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda5 a5 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb5 b5 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda6 a6 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb6 b6 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda7 a7 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb7 b7 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb8 b8 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda9 a9 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb10 b10 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda11 a11 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb12 b12 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda13 a13 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb14 b14 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda15 a15 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda16 a16 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb16 b16 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xda17 a17 VSS VSS VDD VDD VSS rodac_refbuf_gate
+xdb17 b17 VSS VSS VDD VDD VSS rodac_refbuf_gate
 
 * output driver
-xmop CKREF_D sel_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pfd clock pin and route
-xmon CKREF_D sel_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo1p sel_b sel VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; light load on the shared node
+xmo1n sel_b sel VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo2p CKREF_D sel_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pfd clock pin and route
+xmo2n CKREF_D sel_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * select
 * the code is retimed when the falling reference edge has left the line, so no select moves while
@@ -171,7 +171,6 @@ cw_sb sb VSS 1f
 cw_dit0 DIT0 VSS 1f
 cw_dit1 DIT1 VSS 1f
 cw_dit2 DIT2 VSS 1f
-cw_sel_n sel_n VSS 4f  ; joins the eight taps
-cw_idle idle VSS 4f
+cw_sel sel VSS 4f  ; joins the eight taps
 cw_retime b17 VSS 3f
 .ends
