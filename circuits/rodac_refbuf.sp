@@ -29,9 +29,9 @@ xmcbp B A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xmcbn B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * junction load
-* the feed-forward alone leaves the step 0.9% longer against d0 at ff than at tt. a drain junction
-* load moves the other way, longer at ss and shorter at ff, so the two together hold the step within
-* 0.8% of its tt ratio at ss and ff
+* the feed-forward alone leaves the step about 1% longer against d0 at ff than at tt. junction
+* capacitance moves the other way, longer at ss and shorter at ff, so this load and the tap gate's
+* junctions hold the step within 0.4% of its tt ratio at ss and ff
 xmja A VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.0 as=0.1218 pd=3.0 ps=1.42  ; off, drain only
 xmjap A VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=1.0 as=0.1218 pd=3.0 ps=1.42
 xmjb B VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.0 as=0.1218 pd=3.0 ps=1.42

@@ -73,37 +73,72 @@ passive crossings print the tt figures.
 Reference buffer and dither
 ---------------------------
 
-``python3 benches/dither.py --corner C``. The dither steps must lie within 3% of d0/4, with d0
-measured on the T2D's own stage in the same run. Every crossing meets it (development runs of the
-dither bench on commit 0a62a49, schematic).
+``python3 benches/dither.py --corner C``. Each of the eight dither positions must lie within
+±0.02·d0 of DIT·5·d0/8, with d0 measured on a replica of the T2D's linear stages in the same run.
+The table gives each position's error in d0 from development runs of the dither bench on the
+schematic of the eight-tap line with transmission-gate taps (commit 297e54c), the sign-off corners
+beside the crossings. The two crossings are recorded here and are not met.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - Steps (ps)
-     - d0/4 (ps)
-     - Worst step error (%)
+   * - Corner
+     - d0 (ps)
+     - Mean step (d0)
+     - Errors of positions 1 to 7 (d0)
+     - Worst (d0)
      - Result
+   * - tt
+     - 30.91
+     - 0.6249
+     - 0.000, −0.004, −0.002, −0.003, −0.004, −0.003, −0.001
+     - −0.004
+     - met
+   * - ss
+     - 39.91
+     - 0.6270
+     - +0.005, +0.003, +0.007, +0.009, +0.009, +0.012, +0.014
+     - +0.014
+     - met
+   * - ff
+     - 24.04
+     - 0.6267
+     - +0.001, −0.002, +0.001, +0.002, +0.002, +0.006, +0.012
+     - +0.012
+     - met
    * - ss_cold
-     - 9.508, 9.787, 9.526
-     - 9.568
-     - +2.28
-     - met
+     - 38.27
+     - 0.6116
+     - −0.024, −0.036, −0.043, −0.058, −0.070, −0.081, −0.094
+     - −0.094
+     - not met
    * - ff_hot
-     - 7.717, 7.662, 7.769
-     - 7.726
-     - −0.83
-     - met
-   * - tt_rc_high, tt_rc_low
-     - 7.655, 7.729, 7.699
-     - 7.727
-     - −0.94
-     - met
+     - 30.91
+     - 0.6280
+     - +0.008, +0.008, +0.013, +0.016, +0.016, +0.018, +0.021
+     - +0.021
+     - not met
 
-The earlier loads, an NMOS and a PMOS capacitor on every node, missed by −11.2% at ss_cold and
-+3.8% at ff_hot; the cause and the attempts are in ``doc/failures/refbuf-crossings.rst``. ss_cold
-keeps only 0.7% of margin.
+The feed-forward that sets the step and the junction load beside it balance each other at the three
+corners only. At the crossings the common error of the seven steps takes the last position out of
+±0.02·d0, by a wide margin at ss_cold and just at ff_hot (``doc/failures/refbuf-tap-crossings.rst``).
+The code carried by an edge does not depend on the code before it: code 0 after code 7 and after
+code 0 differ by less than 0.0001·d0 in every run above.
+
+Mismatch
+~~~~~~~~
+
+``make dither-mc`` runs the bench at tt once without mismatch and then with the kit's mismatch on
+(``MC_MM_SWITCH``) for 16 fixed seeds, two runs side by side, and judges each sample's positions
+against the d0 of the run without mismatch, so that the spread of the bench's own T2D replica stays
+out of the figure. The run without mismatch gives a worst error of −0.004·d0, and the 16
+samples give worst errors of −0.060, −0.062, +0.069, +0.077, +0.037, −0.076, +0.035, +0.079,
+−0.050, −0.102, +0.043, −0.113, −0.094, +0.027, −0.050 and +0.024·d0, so the worst over all is
+−0.113·d0 and no sample meets ±0.02·d0 (``make dither-mc`` on commit 297e54c, schematic, 1,778 CPU
+seconds and about 17 minutes on two cores). Over the samples each position spreads by 0.031 to
+0.053·d0 (one standard deviation), and the spread does not grow along the line, so it comes from
+each tap's own path rather than from the units in series
+(``doc/failures/refbuf-tap-leg-mismatch.rst``).
 
 Time digitizer
 --------------

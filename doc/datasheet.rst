@@ -112,9 +112,11 @@ neighbour band once; a second failure sets cal_fail.
 Acquisition runs with half the nominal gains from the middle of the fine interval that the search
 left, for at most 1,000 cycles. A time-out or the fine code at a rail for 16 cycles moves to the
 neighbour band once (the same single move as the confirm), then sets cal_fail. From acquisition on
-the dither steps DIT through 0, 2, 1, 3 on successive reference edges; the reference buffer delays
-the PFD's reference input by DIT·d0/4, and the logic adds 2 LSB of the LUT's q.3 scale per step
-back to the sample that carried it. CTRL.dither_off holds DIT at 0 and stops the correction.
+the dither steps DIT through 0, 4, 2, 6, 1, 5, 3, 7 on successive reference edges; the reference
+buffer delays the PFD's reference input by DIT·5·d0/8, and the logic adds 5 LSB of the LUT's q.3
+scale per step back to the sample that carried it, before the filter and before the lock and
+loss-of-lock windows judge it. Because 5 and 8 are coprime, the eight positions fall on every
+eighth of a T2D bin over 4.4 d0. CTRL.dither_off holds DIT at 0 and stops the correction.
 
 Normalization holds the filter, raises CAL for four cycles so that the T2D measures one DCO period,
 takes the count from the second CAL sample, and drops every sample that a CAL edge may have
@@ -137,7 +139,8 @@ so the initial phase error does not charge the integrator. The closed-loop bench
 
 Timing of a sample: the T2D code of reference edge k is registered at edge k+1, the LUT value with
 the dither correction at k+2, and the DAC moves at k+3, so FB edge k+4 is the first to carry the
-correction. DIT changes on the falling CKREF edge, half a cycle before the edge that it delays.
+correction. DIT changes just after a rising CKREF edge, and the reference buffer takes it once the
+falling edge has left its delay line, so it delays the next rising edge.
 
 Blocks and what changed in the port
 -----------------------------------
@@ -153,9 +156,9 @@ smart L divider and M up to 1023. RODAC keeps its structure and changes the bloc
      - Circuit
      - Change in the port and the reason
    * - rodac_refbuf
-     - Schmitt inverter and buffer to CKREF; a dither delay to CKREF_D built from eight replicas of
-       the T2D's linear stage with switched loads in the ratio of that stage's own load, selected by
-       DIT[1:0]
+     - Schmitt inverter and buffer to CKREF; a dither delay to CKREF_D taken from eight taps of one
+       pseudo-differential line whose units carry the T2D's linear-stage devices, 5·d0/8 apart, each
+       tap through an identical transmission gate, selected by DIT[2:0]
      - CKREF_D and DIT added: the dither keeps the detector's average gain near one in lock, where
        the phase error is smaller than one T2D stage
    * - rodac_bias
@@ -279,6 +282,45 @@ Figures of the blocks from the blocks bench of the CI run on commit 1a764af (sch
      - 1.242
      - 1.252
 
+The dither rows of that table are from the switched-load buffer of four steps of d0/4. The
+eight-tap buffer that replaces it was run in development runs of the dither bench on commit 297e54c
+(schematic), with d0 measured on a replica of the T2D's linear stages in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - mean step of the eight positions over d0 (nominal 0.625)
+     - 0.6249
+     - 0.6270
+     - 0.6267
+   * - worst position error against DIT·5·d0/8 (d0)
+     - −0.004
+     - +0.014
+     - +0.012
+   * - CKREF to CKREF_D delay at DIT 0 (ps)
+     - 408
+     - 537
+     - 308
+   * - CKREF_D edge, 10% to 90% (ps)
+     - 45
+     - 57
+     - 37
+   * - reference buffer with dither, power at 100 MHz (µW)
+     - 752
+     - 710
+     - 808
+   * - bench CPU (s)
+     - 105
+     - 107
+     - 113
+
+Under mismatch the positions are not met: 16 fixed-seed samples at tt give a worst error of
+−0.113·d0 (``make dither-mc``). The crossings and the mismatch run are in ``doc/crossings.rst``.
+
 The model rows at tt (jitter by source at the worst M, in ps rms, an estimate from simulated
 sensitivities and device noise) are DAC current 8.2, mirror and tails 5.4, ring devices 13.8,
 swing reference and load amplifier 11.9, T2D quantization 2.4, code rounding and dither residue
@@ -317,9 +359,19 @@ Known weaknesses
   multiplier's 7 µA charges them for far longer (``benches/bias_settle.py`` at tt, not settled
   after 1.5 µs; ``doc/failures/dco-bias-settling.rst``). The model's cold-start lock time takes the
   1 µs of the plan, so its lock_time figure is optimistic by the difference.
-- A first timing estimate of the logic gives −1.48 ns of setup slack at ss_100C_1v60 in the PI
-  filter's accumulator (the sample-to-DAC path has +1.70 ns), and the logic is about 7,600 cells
-  against the 2,500 of the budget.
+- A first timing estimate of the logic gave −1.48 ns of setup slack at ss_100C_1v60 in the PI
+  filter's accumulator (the sample-to-DAC path +1.70 ns) with about 7,600 cells against the 2,500
+  of the budget. The eight-position dither adds two Booth rows for 5·DIT in the filter's first
+  stage and one more carry-save level, and the same estimate then gives −4.39 ns at the first
+  stage's register, +1.37 ns on the sample-to-DAC path and 8,387 cells (``flow/timing_estimate.py``
+  on commit 3cdacf2). The dither sequence is known cycles ahead, so its product with the gains
+  can be registered ahead of the sample, which would take the rows out of that path; this is not
+  done yet.
+- The eight-tap dither line takes 752 µW at tt, against 190 µW for the switched-load buffer it
+  replaces, in a budget line of 0.9 mW for the reference buffer, dither, PFD and T2D together. Its
+  positions miss ±0.02·d0 at ss_cold and ff_hot (``doc/failures/refbuf-tap-crossings.rst``) and
+  under mismatch, where each tap's own path spreads its position by 0.03 to 0.05·d0
+  (``doc/failures/refbuf-tap-leg-mismatch.rst``).
 - The loop bench takes about 65 CPU-minutes a corner in CI where it runs to its end, against its
   24-minute budget, in its settling run (31 to 39 minutes) and ten-cycle check (30 to 36); the whole
   CI takes 257 CPU-minutes against 145 (``doc/loop.rst``).

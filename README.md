@@ -78,6 +78,7 @@ bench passes at tt and fails at ss and ff.
 |---|---|---|
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
 | `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | 70 minutes and 69 CPU-minutes at tt on a clean clone of 1a764af with CI running beside it, every tt row of the bench met (power_stretch missed) |
+| `make dither-mc` | the dither bench at tt without mismatch and with 16 fixed mismatch seeds, two runs side by side in `build/dev/dither_mc/tt`, and the worst position error in d0 (`doc/crossings.rst`) | about 17 minutes on two cores and 30 CPU-minutes on 297e54c; exits non-zero, since the worst error (−0.113·d0) misses ±0.02·d0 |
 | `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | 99 minutes on 8 cores and 257 CPU-minutes in the CI run on 1a764af, with `make loop` beside it; over the 145 CPU-minute budget, so a 2-core machine would not finish inside 120 minutes (`doc/loop.rst`) |
 
 `make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
