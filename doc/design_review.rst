@@ -99,10 +99,10 @@ Second reading of the plan
    * - S1
      - In lock the T2D is a bang-bang detector, so normalization does not set the bandwidth.
      - critical
-     - Four-step subtractive dither of the reference edge in steps of d0/4; bandwidth from the
-       simulated staircase with dither and jitter.
-     - ``tests/test_model.py`` (dithered staircase gain); dither steps in the blocks bench
-       (``dither_step_error_pct``); bandwidth_ratio at every corner.
+     - Subtractive dither of the reference edge, now eight positions of 5·d0/8 (see U2);
+       bandwidth from the simulated staircase with dither and jitter.
+     - ``tests/test_model.py`` (dithered staircase gain); dither positions in the blocks bench
+       (``dither.worst_error_d0``); bandwidth_ratio at every corner.
    * - S2
      - Acquisition overshoot hits the fine-code rail in both bands and sets cal_fail.
      - major
@@ -249,8 +249,9 @@ Review of the revised plan
    * - T2
      - A dither step that tracks t1 sets the gain to d0/t1.
      - major
-     - Dither steps of d0/4 from a replica of the linear stage. Note that the model shows the
-       FB-first first threshold still moving the gain in lock (``doc/failures/model-dither-first-threshold.rst``).
+     - Dither steps of d0/4 from a replica of the linear stage, replaced by the eight-position
+       dither of U2, because the model showed the FB-first first threshold still moving the gain
+       in lock (``doc/failures/model-dither-first-threshold.rst``).
      - Dither bench at every corner; bandwidth_ratio.
    * - T3
      - The ring's phase-noise target does not give its line of the jitter budget.
