@@ -46,15 +46,17 @@ def blocks_bench(ctx):
         if name != "table" and not name.startswith("f_b") and isinstance(value, (int, float)) and name not in ROWS:
             report(name if name.startswith("dco") else f"dco_{name}", value, run)
 
-    # the transfer each way; the recovery, calibration and long-interval cases are the T2D bench's own
+    # the thresholds each way, measured directly; the calibration and long-interval cases are the T2D
+    # bench's own
     outcome = t2d.run(ctx, transfer_only=True)
     digitizer = t2d.figures(ctx, outcome)
+    run = f"T2D thresholds measured each way {TRANSISTORS}"
     for name, value in digitizer.items():
         if isinstance(value, list):
             for index, item in enumerate(value, start=1):
-                report(f"{name}_{index}_ps", item * 1e12, f"T2D transfer bench {TRANSISTORS}")
+                report(f"{name}_{index}_ps", item * 1e12, run)
         else:
-            report(name, value, f"T2D transfer bench {TRANSISTORS}")
+            report(name, value, run)
     for fault in outcome["faults"]:
         print(f"# t2d fault: {fault}")
 

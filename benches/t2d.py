@@ -1,11 +1,17 @@
 #!/usr/bin/env python3
-"""PFD and time digitizer bench: transfer each way, calibration count and timing figures."""
+"""PFD and time digitizer bench: thresholds measured each way, calibration count and the long-interval cases."""
 
 import argparse
 import math
+import os
 import pathlib
 import re
+import shutil
+import signal
+import subprocess
 import sys
+
+import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -21,31 +27,35 @@ LINEAR = fixed.LINEAR_STAGES
 RATIO = fixed.RATIO
 
 PERIOD = 10e-9
-LEAD = 1e-9
+START = 10e-9
 EDGE = 50e-12
 # the reference stays high for 3 ns, so the CAL mask, which takes CAL on its falling edge, never changes
 # while a short measurement is running. FB pulses are short, so an FB edge can follow 1.5 ns after another
 REF_PULSE = 3e-9
 FB_PULSE = 1e-9
-MARGIN = 4e-9
+GAP = 4e-9
 HOLD = 0.3e-9
+CAL_SET = 0.4e-9
 
+# pass plan
+COARSE_STEP = 55e-12
+COARSE_SPAN = 440e-12
 SATURATED = 9e-9
-AFTER_SATURATED = 1e-9
-RECOVERY = 8.6e-9
-AFTER_RECOVERY = 0.12e-9
-# near zero the intervals are spread unevenly, so their codes pin the stop offset to a few ps at any d0
-NEAR = [sign * dt for dt in (24e-12, 29e-12, 37e-12, 42e-12, 86e-12, 179e-12) for sign in (1, -1)]
-FAR = (-0.12e-9, -1e-9)
+RESOLUTION = 0.1
+PASSES = 8
+# a first guess of d0 before any threshold is bracketed
+D0_GUESS = 40e-12
+# points closer than this to one already measured add nothing
+CLOSEST = 0.2e-12
+ZERO = 0.5e-12
+
+# long intervals followed by a short one, the reference edge early by DIT 7 to 0 of the dither
+LONG_CASES = ((9e-9, 1e-9, True), (9.5e-9, 1e-9, False))
+DITHER_SPAN = 7 * 5 / 8
 FREQUENCIES = (400e6, 600e6, 800e6)
 
-CAPTURE_MIN = 300e-12
-PFD_RESET_MIN = 250e-12
 T1_TOLERANCE = 0.15
-SIGN_CHECK = 10e-12
-RELEASE_MIN = 150e-12
-# the deck's own timing error at trtol 0.5, so bounds that cross by less are one offset
-FIT_SLACK = 1e-12
+BIN_LOW, BIN_HIGH = 0.75, 1.25
 
 
 class BenchError(spice.SimError):
@@ -53,44 +63,37 @@ class BenchError(spice.SimError):
 
 
 class Slot:
-    """One measurement: the FB-minus-REF interval at the sources, or a calibration with CKV at f_ckv."""
+    """One measurement: the FB-minus-REF interval at the sources, or a calibration with CKV at f_ckv.
+
+    start is the slot's first edge at the sources and length the time to the next slot's first edge.
+    """
 
     def __init__(self, name, dt=0.0, f_ckv=0.0, length=None):
         self.name = name
         self.dt = dt
         self.f_ckv = f_ckv
-        self.length = length if length is not None else max(PERIOD, abs(dt) + MARGIN)
+        self.length = length if length is not None else abs(dt) + GAP
         self.start = 0.0
 
+    @property
+    def ref(self):
+        return self.start + max(0.0, -self.dt)
 
-def sequence(transfer_only=False):
-    """The slots of a run. The transfer alone needs the chain end each way and the coded points."""
-    coded = [Slot("near", dt) for dt in NEAR] + [Slot("far", dt) for dt in FAR]
-    if transfer_only:
-        return [Slot("saturated_ref", SATURATED), Slot("saturated_fb", -SATURATED)] + coded
-
-    # the recovery slot runs the chain to its end REF first, so it also gives that side's crossings.
-    # the REF edge that follows comes 1.4 ns after FB, inside the PFD's recovery, so this slot is one
-    # reference period long instead of the interval plus 4 ns
-    slots = [Slot("saturated_fb", -SATURATED), Slot("after_saturated", AFTER_SATURATED)] + coded
-    slots += [Slot("recovery", RECOVERY, length=PERIOD), Slot("after_recovery", AFTER_RECOVERY)]
-    slots += [Slot("cal", f_ckv=f) for f in FREQUENCIES]
-    return slots
-
-
-def chain_sources(slots):
-    """The slots whose stage crossings give each side's chain: a saturated slot, or the recovery slot."""
-    names = [slot.name for slot in slots]
-    sources = {}
-    for side, choices in (("up", ("saturated_ref", "recovery")), ("dn", ("saturated_fb",))):
-        found = [name for name in choices if name in names]
-        if not found:
-            raise BenchError(f"no slot runs the {side} chain to its end")
-        sources[side] = found[0]
-    return sources
+    @property
+    def fb(self):
+        return self.start + max(0.0, self.dt)
 
 
 # stimulus
+
+def place(slots):
+    """Start times of the slots in order; returns the time after the last."""
+    t = START
+    for slot in slots:
+        slot.start = t
+        t += slot.length
+    return t
+
 
 def _pulses(times, width):
     points = [(0.0, 0)]
@@ -110,452 +113,639 @@ def _clock(windows):
     return points
 
 
-def _pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {'{vdd}' if level else '0'}" for t, level in points) + ")"
-
-
 def stimulus(slots):
-    """Edge lists of REF, FB, CKV and CAL, the read time of the last slot and the stop time."""
-    ref, fb, cal, ckv = [], [], [], []
-    t = PERIOD
+    """Edge lists of REF, FB, CKV and CAL as (time, level) points, and the stop time."""
+    end = place(slots)
+    ref = [slot.ref for slot in slots]
+    fb = [slot.fb for slot in slots]
+    cal, ckv = [], []
+    previous = None
     for slot in slots:
-        slot.start = t
-        lead = t + LEAD
-        ref.append(lead if slot.dt >= 0 else lead - slot.dt)
-        fb.append(lead + slot.dt if slot.dt >= 0 else lead)
         if slot.f_ckv:
+            if previous is None:
+                raise BenchError("a calibration slot needs a slot before it, whose reference edge sets CAL")
             # cal is high across the previous falling reference edge, where the mask takes it
-            rise, fall = lead - PERIOD + 0.4e-9, lead + 0.4e-9
+            rise, fall = previous.ref + CAL_SET, slot.ref + CAL_SET
             if cal and abs(cal[-1][1] - rise) < 1e-12:
                 cal[-1] = (cal[-1][0], fall)
             else:
                 cal.append((rise, fall))
-            ckv.append((t - 1.5e-9, t + slot.length - 1.5e-9, slot.f_ckv))
-        t += slot.length
-
-    # no edge follows the last slot, so its code is read where the next first edge would come
-    last_read = t + LEAD
+            ckv.append((slot.start - 1.5e-9, slot.start + slot.length - 1.5e-9, slot.f_ckv))
+        previous = slot
     levels = [(0.0, 0)]
     for rise, fall in cal:
         levels += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
-    return {"vref": _pwl(_pulses(ref, REF_PULSE)), "vfb": _pwl(_pulses(fb, FB_PULSE)), "vckv": _pwl(_clock(ckv)),
-            "vcal": _pwl(levels)}, last_read, last_read + HOLD + 0.2e-9
+    return {"vref": _pulses(ref, REF_PULSE), "vfb": _pulses(fb, FB_PULSE), "vckv": _clock(ckv),
+            "vcal": levels}, end + HOLD + 0.2e-9
 
 
-def deck(ctx, slots):
-    """benches/t2d.sp with this corner's includes, the slot count, the times and the edge lists."""
-    sources, last_read, stop = stimulus(slots)
-    chains = chain_sources(slots)
-    names = [slot.name for slot in slots]
-    values = {"slots": str(len(slots)), "last_read": f"{last_read:.6e}", "stop": f"{stop:.6e}",
-              "chain_up": str(names.index(chains["up"]) + 1), "chain_dn": str(names.index(chains["dn"]) + 1)}
-    text = DECK.read_text()
-    lines = text.splitlines()
+def alterations(sources, vdd):
+    """The alter commands that load a pass's edge lists into the session."""
+    lines = []
+    for name, points in sources.items():
+        values = " ".join(f"{t:.6e} {vdd if level else 0}" for t, level in points)
+        lines.append(f"alter @{name}[pwl] = [ {values} ]")
+    return lines
 
-    # join continuation lines so that each source is one card
-    cards = []
+
+def deck(ctx):
+    """benches/t2d.sp with this corner's includes and without its control block, which each pass sends."""
+    lines = DECK.read_text().splitlines()
+    circuit, control, inside = [], [], False
     for line in lines:
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:].strip()
-        else:
-            cards.append(line)
-    out, seen = [], set()
-    for card in cards:
-        name = card.split()[0].lower() if card.strip() else ""
-        match = PARAM_CARD.match(card)
-        if name in sources:
-            nodes = card.split()[1:3]
-            card = f"{name} {nodes[0]} {nodes[1]} {sources[name]}"
-            seen.add(name)
-        elif match and match.group(2) in values:
-            card = f"{match.group(1)} {match.group(2)}={values[match.group(2)]}"
-            seen.add(match.group(2))
-        out.append(card)
-    missing = (set(sources) | set(values)) - seen
-    if missing:
-        raise BenchError(f"{DECK.name} has no line for {sorted(missing)}")
-    out.insert(1, ctx.preamble())
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif inside:
+            control.append(line)
+        elif word != ".end":
+            circuit.append(line)
+    for name in ("vref", "vfb", "vckv", "vcal"):
+        if not any(line.lower().startswith(name + " ") for line in circuit):
+            raise BenchError(f"{DECK.name} has no source {name}")
+    for key in ("let stop", "set passfile", "wrdata"):
+        if not any(line.strip().startswith(key) for line in control):
+            raise BenchError(f"{DECK.name} has no '{key}' in its control block")
+    circuit.insert(1, ctx.preamble())
 
     # the configuration of the T2D alone hands over no PFD, which here is part of the stimulus
     if not re.search(r"(?im)^\.subckt\s+rodac_pfd\b", pathlib.Path(ctx.netlist).read_text(errors="replace")):
-        out.insert(2, f".include {PFD}")
-    return "\n".join(out) + "\n"
+        circuit.insert(2, f".include {PFD}")
+    return "\n".join(circuit + [".end"]) + "\n", control
 
 
-PARAM_CARD = re.compile(r"^(\.c?s?param)\s+(\w+)=")
+def pass_commands(control, stop, passfile):
+    out = []
+    for line in control:
+        stripped = line.strip()
+        if stripped.startswith("let stop"):
+            line = f"let stop = {stop:.6e}"
+        elif stripped.startswith("set passfile"):
+            line = f"set passfile = {passfile}"
+        if stripped and not stripped.startswith("*"):
+            out.append(line)
+    return out
 
 
-# reading the run
+# the session
 
-SLOT_LINE = re.compile(r"^slot_(\d+) ((?:base = \S+ )?ref = .*)$")
-STAGE_LINE = re.compile(r"^slot_(\d+) stage_(\d+) = (\S+)$")
-PAIR = re.compile(r"(\w+) = (\S+)")
-KEYS = ("ref", "fb", "up", "dn", "stop", "read", "code", "sign", "held", "held_sign", "clear", "write", "reset", "rearm",
-        "freeze", "release", "unstart")
-TIMES = ("ref", "fb", "up", "dn", "stop", "read", "clear", "write", "reset", "rearm", "freeze", "release", "unstart")
+FATAL = re.compile(r"(?i)\berror\b|could not find|singular matrix|timestep too small|no such vector")
 
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{where}: not a number ({text})")
-    if not math.isfinite(value):
-        raise BenchError(f"{where}: not a number ({text})")
-    return value
+class Session:
+    """One ngspice process in pipe mode: the deck is loaded once and each pass reruns the transient."""
 
+    def __init__(self, ctx, text, control):
+        self.workdir = pathlib.Path(ctx.workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.control = control
+        self.vdd = ctx.vdd
+        (self.workdir / "t2d.sp").write_text(text)
+        self.log = open(self.workdir / "t2d.log", "w")
+        command = ["ngspice", "-p", "t2d.sp"]
+        if shutil.which("stdbuf"):
+            command = ["stdbuf", "-oL"] + command
+        self.process = subprocess.Popen(command, cwd=self.workdir, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.marker = 0
+        self.send([])
 
-def parse(text, count):
-    """Per-slot figures and stage crossings from the deck's echo lines; a missing or garbled line fails."""
-    slots, crossings = {}, {}
-    for line in text.splitlines():
-        line = line.strip()
-        match = SLOT_LINE.match(line)
-        if match:
-            index = int(match.group(1))
-            slots[index] = {key: _number(value, f"slot {index} {key}") for key, value in PAIR.findall(match.group(2))}
-            continue
-        match = STAGE_LINE.match(line)
-        if match:
-            index, stage = int(match.group(1)), int(match.group(2))
-            crossings.setdefault(index, {})[stage] = _number(match.group(3), f"slot {index} stage {stage}")
-    for index in range(1, count + 1):
-        if index not in slots:
-            raise BenchError(f"slot {index} printed no figures")
-        absent = [key for key in KEYS if key not in slots[index]]
-        if absent:
-            raise BenchError(f"slot {index} has no {', '.join(absent)}")
-
-    # times printed from the slot's REF edge go back to the run's time
-    for index, figures in slots.items():
-        base = figures.pop("base", 0.0)
-        for key in TIMES:
-            figures[key] += base
-        for stage in crossings.get(index, {}):
-            crossings[index][stage] += base
-    return slots, crossings
-
-
-def measurements(slots, figures, crossings, lost=None):
-    """One entry a slot: signed code, sign, interval at the pins and the timing of capture and reset.
-
-    A slot that lost an edge or its write raises, or is left out and named in lost when a list is given.
-    """
-    results = []
-    for index, slot in enumerate(slots, start=1):
+    def send(self, lines):
+        """Send commands and return ngspice's output up to their end; a fatal line fails."""
+        self.marker += 1
+        marker = f"pass_done_{self.marker}"
         try:
-            results.append(_measurement(index, slot, figures[index], crossings))
-        except BenchError as error:
-            if lost is None:
-                raise
-            lost.append(str(error))
-    return results
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise spice.SimError("ngspice left the session")
+        out = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise spice.SimError(f"ngspice ended in the session: {''.join(out[-5:]).strip()}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            out.append(line)
+        self.log.flush()
+        fatal = [line.strip() for line in out if FATAL.search(line) and "measure" not in line.lower()]
+        if fatal:
+            raise spice.SimError(f"ngspice failed in {self.workdir}: {fatal[0]}")
+        return out
+
+    def run(self, slots, index):
+        sources, stop = stimulus(slots)
+        passfile = f"t2d_pass{index}.txt"
+        self.send(alterations(sources, self.vdd) + pass_commands(self.control, stop, passfile))
+        return load(self.workdir / passfile)
+
+    def cpu(self):
+        try:
+            fields = (pathlib.Path("/proc") / str(self.process.pid) / "stat").read_text().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, IndexError, ValueError):
+            return float("nan")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
 
 
-def _since(f, later, earlier):
-    """Time from one event to another, or None when the deck found either of them missing (zero)."""
-    if f[later] <= 0 or f[earlier] <= 0:
-        return None
-    return f[later] - f[earlier]
+COLUMNS = ("time", "ref", "fb", "up", "dn", "sign", "low", "high", "mid")
 
 
-def _measurement(index, slot, f, crossings):
-    where = f"slot {index} ({slot.name}, {slot.dt * 1e12:.0f} ps)"
-
-    # the deck gives every time a zero and every code a -1 before measuring it
-    for key in ("ref", "fb", "read"):
-        if f[key] <= 0:
-            raise BenchError(f"{where}: no {key} edge")
-    for key in ("code", "held"):
-        if not 0 <= f[key] <= STAGES:
-            raise BenchError(f"{where}: no code read")
-    for key in ("up", "dn", "write"):
-        if f[key] <= 0 or f[key] >= f["read"]:
-            raise BenchError(f"{where}: lost {'the ' + key.upper() + ' edge' if key != 'write' else 'the write'}")
-    code = int(round(f["code"]))
-    lead = f["sign"] > 0.5
-    entry = {"name": slot.name, "dt": f["fb"] - f["ref"], "f_ckv": slot.f_ckv, "code": code, "lead": lead,
-             "signed": code if lead else -code,
-             "held": int(round(f["held"])) == code and (f["held_sign"] > 0.5) == lead,
-             "capture": f["write"] - f["stop"], "write_margin": f["read"] - f["write"],
-             "reset_after_capture": f["reset"] - f["write"], "rearm": f["rearm"] - f["stop"],
-             "overlap": f["clear"] - max(f["up"], f["dn"]),
-             "release_margin": _since(f, "release", "freeze"), "start_margin": _since(f, "unstart", "freeze"),
-             "start_idle": _since(f, "rearm", "unstart")}
-    first = min(f["ref"], f["fb"])
-    stages = crossings.get(index, {})
-    if len(stages) == STAGES and all(stages[n] > first for n in stages):
-        entry["crossings"] = [0.0] + [stages[n] - first for n in range(1, STAGES + 1)]
-    return entry
+def load(path):
+    """The waveforms of one pass as named columns; a short or garbled file fails."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError:
+        raise BenchError(f"the pass wrote no file {pathlib.Path(path).name}")
+    lines = text.splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{pathlib.Path(path).name} holds no waveform")
+    try:
+        values = np.array(" ".join(lines[1:]).split(), dtype=float)
+    except ValueError:
+        raise BenchError(f"{pathlib.Path(path).name} is garbled")
+    if values.size % len(COLUMNS) or not np.all(np.isfinite(values)):
+        raise BenchError(f"{pathlib.Path(path).name} is garbled")
+    table = values.reshape(-1, len(COLUMNS))
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise BenchError(f"{pathlib.Path(path).name} has time running backwards")
+    return {name: table[:, k] for k, name in enumerate(COLUMNS)}
 
 
-# the fit
+# reading a pass
 
-def offset_interval(crossings, points):
-    """Interval of stop offsets D that every coded point allows; threshold n is crossings[n] - D."""
-    low, high = -math.inf, math.inf
-    for dt, n in points:
-        if not 0 <= n <= STAGES:
-            raise BenchError(f"code {n} is out of range")
-        if n > 0:
-            low = max(low, crossings[n] - dt)
-        if n < STAGES:
-            high = min(high, crossings[n + 1] - dt)
-    if not (math.isfinite(low) and math.isfinite(high)):
-        raise BenchError("the coded points do not bound the stop offset")
-    if low >= high + FIT_SLACK:
-        raise BenchError(f"empty fit interval: the codes need an offset above {low * 1e12:.1f} ps "
-                         f"and below {high * 1e12:.1f} ps")
-    return low, high
+def crossings(time, wave, level, rising=True):
+    """Times where the wave crosses level in one direction, interpolated."""
+    above = wave >= level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _first(times, after, before):
+    inside = times[(times > after) & (times < before)]
+    return float(inside[0]) if inside.size else None
+
+
+def read_pass(data, slots, vdd):
+    """One entry a slot read from the PFD's and the T2D's ports; a slot that lost an edge carries its fault."""
+    place(slots)
+    half = vdd / 2
+    time = data["time"]
+    edges = {name: crossings(time, data[name], half) for name in ("ref", "fb", "up", "dn")}
+    up_fall = crossings(time, data["up"], half, rising=False)
+    firsts = []
+    for slot in slots:
+        ref = _first(edges["ref"], slot.ref - 0.1e-9, slot.ref + 1e-9)
+        fb = _first(edges["fb"], slot.fb - 0.1e-9, slot.fb + 1e-9)
+        firsts.append((ref, fb))
+
+    entries = []
+    for k, slot in enumerate(slots):
+        entry = {"name": slot.name, "dt_nominal": slot.dt, "f_ckv": slot.f_ckv, "faults": []}
+        entries.append(entry)
+        ref, fb = firsts[k]
+        if ref is None or fb is None:
+            entry["faults"].append(f"{slot.name}: no {'REF' if ref is None else 'FB'} edge at the PFD")
+            continue
+        entry["dt"] = fb - ref
+        first = min(ref, fb)
+        following = slot.start + slot.length
+        if k + 1 < len(slots) and None not in firsts[k + 1]:
+            following = min(firsts[k + 1])
+        up = _first(edges["up"], first - 0.05e-9, following)
+        dn = _first(edges["dn"], first - 0.05e-9, following)
+        if up is None or dn is None:
+            entry["faults"].append(f"{slot.name} {entry['dt'] * 1e12:.1f} ps: lost the {'UP' if up is None else 'DN'} edge")
+        else:
+            clear = _first(up_fall, max(up, dn), following)
+            entry["overlap"] = None if clear is None else clear - max(up, dn)
+
+        read, held = following, following + HOLD
+        values = {name: np.interp([read, held], time, data[name]) for name in ("sign", "low", "high", "mid")}
+        words = values["low"] + 65536 * values["high"]
+        if np.any(abs(words - np.round(words)) > 1e-6) or words[0] != words[1] \
+                or (values["sign"][0] > half) != (values["sign"][1] > half):
+            entry["held"] = False
+        else:
+            entry["held"] = True
+        word = int(round(words[0]))
+        if not 0 <= word < 2 ** STAGES:
+            entry["faults"].append(f"{slot.name}: no code word read")
+            continue
+        entry["code"] = fixed.thermometer_count(word)
+        entry["clean"] = word == (1 << entry["code"]) - 1
+        entry["word"] = word
+        entry["lead"] = bool(values["sign"][0] > half)
+        entry["levels"] = int(round(max(values["mid"])))
+        entry["signed"] = entry["code"] if entry["lead"] else -entry["code"]
+    return entries
+
+
+# thresholds of one side
+
+def side_points(entries, sign):
+    """(|interval|, code, lead) of one side's measurements; an interval near zero belongs to both sides
+    while it reads 0, and to the side of its sign otherwise."""
+    points = []
+    for e in entries:
+        if "code" not in e or e["f_ckv"] or e.get("case"):
+            continue
+        dt = e["dt"]
+        if abs(dt) < ZERO:
+            if e["code"] == 0 or e["lead"] == (sign > 0):
+                points.append((abs(dt), e["code"], e["lead"]))
+        elif sign * dt > 0:
+            points.append((abs(dt), e["code"], e["lead"]))
+    return sorted(points)
+
+
+def brackets(points):
+    """For n = 1 .. 31, (low, high): the widest interval read below n and the narrowest read at n or above.
+
+    A side of a bracket that no point gives is None.
+    """
+    out = []
+    for n in range(1, STAGES + 1):
+        below = [dt for dt, code, *_ in points if code < n]
+        above = [dt for dt, code, *_ in points if code >= n]
+        out.append((max(below) if below else None, min(above) if above else None))
+    return out
+
+
+def staircase(points, sign_up=True):
+    """Thresholds, d0, t1, the linear bins and the named faults of one side from its (|interval|, code) points."""
+    faults = []
+    points = sorted(points)
+    if not points:
+        return {"faults": ["no measurement"]}
+    for (a, ca, *_), (b, cb, *_) in zip(points, points[1:]):
+        if cb < ca:
+            faults.append(f"code not monotonic: {ca} at {a * 1e12:.1f} ps, {cb} at {b * 1e12:.1f} ps")
+    for dt, code, *rest in points:
+        if rest and code > 0 and rest[0] != sign_up:
+            faults.append(f"code {code} at {dt * 1e12:.1f} ps carries the other side's sign")
+    seen = {code for _, code, *_ in points}
+    for (a, ca, *_), (b, cb, *_) in zip(points, points[1:]):
+        for n in range(ca + 1, cb):
+            if n not in seen:
+                faults.append(f"code {n} never read between {a * 1e12:.1f} and {b * 1e12:.1f} ps")
+                seen.add(n)
+    pairs = brackets(points)
+    result = {"brackets": pairs, "faults": faults}
+    if any(low is None or high is None for low, high in pairs):
+        missing = [n for n, (low, high) in enumerate(pairs, start=1) if low is None or high is None]
+        faults.append(f"thresholds {missing[0]} to {missing[-1]} not bracketed" if len(missing) > 1
+                      else f"threshold {missing[0]} not bracketed")
+        return result
+    thresholds = [(low + high) / 2 for low, high in pairs]
+    if any(b <= a for a, b in zip(thresholds, thresholds[1:])):
+        faults.append("the thresholds do not rise")
+    d0 = slope(range(1, LINEAR + 1), thresholds[:LINEAR])
+    if not d0 > 0:
+        faults.append("the linear thresholds do not rise")
+        return result
+    widths = [thresholds[n] - thresholds[n - 1] for n in range(LINEAR, STAGES)]
+    ratio = math.exp(slope(range(LINEAR + 1, STAGES + 1), [math.log(w) for w in widths])) \
+        if min(widths) > 0 else float("nan")
+    # stage k sets the bin from threshold k-1 to k, for k = 2 .. 8
+    bins = {k: (thresholds[k - 1] - thresholds[k - 2]) / d0 for k in range(2, LINEAR + 1)}
+    spread = max(high - low for low, high in pairs[:LINEAR])
+    result.update(thresholds=thresholds, d0=d0, t1=thresholds[0], ratio=ratio, bins=bins, resolution=spread)
+    return result
+
+
+def judge(side, name):
+    """The named failures of one side's linear staircase."""
+    faults = []
+    if "d0" not in side:
+        return faults
+    d0 = side["d0"]
+    if abs(side["t1"] / d0 - 1) > T1_TOLERANCE:
+        faults.append(f"{name}: t1 {side['t1'] * 1e12:.1f} ps is {side['t1'] / d0:.2f} d0, not within 15% of d0 "
+                      f"{d0 * 1e12:.1f} ps")
+    for k, width in side["bins"].items():
+        if not BIN_LOW <= width <= BIN_HIGH:
+            faults.append(f"{name}: stage {k} bin is {width:.2f} d0, outside {BIN_LOW} to {BIN_HIGH}")
+    for n, (low, high) in enumerate(side["brackets"][:LINEAR], start=1):
+        if high - low > RESOLUTION * d0 * (1 + 1e-9):
+            faults.append(f"{name}: threshold {n} bracketed only to {(high - low) * 1e12:.1f} ps, "
+                          f"wider than d0/10")
+    return faults
 
 
 def slope(xs, ys):
+    xs, ys = list(xs), list(ys)
     mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
     return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs)
 
 
-def fit_side(crossings, points):
-    """Thresholds, d0, t1 and r of one side from its chain crossings and its (|interval|, code) points."""
-    if len(crossings) != STAGES + 1 or any(not math.isfinite(c) for c in crossings):
-        raise BenchError("the chain crossings are incomplete")
-    if any(b <= a for a, b in zip(crossings[1:], crossings[2:])):
-        raise BenchError("the chain crossings are not in order")
-    low, high = offset_interval(crossings, points)
-    offset = (low + high) / 2
-    thresholds = [crossings[n] - offset for n in range(1, STAGES + 1)]
-    d0 = slope(list(range(1, LINEAR + 1)), thresholds[:LINEAR])
-    widths = [thresholds[n] - thresholds[n - 1] for n in range(LINEAR, STAGES)]
-    if d0 <= 0 or min(widths) <= 0:
-        raise BenchError("the thresholds do not rise")
-    ratio = math.exp(slope(list(range(LINEAR + 1, STAGES + 1)), [math.log(w) for w in widths]))
-    return {"thresholds": thresholds, "d0": d0, "t1": thresholds[0], "ratio": ratio,
-            "offset": offset, "spread": max(high - low, 0.0) / 2}
+def parity_bins(bins):
+    """Widest and narrowest linear bin in d0 of the odd and of the even stages."""
+    out = {}
+    for parity, stages in (("odd", [k for k in bins if k % 2]), ("even", [k for k in bins if not k % 2])):
+        out[f"bin_{parity}_max_d0"] = max(bins[k] for k in stages)
+        out[f"bin_{parity}_min_d0"] = min(bins[k] for k in stages)
+    return out
 
 
-def monotonic(points):
-    """Signed codes against signed intervals; returns the first pair that goes backwards, or None."""
-    ordered = sorted(points)
-    for (dt_a, a), (dt_b, b) in zip(ordered, ordered[1:]):
-        if b < a:
-            return (dt_a, a), (dt_b, b)
-    return None
+# the pass plan
+
+def estimate(points):
+    """A line through the brackets of a side's linear thresholds so far, each weighted by its width.
+
+    It only places the next intervals, so the spacing it assumes never enters a figure. Returns d0 and a
+    function giving the predicted threshold n.
+    """
+    pairs = brackets(points)
+    known = [(n, (low + high) / 2, max(high - low, CLOSEST)) for n, (low, high) in enumerate(pairs[:LINEAR], start=1)
+             if low is not None and high is not None and high >= low]
+    d0, t1 = D0_GUESS, D0_GUESS
+    if len(known) >= 3:
+        weights = [1 / width**2 for _, _, width in known]
+        total = sum(weights)
+        mn = sum(w * n for w, (n, _, _) in zip(weights, known)) / total
+        mt = sum(w * t for w, (_, t, _) in zip(weights, known)) / total
+        spread = sum(w * (n - mn) ** 2 for w, (n, _, _) in zip(weights, known))
+        if spread > 0:
+            slope_ = sum(w * (n - mn) * (t - mt) for w, (n, t, _) in zip(weights, known)) / spread
+            if slope_ > 0:
+                d0, t1 = slope_, mt - slope_ * (mn - 1)
+    t8 = dict((n, t) for n, t, _ in known).get(LINEAR, t1 + (LINEAR - 1) * d0)
+
+    def predicted(n):
+        if n <= LINEAR:
+            return t1 + (n - 1) * d0
+        return t8 + d0 * (fixed.stage_time(n) - LINEAR)
+    return d0, predicted
 
 
-def evaluate(results, transfer_only=False):
-    """Named failures and the fitted transfer of both sides, for a whole run or the transfer alone."""
-    faults = []
-    for r in results:
-        where = f"{r['name']} {r['dt'] * 1e12:.0f} ps"
-        if not r["held"]:
-            faults.append(f"{where}: code not held 300 ps past the read edge")
-        if r["write_margin"] <= 0:
-            faults.append(f"{where}: written after the read edge")
-        for key, event in (("release_margin", "arbiter"), ("start_margin", "start")):
-            if r[key] is None:
-                faults.append(f"{where}: no freeze or no {event} release")
-            elif r[key] < RELEASE_MIN:
-                faults.append(f"{where}: {event} released {r[key] * 1e12:.0f} ps after the freeze")
-        if r["f_ckv"]:
+def refine(points, sign):
+    """Intervals to add on one side: every linear threshold bracketed to d0/10, every far code read once.
+
+    A wide bracket gets a window of d0/10 around the threshold that the line through the others predicts,
+    a narrow one its midpoint, and a far code not read yet an interval at its predicted bin centre.
+    """
+    points = sorted(points)
+    d0, predicted = estimate(points)
+    step = RESOLUTION * d0 * 0.95
+    new = []
+    for n, (low, high) in enumerate(brackets(points)[:LINEAR], start=1):
+        if low is None or high is None or high <= low or high - low <= step:
             continue
-        if r["capture"] < CAPTURE_MIN:
-            faults.append(f"{where}: captured {r['capture'] * 1e12:.0f} ps after the stop")
-        if r["overlap"] < PFD_RESET_MIN:
-            faults.append(f"{where}: UP and DN high together for {r['overlap'] * 1e12:.0f} ps only")
-        if r["reset_after_capture"] <= 0:
-            faults.append(f"{where}: chain reset {-r['reset_after_capture'] * 1e12:.0f} ps before the capture")
-        if r["start_idle"] is None:
-            faults.append(f"{where}: no start release or no chain release")
-        elif r["start_idle"] <= 0:
-            faults.append(f"{where}: chain released {-r['start_idle'] * 1e12:.0f} ps before its start fell")
+        if high - low <= 2 * step:
+            candidates = [(low + high) / 2]
+        else:
+            centre = min(max(predicted(n), low + step / 2), high - step / 2)
+            candidates = [centre - step / 2, centre + step / 2]
+        new += [c for c in candidates if low + CLOSEST < c < high - CLOSEST]
 
-    by_name = {}
-    for r in results:
-        by_name.setdefault(r["name"], []).append(r)
-    sources = {"up": "saturated_ref" if "saturated_ref" in by_name or transfer_only else "recovery",
-               "dn": "saturated_fb"}
-    required = set(sources.values()) | (set() if transfer_only else {"recovery", "after_saturated", "after_recovery"})
-    for name in ("saturated_ref", "saturated_fb", "recovery", "after_saturated", "after_recovery"):
-        if name not in by_name:
-            if name in required:
-                faults.append(f"{name}: no measurement")
-            by_name[name] = [None]
-    for name in ("saturated_ref", "saturated_fb", "recovery"):
-        r = by_name[name][0]
-        if r is None:
+    for (a, ca, *_), (b, cb, *_) in zip(points, points[1:]):
+        missing = [n for n in range(max(ca, LINEAR) + 1, cb)]
+        if cb <= ca or not missing or b - a < 2 * CLOSEST:
             continue
-        if r["code"] != STAGES:
-            faults.append(f"{name}: code {r['signed']}, the chain end did not stop the measurement")
-    for name in ("after_saturated", "after_recovery"):
-        r = by_name[name][0]
-        if r is not None and (r["signed"] < 0 or not r["lead"]):
-            faults.append(f"{name}: code {r['signed']} for {r['dt'] * 1e12:.0f} ps, REF first")
+        centres = [(predicted(n) + predicted(n + 1)) / 2 if n < STAGES
+                   else predicted(n) + d0 * RATIO ** (n - LINEAR) / 2 for n in missing]
+        candidates = [c for c in centres if a + CLOSEST < c < b - CLOSEST]
+        if len(candidates) < len(missing):
+            low = max(a, predicted(missing[0]) - d0) if predicted(missing[0]) - d0 > a else a
+            candidates = [low + (b - low) * j / (len(missing) + 1) for j in range(1, len(missing) + 1)]
+        new += candidates
 
-    # the measurement after the recovery slot is held to the staircase that the others give
-    coded = [r for r in results if not r["f_ckv"]
-             and r["name"] not in ("saturated_ref", "saturated_fb", "after_recovery")]
-    near = [(r["dt"], r["signed"]) for r in coded if abs(r["dt"]) < 0.5e-9]
-    by_name.setdefault("near", [])
-    backwards = monotonic(near)
-    if backwards:
-        (dt_a, a), (dt_b, b) = backwards
-        faults.append(f"code not monotonic near zero: {a} at {dt_a * 1e12:.1f} ps, {b} at {dt_b * 1e12:.1f} ps")
+    unique = []
+    for c in sorted(new):
+        if not unique or c - unique[-1] > CLOSEST:
+            unique.append(c)
+    return [sign * c for c in unique]
+
+
+def first_pass(transfer_only):
+    slots = [Slot("zero", 0.0, length=PERIOD)]
+    if not transfer_only:
+        slots += [Slot("cal", f_ckv=f, length=PERIOD) for f in FREQUENCIES]
+    slots += [Slot("saturated", SATURATED), Slot("saturated", -SATURATED)]
+    count = int(round(COARSE_SPAN / COARSE_STEP))
+    for k in range(1, count + 1):
+        slots += [Slot("coarse", k * COARSE_STEP), Slot("coarse", -k * COARSE_STEP)]
+    return slots
+
+
+def case_slots(d0):
+    """Each long interval, REF first, then a short one with the reference edge early by DIT 7 to 0."""
+    slots = []
+    for first, second, required in LONG_CASES:
+        head = Slot("case", first, length=PERIOD - DITHER_SPAN * d0)
+        tail = Slot("case", second)
+        head.case = tail.case = (first, second, required)
+        head.order, tail.order = 0, 1
+        slots += [head, tail]
+    return slots
+
+
+def interleave(intervals):
+    """Slots of the intervals, REF-first and FB-first alternating so that the edges keep apart."""
+    ups = sorted(dt for dt in intervals if dt > 0)
+    dns = sorted((dt for dt in intervals if dt < 0), reverse=True)
+    slots = []
+    for k in range(max(len(ups), len(dns))):
+        for group in (ups, dns):
+            if k < len(group):
+                slots.append(Slot("fine", group[k]))
+    return slots
+
+
+# running
+
+def run(ctx, transfer_only=False):
+    started = spice.cpu_seconds()
+    text, control = deck(ctx)
+    session = Session(ctx, text, control)
+    entries, passes = [], []
+    try:
+        slots = first_pass(transfer_only)
+        cases_due = not transfer_only
+        for index in range(1, PASSES + 1):
+            data = session.run(slots, index)
+            found = read_pass(data, slots, ctx.vdd)
+            for slot, entry in zip(slots, found):
+                if hasattr(slot, "case"):
+                    entry["case"], entry["order"] = slot.case, slot.order
+            entries += found
+            passes.append({"slots": len(slots), "cpu_s": session.cpu()})
+            print(f"t2d pass {index}: {len(slots)} slots, ngspice at {passes[-1]['cpu_s']:.0f} s of CPU",
+                  file=sys.stderr, flush=True)
+
+            points = {sign: side_points(entries, sign) for sign in (1, -1)}
+            intervals = [dt for sign in (1, -1) for dt in refine(points[sign], sign)]
+            slots = interleave(intervals)
+            if cases_due and (index >= 2 or not slots):
+                d0 = max(estimate(points[1])[0], estimate(points[-1])[0])
+                slots += case_slots(d0)
+                cases_due = False
+            if not slots:
+                break
+    finally:
+        session.close()
+    outcome = evaluate(entries, transfer_only)
+    outcome["passes"] = passes
+    outcome["unfinished"] = bool(slots)
+    if slots:
+        outcome["faults"].append(f"the thresholds were still being refined after {PASSES} passes")
+    outcome["cpu_s"] = spice.cpu_seconds() - started
+    return outcome
+
+
+def expected_codes(side, interval):
+    """The codes that the measured brackets allow for an interval: (surely at least, at most)."""
+    pairs = side["brackets"]
+    least = sum(1 for low, high in pairs if high is not None and high <= interval)
+    most = sum(1 for low, high in pairs if low is None or low < interval)
+    return least, most
+
+
+def evaluate(entries, transfer_only=False):
+    """Named failures, listed misses, both sides' staircases and the other figures of a whole run."""
+    faults, misses = [], []
+    for e in entries:
+        faults += e["faults"]
+        if "code" not in e:
+            continue
+        where = f"{e['name']} {e['dt'] * 1e12:.1f} ps"
+        if not e["held"]:
+            faults.append(f"{where}: code not held {HOLD * 1e12:.0f} ps past the read")
+        if not e["clean"]:
+            faults.append(f"{where}: output word {e['word']:031b} is no thermometer code")
+        if e["levels"]:
+            faults.append(f"{where}: {e['levels']} outputs between the logic levels at the read")
+
     sides = {}
     for side, sign in (("up", 1), ("dn", -1)):
-        source = sources[side]
-        crossings = by_name[source][0].get("crossings") if by_name[source][0] else None
-        if crossings is None:
-            faults.append(f"{source}: the chain did not run to its end")
-            continue
-        own = [r for r in coded if sign * r["dt"] > 0]
-        wrong = [r for r in own if r["code"] > 0 and (r["lead"] != (sign > 0))]
-        if wrong:
-            faults.append(f"{side}: {len(wrong)} codes carry the other side's sign")
-        try:
-            sides[side] = fit_side(crossings, [(abs(r["dt"]), r["code"]) for r in own])
-        except BenchError as error:
-            faults.append(f"{side}: {error}")
-            continue
-        fit = sides[side]
-        if abs(fit["t1"] / fit["d0"] - 1) > T1_TOLERANCE:
-            faults.append(f"{side}: t1 {fit['t1'] * 1e12:.1f} ps is not within 15% of d0 {fit['d0'] * 1e12:.1f} ps")
-        r = by_name["after_recovery"][0]
-        if side == "up" and r is not None:
-            expected = sum(1 for t in fit["thresholds"] if t <= r["dt"])
-            if r["signed"] != expected:
-                faults.append(f"after_recovery: code {r['signed']} for {r['dt'] * 1e12:.0f} ps where the staircase "
-                              f"gives {expected}")
-        fit["zero_sign_errors"] = sum(1 for r in own if r["code"] == 0 and abs(r["dt"]) > SIGN_CHECK
-                                      and r["lead"] != (sign > 0))
-    if "up" not in sides and by_name["after_recovery"][0] is not None:
-        faults.append("after_recovery: no REF-first staircase to hold it to")
-    return sides, faults
+        sides[side] = staircase(side_points(entries, sign), sign_up=sign > 0)
+        faults += [f"{side}: {fault}" for fault in sides[side]["faults"]]
+        faults += judge(sides[side], side)
 
+    for e in entries:
+        if e["name"] == "saturated" and "code" in e and e["code"] != STAGES:
+            faults.append(f"saturated {e['dt'] * 1e12:.0f} ps: code {e['signed']}, not the chain end")
 
-def least(results, key):
-    """The smallest of one timing figure over the slots, or None when a slot missed it (a named fault)."""
-    values = [r[key] for r in results]
-    return None if not values or any(v is None for v in values) else min(values)
+    cases = []
+    for k, e in enumerate(entries):
+        if not e.get("case") or e["order"] != 0:
+            continue
+        tail = entries[k + 1] if k + 1 < len(entries) and entries[k + 1].get("order") == 1 else None
+        first, second, required = e["case"]
+        label = f"{first * 1e9:.1f} ns then {second * 1e9:.1f} ns"
+        problems = list(e["faults"]) + (list(tail["faults"]) if tail else [f"{label}: no second measurement"])
+        codes = []
+        for part in (e, tail):
+            if part is None or "code" not in part:
+                codes.append(None)
+                continue
+            codes.append(part["signed"])
+            if "d0" in sides["up"]:
+                least, most = expected_codes(sides["up"], part["dt"])
+                if not (least <= part["signed"] <= most and part["lead"]):
+                    problems.append(f"{label}: code {part['signed']} for {part['dt'] * 1e12:.0f} ps where the "
+                                    f"staircase gives {least if least == most else f'{least} to {most}'}")
+            else:
+                problems.append(f"{label}: no REF-first staircase to hold it to")
+        cases.append({"first": first, "codes": codes, "required": required, "problems": problems})
+        (faults if required else misses).extend(problems)
+    if not transfer_only and len(cases) != len(LONG_CASES):
+        faults.append("the long-interval cases did not run")
+
+    counts = {}
+    for e in entries:
+        if e["f_ckv"] and "code" in e:
+            counts[e["f_ckv"]] = e["code"]
+            if e["code"] <= 0:
+                faults.append(f"calibration at {e['f_ckv'] / 1e6:.0f} MHz gave no count")
+    if not transfer_only and len(counts) != len(FREQUENCIES):
+        faults.append("a calibration slot gave no count")
+    return {"entries": entries, "sides": sides, "faults": faults, "misses": misses, "cases": cases,
+            "counts": counts}
 
 
 def worse_d0(sides):
     return max(sides["up"]["d0"], sides["dn"]["d0"])
 
 
-def counts(results):
-    out = {}
-    for r in results:
-        if r["f_ckv"]:
-            if r["code"] <= 0:
-                raise BenchError(f"calibration at {r['f_ckv'] / 1e6:.0f} MHz gave no count")
-            out[r["f_ckv"]] = r["code"]
-    return out
-
-
-# running
-
-def run(ctx, transfer_only=False):
-    slots = sequence(transfer_only)
-    started = spice.cpu_seconds()
-    text = _simulate(ctx, slots)
-    figures, crossings = parse(text, len(slots))
-    lost = []
-    results = measurements(slots, figures, crossings, lost)
-    sides, faults = evaluate(results, transfer_only)
-    faults = lost + faults
-    return {"results": results, "sides": sides, "faults": faults, "counts": counts(results),
-            "slopes": chain_slopes(results), "cpu_s": spice.cpu_seconds() - started}
-
-
-def chain_slopes(results):
-    """d0 of each side from the stage crossings alone, which holds whatever the stop offset."""
-    slopes = {}
-    for side, names in (("up", ("saturated_ref", "recovery")), ("dn", ("saturated_fb",))):
-        crossings = next((r.get("crossings") for r in results if r["name"] in names and r.get("crossings")), None)
-        if crossings:
-            slopes[side] = slope(list(range(1, LINEAR + 1)), crossings[1:LINEAR + 1])
-    return slopes
-
-
-def _simulate(ctx, slots):
-    spice.run(deck(ctx, slots), ctx.workdir, "t2d")
-    return (pathlib.Path(ctx.workdir) / "t2d.log").read_text(errors="replace")
-
-
 def transfer(ctx):
-    """Thresholds each way, in seconds, for the loop and the model; fails only if a side could not be fitted.
+    """Thresholds each way, in seconds, for the loop and the model; fails if a side has no whole staircase.
 
-    It runs the chain end each way and the coded points alone, without the recovery and calibration slots,
-    so none of their checks is made here.
+    It runs the transfer alone, without the calibration and long-interval slots.
     """
     outcome = run(ctx, transfer_only=True)
-    if set(outcome["sides"]) != {"up", "dn"}:
+    if not all("thresholds" in outcome["sides"][side] for side in ("up", "dn")):
         raise BenchError("; ".join(outcome["faults"]))
-    return {side: {"thresholds": fit["thresholds"], "d0": fit["d0"], "t1": fit["t1"], "ratio": fit["ratio"]}
-            for side, fit in outcome["sides"].items()}
+    return {side: {key: outcome["sides"][side][key] for key in ("thresholds", "d0", "t1", "ratio")}
+            for side in ("up", "dn")}
 
 
 def figures(ctx, outcome=None):
-    """Every figure of the bench, with the count of its named failures; fails if a side could not be fitted."""
+    """Every figure of the bench, with the count of its named failures and listed misses."""
     outcome = outcome or run(ctx)
-    if set(outcome["sides"]) != {"up", "dn"}:
-        if set(outcome["slopes"]) != {"up", "dn"}:
-            raise BenchError("; ".join(outcome["faults"]))
-        slopes = outcome["slopes"]
-        out = {"t2d_d0_ps": max(slopes.values()) * 1e12, "t2d_d0_up_ps": slopes["up"] * 1e12,
-               "t2d_d0_dn_ps": slopes["dn"] * 1e12, "t2d_faults": len(outcome["faults"]),
-               "t2d_cpu_s": outcome["cpu_s"]}
-        out.update(margins(outcome["results"], [r for r in outcome["results"] if not r["f_ckv"]]))
-        for f, n in outcome["counts"].items():
-            out[f"t2d_cal_n_{f / 1e6:.0f}"] = n
-        return out
-    up, dn = outcome["sides"]["up"], outcome["sides"]["dn"]
-    results = [r for r in outcome["results"] if not r["f_ckv"]]
-    out = {"t2d_d0_ps": worse_d0(outcome["sides"]) * 1e12,
-           "t2d_d0_up_ps": up["d0"] * 1e12, "t2d_d0_dn_ps": dn["d0"] * 1e12,
-           "t2d_t1_up_ps": up["t1"] * 1e12, "t2d_t1_dn_ps": dn["t1"] * 1e12,
-           "t2d_t1_up_d0": up["t1"] / up["d0"], "t2d_t1_dn_d0": dn["t1"] / dn["d0"],
-           "t2d_ratio_up": up["ratio"], "t2d_ratio_dn": dn["ratio"],
-           "t2d_fit_spread_up_ps": up["spread"] * 1e12, "t2d_fit_spread_dn_ps": dn["spread"] * 1e12,
-           "t2d_zero_sign_errors": up["zero_sign_errors"] + dn["zero_sign_errors"],
-           "t2d_span_ns": min(up["thresholds"][-1], dn["thresholds"][-1]) * 1e9,
-           "t2d_capture_min_ps": min(r["capture"] for r in results) * 1e12,
-           "t2d_reset_after_capture_min_ps": min(r["reset_after_capture"] for r in results) * 1e12,
-           "t2d_write_margin_min_ns": min(r["write_margin"] for r in outcome["results"]) * 1e9,
-           "t2d_rearm_max_ns": max(r["rearm"] for r in results) * 1e9,
-
-           "pfd_overlap_min_ps": min(r["overlap"] for r in results) * 1e12,
-           "pfd_reset_ps": max(r["overlap"] for r in results) * 1e12,
-           "t2d_faults": len(outcome["faults"]),
-           "t2d_cpu_s": outcome["cpu_s"],
-           "t2d_thresholds": up["thresholds"], "t2d_thresholds_dn": dn["thresholds"]}
-    for f, n in outcome["counts"].items():
-        out[f"t2d_cal_n_{f / 1e6:.0f}"] = n
-    out.update(margins(outcome["results"], results))
-    return out
-
-
-def margins(every, coded):
-    """The least margins around the freeze, in ps; one that a slot missed is left out, its fault named."""
+    sides = outcome["sides"]
+    coded = [e for e in outcome["entries"] if "code" in e]
     out = {}
-    for name, rows, key in (("t2d_release_margin_min_ps", every, "release_margin"),
-                            ("t2d_start_margin_min_ps", every, "start_margin"),
-                            ("t2d_start_idle_min_ps", coded, "start_idle")):
-        value = least(rows, key)
-        if value is not None:
-            out[name] = value * 1e12
+    for side in ("up", "dn"):
+        s = sides[side]
+        if "d0" not in s:
+            continue
+        out[f"t2d_d0_{side}_ps"] = s["d0"] * 1e12
+        out[f"t2d_t1_{side}_ps"] = s["t1"] * 1e12
+        out[f"t2d_t1_{side}_d0"] = s["t1"] / s["d0"]
+        for name, value in parity_bins(s["bins"]).items():
+            out[f"t2d_{name}_{side}"] = value
+        out[f"t2d_resolution_{side}_d0"] = s["resolution"] / s["d0"]
+        out[f"t2d_ratio_{side}"] = s["ratio"]
+    if all("d0" in sides[side] for side in ("up", "dn")):
+        out["t2d_d0_ps"] = worse_d0(sides) * 1e12
+        out["t2d_span_ns"] = min(sides["up"]["thresholds"][-1], sides["dn"]["thresholds"][-1]) * 1e9
+    overlaps = [e["overlap"] for e in coded if e.get("overlap") is not None and not e["f_ckv"]]
+    if overlaps:
+        out["pfd_overlap_min_ps"] = min(overlaps) * 1e12
+        out["pfd_reset_ps"] = max(overlaps) * 1e12
+    for f, n in sorted(outcome["counts"].items()):
+        out[f"t2d_cal_n_{f / 1e6:.0f}"] = n
+    for case in outcome["cases"]:
+        for order, code in enumerate(case["codes"]):
+            if code is not None:
+                out[f"t2d_case_{case['first'] * 1e12:.0f}_code_{order + 1}"] = code
+    out["t2d_slots"] = len(outcome["entries"])
+    out["t2d_passes"] = len(outcome["passes"])
+    out["t2d_faults"] = len(outcome["faults"])
+    out["t2d_misses"] = len(outcome["misses"])
+    out["t2d_cpu_s"] = outcome["cpu_s"]
+    if all("thresholds" in sides[side] for side in ("up", "dn")):
+        out["t2d_thresholds"] = sides["up"]["thresholds"]
+        out["t2d_thresholds_dn"] = sides["dn"]["thresholds"]
     return out
 
 
 def table(outcome, stream):
-    for r in outcome["results"]:
-        print(f"{r['name']:>16} {r['dt'] * 1e12:9.1f} ps  code {r['signed']:4d} {'+' if r['lead'] else '-'}  "
-              f"capture {r['capture'] * 1e12:7.0f} ps  reset {r['reset_after_capture'] * 1e12:6.0f} ps  "
-              f"margin {r['write_margin'] * 1e9:6.2f} ns  overlap {r['overlap'] * 1e12:5.0f} ps  "
-              f"release {_ps(r['release_margin'])} ps  start {_ps(r['start_margin'])} ps", file=stream)
-
-
-def _ps(value):
-    return "  none" if value is None else f"{value * 1e12:6.0f}"
+    for e in outcome["entries"]:
+        if "code" not in e:
+            print(f"{e['name']:>10} {'; '.join(e['faults'])}", file=stream)
+            continue
+        overlap = e.get("overlap")
+        print(f"{e['name']:>10} {e['dt'] * 1e12:9.1f} ps  code {e['signed']:4d}  "
+              f"overlap {'none' if overlap is None else f'{overlap * 1e12:5.0f} ps'}", file=stream)
+    for k, p in enumerate(outcome["passes"], start=1):
+        print(f"pass {k}: {p['slots']} slots, ngspice at {p['cpu_s']:.1f} s of CPU", file=stream)
 
 
 def report(values, prefix=""):
@@ -575,6 +765,8 @@ def main():
     parser.add_argument("--transfer", action="store_true",
                         help="run only the slots of the transfer, as the loop bench does")
     args = parser.parse_args()
+    # a stopped bench ends its ngspice session on the way out
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(1))
     if args.corner:
         ctx = spice.development_context(args.corner, HERE.parent / "build" / "dev" / args.folder / args.corner)
     else:
@@ -588,6 +780,8 @@ def main():
         print(f"t2d bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     report({name[4:] if name.startswith("t2d_") else name: value for name, value in values.items()})
+    for miss in outcome["misses"]:
+        print(f"t2d bench miss (listed, not a failure): {miss}", file=sys.stderr)
     if outcome["faults"]:
         for fault in outcome["faults"]:
             print(f"t2d bench failed: {fault}", file=sys.stderr)

@@ -1,27 +1,20 @@
 * rodac pfd and time digitizer, one code for each reference period
-* a run needs the corner header, the leaf cells and the kit's standard cells included ahead of this deck.
-* benches/t2d.py adds them and sets the slot count, the times and the four edge lists below. the default
-* lists give three slots: REF first by 100 ps, FB first by 100 ps, and CAL with CKV at 600 MHz. the chain
-* runs to its end in none of them, so no stage crossing is printed
-.param slots=3
-.csparam slots={slots}
-.csparam last_read=31n
-.csparam stop=31.5n
-.csparam hold=0.3n
-.csparam chain_up=0
-.csparam chain_dn=0
+* benches/t2d.py runs this deck in one ngspice session a corner: it replaces the four edge lists below
+* for each pass, sets stop and passfile, and reads the ports' waveforms back from the pass file. run
+* alone, the default lists give REF first by 100 ps, FB first by 100 ps, and CAL with CKV at 600 MHz
 .option method=trap trtol=0.5 klu
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * stimulus
-vref ref_src 0 pwl(0 0 1n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0 11.1n 0 11.15n {vdd} 12.6n {vdd} 12.65n 0
-+ 21n 0 21.05n {vdd} 22.5n {vdd} 22.55n 0)
-vfb fb_src 0 pwl(0 0 1.1n 0 1.15n {vdd} 2.6n {vdd} 2.65n 0 11n 0 11.05n {vdd} 12.5n {vdd} 12.55n 0
-+ 21n 0 21.05n {vdd} 22.5n {vdd} 22.55n 0)
-vckv ckv_src 0 pulse(0 {vdd} 19.5n 50p 50p 783p 1.667n 7)
-vcal cal_src 0 pwl(0 0 11.5n 0 11.55n {vdd} 21.5n {vdd} 21.55n 0)
+vref ref_src 0 pwl(0 0 10n 0 10.05n {vdd} 13n {vdd} 13.05n 0 20.1n 0 20.15n {vdd} 23.1n {vdd} 23.15n 0
++ 30n 0 30.05n {vdd} 33n {vdd} 33.05n 0)
+vfb fb_src 0 pwl(0 0 10.1n 0 10.15n {vdd} 11.1n {vdd} 11.15n 0 20n 0 20.05n {vdd} 21n {vdd} 21.05n 0
++ 30n 0 30.05n {vdd} 31n {vdd} 31.05n 0)
+vckv ckv_src 0 pwl(0 0 28.5n 0 28.55n {vdd} 29.33n {vdd} 29.38n 0 30.17n 0 30.22n {vdd} 31n {vdd} 31.05n 0
++ 31.83n 0 31.88n {vdd} 32.67n {vdd} 32.72n 0 33.5n 0 33.55n {vdd} 34.33n {vdd} 34.38n 0)
+vcal cal_src 0 pwl(0 0 20.5n 0 20.55n {vdd} 30.4n {vdd} 30.45n 0)
 vrst rst_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
 
 * kit buffers give every input a real edge and source impedance
@@ -73,160 +66,28 @@ xls sign VSS VSS VDD VDD ls sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let stop = 41e-9
+set passfile = t2d_pass.txt
 tran 1n $&stop
+
+* the code word in two halves of 16 and 15 bits, each exact in the file's six digits, and the count
+* of outputs that sit between the logic levels
 let half = v(vdd)[0] / 2
-let code = (v(t0) gt half) + (v(t1) gt half) + (v(t2) gt half) + (v(t3) gt half) + (v(t4) gt half)
-let code = code + (v(t5) gt half) + (v(t6) gt half) + (v(t7) gt half) + (v(t8) gt half) + (v(t9) gt half)
-let code = code + (v(t10) gt half) + (v(t11) gt half) + (v(t12) gt half) + (v(t13) gt half) + (v(t14) gt half)
-let code = code + (v(t15) gt half) + (v(t16) gt half) + (v(t17) gt half) + (v(t18) gt half) + (v(t19) gt half)
-let code = code + (v(t20) gt half) + (v(t21) gt half) + (v(t22) gt half) + (v(t23) gt half) + (v(t24) gt half)
-let code = code + (v(t25) gt half) + (v(t26) gt half) + (v(t27) gt half) + (v(t28) gt half) + (v(t29) gt half)
-let code = code + (v(t30) gt half)
-let lead = v(sign) gt half
-
-* every slot opens with its first edge. its code is read at the next slot's first edge, or at last_read
-* after the last slot, and again 300 ps later. the stop is the second edge, or the chain end if that comes
-* first. a measure that fails leaves the value it was given before, zero, which the script takes as a
-* missing figure
-let slot = 1
-while slot le slots
-  let next = slot + 1
-  let at_ref = 0
-  let at_fb = 0
-  let at_read = 0
-  meas tran at_ref when v(ckref_d)=$&half rise=$&slot
-  meas tran at_fb when v(fb)=$&half rise=$&slot
-  if slot lt slots
-    meas tran at_read when v(ckref_d)=$&half rise=$&next
-    let at_next = 0
-    meas tran at_next when v(fb)=$&half rise=$&next
-    if at_next gt 0
-      if at_next lt at_read
-        let at_read = at_next
-      end
-    end
-  else
-    let at_read = last_read
-  end
-  let first = at_ref
-  if at_fb lt at_ref
-    let first = at_fb
-  end
-  let at_up = 0
-  let at_dn = 0
-  meas tran at_up when v(up)=$&half rise=1 td=$&first
-  meas tran at_dn when v(dn)=$&half rise=1 td=$&first
-  let stop = at_up
-  if at_dn gt at_up
-    let stop = at_dn
-  end
-  let at_end = 0
-  meas tran at_end when v(xt2d.chain_end)=$&half rise=1 td=$&first
-  if at_end gt 0
-    if at_end lt stop
-      let stop = at_end
-    end
-  end
-  let read_code = -1
-  let read_lead = -1
-  let held_code = -1
-  let held_lead = -1
-  meas tran read_code find code at=$&at_read
-  meas tran read_lead find lead at=$&at_read
-  let late = at_read + hold
-  meas tran held_code find code at=$&late
-  meas tran held_lead find lead at=$&late
-  let at_clear = 0
-  let at_write = 0
-  let at_reset = 0
-  let at_rearm = 0
-  meas tran at_clear when v(up)=$&half fall=1 td=$&stop
-  meas tran at_write when v(xt2d.cap_p)=$&half fall=1 td=$&stop
-  meas tran at_reset when v(xt2d.en)=$&half fall=1 td=$&stop
-  if at_reset gt 0
-    meas tran at_rearm when v(xt2d.en)=$&half rise=1 td=$&at_reset
-  end
-
-  * the freeze must close the sign and chain snapshots before the arbiter lets go, and before the start
-  * falls back into the chain. each is taken after this measurement's own arbiter decision and start,
-  * because a calibration can still be running when the next slot opens. the loser's output can dip and
-  * recover while the arbiter resolves, so the release is the later rise that comes before both are high
-  let at_busy = 0
-  let at_idle = 0
-  let at_freeze = 0
-  let at_release = 0
-  let at_release_up = 0
-  let at_release_dn = 0
-  let at_start = 0
-  let at_unstart = 0
-  meas tran at_busy when v(xt2d.pending)=$&half rise=1 td=$&first
-  if at_busy gt 0
-    meas tran at_idle when v(xt2d.pending)=$&half fall=1 td=$&at_busy
-    meas tran at_freeze when v(xt2d.freeze)=$&half rise=1 td=$&at_busy
-    meas tran at_release_up when v(xt2d.won_up)=$&half rise=1 td=$&at_busy
-    meas tran at_release_dn when v(xt2d.won_dn)=$&half rise=1 td=$&at_busy
-  end
-  if at_idle gt 0
-    if at_release_up le at_idle
-      let at_release = at_release_up
-    end
-    if at_release_dn le at_idle
-      if at_release_dn gt at_release
-        let at_release = at_release_dn
-      end
-    end
-  end
-  meas tran at_start when v(xt2d.n0)=$&half rise=1 td=$&first
-  if at_start gt 0
-    meas tran at_unstart when v(xt2d.n0)=$&half fall=1 td=$&at_start
-  end
-
-  * echo prints six digits, 1 ps late in the run, so times go out from the slot's REF edge
-  let base = at_ref
-  let at_ref = at_ref - base
-  let at_fb = at_fb - base
-  let at_up = at_up - base
-  let at_dn = at_dn - base
-  let stop = stop - base
-  let at_read = at_read - base
-  let at_clear = at_clear - base
-  let at_write = at_write - base
-  let at_reset = at_reset - base
-  let at_rearm = at_rearm - base
-  let at_freeze = at_freeze - base
-  let at_release = at_release - base
-  let at_unstart = at_unstart - base
-  echo "slot_$&slot base = $&base ref = $&at_ref fb = $&at_fb up = $&at_up dn = $&at_dn stop = $&stop read = $&at_read code = $&read_code sign = $&read_lead held = $&held_code held_sign = $&held_lead clear = $&at_clear write = $&at_write reset = $&at_reset rearm = $&at_rearm freeze = $&at_freeze release = $&at_release unstart = $&at_unstart"
-  let slot = slot + 1
-end
-
-* stage crossings after the first edge of the two slots that run the chain to its end, one each way,
-* from the same REF edge as the slot's own times
-let side = 0
-while side lt 2
-  let slot = chain_up
-  if side eq 1
-    let slot = chain_dn
-  end
-  if slot gt 0
-    let at_base = 0
-    meas tran at_base when v(ckref_d)=$&half rise=$&slot
-    let at_first = 0
-    meas tran at_first when v(xt2d.n0)=$&half rise=$&slot
-    let stage = 1
-    while stage le 31
-      let at_cross = 0
-      if stage % 2 eq 1
-        meas tran at_cross when v(xt2d.n$&stage)=$&half fall=1 td=$&at_first
-      else
-        meas tran at_cross when v(xt2d.n$&stage)=$&half rise=1 td=$&at_first
-      end
-      let at_cross = at_cross - at_base
-      echo "slot_$&slot stage_$&stage = $&at_cross"
-      let stage = stage + 1
-    end
-  end
-  let side = side + 1
-end
+let swing = 0.3 * v(vdd)[0]
+let low = (v(t0) gt half) + 2 * (v(t1) gt half) + 4 * (v(t2) gt half) + 8 * (v(t3) gt half) + 16 * (v(t4) gt half) + 32 * (v(t5) gt half)
+let low = low + 64 * (v(t6) gt half) + 128 * (v(t7) gt half) + 256 * (v(t8) gt half) + 512 * (v(t9) gt half) + 1024 * (v(t10) gt half) + 2048 * (v(t11) gt half)
+let low = low + 4096 * (v(t12) gt half) + 8192 * (v(t13) gt half) + 16384 * (v(t14) gt half) + 32768 * (v(t15) gt half)
+let high = (v(t16) gt half) + 2 * (v(t17) gt half) + 4 * (v(t18) gt half) + 8 * (v(t19) gt half) + 16 * (v(t20) gt half) + 32 * (v(t21) gt half)
+let high = high + 64 * (v(t22) gt half) + 128 * (v(t23) gt half) + 256 * (v(t24) gt half) + 512 * (v(t25) gt half) + 1024 * (v(t26) gt half) + 2048 * (v(t27) gt half)
+let high = high + 4096 * (v(t28) gt half) + 8192 * (v(t29) gt half) + 16384 * (v(t30) gt half)
+let mid = (abs(v(t0) - half) lt swing) + (abs(v(t1) - half) lt swing) + (abs(v(t2) - half) lt swing) + (abs(v(t3) - half) lt swing) + (abs(v(t4) - half) lt swing) + (abs(v(t5) - half) lt swing)
+let mid = mid + (abs(v(t6) - half) lt swing) + (abs(v(t7) - half) lt swing) + (abs(v(t8) - half) lt swing) + (abs(v(t9) - half) lt swing) + (abs(v(t10) - half) lt swing) + (abs(v(t11) - half) lt swing)
+let mid = mid + (abs(v(t12) - half) lt swing) + (abs(v(t13) - half) lt swing) + (abs(v(t14) - half) lt swing) + (abs(v(t15) - half) lt swing) + (abs(v(t16) - half) lt swing) + (abs(v(t17) - half) lt swing)
+let mid = mid + (abs(v(t18) - half) lt swing) + (abs(v(t19) - half) lt swing) + (abs(v(t20) - half) lt swing) + (abs(v(t21) - half) lt swing) + (abs(v(t22) - half) lt swing) + (abs(v(t23) - half) lt swing)
+let mid = mid + (abs(v(t24) - half) lt swing) + (abs(v(t25) - half) lt swing) + (abs(v(t26) - half) lt swing) + (abs(v(t27) - half) lt swing) + (abs(v(t28) - half) lt swing) + (abs(v(t29) - half) lt swing)
+let mid = mid + (abs(v(t30) - half) lt swing) + (abs(v(sign) - half) lt swing)
+wrdata $passfile v(ckref_d) v(fb) v(up) v(dn) v(sign) low high mid
 .endc
 .end

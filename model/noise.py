@@ -94,17 +94,18 @@ def code_spectrum(frequency, dco_gain, dco_frequency, pole_hz):
 
 
 def residue_rms(residue, closed):
-    """rms at the output of a pattern that repeats every four reference edges.
+    """rms at the output of a pattern that repeats every len(residue) reference edges.
 
-    residue holds the input-referred error of successive edges; closed(f) gives H.
-    Its lines at fref/4 and fref/2 are the only ones, and both lie inside the band.
+    residue holds the input-referred error of successive edges; closed(f) gives H. Its lines lie at
+    multiples of fref/len(residue) up to fref/2, all inside the band.
     """
     residue = np.asarray(residue, dtype=float)
-    if residue.shape != (4,) or not np.all(np.isfinite(residue)):
-        raise ValueError("the residue needs four finite values")
-    lines = np.fft.fft(residue) / 4
+    if residue.ndim != 1 or residue.size < 2 or not np.all(np.isfinite(residue)):
+        raise ValueError("the residue needs two or more finite values")
+    count = residue.size
+    lines = np.fft.fft(residue) / count
     total = 0.0
-    for k in (1, 2, 3):
-        frequency = F_REF * min(k, 4 - k) / 4
+    for k in range(1, count):
+        frequency = F_REF * min(k, count - k) / count
         total += abs(lines[k])**2 * abs(closed(np.array([frequency]))[0])**2
     return math.sqrt(total)

@@ -55,17 +55,18 @@ def _jitter(corner, dco_noise, frequency, band, fine, g_kp, ki_over_kp, found):
     def closed_at(f):
         return noise.transfers(f, g_kp, ki_over_kp, corner.pole_hz)[0]
 
-    pattern = noise.residue_rms(found.residue[list(fixed.DITHER_SEQUENCE)], closed_at)
+    pattern = noise.residue_rms(found.residue[list(detector.DITHER_ORDER)], closed_at)
     parts["code"] = math.hypot(rounding, pattern)
     parts["ref"] = noise.integrate(offsets, noise.reference_spectrum(offsets) * abs(closed)**2)
     return parts
 
 
-def operating_point(corner, dco_noise, m, dither=True):
+def operating_point(corner, dco_noise, m, dither=True, positions=None):
     """Lock code, normalization, detector, bandwidth and jitter at one M.
 
     The detector's gain depends on the jitter, which depends on the loop's gain, so the two are
     iterated from a spread of a quarter stage until the jitter moves by less than TOLERANCE.
+    positions are the eight dither delays in d0 by DIT, the nominal when None.
     """
     frequency = m * F_REF
     band, fine = lock_code(corner.dco_table, frequency)
@@ -76,7 +77,7 @@ def operating_point(corner, dco_noise, m, dither=True):
 
     sigma = corner.stage_delay / 4
     for _ in range(ITERATIONS):
-        found = detector.detector(corner, sigma, dither)
+        found = detector.detector(corner, sigma, dither, positions)
         g_kp, ki_over_kp = loop_gain(corner, m, band, fine, gains, found.gain)
         figures = discrete_bandwidth(g_kp, ki_over_kp, LATENCY, corner.pole_hz)
         if not figures.stable:
@@ -94,10 +95,10 @@ def operating_point(corner, dco_noise, m, dither=True):
                  figures.bandwidth, figures.peaking_db, parts)
 
 
-def figures(corner, dco_noise, dither=True):
+def figures(corner, dco_noise, dither=True, positions=None):
     """Figures of the bandwidth_ratio and jitter rows at one corner, with the per-M detail."""
     noise.check_noise(dco_noise)
-    points = [operating_point(corner, dco_noise, m, dither) for m in M_VALUES]
+    points = [operating_point(corner, dco_noise, m, dither, positions) for m in M_VALUES]
 
     result = {}
     errors = [abs(point.bandwidth / TARGET - 1) for point in points]

@@ -281,14 +281,102 @@ def linear_corner(thresholds_dn=None, **options):
                        thresholds_dn=thresholds_dn, **options)
 
 
-def test_dithered_staircase_gain_is_one():
-    # within 1% once the jitter covers half a dither step; with more spread the LUT's geometric
-    # bin centres (11/8 d0 for bin 1 against 12/8) pull it towards 0.95
+def staircase_corner(t1_up=1.0, t1_dn=1.0):
+    """Linear bins of d0 after a first threshold of t1 d0 on each side, geometric beyond stage 8."""
+    up = [t1_up * D0 + D0 * (fixed.stage_time(n) - 1) for n in range(1, 32)]
+    down = [t1_dn * D0 + D0 * (fixed.stage_time(n) - 1) for n in range(1, 32)]
+    return loop.Corner(table=load_case("ideal_corner.json")["table"], thresholds=up, thresholds_dn=down)
+
+
+def test_uniform_staircase_gain_is_one():
+    found = detector.detector(linear_corner(), 0.3 * D0)
+    assert found.gain * D0 / 8 == pytest.approx(1.0, abs=0.01)
+    assert len(found.residue) == 8
+
+
+def closed_form_gain(t1, spread):
+    """Average gain in units of 8/d0 of a staircase with first thresholds t1 each way (in d0), from the
+    normal distribution's erf and density, the eight nominal positions and 5 LSB a DIT step."""
+    thresholds = [t1 + fixed.stage_time(n) - 1 for n in range(1, 32)]
+    points = [-t for t in thresholds[::-1]] + [0.0] + thresholds
+    levels = [-v for v in fixed.LUT[::-1]] + list(fixed.LUT)
+
+    def mean(error):
+        total = 0.0
+        for dit in range(8):
+            shift = 5 * dit / 8
+            total += levels[0] + 5 * dit
+            for k, point in enumerate(points):
+                total += (levels[k + 1] - levels[k]) * 0.5 * (1 + math.erf((error - point - shift) / (spread * math.sqrt(2))))
+        return total / 8
+
+    def slope(error):
+        total = 0.0
+        for dit in range(8):
+            for k, point in enumerate(points):
+                x = (error - point - 5 * dit / 8) / spread
+                total += (levels[k + 1] - levels[k]) * math.exp(-x * x / 2) / (spread * math.sqrt(2 * math.pi))
+        return total / 8
+
+    low, high = -10.0, 10.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if mean(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return slope((low + high) / 2) / 8
+
+
+def test_short_first_threshold_against_closed_form():
+    expected = closed_form_gain(0.85, 0.3)
+    found = detector.detector(staircase_corner(0.85, 0.85), 0.3 * D0)
+    assert found.gain * D0 / 8 == pytest.approx(expected, rel=1e-4)
+    # the closed form itself tells the short first bin from the uniform one
+    assert abs(expected - closed_form_gain(1.0, 0.3)) > 0.01
+
+
+@pytest.mark.parametrize("t1_up, t1_dn", [(0.85, 1.0), (1.0, 0.85), (1.15, 1.0), (1.0, 1.15), (0.85, 1.15),
+                                          (1.15, 0.85)])
+def test_eight_positions_hold_the_gain_over_t1(t1_up, t1_dn):
+    # the budget's window for t1 within 15% of d0 and 0.15 to 0.6 d0 of jitter
+    corner = staircase_corner(t1_up, t1_dn)
+    for spread in (0.15, 0.3, 0.6):
+        assert 0.90 <= detector.detector(corner, spread * D0).gain * D0 / 8 <= 1.04
+
+
+def test_gain_follows_the_fb_first_side():
+    # the positions put the lock point on the FB-first side, so a long FB-first t1 lowers the gain
+    # and the same t1 REF first leaves it
+    base = detector.detector(staircase_corner(), 0.15 * D0).gain
+    assert detector.detector(staircase_corner(1.0, 1.3), 0.15 * D0).gain < 0.8 * base
+    assert detector.detector(staircase_corner(1.3, 1.0), 0.15 * D0).gain == pytest.approx(base, rel=0.02)
+
+
+def test_positions_are_an_input():
     corner = linear_corner()
-    assert detector.detector(corner, D0 / 8).gain == pytest.approx(8 / D0, rel=0.01)
-    for spread in (D0 / 4, D0 / 2, D0):
-        gain = detector.detector(corner, spread).gain * D0 / 8
-        assert 0.94 < gain < 0.99
+    nominal = detector.detector(corner, 0.3 * D0)
+    assert detector.detector(corner, 0.3 * D0, positions=detector.POSITIONS).gain == nominal.gain
+    # a common error of 3% keeps the interleave; positions crowded into one hundredth of a bin each
+    # leave the bang-bang gain of no dither
+    common = [1.03 * p for p in detector.POSITIONS]
+    assert detector.detector(corner, 0.15 * D0, positions=common).gain * D0 / 8 == pytest.approx(1.0, abs=0.06)
+    crowded = [dit / 100 for dit in range(8)]
+    plain = detector.detector(corner, 0.15 * D0, dither=False).gain
+    assert detector.detector(corner, 0.15 * D0, positions=crowded).gain == pytest.approx(plain, rel=0.1)
+    assert plain > 2 * nominal.gain
+    for broken in (detector.POSITIONS[:7], [math.nan] + list(detector.POSITIONS[1:]),
+                   list(detector.POSITIONS[::-1]), [-0.1] + list(detector.POSITIONS[1:])):
+        with pytest.raises(ValueError):
+            detector.detector(corner, 0.3 * D0, positions=broken)
+
+
+def test_dither_order_visits_every_eighth():
+    assert sorted(detector.DITHER_ORDER) == list(range(8))
+    assert list(detector.DITHER_ORDER) == [0, 4, 2, 6, 1, 5, 3, 7]
+    eighths = sorted(round(8 * (p % 1)) for p in detector.POSITIONS)
+    assert eighths == list(range(8))
+    assert detector.POSITIONS[7] == pytest.approx(4.375)
 
 
 @pytest.mark.parametrize("fraction", [1 / 10, 1 / 5])
@@ -440,8 +528,8 @@ def test_rows_pick_the_worst_m(monkeypatch, order):
     bandwidths = dict(zip(range(4, 9), [2.4e6, 3.1e6, 2.5e6, 1.8e6, 2.6e6][::order]))
     jitters = dict(zip(range(4, 9), [7e-12, 9e-12, 8e-12, 6e-12, 8.5e-12][::order]))
 
-    def fake(corner, dco_noise, m, dither=True):
-        found = detector.Detector(0.0, 8 / D0, 0.0, np.zeros(4))
+    def fake(corner, dco_noise, m, dither=True, positions=None):
+        found = detector.Detector(0.0, 8 / D0, 0.0, np.zeros(8))
         parts = {"ring": jitters[m], "total": jitters[m]}
         return rows.Point(m, 5, 512, 334, (100, 3), found, 0.076, 0.03, bandwidths[m], 2.5, parts)
 
@@ -473,23 +561,23 @@ def test_jitter_is_seeded():
         loop.simulate(corner, 6, 5, 512, 60, jitter=-5e-12)
 
 
-def test_short_first_threshold_speeds_the_loop():
-    # the time-domain loop under jitter follows the detector's gain: a FB-first t1 of 0.85 d0
-    # against 1.15 d0, mean response to a 20 ps step over 40 seeds
-    def response(ratio):
-        down = [ratio * D0 + D0 * (fixed.stage_time(n) - 1) for n in range(1, 32)]
-        corner = linear_corner(thresholds_dn=down)
-        runs = []
-        for seed in range(40):
-            stepped = loop.simulate(corner, 6, 5, 512, 130, phase_step=20e-12, step_cycle=100,
-                                    jitter=7e-12, seed=seed)
-            quiet = loop.simulate(corner, 6, 5, 512, 130, jitter=7e-12, seed=seed)
-            runs.append((stepped.error - quiet.error)[100:130] / 20e-12)
-        return detector.detector(corner, 7e-12).gain, np.mean(runs, axis=0)
+def test_rows_pass_the_measured_positions(monkeypatch):
+    seen = []
+    real = detector.detector
 
-    fast_gain, fast = response(0.85)
-    slow_gain, slow = response(1.15)
-    assert fast_gain > 1.4 * slow_gain
-    # both start at -1, and the higher gain has taken more of the step out by edge 110
-    assert fast[0] == pytest.approx(-1, abs=1e-6) and slow[0] == pytest.approx(-1, abs=1e-6)
-    assert fast[10] > slow[10] + 0.05
+    def spy(corner, sigma, dither=True, positions=None):
+        seen.append(positions)
+        return real(corner, sigma, dither, positions)
+
+    monkeypatch.setattr(detector, "detector", spy)
+    measured = [0.0, 0.63, 1.26, 1.88, 2.51, 3.13, 3.76, 4.39]
+    rows.operating_point(linear_corner(), load_case("noise_tt.json"), 6, positions=measured)
+    assert seen and all(positions == measured for positions in seen)
+
+
+def test_dither_correction_cancels_each_position():
+    # the correction restores each DIT's sample, so the pattern it leaves is small and the lock point
+    # stays near zero; a correction of the wrong sign would leave 2.9 d0 rms and a 4.4 d0 offset
+    found = detector.detector(linear_corner(), 0.3 * D0)
+    assert abs(found.lock_point) < 0.1 * D0
+    assert np.std(found.residue) < 0.1 * D0

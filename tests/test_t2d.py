@@ -1,454 +1,452 @@
 import math
 import pathlib
 
+import numpy as np
 import pytest
 
 from benches import t2d
 from model import fixed
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "t2d"
+VDD = 1.8
 
 
-def staircase(d0, t1, ratio=fixed.RATIO):
-    """Thresholds of an ideal digitizer whose first bin is t1 wide."""
+def ladder(d0, t1, widths=None, ratio=fixed.RATIO):
+    """Thresholds of a digitizer whose first threshold is t1, linear stages 2 to 8 of widths (in d0)."""
     thresholds = [t1]
     for n in range(2, fixed.STAGES + 1):
-        width = d0 if n <= fixed.LINEAR_STAGES else d0 * ratio ** (n - fixed.LINEAR_STAGES)
+        if n <= fixed.LINEAR_STAGES:
+            width = d0 * (widths[n] if widths else 1.0)
+        else:
+            width = d0 * ratio ** (n - fixed.LINEAR_STAGES)
         thresholds.append(thresholds[-1] + width)
     return thresholds
-
-
-def crossings_of(thresholds, offset):
-    return [0.0] + [t + offset for t in thresholds]
 
 
 def code(thresholds, dt):
     return sum(1 for t in thresholds if t <= dt)
 
 
-def points_for(thresholds, intervals):
-    return [(dt, code(thresholds, dt)) for dt in intervals]
-
-
-INTERVALS = [dt for dt in t2d.NEAR if dt > 0] + [0.12e-9, 1e-9]
-
-
-def entry(name, dt, signed, crossings=None):
-    result = {"name": name, "dt": dt, "f_ckv": 0.0, "code": abs(signed), "lead": signed > 0 or (signed == 0 and dt > 0),
-              "signed": signed, "held": True, "capture": 600e-12, "write_margin": 1e-9,
-              "reset_after_capture": 80e-12, "rearm": 2e-9, "overlap": 500e-12,
-              "release_margin": 1e-9, "start_margin": 1.3e-9, "start_idle": 0.4e-9}
-    if crossings is not None:
-        result["crossings"] = crossings
-    return result
-
-
-def results_for(up, dn, offset_up=0.4e-9, offset_dn=0.45e-9):
-    """A bench run of an ideal digitizer with the given thresholds each way."""
-    rows = [entry("saturated_ref", 9e-9, 31, crossings_of(up, offset_up)),
-            entry("after_saturated", 1e-9, code(up, 1e-9)),
-            entry("saturated_fb", -9e-9, -31, crossings_of(dn, offset_dn))]
-    for dt in t2d.NEAR + list(t2d.FAR):
-        rows.append(entry("near" if abs(dt) < 0.5e-9 else "far", dt, code(up, dt) if dt > 0 else -code(dn, -dt)))
-    rows += [entry("recovery", 8.6e-9, 31), entry("after_recovery", 0.11e-9, code(up, 0.11e-9))]
-    return rows
-
-
-# the fit of one side
-
-@pytest.mark.parametrize("d0, t1", [(30e-12, 30e-12), (37e-12, 33e-12), (22e-12, 25e-12)])
-def test_fit_recovers_known_staircase(d0, t1):
-    thresholds = staircase(d0, t1)
-    fit = t2d.fit_side(crossings_of(thresholds, 0.4e-9), points_for(thresholds, INTERVALS))
-    assert fit["d0"] == pytest.approx(d0, rel=1e-9)
-    assert fit["ratio"] == pytest.approx(fixed.RATIO, rel=1e-6)
-    assert abs(fit["t1"] - t1) <= fit["spread"] + 1e-15
-    assert fit["spread"] < 15e-12
-    assert abs(fit["offset"] - 0.4e-9) <= fit["spread"] + 1e-15
-
-
-def test_fit_rejects_a_factor_of_two():
-    thresholds = staircase(30e-12, 30e-12)
-    fit = t2d.fit_side(crossings_of(thresholds, 0.4e-9), points_for(thresholds, INTERVALS))
-    assert fit["d0"] != pytest.approx(60e-12, rel=0.2)
-    assert fit["d0"] != pytest.approx(15e-12, rel=0.2)
-
-
-def test_empty_interval_fails():
-    thresholds = staircase(30e-12, 30e-12)
-    points = points_for(thresholds, INTERVALS)
-    points.append((50e-12, 4))
-    with pytest.raises(t2d.BenchError, match="empty fit interval"):
-        t2d.fit_side(crossings_of(thresholds, 0.4e-9), points)
-
-
-def test_crossings_out_of_order_fail():
-    thresholds = staircase(30e-12, 30e-12)
-    crossings = crossings_of(thresholds, 0.4e-9)
-    crossings[3], crossings[4] = crossings[4], crossings[3]
-    with pytest.raises(t2d.BenchError, match="not in order"):
-        t2d.fit_side(crossings, points_for(thresholds, INTERVALS))
-
-
-def test_incomplete_crossings_fail():
-    thresholds = staircase(30e-12, 30e-12)
-    with pytest.raises(t2d.BenchError, match="incomplete"):
-        t2d.fit_side(crossings_of(thresholds, 0.4e-9)[:20], points_for(thresholds, INTERVALS))
-
-
-def test_unbounded_offset_fails():
-    thresholds = staircase(30e-12, 30e-12)
-    with pytest.raises(t2d.BenchError, match="do not bound"):
-        t2d.fit_side(crossings_of(thresholds, 0.4e-9), [(10e-12, 0)])
-
-
-# both sides
-
-def test_both_sides_known_answer():
-    up, dn = staircase(30e-12, 29e-12), staircase(34e-12, 36e-12)
-    sides, faults = t2d.evaluate(results_for(up, dn))
-    assert faults == []
-    assert sides["up"]["d0"] == pytest.approx(30e-12, rel=1e-9)
-    assert sides["dn"]["d0"] == pytest.approx(34e-12, rel=1e-9)
-    assert t2d.worse_d0(sides) == pytest.approx(34e-12, rel=1e-9)
-
-
-def test_worse_side_in_either_order():
-    up, dn = staircase(34e-12, 34e-12), staircase(30e-12, 30e-12)
-    sides, faults = t2d.evaluate(results_for(up, dn))
-    assert faults == []
-    assert t2d.worse_d0(sides) == pytest.approx(34e-12, rel=1e-9)
-
-
-def test_first_bin_too_wide_fails():
-    up, dn = staircase(30e-12, 45e-12), staircase(30e-12, 30e-12)
-    _, faults = t2d.evaluate(results_for(up, dn))
-    assert any(fault.startswith("up: t1") for fault in faults)
-    assert not any(fault.startswith("dn: t1") for fault in faults)
-
-
-def test_swapped_sign_fails():
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = results_for(up, dn)
-    for row in rows:
-        if row["name"] == "far":
-            row["lead"] = not row["lead"]
-            row["signed"] = -row["signed"]
-    _, faults = t2d.evaluate(rows)
-    assert any("other side's sign" in fault for fault in faults)
-
-
-def test_non_monotonic_code_near_zero_fails():
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = results_for(up, dn)
-    near = [row for row in rows if row["name"] == "near" and row["dt"] > 0]
-    near[1]["signed"], near[2]["signed"] = near[2]["signed"], near[1]["signed"]
-    near[1]["code"], near[2]["code"] = near[2]["code"], near[1]["code"]
-    _, faults = t2d.evaluate(rows)
-    assert any("not monotonic" in fault for fault in faults)
-
-
-def test_lost_stop_at_saturation_fails():
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = results_for(up, dn)
-    rows[0]["code"], rows[0]["signed"] = 27, 27
-    _, faults = t2d.evaluate(rows)
-    assert any(fault.startswith("saturated_ref") for fault in faults)
-
-
-def test_late_capture_and_early_reset_fail():
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = results_for(up, dn)
-    rows[4]["capture"] = 250e-12
-    rows[5]["reset_after_capture"] = -20e-12
-    rows[6]["write_margin"] = -0.1e-9
-    _, faults = t2d.evaluate(rows)
-    assert any("captured 250 ps" in fault for fault in faults)
-    assert any("before the capture" in fault for fault in faults)
-    assert any("written after the read edge" in fault for fault in faults)
-
-
-def test_monotonic():
-    assert t2d.monotonic([(-20e-12, -1), (5e-12, 0), (40e-12, 1)]) is None
-    assert t2d.monotonic([(-20e-12, -1), (5e-12, 1), (40e-12, 0)]) == ((5e-12, 1), (40e-12, 0))
-
-
-# stimulus and log
-
-def test_slots_follow_the_interval():
-    slots = [t2d.Slot("saturated_ref", 9e-9), t2d.Slot("after_saturated", 1e-9),
-             t2d.Slot("recovery", 8.6e-9, length=10e-9), t2d.Slot("after_recovery", 0.12e-9)]
-    t2d.stimulus(slots)
-    assert slots[1].start - slots[0].start == pytest.approx(13e-9)
-    assert slots[2].start - slots[1].start == pytest.approx(10e-9)
-    fb_recovery = slots[2].start + t2d.LEAD + 8.6e-9
-    ref_next = slots[3].start + t2d.LEAD
-    assert ref_next - fb_recovery == pytest.approx(1.4e-9)
-
-
-def test_every_slot_has_the_interval_plus_4ns():
-    for slot in t2d.sequence():
-        if slot.name != "recovery":
-            assert slot.length >= abs(slot.dt) + 4e-9 - 1e-15
-
-
-def test_parse_known_log():
-    slots, crossings = t2d.parse((CASES / "two_slots.log").read_text(), 2)
-    assert slots[2]["code"] == 3 and slots[2]["sign"] == 0
-    assert slots[1]["write"] == pytest.approx(2.7e-9)
-    assert crossings[1][2] == pytest.approx(1.95e-9)
-
-
-@pytest.mark.parametrize("name, message", [("garbled.log", "not a number"), ("missing_slot.log", "slot 2 printed"),
-                                           ("missing_key.log", "has no write"),
-                                           ("missing_release.log", "has no release")])
-def test_parse_broken_log_fails(name, message):
-    with pytest.raises(t2d.BenchError, match=message):
-        t2d.parse((CASES / name).read_text(), 2)
-
-
-def test_measurements_reject_a_lost_edge():
-    figures, crossings = t2d.parse((CASES / "two_slots.log").read_text(), 2)
-    figures[2]["up"] = 0.0
-    slots = [t2d.Slot("near", 100e-12), t2d.Slot("near", -100e-12)]
-    with pytest.raises(t2d.BenchError, match="lost the UP edge"):
-        t2d.measurements(slots, figures, crossings)
-
-
-def test_measurements_known_answer():
-    figures, crossings = t2d.parse((CASES / "two_slots.log").read_text(), 2)
-    slots = [t2d.Slot("near", 100e-12), t2d.Slot("near", -100e-12)]
-    first, second = t2d.measurements(slots, figures, crossings)
-    assert first["dt"] == pytest.approx(100e-12) and first["signed"] == 2
-    assert second["dt"] == pytest.approx(-100e-12) and second["signed"] == -3
-    assert first["capture"] == pytest.approx(1.2e-9)
-    assert first["overlap"] == pytest.approx(0.6e-9)
-    assert math.isclose(second["reset_after_capture"], 0.1e-9, rel_tol=1e-6)
-
-
-def test_release_margin_known_answer_each_sign():
-    figures, crossings = t2d.parse((CASES / "two_slots.log").read_text(), 2)
-    slots = [t2d.Slot("near", 100e-12), t2d.Slot("near", -100e-12)]
-    first, second = t2d.measurements(slots, figures, crossings)
-    assert first["release_margin"] == pytest.approx(1.0e-9)
-    assert first["start_margin"] == pytest.approx(1.2e-9)
-    assert second["release_margin"] == pytest.approx(-0.1e-9)
-    assert second["start_margin"] == pytest.approx(0.6e-9)
-
-
-def test_missing_release_is_a_fault():
-    figures, crossings = t2d.parse((CASES / "two_slots.log").read_text(), 2)
-    figures[1]["release"] = 0.0
-    slots = [t2d.Slot("near", 100e-12), t2d.Slot("near", -100e-12)]
-    first, _ = t2d.measurements(slots, figures, crossings)
-    assert first["release_margin"] is None and first["start_margin"] == pytest.approx(1.2e-9)
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = results_for(up, dn)
-    rows[4]["release_margin"] = None
-    _, faults = t2d.evaluate(rows)
-    assert f"{rows[4]['name']} {rows[4]['dt'] * 1e12:.0f} ps: no freeze or no arbiter release" in faults
-    assert "t2d_release_margin_min_ps" not in t2d.margins(rows, rows)
-
-
-def test_release_before_the_freeze_fails():
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = results_for(up, dn)
-    rows[4]["release_margin"] = -11e-12
-    rows[5]["release_margin"] = t2d.RELEASE_MIN + 5e-12
-    rows[6]["start_margin"] = t2d.RELEASE_MIN - 5e-12
-    _, faults = t2d.evaluate(rows)
-    assert [fault for fault in faults if "released" in fault] == [
-        f"{rows[4]['name']} {rows[4]['dt'] * 1e12:.0f} ps: arbiter released -11 ps after the freeze",
-        f"{rows[6]['name']} {rows[6]['dt'] * 1e12:.0f} ps: start released 145 ps after the freeze"]
-
-
-def test_chain_released_before_its_start_fell_fails():
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = results_for(up, dn)
-    rows[4]["start_idle"] = -30e-12
-    rows[5]["start_idle"] = 10e-12
-    _, faults = t2d.evaluate(rows)
-    assert [fault for fault in faults if "before its start fell" in fault] == [
-        f"{rows[4]['name']} {rows[4]['dt'] * 1e12:.0f} ps: chain released 30 ps before its start fell"]
-
-
-def test_start_idle_known_answer():
-    figures, crossings = t2d.parse((CASES / "two_slots.log").read_text(), 2)
-    slots = [t2d.Slot("near", 100e-12), t2d.Slot("near", -100e-12)]
-    first, second = t2d.measurements(slots, figures, crossings)
-    assert first["start_idle"] == pytest.approx(0.5e-9)
-    assert second["start_idle"] == pytest.approx(1.1e-9)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_release_margin_figure_is_the_least(order):
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = results_for(up, dn)
-    rows[3]["release_margin"], rows[9]["release_margin"] = [400e-12, 250e-12][::order]
-    for row in rows:
-        row["release_margin"] = min(row["release_margin"], 500e-12)
-    outcome = {"results": rows, "faults": [], "counts": {}, "cpu_s": 1.0, "slopes": {}}
-    outcome["sides"], _ = t2d.evaluate(rows)
-    values = t2d.figures(None, outcome)
-    assert values["t2d_release_margin_min_ps"] == pytest.approx(250)
-    assert values["t2d_start_margin_min_ps"] == pytest.approx(1300)
-    assert values["t2d_start_idle_min_ps"] == pytest.approx(400)
-
-
-def test_wrong_code_after_recovery_fails():
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = results_for(up, dn)
-    assert t2d.evaluate(rows)[1] == []
-    rows[-1]["code"] += 2
-    rows[-1]["signed"] += 2
-    _, faults = t2d.evaluate(rows)
-    assert any(fault.startswith("after_recovery") for fault in faults)
-
-
-# sequences and the deck
-
-def test_transfer_sequence_has_only_what_the_fit_needs():
-    slots = t2d.sequence(transfer_only=True)
-    names = [slot.name for slot in slots]
-    assert names[:2] == ["saturated_ref", "saturated_fb"]
-    assert set(names[2:]) == {"near", "far"}
-    assert len(slots) == 2 + len(t2d.NEAR) + len(t2d.FAR)
-    assert t2d.chain_sources(slots) == {"up": "saturated_ref", "dn": "saturated_fb"}
-
-
-def test_whole_sequence_takes_the_ref_chain_from_recovery():
-    slots = t2d.sequence()
-    names = [slot.name for slot in slots]
-    assert "saturated_ref" not in names
-    assert names.count("cal") == len(t2d.FREQUENCIES)
-    assert names.index("after_recovery") == names.index("recovery") + 1
-    assert t2d.chain_sources(slots) == {"up": "recovery", "dn": "saturated_fb"}
-
-
-def test_chain_source_missing_fails():
-    with pytest.raises(t2d.BenchError, match="dn chain"):
-        t2d.chain_sources([t2d.Slot("saturated_ref", 9e-9), t2d.Slot("near", 30e-12)])
-
-
-def test_last_slot_is_read_where_the_next_edge_would_come():
-    slots = [t2d.Slot("near", 30e-12), t2d.Slot("cal", f_ckv=600e6)]
-    _, last_read, stop = t2d.stimulus(slots)
-    assert last_read == pytest.approx(slots[-1].start + slots[-1].length + t2d.LEAD)
-    assert stop > last_read + t2d.HOLD
-
+def sweep(thresholds, step, far=True):
+    """(|interval|, code, lead) points of one side: every linear threshold bracketed within step, one
+    interval a bin beyond, and the chain end."""
+    intervals = [0.0]
+    for t in thresholds[:fixed.LINEAR_STAGES]:
+        intervals += [t - step / 2, t + step / 2]
+    if far:
+        edges = thresholds[fixed.LINEAR_STAGES - 1:] + [thresholds[-1] * 1.2]
+        intervals += [(a + b) / 2 for a, b in zip(edges, edges[1:])]
+    intervals.append(9e-9)
+    return [(dt, code(thresholds, dt), True) for dt in sorted(intervals)]
+
+
+# one side's staircase
+
+@pytest.mark.parametrize("d0, t1", [(30e-12, 30e-12), (37e-12, 33e-12), (22e-12, 25e-12), (45e-12, 50e-12)])
+def test_staircase_recovers_a_known_t1_and_d0(d0, t1):
+    side = t2d.staircase(sweep(ladder(d0, t1), d0 / 20))
+    assert side["faults"] == []
+    assert side["t1"] == pytest.approx(t1, abs=1e-15)
+    assert side["d0"] == pytest.approx(d0, rel=1e-9)
+    assert side["resolution"] == pytest.approx(d0 / 20, rel=1e-6)
+    assert all(width == pytest.approx(1.0, rel=1e-6) for width in side["bins"].values())
+    assert side["ratio"] == pytest.approx(fixed.RATIO, rel=0.02)
+    assert t2d.judge(side, "up") == []
+
+
+def test_staircase_rejects_a_factor_of_two():
+    side = t2d.staircase(sweep(ladder(30e-12, 30e-12), 3e-12))
+    assert side["d0"] != pytest.approx(60e-12, rel=0.2)
+    assert side["d0"] != pytest.approx(15e-12, rel=0.2)
+
+
+@pytest.mark.parametrize("odd, even", [(1.2, 0.8), (0.8, 1.2)])
+def test_odd_and_even_stages_apart(odd, even):
+    widths = {k: odd if k % 2 else even for k in range(2, 9)}
+    d0 = 40e-12
+    side = t2d.staircase(sweep(ladder(d0, d0, widths), 2e-12))
+    assert side["faults"] == []
+    bins = t2d.parity_bins(side["bins"])
+    # d0 is the slope of thresholds 1 to 8, which the skew moves a little
+    scale = d0 / side["d0"]
+    assert bins["bin_odd_max_d0"] == pytest.approx(odd * scale, rel=1e-6)
+    assert bins["bin_odd_min_d0"] == pytest.approx(odd * scale, rel=1e-6)
+    assert bins["bin_even_max_d0"] == pytest.approx(even * scale, rel=1e-6)
+    assert bins["bin_even_min_d0"] == pytest.approx(even * scale, rel=1e-6)
+    assert t2d.judge(side, "up") == []
+
+
+def test_skew_beyond_the_window_fails():
+    widths = {k: 1.3 if k % 2 else 0.7 for k in range(2, 9)}
+    side = t2d.staircase(sweep(ladder(40e-12, 40e-12, widths), 2e-12))
+    faults = t2d.judge(side, "dn")
+    assert any("stage 3 bin" in fault for fault in faults)
+    assert any("stage 2 bin" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("t1, fails", [(0.84, True), (0.86, False), (1.14, False), (1.16, True)])
+def test_first_threshold_window(t1, fails):
+    d0 = 40e-12
+    side = t2d.staircase(sweep(ladder(d0, t1 * d0), 0.5e-12))
+    faults = t2d.judge(side, "up")
+    assert any("t1" in fault for fault in faults) == fails
+
+
+def test_missing_slot_fails():
+    points = sweep(ladder(30e-12, 30e-12), 2e-12)
+    # the interval just above threshold 4 is lost, so threshold 4 is bracketed only by a bin
+    thresholds = ladder(30e-12, 30e-12)
+    kept = [p for p in points if not thresholds[3] < p[0] < thresholds[3] + 2e-12]
+    side = t2d.staircase(kept)
+    assert any("threshold 4 bracketed only" in fault for fault in t2d.judge(side, "up"))
+
+
+def test_missing_chain_end_fails():
+    points = [p for p in sweep(ladder(30e-12, 30e-12), 2e-12) if p[0] < 5e-9]
+    side = t2d.staircase(points)
+    assert "thresholds" not in side
+    assert any("not bracketed" in fault for fault in side["faults"])
+
+
+def test_missed_code_fails():
+    thresholds = ladder(30e-12, 30e-12)
+    # code 5 is skipped: the interval in its bin reads 6
+    points = [(dt, 6 if c == 5 else c, lead) for dt, c, lead in sweep(thresholds, 2e-12)]
+    side = t2d.staircase(points)
+    assert any("code 5 never read" in fault for fault in side["faults"])
+
+
+def test_non_monotonic_code_fails():
+    points = sweep(ladder(30e-12, 30e-12), 2e-12)
+    points.append((100e-12, 1, True))
+    side = t2d.staircase(points)
+    assert any("not monotonic" in fault for fault in side["faults"])
+
+
+def test_wrong_sign_fails():
+    points = sweep(ladder(30e-12, 30e-12), 2e-12)
+    points = [(dt, c, c != 3) for dt, c, _ in points]
+    assert any("other side's sign" in fault for fault in t2d.staircase(points, sign_up=True)["faults"])
+    # read as the FB-first side, every code but 3 carries the wrong sign
+    assert any("other side's sign" in fault for fault in t2d.staircase(points, sign_up=False)["faults"])
+
+
+def test_expected_codes():
+    side = t2d.staircase(sweep(ladder(30e-12, 30e-12), 2e-12))
+    assert t2d.expected_codes(side, 75e-12) == (2, 2)
+    # inside a bracket either code is allowed
+    assert t2d.expected_codes(side, 90e-12) == (2, 3)
+    assert t2d.expected_codes(side, 9e-9) == (31, 31)
+
+
+# the pass plan
+
+def test_refine_splits_each_linear_gap_until_d0_over_10():
+    d0 = 40e-12
+    thresholds = ladder(d0, d0)
+    points = [(dt, code(thresholds, dt), True) for dt in [0.0] + [k * 40e-12 for k in range(1, 17)] + [9e-9]]
+    total = sorted(points)
+    for _ in range(t2d.PASSES):
+        new = t2d.refine(total, 1)
+        if not new:
+            break
+        assert all(dt > 0 for dt in new)
+        total = sorted(total + [(dt, code(thresholds, dt), True) for dt in new])
+    else:
+        pytest.fail("the plan did not finish")
+    side = t2d.staircase(total)
+    assert side["faults"] == []
+    assert side["resolution"] <= d0 / 10
+    assert side["t1"] == pytest.approx(d0, abs=d0 / 20)
+    assert {c for _, c, _ in total} == set(range(fixed.STAGES + 1))
+
+
+def test_refine_on_the_fb_side_gives_negative_intervals():
+    thresholds = ladder(30e-12, 30e-12)
+    points = [(dt, code(thresholds, dt), False) for dt in (0.0, 40e-12, 80e-12, 9e-9)]
+    new = t2d.refine(points, -1)
+    assert new and all(dt < 0 for dt in new)
+
+
+def test_refine_leaves_a_non_monotonic_gap():
+    new = t2d.refine([(0.0, 0, True), (40e-12, 3, True), (80e-12, 2, True)], 1)
+    assert new and all(0 < dt < 40e-12 for dt in new)
+
+
+def plan(thresholds):
+    """Points of one side after the coarse pass and every refinement the plan asks for."""
+    slots = [s for s in t2d.first_pass(transfer_only=True) if s.dt > 0] + [t2d.Slot("zero", 0.0)]
+    total = sorted((s.dt, code(thresholds, s.dt), True) for s in slots)
+    passes = 1
+    while passes < t2d.PASSES:
+        new = t2d.refine(total, 1)
+        if not new:
+            break
+        total = sorted(total + [(dt, code(thresholds, dt), True) for dt in new])
+        passes += 1
+    return total, passes
+
+
+@pytest.mark.parametrize("d0, t1, odd", [(31e-12, 35e-12, 1.0), (45e-12, 53e-12, 1.0), (25e-12, 9e-12, 1.0),
+                                         (40e-12, 40e-12, 1.2), (40e-12, 40e-12, 0.8)])
+def test_plan_resolves_every_threshold(d0, t1, odd):
+    widths = {k: odd if k % 2 else 2 - odd for k in range(2, 9)}
+    thresholds = ladder(d0, t1, widths)
+    total, passes = plan(thresholds)
+    assert passes < t2d.PASSES
+    side = t2d.staircase(total)
+    assert side["faults"] == []
+    assert side["resolution"] <= t2d.RESOLUTION * side["d0"]
+    assert {c for _, c, _ in total} == set(range(fixed.STAGES + 1))
+    # the linear thresholds take three to four intervals each beyond the coarse pass, the far codes one
+    assert len(total) <= 9 + 4 * fixed.LINEAR_STAGES + (fixed.STAGES - fixed.LINEAR_STAGES) + 4
+
+
+def test_first_pass_and_cases():
+    slots = t2d.first_pass(transfer_only=False)
+    assert [s.f_ckv for s in slots if s.f_ckv] == list(t2d.FREQUENCIES)
+    assert {s.dt for s in slots if s.name == "saturated"} == {9e-9, -9e-9}
+    assert all(s.length >= abs(s.dt) + 4e-9 for s in slots)
+    assert not any(s.f_ckv for s in t2d.first_pass(transfer_only=True))
+    cases = t2d.case_slots(40e-12)
+    assert [s.dt for s in cases] == [9e-9, 1e-9, 9.5e-9, 1e-9]
+    # the second reference edge comes 7 steps of 5 d0/8 early
+    assert cases[0].length == pytest.approx(10e-9 - 35 / 8 * 40e-12)
+    assert cases[1].length >= 5e-9
+
+
+def test_stimulus_edges_and_cal():
+    slots = t2d.first_pass(transfer_only=False)[:6]
+    sources, stop = t2d.stimulus(slots)
+    rises = [t for (t, a), (_, b) in zip(sources["vref"], sources["vref"][1:]) if a == 0 and b == 1]
+    assert rises == pytest.approx([s.ref for s in slots])
+    fb = [t for (t, a), (_, b) in zip(sources["vfb"], sources["vfb"][1:]) if a == 0 and b == 1]
+    assert fb == pytest.approx([s.fb for s in slots])
+    assert stop > slots[-1].start + slots[-1].length
+    # cal is high across the falling reference edge before each calibration slot and low after the last
+    cal = sources["vcal"]
+    high = [(a[0], b[0]) for a, b in zip(cal, cal[1:]) if a[1] == 1 and b[1] == 1]
+    assert len(high) == 1
+    assert high[0][0] < slots[0].ref + t2d.REF_PULSE < high[0][1] < slots[3].ref + t2d.REF_PULSE
+    with pytest.raises(t2d.BenchError):
+        t2d.stimulus([t2d.Slot("cal", f_ckv=600e6, length=10e-9)])
+
+
+def test_alter_commands():
+    sources, _ = t2d.stimulus([t2d.Slot("zero", 0.0, length=10e-9)])
+    lines = t2d.alterations(sources, 1.71)
+    assert any(line.startswith("alter @vref[pwl] = [ 0.000000e+00 0 ") for line in lines)
+    assert "1.71" in lines[0]
+
+
+# the deck
 
 class Context:
     def __init__(self, netlist):
         self.netlist = CASES / netlist
 
     def preamble(self):
-        return "* corner\n"
+        return ".include header\n.include cells\n"
 
 
-def test_deck_sets_counts_times_and_chain_slots():
-    slots = t2d.sequence()
-    text = t2d.deck(Context("cells_with_pfd.spice"), slots)
-    _, last_read, stop = t2d.stimulus(slots)
-    assert f".csparam slots={len(slots)}" in text
-    assert f".csparam last_read={last_read:.6e}" in text
-    assert f".csparam stop={stop:.6e}" in text
-    names = [slot.name for slot in slots]
-    assert f".csparam chain_up={names.index('recovery') + 1}" in text
-    assert f".csparam chain_dn={names.index('saturated_fb') + 1}" in text
+def test_deck_splits_circuit_and_control():
+    text, control = t2d.deck(Context("cells_with_pfd.spice"))
+    assert ".control" not in text and text.rstrip().endswith(".end")
     assert "rodac_pfd.sp" not in text
+    assert any(line.startswith("wrdata") for line in control)
+    commands = t2d.pass_commands(control, 123e-9, "t2d_pass3.txt")
+    assert "let stop = 1.230000e-07" in commands
+    assert "set passfile = t2d_pass3.txt" in commands
+    assert not any(line.startswith("*") for line in commands)
 
 
 def test_deck_adds_the_pfd_when_the_netlist_has_none():
-    text = t2d.deck(Context("cells_without_pfd.spice"), t2d.sequence(transfer_only=True))
+    text, _ = t2d.deck(Context("cells_without_pfd.spice"))
     assert "rodac_pfd.sp" in text
-    assert ".csparam chain_up=1" in text and ".csparam chain_dn=2" in text
 
 
-def test_deck_without_a_parameter_line_fails(monkeypatch, tmp_path):
+def test_deck_reads_only_ports():
+    text = t2d.DECK.read_text()
+    assert "xt2d." not in text.lower()
+
+
+def test_deck_without_a_source_fails(monkeypatch, tmp_path):
     broken = tmp_path / "t2d.sp"
-    broken.write_text(t2d.DECK.read_text().replace(".csparam last_read=31n\n", ""))
+    broken.write_text(t2d.DECK.read_text().replace("vcal cal_src", "vcalx cal_src"))
     monkeypatch.setattr(t2d, "DECK", broken)
-    with pytest.raises(t2d.BenchError, match="last_read"):
-        t2d.deck(Context("cells_with_pfd.spice"), t2d.sequence())
+    with pytest.raises(t2d.BenchError, match="vcal"):
+        t2d.deck(Context("cells_with_pfd.spice"))
 
 
-# the transfer alone and the whole run without a saturated REF slot
+# reading a pass from the ports
 
-def transfer_rows(up, dn):
-    return [row for row in results_for(up, dn) if row["name"] in ("saturated_ref", "saturated_fb", "near", "far")]
+def synthetic(slots, codes, signs, overlap=400e-12, capture=600e-12, step=20e-12):
+    """Waveforms of the pass file for slots whose codes and signs are given, written at capture after the
+    second edge; returns the columns as load() gives them."""
+    t2d.place(slots)
+    end = slots[-1].start + slots[-1].length + 1e-9
+    time = np.arange(0.0, end, step)
+    columns = {name: np.zeros_like(time) for name in t2d.COLUMNS}
+    columns["time"] = time
+    delay = 100e-12
 
+    def pulse(name, start, width):
+        rise = np.clip((time - start) / 50e-12, 0, 1)
+        fall = np.clip((start + width + 50e-12 - time) / 50e-12, 0, 1)
+        columns[name] = np.maximum(columns[name], VDD * rise * fall)
 
-def test_transfer_known_answer():
-    up, dn = staircase(31e-12, 30e-12), staircase(28e-12, 29e-12)
-    sides, faults = t2d.evaluate(transfer_rows(up, dn), transfer_only=True)
-    assert faults == []
-    assert sides["up"]["d0"] == pytest.approx(31e-12, rel=1e-9)
-    assert sides["dn"]["d0"] == pytest.approx(28e-12, rel=1e-9)
-
-
-def test_transfer_without_a_saturated_slot_fails():
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = [row for row in transfer_rows(up, dn) if row["name"] != "saturated_ref"]
-    sides, faults = t2d.evaluate(rows, transfer_only=True)
-    assert "up" not in sides
-    assert any(fault.startswith("saturated_ref") for fault in faults)
-
-
-def test_whole_run_fits_the_ref_side_from_recovery():
-    up, dn = staircase(30e-12, 29e-12), staircase(34e-12, 36e-12)
-    rows = results_for(up, dn)
-    recovery = next(row for row in rows if row["name"] == "recovery")
-    recovery["crossings"] = rows[0]["crossings"]
-    rows = rows[1:]
-    sides, faults = t2d.evaluate(rows)
-    assert faults == []
-    assert sides["up"]["d0"] == pytest.approx(30e-12, rel=1e-9)
-    assert t2d.chain_slopes(rows)["up"] == pytest.approx(30e-12, rel=1e-9)
-
-
-def test_whole_run_without_recovery_fails():
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = [row for row in results_for(up, dn)[1:] if not row["name"].endswith("recovery")]
-    sides, faults = t2d.evaluate(rows)
-    assert "up" not in sides
-    assert any(fault == "recovery: no measurement" for fault in faults)
-    assert any(fault == "after_recovery: no measurement" for fault in faults)
+    word = np.zeros_like(time)
+    sign = np.zeros_like(time)
+    for slot, n, lead in zip(slots, codes, signs):
+        ref, fb = slot.ref + delay, slot.fb + delay
+        pulse("ref", ref, 3e-9)
+        pulse("fb", fb, 1e-9)
+        second = max(ref, fb)
+        pulse("up", ref, second - ref + overlap)
+        pulse("dn", fb, second - fb + overlap)
+        write = second + capture
+        word[time >= write] = (1 << n) - 1
+        sign[time >= write] = VDD if lead else 0.0
+    columns["low"] = word % 65536
+    columns["high"] = word // 65536
+    columns["sign"] = sign
+    return columns
 
 
-def test_parse_times_from_the_ref_edge_known_answer():
-    absolute = t2d.parse((CASES / "two_slots.log").read_text(), 2)
-    relative = t2d.parse((CASES / "two_slots_from_ref.log").read_text(), 2)
-    for index in (1, 2):
-        for key, value in absolute[0][index].items():
-            assert relative[0][index][key] == pytest.approx(value, abs=1e-18)
-    for stage, value in absolute[1][1].items():
-        assert relative[1][1][stage] == pytest.approx(value, abs=1e-18)
+def write_pass(path, columns):
+    with open(path, "w") as stream:
+        stream.write(" ".join(t2d.COLUMNS) + "\n")
+        for row in zip(*(columns[name] for name in t2d.COLUMNS)):
+            stream.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
 
-def test_parse_garbled_base_fails():
-    text = (CASES / "two_slots_from_ref.log").read_text().replace("base = 1.1E-09", "base = 1.1E-0x", 1)
-    with pytest.raises(t2d.BenchError, match="not a number"):
-        t2d.parse(text, 2)
+def two_slots():
+    return [t2d.Slot("fine", 100e-12), t2d.Slot("fine", -60e-12)]
 
 
-def test_recovery_check_without_a_ref_fit_fails():
-    up, dn = staircase(30e-12, 30e-12), staircase(30e-12, 30e-12)
-    rows = results_for(up, dn)
-    rows[0]["crossings"] = rows[0]["crossings"][:20]
-    _, faults = t2d.evaluate(rows)
-    assert "after_recovery: no REF-first staircase to hold it to" in faults
+def test_read_pass_known_answer():
+    slots = two_slots()
+    entries = t2d.read_pass(t2d.load(CASES / "two_slots_pass.txt"), slots, VDD)
+    assert [e["signed"] for e in entries] == [3, -2]
+    assert entries[0]["dt"] == pytest.approx(100e-12, abs=3e-12)
+    assert entries[1]["dt"] == pytest.approx(-60e-12, abs=3e-12)
+    assert all(e["held"] and e["clean"] and e["levels"] == 0 and not e["faults"] for e in entries)
+    assert entries[0]["overlap"] == pytest.approx(400e-12, abs=6e-12)
 
 
-def test_bounds_crossing_by_less_than_the_solver_error_fit():
-    thresholds = staircase(30e-12, 30e-12)
-    crossings = crossings_of(thresholds, 0.4e-9)
-    low, high = t2d.offset_interval(crossings, [(60e-12, 2), (60.5e-12, 1)])
-    assert low - high == pytest.approx(0.5e-12)
-    fit = t2d.fit_side(crossings, [(60e-12, 2), (60.5e-12, 1)] + points_for(thresholds, [1e-9]))
-    assert fit["spread"] == 0.0
+def test_read_pass_matches_its_source():
+    # the stored case is the synthetic pass of two_slots, so a change of either shows here
+    stored = t2d.load(CASES / "two_slots_pass.txt")
+    made = synthetic(two_slots(), [3, 2], [True, False])
+    assert np.allclose(stored["time"], made["time"], atol=1e-15)
+    assert np.allclose(stored["low"], made["low"])
 
 
-def test_bounds_crossing_by_more_than_the_solver_error_fail():
-    crossings = crossings_of(staircase(30e-12, 30e-12), 0.4e-9)
-    with pytest.raises(t2d.BenchError, match="empty fit interval"):
-        t2d.offset_interval(crossings, [(60e-12, 2), (62e-12, 1)])
+def test_late_write_is_not_held():
+    slots = two_slots()
+    # the first code is written after the next slot's first edge, so the read sees the old word
+    columns = synthetic(slots, [3, 2], [True, False], capture=4.2e-9)
+    entries = t2d.read_pass(columns, slots, VDD)
+    assert entries[0]["code"] == 0 or not entries[0]["held"]
+
+
+def test_bubble_and_mid_level_are_faults():
+    slots = two_slots()
+    columns = synthetic(slots, [3, 2], [True, False])
+    near = abs(columns["time"] - slots[1].start) < 1e-9
+    columns["low"][near] = 0b1011
+    columns["mid"][columns["time"] > slots[1].start + slots[1].length - 1e-9] = 1
+    entries = t2d.read_pass(columns, slots, VDD)
+    outcome = t2d.evaluate(entries, transfer_only=True)
+    assert any("no thermometer" in fault for fault in outcome["faults"])
+    assert any("between the logic levels" in fault for fault in outcome["faults"])
+
+
+def test_lost_edge_is_a_fault():
+    slots = two_slots()
+    columns = synthetic(slots, [3, 2], [True, False])
+    columns["dn"][:] = 0.0
+    entries = t2d.read_pass(columns, slots, VDD)
+    assert any("lost the DN edge" in fault for e in entries for fault in e["faults"])
+
+
+@pytest.mark.parametrize("name", ["garbled_pass.txt", "short_pass.txt", "missing_pass.txt"])
+def test_garbled_pass_fails(name):
+    with pytest.raises(t2d.BenchError):
+        t2d.load(CASES / name)
+
+
+# a whole run of an ideal digitizer
+
+def entries_of(up, dn, cases=None, cal=(25, 20, 17)):
+    """Entries of a run over ideal thresholds each way, as read_pass gives them."""
+    entries = []
+
+    def add(name, dt, n, lead, f_ckv=0.0, case=None, order=None):
+        e = {"name": name, "dt": dt, "dt_nominal": dt, "f_ckv": f_ckv, "faults": [], "code": n, "lead": lead,
+             "signed": n if lead else -n, "held": True, "clean": True, "word": (1 << n) - 1, "levels": 0,
+             "overlap": 400e-12}
+        if case:
+            e["case"], e["order"] = case, order
+        entries.append(e)
+
+    for f, n in zip(t2d.FREQUENCIES, cal):
+        add("cal", 0.0, n, True, f_ckv=f)
+    for thresholds, sign in ((up, 1), (dn, -1)):
+        for dt, n, _ in sweep(thresholds, 2e-12):
+            add("fine", sign * dt, n, sign > 0 or (dt == 0.0))
+    for first, second, required in t2d.LONG_CASES:
+        codes = cases.get(first) if cases else None
+        head = codes[0] if codes else code(up, first)
+        tail = codes[1] if codes else code(up, second)
+        add("case", first, head, True, case=(first, second, required), order=0)
+        add("case", second, tail, True, case=(first, second, required), order=1)
+    return entries
+
+
+def test_whole_run_known_answer():
+    up, dn = ladder(30e-12, 29e-12), ladder(34e-12, 36e-12)
+    outcome = t2d.evaluate(entries_of(up, dn))
+    assert outcome["faults"] == [] and outcome["misses"] == []
+    assert outcome["sides"]["up"]["d0"] == pytest.approx(30e-12, rel=1e-9)
+    assert outcome["sides"]["dn"]["d0"] == pytest.approx(34e-12, rel=1e-9)
+    assert t2d.worse_d0(outcome["sides"]) == pytest.approx(34e-12, rel=1e-9)
+    assert outcome["counts"] == {400e6: 25, 600e6: 20, 800e6: 17}
+
+
+def test_worse_side_in_either_order():
+    up, dn = ladder(34e-12, 34e-12), ladder(30e-12, 30e-12)
+    outcome = t2d.evaluate(entries_of(up, dn))
+    assert t2d.worse_d0(outcome["sides"]) == pytest.approx(34e-12, rel=1e-9)
+
+
+def test_first_case_is_required_and_second_is_listed():
+    up, dn = ladder(30e-12, 30e-12), ladder(30e-12, 30e-12)
+    # the short interval after 9 ns is lost
+    outcome = t2d.evaluate(entries_of(up, dn, cases={9e-9: (31, 0)}))
+    assert any("9.0 ns then 1.0 ns" in fault for fault in outcome["faults"])
+    assert outcome["misses"] == []
+    # after 9.5 ns it is a listed miss, not a failure
+    outcome = t2d.evaluate(entries_of(up, dn, cases={9.5e-9: (31, 0)}))
+    assert outcome["faults"] == []
+    assert any("9.5 ns then 1.0 ns" in miss for miss in outcome["misses"])
+
+
+def test_calibration_without_count_fails():
+    up = ladder(30e-12, 30e-12)
+    outcome = t2d.evaluate(entries_of(up, up, cal=(25, 0, 17)))
+    assert any("600 MHz gave no count" in fault for fault in outcome["faults"])
+
+
+def test_figures_from_a_run():
+    up, dn = ladder(30e-12, 29e-12), ladder(34e-12, 36e-12)
+    outcome = t2d.evaluate(entries_of(up, dn))
+    outcome.update(passes=[{"slots": 10, "cpu_s": 1.0}], cpu_s=12.0)
+    values = t2d.figures(None, outcome)
+    assert values["t2d_d0_ps"] == pytest.approx(34.0, rel=1e-6)
+    assert values["t2d_t1_up_d0"] == pytest.approx(29 / 30, abs=0.04)
+    assert values["t2d_t1_dn_d0"] == pytest.approx(36 / 34, abs=0.04)
+    assert len(values["t2d_thresholds"]) == 31 and len(values["t2d_thresholds_dn"]) == 31
+    assert values["t2d_cal_n_600"] == 20
+    assert values["t2d_case_9000_code_1"] == 31
+    assert values["t2d_faults"] == 0 and values["t2d_cpu_s"] == 12.0
