@@ -506,7 +506,7 @@ def refine(points, sign):
     for n, (low, high) in enumerate(brackets(points)[:LINEAR], start=1):
         if low is None or high is None or high <= low or high - low <= step:
             continue
-        if high - low <= 2 * step:
+        if high - low <= 4 * step:
             candidates = [(low + high) / 2]
         else:
             centre = min(max(predicted(n), low + step / 2), high - step / 2)
@@ -616,20 +616,27 @@ def expected_codes(side, interval):
     return least, most
 
 
+def read_faults(e):
+    """The faults of one measurement's edges and of its code word at the read."""
+    faults = list(e["faults"])
+    if "code" not in e:
+        return faults
+    where = f"{e['name']} {e['dt'] * 1e12:.1f} ps"
+    if not e["held"]:
+        faults.append(f"{where}: code not held {HOLD * 1e12:.0f} ps past the read")
+    if not e["clean"]:
+        faults.append(f"{where}: output word {e['word']:031b} is no thermometer code")
+    if e["levels"]:
+        faults.append(f"{where}: {e['levels']} outputs between the logic levels at the read")
+    return faults
+
+
 def evaluate(entries, transfer_only=False):
     """Named failures, listed misses, both sides' staircases and the other figures of a whole run."""
     faults, misses = [], []
     for e in entries:
-        faults += e["faults"]
-        if "code" not in e:
-            continue
-        where = f"{e['name']} {e['dt'] * 1e12:.1f} ps"
-        if not e["held"]:
-            faults.append(f"{where}: code not held {HOLD * 1e12:.0f} ps past the read")
-        if not e["clean"]:
-            faults.append(f"{where}: output word {e['word']:031b} is no thermometer code")
-        if e["levels"]:
-            faults.append(f"{where}: {e['levels']} outputs between the logic levels at the read")
+        if not e.get("case"):
+            faults += read_faults(e)
 
     sides = {}
     for side, sign in (("up", 1), ("dn", -1)):
@@ -648,7 +655,7 @@ def evaluate(entries, transfer_only=False):
         tail = entries[k + 1] if k + 1 < len(entries) and entries[k + 1].get("order") == 1 else None
         first, second, required = e["case"]
         label = f"{first * 1e9:.1f} ns then {second * 1e9:.1f} ns"
-        problems = list(e["faults"]) + (list(tail["faults"]) if tail else [f"{label}: no second measurement"])
+        problems = read_faults(e) + (read_faults(tail) if tail else [f"{label}: no second measurement"])
         codes = []
         for part in (e, tail):
             if part is None or "code" not in part:

@@ -450,3 +450,16 @@ def test_figures_from_a_run():
     assert values["t2d_cal_n_600"] == 20
     assert values["t2d_case_9000_code_1"] == 31
     assert values["t2d_faults"] == 0 and values["t2d_cpu_s"] == 12.0
+
+
+def test_a_lost_edge_in_the_recorded_case_is_only_listed():
+    up = ladder(30e-12, 30e-12)
+    entries = entries_of(up, up)
+    tail = [e for e in entries if e.get("case") and e["case"][0] == 9.5e-9][1]
+    tail["faults"].append("case 1000.0 ps: lost the UP edge")
+    outcome = t2d.evaluate(entries)
+    assert outcome["faults"] == []
+    assert any("lost the UP edge" in miss for miss in outcome["misses"])
+    required = [e for e in entries if e.get("case") and e["case"][0] == 9e-9][1]
+    required["faults"].append("case 1000.0 ps: lost the UP edge")
+    assert any("lost the UP edge" in fault for fault in t2d.evaluate(entries)["faults"])
