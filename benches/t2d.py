@@ -249,13 +249,17 @@ class Session:
         except (OSError, IndexError, ValueError):
             return float("nan")
 
-    def close(self):
+    def close(self, stop=False):
+        """End the session; stop ends it at once, in the middle of a transient."""
         if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-            except BrokenPipeError:
-                pass
+            if stop:
+                self.process.kill()
+            else:
+                try:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.flush()
+                except BrokenPipeError:
+                    pass
             self.process.wait()
         self.log.close()
 
@@ -597,8 +601,10 @@ def run(ctx, transfer_only=False):
                 cases_due = False
             if not slots:
                 break
-    finally:
-        session.close()
+    except BaseException:
+        session.close(stop=True)
+        raise
+    session.close()
     outcome = evaluate(entries, transfer_only)
     outcome["passes"] = passes
     outcome["unfinished"] = bool(slots)

@@ -463,3 +463,43 @@ def test_a_lost_edge_in_the_recorded_case_is_only_listed():
     required = [e for e in entries if e.get("case") and e["case"][0] == 9e-9][1]
     required["faults"].append("case 1000.0 ps: lost the UP edge")
     assert any("lost the UP edge" in fault for fault in t2d.evaluate(entries)["faults"])
+
+
+FAKE = """#!/usr/bin/env python3
+import sys
+for line in sys.stdin:
+    line = line.strip()
+    if line == "quit":
+        break
+    if line.startswith("echo "):
+        print(line[5:], flush=True)
+    elif line.startswith("tran"):
+        print("Error: timestep too small" if "fail" in open("mode").read() else "tran done", flush=True)
+"""
+
+
+@pytest.mark.parametrize("mode", ["pass", "fail"])
+def test_session_reads_to_its_marker_and_fails_on_a_fatal_line(tmp_path, monkeypatch, mode):
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text(FAKE)
+    (tool / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:{__import__('os').environ['PATH']}")
+    work = tmp_path / "run"
+    work.mkdir()
+    (work / "mode").write_text(mode)
+
+    class Ctx:
+        workdir = work
+        vdd = 1.8
+
+    session = t2d.Session(Ctx(), "* deck\n.end\n", [])
+    try:
+        if mode == "pass":
+            assert any("tran done" in line for line in session.send(["tran 1n 10n"]))
+        else:
+            with pytest.raises(t2d.spice.SimError, match="timestep too small"):
+                session.send(["tran 1n 10n"])
+    finally:
+        session.close()
+    assert "pass_done_2" in (work / "t2d.log").read_text()
