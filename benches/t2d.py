@@ -42,7 +42,7 @@ COARSE_STEP = 55e-12
 COARSE_SPAN = 440e-12
 SATURATED = 9e-9
 RESOLUTION = 0.1
-PASSES = 8
+PASSES = 10
 # a first guess of d0 before any threshold is bracketed
 D0_GUESS = 40e-12
 # points closer than this to one already measured add nothing
