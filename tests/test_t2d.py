@@ -1,4 +1,4 @@
-import math
+import os
 import pathlib
 
 import numpy as np
@@ -484,7 +484,7 @@ def test_session_reads_to_its_marker_and_fails_on_a_fatal_line(tmp_path, monkeyp
     tool.mkdir()
     (tool / "ngspice").write_text(FAKE)
     (tool / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tool}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
     work = tmp_path / "run"
     work.mkdir()
     (work / "mode").write_text(mode)
