@@ -1,4 +1,4 @@
-T2D bench with directly measured thresholds takes about 25 CPU-minutes a corner
+T2D bench with directly measured thresholds takes 22 to 30 CPU-minutes a corner
 ================================================================================
 
 The T2D bench now reads every threshold from the codes at the T2D's ports, each way, with intervals at
@@ -14,13 +14,17 @@ the following.
      - Passes
      - CPU (s)
    * - tt
-     - 148
+     - 146
      - 5
-     - 1,480
+     - 1,339
    * - ss
-     - 156
+     - 166
+     - 10
+     - 1,355
+   * - ff
+     - 138
      - 8
-     - 1,310
+     - 1,792
 
 The architecture's budget for the whole bench is 5 CPU-minutes a corner, and the blocks bench and the
 loop bench each run the same transfer.
@@ -46,6 +50,5 @@ None yet. The bench keeps the measurement plan and records its CPU (``t2d.cpu_s`
 fewer devices switching in each measurement or a cheaper far staircase; the solver tolerance was set at
 0.5 for the first threshold's accuracy (see the failure note on the solver tolerance) and was not loosened.
 
-Run: development runs of the T2D bench (``python3 benches/t2d.py --corner tt`` and ``--corner ss``,
-schematic), run folders ``build/dev/t2d/CORNER``; CPU from each pass's ngspice process and the bench's
-own total.
+Run: development runs of the T2D bench at tt, ss and ff (``python3 benches/t2d.py --corner C``,
+schematic), run folders ``build/dev/t2d/C``; CPU is the bench's own total, ngspice included.
