@@ -89,7 +89,9 @@ def blocks_bench(ctx):
                           dither_steps=dither.steps(ctx), pfd_reset=digitizer["pfd_reset_ps"] * 1e-12,
                           restart_error=restart, name=ctx.corner)
 
-    for name, value in rows.figures(corner, dco_noise).items():
+    # the positions as the T2D sees them: the buffer's measured delays over the T2D's own d0
+    positions = [step / corner.stage_delay for step in corner.dither_steps]
+    for name, value in rows.figures(corner, dco_noise, positions=positions).items():
         report(name, value, rows.note(name))
 
     locks = logic_model.lock_times(corner, ctx.workdir / "lock_time")
