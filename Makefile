@@ -53,9 +53,15 @@ dither-mc:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations side by side, each log printed whole once both have ended
 signoff:
-	signoff run signoff/rodac_t2d.toml
-	signoff run signoff/rodac.toml
+	mkdir -p $(BUILD)
+	signoff run signoff/rodac_t2d.toml > $(BUILD)/signoff_rodac_t2d.log 2>&1 & t2d=$$!; \
+	signoff run signoff/rodac.toml > $(BUILD)/signoff_rodac.log 2>&1; rodac=$$?; \
+	wait $$t2d; t2d=$$?; \
+	cat $(BUILD)/signoff_rodac_t2d.log $(BUILD)/signoff_rodac.log; \
+	echo "signoff: rodac_t2d exit $$t2d, rodac exit $$rodac"; \
+	test $$t2d -eq 0 && test $$rodac -eq 0
 
 test: unit signoff
 
