@@ -3,7 +3,7 @@ BUILD := build
 RTL_PKG := rtl/rodac_tables_pkg.sv
 RTL := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all rtl lint synth logicbench loop loop-full blocks test unit signoff clean
+.PHONY: all rtl lint synth logicbench loop loop-m loop-full blocks test unit signoff clean
 
 all: rtl lint synth logicbench
 
@@ -40,6 +40,11 @@ $(LOGICBENCH): $(RTL) $(LOGICBENCH_SOURCES)
 loop:
 	@echo "loop: run folder $(BUILD)/dev/loop/$(or $(CORNER),tt); progress in spec/loop/*/command.log there"
 	signoff sim signoff/rodac.toml loop --corner $(or $(CORNER),tt) --out $(BUILD)/dev/loop/$(or $(CORNER),tt)
+
+# the loop bench at M = 4 and M = 8, tt, outside signoff; run folders build/dev/loop/tt_m4 and tt_m8
+loop-m:
+	$(PYTHON) benches/loop.py loop --corner tt --m 4
+	$(PYTHON) benches/loop.py loop --corner tt --m 8
 
 loop-full:
 	$(PYTHON) benches/loop.py loop-full --corner $(or $(CORNER),tt)

@@ -1,8 +1,8 @@
 * rodac ten-cycle check: every analog block on transistors, logic in d_cosim
-* the including deck sets m, band, fine, edges, ka, kb, step_late and step_early
+* the including deck sets m, band, fine, gain, test, edges, ka, kb, step_late and step_early, and
+* includes the register program (loop_writes.sp) after this deck
 
 .param tref=10n ref_delay=2n edge_rise=100p
-.func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
 
 * reference: three pulse trains in series, each later by its step
 vref_a ref_src ref_ab pulse(0 {vdd} {ref_delay - edge_rise / 2} {edge_rise} {edge_rise} {tref / 2 - edge_rise}
@@ -12,126 +12,6 @@ vref_b ref_ab ref_bc pulse(0 {vdd} {ref_delay + ka * tref + step_late - edge_ris
 vref_c ref_bc 0 pulse(0 {vdd} {ref_delay + kb * tref + step_late + step_early - edge_rise / 2} {edge_rise}
 + {edge_rise} {tref / 2 - edge_rise} {tref} {edges - kb})
 rref ref_src REF_IN 50
-
-* reset, then one register write a cycle: DIV, BAND, FINE_L, FINE_H, TEST (preset start), CTRL
-* (enable); the bus then reads COUNT
-.param data0={m} data1={band} data2={fine - 256 * floor(fine / 256)} data3={floor(fine / 256)} data4=2
-+ data5=1 data6=0
-.param addr0=1 addr1=3 addr2=4 addr3=5 addr4=8 addr5=0 addr6=6
-.param write0={ref_delay + 2.5 * tref} write1={write0 + tref} write2={write1 + tref} write3={write2 + tref}
-+ write4={write3 + tref} write5={write4 + tref} write6={write5 + tref}
-vrst src_rst 0 pwl(0 0 {ref_delay + 1.5 * tref} 0 {ref_delay + 1.5 * tref + edge_rise} {vdd})
-rrst src_rst RST_N 50
-vwe src_we 0 pwl(0 0 {write0} 0 {write0 + edge_rise} {vdd} {write6} {vdd} {write6 + edge_rise} 0)
-rwe src_we REG_WE 50
-va0 src_a0 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(addr0, 1)}
-+ {write1} {vdd * bit(addr0, 1)} {write1 + edge_rise} {vdd * bit(addr1, 1)}
-+ {write2} {vdd * bit(addr1, 1)} {write2 + edge_rise} {vdd * bit(addr2, 1)}
-+ {write3} {vdd * bit(addr2, 1)} {write3 + edge_rise} {vdd * bit(addr3, 1)}
-+ {write4} {vdd * bit(addr3, 1)} {write4 + edge_rise} {vdd * bit(addr4, 1)}
-+ {write5} {vdd * bit(addr4, 1)} {write5 + edge_rise} {vdd * bit(addr5, 1)}
-+ {write6} {vdd * bit(addr5, 1)} {write6 + edge_rise} {vdd * bit(addr6, 1)})
-ra0 src_a0 REG_ADDR0 50
-va1 src_a1 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(addr0, 2)}
-+ {write1} {vdd * bit(addr0, 2)} {write1 + edge_rise} {vdd * bit(addr1, 2)}
-+ {write2} {vdd * bit(addr1, 2)} {write2 + edge_rise} {vdd * bit(addr2, 2)}
-+ {write3} {vdd * bit(addr2, 2)} {write3 + edge_rise} {vdd * bit(addr3, 2)}
-+ {write4} {vdd * bit(addr3, 2)} {write4 + edge_rise} {vdd * bit(addr4, 2)}
-+ {write5} {vdd * bit(addr4, 2)} {write5 + edge_rise} {vdd * bit(addr5, 2)}
-+ {write6} {vdd * bit(addr5, 2)} {write6 + edge_rise} {vdd * bit(addr6, 2)})
-ra1 src_a1 REG_ADDR1 50
-va2 src_a2 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(addr0, 4)}
-+ {write1} {vdd * bit(addr0, 4)} {write1 + edge_rise} {vdd * bit(addr1, 4)}
-+ {write2} {vdd * bit(addr1, 4)} {write2 + edge_rise} {vdd * bit(addr2, 4)}
-+ {write3} {vdd * bit(addr2, 4)} {write3 + edge_rise} {vdd * bit(addr3, 4)}
-+ {write4} {vdd * bit(addr3, 4)} {write4 + edge_rise} {vdd * bit(addr4, 4)}
-+ {write5} {vdd * bit(addr4, 4)} {write5 + edge_rise} {vdd * bit(addr5, 4)}
-+ {write6} {vdd * bit(addr5, 4)} {write6 + edge_rise} {vdd * bit(addr6, 4)})
-ra2 src_a2 REG_ADDR2 50
-va3 src_a3 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(addr0, 8)}
-+ {write1} {vdd * bit(addr0, 8)} {write1 + edge_rise} {vdd * bit(addr1, 8)}
-+ {write2} {vdd * bit(addr1, 8)} {write2 + edge_rise} {vdd * bit(addr2, 8)}
-+ {write3} {vdd * bit(addr2, 8)} {write3 + edge_rise} {vdd * bit(addr3, 8)}
-+ {write4} {vdd * bit(addr3, 8)} {write4 + edge_rise} {vdd * bit(addr4, 8)}
-+ {write5} {vdd * bit(addr4, 8)} {write5 + edge_rise} {vdd * bit(addr5, 8)}
-+ {write6} {vdd * bit(addr5, 8)} {write6 + edge_rise} {vdd * bit(addr6, 8)})
-ra3 src_a3 REG_ADDR3 50
-vwd0 src_wd0 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(data0, 1)}
-+ {write1} {vdd * bit(data0, 1)} {write1 + edge_rise} {vdd * bit(data1, 1)}
-+ {write2} {vdd * bit(data1, 1)} {write2 + edge_rise} {vdd * bit(data2, 1)}
-+ {write3} {vdd * bit(data2, 1)} {write3 + edge_rise} {vdd * bit(data3, 1)}
-+ {write4} {vdd * bit(data3, 1)} {write4 + edge_rise} {vdd * bit(data4, 1)}
-+ {write5} {vdd * bit(data4, 1)} {write5 + edge_rise} {vdd * bit(data5, 1)}
-+ {write6} {vdd * bit(data5, 1)} {write6 + edge_rise} {vdd * bit(data6, 1)})
-rwd0 src_wd0 REG_WDATA0 50
-vwd1 src_wd1 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(data0, 2)}
-+ {write1} {vdd * bit(data0, 2)} {write1 + edge_rise} {vdd * bit(data1, 2)}
-+ {write2} {vdd * bit(data1, 2)} {write2 + edge_rise} {vdd * bit(data2, 2)}
-+ {write3} {vdd * bit(data2, 2)} {write3 + edge_rise} {vdd * bit(data3, 2)}
-+ {write4} {vdd * bit(data3, 2)} {write4 + edge_rise} {vdd * bit(data4, 2)}
-+ {write5} {vdd * bit(data4, 2)} {write5 + edge_rise} {vdd * bit(data5, 2)}
-+ {write6} {vdd * bit(data5, 2)} {write6 + edge_rise} {vdd * bit(data6, 2)})
-rwd1 src_wd1 REG_WDATA1 50
-vwd2 src_wd2 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(data0, 4)}
-+ {write1} {vdd * bit(data0, 4)} {write1 + edge_rise} {vdd * bit(data1, 4)}
-+ {write2} {vdd * bit(data1, 4)} {write2 + edge_rise} {vdd * bit(data2, 4)}
-+ {write3} {vdd * bit(data2, 4)} {write3 + edge_rise} {vdd * bit(data3, 4)}
-+ {write4} {vdd * bit(data3, 4)} {write4 + edge_rise} {vdd * bit(data4, 4)}
-+ {write5} {vdd * bit(data4, 4)} {write5 + edge_rise} {vdd * bit(data5, 4)}
-+ {write6} {vdd * bit(data5, 4)} {write6 + edge_rise} {vdd * bit(data6, 4)})
-rwd2 src_wd2 REG_WDATA2 50
-vwd3 src_wd3 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(data0, 8)}
-+ {write1} {vdd * bit(data0, 8)} {write1 + edge_rise} {vdd * bit(data1, 8)}
-+ {write2} {vdd * bit(data1, 8)} {write2 + edge_rise} {vdd * bit(data2, 8)}
-+ {write3} {vdd * bit(data2, 8)} {write3 + edge_rise} {vdd * bit(data3, 8)}
-+ {write4} {vdd * bit(data3, 8)} {write4 + edge_rise} {vdd * bit(data4, 8)}
-+ {write5} {vdd * bit(data4, 8)} {write5 + edge_rise} {vdd * bit(data5, 8)}
-+ {write6} {vdd * bit(data5, 8)} {write6 + edge_rise} {vdd * bit(data6, 8)})
-rwd3 src_wd3 REG_WDATA3 50
-vwd4 src_wd4 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(data0, 16)}
-+ {write1} {vdd * bit(data0, 16)} {write1 + edge_rise} {vdd * bit(data1, 16)}
-+ {write2} {vdd * bit(data1, 16)} {write2 + edge_rise} {vdd * bit(data2, 16)}
-+ {write3} {vdd * bit(data2, 16)} {write3 + edge_rise} {vdd * bit(data3, 16)}
-+ {write4} {vdd * bit(data3, 16)} {write4 + edge_rise} {vdd * bit(data4, 16)}
-+ {write5} {vdd * bit(data4, 16)} {write5 + edge_rise} {vdd * bit(data5, 16)}
-+ {write6} {vdd * bit(data5, 16)} {write6 + edge_rise} {vdd * bit(data6, 16)})
-rwd4 src_wd4 REG_WDATA4 50
-vwd5 src_wd5 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(data0, 32)}
-+ {write1} {vdd * bit(data0, 32)} {write1 + edge_rise} {vdd * bit(data1, 32)}
-+ {write2} {vdd * bit(data1, 32)} {write2 + edge_rise} {vdd * bit(data2, 32)}
-+ {write3} {vdd * bit(data2, 32)} {write3 + edge_rise} {vdd * bit(data3, 32)}
-+ {write4} {vdd * bit(data3, 32)} {write4 + edge_rise} {vdd * bit(data4, 32)}
-+ {write5} {vdd * bit(data4, 32)} {write5 + edge_rise} {vdd * bit(data5, 32)}
-+ {write6} {vdd * bit(data5, 32)} {write6 + edge_rise} {vdd * bit(data6, 32)})
-rwd5 src_wd5 REG_WDATA5 50
-vwd6 src_wd6 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(data0, 64)}
-+ {write1} {vdd * bit(data0, 64)} {write1 + edge_rise} {vdd * bit(data1, 64)}
-+ {write2} {vdd * bit(data1, 64)} {write2 + edge_rise} {vdd * bit(data2, 64)}
-+ {write3} {vdd * bit(data2, 64)} {write3 + edge_rise} {vdd * bit(data3, 64)}
-+ {write4} {vdd * bit(data3, 64)} {write4 + edge_rise} {vdd * bit(data4, 64)}
-+ {write5} {vdd * bit(data4, 64)} {write5 + edge_rise} {vdd * bit(data5, 64)}
-+ {write6} {vdd * bit(data5, 64)} {write6 + edge_rise} {vdd * bit(data6, 64)})
-rwd6 src_wd6 REG_WDATA6 50
-vwd7 src_wd7 0 pwl(0 0
-+ {write0} 0 {write0 + edge_rise} {vdd * bit(data0, 128)}
-+ {write1} {vdd * bit(data0, 128)} {write1 + edge_rise} {vdd * bit(data1, 128)}
-+ {write2} {vdd * bit(data1, 128)} {write2 + edge_rise} {vdd * bit(data2, 128)}
-+ {write3} {vdd * bit(data2, 128)} {write3 + edge_rise} {vdd * bit(data3, 128)}
-+ {write4} {vdd * bit(data3, 128)} {write4 + edge_rise} {vdd * bit(data4, 128)}
-+ {write5} {vdd * bit(data4, 128)} {write5 + edge_rise} {vdd * bit(data5, 128)}
-+ {write6} {vdd * bit(data5, 128)} {write6 + edge_rise} {vdd * bit(data6, 128)})
-rwd7 src_wd7 REG_WDATA7 50
 
 xtop VDD VSS REF_IN RST_N REG_ADDR0 REG_ADDR1 REG_ADDR2 REG_ADDR3
 + REG_WDATA0 REG_WDATA1 REG_WDATA2 REG_WDATA3 REG_WDATA4 REG_WDATA5 REG_WDATA6 REG_WDATA7 REG_WE
@@ -168,7 +48,16 @@ isym 0 xtop.xdco.xring.a1p dc 10n
 set num_threads=1
 * xspice lowers trtol to 1 for the whole circuit unless told otherwise
 set xtrtol=7
+* profile: the operating point, the set-up to the divider's release, then the steps
+stop when time > 1p
 run
+rusage everything
+delete all
+stop when time > 200n
+resume
+rusage everything
+delete all
+resume
 rusage everything
 set wr_singlescale
 set wr_vecnames

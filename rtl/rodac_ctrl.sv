@@ -47,6 +47,8 @@ module rodac_ctrl
   logic [9:0]            preset_fine;
   logic                  open_loop;
   logic                  preset_mode;
+  logic                  preset_lock;
+  logic [7:0]            preset_gain;
 
   logic                  search_start;
   logic                  search_neighbour;
@@ -59,6 +61,7 @@ module rodac_ctrl
   logic                  count_take;
   logic                  gain_default;
   logic                  gain_start;
+  logic                  gain_preset;
   logic                  gain_done;
   logic                  gain_fail;
   logic [LUT_WIDTH-1:0]  count;
@@ -148,7 +151,9 @@ module rodac_ctrl
     .preset_band (preset_band),
     .preset_fine (preset_fine),
     .open_loop   (open_loop),
-    .preset_mode (preset_mode)
+    .preset_mode (preset_mode),
+    .preset_lock (preset_lock),
+    .preset_gain (preset_gain)
   );
 
   rodac_seq seq (
@@ -157,6 +162,7 @@ module rodac_ctrl
     .enable           (enable),
     .auto_relock      (auto_relock),
     .preset_mode      (preset_mode),
+    .preset_lock      (preset_lock),
     .open_loop        (open_loop),
     .hold             (hold),
     .relock           (relock),
@@ -172,6 +178,7 @@ module rodac_ctrl
     .count_take       (count_take),
     .gain_default     (gain_default),
     .gain_start       (gain_start),
+    .gain_preset      (gain_preset),
     .gain_done        (gain_done),
     .gain_fail        (gain_fail),
     .sample_live      (sample_live),
@@ -222,6 +229,8 @@ module rodac_ctrl
     .count_load  (count_take),
     .count_in    (sample_magnitude),
     .start       (gain_start),
+    .preset_load (gain_preset),
+    .preset_gain (preset_gain),
     .band        (band),
     .fine        (fine),
     .m_sel       (m_sel),

@@ -7,6 +7,8 @@ module rodac_gain
   input  logic                  count_load,
   input  logic [LUT_WIDTH-1:0]  count_in,
   input  logic                  start,
+  input  logic                  preset_load,
+  input  logic [7:0]            preset_gain,
   input  logic [3:0]            band,
   input  logic [9:0]            fine,
   input  logic [2:0]            m_sel,
@@ -48,6 +50,10 @@ module rodac_gain
   logic                       saturate_now;
   logic [GAIN_WIDTH-1:0]      quotient;
   logic [KI_WIDTH-1:0]        ki_product_next;
+  logic [GAIN_WIDTH-1:0]      kp_preset;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [KI_WIDTH-1:0]        ki_preset;
+  /* verilator lint_on UNUSEDSIGNAL */
   /* verilator lint_off UNUSEDSIGNAL */
   logic [KI_WIDTH-1:0]        ki_product;
   logic [KI_WIDTH-1:0]        ki_result;
@@ -92,6 +98,10 @@ module rodac_gain
                          + (quotient_last ? {{GAIN_WIDTH{1'b0}}, KI_RATIO_Q10} : '0);
   assign ki_result = saturate ? SATURATED_KI_PRODUCT : ki_product_next;
 
+  // a preset gain reads back unchanged from GAIN, which shows kp >> 4
+  assign kp_preset = {{(GAIN_WIDTH-12){1'b0}}, preset_gain, 4'd0};
+  assign ki_preset = {10'd0, kp_preset} * {{(KI_WIDTH-10){1'b0}}, KI_RATIO_Q10};
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       count <= '0;
@@ -119,6 +129,11 @@ module rodac_gain
       if (use_default) begin
         kp <= KP_DEF;
         ki <= KI_DEF;
+        busy <= 1'b0;
+        last <= 1'b0;
+      end else if (preset_load) begin
+        kp <= kp_preset;
+        ki <= ki_preset[KI_WIDTH-1:10];
         busy <= 1'b0;
         last <= 1'b0;
       end else if (start) begin

@@ -29,7 +29,9 @@ module rodac_regs (
   output logic [3:0]  preset_band,
   output logic [9:0]  preset_fine,
   output logic        open_loop,
-  output logic        preset_mode
+  output logic        preset_mode,
+  output logic        preset_lock,
+  output logic [7:0]  preset_gain
 );
 
   localparam logic [3:0] CTRL = 4'd0;
@@ -75,6 +77,8 @@ module rodac_regs (
       preset_fine <= 10'd512;
       open_loop <= 1'b0;
       preset_mode <= 1'b0;
+      preset_lock <= 1'b0;
+      preset_gain <= 8'd0;
       lol <= 1'b0;
       div_err <= 1'b0;
     end else begin
@@ -106,9 +110,13 @@ module rodac_regs (
       if (reg_we && reg_addr == FINE_H)
         preset_fine[9:8] <= reg_wdata[1:0];
 
+      if (reg_we && reg_addr == GAIN)
+        preset_gain <= reg_wdata;
+
       if (reg_we && reg_addr == TEST) begin
         open_loop <= reg_wdata[0];
         preset_mode <= reg_wdata[1];
+        preset_lock <= reg_wdata[2];
       end
     end
 
@@ -129,7 +137,7 @@ module rodac_regs (
       FINE_H:  read_value = fine_high;
       COUNT:   read_value = count_whole;
       GAIN:    read_value = gain;
-      TEST:    read_value = {6'd0, preset_mode, open_loop};
+      TEST:    read_value = {5'd0, preset_lock, preset_mode, open_loop};
       default: read_value = 8'd0;
     endcase
 

@@ -8,6 +8,7 @@ module rodac_seq
   input  logic       enable,
   input  logic       auto_relock,
   input  logic       preset_mode,
+  input  logic       preset_lock,
   input  logic       open_loop,
   input  logic       hold,
   input  logic       relock,
@@ -27,6 +28,7 @@ module rodac_seq
   output logic       count_take,
   output logic       gain_default,
   output logic       gain_start,
+  output logic       gain_preset,
   input  logic       gain_done,
   input  logic       gain_fail,
 
@@ -96,6 +98,8 @@ module rodac_seq
   logic [ALIGN_WIDTH-1:0] align_next;
   logic                   preset_path;
   logic                   preset_path_next;
+  logic                   lock_path;
+  logic                   lock_path_next;
   logic                   restart_next;
   logic                   cal_next;
   logic                   cal_fail_next;
@@ -109,7 +113,8 @@ module rodac_seq
   assign sample_frozen = align != '0;
   assign gain_default = state != NORMALIZE && state != LOCKED;
   assign count_take = state == NORMALIZE && timer == COUNT_CYCLE;
-  assign gain_start = state == NORMALIZE && timer == DIVIDE_CYCLE;
+  assign gain_start = state == NORMALIZE && timer == DIVIDE_CYCLE && !lock_path;
+  assign gain_preset = state == NORMALIZE && timer == DIVIDE_CYCLE && lock_path;
   assign dither_active = state == ACQUIRE || state == NORMALIZE || state == LOCKED;
 
   assign relock_now = (relock && state != IDLE && state != SETTLE)
@@ -120,6 +125,7 @@ module rodac_seq
     timer_next = timer == 10'h3ff ? timer : timer + 10'd1;
     align_next = align != '0 && sample_live ? align - 1'b1 : align;
     preset_path_next = preset_path;
+    lock_path_next = lock_path;
     restart_next = restart;
     cal_next = 1'b0;
     locked_next = locked;
@@ -139,6 +145,7 @@ module rodac_seq
           timer_next = '0;
           cal_fail_next = 1'b0;
           preset_path_next = preset_mode;
+          lock_path_next = preset_mode && preset_lock;
           if (preset_mode) begin
             band_next = preset_band;
             filter_load = 1'b1;
@@ -191,9 +198,19 @@ module rodac_seq
 
       // the gains reach the products one cycle after they are written, so
       // the loop closes a cycle after the division ends
+      // a preset locked state takes its gains from the register once the count is in, and
+      // closes the loop locked with both filter paths acting
       NORMALIZE: begin
         cal_next = timer < CAL_LAST;
-        if (gain_ready) begin
+        if (lock_path) begin
+          if (timer == DIVIDE_CYCLE) begin
+            state_next = LOCKED;
+            locked_next = 1'b1;
+            lock_clear = 1'b1;
+            restart_next = 1'b0;
+            filter_load = 1'b1;
+          end
+        end else if (gain_ready) begin
           if (gain_refused) begin
             state_next = FAIL;
             cal_fail_next = 1'b1;
@@ -232,6 +249,7 @@ module rodac_seq
       lock_clear = 1'b1;
       search_neighbour = 1'b0;
       preset_path_next = preset_mode;
+      lock_path_next = preset_mode && preset_lock;
       filter_load = 1'b0;
       if (preset_mode) begin
         state_next = SETTLE;
@@ -268,6 +286,7 @@ module rodac_seq
       timer <= '0;
       align <= '0;
       preset_path <= 1'b0;
+      lock_path <= 1'b0;
       band <= '0;
       restart <= 1'b1;
       cal <= 1'b0;
@@ -282,6 +301,7 @@ module rodac_seq
       timer <= timer_next;
       align <= align_next;
       preset_path <= preset_path_next;
+      lock_path <= lock_path_next;
       band <= band_next;
       restart <= restart_next;
       cal <= cal_next;

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import closedloop, loop, measure, spice
+from model import fixed
 from model import loop as model
 
 
@@ -27,33 +28,6 @@ def test_wrapper_ports_cover_every_bit():
     assert f"rodac_ctrl_cosim control (.din(din[46:0]), .dout(dout[{width_out - 1}:0]))" in text
     logic_only = closedloop.bench_wrapper(closedloop.ALL_BLOCKS)
     assert "rodac_behav" not in logic_only
-
-
-def test_level_pwl():
-    assert closedloop.level_pwl([(1e-9, 1), (3e-9, 0)], 1.8) == \
-        "pwl(0 0.0 1.000000e-09 0.0 1.100000e-09 1.8 3.000000e-09 1.8 3.100000e-09 0.0)"
-    assert closedloop.level_pwl([(5e-9, 0)], 1.8, initial=1) == "pwl(0 1.8 5.000000e-09 1.8 5.100000e-09 0.0)"
-    # a repeated level adds no point
-    assert closedloop.level_pwl([(1e-9, 0)], 1.8) == "pwl(0 0.0)"
-
-
-def test_reference_step_delays_later_edges_only():
-    edges = closedloop.reference_edges(4, 2, 0.6e-9)
-    assert edges[1] - edges[0] == pytest.approx(10e-9)
-    assert edges[2] - edges[1] == pytest.approx(10.6e-9)
-    assert edges[3] - edges[2] == pytest.approx(10e-9)
-
-
-def test_register_program():
-    levels = closedloop.register_program([("div", 6), ("ctrl", 1)], reset_cycles=3)
-    write_div, write_ctrl = levels["we"][0][0], levels["we"][0][0] + closedloop.TREF
-    assert levels["rst_n"] == [(closedloop.REF_DELAY + 2.5 * closedloop.TREF, 1)]
-    assert [time for time, _ in levels["we"]] == pytest.approx([write_div, write_ctrl, write_ctrl + closedloop.TREF])
-    assert [value for _, value in levels["we"]] == [1, 1, 0]
-    # DIV is address 1 with data 6, CTRL address 0 with data 1
-    assert [value for _, value in levels["a0"]] == [1, 0]
-    assert [value for _, value in levels["wd1"]] == [1, 0]
-    assert [value for _, value in levels["wd0"]] == [0, 1]
 
 
 def test_top_fits_ngspice_port_limit():
@@ -122,10 +96,12 @@ def test_behavioural_needs_its_fit(tmp_path):
 
 
 def divider_run(tmp_path, m, preload):
-    """CKV and FB rising edges of the behavioural divider in a small XSPICE deck, with RESTART
-    released at 10.45 ns."""
+    """CKV and FB rising edges of the settling run's behavioural divider in a small XSPICE deck, with
+    RESTART released at 10.45 ns."""
     deck = "\n".join([
         "* behavioural divider",
+        ".param vdd=1.8",
+        f".include {closedloop.ROOT / 'benches' / 'rodac_behav.sp'}",
         "vrestart restart 0 pwl(0 1.8 10.4n 1.8 10.5n 0)",
         "vcal cal 0 0",
         "vref ref 0 pulse(0 1.8 5n 10p 10p 5n 10n)",
@@ -133,8 +109,8 @@ def divider_run(tmp_path, m, preload):
         ".model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)",
         "vcontrol control 0 0.625",
         "aosc control ckv_d oscillator",
-        closedloop.OSCILLATOR_MODEL,
-        *closedloop.divider_lines(m, preload),
+        ".model oscillator d_osc(cntl_array=[0 0.01 1] freq_array=[1e6 1e7 1e9] duty_cycle=0.5 init_phase=0)",
+        f"xdivm ckv_d d_restart fb_d 0 rodac_behav_divm m={m} preload={preload} fb_delay=350p",
         "adac [fb_d ckv_d] [fb ckv] dac",
         ".model dac dac_bridge(out_low=0 out_high=1.8 t_rise=1p t_fall=1p)",
         "rfb fb 0 1k", "rckv ckv 0 1k",
@@ -146,7 +122,7 @@ def divider_run(tmp_path, m, preload):
     return measure.edges(data["time"], data["v(ckv)"], 0.9), measure.edges(data["time"], data["v(fb)"], 0.9)
 
 
-@pytest.mark.parametrize("m, preload", [(6, -1), (6, 0), (5, 2), (8, -1)])
+@pytest.mark.parametrize("m, preload", [(6, -1), (6, 0), (5, 2), (8, -1), (4, 0), (7, 3), (4, 3)])
 def test_behavioural_divider_restart(tmp_path, m, preload):
     ckv, fb = divider_run(tmp_path, m, preload)
     released = ckv[ckv > 10.5e-9]
@@ -154,13 +130,19 @@ def test_behavioural_divider_restart(tmp_path, m, preload):
     assert np.sum(released < fb[0] - 0.1e-9) == m - preload
     assert np.diff(fb) == pytest.approx(m * np.diff(ckv).mean(), rel=1e-3)
     assert len(fb) > 5
+    # the fb delay after its ckv edge
+    assert fb[0] - released[released < fb[0]][-1] == pytest.approx(0.35e-9, abs=10e-12)
 
 
 def test_behavioural_divider_preload_range():
+    assert loop.divider_edges(6, 0) == 6
+    assert loop.divider_edges(8, -1) == 9
     with pytest.raises(ValueError):
-        closedloop.divider_lines(6, 6)
+        loop.divider_edges(6, 6)
     with pytest.raises(ValueError):
-        closedloop.divider_lines(6, -9)
+        loop.divider_edges(6, -9)
+    with pytest.raises(ValueError):
+        loop.divider_edges(9, 0)
 
 
 def test_count_verdict():
@@ -319,3 +301,172 @@ def test_bias_verdict_without_the_trace_fails():
     del data["v(xtop.xdco.vref)"]
     with pytest.raises(spice.SimError):
         loop.bias_verdict(data, BIAS)
+
+
+# ten-cycle check waveforms: a 200 MHz CKV, REF steps at edges 27 and 32, RESTART falling after
+# edge 21 and CAL high over edges 14 to 18; the CKV period moves 20 ps longer 2 ns after the late
+# step's latency window opens and then 30 ps shorter, or the wrong way, after the early step
+CHECK_CASES = CASES / "loop"
+CHECK_D0 = 100e-12
+CHECK_THRESHOLDS = [CHECK_D0 * fixed.stage_time(n) for n in range(1, fixed.STAGES + 1)]
+CHECK_PERIODS = {"right": (5.0e-9, 5.02e-9, 4.99e-9), "wrong": (5.0e-9, 5.02e-9, 5.04e-9),
+                 "stuck": (5.0e-9, 4.98e-9, 4.96e-9)}
+
+
+def square(edges, width, rise=20e-12):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - rise / 2, 0.0), (edge + rise / 2, 1.8), (edge + width - rise / 2, 1.8),
+                   (edge + width + rise / 2, 0.0)]
+    return points
+
+
+def level(changes, rise=20e-12):
+    points, value = [(0.0, changes[0][1] * 1.8)], changes[0][1]
+    for time, new in changes[1:]:
+        points += [(time, value * 1.8), (time + rise, new * 1.8)]
+        value = new
+    return points
+
+
+def check_waveform(periods, count_bin):
+    tref, delay, steps = 10e-9, 2e-9, (1.2e-9, -2.4e-9)
+    ref = np.array([delay + k * tref + (steps[0] if k >= 27 else 0) + (steps[1] if k >= 32 else 0)
+                    for k in range(38)])
+    fb = delay + tref * np.arange(22, 38) + 0.1e-9
+    ckv, time = [], 1e-9
+    while time < ref[-1] + 5e-9:
+        ckv.append(time)
+        time += periods[0] if time < ref[30] else periods[1] if time < ref[35] else periods[2]
+    count = fixed.LUT[count_bin] >> 3
+    release, end = ref[21] + 0.4e-9, ref[-1] + 5e-9
+    columns = {
+        "v(xtop.ckv)": square(ckv, 2.5e-9),
+        "v(xtop.fb)": square(fb, 5e-9),
+        "v(xtop.ckref_d)": square(ref, 5e-9),
+        "v(xtop.restart)": level([(0.0, 1), (release, 0)]),
+        "v(xtop.cal)": level([(0.0, 0), (ref[14] + 0.4e-9, 1), (ref[18] + 0.4e-9, 0)]),
+        "v(lock)": level([(0.0, 0), (release, 1)]),
+    }
+    for bit in range(8):
+        columns[f"v(reg_rdata{bit})"] = level([(0.0, 0), (ref[10], (count >> bit) & 1)])
+    grid = np.unique(np.concatenate([[point[0] for point in points] for points in columns.values()] + [[end]]))
+    lines = ["time " + " ".join(columns)]
+    values = [np.interp(grid, *zip(*points)) for points in columns.values()]
+    for index, time in enumerate(grid):
+        lines.append(f"{time:.6e} " + " ".join(f"{value[index]:.4g}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
+def write_check_cases():
+    CHECK_CASES.mkdir(parents=True, exist_ok=True)
+    expected = int(np.sum(np.asarray(CHECK_THRESHOLDS) <= 5e-9))
+    for name, periods in CHECK_PERIODS.items():
+        (CHECK_CASES / f"check_{name}.txt").write_text(check_waveform(periods, expected))
+    (CHECK_CASES / "check_count_off.txt").write_text(check_waveform(CHECK_PERIODS["right"], expected + 3))
+    # the run stopped short of the early step
+    text = check_waveform(CHECK_PERIODS["right"], expected).splitlines()
+    (CHECK_CASES / "check_short.txt").write_text("\n".join(text[:len(text) * 3 // 4]) + "\n")
+
+
+def check_case(name):
+    return loop.check_verdicts(measure.read_wrdata(CHECK_CASES / f"check_{name}.txt"), 1.8, CHECK_THRESHOLDS)
+
+
+def test_check_waveform_right_way():
+    figures = check_case("right")
+    assert figures["late_error_ps"] == pytest.approx(-1200, abs=1)
+    assert figures["early_error_ps"] == pytest.approx(2400, abs=1)
+    assert figures["late_period_fs"] == pytest.approx(20000, rel=0.02)
+    assert figures["early_period_fs"] == pytest.approx(-30000, rel=0.02)
+    assert figures["correction_ok"] == 1
+    assert figures["count_ok"] == 1 and figures["count_n"] == figures["count_expected_n"]
+    assert figures["cal_ckv_mhz"] == pytest.approx(200, rel=1e-3)
+    assert figures["lock_held"] == 1
+
+
+def test_check_waveform_wrong_way():
+    # after the early step the period keeps rising: the sign of one step is wrong
+    figures = check_case("wrong")
+    assert figures["early_period_fs"] == pytest.approx(20000, rel=0.02)
+    assert figures["correction_ok"] == 0
+    # shorter after both steps, the late one the wrong way
+    figures = check_case("stuck")
+    assert figures["late_period_fs"] < 0 and figures["early_period_fs"] < 0
+    assert figures["correction_ok"] == 0
+
+
+def test_check_waveform_count_off():
+    figures = check_case("count_off")
+    assert figures["count_n"] == figures["count_expected_n"] + 3
+    assert figures["count_ok"] == 0
+    assert figures["correction_ok"] == 1
+
+
+def test_check_waveform_broken():
+    with pytest.raises(spice.SimError):
+        check_case("short")
+    data = measure.read_wrdata(CHECK_CASES / "check_right.txt")
+    del data["v(xtop.cal)"]
+    with pytest.raises(spice.SimError):
+        loop.check_verdicts(data, 1.8, CHECK_THRESHOLDS)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CHECK_CASES / "check_missing.txt")
+
+
+if __name__ == "__main__":
+    write_check_cases()
+
+
+def wire_loads(path, name):
+    text = pathlib.Path(path).read_text()
+    body = text[text.index(f".subckt {name} "):text.index(f".ends {name}")]
+    loads = {}
+    for line in body.splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].startswith("cw_"):
+            loads[words[0]] = words[-1]
+        elif words and "rodac_top_drive" in words:
+            loads[words[0]] = [word for word in words if word.startswith("cw=")][0]
+    return loads
+
+
+def test_settling_top_carries_the_top_level_wire_loads():
+    top = wire_loads(closedloop.ROOT / "circuits" / "rodac_top.sp", "rodac_top")
+    settling = wire_loads(closedloop.ROOT / "benches" / "settling.sp", "rodac_settling_top")
+    # the output dividers are left out of the settling run, and their route with them
+    assert {name: load for name, load in top.items() if name != "cw_ckd"} == settling
+    assert len(settling) > 100
+
+
+def test_behavioural_dco_follows_its_table(tmp_path):
+    # a bridge stands in for the kit buffer at the dco's output
+    codes = {"band": 5, "fine": 300}
+    lines = ["* behavioural dco", ".param vdd=1.8", f".include {closedloop.ROOT / 'benches' / 'rodac_behav.sp'}",
+             ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X", "bx X 0 v = v(A)", ".ends"]
+    for i in range(15):
+        lines.append(f"vb{i} b{i} 0 {1.8 if i < codes['band'] else 0}")
+    for i in range(31):
+        lines.append(f"vf{i} f{i} 0 {1.8 if i < codes['fine'] // 32 else 0}")
+    for i in range(5):
+        lines.append(f"vbin{i} fbin{i} 0 {1.8 if (codes['fine'] % 32) >> i & 1 else 0}")
+    ports = " ".join([f"b{i}" for i in range(15)] + [f"f{i}" for i in range(31)] + [f"fbin{i}" for i in range(5)])
+    lines += [
+        "vcal cal 0 pwl(0 0 20n 0 20.1n 1.8 40n 1.8 40.1n 0)", "vref ref 0 pulse(0 1.8 2n 0.1n 0.1n 4.9n 10n)",
+        "aadc [cal ref] [d_cal d_ckref] adc",
+        ".model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)",
+        f"xdco {ports} d_cal d_ckref ckv_d ckv 1 0 rodac_behav_dco band=5 p0=0.5 p1=0.55 p2=0.6 p3=0.65 p4=0.7"
+        " tau=2.4n", "vsupply 1 0 1.8", "adac [ckv_d] [free] dac",
+        ".model dac dac_bridge(out_low=0 out_high=1.8 t_rise=1p t_fall=1p)", "rfree free 0 1k", "rckv ckv 0 1k",
+        ".tran 20p 120n", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata dco.txt v(free) v(ckv)", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", tmp_path, "dco")
+    data = measure.read_wrdata(tmp_path / "dco.txt")
+    free = measure.edges(data["time"], data["v(free)"], 0.9)
+    gated = measure.edges(data["time"], data["v(ckv)"], 0.9)
+    # code 300 between the table's 0.55 GHz at 118 and 0.6 GHz at 512
+    expected = 0.55e9 + 0.05e9 * (300 - 118) / (512 - 118)
+    assert 1 / np.diff(free[free > 30e-9]).mean() == pytest.approx(expected, rel=1e-3)
+    # the t2d's ckv runs from the cal request to the third reference edge after cal falls
+    assert gated[0] == pytest.approx(20e-9, abs=2e-9)
+    assert gated[-1] == pytest.approx(62e-9, abs=2e-9)
