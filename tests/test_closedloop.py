@@ -470,3 +470,49 @@ def test_behavioural_dco_follows_its_table(tmp_path):
     # the t2d's ckv runs from the cal request to the third reference edge after cal falls
     assert gated[0] == pytest.approx(20e-9, abs=2e-9)
     assert gated[-1] == pytest.approx(62e-9, abs=2e-9)
+
+
+def preset_lock_run(tmp_path, test, gain=27):
+    sources = [str(path) for path in closedloop.logic_sources() if path.name != "rodac_ctrl_cosim.v"]
+    image = tmp_path / "preset_lock.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources, str(CASES / "loop" / "tb_preset_lock.sv")],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    result = subprocess.run(["vvp", "-n", str(image), f"+test={test}", f"+gain={gain}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [[int(word) for word in line.split()[1:]] for line in result.stdout.splitlines() if line.startswith("C ")]
+    assert rows, result.stdout
+    names = ("cycle", "state", "restart", "cal", "lock", "band", "fine", "kp", "ki", "rdata")
+    return [dict(zip(names, row)) for row in rows]
+
+
+def test_preset_locked_state(tmp_path):
+    rows = preset_lock_run(tmp_path, 6, gain=27)
+    release = next(index for index, row in enumerate(rows) if index and rows[index - 1]["restart"] and not row["restart"])
+    cal = [index for index, row in enumerate(rows) if row["cal"]]
+    # the count is taken under cal, and the divider released four cycles after it
+    assert len(cal) == 4 and release - cal[-1] == 4
+    at = rows[release]
+    assert at["lock"] == 1 and at["band"] == 5 and at["fine"] == 114
+    assert at["kp"] == 27 * 16 and at["ki"] == (27 * 16 * 983) >> 10
+    # LOCK held from the release, and GAIN reads back the preset
+    assert all(row["lock"] for row in rows[release:])
+    assert rows[release + 2]["rdata"] == 27
+    # a steady REF-first code of 4: the proportional step of kp e / 2048 = 7 codes, then the
+    # integral path drifts ki e / 65536 = 0.23 codes a cycle, beside the dither's wobble of one
+    fine = np.array([row["fine"] for row in rows[release:]])
+    jump = int(np.argmax(np.diff(fine))) + 1
+    assert fine[jump] - fine[jump - 1] == pytest.approx(27 * 16 * fixed.LUT[4] / 2048, abs=1.5)
+    drift = (fine[-1] - fine[jump]) / (len(fine) - 1 - jump)
+    assert drift == pytest.approx(((27 * 16 * 983) >> 10) * fixed.LUT[4] / 65536, abs=0.1)
+    assert rows[-1]["rdata"] == 6
+
+
+def test_preset_start_keeps_its_division(tmp_path):
+    rows = preset_lock_run(tmp_path, 2)
+    release = next(index for index, row in enumerate(rows) if index and rows[index - 1]["restart"] and not row["restart"])
+    cal = [index for index, row in enumerate(rows) if row["cal"]]
+    # the gains divided from the count take far longer, and LOCK waits for its detector
+    assert release - cal[-1] > 10
+    assert rows[release]["lock"] == 0
+    assert rows[release]["kp"] != 27 * 16
