@@ -54,7 +54,7 @@ def logic_image(workdir):
 
 def divider_edges(m, preload):
     """CKV edges from the release to the behavioural divider's first FB edge, which counts 1 to 9."""
-    if not 4 <= m <= 8 or not 1 <= m - preload <= 9 or preload < -1:
+    if not 4 <= m <= 8 or not 1 <= m - preload <= 9:
         raise ValueError(f"preload {preload} does not fit M = {m}")
     return m - preload
 
@@ -230,6 +230,7 @@ def dco_lock_point(ctx, f_target):
 
 
 def loop_bench(ctx, m=M_LOOP):
+    started = spice.cpu_seconds()
     progress("lock point on the DCO transistors")
     band, fine, table = dco_lock_point(ctx, m * 100e6)
     report("loop_m", m, "divide ratio of the run")
@@ -251,6 +252,9 @@ def loop_bench(ctx, m=M_LOOP):
     report("loop_divm_fb_delay_ps", fb_delay * 1e12, "restart on the divide-by-M transistors")
     corner = model.Corner(table=table, thresholds=thresholds, thresholds_dn=thresholds_dn, pole_hz=pole,
                           name=ctx.corner)
+    blocks = spice.cpu_seconds() - started
+    report("loop_blocks_cpu_s", blocks, "lock point, T2D transfer, pole and divider restart, this process and its "
+           "simulators")
 
     # the model first: its settling sizes the settling run
     model_settle, model_overshoot = model_step(corner, m, band, fine)
@@ -292,6 +296,7 @@ def loop_bench(ctx, m=M_LOOP):
            "and the CKADC share of the two 200 fF loads (transistors); its divider stages are counted twice")
     report("power_logic_mw", logic, "synthesized logic netlist at the typical Liberty corner, activity of a locked loop")
     report("power_mw", analog + ckadc + logic, "analog core on transistors, CKADC running, plus the synthesized logic")
+    report("loop_cpu_s", spice.cpu_seconds() - started, "the whole bench, this process and every simulator it ran")
     if PROBLEMS:
         raise spice.SimError("; ".join(PROBLEMS))
 

@@ -57,29 +57,60 @@ the dividers (18 fF), 80 µm of CKV (12 fF), 40 µm of FB and 20 µm of UP and D
 Settling run
 ------------
 
-The reference buffer, PFD and T2D are on transistors and the logic is in ``d_cosim``. The DCO and
-divide-by-M are behavioural and sit in the netlist as XSPICE models, not in ``d_cosim``. The DCO
-reads the band and fine code off the logic's code lines, looks it up in the table that the lock
-point measured on the DCO transistors at this corner (piecewise linear between the table's codes;
-a band the lock point did not measure takes the row of the nearest one), passes it through an RC
-at the current-node pole from the fine-code step, and drives an XSPICE oscillator. The
-divide-by-M is a one-hot chain of XSPICE flip-flops clocked by that oscillator: held at the preload
-while RESTART is high, its first FB edge comes M − preload CKV edges after the release. The preload
-and the delay from the last CKV edge to FB come from four releases of the divide-by-M transistors
-around their aperture at this corner (``loop_divm_preload`` and ``loop_divm_fb_delay_ps``; 0 and
-350 ps at tt). A release a little after a CKV edge counts from the next one, which is where nearly
-every release falls, so the preload takes that count. The bridge and kit buffer between the
-behavioural divider and the PFD add ``settling_fb_path_ps`` (about 110 ps at tt). The T2D's CKV pin sees
-the oscillator only from a CAL request to the third reference edge after CAL falls, the only
-window in which the T2D uses it; the ten-cycle check runs CKV without a gap. ngspice can drop a
-``d_cosim`` output posted in a time step that it then rejects (see the failure note on lost FB
-edges), so every change of a logic output in the Verilog (dumped to ``cosim.vcd``) is compared
+``benches/settling.sp`` is a plain deck. Its top level, ``rodac_settling_top``, is the top level of
+``circuits/rodac_top.sp`` with the same wire loads, the reference buffer, PFD and T2D on transistors and
+the logic in ``d_cosim``, and with the DCO and divide-by-M replaced by the behavioural subcircuits of
+``benches/rodac_behav.sp``. The output dividers do not act on the loop and are left out with their
+route (``cw_ckd``). ``tests/test_closedloop.py`` holds every other wire load to the value in
+``rodac_top.sp``. The script includes the kit, the cell netlist, ``rodac_top.sp`` (for its drive
+subcircuit), ``rodac_behav.sp``, the deck and the register program ``benches/loop_writes.sp``, and
+sets these parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Bench value
+     - Meaning
+   * - m, band, fine, test
+     - 6, the lock point, 2
+     - preset start written to the registers
+   * - step_cycle, step
+     - 150, 0.6 ns
+     - first REF edge delayed, and by how much
+   * - cycles
+     - step_cycle, 1.5 times the model's settling, and 34 cycles
+     - reference cycles in the run
+   * - dco_band, dco_p0 to dco_p4, dco_tau
+     - the lock band, its row of the DCO table in GHz, 1/(2π·pole)
+     - behavioural DCO
+   * - divm_preload, divm_fb_delay
+     - from the divide-by-M transistors
+     - behavioural divider
+
+``rodac_behav_dco`` reads the band and fine code off the logic's lines, looks the code up in the row
+of the lock band that the lock point measured on the DCO transistors at this corner (piecewise linear
+between codes 0, 118, 512, 905 and 1023), passes it through an RC at the current-node pole from the
+fine-code step, and drives an XSPICE oscillator. Any other band stops the oscillator, so a band change
+cannot pass unseen. The T2D's CKV pin sees the oscillator only from a CAL request to the third
+reference edge after CAL falls, the only window in which the T2D uses it. ``rodac_behav_divm`` is a
+one-hot count of XSPICE flip-flops clocked by the oscillator, for M = 4 to 8: held while RESTART is
+high, its first FB edge comes M − preload CKV edges after the release (1 to 9), and FB is the output
+of a flip-flop set by count 0 and cleared by count M/2, delayed by the divider's FB delay. The
+preload and the delay come from four releases of the divide-by-M transistors around their aperture
+at this corner (``loop_divm_preload`` and ``loop_divm_fb_delay_ps``). ``tests/test_closedloop.py``
+runs both subcircuits in small XSPICE decks: the divider at seven pairs of M and preload, the DCO at
+a code between two table points. ngspice can drop a ``d_cosim`` output posted in a time step that it
+then rejects (see the failure note on lost FB edges), so every change of a logic output is compared
 with its node, and the run fails on the first one that never arrived.
 
-The logic runs its preset path: DIV, BAND, FINE, TEST (preset start) and CTRL (enable) are
-written, normalization runs at the preset code, RESTART is released, and the PI filter takes over.
-REF is delayed by 0.6 ns at REF edge 160 and the run lasts 235 reference cycles, with steps of at
-most 250 ps and the KLU solver.
+The logic runs its preset path: DIV, BAND, FINE_L, FINE_H, GAIN, TEST (2, preset start) and CTRL are
+written on edges 3 to 9, normalization runs at the preset code, RESTART is released near edge 40,
+and the PI filter takes over, with its integral path still for the first 32 samples. LOCK needs 64
+samples inside its window, so it rises near edge 125 at tt. REF is delayed by 0.6 ns at edge 150.
+The run is sized from the model: the model's step response at this corner runs first, and the
+settling run lasts to the step plus 1.5 times the model's settling time plus 34 cycles. The deck
+takes steps of at most 250 ps with the KLU solver.
 
 .. list-table::
    :header-rows: 1
@@ -91,19 +122,15 @@ most 250 ps and the KLU solver.
    * - lock_detected
      - 1 when LOCK rose at least 16 cycles before the step and never fell afterwards
    * - settle_ns
-     - time after the step until the error stays within 150 ps (a quarter of the step) of zero
+     - time after the step until the error stays within 60 ps (10% of the step) of zero
    * - overshoot_pct
      - excursion of the error past zero, in percent of the step
 
-The run fails when fewer than 32 reference cycles follow the end of the settling, so the lock
-figures never sit on the step's tail. The logic's lock window is |e| ≤ M·count/80, which is 125 ps
-at every corner.
-
-The behavioural oscillator and divider dump their own FB edges (``behav.vcd``). Every one of them
-must reach the cosim output 200 ps later (``e_fb`` in ``code.vcd``) and the FB net within 400 ps,
-or the run fails and names the first lost edge. ``tests/test_closedloop.py`` runs the model in
-Icarus with a code change at 200 phases of the divider cycle and checks that no FB edge is lost
-or doubled.
+The settling tolerance is 10% of the step for the model and the transistors alike
+(``SETTLE_TOLERANCE``), well below the loop's overshoot of 20 to 30%, so the figure never stops at a
+first crossing that an overshoot just misses. The run fails when fewer than 32 reference cycles
+follow the end of the settling, so the lock figures never sit on the step's tail. The logic's lock
+window is |e| ≤ M·count/80, which is 125 ps at every corner.
 
 The model (``model/loop.py``) runs the same step at the same lock code with this corner's DCO row
 and T2D thresholds, and settle_error_pct and overshoot_error_pct compare it with the settling run.
@@ -113,7 +140,8 @@ Ten-cycle check
 
 ``benches/loop_check.sp`` is a plain deck that instantiates ``rodac_top`` with every analog block
 on transistors. It is included after the kit, the cell netlist, ``rodac_dco.sp`` and
-``rodac_top.sp`` with the parameters below set, and can be run by hand the same way.
+``rodac_top.sp``, and before ``loop_writes.sp``, with the parameters below set. It can be run by hand
+the same way.
 
 .. list-table::
    :header-rows: 1
@@ -122,35 +150,80 @@ on transistors. It is included after the kit, the cell netlist, ``rodac_dco.sp``
      - Bench value
      - Meaning
    * - m, band, fine
-     - 6, the lock band, the code that the settling run ended on
-     - preset start written to the registers
+     - 6, the lock point of the DCO transistors
+     - preset band and fine code, which also load the integrator
+   * - gain
+     - the model's normalized kp at the lock code, over 16
+     - GAIN register of the preset locked state
+   * - test
+     - 6
+     - TEST: preset start and preset locked state
    * - edges
-     - 53
+     - 38
      - reference edges in the run
    * - ka, step_late
-     - 42, 1.2 ns
+     - 27, 1.2 ns
      - first REF edge delayed, and by how much
    * - kb, step_early
-     - 47, −2.4 ns
+     - 32, −2.4 ns
      - first REF edge of the early step, and its change
 
-The deck takes steps of at most 33 ps (50 a cycle at 600 MHz) with the KLU solver, and injects
-10 nA into one node of the ring's first stage for the whole run: the simulator otherwise keeps the
-symmetric ring at its symmetric operating point, where mismatch and noise would start it on
-silicon. The operating point of the whole top can put the DCO's bias into a false state that the
-bias filters then hold for microseconds (see the failure note on the ff check), so every node of
-the DCO starts where a small deck of the DCO alone puts it at this corner (``benches/dco_bias.sp``).
-The bench stops by name when VPB, VNB or VREF lie more than 20 mV from that value at the start, or
-VPB or VREF at the reference edge before the first step. VNB is not judged there, because it follows
-the running ring away from the static point (by 22.5 mV at ss). Every change of a logic output is compared with its node,
-as in the settling run.
+The settling run and the check run side by side from the same lock code, as two ngspice processes
+that the script starts together and awaits by process id, so each run's CPU is its own
+(``settling_run_cpu_s``, ``check_cpu_s``). The first of them to fail stops the other.
 
-The logic is reset for 1.5 cycles, the six registers are written on edges 3 to 8, and the bus then
-reads COUNT. The logic settles the DCO for four cycles at the preset code, holds CAL for four cycles
-from about edge 13 while it takes the count, divides the gains, and releases the divider near edge
-36. At tt the first FB edge then lags REF by about 1.1 ns, which the proportional path takes out at
-some 80 ps a cycle, so the late step is larger than that residue and the error changes sign at each
-step. The run lasts ten cycles past the first step. The script then checks:
+Preset locked state
+~~~~~~~~~~~~~~~~~~~
+
+TEST bit 2, written with bit 1 (preset start), selects the preset locked state. A write of GAIN
+(address 7) holds the preset gain, kp = GAIN·16, which GAIN reads back unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bit
+     - Function
+   * - TEST
+     - 0
+     - open loop: band and fine code from the presets
+   * - TEST
+     - 1
+     - preset start: band, fine code and integrator from the presets, normalization at that code
+   * - TEST
+     - 2
+     - with bit 1, preset locked state: the gains from GAIN, LOCK high at the release, both filter paths
+       acting from the release
+   * - GAIN
+     - 7:0
+     - write: preset gain, kp = 16·GAIN and ki = (kp·983) >> 10; read: kp >> 4
+
+The sequence is that of the preset start up to normalization: the DCO settles for four cycles at the
+preset code, and CAL is high for four cycles while the T2D takes the count of one DCO period, which
+COUNT then holds. Where the preset start divides the gains by that count for about 17 cycles, the
+preset locked state loads them from GAIN four cycles after CAL falls, releases RESTART on the same
+edge with LOCK asserted and the integrator at the preset code, and does not hold the integral path.
+``tests/test_closedloop.py`` runs it in Icarus against the preset start: the count under four cycles
+of CAL, the release four cycles later with LOCK high, the gains from GAIN, a steady REF-first code
+that gives the proportional step and then the integral drift of ki·e/65536 a cycle.
+
+Check
+~~~~~
+
+The logic is reset for 1.5 cycles, the seven registers are written on edges 3 to 9 and the bus then
+reads COUNT. CAL is high over edges 14 to 18 and RESTART falls after edge 21, so the late step comes
+six cycles after the release. The run lasts five cycles past the early step. The deck takes steps of at most 33 ps
+(50 a cycle at 600 MHz) with the KLU solver, and injects 10 nA into one node of the ring's first stage
+for the whole run: the simulator otherwise keeps the symmetric ring at its symmetric operating point,
+where mismatch and noise would start it on silicon. The operating point of the whole top can put the
+DCO's bias into a false state that the bias filters then hold for microseconds (see the failure note
+on the ff check), so every node of the DCO starts where a small deck of the DCO alone puts it at this
+corner (``benches/dco_bias.sp``). The bench stops by name when VPB, VNB or VREF lie more than 20 mV
+from that value at the start, or VPB or VREF at the reference edge before the first step. VNB is not
+judged there, because it follows the running ring away from the static point (by 22.5 mV at ss).
+Every change of a logic output is compared with its node, as in the settling run.
+
+``check_verdicts`` turns the waveform into the figures:
 
 - check_count_ok: the COUNT register, in whole T2D delays, maps to a bin within one bin of the
   number of the T2D bench's thresholds below the CKV period measured while CAL is high.
@@ -158,136 +231,97 @@ step. The run lasts ten cycles past the first step. The script then checks:
   of the mean CKV period from the two cycles after the step to the two cycles after the loop's
   latency. The period must move against the error (a longer period when FB is early), by at least
   0.05 ps, after both steps, and the two errors must have opposite signs.
+- check_lock_held: LOCK high from the cycle after the release to the end.
 
-The analog power is the mean supply current from the cycle before the first step to the end, times VDD, with CKOUT and
-CKADC loaded by 200 fF. The logic holds CKADC gated until LOCK, so check_ckadc_edges shows whether
-the divide-by-L output ran in that window. power_mw adds the logic's power from its synthesized
-netlist (``flow/logic_power.py``).
+``tests/test_closedloop.py`` drives it with waveforms in ``tests/cases/loop``: a loop that corrects
+each step the right way, one whose period keeps rising after the early step, one whose period falls
+after both, a COUNT three bins off, and a run cut short before the early step, which must fail by
+name. ``PYTHONPATH=. python3 tests/test_closedloop.py`` writes them again.
 
-``make loop-full`` runs the same deck for 235 cycles with one late step at edge 160.
+The analog power is the mean supply current from the cycle before the first step to the end, times
+VDD, with CKOUT and CKADC loaded by 200 fF. The logic holds CKADC gated until LOCK, so
+check_ckadc_edges shows whether the divide-by-L output ran in that window. power_mw adds the logic's
+power from its synthesized netlist (``flow/logic_power.py``).
+
+``make loop-full`` runs the same deck for 235 cycles from the preset start (TEST = 2, so that the lock
+detector raises LOCK) with one late step at edge 150.
+
+Dither lines
+~~~~~~~~~~~~
+
+The decks carry two dither lines, DIT[1:0]. To widen them to DIT[2:0], the places are the reference
+buffer's instance (``xrefbuf``) and the ``dit`` drive lines in ``rodac_top.sp`` and in
+``rodac_settling_top`` of ``benches/settling.sp``, the logic's output vector of the ``alogic`` and
+``afrom_logic`` instances in both, the ``eprvcd`` list of ``settling.sp``, and ``DITHER_LINES`` and
+the vector width in ``logic_out`` in ``benches/closedloop.py``.
 
 Results
 -------
 
-From development runs of the loop bench (``python3 benches/loop.py loop --corner C``), schematic. The
-lock point and table come from the DCO transistors of each corner, the T2D thresholds from its
-transfer run in the same bench. The tt run is on commit bcaf40f. At ss the bench stops in its T2D
-transfer, where the FB-first fit is empty (``doc/failures/t2d-zero-bin.rst``), so the ss column comes
-from a development copy in which the REF-first fit stood in for the FB-first one: its settling run is on
-commit 354b23f and its check, run alone, on 4f6037b. That copy is not the bench, and its model figures
-at ss rest on a T2D curve that the T2D bench rejects. The ff column is in the README, from CI.
+From the loop bench at tt (``signoff sim signoff/rodac.toml loop --corner tt``, schematic, commit
+eb7fff9), with the settling run and the check side by side. The lock point and table come from the
+DCO transistors, the T2D thresholds from its transfer run in the same bench. ss was not run: it waits
+for the new T2D.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss (REF-first fit both ways)
    * - loop_band / loop_fine
      - 5 / 114
-     - 6 / 500
+   * - loop_t2d_d0 / t1, REF first (ps)
+     - 31.13 / 33.50
+   * - loop_t2d_d0 / t1, FB first (ps)
+     - 31.11 / 33.53
    * - loop_dco_pole_mhz
      - 65.75
-     - 95.76
    * - loop_divm_preload / loop_divm_fb_delay_ps
      - 0 / 349.9
-     - 0 / 457.1
-   * - lock_error_ps (last 32 of 235 cycles)
-     - 81.7
-     - 139.5
-   * - LOCK rise
-     - 1,252 ns
-     - 1,233 ns
+   * - settling_cycles
+     - 284
+   * - lock_error_ps (last 32 cycles)
+     - 32.4
+   * - LOCK rise / lock_detected
+     - 1,232 ns (edge 123) / 1
    * - settle_ns / overshoot_pct
-     - 119.3 / 21.8
-     - 396.9 / 25.5
+     - 516.5 / 21.1
    * - model_settle_ns / model_overshoot_pct
-     - 128.9 / 23.6
-     - 524.9 / 27.9
+     - 661.1 / 24.9
    * - settle_error_pct / overshoot_error_pct
-     - 8.0 / 8.1
-     - 32.2 / 9.0
+     - 28.0 / 17.9
    * - check: CKV / CKV while CAL is high (MHz)
-     - 604.5 / 604.1
-     - 606.8 / 608.4
+     - 604.5 / 604.5
+   * - check: GAIN written
+     - 23
    * - check: COUNT, bin read / bin expected
      - 54, 22 / 22
-     - 41, 20 / 20
    * - check: late step error / CKV period change
-     - −1,259 ps / +15.4 ps
-     - −1,302 ps / +14.7 ps
+     - −1,263 ps / +17.9 ps
    * - check: early step error / CKV period change
-     - +2,434 ps / −34.1 ps
-     - +2,350 ps / −29.4 ps
+     - +2,425 ps / −32.2 ps
+   * - check: release, LOCK held
+     - 212.7 ns, 1
    * - check_count_ok / check_correction_ok
      - 1 / 1
-     - 1 / 1
    * - power: analog / CKADC / logic / whole (mW)
-     - 4.96 / 0.32 / 3.99 / 9.27
-     - 5.60 (analog)
-   * - CPU: settling run / check
-     - 1,514 s / 1,499 s
-     - 1,592 s / 847 s
+     - 5.21 / 0.32 / 4.02 / 9.55
+   * - CPU: settling run / check (s)
+     - 1,607 / 827
 
-No logic output change was lost in any run. At ss the loop locks and the check passes, but the
-settling is more than three times as slow as at tt, because the first threshold of 1.84 d0 widens
-the zero bin and lowers the detector's gain. The model, given the REF-first curve on both sides,
-makes it slower still (32% against the 20% of model_settling). The check at ss first counted one
-reference edge too many (``doc/failures/loop-check-ss-ref-edge.rst``). At ff the check's DCO now
-runs at the DCO bench's frequency, since every node of the DCO starts where the DCO alone puts it
-(``doc/failures/loop-check-ff-ring.rst``). In CI on 1a764af the ff check gave CKV at 603.9 MHz,
-COUNT 70 (bin 24, as the T2D transfer gives for the period), a late step of −1,248 ps with the
-period 16.8 ps longer, an early step of +2,455 ps with it 31.3 ps shorter, and 4.61 mW of analog
-power, in 2,149 s of CPU.
+No logic output change was lost. The settling run's error sat 8 to 42 ps early before the step (mean
+−20 ps), crossed zero 16 cycles after it, peaked at 127 ps (21%) and then fell slowly along the
+integral tail. settle_ns is the last exit from ±60 ps around zero, and the loop's own lock point
+lies 20 ps below zero, so the tail leaves the band sooner than the model's, which is centred on zero:
+measured from the pre-step mean instead, the settling time is 562 ns (15% from the model). The figure
+is still taken from zero, and model_settling misses its 20% at tt.
 
-CPU of each bench in CI
------------------------
+CPU
+---
 
-From the CI run on commit 1a764af (clean clone, 8 cores, benches of the three corners run side by
-side, with ``make loop`` at tt on another clone beside it): 99.0 minutes of wall time and 257
-CPU-minutes for the whole of ``.ci/run``. Where the loop bench runs to its end it needs about 65
-CPU-minutes a corner against its budget of 24, so the whole run is far over its budget of 145
-CPU-minutes even with the loop bench stopping at ss after its T2D transfer, and a machine of 2 cores
-would not finish it inside 120 minutes. Runs side by side on 8 cores take more CPU than alone: the
-development runs at tt gave 1,514 s for the settling run and 1,499 s for the check.
+The profile of the two long runs and the cuts are in ``doc/failures/loop-bench-cpu.rst``. At tt the
+whole bench took about 47 CPU-minutes: about 330 s for the lock point, T2D transfer, pole and divider
+restart, 1,607 s for the settling run, 827 s for the check and about 60 s for the power decks,
+against 25 CPU-minutes in the budget. The bench prints loop_blocks_cpu_s and loop_cpu_s from the next
+run on.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench, part (CPU)
-     - tt
-     - ss
-     - ff
-     - Budget a corner
-   * - blocks: DCO tuning, pushing, power and start-up
-     - 475 s
-     - 439 s
-     - 536 s
-     -
-   * - blocks: T2D transfer
-     - 372 s
-     - 331 s
-     - 461 s
-     -
-   * - loop: settling run
-     - 1,845 s
-     - not run
-     - 2,358 s
-     -
-   * - loop: ten-cycle check
-     - 1,774 s
-     - not run
-     - 2,149 s
-     -
-   * - loop: whole bench, budget
-     -
-     -
-     -
-     - 24 min
-
-The loop bench is over its budget in its two long runs, the settling run and the ten-cycle check,
-each with the T2D and reference buffer on transistors at every time point and, in the check, the
-whole DCO with its ring at two cells a stage. Looser solver settings were tried on 80 cycles of the
-settling run at tt: steps of up to 1 ns in place of 250 ps saved 7%, and ``reltol`` = 2e-3 saved 30%
-but moved the reference buffer's delay by 20 to 30 ps and its dither steps with it, so neither was
-kept. The check already takes the 33 ps steps that a 600 MHz ring needs.

@@ -137,10 +137,11 @@ def test_behavioural_divider_restart(tmp_path, m, preload):
 def test_behavioural_divider_preload_range():
     assert loop.divider_edges(6, 0) == 6
     assert loop.divider_edges(8, -1) == 9
+    assert loop.divider_edges(4, -5) == 9
     with pytest.raises(ValueError):
         loop.divider_edges(6, 6)
     with pytest.raises(ValueError):
-        loop.divider_edges(6, -9)
+        loop.divider_edges(6, -4)
     with pytest.raises(ValueError):
         loop.divider_edges(9, 0)
 
