@@ -82,7 +82,15 @@ def settling_deck(ctx, workdir, corner, m, band, fine, cycles, step_cycle, prelo
         ".end"]) + "\n"
 
 
-def settling_results(ctx, workdir):
+def divide_ratio_of_logic(traces, time):
+    """M that the logic's divider lines (m_sel = M - 4) carry at a time."""
+    bits = [vcd.value_at(traces.get(f"d_ms{bit}", []), time) for bit in range(3)]
+    if None in bits:
+        raise spice.SimError(f"the divider lines are unknown at {time * 1e9:.1f} ns")
+    return 4 + sum(bit << index for index, bit in enumerate(bits))
+
+
+def settling_results(ctx, workdir, m):
     """Paired REF edges and FB-minus-REF errors, the logic trace and the FB path of a finished run."""
     workdir = pathlib.Path(workdir)
     data = measure.read_wrdata(workdir / "loop.txt")
@@ -96,6 +104,9 @@ def settling_results(ctx, workdir):
     traces = {name.removeprefix("xtop."): trace for name, trace in vcd.read_vcd(workdir / "code.vcd").items()}
     require_outputs(workdir, traces, closedloop.TRACED, "the settling run")
     ref_times, errors = measure.phase_errors(ref, fb)
+    logic_m = divide_ratio_of_logic(traces, data["time"][-1])
+    if logic_m != m:
+        raise spice.SimError(f"the logic runs M = {logic_m} in the settling run, set for M = {m}")
     if "fb_d" not in traces:
         raise spice.SimError("the settling run has no trace of the behavioural divider's output")
     # the bridge and kit buffer between the behavioural divider and the PFD add to its FB delay
@@ -274,7 +285,7 @@ def loop_bench(ctx, m=M_LOOP):
                                                                 (check, check_dir, "check")])
 
     run = "settling run: behavioural DCO and divide-by-M, refbuf, PFD and T2D on transistors, logic in d_cosim"
-    times, errors, traces, more = settling_results(ctx, settling_dir)
+    times, errors, traces, more = settling_results(ctx, settling_dir, m)
     settle, overshoot = report_lock(times, errors, traces, run)
     report("settling_run_cpu_s", settling_figures["cpu_s"], run)
     report("settling_fb_path_ps", more["fb_path_s"] * 1e12, run + ", bridge and buffer after the divider")
@@ -285,7 +296,7 @@ def loop_bench(ctx, m=M_LOOP):
            "model against the settling run")
     report("settling_fine_end", vcd.fine_code(traces, cycles * TREF), run + ", fine code at the end")
 
-    analog = check_figures(check_dir, ctx.vdd, thresholds, check_run["cpu_s"], bias)
+    analog = check_figures(check_dir, ctx.vdd, thresholds, m, check_run["cpu_s"], bias)
     progress("divide-by-L output power")
     ckadc = ckadc_power(ctx)
     progress("logic power")
@@ -405,11 +416,12 @@ def check_setup(ctx, m, band, fine, gain):
     return check_deck(ctx, m, band, fine, gain, bias), bias
 
 
-def check_verdicts(data, vdd, thresholds, edges=CHECK_EDGES, late=CHECK_LATE, early=CHECK_EARLY):
+def check_verdicts(data, vdd, thresholds, m, edges=CHECK_EDGES, late=CHECK_LATE, early=CHECK_EARLY):
     """The check's figures from its waveform: CKV, FB, the PFD's REF, RESTART, CAL, LOCK and the read bus.
 
     Raises naming what the waveform lacks: a missing trace, a wrong count of REF edges, a divider
-    not released two cycles before the first step, no CAL, or a REF edge without its FB edge.
+    not released two cycles before the first step or dividing by other than m, no CAL, or a REF edge
+    without its FB edge.
     """
     names = ["time", "v(xtop.ckv)", "v(xtop.fb)", "v(xtop.ckref_d)", "v(xtop.restart)", "v(xtop.cal)", "v(lock)"]
     names += [f"v(reg_rdata{bit})" for bit in range(8)]
@@ -430,6 +442,11 @@ def check_verdicts(data, vdd, thresholds, edges=CHECK_EDGES, late=CHECK_LATE, ea
     releases = measure.edges(time, data["v(xtop.restart)"], half, rising=False)
     if len(releases) == 0 or releases[-1] > ref[late - 2]:
         raise spice.SimError("the logic had not released the divider two cycles before the first step")
+    # a register write lost in the logic's reset leaves M at its reset value of 6
+    after = ckv[(ckv > ref[late - 4]) & (ckv <= ref[late - 1])]
+    ratio = mean_period(fb, ref[late - 5], ref[late - 1]) / float(np.mean(np.diff(after)))
+    if round(ratio) != m:
+        raise spice.SimError(f"the divider runs at {ratio:.2f} CKV periods an FB period in the check, M = {m}")
     cal = np.asarray(data["v(xtop.cal)"]) > half
     if not cal.any():
         raise spice.SimError("the logic never raised CAL in the check")
@@ -487,12 +504,12 @@ CHECK_FIGURES = [
 ]
 
 
-def check_figures(workdir, vdd, thresholds, cpu, bias):
+def check_figures(workdir, vdd, thresholds, m, cpu, bias):
     """Figures of a finished ten-cycle check; returns the analog power in mW."""
     require_outputs(workdir, vcd.read_vcd(pathlib.Path(workdir) / "check.vcd"),
                     closedloop.DCO_LINES + ["restart", "cal", "lock"], "the check", prefix="xtop.d_")
     data = measure.read_wrdata(pathlib.Path(workdir) / "check.txt")
-    figures = check_verdicts(data, vdd, thresholds)
+    figures = check_verdicts(data, vdd, thresholds, m)
     # VNB follows the running ring away from the static point (+22.5 mV by the step at ss), so
     # only the DAC gates and the swing reference are judged again before the step
     bias_verdict(data, bias)

@@ -10,7 +10,9 @@
 .param addr0=1 addr1=3 addr2=4 addr3=5 addr4=7 addr5=8 addr6=0 addr7=6
 .param write0={ref_delay + 2.5 * tref} write1={write0 + tref} write2={write1 + tref} write3={write2 + tref}
 + write4={write3 + tref} write5={write4 + tref} write6={write5 + tref} write7={write6 + tref}
-vrst src_rst 0 pwl(0 0 {ref_delay + 1.5 * tref} 0 {ref_delay + 1.5 * tref + edge_rise} {vdd})
+* the logic's reset synchronizer holds the registers for two reference edges after RST_N rises, so
+* RST_N rises half a cycle in and the first write lands on edge 3
+vrst src_rst 0 pwl(0 0 {ref_delay + 0.5 * tref} 0 {ref_delay + 0.5 * tref + edge_rise} {vdd})
 rrst src_rst RST_N 50
 vwe src_we 0 pwl(0 0 {write0} 0 {write0 + edge_rise} {vdd} {write7} {vdd} {write7 + edge_rise} 0)
 rwe src_we REG_WE 50

@@ -210,8 +210,8 @@ that gives the proportional step and then the integral drift of ki·e/65536 a cy
 Check
 ~~~~~
 
-The logic is reset for 1.5 cycles, the seven registers are written on edges 3 to 9 and the bus then
-reads COUNT. CAL is high over edges 14 to 18 and RESTART falls after edge 21, so the late step comes
+RST_N rises half a cycle in, so that the logic's reset synchronizer lets the registers go by edge 3;
+the seven registers are written on edges 3 to 9 and the bus then reads COUNT. CAL is high over edges 14 to 18 and RESTART falls after edge 21, so the late step comes
 six cycles after the release. The run lasts five cycles past the early step. The deck takes steps of at most 33 ps
 (50 a cycle at 600 MHz) with the KLU solver, and injects 10 nA into one node of the ring's first stage
 for the whole run: the simulator otherwise keeps the symmetric ring at its symmetric operating point,
@@ -231,6 +231,9 @@ Every change of a logic output is compared with its node, as in the settling run
   of the mean CKV period from the two cycles after the step to the two cycles after the loop's
   latency. The period must move against the error (a longer period when FB is early), by at least
   0.05 ps, after both steps, and the two errors must have opposite signs.
+- The check stops by name when the divider does not divide by M (the mean FB period over the mean CKV
+  period before the first step), and the settling run when the logic's divider lines at its end do not
+  carry M.
 - check_lock_held: LOCK high from the cycle after the release to the end.
 
 ``tests/test_closedloop.py`` drives it with waveforms in ``tests/cases/loop``: a loop that corrects

@@ -370,8 +370,9 @@ def write_check_cases():
     (CHECK_CASES / "check_short.txt").write_text("\n".join(text[:len(text) * 3 // 4]) + "\n")
 
 
-def check_case(name):
-    return loop.check_verdicts(measure.read_wrdata(CHECK_CASES / f"check_{name}.txt"), 1.8, CHECK_THRESHOLDS)
+def check_case(name, m=2):
+    # the cases divide a 200 MHz CKV by 2
+    return loop.check_verdicts(measure.read_wrdata(CHECK_CASES / f"check_{name}.txt"), 1.8, CHECK_THRESHOLDS, m)
 
 
 def test_check_waveform_right_way():
@@ -404,13 +405,29 @@ def test_check_waveform_count_off():
     assert figures["correction_ok"] == 1
 
 
+def test_check_waveform_wrong_divide_ratio():
+    # the divider at the reset value of M where the run set another
+    with pytest.raises(spice.SimError, match="CKV periods an FB period"):
+        check_case("right", m=6)
+
+
+def test_divide_ratio_of_logic():
+    traces = {"d_ms0": [(0.0, 0)], "d_ms1": [(0.0, 1), (30e-9, 0)], "d_ms2": [(0.0, 0)]}
+    assert loop.divide_ratio_of_logic(traces, 10e-9) == 6
+    assert loop.divide_ratio_of_logic(traces, 40e-9) == 4
+    with pytest.raises(spice.SimError):
+        loop.divide_ratio_of_logic({"d_ms0": [(0.0, None)], "d_ms1": [(0.0, 0)], "d_ms2": [(0.0, 0)]}, 1e-9)
+    with pytest.raises(spice.SimError):
+        loop.divide_ratio_of_logic({}, 1e-9)
+
+
 def test_check_waveform_broken():
     with pytest.raises(spice.SimError):
         check_case("short")
     data = measure.read_wrdata(CHECK_CASES / "check_right.txt")
     del data["v(xtop.cal)"]
     with pytest.raises(spice.SimError):
-        loop.check_verdicts(data, 1.8, CHECK_THRESHOLDS)
+        loop.check_verdicts(data, 1.8, CHECK_THRESHOLDS, 2)
     with pytest.raises(ValueError):
         measure.read_wrdata(CHECK_CASES / "check_missing.txt")
 
@@ -517,3 +534,14 @@ def test_preset_start_keeps_its_division(tmp_path):
     assert release - cal[-1] > 10
     assert rows[release]["lock"] == 0
     assert rows[release]["kp"] != 27 * 16
+
+
+def test_register_program_clears_the_reset_synchronizer():
+    # rodac_reset holds the registers through the two reference edges after RST_N rises, so the
+    # first write must be sampled on the third edge after it or later
+    import math
+    import re
+    text = (closedloop.ROOT / "benches" / "loop_writes.sp").read_text()
+    reset = float(re.search(r"vrst src_rst 0 pwl\(0 0 \{ref_delay \+ ([0-9.]+) \* tref\}", text).group(1))
+    first = float(re.search(r"write0=\{ref_delay \+ ([0-9.]+) \* tref\}", text).group(1))
+    assert math.ceil(first) >= math.ceil(reset) + 2
