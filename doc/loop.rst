@@ -319,12 +319,79 @@ lies 20 ps below zero, so the tail leaves the band sooner than the model's, whic
 measured from the pre-step mean instead, the settling time is 562 ns (15% from the model). The figure
 is still taken from zero, and model_settling misses its 20% at tt.
 
+M = 4 and M = 8
+---------------
+
+``make loop-m`` runs the loop bench at M = 4 and M = 8 at tt outside signoff (``python3
+benches/loop.py loop --corner tt --m M``, run folders ``build/dev/loop/tt_m4`` and ``tt_m8``), each
+with its own lock point, pole, divider restart, model and check. Up to commit b9a86e9 both decks lost
+the DIV write in the logic's reset, so the logic and the check's divider ran at M = 6 whatever M the
+run was set for (``doc/failures/loop-div-write-in-reset.rst``).
+
+At M = 4 (tt, band 2, code 634, pole 56.3 MHz, preload 0, FB delay 357 ps) the development run of
+the bench on commit b9a86e9, with the DIV write still lost, gave the settling figures below; its check
+stopped by name at the REF edge at 262.5 ns, FB coming every six CKV periods. The check alone was then
+run again with the fix (commit 3c045c0, same lock point and GAIN 13; its count figure takes the T2D
+thresholds from d0 = 31.1 ps and the nominal ratio, since that run had no transfer of its own). The
+settling run at M = 4 with the fix and both runs at M = 8 were not made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - M = 4, logic at M = 6 (DIV lost)
+     - model at M = 4
+   * - zero crossing after the step
+     - 27 cycles
+     - 19 cycles
+   * - settle_ns / overshoot_pct
+     - 857.8 / 25.5
+     - 694.9 / 24.0
+   * - lock_error_ps / LOCK rise / lock_detected
+     - 39.8 / 1,503 ns / 0
+     -
+   * - settling run CPU
+     - 1,709 s
+     -
+
+The model run with the gains of M = 6 on the M = 4 lock point crosses zero after 27 cycles and
+settles in 943 ns, as the transistor run did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check at M = 4 with the fix
+     - Value
+   * - CKV / CKV while CAL is high (MHz)
+     - 402.6 / 402.9
+   * - COUNT, bin read / bin expected
+     - 80, 25 / 25
+   * - first FB − REF after the release
+     - −1,881 ps
+   * - late step error / CKV period change
+     - −1,124 ps / +26.9 ps
+   * - early step error / CKV period change
+     - +2,595 ps / −47.9 ps
+   * - check_count_ok / check_correction_ok / check_lock_held
+     - 1 / 1 / 0
+   * - analog power
+     - 4.31 mW
+   * - CPU
+     - 794 s
+
+At M = 4 the divider's first FB edge came 1.9 ns early, inside the one CKV period (2.5 ns) that the
+divider's restart allows, and the DCO at the preset code ran 0.65% fast, so the error grew to 2.1 ns
+before the loop's first correction, six cycles after the release (two dropped samples and four of
+latency), which falls on the late step. The loss-of-lock detector saw more than an eighth of the
+reference period for eight samples and LOCK fell at 331 ns. At M = 6 the first FB edge came 88 ps
+late and LOCK held.
+
 CPU
 ---
 
 The profile of the two long runs and the cuts are in ``doc/failures/loop-bench-cpu.rst``. At tt the
-whole bench took about 47 CPU-minutes: about 330 s for the lock point, T2D transfer, pole and divider
-restart, 1,607 s for the settling run, 827 s for the check and about 60 s for the power decks,
-against 25 CPU-minutes in the budget. The bench prints loop_blocks_cpu_s and loop_cpu_s from the next
-run on.
+whole bench took about 47 CPU-minutes: 1,607 s for the settling run, 827 s for the check, and about
+330 s for the lock point, T2D transfer, pole and divider restart and 60 s for the power decks (these two
+from wall time, as that run did not print them), against 25 CPU-minutes in the budget. The bench prints
+loop_blocks_cpu_s and loop_cpu_s from commit b9a86e9 on.
 

@@ -43,5 +43,9 @@ lines at its end do not carry M.
 What was run and what was not
 -----------------------------
 
-The check at M = 4 with the fix is in the loop document. The settling run at M = 4 with the fix and the
-runs at M = 8 were not made (``make loop-m`` runs both).
+The settling run at M = 4 on the new plain deck, still with the DIV write lost (development run at tt,
+commit b9a86e9), crossed zero 27 cycles after the step and settled within 10% in 858 ns against 695 ns
+from the model with the gains of M = 4, and its LOCK rose only 0.6 cycles after the step. The check at
+M = 4 with the fix (commit 3c045c0) divided by 4 and passed its count and correction figures; its
+figures are in the loop document. The settling run at M = 4 with the fix and the runs at M = 8 were not
+made (``make loop-m`` runs both).
