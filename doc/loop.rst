@@ -264,12 +264,14 @@ Results
 From the loop bench at tt (``signoff sim signoff/rodac.toml loop --corner tt``, schematic, commit
 eb7fff9), with the settling run and the check side by side. The lock point and table come from the
 DCO transistors, the T2D thresholds from its transfer run in the same bench. ss was not run: it waits
-for the new T2D. The ff run (``signoff sim signoff/rodac.toml loop --corner ff``, commit 3c045c0: band 4,
-code 117, d0 24.17 ps, t1 15.2 ps REF first and 20.7 ps FB first, pole 56.5 MHz, FB delay 284 ps, 276
-cycles, GAIN 14, 286 s for the blocks) had not finished its settling run when this was written. Its
-check, read from its waveform with thresholds taken from d0 and the nominal ratio, gave CKV at
-603.6 MHz (603.3 MHz under CAL), COUNT 70 (bin 24, 24 expected), a late step of −1,236 ps with the period
-15.0 ps longer, an early step of +2,463 ps with it 29.4 ps shorter, LOCK held, in about 1,000 s.
+for the new T2D. The ff run (``signoff sim signoff/rodac.toml loop --corner ff``, commit 3c045c0): band 4, code 117,
+d0 24.17 ps with t1 15.2 ps REF first and 20.7 ps FB first, pole 56.5 MHz, preload 0 and FB delay
+284 ps, 276 cycles, GAIN 14. Its settling run gave lock_error_ps 29.7, LOCK at 1,242 ns, lock_detected 1,
+settle_ns 565.4 and overshoot_pct 22.8 against 610.3 and 22.7 from the model (7.9% and 0.7%). Its check
+gave CKV at 603.6 MHz (603.3 MHz under CAL), COUNT 70 (bin 24, 24 expected), a late step of −1,236 ps
+with the period 15.0 ps longer, an early step of +2,463 ps with it 29.4 ps shorter, LOCK held, both
+figures 1. Power was 4.89 mW analog, 0.35 mW CKADC and 4.02 mW logic, 9.26 mW in all. CPU: 286 s for the
+blocks, 1,958 s for the settling run, 1,000 s for the check, 3,264 s (54 minutes) for the whole bench.
 
 .. list-table::
    :header-rows: 1
