@@ -159,8 +159,12 @@ def require_outputs(workdir, traces, names, run, prefix="d_"):
                              f"{name} to {level} at {time * 1e9:.4f} ns")
 
 
-def step_figures(times, errors, t_step, final=0.0):
-    """Settling time and overshoot of the phase error after the REF step (FB leads by STEP at the step)."""
+def step_figures(times, errors, t_step, final=None):
+    """Settling time and overshoot of the phase error after the REF step (FB leads by STEP at the step).
+
+    Each response is timed against its own settled value, the mean of the last quarter after the step,
+    because the transistor loop locks a few tens of ps from zero where the model locks at zero.
+    """
     tolerance = SETTLE_TOLERANCE * STEP
     settle = measure.settling_time(times, errors, t_step, tolerance, final=final)
     overshoot = measure.overshoot_pct(times, errors, t_step, initial=-STEP, final=final)

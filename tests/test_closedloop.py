@@ -547,3 +547,22 @@ def test_register_program_clears_the_reset_synchronizer():
     reset = float(re.search(r"vrst src_rst 0 pwl\(0 0 \{ref_delay \+ ([0-9.]+) \* tref\}", text).group(1))
     first = float(re.search(r"write0=\{ref_delay \+ ([0-9.]+) \* tref\}", text).group(1))
     assert math.ceil(first) >= math.ceil(reset) + 2
+
+
+def test_step_figures_time_the_response_against_its_own_lock_point():
+    # a decaying step response that settles 20 ps early: timed against zero, its tail would be timed
+    # into a band offset by a third of its width
+    times = np.arange(300) * closedloop.TREF
+    t_step = times[100]
+    offset = -20e-12
+    after = times >= t_step
+    errors = np.full_like(times, offset)
+    tau = 10 * closedloop.TREF
+    errors[after] = offset - loop.STEP * np.exp(-(times[after] - t_step) / tau)
+    settle, overshoot = loop.step_figures(times, errors, t_step)
+    expected = tau * np.log(loop.STEP / (loop.SETTLE_TOLERANCE * loop.STEP))
+    assert settle == pytest.approx(expected, abs=closedloop.TREF)
+    assert overshoot == pytest.approx(0.0, abs=0.5)
+    against_zero, _ = loop.step_figures(times, errors, t_step, final=0.0)
+    assert against_zero == pytest.approx(tau * np.log(loop.STEP / (0.1 * loop.STEP + offset)), abs=closedloop.TREF)
+    assert against_zero > settle + 3 * closedloop.TREF
