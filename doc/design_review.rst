@@ -269,3 +269,155 @@ Review of the revised plan
      - minor
      - 14 + 24 + 2 minutes a corner, 145 in all.
      - CPU of each bench in ``doc/loop.rst``.
+
+Review of the corners work as built
+-----------------------------------
+
+The T2D was swept in fine steps at tt, ss and ff, the ring's noise taken at its own lock points, the
+model's jitter and bandwidth recomputed, the ten-cycle check run with the sign stuck, and ``make loop``
+tried on a fresh machine. Rows U5, U6, U7, U10 and the DCO part of U11 belong to the DCO and logic work
+that follows, and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The T2D starts and stops through separate paths of 493 and 568 ps at tt, whose difference
+       scales unlike d0, so t1 runs from 0.36 d0 at ff to 1.18 d0 at ss.
+     - critical
+     - One shared path: an error pulse starts and freezes the chain, the second edge passes a
+       replica of S stages, the sign arbiter beside the path. Not in the circuit yet: the last
+       attempt gave t1 of 0.82 to 1.37 d0 (``doc/failures/t2d-shared-path.rst``).
+     - T2D bench of ``signoff/rodac_t2d.toml`` at tt, ss and ff (t2d_d0/schematic, pending).
+   * - U2
+     - With dither steps of d0/4 the loop sits on one sign crossing, and the average gain runs from
+       0.79 to 1.35 with the FB-first t1.
+     - critical
+     - Eight positions DIT·5d0/8 as taps of one line of T2D-stage units, stepped 0, 4, 2, 6, 1, 5,
+       3, 7, with 5 LSB per step taken back in the logic; the model's detector takes the measured
+       positions and thresholds.
+     - Dither bench at every corner (``dither.worst_error_d0``); ``tests/test_model.py`` (a uniform
+       staircase gives 1.00, t1 = 0.85 d0 at 0.3 d0 of jitter against a closed form); logic bench;
+       bandwidth_ratio.
+   * - U3
+     - The T2D bench fits a staircase of assumed spacing and misreads its thresholds (1.84 d0 and an
+       empty fit at ss, 0.63 d0 at ff).
+     - major
+     - Thresholds measured directly each way, brackets of at most d0/10 around t1 and thresholds 1
+       to 8, odd and even stages apart, one interval a bin beyond; the model takes them as measured.
+     - ``tests/test_t2d.py`` (a staircase with a known t1, odd and even skew both ways, a missing
+       slot and a missed code that must fail); T2D bench and blocks bench at every corner.
+   * - U4
+     - At ss the measurement after a saturated one is lost: the chain reset ends after the next start.
+     - major
+     - A saturated measurement ends at the last stage, which starts the capture and the reset. Part
+       of the shared-path T2D, not in the circuit yet.
+     - T2D bench case of 9 ns then 1 ns with the dither stepping from 7 to 0 (fails at ss, pending);
+       9.5 ns then 1 ns recorded as a listed miss.
+   * - U5
+     - The DCO's mirror and swing loop are noise sources of their own; −139.4 dB figure of merit.
+     - critical
+     - Ring stacked under the DAC. Open.
+     - jitter row (pending).
+   * - U6
+     - The model holds the 600 MHz noise at every M; at M = 4 the ring gives 27.8 ps.
+     - major
+     - Noise at the lock point of each M. Open.
+     - jitter row (pending).
+   * - U7
+     - The DCO's bias settles with a time constant near 35 µs against the sequencer's 1 µs wait.
+     - major
+     - Start-up drive of the gate nodes, wait sized from a supply-ramp bench. Open.
+     - lock_time row (pending, with the reason); ``doc/failures/dco-bias-settling.rst``.
+   * - U8
+     - The ten-cycle check starts from the presets and cannot see LOCK or the integral path.
+     - major
+     - TEST preset of the locked state: band, fine code, integrator and gain from the presets, LOCK
+       asserted at the release, both filter paths acting; the count taken on transistors by CAL.
+     - ``tests/test_closedloop.py`` (the verdict code on a right, a wrong, a stuck, a short and a
+       count-off waveform; the preset locked state in Icarus against the preset start);
+       lock_check_count and lock_check_correction.
+   * - U9
+     - CI took 99 minutes and 257 CPU-minutes on 8 cores with the loop bench cut short at ss.
+     - major
+     - Settling run and check side by side, register program shortened. The T2D transfer measured
+       directly costs 22 to 30 CPU-minutes a corner, so the budget is still missed.
+     - CPU of each bench in ``doc/loop.rst``; ``cpu-budget`` in ``signoff/pending``.
+   * - U10
+     - The logic is about 7,600 cells and 3.99 mW with −1.48 ns of setup slack at ss_100C_1v60.
+     - major
+     - At most 3,000 cells and 1.5 mW. Open; the eight-position dither and the preset locked state
+       took it to about 8,700 cells and −4.39 ns.
+     - ``flow/timing_estimate.py`` and ``flow/logic_power.py`` (recorded); ``logic-budget`` in
+       ``signoff/pending``.
+   * - U11
+     - The settling top is written by a script without the top's wire loads; the gain table is a
+       power law through two codes; the logic bench's corner files are old; ``make loop`` needs SciPy.
+     - minor
+     - The settling run is the hand-written deck ``benches/settling.sp`` with the top's wire loads.
+       The gain table, the corner files and the install step are open.
+     - ``tests/test_closedloop.py`` (every wire load of the settling top against ``rodac_top.sp``).
+   * - U12
+     - The settling figure's 150 ps tolerance sits at the loop's overshoot, so it jumps with small
+       changes; at M = 4 and 8 the transistor loop's speed differed twice over.
+     - major
+     - Tolerance 10% of the step, each response timed against its own settled value. The speed over
+       M came from a DIV write lost in the logic's reset, so the logic normalized with M = 6; RST_N
+       now rises half a cycle in (``doc/failures/loop-div-write-in-reset.rst``).
+     - ``tests/test_closedloop.py`` (register timing, settling against the own lock point);
+       ``make loop-m`` (M = 4 and 8 at tt, not recorded yet, pending).
+
+Review of the plan as revised after it
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A stacked ring at 1.71 V leaves the DAC 0.73 to 0.77 V, where the first PMOS band cell loses 9
+       to 19% of its current.
+     - major
+     - Headroom line in the DCO budget. Open.
+     - DCO rows at every corner (met on the present DCO); the stacked DCO is not built.
+   * - V2
+     - Independent errors of ±3% on the dither positions spread the gain from 0.76 to 1.26.
+     - major
+     - Positions as taps of one line of identical units, each within ±0.02 d0.
+     - Dither bench at tt, ss and ff (met); ss_cold, ff_hot and 16 mismatch seeds at tt (``make
+       dither-mc``) miss, listed in ``signoff/pending``.
+   * - V3
+     - A saturated measurement of the shared-path T2D overlaps the next edge at ss.
+     - major
+     - The last stage starts the capture and the reset; re-arm only with the reset complete and UP
+       and DN low. Part of the shared-path T2D, not in the circuit yet.
+     - T2D bench case of 9 ns then 1 ns at every corner (pending at ss).
+   * - V4
+     - The CPU budget did not follow the measured benches.
+     - major
+     - Budget from the measured benches; the loop's two runs side by side.
+     - CPU of each bench in ``doc/loop.rst``; ``cpu-budget`` in ``signoff/pending``.
+   * - V5
+     - Budget lines: the DCO's jitter line, the normalization cycles, the bandwidth cell and the
+       logic's power line.
+     - minor
+     - Lines corrected in the plan; the logic's power taken from its synthesized netlist.
+     - power row (``flow/logic_power.py``).
+   * - V6
+     - The shared path swallows pulses under about 2.4 d0; even stages freeze late.
+     - major
+     - Second edge through a replica of S stages, pulse former set by the first and reset by the
+       delayed second edge, odd and even enables skewed. Tried with a five-stage replica and one
+       NMOS enable on domino stages; not in the circuit yet.
+     - ``doc/failures/t2d-shared-path.rst``; T2D bench (pending).
