@@ -102,6 +102,11 @@ def development_context(corner, workdir):
         if path.exists():
             cells.append(path.read_text())
     (workdir / "cells.spice").write_text("\n".join(cells))
+
+    # the start-up file that signoff gives its runs; without hsa the kit's netlists expand ten times slower
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                        "set ngbehavior=hsa\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(workdir)
     return Context(workdir / "header.spice", workdir / "cells.spice", workdir, corner, vdd, temp)
 
 
