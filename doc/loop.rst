@@ -122,13 +122,17 @@ takes steps of at most 250 ps with the KLU solver.
    * - lock_detected
      - 1 when LOCK rose at least 16 cycles before the step and never fell afterwards
    * - settle_ns
-     - time after the step until the error stays within 60 ps (10% of the step) of zero
+     - time after the step until the error stays within 60 ps (10% of the step) of its settled value
    * - overshoot_pct
-     - excursion of the error past zero, in percent of the step
+     - excursion of the error past its settled value, in percent of the step
 
 The settling tolerance is 10% of the step for the model and the transistors alike
 (``SETTLE_TOLERANCE``), well below the loop's overshoot of 20 to 30%, so the figure never stops at a
-first crossing that an overshoot just misses. The run fails when fewer than 32 reference cycles
+first crossing that an overshoot just misses. The settled value is the mean error over the last quarter
+of the run after the step, for the model and the transistors alike. The transistor loop locks a few tens
+of ps from zero (20 ps early at tt), where the model locks at zero, and a band around zero would time
+the transistors' tail into a band offset by a third of its width; the static offset is judged by
+lock_error_ps instead. The run fails when fewer than 32 reference cycles
 follow the end of the settling, so the lock figures never sit on the step's tail. The logic's lock
 window is |e| ≤ M·count/80, which is 125 ps at every corner.
 
@@ -252,11 +256,8 @@ detector raises LOCK) with one late step at edge 150.
 Dither lines
 ~~~~~~~~~~~~
 
-The decks carry two dither lines, DIT[1:0]. To widen them to DIT[2:0], the places are the reference
-buffer's instance (``xrefbuf``) and the ``dit`` drive lines in ``rodac_top.sp`` and in
-``rodac_settling_top`` of ``benches/settling.sp``, the logic's output vector of the ``alogic`` and
-``afrom_logic`` instances in both, the ``eprvcd`` list of ``settling.sp``, and ``DITHER_LINES`` and
-the vector width in ``logic_out`` in ``benches/closedloop.py``.
+The decks carry the three dither lines DIT[2:0] from the logic's output vector to the reference
+buffer, in ``rodac_top.sp`` and in ``rodac_settling_top`` of ``benches/settling.sp`` alike.
 
 Results
 -------
