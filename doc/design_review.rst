@@ -181,9 +181,10 @@ The first closed loop as built
      - Start path retrimmed so each side reads 0 below t1, t1 within 15% of d0; the edge selects
        hold the arbiter until the chain reset, so sign and chain are frozen first.
      - T2D bench (``benches/t2d.py``), ``tests/test_t2d.py``; row t2d_d0 in
-       ``signoff/rodac_t2d.toml``. Met at tt (1.08·d0 each way); open at ss (1.84·d0, FB-first fit
-       empty) and ff (0.63 and 0.86·d0); the snapshot, copied-path and replica-capture attempts
-       are in ``doc/failures/t2d-zero-bin.rst``.
+       ``signoff/rodac_t2d.toml``. Measured directly (see U3), t1 is about one d0 each way at tt and
+       ss, but the bins alternate at ss, and t1 is 0.32·d0 at ff; the snapshot, copied-path,
+       replica-capture and shared-path attempts are in ``doc/failures/t2d-zero-bin.rst`` and
+       ``doc/failures/t2d-shared-path.rst``.
    * - D8
      - At the slow corner the PFD and T2D cannot measure every cycle.
      - major
@@ -193,11 +194,11 @@ The first closed loop as built
    * - D9
      - The T2D bench checks too little.
      - major
-     - Slots of the interval plus 4 ns; failures on a missed code, an empty fit interval or a
-       non-monotonic code.
-     - ``tests/test_t2d.py`` (fit with known answers, both signs, garbled input). The bench also
-       checks in every measurement that the arbiter and the chain's start are released at least
-       150 ps after the freeze (``doc/failures/t2d-arbiter-release.rst``).
+     - Slots of the interval plus 4 ns; failures on a missed code, a non-monotonic code, a wrong
+       sign, or a first threshold or bin outside its window; thresholds measured directly (U3).
+     - ``tests/test_t2d.py`` (known answers, both orders, a missing slot, garbled input). The bench
+       reads only the T2D's and the PFD's ports, so the release margins after the freeze of
+       ``doc/failures/t2d-arbiter-release.rst`` are no longer printed.
    * - D10
      - Flicker in the ring's current mirror sinks the jitter row.
      - critical
