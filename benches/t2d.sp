@@ -64,6 +64,11 @@ xl29 t29 VSS VSS VDD VDD l29 sky130_fd_sc_hd__buf_2
 xl30 t30 VSS VSS VDD VDD l30 sky130_fd_sc_hd__buf_2
 xls sign VSS VSS VDD VDD ls sky130_fd_sc_hd__buf_2
 
+* only what the passes read, so a session of many passes stays small
+.save v(vdd) v(ckref_d) v(fb) v(up) v(dn) v(sign) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9)
++ v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24)
++ v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -89,5 +94,6 @@ let mid = mid + (abs(v(t18) - half) lt swing) + (abs(v(t19) - half) lt swing) + 
 let mid = mid + (abs(v(t24) - half) lt swing) + (abs(v(t25) - half) lt swing) + (abs(v(t26) - half) lt swing) + (abs(v(t27) - half) lt swing) + (abs(v(t28) - half) lt swing) + (abs(v(t29) - half) lt swing)
 let mid = mid + (abs(v(t30) - half) lt swing) + (abs(v(sign) - half) lt swing)
 wrdata $passfile v(ckref_d) v(fb) v(up) v(dn) v(sign) low high mid
+destroy all
 .endc
 .end
