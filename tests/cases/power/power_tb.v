@@ -77,7 +77,9 @@ module power_tb;
     write(4'd4, `FINE & 255);
     write(4'd5, `FINE >> 8);
     write(4'd8, 8'd2);
-    write(4'd0, 8'd1);
+    // dither off: the behavioural loop here has no dither delay, so the logic's correction would
+    // throw every sample out of the lock window
+    write(4'd0, 8'h11);
 
     #(`WINDOW_START - $realtime);
     $dumpfile(`VCD);
