@@ -216,7 +216,7 @@ Performance
 -----------
 
 The table of results, with the run behind each row, is in the README and in ``doc/loop.rst``.
-Figures of the blocks from the blocks bench of the CI run on commit 1a764af (schematic), whose circuits are those of 206fc5b:
+Figures of the blocks from the blocks bench of the CI run on commit 5e9cd20 (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -243,32 +243,32 @@ Figures of the blocks from the blocks bench of the CI run on commit 1a764af (sch
      - 2.16 / 0.20
    * - current-node pole at the M = 6 lock code (MHz)
      - 65.5
-     - not taken
+     - 95.4
      - 56.2
    * - free-running phase noise at 1 MHz, 600 MHz (dBc/Hz, estimate)
      - −88.3
-     - not taken
+     - −91.1
      - −85.9
-   * - T2D d0, REF first / FB first (ps)
-     - 31.13 / 31.11
-     - 40.10 / 40.09
-     - 24.17 / 24.16
+   * - T2D d0, REF first / FB first (ps), measured directly
+     - 30.68 / 30.78
+     - 41.36 / 41.28
+     - 24.50 / 24.76
    * - T2D first threshold over d0, REF first / FB first
-     - 1.08 / 1.08
-     - fit empty
-     - 0.63 / 0.86
+     - 1.10 / 1.12
+     - 1.06 / 1.03
+     - 0.37 / 0.31
    * - PFD reset overlap, least (ps)
      - 399
-     - not taken
+     - 553
      - 299
-   * - dither step error against d0/4 (%)
-     - −0.84
-     - −0.91
-     - −0.91
+   * - worst dither position error against DIT·5·d0/8 (d0)
+     - −0.004
+     - +0.014
+     - +0.008
    * - reference buffer with dither, power at 100 MHz (µW)
-     - 190
-     - 176
-     - 206
+     - 752
+     - 710
+     - 808
    * - divide-by-M aperture failures in 20 releases
      - 0
      - 0
@@ -282,9 +282,9 @@ Figures of the blocks from the blocks bench of the CI run on commit 1a764af (sch
      - 1.242
      - 1.252
 
-The dither rows of that table are from the switched-load buffer of four steps of d0/4. The
-eight-tap buffer that replaces it was run in development runs of the dither bench on commit 297e54c
-(schematic), with d0 measured on a replica of the T2D's linear stages in the same run:
+The dither positions are measured against d0 of a replica of the T2D's linear stages in the same run,
+and the model takes them over the T2D's own d0. Development runs of the dither bench on commit 297e54c
+(schematic) gave:
 
 .. list-table::
    :header-rows: 1
@@ -341,16 +341,14 @@ Known weaknesses
   ring's own devices (13.8 ps at tt) and the swing reference and load amplifier (11.9 ps) now dominate; the attempts are in
   ``doc/failures/dco-phase-noise.rst``. The DAC at four times the current doubled the DCO core's
   power, to 2.78 mW at tt.
-- The T2D's first threshold is 1.84·d0 REF first at ss, where the FB-first fit is empty because the
-  bins alternate in width, and 0.63·d0 REF first and 0.86·d0 FB first at ff; the measurement after a
-  saturated one is lost at ss. One trimmed start path cannot track both corners, a start path that
-  copies the stop path leaves the snapshot's own aperture of 2 to 3 d0, a transmission-gate snapshot
-  has an aperture at ss twice its tt value, and a replica capture in the stop path is about 50 ps
-  longer than the aperture it copies (``doc/failures/t2d-zero-bin.rst``). The model rows and the loop
-  bench are therefore not taken at ss. In a development copy given the REF-first curve both ways the
-  loop locks at ss and the check passes, but settling takes three times as long as at tt.
-- The dithered detector gain follows the FB-first first threshold
-  (``doc/failures/model-dither-first-threshold.rst``).
+- Measured directly, the T2D's first threshold is 1.10 and 1.12·d0 at tt, 1.06 and 1.03·d0 at ss and
+  0.37 and 0.31·d0 at ff (REF first and FB first), and its odd and even bins alternate at ss (0.26 to
+  0.40 against 1.46 to 1.68·d0) and ff (0.46 to 0.78 against 1.20 to 1.40·d0), because its start and
+  stop take separate paths and its snapshots' aperture follows the node's polarity. The 9 ns then 1 ns
+  case loses its second code at ss. The shared-path T2D of the architecture was tried and missed
+  (``doc/failures/t2d-shared-path.rst``); the earlier attempts are in ``doc/failures/t2d-zero-bin.rst``.
+  With the eight-position dither the detector's average gain is 0.96 at tt, 1.02 at ss and 1.15 at ff
+  at the model's jitter, so bandwidth_ratio holds at every corner.
 - The α_b table holds the gain within ±3.9% at every lock point from 400 to 800 MHz at tt, ss and
   ff, 0.1% inside its ±4% line; band 3 sets the worst figure, and a target of 360 MHz at ss would
   miss by 8.4% (``doc/failures/rtl-alpha-by-band.rst``).

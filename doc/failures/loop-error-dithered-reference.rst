@@ -16,7 +16,7 @@ carries the dither pattern, which the logic takes back out of its samples and th
 its error. With the four steps of d0/4 before, the pattern was 0.75 d0 and hid inside the 150 ps
 tolerance. Read again with the DIT of each edge from the run's own trace and the nominal positions
 added back, the same tt waveform gives a mean of −1.3 ps over the last 32 cycles, at most 14.8 ps
-from it, a settling time of 536 ns and an overshoot of 21.6% (12.6% and 13.9% from the model); that
+from it, a settling time of 536 ns and an overshoot of 21.6% (14.4% and 16.2% from the model, as the bench reckons them); that
 reading was made outside the bench and is not a figure of the run.
 
 Fix

@@ -33,43 +33,30 @@ REF_IN -> refbuf (Schmitt, buffer) -> CKREF -------------------------------+ log
 
 ## Results
 
-Figures from `signoff run signoff/rodac.toml` in CI on commit 1a764af (2026-12-21, clean clone,
-empty HOME). Every analog figure comes from the schematic, because no block is drawn yet; "model"
-marks the phase-domain model fed with the same run's block figures. The closed loop runs in the
-two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which CI prints.
+Figures from `signoff run` on `signoff/rodac.toml` and `signoff/rodac_t2d.toml` in the CI run of this
+repository on commit 5e9cd20 (2026-12-22, clean clone, empty HOME), whose verdict lines were
+VERDICT_T2D and VERDICT_RODAC. No block is drawn yet, so every analog figure comes from the
+schematic; "model" marks the phase-domain model fed with the same run's block figures. The closed
+loop runs in the two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which CI
+prints.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| dco_fmin (MHz) | ≤ 400 | 147.0 | 120.7 | 175.2 | blocks: DCO tuning, schematic |
-| dco_fmax (MHz) | ≥ 800 | 1348.3 | 1041.3 | 1605.9 | blocks: DCO tuning, schematic |
-| band_overlap (%) | ≥ 10 | 23.1 | 24.3 | 23.3 | blocks: DCO tuning, schematic |
-| pushing (%/%) | ≤ 0.4 at ss | 0.159 | 0.313 | 0.187 | blocks: DCO pushing, schematic |
-| bandwidth_ratio (%) | ≤ 25 | 21.5 | not taken | 8.8 | blocks: model with this corner's blocks |
-| jitter (ps) | ≤ 15 (stretch 12) | 20.9 | not taken | 24.6 | blocks: model estimate from simulated sensitivities and device noise |
-| lock_time (µs) | ≤ 20 | 8.55 | not taken | 7.27 | blocks: RTL in Verilator around the model |
-| duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | div2 deck, mismatch, schematic |
-| lock_tt, lock_corners (ps) | ≤ 150 | 100.1 | not taken | 93.3 | loop: settling run |
-| lock_detect | 1 | 1 | not taken | 1 | loop: settling run |
-| lock_check_count | 1 | 1 | not taken | 1 | loop: ten-cycle check, schematic |
-| lock_check_correction | 1 | 1 | not taken | 1 | loop: ten-cycle check, schematic |
-| model_settling (%) | ≤ 20 | 2.6 | not taken | 3.6 | loop: model against the settling run |
-| model_overshoot (%) | ≤ 20 | 7.8 | not taken | 0.1 | loop: model against the settling run |
-| power (mW) | ≤ 12 (stretch 8) | 9.28 | | | loop: ten-cycle check, CKADC deck, logic netlist |
-| logic_bench (failures) | 0 | 0 | | | logic: Verilator bench, 207 cases |
-| logic_reset (unknowns) | 0 | 0 | | | logic: Icarus reset test |
+| dco_fmin (MHz) | ≤ 400 | 147.0 | 120.7 | 175.2 | schematic, blocks: DCO tuning |
+| dco_fmax (MHz) | ≥ 800 | 1348.3 | 1041.3 | 1605.9 | schematic, blocks: DCO tuning |
+| band_overlap (%) | ≥ 10 | 23.1 | 24.3 | 23.3 | schematic, blocks: DCO tuning |
+| pushing (%/%) | ≤ 0.4 at ss | 0.159 | 0.313 | 0.187 | schematic, blocks: DCO pushing |
+| t2d_d0 (ps) | ≤ 70 | 30.7 | 41.8 | 24.6 | schematic, T2D bench of `rodac_t2d.toml`; the bench fails its own windows at ss and ff |
+| bandwidth_ratio (%) | ≤ 25 | 9.0 | 18.9 | 8.5 | model with this corner's blocks |
+| jitter (ps) | ≤ 15 (stretch 12) | 19.6 | 15.4 | 24.7 | model, an estimate from simulated sensitivities and device noise |
+| lock_time (µs) | ≤ 20 | 8.58 | 8.84 | 7.31 | model: RTL in Verilator around the model, with the plan's 1 µs bias wait |
+| duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | schematic, div2 deck with mismatch |
+LOOP_ROWS
+| logic_bench (failures) | 0 | 0 | | | RTL, logic: Verilator bench, 207 cases |
+| logic_reset (unknowns) | 0 | 0 | | | RTL, logic: Icarus reset test |
 | setup_slack, hold_slack, route_violations | | pending | | | the logic's flow is not built |
 
-At ss the T2D's FB-first fit is empty and its first threshold is 1.84·d0 REF first, so the model
-rows and the loop bench stop there; at ff its first threshold is 0.63·d0 REF first and 0.86·d0 FB
-first. In a development copy in which the REF-first fit stood in for the FB-first one, the loop at
-ss locked (139.5 ps, LOCK at 1,233 ns) and the ten-cycle check passed both its checks, but the
-settling was three times as slow as at tt and the model missed it by 32% (`doc/loop.rst`). The
-check's DCO at ff now runs at the DCO bench's frequency, since every node of the DCO starts where the
-DCO alone puts it (`doc/failures/loop-check-ff-ring.rst`). The DCO reaches −88.3 dBc/Hz at 1 MHz
-from 600 MHz at tt against the −98 dBc/Hz of its budget line, so jitter still misses. The DCO's
-bias does not settle within the 1 µs that the sequencer waits after enable
-(`doc/failures/dco-bias-settling.rst`). The T2D alone is judged in `signoff/rodac_t2d.toml`, where its
-bench passes at tt and fails at ss and ff.
+LOOP_TEXT
 
 ## Use
 
