@@ -262,6 +262,36 @@ buffer, in ``rodac_top.sp`` and in ``rodac_settling_top`` of ``benches/settling.
 Results
 -------
 
+In the CI run on commit 5e9cd20 (clean clone, 8 cores, eight-position dither, T2D thresholds measured
+directly) the loop bench stopped at every corner, first in the logic power step and, with that mended,
+it would stop at its end, because the error it measures carries the dither pattern
+(``doc/failures/loop-error-dithered-reference.rst``). The figures it printed before stopping:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - lock_error_ps / lock_detected (LOCK rise)
+     - 147.1 / 1 (1,232.5 ns)
+     - 205.3 / 1 (1,212.6 ns)
+   * - settle_ns / overshoot_pct
+     - 1,226.6 / 36.3
+     - 1,427.1 / 46.9
+   * - model_settle_ns / model_overshoot_pct
+     - 613.4 / 25.1
+     - 729.4 / 27.3
+   * - check_count_ok / check_correction_ok / check_lock_held
+     - 1 / 1 / 1
+     - 1 / 0 / 0
+   * - CPU: blocks part / settling run / check (s)
+     - 1,587 / 2,063 / 696
+     - 1,442 / 1,893 / 798
+
+The blocks part is now mostly the T2D transfer measured directly. The earlier development runs
+below are on the four-step dither.
+
 From the loop bench at tt (``signoff sim signoff/rodac.toml loop --corner tt``, schematic, commit
 eb7fff9), with the settling run and the check side by side. The lock point and table come from the
 DCO transistors, the T2D thresholds from its transfer run in the same bench. ss was not run: it waits

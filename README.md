@@ -51,12 +51,31 @@ prints.
 | jitter (ps) | ≤ 15 (stretch 12) | 19.6 | 15.4 | 24.7 | model, an estimate from simulated sensitivities and device noise |
 | lock_time (µs) | ≤ 20 | 8.58 | 8.84 | 7.31 | model: RTL in Verilator around the model, with the plan's 1 µs bias wait |
 | duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | schematic, div2 deck with mismatch |
-LOOP_ROWS
+| lock_tt, lock_corners (ps) | ≤ 150 | 147.1, not taken | 205.3, not taken | not taken | schematic, loop: settling run; the bench stops at its end, so no loop row is taken |
+| lock_detect | 1 | 1, not taken | 1, not taken | not taken | schematic, loop: settling run |
+| lock_check_count | 1 | 1, not taken | 1, not taken | not taken | schematic, loop: ten-cycle check from the preset locked state |
+| lock_check_correction | 1 | 1, not taken | 0, not taken | not taken | schematic, loop: ten-cycle check |
+| model_settling (%) | ≤ 20 | 50.0, not taken | 48.9, not taken | not taken | model against the settling run |
+| model_overshoot (%) | ≤ 20 | 30.9, not taken | 41.9, not taken | not taken | model against the settling run |
+| power (mW) | ≤ 12 (stretch 8) | not taken | | | schematic, loop: ten-cycle check, CKADC deck, logic netlist |
 | logic_bench (failures) | 0 | 0 | | | RTL, logic: Verilator bench, 207 cases |
 | logic_reset (unknowns) | 0 | 0 | | | RTL, logic: Icarus reset test |
 | setup_slack, hold_slack, route_violations | | pending | | | the logic's flow is not built |
 
-LOOP_TEXT
+The loop bench printed the figures above at tt and ss and then stopped at every corner, so none of
+its rows was taken. It takes the phase error against CKREF_D, the dithered reference edge, and the
+eight dither positions span 4.4·d0, so the dither pattern stays in the measured error, which then
+never stays within 60 ps of its settled value for the 32 cycles that the lock figures need. Read with
+each edge's DIT added back, the same waveform at tt settles in 536 ns with 21.6% of overshoot, within
+15% and 17% of the model (`doc/failures/loop-error-dithered-reference.rst`); the bench is not mended
+yet. The T2D still starts and stops through separate paths: measured directly, its first threshold is
+1.1·d0 each way at tt, 1.0·d0 at ss with odd and even bins alternating between 0.3 and 1.6·d0, and
+0.4·d0 at ff, so the T2D bench of `signoff/rodac_t2d.toml` passes at tt only. The shared-path T2D was
+tried and missed (`doc/failures/t2d-shared-path.rst`). With the eight-position dither the model's
+bandwidth holds at every corner. The DCO reaches −88.3 dBc/Hz at 1 MHz from 600 MHz at tt against
+the −98 dBc/Hz of its budget line, so jitter still misses, and the DCO's bias does not settle within
+the 1 µs that the sequencer waits after enable, which the model's lock time assumes
+(`doc/failures/dco-bias-settling.rst`).
 
 ## Use
 
