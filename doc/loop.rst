@@ -433,3 +433,39 @@ whole bench took about 47 CPU-minutes: 1,607 s for the settling run, 827 s for t
 from wall time, as that run did not print them), against 25 CPU-minutes in the budget. The bench prints
 loop_blocks_cpu_s and loop_cpu_s from commit b9a86e9 on.
 
+
+CPU of each bench in CI
+~~~~~~~~~~~~~~~~~~~~~~~
+
+From the CI run on commit 5e9cd20 (clean clone, empty HOME, 8 cores, the two configurations side by
+side): 78.6 minutes of wall time and 422 CPU-minutes for the whole of ``.ci/run``, against 230 in the
+budget. The T2D transfer measured directly runs in three benches at three corners and takes most of it
+(``doc/failures/t2d-bench-cpu.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, part (CPU s)
+     - tt
+     - ss
+     - ff
+   * - T2D bench of ``rodac_t2d.toml``
+     - 1,585
+     - 1,410
+     - 1,904
+   * - blocks: DCO tuning, pushing, power and start-up
+     - 236
+     - 226
+     - 272
+   * - blocks: T2D transfer
+     - 1,485
+     - 1,334
+     - 1,839
+   * - loop: lock point, T2D transfer, pole and divider
+     - 1,587
+     - 1,442
+     - 1,967
+   * - loop: settling run / check, side by side
+     - 2,063 / 696
+     - 1,893 / 798
+     - 2,478 / 995

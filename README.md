@@ -34,8 +34,9 @@ REF_IN -> refbuf (Schmitt, buffer) -> CKREF -------------------------------+ log
 ## Results
 
 Figures from `signoff run` on `signoff/rodac.toml` and `signoff/rodac_t2d.toml` in the CI run of this
-repository on commit 5e9cd20 (2026-12-22, clean clone, empty HOME), whose verdict lines were
-VERDICT_T2D and VERDICT_RODAC. No block is drawn yet, so every analog figure comes from the
+repository on commit 5e9cd20 (2026-12-22, clean clone, empty HOME). Its verdict lines were `SIGNOFF
+OPEN rodac_t2d (not signed off)` and `SIGNOFF FAIL rodac (not signed off)`: lock_tt and power had no
+value because the loop bench stopped, and both now stand in `signoff/pending`. No block is drawn yet, so every analog figure comes from the
 schematic; "model" marks the phase-domain model fed with the same run's block figures. The closed
 loop runs in the two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which CI
 prints.
@@ -82,9 +83,9 @@ the 1 µs that the sequencer waits after enable, which the model's lock time ass
 | Command | What it does | Time |
 |---|---|---|
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
-| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | 70 minutes and 69 CPU-minutes at tt on a clean clone of 1a764af with CI running beside it, every tt row of the bench met (power_stretch missed) |
+| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 72 CPU-minutes at tt in the CI run on 5e9cd20 (1,587 s for the lock point and T2D transfer, then 2,063 s for the settling run beside 696 s for the check); that run stopped (see Results), so the command now ends with `loop failed:` |
 | `make dither-mc` | the dither bench at tt without mismatch and with 16 fixed mismatch seeds, two runs side by side in `build/dev/dither_mc/tt`, and the worst position error in d0 (`doc/crossings.rst`) | about 17 minutes on two cores and 30 CPU-minutes on 297e54c; exits non-zero, since the worst error (−0.113·d0) misses ±0.02·d0 |
-| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, whole | 99 minutes on 8 cores and 257 CPU-minutes in the CI run on 1a764af, with `make loop` beside it; over the 145 CPU-minute budget, so a 2-core machine would not finish inside 120 minutes (`doc/loop.rst`) |
+| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, side by side | 78.6 minutes on 8 cores and 422 CPU-minutes in the CI run on 5e9cd20; far over the 230 CPU-minute budget, so a 2-core machine would not finish inside 120 minutes (`doc/loop.rst`) |
 
 `make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
 to `spec/loop/<corner>/command.log` below it, and the last line of the command is signoff's
