@@ -305,7 +305,7 @@ that follows, and are open.
        positions and thresholds.
      - Dither bench at every corner (``dither.worst_error_d0``); ``tests/test_model.py`` (a uniform
        staircase gives 1.00, t1 = 0.85 d0 at 0.3 d0 of jitter against a closed form); logic bench;
-       bandwidth_ratio.
+       bandwidth_ratio (met at tt, ss and ff in CI on 5e9cd20: 9.0, 18.9 and 8.5%).
    * - U3
      - The T2D bench fits a staircase of assumed spacing and misreads its thresholds (1.84 d0 and an
        empty fit at ss, 0.63 d0 at ff).
@@ -343,7 +343,8 @@ that follows, and are open.
        asserted at the release, both filter paths acting; the count taken on transistors by CAL.
      - ``tests/test_closedloop.py`` (the verdict code on a right, a wrong, a stuck, a short and a
        count-off waveform; the preset locked state in Icarus against the preset start);
-       lock_check_count and lock_check_correction.
+       lock_check_count and lock_check_correction (pending: the loop bench stops at its end, see
+       ``doc/failures/loop-error-dithered-reference.rst``).
    * - U9
      - CI took 99 minutes and 257 CPU-minutes on 8 cores with the loop bench cut short at ss.
      - major
