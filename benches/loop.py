@@ -90,19 +90,70 @@ def divide_ratio_of_logic(traces, time):
     return 4 + sum(bit << index for index, bit in enumerate(bits))
 
 
+def dither_codes(traces, times, prefix="d_"):
+    """The DIT code that the reference buffer used at each CKREF edge.
+
+    The logic changes DIT after a rising edge and the buffer retimes it on the falling edge before the
+    next, so the code read a quarter period before an edge is the one that edge carries.
+    """
+    codes = []
+    for time in times:
+        bits = [vcd.value_at(traces.get(f"{prefix}dit{bit}", []), time - TREF / 4) for bit in range(3)]
+        if None in bits:
+            raise spice.SimError(f"the dither lines are unknown at {time * 1e9:.1f} ns")
+        codes.append(sum(bit << index for index, bit in enumerate(bits)))
+    return np.array(codes, dtype=int)
+
+
+def undithered_reference(ref_in, ref_pfd, codes, reach=TREF / 2):
+    """The REF edges at the PFD with the dither taken out, and the measured delay of each dither code.
+
+    ref_in: CKREF edges; ref_pfd: CKREF_D edges at the PFD; codes: the DIT of each CKREF edge. Each
+    CKREF edge is paired with the next CKREF_D edge within reach; the edge without dither is CKREF plus
+    the median delay of the DIT 0 edges, both from the run itself. Returns (edges, {code: delay relative
+    to DIT 0}). Raises on an edge with no partner or a run without DIT 0.
+    """
+    ref_in, ref_pfd = np.asarray(ref_in, dtype=float), np.asarray(ref_pfd, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if len(ref_in) == 0 or len(codes) != len(ref_in):
+        raise ValueError("the dither needs one code for each CKREF edge")
+    index = np.searchsorted(ref_pfd, ref_in, side="left")
+    delays = np.full(len(ref_in), np.nan)
+    inside = index < len(ref_pfd)
+    delays[inside] = ref_pfd[index[inside]] - ref_in[inside]
+    paired = inside & (delays >= 0) & (delays < reach)
+    # only the run's last CKREF edge may lack its edge at the PFD
+    if not paired[:-1].all():
+        first = int(np.flatnonzero(~paired[:-1])[0])
+        raise ValueError(f"the CKREF edge at {ref_in[first] * 1e9:.3f} ns has no edge at the PFD within reach")
+    delays, codes, ref_in = delays[paired], codes[paired], ref_in[paired]
+    if not (codes == 0).any():
+        raise ValueError("no REF edge of the run carries DIT 0")
+    base = float(np.median(delays[codes == 0]))
+    positions = {int(code): float(np.median(delays[codes == code]) - base) for code in np.unique(codes)}
+    return ref_in + base, positions
+
+
 def settling_results(ctx, workdir, m):
-    """Paired REF edges and FB-minus-REF errors, the logic trace and the FB path of a finished run."""
+    """Paired REF edges and FB-minus-REF errors, the logic trace and the FB path of a finished run.
+
+    The error is taken against the reference edge without its dither, the edge that the logic's
+    corrected sample and the model's error stand for.
+    """
     workdir = pathlib.Path(workdir)
     data = measure.read_wrdata(workdir / "loop.txt")
     half = ctx.vdd / 2
-    ref = measure.edges(data["time"], data["v(xtop.ckref_d)"], half)
     fb = measure.edges(data["time"], data["v(xtop.fb)"], half)
     if len(fb) < 2:
         raise spice.SimError("the divider gave no FB edges in the closed-loop run")
-    # REF edges from the first FB edge on; before it the divider is held in restart
-    ref = ref[ref > fb[0] - TREF / 2]
     traces = {name.removeprefix("xtop."): trace for name, trace in vcd.read_vcd(workdir / "code.vcd").items()}
     require_outputs(workdir, traces, closedloop.TRACED, "the settling run")
+    ref_in = measure.edges(data["time"], data["v(xtop.ckref)"], half)
+    ref_in = ref_in[ref_in > closedloop.REF_DELAY / 2]
+    ref, positions = undithered_reference(ref_in, measure.edges(data["time"], data["v(xtop.ckref_d)"], half),
+                                          dither_codes(traces, ref_in))
+    # REF edges from the first FB edge on; before it the divider is held in restart
+    ref = ref[ref > fb[0] - TREF / 2]
     ref_times, errors = measure.phase_errors(ref, fb)
     logic_m = divide_ratio_of_logic(traces, data["time"][-1])
     if logic_m != m:
@@ -114,7 +165,7 @@ def settling_results(ctx, workdir, m):
     later = [fb[fb >= time][0] - time for time in digital if np.any(fb >= time)]
     if not later:
         raise spice.SimError("no FB edge follows the behavioural divider's output")
-    return ref_times, errors, traces, {"fb_path_s": float(np.median(later))}
+    return ref_times, errors, traces, {"fb_path_s": float(np.median(later)), "dither_s": positions}
 
 
 def bit_changes(trace, bit):
@@ -293,6 +344,9 @@ def loop_bench(ctx, m=M_LOOP):
     settle, overshoot = report_lock(times, errors, traces, run)
     report("settling_run_cpu_s", settling_figures["cpu_s"], run)
     report("settling_fb_path_ps", more["fb_path_s"] * 1e12, run + ", bridge and buffer after the divider")
+    for code, delay in sorted(more["dither_s"].items()):
+        report(f"settling_dither{code}_ps", delay * 1e12, run + ", CKREF_D delay at this DIT over DIT 0, "
+               "the error's reference")
     report("model_settle_ns", model_settle * 1e9, "model with this corner's DCO and T2D figures")
     report("model_overshoot_pct", model_overshoot, "model with this corner's DCO and T2D figures")
     report("settle_error_pct", 100 * abs(model_settle - settle) / settle, "model against the settling run")
@@ -420,8 +474,11 @@ def check_setup(ctx, m, band, fine, gain):
     return check_deck(ctx, m, band, fine, gain, bias), bias
 
 
-def check_verdicts(data, vdd, thresholds, m, edges=CHECK_EDGES, late=CHECK_LATE, early=CHECK_EARLY):
+def check_verdicts(data, vdd, thresholds, m, edges=CHECK_EDGES, late=CHECK_LATE, early=CHECK_EARLY, dither=None):
     """The check's figures from its waveform: CKV, FB, the PFD's REF, RESTART, CAL, LOCK and the read bus.
+
+    dither, when given, maps CKREF edge times to their DIT codes, and the errors are taken against the
+    reference edge without its dither; without it, against the edge at the PFD.
 
     Raises naming what the waveform lacks: a missing trace, a wrong count of REF edges, a divider
     not released two cycles before the first step or dividing by other than m, no CAL, or a REF edge
@@ -441,6 +498,14 @@ def check_verdicts(data, vdd, thresholds, m, edges=CHECK_EDGES, late=CHECK_LATE,
     ref = ref[ref > closedloop.REF_DELAY / 2]
     if len(ref) != edges:
         raise spice.SimError(f"the check shows {len(ref)} REF edges at the PFD, {edges} expected")
+    if dither is not None:
+        if "v(xtop.ckref)" not in data:
+            raise spice.SimError("the check has no trace of v(xtop.ckref)")
+        ref_in = measure.edges(time, data["v(xtop.ckref)"], half)
+        ref_in = ref_in[ref_in > closedloop.REF_DELAY / 2]
+        ref, _ = undithered_reference(ref_in, ref, dither(ref_in))
+        if len(ref) != edges:
+            raise spice.SimError(f"the check pairs {len(ref)} CKREF edges with the PFD's, {edges} expected")
 
     # the divider must be running before the first step
     releases = measure.edges(time, data["v(xtop.restart)"], half, rising=False)
@@ -510,10 +575,10 @@ CHECK_FIGURES = [
 
 def check_figures(workdir, vdd, thresholds, m, cpu, bias):
     """Figures of a finished ten-cycle check; returns the analog power in mW."""
-    require_outputs(workdir, vcd.read_vcd(pathlib.Path(workdir) / "check.vcd"),
-                    closedloop.DCO_LINES + ["restart", "cal", "lock"], "the check", prefix="xtop.d_")
+    traces = vcd.read_vcd(pathlib.Path(workdir) / "check.vcd")
+    require_outputs(workdir, traces, closedloop.DCO_LINES + ["restart", "cal", "lock"], "the check", prefix="xtop.d_")
     data = measure.read_wrdata(pathlib.Path(workdir) / "check.txt")
-    figures = check_verdicts(data, vdd, thresholds, m)
+    figures = check_verdicts(data, vdd, thresholds, m, dither=lambda times: dither_codes(traces, times, "xtop.d_"))
     # VNB follows the running ring away from the static point (+22.5 mV by the step at ss), so
     # only the DAC gates and the swing reference are judged again before the step
     bias_verdict(data, bias)
@@ -572,8 +637,12 @@ def full_loop_bench(ctx):
     spice.run(deck, workdir, "check")
     cpu = spice.cpu_seconds() - started
     data = measure.read_wrdata(workdir / "check.txt")
+    traces = vcd.read_vcd(workdir / "check.vcd")
     time, half = data["time"], ctx.vdd / 2
-    ref = measure.edges(time, data["v(xtop.ckref_d)"], half)
+    ref_in = measure.edges(time, data["v(xtop.ckref)"], half)
+    ref_in = ref_in[ref_in > closedloop.REF_DELAY / 2]
+    ref, _ = undithered_reference(ref_in, measure.edges(time, data["v(xtop.ckref_d)"], half),
+                                  dither_codes(traces, ref_in, "xtop.d_"))
     fb = measure.edges(time, data["v(xtop.fb)"], half)
     ref = ref[ref > fb[0] - TREF / 2]
     times, errors = measure.phase_errors(ref, fb)

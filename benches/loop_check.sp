@@ -64,7 +64,8 @@ set wr_vecnames
 wrdata check.txt v(xtop.ckv) v(xtop.fb) v(xtop.ckref) v(xtop.ckref_d) v(xtop.restart) v(xtop.cal)
 + v(CKOUT) v(CKADC) v(LOCK) v(REG_RDATA0) v(REG_RDATA1) v(REG_RDATA2) v(REG_RDATA3) v(REG_RDATA4)
 + v(REG_RDATA5) v(REG_RDATA6) v(REG_RDATA7) i(vdd) v(xtop.xdco.vpb) v(xtop.xdco.vnb) v(xtop.xdco.vref)
-eprvcd xtop.d_restart xtop.d_cal xtop.d_lock xtop.d_sign xtop.d_b0 xtop.d_b1 xtop.d_b2 xtop.d_b3
+eprvcd xtop.d_restart xtop.d_cal xtop.d_lock xtop.d_sign xtop.d_dit0 xtop.d_dit1 xtop.d_dit2 xtop.d_b0
++ xtop.d_b1 xtop.d_b2 xtop.d_b3
 + xtop.d_b4 xtop.d_b5 xtop.d_b6 xtop.d_b7 xtop.d_b8 xtop.d_b9 xtop.d_b10 xtop.d_b11 xtop.d_b12
 + xtop.d_b13 xtop.d_b14 xtop.d_f0 xtop.d_f1 xtop.d_f2 xtop.d_f3 xtop.d_f4 xtop.d_f5 xtop.d_f6
 + xtop.d_f7 xtop.d_f8 xtop.d_f9 xtop.d_f10 xtop.d_f11 xtop.d_f12 xtop.d_f13 xtop.d_f14 xtop.d_f15

@@ -263,7 +263,7 @@ vss VSS 0 0
 * with a behavioural oscillator only edges need small steps
 .tran 250p {cycles * tref}
 .option method=trap bypass=1 klu
-.save v(xtop.ckref_d) v(xtop.fb) v(LOCK) i(vdd)
+.save v(xtop.ckref) v(xtop.ckref_d) v(xtop.fb) v(LOCK) i(vdd)
 
 .control
 set num_threads=1
@@ -282,7 +282,7 @@ resume
 rusage everything
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(xtop.ckref_d) v(xtop.fb) v(LOCK)
+wrdata loop.txt v(xtop.ckref) v(xtop.ckref_d) v(xtop.fb) v(LOCK)
 * eprvcd takes at most 93 names
 eprvcd xtop.d_b0 xtop.d_b1 xtop.d_b2 xtop.d_b3 xtop.d_b4 xtop.d_b5 xtop.d_b6 xtop.d_b7 xtop.d_b8
 + xtop.d_b9 xtop.d_b10 xtop.d_b11 xtop.d_b12 xtop.d_b13 xtop.d_b14 xtop.d_f0 xtop.d_f1 xtop.d_f2

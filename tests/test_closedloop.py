@@ -434,6 +434,42 @@ def test_check_waveform_broken():
         measure.read_wrdata(CHECK_CASES / "check_missing.txt")
 
 
+
+def test_undithered_reference_known_delays():
+    # a 300 ps buffer and positions of 15 ps a code, codes stepping 0, 4, 2, 6, 1, 5, 3, 7
+    ref_in = 2e-9 + 10e-9 * np.arange(16)
+    codes = np.array([0, 4, 2, 6, 1, 5, 3, 7] * 2)
+    ref_pfd = ref_in + 300e-12 + 15e-12 * codes
+    edges, positions = loop.undithered_reference(ref_in, ref_pfd, codes)
+    assert edges == pytest.approx(ref_in + 300e-12, abs=1e-15)
+    assert positions[7] == pytest.approx(105e-12, abs=1e-15) and positions[0] == 0.0
+    # a buffer that adds a code's delay the wrong way still reads as measured
+    _, positions = loop.undithered_reference(ref_in, ref_in + 300e-12 - 15e-12 * codes, codes)
+    assert positions[7] == pytest.approx(-105e-12, abs=1e-15)
+
+
+def test_undithered_reference_broken():
+    ref_in = 2e-9 + 10e-9 * np.arange(8)
+    codes = np.array([0, 4, 2, 6, 1, 5, 3, 7])
+    ref_pfd = ref_in + 300e-12
+    # an edge lost at the PFD
+    with pytest.raises(ValueError, match="no edge at the PFD"):
+        loop.undithered_reference(ref_in, np.delete(ref_pfd, 3), codes)
+    # no edge without dither
+    with pytest.raises(ValueError, match="DIT 0"):
+        loop.undithered_reference(ref_in, ref_pfd, codes + 1)
+    with pytest.raises(ValueError):
+        loop.undithered_reference(ref_in, ref_pfd, codes[:-1])
+
+
+def test_dither_codes_before_each_edge():
+    # DIT goes to 4 just after the edge at 12 ns, so the edge at 22 ns carries it
+    traces = {"d_dit0": [(0.0, 0)], "d_dit1": [(0.0, 0)], "d_dit2": [(0.0, 0), (12.3e-9, 1)]}
+    assert list(loop.dither_codes(traces, [12e-9, 22e-9])) == [0, 4]
+    with pytest.raises(spice.SimError):
+        loop.dither_codes({"d_dit0": [(0.0, None)]}, [12e-9])
+
+
 if __name__ == "__main__":
     write_check_cases()
 
