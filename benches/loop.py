@@ -94,11 +94,12 @@ def dither_codes(traces, times, prefix="d_"):
     """The DIT code that the reference buffer used at each CKREF edge.
 
     The logic changes DIT after a rising edge and the buffer retimes it on the falling edge before the
-    next, so the code read a quarter period before an edge is the one that edge carries.
+    next, so the code read a quarter period before an edge is the one that edge carries (the first
+    edge, sooner than that after the start, carries the code at the start).
     """
     codes = []
     for time in times:
-        bits = [vcd.value_at(traces.get(f"{prefix}dit{bit}", []), time - TREF / 4) for bit in range(3)]
+        bits = [vcd.value_at(traces.get(f"{prefix}dit{bit}", []), max(time - TREF / 4, 0.0)) for bit in range(3)]
         if None in bits:
             raise spice.SimError(f"the dither lines are unknown at {time * 1e9:.1f} ns")
         codes.append(sum(bit << index for index, bit in enumerate(bits)))

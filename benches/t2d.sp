@@ -8,7 +8,7 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * stimulus
-vref ref_src 0 pwl(0 0 10n 0 10.05n {vdd} 13n {vdd} 13.05n 0 20.1n 0 20.15n {vdd} 23.1n {vdd} 23.15n 0
+vref ref_src 0 pwl(0 0 3n 0 3.05n {vdd} 6n {vdd} 6.05n 0 10n 0 10.05n {vdd} 13n {vdd} 13.05n 0 20.1n 0 20.15n {vdd} 23.1n {vdd} 23.15n 0
 + 30n 0 30.05n {vdd} 33n {vdd} 33.05n 0)
 vfb fb_src 0 pwl(0 0 10.1n 0 10.15n {vdd} 11.1n {vdd} 11.15n 0 20n 0 20.05n {vdd} 21n {vdd} 21.05n 0
 + 30n 0 30.05n {vdd} 31n {vdd} 31.05n 0)
@@ -16,6 +16,8 @@ vckv ckv_src 0 pwl(0 0 28.5n 0 28.55n {vdd} 29.33n {vdd} 29.38n 0 30.17n 0 30.22
 + 31.83n 0 31.88n {vdd} 32.67n {vdd} 32.72n 0 33.5n 0 33.55n {vdd} 34.33n {vdd} 34.38n 0)
 vcal cal_src 0 pwl(0 0 20.5n 0 20.55n {vdd} 30.4n {vdd} 30.45n 0)
 vrst rst_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
+* the pfd leaves its restart on the reference's falling edge, so a lead-in pulse at 3 ns releases it
+vrestart restart_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 * kit buffers give every input a real edge and source impedance
 * as in the top level, the PFD takes its own copy of the reference, so REF and FB see equal loads there
@@ -25,8 +27,9 @@ xdfb fb_src VSS VSS VDD VDD fb sky130_fd_sc_hd__buf_2
 xdckv ckv_src VSS VSS VDD VDD ckv sky130_fd_sc_hd__buf_2
 xdcal cal_src VSS VSS VDD VDD cal sky130_fd_sc_hd__buf_2
 xdrst rst_src VSS VSS VDD VDD rst_n sky130_fd_sc_hd__buf_2
+xdrestart restart_src VSS VSS VDD VDD restart sky130_fd_sc_hd__buf_2
 
-xpfd ckref_d fb VSS up dn VDD VSS rodac_pfd
+xpfd ckref_d fb restart up dn VDD VSS rodac_pfd
 xt2d up dn ckv cal ckref rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
 + t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 sign VDD VSS rodac_t2d
 
