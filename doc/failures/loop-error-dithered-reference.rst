@@ -22,8 +22,13 @@ reading was made outside the bench and is not a figure of the run.
 Fix
 ---
 
-None in the bench yet. The error must be taken against the undithered edge, CKREF delayed by the
-buffer's DIT-0 delay, both measured in the run itself, so the settling deck must also write CKREF.
+The bench now takes the error against the reference edge without its dither: each CKREF edge plus the
+median delay from CKREF to CKREF_D of the edges that carried DIT 0, both measured in the run. The DIT of
+each edge is read from the logic's trace a quarter period before it, as the buffer retimes the code on
+the falling edge before. The settling deck writes CKREF beside CKREF_D, the check traces the DIT lines,
+and the bench prints the delay of each code over DIT 0 (settling_dither0_ps to settling_dither7_ps), so
+the positions that the run's error leaves out are on record. The ten-cycle check and the whole-loop run
+take their errors the same way.
 
 Logic power step
 ----------------
