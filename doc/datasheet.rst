@@ -370,6 +370,10 @@ Known weaknesses
   positions miss ±0.02·d0 at ss_cold and ff_hot (``doc/failures/refbuf-tap-crossings.rst``) and
   under mismatch, where each tap's own path spreads its position by 0.03 to 0.05·d0
   (``doc/failures/refbuf-tap-leg-mismatch.rst``).
-- The loop bench takes about 65 CPU-minutes a corner in CI where it runs to its end, against its
-  24-minute budget, in its settling run (31 to 39 minutes) and ten-cycle check (30 to 36); the whole
-  CI takes 257 CPU-minutes against 145 (``doc/loop.rst``).
+- The loop bench takes 69 to 91 CPU-minutes a corner in the CI run on commit 5e9cd20 against its
+  25-minute budget, the T2D bench 22 to 30 against 5, and the blocks bench and the loop bench each
+  run the T2D transfer again, so the whole CI takes about 420 CPU-minutes against 230
+  (``doc/loop.rst``, ``doc/failures/t2d-bench-cpu.rst``).
+- In the ten-cycle check the DCO runs 0.5 to 1.4% above the frequency that the DCO alone gives at
+  the lock code (development runs of the loop bench on commit 7b29780), because its bias follows the
+  running ring; the loop corrects it after the release.

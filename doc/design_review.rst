@@ -155,7 +155,8 @@ The first closed loop as built
      - major
      - Settling run until 32 settled cycles after the step, LOCK before the step, window
        M·count/80.
-     - lock_tt, lock_corners and lock_detect in the loop bench.
+     - lock_tt, lock_corners and lock_detect in the loop bench (met at tt, ss and ff in development
+       runs of the loop bench on 7b29780: 8.1, 34.5 and 13.1 ps, LOCK held).
    * - D5
      - The ten-cycle transistor check cannot fail and does not start in lock.
      - critical
@@ -166,7 +167,9 @@ The first closed loop as built
        correction verdicts, the bias each way) and ``tests/test_dco.py`` (the DCO's node list).
        Met at tt and ff in CI on 1a764af; not taken at ss, where a development check with the
        REF-first curve both ways passed. The DAC cells' false state at the top's operating point had
-       made the ff check's DCO run 27% fast (``doc/failures/loop-check-ff-ring.rst``).
+       made the ff check's DCO run 27% fast (``doc/failures/loop-check-ff-ring.rst``). At ss the
+       PFD measured the reference edge that came with the release, so the check ran one cycle off
+       (``doc/failures/pfd-release-race.rst``); met at tt, ss and ff in development runs on 7b29780.
    * - D6
      - The settling run is only partly fitted to its corner.
      - major
@@ -343,8 +346,10 @@ that follows, and are open.
        asserted at the release, both filter paths acting; the count taken on transistors by CAL.
      - ``tests/test_closedloop.py`` (the verdict code on a right, a wrong, a stuck, a short and a
        count-off waveform; the preset locked state in Icarus against the preset start);
-       lock_check_count and lock_check_correction (pending: the loop bench stops at its end, see
-       ``doc/failures/loop-error-dithered-reference.rst``).
+       lock_check_count and lock_check_correction, met at tt, ss and ff in development runs of the
+       loop bench on 7b29780, with the error taken against the reference edge without its dither
+       (``doc/failures/loop-error-dithered-reference.rst``) and the PFD released on a falling
+       reference edge (``doc/failures/pfd-release-race.rst``).
    * - U9
      - CI took 99 minutes and 257 CPU-minutes on 8 cores with the loop bench cut short at ss.
      - major

@@ -262,10 +262,94 @@ buffer, in ``rodac_top.sp`` and in ``rodac_settling_top`` of ``benches/settling.
 Results
 -------
 
+Development runs of the loop bench at tt, ss and ff on commit 7b29780 (``python3 benches/loop.py loop
+--corner CORNER``, run folders ``build/dev/loop/CORNER``, schematic, the same bench and decks that
+signoff runs). The error is taken against the reference edge without its dither, and the PFD leaves
+its restart on a falling reference edge (``doc/failures/loop-error-dithered-reference.rst``,
+``doc/failures/pfd-release-race.rst``). Every loop row is met at every corner in these runs. The runs
+shared the machine with up to five other loop benches, so their CPU figures are higher than those of
+CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock band / fine code / GAIN
+     - 5 / 114 / 23
+     - 6 / 497 / 38
+     - 4 / 117 / 14
+   * - T2D d0 and t1, REF first (ps)
+     - 31.27, 32.10
+     - 41.34, 42.32
+     - 24.35, 10.42
+   * - T2D d0 and t1, FB first (ps)
+     - 31.13, 31.28
+     - 41.60, 42.98
+     - 25.04, 8.16
+   * - lock_error_ps (last 32 cycles)
+     - 8.1
+     - 34.5
+     - 13.1
+   * - LOCK rise / lock_detected
+     - 1,222.5 ns / 1
+     - 1,232.6 ns / 1
+     - 1,222.4 ns / 1
+   * - settle_ns / overshoot_pct
+     - 581.6 / 23.4
+     - 651.0 / 29.9
+     - 660.0 / 26.6
+   * - model_settle_ns / model_overshoot_pct
+     - 627.2 / 24.8
+     - 727.9 / 27.0
+     - 593.1 / 22.4
+   * - settle_error_pct / overshoot_error_pct
+     - 7.8 / 6.1
+     - 11.8 / 9.6
+     - 10.1 / 15.9
+   * - dither positions DIT 1 and 7 over DIT 0 (ps)
+     - 19.2, 139.4
+     - 25.9, 182.4
+     - 14.9, 108.6
+   * - check: CKV / CKV while CAL is high (MHz)
+     - 604.5 / 604.2
+     - 607.0 / 608.2
+     - 603.2 / 603.3
+   * - check: COUNT, bin read / bin expected
+     - 54, 22 / 22
+     - 41, 20 / 20
+     - 70, 24 / 24
+   * - check: late step error / CKV period change
+     - −1,275 ps / +18.2 ps
+     - −1,326 ps / +17.0 ps
+     - −1,231 ps / +12.8 ps
+   * - check: early step error / CKV period change
+     - +2,454 ps / −28.8 ps
+     - +2,407 ps / −30.0 ps
+     - +2,471 ps / −30.0 ps
+   * - check_count_ok / check_correction_ok / check_lock_held
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+     - 1 / 1 / 1
+   * - power_mw (analog, CKADC, logic)
+     - 9.72 (5.77, 0.32, 3.63)
+     - 10.28 (6.36, 0.29, 3.63)
+     - 9.48 (5.49, 0.35, 3.63)
+   * - CPU: blocks part / settling run / check / whole bench (s)
+     - 2,286 / 2,617 / 1,115 / 6,042
+     - 1,922 / 2,268 / 1,174 / 5,392
+     - 2,577 / 3,058 / 1,362 / 7,027
+
+power is judged at tt only (12 mW, met; the 8 mW stretch is not). The check's DCO runs 0.5 to 1.4%
+above the lock frequency that the DCO alone gives at the same code, because the DCO's bias follows the
+running ring (``doc/failures/dco-bias-settling.rst``); the loop corrects it from the release on.
+
 In the CI run on commit 5e9cd20 (clean clone, 8 cores, eight-position dither, T2D thresholds measured
 directly) the loop bench stopped at every corner, first in the logic power step and, with that mended,
-it would stop at its end, because the error it measures carries the dither pattern
-(``doc/failures/loop-error-dithered-reference.rst``). The figures it printed before stopping:
+it would stop at its end, because the error it measured carried the dither pattern. The figures it
+printed before stopping:
 
 .. list-table::
    :header-rows: 1

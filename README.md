@@ -34,12 +34,13 @@ REF_IN -> refbuf (Schmitt, buffer) -> CKREF -------------------------------+ log
 ## Results
 
 Figures from `signoff run` on `signoff/rodac.toml` and `signoff/rodac_t2d.toml` in the CI run of this
-repository on commit 5e9cd20 (2026-12-22, clean clone, empty HOME). Its verdict lines were `SIGNOFF
-OPEN rodac_t2d (not signed off)` and `SIGNOFF FAIL rodac (not signed off)`: lock_tt and power had no
-value because the loop bench stopped, and both now stand in `signoff/pending`. No block is drawn yet, so every analog figure comes from the
-schematic; "model" marks the phase-domain model fed with the same run's block figures. The closed
-loop runs in the two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which CI
-prints.
+repository on commit 5e9cd20 (2026-12-22, clean clone, empty HOME), whose verdict lines were `SIGNOFF
+OPEN rodac_t2d (not signed off)` and `SIGNOFF FAIL rodac (not signed off)`, and, for the loop rows,
+from development runs of the same loop bench at each corner on commit 7b29780 (`doc/loop.rst`). That
+commit also changed the PFD's release, so the blocks and T2D figures of the next CI run will differ a
+little from those below. No block is drawn yet, so every analog figure comes from the schematic;
+"model" marks the phase-domain model fed with the same run's block figures. The closed loop runs in
+the two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -52,24 +53,21 @@ prints.
 | jitter (ps) | ≤ 15 (stretch 12) | 19.6 | 15.4 | 24.7 | model, an estimate from simulated sensitivities and device noise |
 | lock_time (µs) | ≤ 20 | 8.58 | 8.84 | 7.31 | model: RTL in Verilator around the model, with the plan's 1 µs bias wait |
 | duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | schematic, div2 deck with mismatch |
-| lock_tt, lock_corners (ps) | ≤ 150 | 147.1, not taken | 205.3, not taken | not taken | schematic, loop: settling run; the bench stops at its end, so no loop row is taken |
-| lock_detect | 1 | 1, not taken | 1, not taken | not taken | schematic, loop: settling run |
-| lock_check_count | 1 | 1, not taken | 1, not taken | not taken | schematic, loop: ten-cycle check from the preset locked state |
-| lock_check_correction | 1 | 1, not taken | 0, not taken | not taken | schematic, loop: ten-cycle check |
-| model_settling (%) | ≤ 20 | 50.0, not taken | 48.9, not taken | not taken | model against the settling run |
-| model_overshoot (%) | ≤ 20 | 30.9, not taken | 41.9, not taken | not taken | model against the settling run |
-| power (mW) | ≤ 12 (stretch 8) | not taken | | | schematic, loop: ten-cycle check, CKADC deck, logic netlist |
+| lock_tt, lock_corners (ps) | ≤ 150 | 8.1 | 34.5 | 13.1 | schematic, loop: settling run on 7b29780 |
+| lock_detect | 1 | 1 | 1 | 1 | schematic, loop: settling run on 7b29780 |
+| lock_check_count | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check from the preset locked state on 7b29780 |
+| lock_check_correction | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check on 7b29780 |
+| model_settling (%) | ≤ 20 | 7.8 | 11.8 | 10.1 | model against the settling run on 7b29780 |
+| model_overshoot (%) | ≤ 20 | 6.1 | 9.6 | 15.9 | model against the settling run on 7b29780 |
+| power (mW) | ≤ 12 (stretch 8) | 9.72 | | | schematic, loop: ten-cycle check, CKADC deck, logic netlist on 7b29780 |
 | logic_bench (failures) | 0 | 0 | | | RTL, logic: Verilator bench, 207 cases |
 | logic_reset (unknowns) | 0 | 0 | | | RTL, logic: Icarus reset test |
 | setup_slack, hold_slack, route_violations | | pending | | | the logic's flow is not built |
 
-The loop bench printed the figures above at tt and ss and then stopped at every corner, so none of
-its rows was taken. It takes the phase error against CKREF_D, the dithered reference edge, and the
-eight dither positions span 4.4·d0, so the dither pattern stays in the measured error, which then
-never stays within 60 ps of its settled value for the 32 cycles that the lock figures need. Read with
-each edge's DIT added back, the same waveform at tt settles in 536 ns with 21.6% of overshoot, within
-15% and 17% of the model (`doc/failures/loop-error-dithered-reference.rst`); the bench is not mended
-yet. The T2D still starts and stops through separate paths: measured directly, its first threshold is
+The loop bench now takes its error against the reference edge without its dither, and the PFD
+leaves its restart on a falling reference edge, so the reference edge that comes with the divider's
+release is never measured; at ss that edge had been measured and the ten-cycle check ran one cycle
+off (`doc/failures/pfd-release-race.rst`). The T2D still starts and stops through separate paths: measured directly, its first threshold is
 1.1·d0 each way at tt, 1.0·d0 at ss with odd and even bins alternating between 0.3 and 1.6·d0, and
 0.4·d0 at ff, so the T2D bench of `signoff/rodac_t2d.toml` passes at tt only. The shared-path T2D was
 tried and missed (`doc/failures/t2d-shared-path.rst`). With the eight-position dither the model's
@@ -83,7 +81,7 @@ the 1 µs that the sequencer waits after enable, which the model's lock time ass
 | Command | What it does | Time |
 |---|---|---|
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
-| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 72 CPU-minutes at tt in the CI run on 5e9cd20 (1,587 s for the lock point and T2D transfer, then 2,063 s for the settling run beside 696 s for the check); that run stopped (see Results), so the command now ends with `loop failed:` |
+| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 72 CPU-minutes at tt in the CI run on 5e9cd20 (1,587 s for the lock point and T2D transfer, then 2,063 s for the settling run beside 696 s for the check) |
 | `make dither-mc` | the dither bench at tt without mismatch and with 16 fixed mismatch seeds, two runs side by side in `build/dev/dither_mc/tt`, and the worst position error in d0 (`doc/crossings.rst`) | about 17 minutes on two cores and 30 CPU-minutes on 297e54c; exits non-zero, since the worst error (−0.113·d0) misses ±0.02·d0 |
 | `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, side by side | 78.6 minutes on 8 cores and 422 CPU-minutes in the CI run on 5e9cd20; far over the 230 CPU-minute budget, so a 2-core machine would not finish inside 120 minutes (`doc/loop.rst`) |
 
