@@ -156,3 +156,195 @@ bin. Its CAL path was not simulated. For these reasons the T2D of the corners wo
 until the stop path is made of chain stages and the dither line replicates the new stage.
 
 Runs: development decks at tt, ss and ff (schematic), run folders below ``build/dev``.
+
+Stop path of chain stages
+-------------------------
+
+This attempt takes the stop path's excess out of chain stages, as the last form's note asked. Both edges
+leave the edge select through the same kind of gate, each loaded by one ``inv_4``: a NOR of the two
+edges for the first edge and a split series stack for the second. The first edge then passes one chain
+stage (the start stage) and the second edge five (the replica), each first stage enabled and precharged
+by its own input. The error pulse is set by the start stage's output and reset by the precharged node of
+the last replica stage, which falls as that stage fires, so the second-edge NAND and its ``inv_2``, the
+replica's ``inv_8``, ``late_b`` and the rise of ``pe_b`` as a separate stage are gone from the
+difference. The replica stages after the first are enabled by a copy of the first-edge gate through an
+``inv_8``, so they are on before the second edge arrives. The chain has five offset stages instead of
+eight. A load on the fourth replica stage sets t1, and the enable taper and the pulse former were sized
+so that their rise and fall delays cancel over corners. Each form was run in the development deck of the
+last form, one interval a slot of 5 ns (6 ns at ss), the code read at the end of the slot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Result
+   * - six replica stages, edge gates of 1.6 and 2 um, a dummy load on the first-edge gate to match the
+       replica enable driver on the second
+     - code 1 from 0 to 60 ps and 2 at 75 ps at tt (t1 below zero); the first edge took 300 ps from UP to
+       the start stage, and the start came up to 27 ps earlier for intervals under 70 ps
+   * - five replica stages, no load and a load of 2 um2
+     - t1 between 70 and 80 ps, and between 50 and 60 ps, at tt (d0 36 ps)
+   * - edge select ``a221o_4``, edge gates of 4 um, six replica stages
+     - code 1 at zero at tt and ss, t2 near 52 ps (tt) and 57 ps (ss); the start still moved 11 ps (tt)
+       and 25 ps (ss) over intervals of 0 to 70 ps
+   * - replica enables from their own copy of the second-edge gate, 2 um
+     - the enable reached the second replica stage after its input did, which fired on its enable, and
+       the stop came 35 ps late; code 1 from 10 ps
+   * - that copy at 6 um, five replica stages, load of 3 um2
+     - t1 between 30 and 35 ps at tt, 42 and 48 ps at ss (about 0.94 d0), and below zero at ff, where t2
+       lay between 40 and 45 ps
+   * - replica enables from a copy of the first-edge gate, edge gates of 3 um, load of 4 um2
+     - t1 between 35 and 40 ps at tt and between 15 and 20 ps at ff (about 0.65 d0)
+   * - a 3 um NMOS with its gate at VDD under each edge gate, to limit what the other edge adds
+     - the pulse near zero interval stayed 25 ps wider than the line at tt
+   * - enable taper 13/4, 38/16 and 128/64 um, pulse former PMOS 8 um and NMOS 3.5 um (the form below)
+     - t1 between 35 and 40 ps at tt and between 20 and 25 ps at ff (about 0.85 d0) with a load of 4 um2
+
+Two effects set what is left. Near zero interval the pulse is wider than the straight line through the
+rest of the curve, by 20 to 25 ps at tt, because the second edge speeds the first-edge NOR (both of its
+NMOS conduct) and two inputs that rise together slow the second-edge stack. The widening fades out over
+about 40 ps of interval, which is about one d0 at tt and one and a half at ff, so it reaches the first
+threshold at ff. The second is the part of the two paths that is not made of chain stages. Measured edge
+to edge in one slot of 60 ps REF first (form with a load of 4 um2), the replica follows d0 within 0.05 d0
+(4.23, 4.29 and 4.19 d0 at tt, ff and ss), while the rest does not:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stop minus start (ps)
+     - tt
+     - ff
+     - ss
+   * - second edge through the edge select (most likely the Miller load of the stack)
+     - 6.7
+     - 6.7
+     - 8.4
+   * - edge gates, their inverters and the first stage of each path
+     - -3.9
+     - -4.1
+     - -3.4
+   * - pulse former and enable taper, before its resizing
+     - 4.9
+     - 7.8
+     - -0.9
+   * - chain stage d0 (ps)
+     - 36.5
+     - 26.4
+     - 47.0
+
+The table is of the form with replica enables from the first-edge copy and a load of 4 um2, before the
+taper was resized. The resizing brought the pulse former and taper to 0.8 ps at tt and 3.3 ps at ff, so
+in the form below the parts that are not chain stages add 3.9 ps (0.11 d0) to the pulse at tt and 6.2 ps
+(0.23 d0) at ff. The fixed 6.7 ps of the second edge is most of it. With the widening near zero, this is
+the spread that remains.
+
+The form with a load of 3.5 um2 was measured directly at tt, ss and ff, every threshold from 1 to 8 each
+way bracketed to at most d0/10 (coarse intervals d0/2 apart, then halved):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d0 (ps)
+     - t1 REF first
+     - t1 FB first
+     - bins REF first (d0)
+     - bins FB first (d0)
+     - widest bracket
+   * - tt
+     - 37.0
+     - 40.5 ps, 1.09 d0
+     - 43.5 ps, 1.18 d0
+     - 0.97 to 1.05
+     - 0.89 to 1.05
+     - 3.0 ps
+   * - ss
+     - 47.7 and 47.4
+     - 53.6 ps, 1.12 d0
+     - 56.4 ps, 1.19 d0
+     - 0.98 to 1.09
+     - 0.93 to 1.04
+     - 2.8 ps
+   * - ff
+     - 27.2
+     - 24.2 ps, 0.89 d0
+     - 27.3 ps, 1.00 d0
+     - 0.92 to 1.09
+     - 0.92 to 1.03
+     - 1.6 ps
+
+Each side reads 0 below t1 and the code is monotonic at every corner. Every linear bin lies between 0.89
+and 1.09 d0, the odd and the even stages alike (the narrowest bin, 0.89 d0 at tt FB first, is an even
+stage, and the widest, 1.09 d0, an even one at ss and at ff), and d0 is at most 47.7 ps. t1
+lies within 15% of d0 REF first at every corner and FB first at ff, but FB first it is 1.18 d0 at tt and
+1.19 d0 at ss. The FB-first threshold lies 3 ps above the REF-first one at every corner, a difference
+that this work did not trace. The spread of t1 over the corners and both sides, 0.89 to 1.19 d0, is as
+wide as the window, so a load that moves every t1 down by 0.04 d0 would put both ends on its edges and
+leave no margin.
+
+The form was then run with two stray stages removed (see below) for the saturated case at ss: a 9 ns
+REF-first interval, the next REF edge 209 ps (4.4 d0) early, and a 1 ns interval. Times are from the
+first REF edge at its source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time (ns)
+   * - chain end
+     - 7.83
+   * - freeze (``run`` falls)
+     - 8.47
+   * - write window
+     - 8.57 to 9.11
+   * - chain reset begins
+     - 9.56
+   * - FB edge at the PFD, UP and DN fall
+     - 9.12, 10.00
+   * - early REF edge at the PFD
+     - 9.91
+   * - edges low at the T2D, start stage cleared
+     - 10.38, 10.92
+
+The saturated measurement read 31 and now ends at the chain end, 1.2 ns earlier than in the last form.
+The next REF edge still reached the PFD 89 ps before its reset let go (UP and DN fell 0.88 ns after FB,
+against 0.79 ns between FB and the early REF edge), so the PFD never raised UP for it, and the T2D read
+31 for the slot after. The T2D would also have been too late on its own: its start stage was cleared
+only at 10.92 ns and the re-arm needs the replica cleared too, while the next UP would have come near
+10.25 ns. The 9.5 ns case was not run.
+
+With the stray stages removed, CAL at tt with CKV at 600 MHz read 22, one DCO period of 1.667 ns over a
+d0 of 37 ps, so the CAL path counts. It was not run at ss or ff.
+
+The control around the chain is also too slow for the saturated case. At tt the chain reset began 1.2 ns
+after the freeze (the write window opened 0.45 ns after ``done`` and closed 0.35 ns later, and the reset
+followed 0.3 ns after that), and the chain was armed again 4.2 ns after the first edge's source, 5.6 ns
+at ss, of which about 0.5 ns was the reset monitor and the rest the edges clearing through the edge
+gates, the start stage and the replica. At ss the measurement slot had to be lengthened to 6 ns for that
+reason. The first measurement of every run at ss read 31, which came from the stray stage on the
+chain-end net described below (without it the first measurement read as expected), and those points were
+left out of the thresholds. At tt and ff the first measurement of a run started 5 to 7 ps later than the
+same interval did later in the run.
+
+Why this form was not kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Its FB-first t1 is 1.18 d0 at tt and 1.19 d0 at ss, outside 15% of d0, and the spread of t1 over the
+corners and both sides leaves no margin for any trim. The saturated case at ss fails in the PFD and would
+fail in the T2D's re-arm. The thresholds were measured with two stray copies of the delay stage in the
+netlist, one on the chain-end net and one on ``cal_go``, each adding an enable of 12 um to ``run`` (about
+2.5% of its load); they also stopped CAL and the chain end, and were removed for the saturated case and
+CAL only. The crossings and the T2D bench were not run. The linear stage is still the domino stage of
+the last form, not the 7.6/3.2 um inverter that the reference buffer's dither line replicates. The
+fix that remains is to give the first-edge gate and the second-edge stack their own buffered copies of
+the two edges, so that each path's edge carries its own gate's Miller load and the edges are sharp
+enough for the widening near zero to end well inside the first bin at ff, to find the 3 ps between the
+two sides, and to bring the capture, reset and re-arm within about 1.3 ns of the chain end at ss, with a
+PFD reset shorter than 0.79 ns there.
+
+Runs: development decks at tt, ss and ff (schematic). The forms in ``build/dev/f1a_tt`` to
+``build/dev/f9a_ff``; the thresholds of the last one in ``build/dev/f9b_tt_ref_c``, ``build/dev/f9b_tt_ref_f``,
+``build/dev/f9b_ss_ref_b1`` to ``build/dev/f9b_ss_ref_b3``, ``build/dev/f9b_ss_ref_t1``,
+``build/dev/f9b_ff_ref_c`` and ``build/dev/f9b_ff_ref_b1`` to ``build/dev/f9b_ff_ref_b3`` and their ``fb``
+twins; the saturated case in ``build/dev/f9e_sat_ss``; CAL in ``build/dev/f9e_cal_tt``. The netlist is
+``build/dev/f9b.sp``, and ``build/dev/f9e.sp`` without the stray stages.
