@@ -326,6 +326,12 @@ chain-end net described below (without it the first measurement read as expected
 left out of the thresholds. At tt and ff the first measurement of a run started 5 to 7 ps later than the
 same interval did later in the run.
 
+Without the stray stages and with a load of 3.75 um2, the FB-first t1 alone was swept once more, in
+steps of 1.5 ps at tt and 2 ps at ss: it lies between 38.0 and 39.5 ps at tt (about 1.05 d0) and between
+53.5 and 55.5 ps at ss (about 1.15 d0). The same netlist found no operating point at ff (the transient's
+operating point failed with too small a time step), so ff was not run, and no other threshold of it was
+measured.
+
 Why this form was not kept
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -347,4 +353,5 @@ Runs: development decks at tt, ss and ff (schematic). The forms in ``build/dev/f
 ``build/dev/f9b_ss_ref_b1`` to ``build/dev/f9b_ss_ref_b3``, ``build/dev/f9b_ss_ref_t1``,
 ``build/dev/f9b_ff_ref_c`` and ``build/dev/f9b_ff_ref_b1`` to ``build/dev/f9b_ff_ref_b3`` and their ``fb``
 twins; the saturated case in ``build/dev/f9e_sat_ss``; CAL in ``build/dev/f9e_cal_tt``. The netlist is
-``build/dev/f9b.sp``, and ``build/dev/f9e.sp`` without the stray stages.
+``build/dev/f9b.sp``, ``build/dev/f9e.sp`` without the stray stages and ``build/dev/f9f.sp`` with the load
+of 3.75 um2 (runs ``build/dev/f9f_tt_fb_t1``, ``build/dev/f9f_ss_fb_t1`` and ``build/dev/f9f_ff_ref_t1``).
