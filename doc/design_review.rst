@@ -296,8 +296,10 @@ that follows, and are open.
        scales unlike d0, so t1 runs from 0.36 d0 at ff to 1.18 d0 at ss.
      - critical
      - One shared path: an error pulse starts and freezes the chain, the second edge passes a
-       replica of S stages, the sign arbiter beside the path. Not in the circuit yet: the last
-       attempt gave t1 of 0.82 to 1.37 d0 (``doc/failures/t2d-shared-path.rst``).
+       replica of S stages, the sign arbiter beside the path. Not in the circuit yet: the domino
+       form gave t1 of 0.82 to 1.37 d0, and the latest, with the stop path's excess made of chain
+       stages, 0.89 to 1.19 d0 (FB first 1.18 at tt and 1.19 at ss) with every linear bin within
+       0.89 to 1.09 d0 (``doc/failures/t2d-shared-path.rst``).
      - T2D bench of ``signoff/rodac_t2d.toml`` at tt, ss and ff (t2d_d0/schematic, pending).
    * - U2
      - With dither steps of d0/4 the loop sits on one sign crossing, and the average gain runs from
