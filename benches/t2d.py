@@ -37,7 +37,7 @@ GAP = 4e-9
 HOLD = 0.3e-9
 CAL_SET = 0.4e-9
 # a reference pulse before the first slot, whose falling edge releases the PFD from its restart
-LEAD_IN = 3e-9
+RELEASE_PULSE = 3e-9
 
 # pass plan
 COARSE_STEP = 55e-12
@@ -118,7 +118,7 @@ def _clock(windows):
 def stimulus(slots):
     """Edge lists of REF, FB, CKV and CAL as (time, level) points, and the stop time."""
     end = place(slots)
-    ref = [LEAD_IN] + [slot.ref for slot in slots]
+    ref = [RELEASE_PULSE] + [slot.ref for slot in slots]
     fb = [slot.fb for slot in slots]
     cal, ckv = [], []
     previous = None

@@ -16,7 +16,7 @@ vckv ckv_src 0 pwl(0 0 28.5n 0 28.55n {vdd} 29.33n {vdd} 29.38n 0 30.17n 0 30.22
 + 31.83n 0 31.88n {vdd} 32.67n {vdd} 32.72n 0 33.5n 0 33.55n {vdd} 34.33n {vdd} 34.38n 0)
 vcal cal_src 0 pwl(0 0 20.5n 0 20.55n {vdd} 30.4n {vdd} 30.45n 0)
 vrst rst_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
-* the pfd leaves its restart on the reference's falling edge, so a lead-in pulse at 3 ns releases it
+* the pfd leaves its restart on the reference's falling edge, so a pulse at 3 ns releases it
 vrestart restart_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 * kit buffers give every input a real edge and source impedance

@@ -219,9 +219,9 @@ def test_stimulus_edges_and_cal():
     slots = t2d.first_pass(transfer_only=False)[:6]
     sources, stop = t2d.stimulus(slots)
     rises = [t for (t, a), (_, b) in zip(sources["vref"], sources["vref"][1:]) if a == 0 and b == 1]
-    # the lead-in pulse, whose falling edge releases the PFD, ends before the first slot
-    assert rises == pytest.approx([t2d.LEAD_IN] + [s.ref for s in slots])
-    assert t2d.LEAD_IN + t2d.REF_PULSE + t2d.EDGE < slots[0].ref
+    # the pulse whose falling edge releases the PFD ends before the first slot
+    assert rises == pytest.approx([t2d.RELEASE_PULSE] + [s.ref for s in slots])
+    assert t2d.RELEASE_PULSE + t2d.REF_PULSE + t2d.EDGE < slots[0].ref
     fb = [t for (t, a), (_, b) in zip(sources["vfb"], sources["vfb"][1:]) if a == 0 and b == 1]
     assert fb == pytest.approx([s.fb for s in slots])
     assert stop > slots[-1].start + slots[-1].length
