@@ -1,17 +1,23 @@
-.subckt rodac_bias VPB VPC VNB VREF VDD VSS
+.subckt rodac_bias VPB VPC VNB VREF HOLD VDD VSS
 * beta multiplier
-xp1 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long for supply rejection and flicker, same unit as the dac sources
-xp2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink of I_B
-xn2 pb nb rs VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ K = 4
-xr1 rs rm VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5 $ negative temperature coefficient part, a tenth of the total
-xr2 rm VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100 $ positive temperature coefficient part, 29 kohm
+xp1 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ long for supply rejection and flicker, four of the dac's unit, so I_B per unit at a quarter of the noise
+xp2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
+xn1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4 I_B
+xn2 pb nb rs VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ K = 4
+xr1a rs rm VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5 $ negative temperature coefficient part, a tenth of the total; copies in parallel because the kit's resistors ignore mult
+xr1b rs rm VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
+xr1c rs rm VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
+xr1d rs rm VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
+xr2a rm VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100 $ positive temperature coefficient part, 29 kohm each
+xr2b rm VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
+xr2c rm VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
+xr2d rm VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
 cw_rs rs VSS 1f
 
 * start-up leg
 xs1 su VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA (longer bins fail the slow model check)
 xs2 su nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the leg off once I_B flows
-xs3 pb su nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kicks both mirrors from the zero-current state
+xs3 pb su nb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kicks both mirrors from the zero-current state, wide enough for the four-unit multiplier
 
 * cascode gate
 xc1 VPC VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,4 +39,36 @@ xrfp pb VPB VSS sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 500 kohm against 1 pF and
 xcfp VPB VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrfn nb VNB VSS sky130_fd_pr__res_xhigh_po_0p35 l=88
 xcfn VNB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* start-up hold
+xh1 x pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_B / 16 into 3 pF, so the hold ends 4 to 7 us after the multiplier starts
+xh2 x su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cleared while the start-up leg is on, so the timer counts from the multiplier's start and not from the supply's
+xch x VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xh3 HOLD x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long against the crowbar current of the slow ramp on x
+xh4 HOLD x VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh5 holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh6 holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* copy of the multiplier's diode branch, which carries the dac gates during the hold so that the multiplier itself sees no load; same devices, drain and degeneration, so it stands at pb exactly
+xrp pr pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
+xrn pr nb rsr VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xrr1a rsr rmr VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
+xrr1b rsr rmr VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
+xrr1c rsr rmr VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
+xrr1d rsr rmr VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
+xrr2a rmr VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
+xrr2b rmr VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
+xrr2c rmr VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
+xrr2d rmr VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
+cw_rsr rsr VSS 1f
+
+
+* hold switches across the filters
+xgp1 pr HOLD VPB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, because VPB carries some 60 pF and sits mid-rail where neither half conducts well
+xgp2 pr holdb VPB VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgn1 nb HOLD VNB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgn2 nb holdb VNB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgv1 vs HOLD VREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VREF sits near the supply, where the pmos carries it
+xgv2 vs holdb VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_x x VSS 1f
 .ends

@@ -29,7 +29,7 @@ RAIL_CYCLES = 16
 PHASE_CYCLES = 32             # samples after closing from a preset code with the integral path frozen
 
 # sequence, in reference cycles
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 800            # past the end of the dco bias hold, 4 to 7 us after its start
 ACQUIRE_CYCLES = 1000
 CAL_CYCLES = 4
 

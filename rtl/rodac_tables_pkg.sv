@@ -20,7 +20,7 @@ package rodac_tables_pkg;
   localparam int LOL_CYCLES = 8;
   localparam int RAIL_CYCLES = 16;
   localparam int PHASE_CYCLES = 32;
-  localparam int SETTLE_CYCLES = 100;
+  localparam int SETTLE_CYCLES = 800;
   localparam int ACQUIRE_CYCLES = 1000;
   localparam int CAL_CYCLES = 4;
 
