@@ -3,6 +3,7 @@ final value, with the code at one band and fine code; bias nodes against the ope
 
 import argparse
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -10,6 +11,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from benches import dco, ring_noise, spice  # noqa: E402
+from model import fixed  # noqa: E402
+from model.loop import T_REF  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parent / "bias_settle.sp"
 SUPPLY_FRACTION = 0.95
@@ -22,6 +25,10 @@ DRIFT_FRACTION = 0.2
 # cycle frequency averaged over this many periods, to keep a ring's small ripple out of the decision
 AVERAGE_PERIODS = 8
 NODES = ("vpb", "vnb", "vref", "vpf")
+START_RAMP_NS = 1000.0
+# the start-up record runs this far past the sequencer's wait
+START_MARGIN_US = 2.0
+STEPS_PER_CYCLE = 50
 
 
 def supply_time(times, supply, level):
@@ -93,6 +100,87 @@ def read_record(path):
         raise spice.SimError(f"{path.name} holds no usable data")
     nodes = {name: data[:, 5 + 2 * k] for k, name in enumerate(NODES)}
     return data[:, 0], data[:, 1], data[:, 3], nodes
+
+
+def time_step(deck=DECK):
+    """Largest time step of the deck's transient, in s."""
+    found = re.search(r"^\.tran\s+\S+\s+\S+\s+\S+\s+(\d+(?:\.\d*)?)p\s*$", pathlib.Path(deck).read_text(), re.MULTILINE)
+    if not found:
+        raise spice.SimError(f"{pathlib.Path(deck).name} has no .tran line with its largest step in ps")
+    return float(found.group(1)) * 1e-12
+
+
+def startup_scale(times, ckv, level, ramp_end, f_settled, stop, step=T_REF):
+    """Start-up scale f(t) / f_settled of the ring on a grid from the ramp's end to stop; (grid, scales).
+
+    The grid's times are measured from ramp_end. The scale is zero before the first rising edge and
+    the cycle frequency afterwards, held at its first value back to the first edge and at its last
+    to the record's end. Fewer than eleven edges give no cycle frequency, and count as a ring that
+    has not started.
+    """
+    times, ckv = np.asarray(times, float), np.asarray(ckv, float)
+    if times.ndim != 1 or times.shape != ckv.shape or len(times) < 10:
+        raise ValueError("times and CKV must be equal one-dimensional records of ten points or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(ckv))):
+        raise ValueError("the record holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise")
+    if not (f_settled > 0 and np.isfinite(f_settled)):
+        raise ValueError("the settled frequency must be positive")
+    if not (step > 0 and times[0] <= ramp_end < stop <= times[-1]):
+        raise ValueError("the grid lies outside the record")
+    grid = np.arange(0.0, stop - ramp_end + step / 2, step)
+    edges = ring_noise.rising_edges(times, ckv, level)
+    periods = min(AVERAGE_PERIODS, len(edges) - 10)
+    if periods < 1:
+        return grid, np.zeros_like(grid)
+    centres, freqs = cycle_frequency(edges, periods)
+    scales = np.interp(grid + ramp_end, centres, freqs / f_settled)
+    scales[grid + ramp_end < edges[0]] = 0.0
+    return grid, scales
+
+
+def startup(ctx, band, fine, f_settled, ramp_ns=START_RAMP_NS):
+    """Cold start from a supply ramp of ramp_ns at a held code, as a start-up scale for the logic bench.
+
+    The record runs to the end of the sequencer's wait plus START_MARGIN_US. Returns the grid (s
+    from the ramp's end), the scales, the wait's end on that grid and the run's CPU seconds.
+    """
+    start = spice.cpu_seconds()
+    wait = fixed.SETTLE_CYCLES * T_REF
+    ramp_end = ramp_ns * 1e-9
+    stop = ramp_end + wait + START_MARGIN_US * 1e-6
+    record = ctx.workdir / "bias_settle.txt"
+    record.unlink(missing_ok=True)
+    spice.run(_deck(ctx, band, fine, stop * 1e6, ramp_ns, 0), ctx.workdir, "bias_start")
+    times, supply, ckv, _ = read_record(record)
+    if times[-1] < stop * (1 - 1e-6):
+        raise spice.SimError(f"bias start: the record ends at {times[-1] * 1e6:.3f} us, short of {stop * 1e6:.3f} us")
+    stop = min(stop, times[-1])
+
+    # fifty steps a cycle at the fastest cycle of the run
+    edges = ring_noise.rising_edges(times, ckv, ctx.vdd / 2)
+    if len(edges) >= 2 and np.diff(edges).min() < STEPS_PER_CYCLE * time_step():
+        raise spice.SimError(f"bias start: a ring cycle of {np.diff(edges).min() * 1e12:.0f} ps is under "
+                             f"{STEPS_PER_CYCLE} time steps")
+    try:
+        grid, scales = startup_scale(times, ckv, ctx.vdd / 2, ramp_end, f_settled, stop)
+    except ValueError as error:
+        raise spice.SimError(f"bias start: {error}")
+    return {"times": grid, "scales": scales, "wait": wait, "cpu_s": spice.cpu_seconds() - start}
+
+
+def start_settle(times, scales, tolerance=TOLERANCE):
+    """Time from which the scale stays within tolerance of 1 to the record's end, or None."""
+    times, scales = np.asarray(times, float), np.asarray(scales, float)
+    if times.ndim != 1 or times.shape != scales.shape or len(times) < 2 or not np.all(np.isfinite(scales)):
+        raise ValueError("times and scales must be equal finite records of two points or more")
+    outside = np.nonzero(np.abs(scales - 1) > tolerance)[0]
+    if len(outside) == 0:
+        return float(times[0])
+    if outside[-1] == len(times) - 1:
+        return None
+    return float(times[outside[-1] + 1])
 
 
 def _deck(ctx, band, fine, stop_us, ramp_ns, warm):

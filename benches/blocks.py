@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from benches import dco, dither, dividers, logic_model, ring_noise, spice, t2d  # noqa: E402
+from benches import bias_settle, dco, dither, dividers, logic_model, ring_noise, spice, t2d  # noqa: E402
 from benches.loop import report  # noqa: E402
 from model import lockcode, rows  # noqa: E402
 from model import loop as model  # noqa: E402
@@ -94,8 +94,31 @@ def blocks_bench(ctx):
     for name, value in rows.figures(corner, dco_noise, positions=positions).items():
         report(name, value, rows.note(name))
 
+    lock_rows(ctx, corner, band, fine, f_lock)
+
+
+def lock_rows(ctx, corner, band, fine, f_lock):
+    """Cold start of the DCO on transistors at the M = 6 lock code, then the logic's lock times from it.
+
+    A lock run that ends in cal_fail, or never locks, prints inf, which signoff reads as no value.
+    """
+    start = bias_settle.startup(ctx, band, fine, f_lock)
+    corner.startup = (start["times"], start["scales"])
+    run = (f"DCO cold start at band {band} code {fine}, supply ramped from zero in "
+           f"{bias_settle.START_RAMP_NS:g} ns, against {f_lock / 1e6:.1f} MHz {TRANSISTORS}")
+    report("bias_start_scale_at_wait", float(np.interp(start["wait"], start["times"], start["scales"])),
+           run + ", at the end of the sequencer's wait")
+    settle = bias_settle.start_settle(start["times"], start["scales"])
+    if settle is not None:
+        report("bias_start_settle_us", settle * 1e6, run + ", within 1% of the table to the record's end")
+    else:
+        report("bias_start_settle_min_us", start["times"][-1] * 1e6,
+               run + ", not within 1% of the table by the record's end: a lower bound")
+    report("bias_start_cpu_s", start["cpu_s"], run)
+
     locks = logic_model.lock_times(corner, ctx.workdir / "lock_time")
-    run = "model: cold start of the RTL in Verilator closed around the model with this corner's figures"
+    run = ("model: cold start of the RTL in Verilator closed around the model with this corner's figures "
+           "and the DCO's start-up from the cold start")
     for m, seconds in locks.items():
         report(f"lock_time_m{m}_us", seconds * 1e6, run)
     report("lock_time_us", max(locks.values()) * 1e6, run + ", worst over M")

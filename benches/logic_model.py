@@ -63,7 +63,25 @@ def corner_text(corner):
     lines.append(f"pfd_reset {pfd_reset:.6e}")
     for m in RATIOS:
         lines.append(f"restart {m} {float(corner.restart(m)):.6e}")
+    startup = getattr(corner, "startup", None)
+    if startup is not None:
+        lines.append("startup " + " ".join(f"{time:.6e} {scale:.6e}" for time, scale in startup_points(startup)))
     return "\n".join(lines) + "\n"
+
+
+def startup_points(startup):
+    """(time, scale) pairs of a start-up record (times, scales); times from zero and rising, scales not negative."""
+    times, scales = startup
+    times, scales = [float(value) for value in times], [float(value) for value in scales]
+    if len(times) != len(scales) or len(times) < 2:
+        raise ValueError("a start-up record needs equal times and scales, two or more")
+    if not all(math.isfinite(value) for value in times + scales):
+        raise ValueError("a start-up record holds a value that is not finite")
+    if times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("start-up times must start from zero or later and rise")
+    if min(scales) < 0:
+        raise ValueError("a start-up scale is negative")
+    return list(zip(times, scales))
 
 
 def write_corner(corner, path):
@@ -96,7 +114,8 @@ def lock_times(corner, workdir, ratios=RATIOS):
 
     The logic runs the whole sequence (bias settle, band search, acquisition, normalization and the
     lock count) against this corner's DCO table, T2D staircase, dither, PFD reset and divider
-    restart. A run that neither locks nor sets cal_fail within its cycle limit gives infinity.
+    restart, and with the corner's start-up record when it carries one. A run that sets cal_fail, or
+    neither locks nor sets it within its cycle limit, gives infinity.
     """
     check_binary()
     workdir = pathlib.Path(workdir)

@@ -41,6 +41,8 @@ class Corner:
     dither_steps: delay of the PFD's reference edge for DIT = 0 to 7, in seconds; 5k/8 of the
     stage delay when not given, as the dither's taps on a line that replicates the linear stage give.
     pfd_reset: PFD reset time; a REF edge that falls inside it is lost.
+    startup: the DCO's start-up scale after a cold start, (times from the reset release, scales of
+    the table), for the logic bench; None for a bias that is settled from the start.
     """
 
     table: object
@@ -53,6 +55,7 @@ class Corner:
     name: str = ""
     dither_steps: object = None
     pfd_reset: float = DEFAULT_PFD_RESET
+    startup: object = field(default=None, compare=False)
     _table: np.ndarray = field(init=False, repr=False, compare=False)
     _thresholds: np.ndarray = field(init=False, repr=False, compare=False)
 

@@ -118,3 +118,93 @@ def test_read_record_broken_file_fails():
 def test_read_record_missing_file_fails(tmp_path):
     with pytest.raises(spice.SimError):
         bias_settle.read_record(tmp_path / "absent.txt")
+
+
+# start-up scale of a cold start
+RAMP_END = 1e-6
+
+
+def _ring(start, frequency, stop=4e-6, step=20e-12):
+    """CKV of a ring stopped until start, then running at frequency between 0 and 1.8 V."""
+    t = np.arange(0, stop + step / 2, step)
+    ckv = np.where(t > start, 0.9 - 0.9 * np.cos(2 * np.pi * frequency * (t - start)), 0.0)
+    return t, ckv
+
+
+def test_startup_scale_known_answer():
+    # stopped until 2.5 us, then 300 MHz against a settled 600 MHz
+    t, ckv = _ring(2.5e-6, 300e6)
+    grid, scales = bias_settle.startup_scale(t, ckv, 0.9, RAMP_END, 600e6, 4e-6)
+    assert grid[0] == 0 and grid[-1] == pytest.approx(3e-6)
+    assert np.diff(grid) == pytest.approx(np.full(len(grid) - 1, 10e-9))
+    # first rising edge a half period after the start
+    first = 2.5e-6 + 0.5 / 300e6 - RAMP_END
+    assert np.all(scales[grid < first - 1e-12] == 0)
+    assert scales[grid > first + 1e-12] == pytest.approx(np.full(np.sum(grid > first + 1e-12), 0.5), rel=1e-4)
+
+
+def test_startup_scale_without_edges_is_zero():
+    t, ckv = _ring(5e-6, 300e6)
+    grid, scales = bias_settle.startup_scale(t, ckv, 0.9, RAMP_END, 600e6, 4e-6)
+    assert len(grid) == 301 and np.all(scales == 0)
+
+
+def test_startup_scale_with_too_few_cycles_is_zero():
+    # ten edges give no cycle frequency
+    t, ckv = _ring(4e-6 - 10.2 / 300e6, 300e6)
+    grid, scales = bias_settle.startup_scale(t, ckv, 0.9, RAMP_END, 600e6, 4e-6)
+    assert np.all(scales == 0)
+
+
+@pytest.mark.parametrize("broken", ["falling time", "nan", "unequal", "past the record", "no settled frequency"])
+def test_startup_scale_broken_record_fails(broken):
+    t, ckv = _ring(2.5e-6, 300e6)
+    stop, f_settled = 4e-6, 600e6
+    if broken == "falling time":
+        t[1000] = t[998]
+    elif broken == "nan":
+        ckv[5000] = np.nan
+    elif broken == "unequal":
+        ckv = ckv[:-1]
+    elif broken == "past the record":
+        stop = 4.5e-6
+    else:
+        f_settled = 0.0
+    with pytest.raises(ValueError):
+        bias_settle.startup_scale(t, ckv, 0.9, RAMP_END, f_settled, stop)
+
+
+def test_start_settle_known_answer():
+    t = np.arange(0, 3e-6, 10e-9)
+    scales = np.minimum(t / 1e-6, 1.0)
+    assert bias_settle.start_settle(t, scales) == pytest.approx(0.99e-6, abs=10e-9)
+
+
+def test_start_settle_settled_from_the_start():
+    t = np.arange(0, 3e-6, 10e-9)
+    assert bias_settle.start_settle(t, np.full_like(t, 1.005)) == 0.0
+
+
+def test_start_settle_unsettled_is_none():
+    t = np.arange(0, 3e-6, 10e-9)
+    assert bias_settle.start_settle(t, 0.9 * np.minimum(t / 1e-6, 1.0)) is None
+    assert bias_settle.start_settle(t, np.zeros_like(t)) is None
+
+
+def test_start_settle_broken_fails():
+    t = np.arange(0, 3e-6, 10e-9)
+    with pytest.raises(ValueError):
+        bias_settle.start_settle(t, np.full(len(t) - 1, 1.0))
+    scales = np.ones_like(t)
+    scales[3] = np.nan
+    with pytest.raises(ValueError):
+        bias_settle.start_settle(t, scales)
+
+
+def test_time_step_of_a_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.tran 30p {t_stop} 0 25p\n.end\n")
+    assert bias_settle.time_step(deck) == pytest.approx(25e-12)
+    deck.write_text("title\n.tran 30p {t_stop}\n.end\n")
+    with pytest.raises(spice.SimError):
+        bias_settle.time_step(deck)

@@ -170,3 +170,84 @@ def test_lock_times_out_of_reach(tmp_path):
     # band 0 starts at 852 MHz, so no M may lock
     times = logic_model.lock_times(linear_corner(scale=6.0), tmp_path)
     assert times == {m: math.inf for m in range(4, 9)}
+
+
+# start-up record of the DCO
+
+def test_corner_text_with_startup():
+    corner = linear_corner()
+    corner.startup = ([0.0, 1e-6, 2e-6], [0.0, 0.5, 1.0])
+    lines = [line.split() for line in logic_model.corner_text(corner).splitlines() if line.startswith("startup")]
+    assert len(lines) == 1
+    assert [float(value) for value in lines[0][1:]] == pytest.approx([0.0, 0.0, 1e-6, 0.5, 2e-6, 1.0])
+
+
+def test_corner_text_without_startup_has_no_line():
+    assert "startup" not in logic_model.corner_text(linear_corner())
+
+
+@pytest.mark.parametrize("startup", [
+    ([0.0], [1.0]),
+    ([0.0, 1e-6], [1.0]),
+    ([0.0, 1e-6, 1e-6], [0.0, 0.5, 1.0]),
+    ([-1e-6, 1e-6], [0.0, 1.0]),
+    ([0.0, 1e-6], [-0.1, 1.0]),
+    ([0.0, 1e-6], [0.0, math.nan]),
+])
+def test_corner_text_refuses_a_broken_startup(startup):
+    corner = linear_corner()
+    corner.startup = startup
+    with pytest.raises(ValueError):
+        logic_model.corner_text(corner)
+
+
+@pytest.mark.parametrize("name", ["startup_odd", "startup_one_point", "startup_falling", "startup_negative",
+                                  "startup_early", "startup_infinite", "startup_twice"])
+def test_harness_refuses_a_broken_startup(name):
+    result = harness("lock", CASES / f"{name}.corner", 6)
+    assert result.returncode != 0 and f"{name}.corner:" in result.stderr
+
+
+def test_harness_reads_a_valid_startup():
+    # settled inside the sequencer's wait, so the lock times are those of the plain corner
+    result = harness("lock", CASES / "startup_valid.corner")
+    assert result.returncode == 0, result.stderr
+    plain = harness("lock", CASES / "tt.corner")
+    assert logic_model.parse_lock(result.stdout) == logic_model.parse_lock(plain.stdout)
+    assert all(math.isfinite(value) for value in logic_model.parse_lock(result.stdout).values())
+
+
+def test_lock_times_settled_startup_matches_no_record(tmp_path):
+    corner = linear_corner()
+    without = logic_model.lock_times(corner, tmp_path / "without")
+    corner.startup = ([0.0, 30e-6], [1.0, 1.0])
+    assert logic_model.lock_times(corner, tmp_path / "settled") == without
+
+
+def test_lock_stopped_ring_is_cal_fail(tmp_path):
+    corner = linear_corner()
+    corner.startup = ([0.0, 30e-6], [0.0, 0.0])
+    path = logic_model.write_corner(corner, tmp_path / "stopped.corner")
+    result = harness("lock", path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [f"lock {m} none cal_fail" for m in range(4, 9)]
+    assert logic_model.lock_times(corner, tmp_path) == {m: math.inf for m in range(4, 9)}
+
+
+def _late_start(corner, delay):
+    """A ring stopped until delay past the sequencer's wait from the release, then settled at once."""
+    wait = fixed.SETTLE_CYCLES * logic_model.T_REF
+    corner.startup = ([0.0, wait + delay, wait + delay + 10e-9], [0.0, 0.0, 1.0])
+    return corner
+
+
+def test_lock_start_by_the_end_of_the_wait_matches_no_record(tmp_path):
+    without = logic_model.lock_times(linear_corner(), tmp_path / "without")
+    assert logic_model.lock_times(_late_start(linear_corner(), 0.0), tmp_path / "started") == without
+
+
+def test_lock_start_after_the_wait_is_cal_fail(tmp_path):
+    path = logic_model.write_corner(_late_start(linear_corner(), 1e-6), tmp_path / "late.corner")
+    result = harness("lock", path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [f"lock {m} none cal_fail" for m in range(4, 9)]

@@ -49,7 +49,9 @@ void rising(const std::string &path, int line, const std::array<double, N> &valu
 //   dither D0 .. D7                    delay of the REF edge at the PFD for DIT = 0 to 7, in s
 //   pfd_reset S                        PFD reset time; an edge inside it is lost
 //   restart M S                        first FB edge after RESTART minus the REF edge it is due at, M = 4 to 8
-// Every keyword is required, each band and M exactly once.
+//   startup T0 S0 T1 S1 ..             optional: DCO table scale S at time T from the reset release, two points
+//                                      or more, times from zero and rising, scales not negative
+// Every other keyword is required, each band and M exactly once.
 Corner read_corner(const std::string &path) {
   std::ifstream file(path);
   if (!file)
@@ -130,6 +132,18 @@ Corner read_corner(const std::string &path) {
         if (value < 0 || value >= CONTROL_DELAY)
           corner_error(path, line, "dither delay out of range");
       std::copy(values.begin(), values.end(), corner.dither.begin());
+    } else if (key == "startup") {
+      if (values.size() < 4 || values.size() % 2 != 0)
+        corner_error(path, line, "startup takes time and scale pairs, two or more");
+      for (std::size_t i = 0; i < values.size(); i += 2) {
+        double time = values[i], scale = values[i + 1];
+        if (time < 0 || (i > 0 && time <= corner.startup_times.back()))
+          corner_error(path, line, "startup times must start from zero or later and rise");
+        if (scale < 0)
+          corner_error(path, line, "startup scale must not be negative");
+        corner.startup_times.push_back(time);
+        corner.startup_scales.push_back(scale);
+      }
     } else if (key == "pfd_reset") {
       expect(1);
       if (values[0] <= 0 || values[0] >= T_REF / 2)
@@ -151,6 +165,20 @@ Corner read_corner(const std::string &path) {
       throw std::runtime_error(path + ": restart for M = " + std::to_string(m) + " missing");
 
   return corner;
+}
+
+// linear between the record's points, its first value before it and its last after it
+double Corner::startup_scale(double time) const {
+  if (startup_times.empty())
+    return 1;
+  if (time <= startup_times.front())
+    return startup_scales.front();
+  if (time >= startup_times.back())
+    return startup_scales.back();
+  auto after = std::upper_bound(startup_times.begin(), startup_times.end(), time) - startup_times.begin();
+  double t0 = startup_times[after - 1], t1 = startup_times[after];
+  double s0 = startup_scales[after - 1], s1 = startup_scales[after];
+  return s0 + (time - t0) / (t1 - t0) * (s1 - s0);
 }
 
 int stages_passed(const std::array<double, STAGES> &thresholds, double interval) {

@@ -33,7 +33,12 @@ struct Corner {
   double pfd_reset = 0;
   std::array<double, M_MAX - M_MIN + 1> restart{};
 
+  // dco start-up scale against time from the reset release; empty when the bias is settled from the start
+  std::vector<double> startup_times;
+  std::vector<double> startup_scales;
+
   double restart_error(int m) const { return restart.at(m - M_MIN); }
+  double startup_scale(double time) const;
   double d0() const { return 0.5 * (t2d_up[0] + t2d_dn[0]); }
 };
 

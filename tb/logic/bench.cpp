@@ -8,6 +8,9 @@
 
 namespace {
 
+// a stopped ring is a tiny positive scale, so that the model keeps a finite period and gives no FB edge
+constexpr double LEAST_SCALE = 1e-6;
+
 // count of ones, or -1 when the lines are not a thermometer code
 int thermometer(unsigned long long lines, int width) {
   int count = 0;
@@ -21,7 +24,8 @@ int thermometer(unsigned long long lines, int width) {
 } // namespace
 
 Bench::Bench(const Corner &corner, double scale)
-    : corner(corner), analog(corner, scale), context(new VerilatedContext), top(new Vrodac_ctrl(context.get())) {
+    : corner(corner), analog(corner, scale), context(new VerilatedContext), top(new Vrodac_ctrl(context.get())),
+      base_scale(scale), applied_scale(scale) {
   top->clk = 0;
   top->rst_n = 1;
   top->reg_we = 0;
@@ -110,6 +114,16 @@ double Bench::largest_error(long from, long to) const {
 void Bench::step() {
   long cycle = now();
   double time = reference_time(cycle);
+
+  // dco bias start-up, from the reset release; before the release the record's first value holds
+  if (!corner.startup_times.empty()) {
+    double since = release < 0 ? corner.startup_times.front() : time - reference_time(release);
+    double scale = base_scale * std::max(corner.startup_scale(since), LEAST_SCALE);
+    if (scale != applied_scale) {
+      analog.rescale(time, scale);
+      applied_scale = scale;
+    }
+  }
   analog.advance(time);
 
   // t2d output register and bus

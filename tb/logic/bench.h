@@ -98,4 +98,6 @@ private:
   int status_seen = 0;
   int read_value = 0;
   bool in_reset = false;
+  double base_scale;
+  double applied_scale;
 };
