@@ -110,6 +110,13 @@ def time_step(deck=DECK):
     return float(found.group(1)) * 1e-12
 
 
+def check_step(edges, step):
+    """Raise unless the fastest cycle between edges holds STEPS_PER_CYCLE time steps."""
+    periods = np.diff(np.asarray(edges, float))
+    if len(periods) and periods.min() < STEPS_PER_CYCLE * step:
+        raise ValueError(f"a ring cycle of {periods.min() * 1e12:.0f} ps is under {STEPS_PER_CYCLE} time steps")
+
+
 def startup_scale(times, ckv, level, ramp_end, f_settled, stop, step=T_REF):
     """Start-up scale f(t) / f_settled of the ring on a grid from the ramp's end to stop; (grid, scales).
 
@@ -153,17 +160,13 @@ def startup(ctx, band, fine, f_settled, ramp_ns=START_RAMP_NS):
     record = ctx.workdir / "bias_settle.txt"
     record.unlink(missing_ok=True)
     spice.run(_deck(ctx, band, fine, stop * 1e6, ramp_ns, 0), ctx.workdir, "bias_start")
-    times, supply, ckv, _ = read_record(record)
+    times, _, ckv, _ = read_record(record)
     if times[-1] < stop * (1 - 1e-6):
         raise spice.SimError(f"bias start: the record ends at {times[-1] * 1e6:.3f} us, short of {stop * 1e6:.3f} us")
     stop = min(stop, times[-1])
 
-    # fifty steps a cycle at the fastest cycle of the run
-    edges = ring_noise.rising_edges(times, ckv, ctx.vdd / 2)
-    if len(edges) >= 2 and np.diff(edges).min() < STEPS_PER_CYCLE * time_step():
-        raise spice.SimError(f"bias start: a ring cycle of {np.diff(edges).min() * 1e12:.0f} ps is under "
-                             f"{STEPS_PER_CYCLE} time steps")
     try:
+        check_step(ring_noise.rising_edges(times, ckv, ctx.vdd / 2), time_step())
         grid, scales = startup_scale(times, ckv, ctx.vdd / 2, ramp_end, f_settled, stop)
     except ValueError as error:
         raise spice.SimError(f"bias start: {error}")

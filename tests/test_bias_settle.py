@@ -208,3 +208,11 @@ def test_time_step_of_a_deck(tmp_path):
     deck.write_text("title\n.tran 30p {t_stop}\n.end\n")
     with pytest.raises(spice.SimError):
         bias_settle.time_step(deck)
+
+
+def test_check_step():
+    # 600 MHz holds 55 steps of 30 ps, 700 MHz only 48
+    bias_settle.check_step(np.arange(20) / 600e6, 30e-12)
+    bias_settle.check_step([1e-6], 30e-12)
+    with pytest.raises(ValueError):
+        bias_settle.check_step(np.arange(20) / 700e6, 30e-12)
