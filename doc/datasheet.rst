@@ -101,8 +101,8 @@ The sequencer states are IDLE 0, SETTLE 1, SEARCH 2, ACQUIRE 3, NORMALIZE 4, LOC
 Operation
 ---------
 
-After reset and a write of CTRL.enable the sequencer waits 100 reference cycles for the bias and
-then searches the band. The search is binary on four bits at fine code 118, the middle of the
+After reset and a write of CTRL.enable the sequencer waits 800 reference cycles, past the end of
+the bias's start-up hold at every corner, and then searches the band. The search is binary on four bits at fine code 118, the middle of the
 overlap with the band above. Each trial holds the divider in restart for 4 cycles with the trial
 code on the DAC, releases it, and after 32 samples takes the majority of the signs of the last
 nine, so one cycle slip cannot turn it. Two trials on the fine code follow in the chosen band
@@ -163,7 +163,9 @@ smart L divider and M up to 1023. RODAC keeps its structure and changes the bloc
        the phase error is smaller than one T2D stage
    * - rodac_bias
      - β-multiplier with a start-up leg on an n-diffusion and xhigh poly resistor; gives the DAC
-       gate and cascode biases and the ring's swing reference from the same resistor type
+       gate and cascode biases and the ring's swing reference from the same resistor type, each
+       behind a 500 kΩ filter that a start-up hold shorts for 4 to 7 µs after the multiplier starts,
+       with VPB carried meanwhile by a copy of the multiplier's diode branch
      - added: the swing reference makes the DCO gain follow 1/(R·C) instead of the devices, which
        a 1.8 V ring needs to cover 400 to 800 MHz at every corner
    * - rodac_dac
@@ -352,11 +354,12 @@ Known weaknesses
 - The α_b table holds the gain within ±3.9% at every lock point from 400 to 800 MHz at tt, ss and
   ff, 0.1% inside its ±4% line; band 3 sets the worst figure, and a target of 360 MHz at ss would
   miss by 8.4% (``doc/failures/rtl-alpha-by-band.rst``).
-- The DCO's bias does not settle within the 1 µs that the sequencer waits after enable: the
-  filters on VPB and the fine gate bias see about 50 pF of DAC gates, and from a cold start the
-  multiplier's 7 µA charges them for far longer (``benches/bias_settle.py`` at tt, not settled
-  after 1.5 µs; ``doc/failures/dco-bias-settling.rst``). The model's cold-start lock time takes the
-  1 µs of the plan, so its lock_time figure is optimistic by the difference.
+- The bias's start-up hold is timed from the multiplier's start, not from the end of the supply's
+  ramp. After a ramp much slower than the hold the gate nodes lag the multiplier through their
+  filters, whose time constant is about 30 µs. In a development deck of the bias and the DAC at tt,
+  VPB stood 11.6 mV high at the end of a 100 µs ramp, so the DAC current was 6% low. The lock time
+  after such a ramp has not been simulated; lock_time is taken after a 1 µs ramp
+  (``doc/failures/dco-bias-settling.rst``).
 - A first timing estimate of the logic gave −1.48 ns of setup slack at ss_100C_1v60 in the PI
   filter's accumulator (the sample-to-DAC path +1.70 ns) with about 7,600 cells against the 2,500
   of the budget. The eight-position dither adds two Booth rows for 5·DIT in the filter's first

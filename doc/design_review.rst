@@ -339,8 +339,9 @@ that follows, and are open.
    * - U7
      - The DCO's bias settles with a time constant near 35 µs against the sequencer's 1 µs wait.
      - major
-     - Start-up drive of the gate nodes, wait sized from a supply-ramp bench. Open.
-     - lock_time row (pending, with the reason); ``doc/failures/dco-bias-settling.rst``.
+     - Start-up hold shorting the gate filters, VPB carried by a copy of the multiplier's diode
+       branch; the sequencer waits 800 cycles.
+     - lock_time row, from the DCO's transistor cold start at each corner in the blocks bench.
    * - U8
      - The ten-cycle check starts from the presets and cannot see LOCK or the integral path.
      - major

@@ -3,6 +3,13 @@ DCO bias settling after power-up
 
 What failed
 -----------
+From a supply ramped from zero, with reset released and enable written at once, the band search ran
+on a DCO that had not started, so every trial read slow and the sequence ended in cal_fail at every
+M. The blocks bench's cold start at tt (band 5, code 118, 1 µs ramp) saw no CKV edge within 11 µs
+of the ramp's end, and the logic around the model with that start-up printed ``lock M none
+cal_fail`` for M = 4 to 8 (development run of the lock rows on commit 5d91ad2).
+
+An earlier record of the same fault:
 The cold-start lock time of the RODAC architecture (Lock time from cold start) gives the bias 1 us
 after power-up before the band search starts (SETTLE_CYCLES = 100 reference cycles). The cold-start bench (``benches/bias_settle.py``) ramps the
 supply from zero in 100 ns with the code held at the 600 MHz lock point (tt, band 5, code 119) and
@@ -77,8 +84,55 @@ A circuit that meets the budget therefore needs, in every node, a matched drive 
 the normal current during a hold of about 0.6 us and a release that leaves no charge on the filtered
 side. It has not been run at ss or ff, nor through the DCO and noise benches, so nothing is kept.
 
+Later attempts, in a development deck of the bias and the DAC into the ring's diode (band 5, code
+119, supply ramped from zero in 1 µs), all with the four filters shorted by transmission gates while
+a timer capacitor charges from the multiplier:
+
+=======  =========================================================  ==============================
+attempt  change                                                     result
+=======  =========================================================  ==============================
+4        VPB shorted to ``pb``, multiplier at four units            the multiplier creeps with 60
+                                                                    pF on ``pb``; DAC current 77%
+                                                                    of its operating point at 12 us
+5        VPB carried by a diode of eight units whose sink mirrors   ``nb`` held at 0.62 V for 3.5
+         ``nb``, multiplier at one unit                             us by the start-up leg's early
+                                                                    release
+6        as 5 with a start-up leg released near 0.95 V              ``su`` stays at 1.56 V at ff,
+                                                                    so the leg stays on and the
+                                                                    hold never ends
+7        as 5 with the multiplier at four units                     a 1 us tail from the 1 um
+                                                                    switch against VPB, and the
+                                                                    diode 6.8 mV off ``pb`` at ss
+                                                                    from its sink's drain voltage
+=======  =========================================================  ==============================
+
+Fix
+---
+``rodac_bias`` now holds the gate filters shorted from power-up. A timer capacitor of 3 pF is cleared
+while the start-up leg is on and then charges from the multiplier at I_B / 16, so the hold ends 4 to
+7 µs after the multiplier starts, whatever the supply's ramp. During the hold VPB is carried by a copy
+of the multiplier's diode branch (same diode, sink, drain voltage and degeneration, so it stands at
+``pb`` exactly) through a wide transmission gate, and VNB, VREF and VPF are tied to their unfiltered
+nodes. The multiplier runs at four units (4 I_B), so the filter current from VPB no longer holds it
+near zero and its own noise is a quarter. The fine gate bias runs at 2 I_B with its diode scaled to
+the same density, so it slews VPF inside the hold. After the hold every filter is as before, and
+nothing flows through a switch in the operating point. The sequencer's wait is 800 reference cycles,
+past the hold's end at every corner.
+
+In the development deck the DAC current came within 1% of its operating point 3.4, 3.6 and 3.3 µs
+after the ramp's end at tt, ss and ff (4.0 µs at ss and −40 °C, 3.5 µs at ff, 1.71 V and 125 °C), and
+the hold ended at 5.2, 5.2, 5.1, 7.1 and 4.0 µs. The blocks bench gives the start-up and lock time
+that the lock_time row takes at tt, ss and ff.
+
+The hold is timed from the multiplier's start, not from the end of the supply's ramp. With a 100 µs
+ramp the same deck at tt ends the hold long before the ramp does, and at the ramp's end VPB stands
+11.6 mV above its operating point, so the DAC current is 6% low and recovers with the filter's time
+constant of about 30 µs.
+
 Run
 ---
 ``benches/bias_settle.py --band 5 --fine 119 --stop-us 1.5`` at tt, in development runs. The traces
 of ``pb``, ``nb`` and the hold came from the same deck with a 1 ns time step. The bench
-takes 160 to 210 s of CPU while the ring is stopped and 311 s once it runs.
+takes 160 to 210 s of CPU while the ring is stopped and 311 s once it runs. The cold start that the
+lock_time row takes runs in the blocks bench (``benches/blocks.py``, through ``bias_settle.startup``):
+a 1 µs ramp, the code at the M = 6 lock point, and a record to 2 µs past the sequencer's wait.

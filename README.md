@@ -72,8 +72,8 @@ off (`doc/failures/pfd-release-race.rst`). The T2D still starts and stops throug
 0.4·d0 at ff, so the T2D bench of `signoff/rodac_t2d.toml` passes at tt only. The shared-path T2D was
 tried and missed (`doc/failures/t2d-shared-path.rst`). With the eight-position dither the model's
 bandwidth holds at every corner. The DCO reaches −88.3 dBc/Hz at 1 MHz from 600 MHz at tt against
-the −98 dBc/Hz of its budget line, so jitter still misses, and the DCO's bias does not settle within
-the 1 µs that the sequencer waits after enable, which the model's lock time assumes
+the −98 dBc/Hz of its budget line, so jitter still misses. The lock time is taken from a supply ramp
+from zero, with the DCO's frequency following its transistor cold start at each corner
 (`doc/failures/dco-bias-settling.rst`).
 
 ## Use
