@@ -43,7 +43,8 @@ Ports
      - 100 MHz reference
    * - RST_N
      - in
-     - asynchronous reset, active low, released synchronously to CKREF
+     - asynchronous reset, active low; the registers take writes from the third rising CKREF edge
+       after RST_N rises
    * - REG_ADDR[3:0], REG_WDATA[7:0], REG_WE
      - in
      - register write, sampled on the rising CKREF edge
@@ -55,7 +56,9 @@ Ports
      - DCO / 2, drives 200 fF
    * - CKADC
      - out
-     - CKOUT / L, drives 200 fF, held low until lock
+     - CKOUT / L, drives 200 fF, held low until lock, except that a pulse can pass in the first DCO
+       cycles after power-up, before the enable's retiming flip-flops, which have no reset, have
+       sampled adc_en
    * - LOCK
      - out
      - lock detect
@@ -131,6 +134,11 @@ code at a rail for 16 cycles; it sets lol, and with auto_relock the sequence sta
 band search. A write of M restarts the sequence with CKADC gated. A write of L alone gates CKADC,
 changes the divider select 16 reference cycles later and opens the gate 16 cycles after that,
 with no relock.
+
+The band is held after calibration, and only the fine code follows a later change of temperature
+or supply. A change that takes the fine code to a rail sets loss of lock. With CTRL.auto_relock the
+loop then calibrates again, with CKADC gated until LOCK returns. Without it the loop stays unlocked
+until restart.
 
 The preset path (TEST.preset) skips the band search and acquisition: the DAC takes the BAND and
 FINE presets with the divider held in restart, normalization runs at that code, and the divider is
