@@ -247,10 +247,11 @@ Figures of the blocks from the blocks bench of the CI run on commit 5e9cd20 (sch
      - −2.1
      - −3.9
      - −2.3
-   * - DCO core / CKV converter power at 600 MHz (mW)
-     - 2.78 / 0.19
-     - 3.61 / 0.19
-     - 2.16 / 0.20
+   * - DCO core / CKV converter power at 600 MHz (mW), with the start-up hold (blocks bench,
+       development runs on commit 22e3da0)
+     - 2.95 / 0.19
+     - 3.81 / 0.19
+     - 2.31 / 0.20
    * - current-node pole at the M = 6 lock code (MHz)
      - 65.5
      - 95.4
@@ -350,7 +351,7 @@ Known weaknesses
   so the model's jitter is 20.9 ps at tt and 24.6 ps at ff (CI on 1a764af) against the 15 ps row. The
   ring's own devices (13.8 ps at tt) and the swing reference and load amplifier (11.9 ps) now dominate; the attempts are in
   ``doc/failures/dco-phase-noise.rst``. The DAC at four times the current doubled the DCO core's
-  power, to 2.78 mW at tt.
+  power.
 - Measured directly, the T2D's first threshold is 1.10 and 1.12·d0 at tt, 1.06 and 1.03·d0 at ss and
   0.37 and 0.31·d0 at ff (REF first and FB first), and its odd and even bins alternate at ss (0.26 to
   0.40 against 1.46 to 1.68·d0) and ff (0.46 to 0.78 against 1.20 to 1.40·d0), because its start and

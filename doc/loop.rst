@@ -553,3 +553,7 @@ budget. The T2D transfer measured directly runs in three benches at three corner
      - 2,063 / 696
      - 1,893 / 798
      - 2,478 / 995
+
+The DCO's transistor cold start, which the lock_time row takes, was added to the blocks bench after
+that run. It took 1,632, 1,617 and 1,676 s of CPU at tt, ss and ff in development runs on commit
+22e3da0.

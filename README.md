@@ -50,8 +50,8 @@ the two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, w
 | pushing (%/%) | ≤ 0.4 at ss | 0.159 | 0.313 | 0.187 | schematic, blocks: DCO pushing |
 | t2d_d0 (ps) | ≤ 70 | 30.7 | 41.8 | 24.6 | schematic, T2D bench of `rodac_t2d.toml`; the bench fails its own windows at ss and ff |
 | bandwidth_ratio (%) | ≤ 25 | 9.0 | 18.9 | 8.5 | model with this corner's blocks |
-| jitter (ps) | ≤ 15 (stretch 12) | 19.6 | 15.4 | 24.7 | model, an estimate from simulated sensitivities and device noise |
-| lock_time (µs) | ≤ 20 | 8.58 | 8.84 | 7.31 | model: RTL in Verilator around the model, with the plan's 1 µs bias wait |
+| jitter (ps) | ≤ 15 (stretch 12) | 19.4 | 15.1 | 24.6 | model, an estimate from simulated sensitivities and device noise; blocks bench, development runs on 22e3da0 |
+| lock_time (µs) | ≤ 20 | 15.61 | 15.76 | 14.32 | model: RTL in Verilator around the model, the DCO following its transistor cold start after a 1 µs supply ramp; blocks bench, development runs on 22e3da0 |
 | duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | schematic, div2 deck with mismatch |
 | lock_tt, lock_corners (ps) | ≤ 150 | 8.1 | 34.5 | 13.1 | schematic, loop: settling run on 7b29780 |
 | lock_detect | 1 | 1 | 1 | 1 | schematic, loop: settling run on 7b29780 |
