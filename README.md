@@ -33,12 +33,12 @@ REF_IN -> refbuf (Schmitt, buffer) -> CKREF -------------------------------+ log
 
 ## Results
 
-Figures from `signoff run` on `signoff/rodac.toml` and `signoff/rodac_t2d.toml` in the CI run of this
-repository on commit 5e9cd20 (2026-12-22, clean clone, empty HOME), whose verdict lines were `SIGNOFF
-OPEN rodac_t2d (not signed off)` and `SIGNOFF FAIL rodac (not signed off)`, and, for the loop rows,
-from development runs of the same loop bench at each corner on commit 7b29780 (`doc/loop.rst`). That
-commit also changed the PFD's release, so the blocks and T2D figures of the next CI run will differ a
-little from those below. No block is drawn yet, so every analog figure comes from the schematic;
+Figures from `signoff run` on `signoff/rodac.toml` and `signoff/rodac_t2d.toml`. The loop rows come
+from the CI run of this repository on commit 30ceb1d (2026-12-22, clean clone, empty HOME), whose
+verdict lines were `SIGNOFF OPEN rodac_t2d (not signed off)` and `SIGNOFF FAIL rodac (not signed
+off)`, the one unlisted miss being model_settling at tt, now in `signoff/pending`. Rows whose source
+names another run give that run, and block rows that name none come from the CI run on commit
+5e9cd20. No block is drawn yet, so every analog figure comes from the schematic;
 "model" marks the phase-domain model fed with the same run's block figures. The closed loop runs in
 the two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, which CI prints.
 
@@ -53,13 +53,13 @@ the two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, w
 | jitter (ps) | ≤ 15 (stretch 12) | 19.4 | 15.1 | 24.6 | model, an estimate from simulated sensitivities and device noise; blocks bench, development runs on 22e3da0 |
 | lock_time (µs) | ≤ 20 | 15.61 | 15.76 | 14.32 | model: RTL in Verilator around the model, the DCO following its transistor cold start after a 1 µs supply ramp; blocks bench, development runs on 22e3da0 |
 | duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | schematic, div2 deck with mismatch |
-| lock_tt, lock_corners (ps) | ≤ 150 | 8.1 | 34.5 | 13.1 | schematic, loop: settling run on 7b29780 |
-| lock_detect | 1 | 1 | 1 | 1 | schematic, loop: settling run on 7b29780 |
-| lock_check_count | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check from the preset locked state on 7b29780 |
-| lock_check_correction | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check on 7b29780 |
-| model_settling (%) | ≤ 20 | 7.8 | 11.8 | 10.1 | model against the settling run on 7b29780 |
-| model_overshoot (%) | ≤ 20 | 6.1 | 9.6 | 15.9 | model against the settling run on 7b29780 |
-| power (mW) | ≤ 12 (stretch 8) | 9.72 | | | schematic, loop: ten-cycle check, CKADC deck, logic netlist on 7b29780 |
+| lock_tt, lock_corners (ps) | ≤ 150 | 18.9 | 50.6 | 16.3 | schematic, loop: settling run, CI on 30ceb1d |
+| lock_detect | 1 | 1 | 1 | 1 | schematic, loop: settling run, CI on 30ceb1d |
+| lock_check_count | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check from the preset locked state, CI on 30ceb1d |
+| lock_check_correction | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check, CI on 30ceb1d |
+| model_settling (%) | ≤ 20 | 23.6 | 3.4 | 10.9 | model against the settling run, CI on 30ceb1d; missed at tt, in `signoff/pending` |
+| model_overshoot (%) | ≤ 20 | 16.2 | 9.5 | 15.3 | model against the settling run, CI on 30ceb1d |
+| power (mW) | ≤ 12 (stretch 8) | 9.89 | | | schematic, loop: ten-cycle check, CKADC deck, logic netlist (dither off in its activity), CI on 30ceb1d |
 | logic_bench (failures) | 0 | 0 | | | RTL, logic: Verilator bench, 207 cases |
 | logic_reset (unknowns) | 0 | 0 | | | RTL, logic: Icarus reset test |
 | setup_slack, hold_slack, route_violations | | pending | | | the logic's flow is not built |
