@@ -40,18 +40,24 @@ def supply_time(times, supply, level):
     return float(times[index[0]])
 
 
+def checked_record(times, values, what):
+    """Times and values as arrays; raises unless they are equal, finite, rising records of ten points or more."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 10:
+        raise ValueError(f"times and {what} must be equal one-dimensional records of ten points or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("the record holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise")
+    return times, values
+
+
 def settle_time(times, values, start, tolerance=TOLERANCE):
     """Time after start from which values stay within tolerance of their final value, or None.
 
     The final value is the mean over the last FINAL_FRACTION of the record. None means that the
     record is still moving there, or that it leaves the band inside that window."""
-    times, values = np.asarray(times, float), np.asarray(values, float)
-    if times.ndim != 1 or times.shape != values.shape or len(times) < 10:
-        raise ValueError("times and values must be equal one-dimensional records of ten points or more")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise ValueError("the record holds a value that is not finite")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("times must rise")
+    times, values = checked_record(times, values, "values")
     if not times[0] <= start < times[-1]:
         raise ValueError("start lies outside the record")
     tail_start = times[-1] - FINAL_FRACTION * (times[-1] - start)
@@ -125,13 +131,7 @@ def startup_scale(times, ckv, level, ramp_end, f_settled, stop, step=T_REF):
     to the record's end. Fewer than eleven edges give no cycle frequency, and count as a ring that
     has not started.
     """
-    times, ckv = np.asarray(times, float), np.asarray(ckv, float)
-    if times.ndim != 1 or times.shape != ckv.shape or len(times) < 10:
-        raise ValueError("times and CKV must be equal one-dimensional records of ten points or more")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(ckv))):
-        raise ValueError("the record holds a value that is not finite")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("times must rise")
+    times, ckv = checked_record(times, ckv, "CKV")
     if not (f_settled > 0 and np.isfinite(f_settled)):
         raise ValueError("the settled frequency must be positive")
     if not (step > 0 and times[0] <= ramp_end < stop <= times[-1]):
