@@ -1,9 +1,5 @@
-.subckt rodac_bias VPB VPC VNB VREF HOLD VDD VSS
-* beta multiplier
-xp1 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ long for supply rejection and flicker, four of the dac's unit, so I_B per unit at a quarter of the noise
-xp2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
-xn1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4 I_B
-xn2 pb nb rs VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ K = 4
+.subckt rodac_bias_sink D G VSS
+xm D G rs VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ four times the diode's units
 xr1a rs rm VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5 $ negative temperature coefficient part, a tenth of the total; copies in parallel because the kit's resistors ignore mult
 xr1b rs rm VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
 xr1c rs rm VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
@@ -13,6 +9,14 @@ xr2b rm VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
 xr2c rm VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
 xr2d rm VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
 cw_rs rs VSS 1f
+.ends
+
+.subckt rodac_bias VPB VPC VNB VREF HOLD VDD VSS
+* beta multiplier
+xp1 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ long for supply rejection and flicker, four of the dac's unit, so I_B per unit at a quarter of the noise
+xp2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
+xn1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4 I_B
+xn2 pb nb VSS rodac_bias_sink $ K = 4
 
 * start-up leg
 xs1 su VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA (longer bins fail the slow model check)
@@ -51,17 +55,7 @@ xh6 holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * copy of the multiplier's diode branch, which carries the dac gates during the hold so that the multiplier itself sees no load; same devices, drain and degeneration, so it stands at pb exactly
 xrp pr pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
-xrn pr nb rsr VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-xrr1a rsr rmr VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
-xrr1b rsr rmr VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
-xrr1c rsr rmr VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
-xrr1d rsr rmr VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.5
-xrr2a rmr VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
-xrr2b rmr VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
-xrr2c rmr VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
-xrr2d rmr VSS VSS sky130_fd_pr__res_generic_nd w=0.42 l=100
-cw_rsr rsr VSS 1f
-
+xrn pr nb VSS rodac_bias_sink
 
 * hold switches across the filters
 xgp1 pr HOLD VPB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, because VPB carries some 60 pF and sits mid-rail where neither half conducts well
