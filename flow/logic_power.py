@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Power of the loop logic in lock at 600 MHz (M = 6), from its synthesized netlist at the typical corner."""
+"""Power of the loop logic in lock at 600 MHz (M = 6), dither running, from its synthesized netlist at the typical
+corner, with its clock net's load."""
 
 import argparse
 import os
@@ -12,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT))
 
-from model.fixed import STAGES, stage_time  # noqa: E402
+from model.fixed import DITHER_SEQUENCE, DITHER_STEP_Q, STAGES, stage_time  # noqa: E402
 
 TOP = "rodac_ctrl"
 CORNER = "tt_025C_1v80"
@@ -39,6 +40,9 @@ POLE_TAU_PS = 5305
 FB_DELAY_PS = 150
 CAPTURE_PS = 300
 D0_PS = 40
+
+# the reference buffer delays the edge by DITHER_STEP_Q eighths of d0 a code step
+DITHER_STEP_PS = DITHER_STEP_Q * D0_PS / 8
 
 
 def fail(message):
@@ -113,6 +117,28 @@ def write_fits(build):
     (build / "rodac_behav_t2d_fit.vh").write_text("\n".join(lines) + "\n")
 
 
+def check_run(output):
+    """The DCO rate of a locked run with every dither code used; raises ValueError otherwise.
+
+    output: the testbench's printout (ckv_mhz, unlocked_edges, dither_codes, a mask of the codes that
+    the reference edges of the window carried).
+    """
+    rate = re.search(r"^ckv_mhz = (\S+)$", output, re.M)
+    unlocked = re.search(r"^unlocked_edges = (\d+)$", output, re.M)
+    codes = re.search(r"^dither_codes = ([01]{8})$", output, re.M)
+    if not rate or not unlocked or not codes:
+        raise ValueError("simulation gave no rate, lock count or dither codes")
+    rate = float(rate.group(1))
+    if int(unlocked.group(1)) != 0:
+        raise ValueError(f"lock is low on {unlocked.group(1)} reference edges of the window")
+    if not abs(rate - F_TARGET_MHZ) <= F_TOLERANCE_MHZ:
+        raise ValueError(f"DCO runs at {rate:.3f} MHz in the window")
+    missing = sorted(set(DITHER_SEQUENCE) - {code for code in range(8) if codes.group(1)[7 - code] == "1"})
+    if missing:
+        raise ValueError(f"no reference edge of the window carries dither code {missing}")
+    return rate
+
+
 def simulate(build, netlist, models):
     vcd = build / "activity.vcd"
     program = build / "power_tb.vvp"
@@ -120,6 +146,7 @@ def simulate(build, netlist, models):
         "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
         f"-DBAND={PRESET_BAND}", f"-DFINE={PRESET_FINE}",
         f"-DWINDOW_START={WINDOW_START_PS}", f"-DWINDOW_STOP={WINDOW_STOP_PS}",
+        f"-DDITHER_STEP={DITHER_STEP_PS:.4f}",
         f'-DVCD="{vcd}"',
     ]
     sources = [TESTBENCH] + BEHAVIOUR + [netlist] + models
@@ -127,16 +154,51 @@ def simulate(build, netlist, models):
          *map(str, sources)], build / "iverilog.log", build)
     output = run(["vvp", "-n", str(program)], build / "vvp.log", build)
 
-    rate = re.search(r"^ckv_mhz = (\S+)", output, re.M)
-    unlocked = re.search(r"^unlocked_edges = (\d+)", output, re.M)
-    if not rate or not unlocked or not vcd.is_file():
-        fail("simulation gave no rate, lock count or VCD")
-    rate = float(rate.group(1))
-    if int(unlocked.group(1)) != 0:
-        fail(f"lock is low on {unlocked.group(1)} reference edges of the window")
-    if abs(rate - F_TARGET_MHZ) > F_TOLERANCE_MHZ:
-        fail(f"DCO runs at {rate:.3f} MHz in the window")
+    if not vcd.is_file():
+        fail(f"simulation wrote no {vcd}")
+    try:
+        rate = check_run(output)
+    except ValueError as error:
+        fail(f"{error}, see {build / 'vvp.log'}")
     return vcd, rate
+
+
+def read_report(output):
+    """Power rows (mW), annotation count and clock net load (pF) from the OpenSTA printout.
+
+    Raises ValueError on an error, a mismatched VCD clock, or a missing table, count or clock load.
+    """
+    if re.search(r"^Error", output, re.M):
+        raise ValueError("OpenSTA reported an error")
+    if re.search(r"Warning: .*(vcd period|no vcd transitions)", output):
+        raise ValueError("the VCD clock does not match the 100 MHz clock")
+
+    counts = {}
+    for origin, count in re.findall(r"^(\w+)\s+(\d+)\s*$", output, re.M):
+        counts[origin] = counts.get(origin, 0) + int(count)
+    annotated = counts.get("vcd", 0)
+    pins = annotated + counts.get("unannotated", 0)
+
+    number = r"([-+0-9.eE]+)"
+    rows = {}
+    for group in ["Sequential", "Combinational", "Total"]:
+        row = re.search(rf"^{group}\s+{number}\s+{number}\s+{number}\s+{number}", output, re.M)
+        if row:
+            rows[group] = [float(value) * 1e3 for value in row.groups()]
+    load = re.search(r"^\s*Total capacitance:\s+\S+-([0-9.eE+-]+)", output, re.M)
+    if len(rows) < 3 or pins == 0 or not load:
+        raise ValueError("no power table, annotation count or clock load")
+    internal, switching, leakage, total = rows["Total"]
+    return {"internal": internal, "switching": switching, "leakage": leakage, "total": total,
+            "sequential": rows["Sequential"][3], "combinational": rows["Combinational"][3],
+            "annotated": annotated, "pins": pins, "clock_pf": float(load.group(1))}
+
+
+def clock_net_mw(capacitance_pf, vdd=VDD, period_ns=CLOCK_NS):
+    """Power to charge the clock net once a period."""
+    if not capacitance_pf > 0:
+        raise ValueError(f"clock net load of {capacitance_pf} pF")
+    return capacitance_pf * vdd**2 / period_ns
 
 
 def analyse(build, netlist, liberty, vcd):
@@ -155,26 +217,12 @@ def analyse(build, netlist, liberty, vcd):
         "",
     ]))
     output = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], build / "sta.log", build)
-
-    if re.search(r"^Error", output, re.M):
-        fail(f"OpenSTA reported an error, see {build / 'sta.log'}")
-    if re.search(r"Warning: .*(vcd period|no vcd transitions)", output):
-        fail("the VCD clock does not match the 100 MHz clock")
-
-    counts = {}
-    for origin, count in re.findall(r"^(\w+)\s+(\d+)\s*$", output, re.M):
-        counts[origin] = counts.get(origin, 0) + int(count)
-    annotated = counts.get("vcd", 0)
-    total = annotated + counts.get("unannotated", 0)
-
-    number = r"([-+0-9.eE]+)"
-    row = re.search(rf"^Total\s+{number}\s+{number}\s+{number}\s+{number}", output, re.M)
-    load = re.search(r"^\s*Total capacitance:\s+\S+-([0-9.eE+-]+)", output, re.M)
-    if not row or total == 0 or not load:
-        fail(f"no power table, annotation count or clock load in {build / 'sta.log'}")
-    internal, switching, leakage, power = (float(value) * 1e3 for value in row.groups())
-    return {"internal": internal, "switching": switching, "leakage": leakage, "total": power,
-            "annotated": annotated, "pins": total, "clock_pf": float(load.group(1))}
+    try:
+        power = read_report(output)
+        power["clock_net"] = clock_net_mw(power["clock_pf"])
+    except ValueError as error:
+        fail(f"{error}, see {build / 'sta.log'}")
+    return power
 
 
 def main():
@@ -191,18 +239,19 @@ def main():
     power = analyse(build, netlist, liberty, vcd)
 
     share = 100.0 * power["annotated"] / power["pins"]
-    clock_net_mw = power["clock_pf"] * VDD**2 / CLOCK_NS
-    print(f"logic_power_mw = {power['total']:.6g}")
+    print(f"logic_power_mw = {power['total'] + power['clock_net']:.6g}")
     print(f"# logic_power_mw: OpenSTA report_power of {TOP} synthesized by Yosys to {cells} sky130_fd_sc_hd cells, "
           f"{CORNER} Liberty with its Small wire load, clk at {1e3 / CLOCK_NS:.0f} MHz. "
           f"Activity from a gate-level Icarus run (kit cell models, zero-delay gates, so no glitches) "
           f"of the closed loop locked at {rate:.1f} MHz with M = {M_LOOP} (preset band {PRESET_BAND}, fine {PRESET_FINE}), "
+          f"dither running, the reference edge at the phase detector delayed by {DITHER_STEP_PS:g} ps a code step, "
           f"VCD window {WINDOW_START_PS / 1e6:.1f} to {WINDOW_STOP_PS / 1e6:.1f} us, "
           f"{power['annotated']} of {power['pins']} pins annotated ({share:.1f} %). "
-          f"Internal {power['internal']:.4g} mW, switching {power['switching']:.4g} mW, "
-          f"leakage {power['leakage'] * 1e3:.4g} uW. "
-          f"No clock tree is built and none is included, nor the bare clk net "
-          f"({power['clock_pf']:.3f} pF, {clock_net_mw:.3g} mW at {VDD} V).")
+          f"Cells {power['total']:.4g} mW: internal {power['internal']:.4g} mW, switching {power['switching']:.4g} mW, "
+          f"leakage {power['leakage'] * 1e3:.4g} uW; sequential {power['sequential']:.4g} mW, "
+          f"combinational {power['combinational']:.4g} mW. "
+          f"The bare clk net is included: {power['clock_pf']:.3f} pF of pins and Small wire load, "
+          f"{power['clock_net']:.3g} mW at {VDD} V and {1e3 / CLOCK_NS:.0f} MHz. No clock tree is built and none is included.")
 
 
 if __name__ == "__main__":
