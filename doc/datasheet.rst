@@ -337,6 +337,12 @@ sensitivities and device noise) are DAC current 8.2, mirror and tails 5.4, ring 
 swing reference and load amplifier 11.9, T2D quantization 2.4, code rounding and dither residue
 1.2 and reference (−150 dBc/Hz assumed) 0.13, for 20.9 in all.
 
+The IP takes 11.98 mW at 600 MHz and tt (development run of the loop bench on commit c1065c0,
+schematic): 5.93 mW for the analog blocks on transistors in the ten-cycle check, 0.32 mW for a running
+CKADC and 5.73 mW for the logic. The logic's figure is OpenSTA's power of the synthesized netlist with
+the activity of a locked run with the dither acting, plus its clk net (0.525 mW). No clock tree is
+counted.
+
 Plots made by ``doc/plots.py`` at tt from the schematic: ``doc/plots/dco_tuning.png`` (16 bands),
 ``doc/plots/t2d_transfer.png`` (both ways) and ``doc/plots/phase_noise.png`` (by source, model
 estimate), and ``doc/plots/lock_transient.png`` from the settling run at tt of a development run of
@@ -345,6 +351,8 @@ the loop bench on commit 10b8aee.
 Known weaknesses
 ----------------
 
+- Power meets its 12 mW row by only 0.02 mW at tt, and a clock tree would add to it. The logic
+  alone takes 5.73 mW against the 1.5 mW of its budget line, and 3.6 mW of that is its flip-flops.
 - The free-running DCO reaches −88.3 dBc/Hz at 1 MHz from 600 MHz at tt and −90.8 at ss
   (``benches/ring_noise.py`` at the lock point, development runs on commit 82af328, schematic,
   with the swing reference counted as a source) against the −98 and −95 dBc/Hz of its budget line,

@@ -248,7 +248,12 @@ name. ``PYTHONPATH=. python3 tests/test_closedloop.py`` writes them again.
 The analog power is the mean supply current from the cycle before the first step to the end, times
 VDD, with CKOUT and CKADC loaded by 200 fF. The logic holds CKADC gated until LOCK, so
 check_ckadc_edges shows whether the divide-by-L output ran in that window. power_mw adds the logic's
-power from its synthesized netlist (``flow/logic_power.py``).
+power from its synthesized netlist (``flow/logic_power.py``). Its activity comes from a gate-level run
+of the logic locked at M = 6 with the dither running: the behavioural loop delays the reference edge at
+its detector by DIT·5·d0/8, with DIT retimed on the falling clock edge as in the reference buffer,
+and the run fails unless LOCK stays high and every dither code reaches the window. The clk net's pins
+and wire load (1.62 pF, 0.525 mW at 100 MHz) are added to OpenSTA's cell power. No clock tree is
+counted.
 
 ``make loop-full`` runs the same deck for 235 cycles from the preset start (TEST = 2, so that the lock
 detector raises LOCK) with one late step at edge 150.
@@ -342,7 +347,10 @@ CI.
      - 1,922 / 2,268 / 1,174 / 5,392
      - 2,577 / 3,058 / 1,362 / 7,027
 
-power is judged at tt only (12 mW, met; the 8 mW stretch is not). The check's DCO runs 0.5 to 1.4%
+power is judged at tt only. The table's logic figures were taken with the dither off. With it running
+and the clk net counted, the development run of the loop bench at tt on commit c1065c0 gave 11.98 mW
+(analog 5.93, CKADC 0.32, logic 5.73), so the 12 mW row is met by 0.02 mW and the 8 mW stretch is not.
+The check's DCO runs 0.5 to 1.4%
 above the lock frequency that the DCO alone gives at the same code, because the DCO's bias follows the
 running ring (``doc/failures/dco-bias-settling.rst``); the loop corrects it from the release on.
 

@@ -59,7 +59,7 @@ the two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, w
 | lock_check_correction | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check, CI on 30ceb1d |
 | model_settling (%) | ≤ 20 | 23.6 | 3.4 | 10.9 | model against the settling run, CI on 30ceb1d; missed at tt, in `signoff/pending` |
 | model_overshoot (%) | ≤ 20 | 16.2 | 9.5 | 15.3 | model against the settling run, CI on 30ceb1d |
-| power (mW) | ≤ 12 (stretch 8) | 9.89 | | | schematic, loop: ten-cycle check, CKADC deck, logic netlist (dither off in its activity), CI on 30ceb1d |
+| power (mW) | ≤ 12 (stretch 8) | 11.98 | | | schematic, loop: ten-cycle check 5.93, CKADC deck 0.32, logic netlist 5.73 (locked with the dither running, clock net included); development run of the loop bench on c1065c0 |
 | logic_bench (failures) | 0 | 0 | | | RTL, logic: Verilator bench, 207 cases |
 | logic_reset (unknowns) | 0 | 0 | | | RTL, logic: Icarus reset test |
 | setup_slack, hold_slack, route_violations | | pending | | | the logic's flow is not built |
