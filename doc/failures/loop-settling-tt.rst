@@ -32,17 +32,16 @@ Difference between model and transistors
 ----------------------------------------
 Over the five transistor runs the settling averages 542 ns, against about 630 ns from the model. The
 transistor tail returns sooner after the same overshoot (92 to 102 ps at cycle 40 after the step, against
-134 ps in the model). A rerun that also recorded the T2D's outputs showed that the codes that the logic
-takes differ from the model's reading of the same intervals through the T2D transfer's thresholds on 99
-of 166 edges. In the first 16 cycles after the step, the transistor codes are 8.4 LUT units less negative
-on average, so the integral path dips less and the tail comes back sooner. Between −40 and 0 ps, 38% of
-the readings carry the REF-first sign. No single offset of the intervals explains the readings (the best,
-+8 ps, matches 72 of 166). Taken directly between the CKREF_D and FB crossings at the PFD, the
-intervals still disagree on 78 of 147 edges, and the loop's readings are not monotonic in the interval
-(FB first by 24.7 ps read one stage, by 42.6 ps two and by 84.1 ps one, where the transfer's thresholds
-give 0, 1 and 2). The disagreement does not follow the sign or the parity of the previous code. CKREF
-reaches the T2D only for CAL, so the reference buffer's delay between CKREF and CKREF_D, which the
-transfer bench does not have, cannot act on these readings.
+134 ps in the model). A rerun that also recorded the T2D's outputs compared the codes that the logic takes with the
+model's reading of the same intervals, taken between the CKREF_D and FB crossings at the PFD, through
+the T2D transfer's thresholds. The stage counts disagree on 78 of 147 edges (88 when the sign of a
+zero count is compared too), and the loop's readings are not
+monotonic in the interval (FB first by 24.7 ps read one stage, by 42.6 ps two and by 84.1 ps one,
+where the thresholds give 0, 1 and 2). No single offset of the intervals explains them (the best, +8 ps, matches 66 of 147), and the
+disagreement does not follow the sign or the parity of the previous code. In the first 16 cycles after
+the step the transistor codes are 8.4 LUT units less negative on average, so the integral path dips
+less and the tail comes back sooner. CKREF reaches the T2D only for CAL, so the reference buffer's delay
+between CKREF and CKREF_D, which the transfer bench does not have, cannot act on these readings.
 
 Cause and state
 ---------------
