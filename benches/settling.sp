@@ -267,8 +267,9 @@ vss VSS 0 0
 
 .control
 set num_threads=1
-* xspice lowers trtol to 1 for the whole circuit unless told otherwise
-set xtrtol=7
+* xspice lowers trtol to 1 for the whole circuit unless told otherwise. 2 keeps the T2D's codes as at
+* its bench's 0.5 on 141 of 147 loop intervals at tt, where 7 kept 94 (failure note on the settling time)
+set xtrtol=2
 * profile: the operating point, the set-up to the divider's release, then the rest
 stop when time > 1p
 run

@@ -110,7 +110,9 @@ and the PI filter takes over, with its integral path still for the first 32 samp
 samples inside its window, so it rises near edge 125 at tt. REF is delayed by 0.6 ns at edge 150.
 The run is sized from the model: the model's step response at this corner runs first, and the
 settling run lasts to the step plus 1.5 times the model's settling time plus 34 cycles. The deck
-takes steps of at most 250 ps with the KLU solver.
+takes steps of at most 250 ps with the KLU solver, at a truncation tolerance (``xtrtol``) of 2: at 7 the
+T2D read a third of the loop's intervals a stage or two off its transfer bench, which runs at 0.5
+(failure note on the settling time at tt).
 
 .. list-table::
    :header-rows: 1

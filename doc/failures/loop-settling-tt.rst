@@ -32,20 +32,65 @@ Difference between model and transistors
 ----------------------------------------
 Over the five transistor runs the settling averages 542 ns, against about 630 ns from the model. The
 transistor tail returns sooner after the same overshoot (92 to 102 ps at cycle 40 after the step, against
-134 ps in the model). A rerun that also recorded the T2D's outputs compared the codes that the logic takes with the
-model's reading of the same intervals, taken between the CKREF_D and FB crossings at the PFD, through
-the T2D transfer's thresholds. The stage counts disagree on 78 of 147 edges (88 when the sign of a
-zero count is compared too), and the loop's readings are not
-monotonic in the interval (FB first by 24.7 ps read one stage, by 42.6 ps two and by 84.1 ps one,
-where the thresholds give 0, 1 and 2). No single offset of the intervals explains them (the best, +8 ps, matches 66 of 147), and the
-disagreement does not follow the sign or the parity of the previous code. In the first 16 cycles after
-the step the transistor codes are 8.4 LUT units less negative on average, so the integral path dips
-less and the tail comes back sooner. CKREF reaches the T2D only for CAL, so the reference buffer's delay
-between CKREF and CKREF_D, which the transfer bench does not have, cannot act on these readings.
+134 ps in the model). A rerun that also recorded the T2D's outputs compared the codes that the logic
+takes with the model's reading of the same intervals, taken between the CKREF_D and FB crossings at the
+PFD, through the T2D transfer's thresholds: they disagreed on 78 of 147 edges, not monotonically in the
+interval, and in the first 16 cycles after the step the transistor codes were 8.4 LUT units less
+negative on average, so the integral path dipped less and the tail came back sooner.
 
-Cause and state
----------------
-Two causes stand. The figure spreads by about ±8% at one lock point, and the T2D in the loop does not
-read as its transfer bench does, which biases the model by about 16% at tt. The second is not explained
-yet. The row stays in ``signoff/pending``. A fix needs the T2D's reading in the loop's own conditions in
-the model, and a settling figure that does not hang on the rounding of one tail.
+Cause: the settling run's truncation tolerance
+----------------------------------------------
+The settling deck ran at ``xtrtol`` = 7, where the T2D bench runs at ``trtol`` = 0.5 (failure note on
+the T2D bench's solver tolerance). The same 147 intervals of the loop, one every 10 ns, were applied to
+the PFD and the T2D alone through kit buffers, with the top's loads on UP, DN and the T2D's outputs, at
+tt, under each solver setting (development decks, ``build/dev/rq``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - solver
+     - codes equal to the transfer's thresholds
+     - codes equal to those at trtol 0.5
+     - CPU (s)
+   * - trap, trtol 7, bypass (the settling deck)
+     - 90 of 147
+     - 94
+     - 817
+   * - trap, trtol 7, no bypass
+     - 90
+     - 94 (144 equal to bypass)
+     - 1,296
+   * - gear, trtol 7, bypass
+     - 118
+     - 122
+     - 957
+   * - trap, trtol 2, bypass
+     - 133
+     - 141
+     - 1,161
+   * - trap, trtol 1, bypass
+     - 131
+     - 143
+     - 1,576
+   * - trap, trtol 0.5
+     - 133
+     - 147
+     - 2,514
+
+The first edge of each run is a start-up artefact and counts as a miss in every row. At trtol 7 the
+T2D's start and stop paths, each about 0.9 ns of gates, run with errors of a stage or two, so the
+loop read its own phase wrongly on about a third of its edges. Device bypass plays no part.
+
+The settling deck of c1065c0 at tt, run whole at ``xtrtol`` = 1 with nothing else changed, settled in
+649.7 ns against the model's 619.3 ns (4.7%) with an overshoot of 26.0% against the model's 24.9%;
+its tail peaked at 141 ps 35 cycles after the step, as the model's does. It took 5,302 s of CPU
+against 1,963 s at ``xtrtol`` = 7. Without bypass at ``xtrtol`` = 7 it settled in 522.5 ns (3,624 s).
+
+Fix and state
+-------------
+The settling deck runs at ``xtrtol`` = 2, whose T2D codes match those at 0.5 on 141 of the 147
+intervals, at about 1.4 times the T2D's CPU of ``xtrtol`` = 7, where 1 would take 1.9 times and does
+not fit CI's time. The spread of about ±8% from the fine code's rounding on the tail was measured at
+``xtrtol`` = 7 and was not run again at 2.
+The ten-cycle check still runs at ``xtrtol`` = 7; its count and sign verdicts were not run again at a
+tighter tolerance.
