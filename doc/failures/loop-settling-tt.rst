@@ -78,13 +78,16 @@ tt, under each solver setting (development decks, ``build/dev/rq``):
      - 2,514
 
 The first edge of each run is a start-up artefact and counts as a miss in every row. At trtol 7 the
-T2D's start and stop paths, each about 0.9 ns of gates, run with errors of a stage or two, so the
-loop read its own phase wrongly on about a third of its edges. Device bypass plays no part.
+T2D's start and stop paths, each about 0.9 ns of gates, are integrated loosely enough that 53 of the
+147 codes differ from those at 0.5, by a stage or two, so the loop read its own phase wrongly on more
+than a third of its edges. Device bypass plays no part.
 
 The settling deck of c1065c0 at tt, run whole at ``xtrtol`` = 1 with nothing else changed, settled in
 649.7 ns against the model's 619.3 ns (4.7%) with an overshoot of 26.0% against the model's 24.9%;
-its tail peaked at 141 ps 35 cycles after the step, as the model's does. It took 5,302 s of CPU
-against 1,963 s at ``xtrtol`` = 7. Without bypass at ``xtrtol`` = 7 it settled in 522.5 ns (3,624 s).
+its tail peaked at 141 ps 35 cycles after the step. It took 5,302 s of CPU against 1,963 s at
+``xtrtol`` = 7. At ``xtrtol`` = 2 it settled in 687.1 ns (9.9%) with an overshoot of 25.6%, in 4,014 s
+on a machine loaded by CI. Without bypass at ``xtrtol`` = 7 it settled in 522.5 ns (3,624 s).
+Run folders ``build/dev/v1``, ``v3`` and ``v5`` (development runs, schematic).
 
 Fix and state
 -------------
