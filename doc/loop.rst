@@ -269,6 +269,14 @@ buffer, in ``rodac_top.sp`` and in ``rodac_settling_top`` of ``benches/settling.
 Results
 -------
 
+In the CI run on commit 72a245a (clean clone, empty HOME, schematic), with the settling deck at a
+truncation tolerance of 2, the loop rows held at every corner. tt, ss and ff: lock_error_ps 22.5, 35.9
+and 8.7; LOCK rose at 1,082.5, 1,222.6 and 1,272.4 ns; settle_ns 687.1, 779.8 and 607.0 against the
+model's 619.3, 723.9 and 597.9 (settle_error_pct 9.9, 7.2 and 1.5); overshoot_pct 25.6, 30.1 and 22.1
+against 24.9, 25.9 and 22.5 (overshoot_error_pct 2.9, 13.7 and 2.0); both check figures 1; power_mw
+11.98 at tt. CPU of the bench: lock point and T2D transfer 1,672, 1,534 and 1,925 s, settling run
+3,271, 3,084 and 3,295 s, check 1,523, 1,260 and 1,186 s, whole bench 6,489, 5,898 and 6,429 s.
+
 Development runs of the loop bench at tt, ss and ff on commit 7b29780 (``python3 benches/loop.py loop
 --corner CORNER``, run folders ``build/dev/loop/CORNER``, schematic, the same bench and decks that
 signoff runs). The error is taken against the reference edge without its dither, and the PFD leaves

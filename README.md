@@ -34,9 +34,10 @@ REF_IN -> refbuf (Schmitt, buffer) -> CKREF -------------------------------+ log
 ## Results
 
 Figures from `signoff run` on `signoff/rodac.toml` and `signoff/rodac_t2d.toml`. The loop rows come
-from the CI run of this repository on commit 30ceb1d (2026-12-22, clean clone, empty HOME), whose
+from the CI run of this repository on commit 72a245a (2026-12-23, clean clone, empty HOME), whose
 verdict lines were `SIGNOFF OPEN rodac_t2d (not signed off)` and `SIGNOFF FAIL rodac (not signed
-off)`, the one unlisted miss being model_settling at tt, now in `signoff/pending`. Rows whose source
+off)`, the one unlisted failure being the model_settling row of `signoff/pending`, under which nothing
+failed any more; the row has since been removed. Rows whose source
 names another run give that run, and block rows that name none come from the CI run on commit
 5e9cd20. No block is drawn yet, so every analog figure comes from the schematic;
 "model" marks the phase-domain model fed with the same run's block figures. The closed loop runs in
@@ -53,12 +54,12 @@ the two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, w
 | jitter (ps) | ≤ 15 (stretch 12) | 19.4 | 15.1 | 24.6 | model, an estimate from simulated sensitivities and device noise; blocks bench, development runs on 22e3da0 |
 | lock_time (µs) | ≤ 20 | 15.61 | 15.76 | 14.32 | model: RTL in Verilator around the model, the DCO following its transistor cold start after a 1 µs supply ramp; blocks bench, development runs on 22e3da0 |
 | duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | schematic, div2 deck with mismatch |
-| lock_tt, lock_corners (ps) | ≤ 150 | 18.9 | 50.6 | 16.3 | schematic, loop: settling run, CI on 30ceb1d |
-| lock_detect | 1 | 1 | 1 | 1 | schematic, loop: settling run, CI on 30ceb1d |
-| lock_check_count | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check from the preset locked state, CI on 30ceb1d |
-| lock_check_correction | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check, CI on 30ceb1d |
-| model_settling (%) | ≤ 20 | 23.6 | 3.4 | 10.9 | model against the settling run, CI on 30ceb1d; missed at tt, in `signoff/pending` |
-| model_overshoot (%) | ≤ 20 | 16.2 | 9.5 | 15.3 | model against the settling run, CI on 30ceb1d |
+| lock_tt, lock_corners (ps) | ≤ 150 | 22.5 | 35.9 | 8.7 | schematic, loop: settling run, CI on 72a245a |
+| lock_detect | 1 | 1 | 1 | 1 | schematic, loop: settling run, CI on 72a245a |
+| lock_check_count | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check from the preset locked state, CI on 72a245a |
+| lock_check_correction | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check, CI on 72a245a |
+| model_settling (%) | ≤ 20 | 9.9 | 7.2 | 1.5 | model against the settling run at truncation tolerance 2, CI on 72a245a |
+| model_overshoot (%) | ≤ 20 | 2.9 | 13.7 | 2.0 | model against the settling run at truncation tolerance 2, CI on 72a245a |
 | power (mW) | ≤ 12 (stretch 8) | 11.98 | | | schematic, loop: ten-cycle check 5.93, CKADC deck 0.32, logic netlist 5.73 (locked with the dither running, clock net included); development run of the loop bench on c1065c0 |
 | logic_bench (failures) | 0 | 0 | | | RTL, logic: Verilator bench, 207 cases |
 | logic_reset (unknowns) | 0 | 0 | | | RTL, logic: Icarus reset test |
@@ -81,9 +82,9 @@ from zero, with the DCO's frequency following its transistor cold start at each 
 | Command | What it does | Time |
 |---|---|---|
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
-| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 72 CPU-minutes at tt in the CI run on 5e9cd20 (1,587 s for the lock point and T2D transfer, then 2,063 s for the settling run beside 696 s for the check) |
+| `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 108 CPU-minutes at tt in the CI run on 72a245a (1,672 s for the lock point and T2D transfer, then 3,271 s for the settling run beside 1,523 s for the check) |
 | `make dither-mc` | the dither bench at tt without mismatch and with 16 fixed mismatch seeds, two runs side by side in `build/dev/dither_mc/tt`, and the worst position error in d0 (`doc/crossings.rst`) | about 17 minutes on two cores and 30 CPU-minutes on 297e54c; exits non-zero, since the worst error (−0.113·d0) misses ±0.02·d0 |
-| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, side by side | 78.7 minutes on 8 cores and 520 CPU-minutes in the CI run on ca7f029; far over the 230 CPU-minute budget, so a 2-core machine would not finish inside 120 minutes (`doc/loop.rst`) |
+| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, side by side | 100.9 minutes on 8 cores and 591 CPU-minutes in the CI run on 72a245a; far over the 230 CPU-minute budget, so a 2-core machine would not finish inside 120 minutes (`doc/loop.rst`) |
 
 `make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
 to `spec/loop/<corner>/command.log` below it, and the last line of the command is signoff's
