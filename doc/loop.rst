@@ -107,12 +107,11 @@ with its node, and the run fails on the first one that never arrived.
 The logic runs its preset path: DIV, BAND, FINE_L, FINE_H, GAIN, TEST (2, preset start) and CTRL are
 written on edges 3 to 9, normalization runs at the preset code, RESTART is released near edge 40,
 and the PI filter takes over, with its integral path still for the first 32 samples. LOCK needs 64
-samples inside its window, so it rises near edge 125 at tt. REF is delayed by 0.6 ns at edge 150.
+samples inside its window, so it rises 60 to 90 edges after the release (CI run on 72a245a). REF is delayed by 0.6 ns at edge 150.
 The run is sized from the model: the model's step response at this corner runs first, and the
 settling run lasts to the step plus 1.5 times the model's settling time plus 34 cycles. The deck
-takes steps of at most 250 ps with the KLU solver, at a truncation tolerance (``xtrtol``) of 2: at 7 the
-T2D read a third of the loop's intervals a stage or two off its transfer bench, which runs at 0.5
-(failure note on the settling time at tt).
+takes steps of at most 250 ps with the KLU solver, at a truncation tolerance (``xtrtol``) of 2, where
+the T2D reads as at its own bench's 0.5 (failure note on the settling time at tt).
 
 .. list-table::
    :header-rows: 1

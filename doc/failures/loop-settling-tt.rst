@@ -98,8 +98,6 @@ not fit CI's time. The spread of about ±8% from the fine code's rounding on the
 The ten-cycle check still runs at ``xtrtol`` = 7; its count and sign verdicts were not run again at a
 tighter tolerance.
 
-In the CI run on commit 72a245a (clean clone, empty HOME, schematic), with the settling deck at
-``xtrtol`` = 2, the settling run settled in 687.1, 779.8 and 607.0 ns at tt, ss and ff against the
-model's 619.3, 723.9 and 597.9 ns (9.9%, 7.2% and 1.5%), and overshoot_error_pct was 2.9, 13.7 and
-2.0%. The settling run took 3,271, 3,084 and 3,295 s of CPU, against 2,177, 2,006 and 2,523 s at
-``xtrtol`` = 7 in the CI run on ca7f029, and the whole of ``.ci/run`` 100.9 minutes on 8 cores.
+In the CI run on commit 72a245a, with the settling deck at ``xtrtol`` = 2, model_settling held at tt,
+ss and ff (9.9, 7.2 and 1.5%), and the settling run took 1.3 to 1.5 times its CPU at 7; the run's
+figures are in ``doc/loop.rst``.
