@@ -1,6 +1,5 @@
-"""Closed-loop runs: the logic behind d_cosim, its output lines, and the runs side by side."""
+"""Closed-loop runs: the logic behind d_cosim and its output lines."""
 
-import os
 import pathlib
 import re
 import subprocess
@@ -113,48 +112,3 @@ def bench_wrapper(transistor):
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
-
-FATAL = re.compile(r"(?i)\berror\b|could not find|singular matrix|timestep too small")
-
-
-def run_side_by_side(runs):
-    """Start every (deck, workdir, name) run as its own ngspice process, wait for all of them, and
-    return each run's printed figures with its own CPU seconds under cpu_s.
-
-    The runs are started together and each is awaited by its process id, so the CPU of one never
-    counts in the other's. The first run to fail stops the others.
-    """
-    started = []
-    try:
-        for deck, workdir, name in runs:
-            workdir = pathlib.Path(workdir)
-            workdir.mkdir(parents=True, exist_ok=True)
-            (workdir / f"{name}.sp").write_text(deck)
-            log = open(workdir / f"{name}.log", "w")
-            process = subprocess.Popen(["nice", "-n", "5", "ngspice", "-b", f"{name}.sp"], cwd=workdir,
-                                       stdout=log, stderr=subprocess.STDOUT)
-            started.append((process, log, workdir, name))
-        results, waiting = {}, {entry[0].pid: entry for entry in started}
-        while waiting:
-            pid, status, usage = os.wait4(-1, 0)
-            if pid not in waiting:
-                continue
-            process, log, workdir, name = waiting.pop(pid)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            log.close()
-            text = (workdir / f"{name}.log").read_text(errors="replace")
-            fatal = [line for line in text.splitlines() if FATAL.search(line) and "measure" not in line.lower()]
-            if process.returncode != 0 or fatal:
-                raise spice.SimError(f"ngspice failed on {workdir / name}.sp: "
-                                     f"{(fatal or ['exit %d' % process.returncode])[0]}")
-            figures = spice.parse_figures(text)
-            figures["cpu_s"] = usage.ru_utime + usage.ru_stime
-            results[pid] = figures
-        results = [results[process.pid] for process, _, _, _ in started]
-        return results
-    finally:
-        for process, log, _, _ in started:
-            if process.returncode is None:
-                process.kill()
-                process.wait()
-            log.close()

@@ -223,8 +223,8 @@ def power(ctx, table, target=POWER_TARGET):
     deck = (f"* dco power\n" + ctx.preamble() + ".option method=trap klu\n"
             + f"vdd VDD 0 {ctx.vdd}\nvddo VDDO 0 {ctx.vdd}\nvss VSS 0 0\n"
             + _drivers(ctx)
-            + "xbias vpb vpc vnb vref hold VDD VSS rodac_bias\n"
-            + f"xdac {lines} vpb vpc idac hold VDD VSS rodac_dac\n"
+            + "xbias vpb vpc vnb vref hold fast VDD VSS rodac_bias\n"
+            + f"xdac {lines} vpb vpc idac hold fast VDD VSS rodac_dac\n"
             + "xring idac vref vnb CKV VDDO VDD VSS rodac_ring\n"
             + "cw_vpb vpb VSS 10f\ncw_vpc vpc VSS 10f\ncw_vnb vnb VSS 5f\ncw_vref vref VSS 5f\ncw_idac idac VSS 5f\n"
             + _ckv_load() + _kick(ctx, "xring"))

@@ -5,8 +5,8 @@ rodac dco dac output current into the ring's diode, one operating point a code
 vdd VDD 0 {vdd}
 vddo VDDO 0 {vdd}
 vss VSS 0 0
-xbias vpb vpc vnb vref hold VDD VSS rodac_bias
-xdac B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 FB0 FB1 FB2 FB3 FB4 vpb vpc idac_out hold VDD VSS rodac_dac
+xbias vpb vpc vnb vref hold fast VDD VSS rodac_bias
+xdac B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 FB0 FB1 FB2 FB3 FB4 vpb vpc idac_out hold fast VDD VSS rodac_dac
 vsense idac_out idac 0
 xring idac vref vnb CKV VDDO VDD VSS rodac_ring
 cw_vpb vpb VSS 10f

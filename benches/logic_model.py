@@ -91,12 +91,12 @@ def write_corner(corner, path):
 
 
 def parse_lock(text, ratios=RATIOS):
-    """Lock time in seconds by M from the harness's lock lines; infinity where it did not lock."""
+    """Lock time in seconds by M from the harness's lock lines; infinity where it did not lock, or lost lock."""
     times = {}
     for line in text.splitlines():
         if not line.startswith("lock "):
             continue
-        found = re.fullmatch(r"lock ([4-8]) (?:(\d+)|none(?: cal_fail)?)", line.strip())
+        found = re.fullmatch(r"lock ([4-8]) (?:(\d+)|none(?: cal_fail)?|lost \d+)", line.strip())
         if not found:
             raise ValueError(f"unreadable lock line: {line!r}")
         m = int(found.group(1))
@@ -114,8 +114,9 @@ def lock_times(corner, workdir, ratios=RATIOS):
 
     The logic runs the whole sequence (bias settle, band search, acquisition, normalization and the
     lock count) against this corner's DCO table, T2D staircase, dither, PFD reset and divider
-    restart, and with the corner's start-up record when it carries one. A run that sets cal_fail, or
-    neither locks nor sets it within its cycle limit, gives infinity.
+    restart, and with the corner's start-up record when it carries one. After LOCK the run holds to the
+    record's end; a run that sets cal_fail, neither locks nor sets it within its cycle limit, or drops
+    LOCK before the record's end, gives infinity.
     """
     check_binary()
     workdir = pathlib.Path(workdir)

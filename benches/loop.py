@@ -2,7 +2,9 @@
 """Bench loop: the closed loop at M = 6 in its two-run form, and the whole loop on transistors."""
 
 import argparse
+import concurrent.futures
 import pathlib
+import signal
 import subprocess
 import sys
 
@@ -20,9 +22,12 @@ F_LOOP = M_LOOP * 100e6
 STEP = 0.6e-9
 TREF = closedloop.TREF
 # the preset start releases the divider near edge 36 and LOCK needs 64 samples inside its window,
-# so at tt it rose near edge 125; the step waits LOCK_MARGIN cycles past the rise. The run then
-# lasts the model's settling with half again to spare and the 32 cycles of the lock figures
+# so at tt it rose near edge 125; the step waits LOCK_MARGIN cycles past the rise. The run starts
+# before the T2D transfer that the model needs, so its length is fixed: the step, the model's settling
+# with half again to spare, up to 773 ns (729 ns at ss in CI on 2c7d3c5), and the 32 cycles of the
+# lock figures. The bench fails where the model needs more
 STEP_CYCLE = 150
+SETTLING_CYCLES = 300
 LAST = 32
 SETTLE_SPARE = 1.5
 MODEL_CYCLES = 600
@@ -59,15 +64,16 @@ def divider_edges(m, preload):
     return m - preload
 
 
-def settling_deck(ctx, workdir, corner, m, band, fine, cycles, step_cycle, preload, fb_delay):
-    """The plain settling deck, parameterized for this corner and lock code, and its logic image."""
+def settling_deck(ctx, workdir, row, pole_hz, m, band, fine, cycles, step_cycle, preload, fb_delay):
+    """The plain settling deck, parameterized for this corner's DCO row and pole at the lock code, and
+    its logic image."""
     divider_edges(m, preload)
     logic_image(workdir)
-    row = corner.dco_table[band]
+    row = np.asarray(row, dtype=float)
     if not np.isfinite(row).all():
         raise ValueError(f"the DCO table has no row for the lock band {band}")
     points = " ".join(f"dco_p{index}={value / 1e9:.7f}" for index, value in enumerate(row))
-    tau = 1 / (2 * np.pi * corner.pole_hz)
+    tau = 1 / (2 * np.pi * pole_hz)
     return "\n".join([
         f"* rodac settling run at {ctx.corner}, M = {m}, band {band}, fine {fine}",
         ctx.preamble().rstrip(),
@@ -277,6 +283,15 @@ def settling_cycles(model_settle, step_cycle=STEP_CYCLE, spare=SETTLE_SPARE, las
     return step_cycle + int(np.ceil(spare * model_settle / TREF)) + last + 2
 
 
+def settling_length(model_settle, cycles=SETTLING_CYCLES):
+    """The cycles that the model's settling needs, and a problem if the settling run has fewer, else None."""
+    needed = settling_cycles(model_settle)
+    if needed > cycles:
+        return needed, (f"the model settles in {model_settle * 1e9:.1f} ns, which needs a settling run of {needed} "
+                        f"cycles, longer than its {cycles}")
+    return needed, None
+
+
 def dco_lock_point(ctx, f_target):
     """Band search at code 118 on transistors, then the chosen band's row at every table code."""
     rows = {}
@@ -296,49 +311,78 @@ def dco_lock_point(ctx, f_target):
     return band, fine, table
 
 
-def loop_bench(ctx, m=M_LOOP):
-    started = spice.cpu_seconds()
-    progress("lock point on the DCO transistors")
+def lock_point_and_settling(ctx, m, started):
+    """Lock code and table row, the DCO's pole there and the divider's restart, all on transistors;
+    then the settling run, started in the background and added to started."""
     band, fine, table = dco_lock_point(ctx, m * 100e6)
+    pole = dco.pole(ctx, band, fine)
+    preload, fb_delay = dividers.behavioural_restart(ctx, m)
+    workdir = ctx.workdir / "settling"
+    deck = settling_deck(ctx, workdir, table[band], pole, m, band, fine, SETTLING_CYCLES, STEP_CYCLE, preload,
+                         fb_delay)
+    progress(f"settling run of {SETTLING_CYCLES} cycles in {workdir}")
+    started.append(spice.Background(deck, workdir, "loop"))
+    return band, fine, table, pole, preload, fb_delay
+
+
+def loop_bench(ctx, m=M_LOOP):
+    """The loop bench; on any failure it stops the runs that it started in the background."""
+    started = []
+    try:
+        run_loop_bench(ctx, m, started)
+    finally:
+        for run in started:
+            run.stop()
+
+
+def run_loop_bench(ctx, m, started):
+    begun = spice.cpu_seconds()
+    # the settling run needs the lock point, pole and divider restart but not the T2D, so it starts as
+    # soon as they are known and goes on beside the T2D transfer and then beside the ten-cycle check
+    progress("T2D transfer, and beside it the lock point, pole and divider restart, then the settling run")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        beside = pool.submit(lock_point_and_settling, ctx, m, started)
+        transfer = t2d.transfer(ctx)
+        band, fine, table, pole, preload, fb_delay = beside.result()
     report("loop_m", m, "divide ratio of the run")
     report("loop_band", band, "band search at code 118 on the DCO transistors")
     report("loop_fine", fine, "fine code interpolated in the chosen band (DCO transistors)")
 
-    progress("T2D transfer")
-    transfer = t2d.transfer(ctx)
     thresholds = transfer["up"]["thresholds"]
     thresholds_dn = transfer["dn"]["thresholds"]
     for side, name in (("up", "REF first"), ("dn", "FB first")):
         report(f"loop_t2d_d0_{side}_ps", transfer[side]["d0"] * 1e12, f"T2D transfer bench, {name} (transistors)")
         report(f"loop_t2d_t1_{side}_ps", transfer[side]["t1"] * 1e12, f"T2D transfer bench, {name} (transistors)")
 
-    pole = dco.pole(ctx, band, fine)
     report("loop_dco_pole_mhz", pole / 1e6, "fine-code step on the DCO transistors")
-    preload, fb_delay = dividers.behavioural_restart(ctx, m)
     report("loop_divm_preload", preload, "restart count on the divide-by-M transistors")
     report("loop_divm_fb_delay_ps", fb_delay * 1e12, "restart on the divide-by-M transistors")
     corner = model.Corner(table=table, thresholds=thresholds, thresholds_dn=thresholds_dn, pole_hz=pole,
                           name=ctx.corner)
-    blocks = spice.cpu_seconds() - started
+    blocks = spice.cpu_seconds() - begun
     report("loop_blocks_cpu_s", blocks, "lock point, T2D transfer, pole and divider restart, this process and its "
            "simulators")
 
-    # the model first: its settling sizes the settling run
+    # the model's settling at this corner must fit the settling run's fixed length
     model_settle, model_overshoot = model_step(corner, m, band, fine)
-    cycles = settling_cycles(model_settle)
-    report("settling_cycles", cycles, "step cycle, the model's settling with half again to spare, and 32 cycles")
+    needed, short = settling_length(model_settle)
+    report("settling_cycles", SETTLING_CYCLES, "length of the settling run")
+    report("settling_cycles_needed", needed, "step cycle, the model's settling with half again to spare, and 32 "
+           "cycles")
+    if short:
+        PROBLEMS.append(short)
 
-    # the settling run (behavioural oscillator and divider, reference buffer, PFD and T2D on
-    # transistors, logic in d_cosim) and the ten-cycle check (every analog block on transistors)
-    # run side by side from the same lock code
+    # the ten-cycle check (every analog block on transistors) from the same lock code, beside the
+    # settling run (behavioural oscillator and divider, reference buffer, PFD and T2D on transistors,
+    # logic in d_cosim)
     settling_dir, check_dir = ctx.workdir / "settling", ctx.workdir / "check"
-    settling = settling_deck(ctx, settling_dir, corner, m, band, fine, cycles, STEP_CYCLE, preload, fb_delay)
     gain = gain_preset(corner, m, band, fine)
     report("check_gain", gain, "GAIN register of the preset locked state, the model's kp >> 4 at the lock code")
-    check, bias = check_setup(ctx, m, band, fine, gain)
-    progress(f"settling run in {settling_dir} and ten-cycle check in {check_dir}, side by side")
-    settling_figures, check_run = closedloop.run_side_by_side([(settling, settling_dir, "loop"),
-                                                                (check, check_dir, "check")])
+    check_deck_text, bias = check_setup(ctx, m, band, fine, gain)
+    progress(f"ten-cycle check in {check_dir}, beside the settling run")
+    started.append(spice.Background(check_deck_text, check_dir, "check"))
+    check_run = started[-1].wait()
+    settling_figures = started[0].wait()
 
     run = "settling run: behavioural DCO and divide-by-M, refbuf, PFD and T2D on transistors, logic in d_cosim"
     times, errors, traces, more = settling_results(ctx, settling_dir, m)
@@ -353,7 +397,7 @@ def loop_bench(ctx, m=M_LOOP):
     report("settle_error_pct", 100 * abs(model_settle - settle) / settle, "model against the settling run")
     report("overshoot_error_pct", 100 * abs(model_overshoot - overshoot) / max(overshoot, 1e-9),
            "model against the settling run")
-    report("settling_fine_end", vcd.fine_code(traces, cycles * TREF), run + ", fine code at the end")
+    report("settling_fine_end", vcd.fine_code(traces, SETTLING_CYCLES * TREF), run + ", fine code at the end")
 
     analog = check_figures(check_dir, ctx.vdd, thresholds, m, check_run["cpu_s"], bias)
     progress("divide-by-L output power")
@@ -366,7 +410,7 @@ def loop_bench(ctx, m=M_LOOP):
            "and the CKADC share of the two 200 fF loads (transistors); its divider stages are counted twice")
     report("power_logic_mw", logic, "synthesized logic netlist at the typical Liberty corner, activity of a locked loop")
     report("power_mw", analog + ckadc + logic, "analog core on transistors, CKADC running, plus the synthesized logic")
-    report("loop_cpu_s", spice.cpu_seconds() - started, "the whole bench, this process and every simulator it ran")
+    report("loop_cpu_s", spice.cpu_seconds() - begun, "the whole bench, this process and every simulator it ran")
     if PROBLEMS:
         raise spice.SimError("; ".join(PROBLEMS))
 
@@ -667,6 +711,8 @@ def main():
     parser.add_argument("--m", type=int, default=M_LOOP, choices=range(4, 9),
                         help="divide ratio of a development run of bench loop (the bench itself runs M = 6)")
     args = parser.parse_args()
+    # a stopped bench stops the runs that it started in the background on the way out
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(1))
     try:
         if args.corner:
             folder = args.corner if args.m == M_LOOP else f"{args.corner}_m{args.m}"

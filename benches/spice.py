@@ -110,6 +110,12 @@ def development_context(corner, workdir):
     return Context(workdir / "header.spice", workdir / "cells.spice", workdir, corner, vdd, temp)
 
 
+# CI's longest chain is the loop bench's T2D transfer and settling run. The blocks bench's cold start,
+# which runs beside the rest of its bench and has time to spare, takes this lower priority, so that it
+# uses the cores that the benches' own chains leave
+GIVE_WAY_NICE = 10
+
+
 def cpu_seconds():
     """CPU time of this process and of every simulator it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -126,19 +132,62 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, workdir, name):
-    """Run one deck in batch mode and return the figures it printed."""
+FATAL = re.compile(r"(?i)\berror\b|could not find|singular matrix|timestep too small")
+
+
+def _write(deck, workdir, name):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
-    log = workdir / f"{name}.log"
     path.write_text(deck)
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=stream, stderr=subprocess.STDOUT)
+    return path, workdir / f"{name}.log"
+
+
+def outcome(path, log, returncode):
+    """The figures of an ended run; a non-zero exit or a fatal line in its log fails."""
     text = log.read_text(errors="replace")
-    fatal = [line for line in text.splitlines()
-             if re.search(r"(?i)\berror\b|could not find|singular matrix|timestep too small", line)
-             and "measure" not in line.lower()]
-    if result.returncode != 0 or fatal:
-        raise SimError(f"ngspice failed on {path}: {(fatal or ['exit %d' % result.returncode])[0]}")
+    fatal = [line for line in text.splitlines() if FATAL.search(line) and "measure" not in line.lower()]
+    if returncode != 0 or fatal:
+        raise SimError(f"ngspice failed on {path}: {(fatal or ['exit %d' % returncode])[0]}")
     return parse_figures(text)
+
+
+def run(deck, workdir, name):
+    """Run one deck in batch mode and return the figures it printed."""
+    path, log = _write(deck, workdir, name)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
+    return outcome(path, log, result.returncode)
+
+
+class Background:
+    """One deck in batch mode, started now and awaited later by its process id.
+
+    A long run whose inputs are known early goes on beside the rest of its bench. Until it is awaited
+    its CPU counts in no window of cpu_seconds(), and wait() returns that CPU as its own, so await it
+    where no other window is open.
+    """
+
+    def __init__(self, deck, workdir, name, nice=0):
+        self.path, self.log = _write(deck, workdir, name)
+        command = ["ngspice", "-b", self.path.name]
+        if nice:
+            command = ["nice", "-n", str(nice)] + command
+        with open(self.log, "w") as stream:
+            self.process = subprocess.Popen(command, cwd=self.path.parent, stdout=stream, stderr=subprocess.STDOUT)
+
+    def wait(self):
+        """The run's figures and its own CPU seconds (under cpu_s), once it has ended; a failed run fails."""
+        if self.process.returncode is not None:
+            raise SimError(f"ngspice on {self.path} was stopped or awaited before")
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        figures = outcome(self.path, self.log, self.process.returncode)
+        figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+        return figures
+
+    def stop(self):
+        """End the run if it is still going, as a bench that fails on another part does."""
+        if self.process.returncode is None and self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()

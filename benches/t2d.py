@@ -2,6 +2,7 @@
 """PFD and time digitizer bench: thresholds measured each way, calibration count and the long-interval cases."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -55,6 +56,13 @@ ZERO = 0.5e-12
 LONG_CASES = ((9e-9, 1e-9, True), (9.5e-9, 1e-9, False))
 DITHER_SPAN = 7 * 5 / 8
 FREQUENCIES = (400e6, 600e6, 800e6)
+
+# the T2D bench of rodac_t2d.toml has 60 minutes beside every other bench of CI, so it runs each pass
+# on two sessions side by side, which at tt took about the CPU of one: 162 s for the first pass on two
+# sessions run alone, 172 s on one beside a run of four sessions (development runs on the deck of
+# 58d0fcb, codes equal, intervals within 0.72 ps); the blocks and loop benches, which run other work
+# beside their transfer, keep one
+BENCH_SESSIONS = 2
 
 T1_TOLERANCE = 0.15
 BIN_LOW, BIN_HIGH = 0.75, 1.25
@@ -199,14 +207,15 @@ FATAL = re.compile(r"(?i)\berror\b|could not find|singular matrix|timestep too s
 class Session:
     """One ngspice process in pipe mode: the deck is loaded once and each pass reruns the transient."""
 
-    def __init__(self, ctx, text, control):
+    def __init__(self, ctx, text, control, name="t2d"):
         self.workdir = pathlib.Path(ctx.workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.control = control
         self.vdd = ctx.vdd
-        (self.workdir / "t2d.sp").write_text(text)
-        self.log = open(self.workdir / "t2d.log", "w")
-        command = ["ngspice", "-p", "t2d.sp"]
+        self.name = name
+        (self.workdir / f"{name}.sp").write_text(text)
+        self.log = open(self.workdir / f"{name}.log", "w")
+        command = ["ngspice", "-p", f"{name}.sp"]
         if shutil.which("stdbuf"):
             command = ["stdbuf", "-oL"] + command
         self.process = subprocess.Popen(command, cwd=self.workdir, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -240,7 +249,7 @@ class Session:
 
     def run(self, slots, index):
         sources, stop = stimulus(slots)
-        passfile = f"t2d_pass{index}.txt"
+        passfile = f"{self.name}_pass{index}.txt"
         self.send(alterations(sources, self.vdd) + pass_commands(self.control, stop, passfile))
         return load(self.workdir / passfile)
 
@@ -575,22 +584,50 @@ def interleave(intervals):
 
 # running
 
-def run(ctx, transfer_only=False):
+def split(slots, parts):
+    """The slots in up to parts runs of about equal count, in order, as a measurement costs about the
+    same whatever its interval; a long-interval case's two measurements stay in one run, as its second
+    measurement is the one after the first."""
+    runs, current = [], []
+    for k, slot in enumerate(slots):
+        current.append(slot)
+        follows = k + 1 < len(slots) and getattr(slots[k + 1], "order", 0) == 1
+        if len(runs) < parts - 1 and not follows and k + 1 >= len(slots) * (len(runs) + 1) / parts:
+            runs.append(current)
+            current = []
+    if current:
+        runs.append(current)
+    return runs
+
+
+def run_pass(sessions, slots, index, vdd, pool):
+    """One pass: its slots split between the sessions, each part a transient of its own; the entries in order."""
+    parts = split(slots, len(sessions))
+    datas = list(pool.map(lambda pair: pair[0].run(pair[1], index), zip(sessions, parts)))
+    found = []
+    for part, data in zip(parts, datas):
+        found += read_pass(data, part, vdd)
+    return found
+
+
+def run(ctx, transfer_only=False, sessions=1):
+    """The whole plan of passes; each pass runs on the given number of ngspice sessions side by side."""
     started = spice.cpu_seconds()
     text, control = deck(ctx)
-    session = Session(ctx, text, control)
+    running = []
     entries, passes = [], []
     try:
+        running += [Session(ctx, text, control, "t2d" if k == 0 else f"t2d_{k + 1}") for k in range(sessions)]
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=sessions)
         slots = first_pass(transfer_only)
         cases_due = not transfer_only
         for index in range(1, PASSES + 1):
-            data = session.run(slots, index)
-            found = read_pass(data, slots, ctx.vdd)
+            found = run_pass(running, slots, index, ctx.vdd, pool)
             for slot, entry in zip(slots, found):
                 if hasattr(slot, "case"):
                     entry["case"], entry["order"] = slot.case, slot.order
             entries += found
-            passes.append({"slots": len(slots), "cpu_s": session.cpu()})
+            passes.append({"slots": len(slots), "cpu_s": sum(session.cpu() for session in running)})
             print(f"t2d pass {index}: {len(slots)} slots, ngspice at {passes[-1]['cpu_s']:.0f} s of CPU",
                   file=sys.stderr, flush=True)
 
@@ -604,9 +641,12 @@ def run(ctx, transfer_only=False):
             if not slots:
                 break
     except BaseException:
-        session.close(stop=True)
+        for session in running:
+            session.close(stop=True)
         raise
-    session.close()
+    for session in running:
+        session.close()
+    pool.shutdown()
     outcome = evaluate(entries, transfer_only)
     outcome["passes"] = passes
     outcome["unfinished"] = bool(slots)
@@ -787,7 +827,7 @@ def main():
     else:
         ctx = spice.signoff_context()
     try:
-        outcome = run(ctx, args.transfer)
+        outcome = run(ctx, args.transfer, sessions=BENCH_SESSIONS)
         if args.corner:
             table(outcome, sys.stderr)
         values = figures(ctx, outcome)

@@ -1,5 +1,5 @@
 * rodac pfd and time digitizer, one code for each reference period
-* benches/t2d.py runs this deck in one ngspice session a corner: it replaces the four edge lists below
+* benches/t2d.py runs this deck in ngspice sessions that each load it once: it replaces the four edge lists below
 * for each pass, sets stop and passfile, and reads the ports' waveforms back from the pass file. run
 * alone, the default lists give REF first by 100 ps, FB first by 100 ps, and CAL with CKV at 600 MHz
 .option method=trap trtol=0.5 klu

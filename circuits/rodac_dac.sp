@@ -8,19 +8,25 @@ xp onb ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 cw_c c VSS 1f
 .ends
 
-.subckt rodac_dac B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 FB0 FB1 FB2 FB3 FB4 VPB VPC IOUT HOLD VDD VSS
+.subckt rodac_dac B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 FB0 FB1 FB2 FB3 FB4 VPB VPC IOUT HOLD FAST VDD VSS
 * fine gate bias
 xf1 fr VPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 $ 2 I_B, enough to slew VPF inside the hold
 xf2 fr fr VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 xf3 pf fr VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ 2 I_B
 xf4 pf pf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1632 $ 1632 fine units at 2 I_B, the density of 102 at I_B / 8, set the fine full scale to 1.3 band cells in weak inversion
-xrf pf VPF VSS sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 500 kohm and 1 pF take the reference's flicker off the fine cells
+xrf1 pf pfm VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.5 $ 500 kohm in two parts and 1 pF take the reference's flicker off the fine cells
+xrf2 pfm VPF VSS sky130_fd_pr__res_xhigh_po_0p35 l=82.5 $ the part that the bias's fast phase shorts, as for VPB
+xgq1 pfm FAST VPF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgq2 pfm fastb VPF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgq3 fastb FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgq4 fastb FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcf VPF VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xgf1 pf HOLD VPF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold switch across the filter, so the diode charges VPF directly after power-up
 xgf2 pf holdb VPF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgi1 holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgi2 holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_pf pf VSS 1f
+cw_pfm pfm VSS 1f
 cw_vpf VPF VSS 3f
 cw_fr fr VSS 1f
 

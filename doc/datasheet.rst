@@ -104,8 +104,13 @@ The sequencer states are IDLE 0, SETTLE 1, SEARCH 2, ACQUIRE 3, NORMALIZE 4, LOC
 Operation
 ---------
 
-After reset and a write of CTRL.enable the sequencer waits 800 reference cycles, past the end of
-the bias's start-up hold at every corner, and then searches the band. The search is binary on four bits at fine code 118, the middle of the
+After reset and a write of CTRL.enable the sequencer waits 800 reference cycles and then searches
+the band. The DCO's bias needs no action from the logic: its start-up hold ends 4 to 7 µs after the
+multiplier starts, and its fast phase keeps the gate filters at a sixteenth of their resistance for
+0.8 to 1.7 ms after that, so that with enable written at the end of any supply ramp from 1 µs to
+1 ms the DCO is within 1% of its settled frequency when the search starts (bias and DAC deck,
+``doc/failures/dco-bias-slow-ramp.rst``). During the fast phase the multiplier's flicker reaches the
+DCO through filters with a corner sixteen times higher; the jitter row is taken after it. The search is binary on four bits at fine code 118, the middle of the
 overlap with the band above. Each trial holds the divider in restart for 4 cycles with the trial
 code on the DAC, releases it, and after 32 samples takes the majority of the signs of the last
 nine, so one cycle slip cannot turn it. Two trials on the fine code follow in the chosen band
@@ -173,7 +178,9 @@ smart L divider and M up to 1023. RODAC keeps its structure and changes the bloc
      - β-multiplier with a start-up leg on an n-diffusion and xhigh poly resistor; gives the DAC
        gate and cascode biases and the ring's swing reference from the same resistor type, each
        behind a 500 kΩ filter that a start-up hold shorts for 4 to 7 µs after the multiplier starts,
-       with VPB carried meanwhile by a copy of the multiplier's diode branch
+       with VPB carried meanwhile by a copy of the multiplier's diode branch; for 0.8 to 1.7 ms
+       after the hold, a fast phase (FAST, also to the DAC's VPF filter) leaves a sixteenth of the
+       VPB, VREF and VPF filters, so that they follow a supply that ramps for up to 1 ms
      - added: the swing reference makes the DCO gain follow 1/(R·C) instead of the devices, which
        a 1.8 V ring needs to cover 400 to 800 MHz at every corner
    * - rodac_dac
@@ -371,12 +378,11 @@ Known weaknesses
 - The α_b table holds the gain within ±3.9% at every lock point from 400 to 800 MHz at tt, ss and
   ff, 0.1% inside its ±4% line; band 3 sets the worst figure, and a target of 360 MHz at ss would
   miss by 8.4% (``doc/failures/rtl-alpha-by-band.rst``).
-- The bias's start-up hold is timed from the multiplier's start, not from the end of the supply's
-  ramp. After a ramp much slower than the hold the gate nodes lag the multiplier through their
-  filters, whose time constant is about 30 µs. In a development deck of the bias and the DAC at tt,
-  VPB stood 11.6 mV high at the end of a 100 µs ramp, so the DAC current was 6% low. The lock time
-  after such a ramp has not been simulated; lock_time is taken after a 1 µs ramp
-  (``doc/failures/dco-bias-settling.rst``).
+- The bias's fast phase lasts 0.8 ms at ff_hot and 1.6 ms at ss_cold after the hold, so a supply
+  ramp much longer than 1 ms, whose last part comes after the fast phase, again leaves the gate
+  nodes lagging the multiplier through their full filters: at ss the multiplier's current still
+  rises 3.4% per 0.1 V at 1.71 V. Ramps longer than 1 ms, and the jitter during the fast phase, have
+  not been simulated (``doc/failures/dco-bias-slow-ramp.rst``).
 - A first timing estimate of the logic gave −1.48 ns of setup slack at ss_100C_1v60 in the PI
   filter's accumulator (the sample-to-DAC path +1.70 ns) with about 7,600 cells against the 2,500
   of the budget. The eight-position dither adds two Booth rows for 5·DIT in the filter's first

@@ -340,8 +340,10 @@ that follows, and are open.
      - The DCO's bias settles with a time constant near 35 µs against the sequencer's 1 µs wait.
      - major
      - Start-up hold shorting the gate filters, VPB carried by a copy of the multiplier's diode
-       branch; the sequencer waits 800 cycles.
-     - lock_time row, from the DCO's transistor cold start at each corner in the blocks bench.
+       branch; the sequencer waits 800 cycles. A fast phase after the hold, for ramps up to 1 ms
+       (``doc/failures/dco-bias-slow-ramp.rst``).
+     - lock_time row after 1 µs and 100 µs ramps, from the DCO's transistor cold start at each
+       corner in the blocks bench; bias_start_error and lock_time_slow_ramp rows.
    * - U8
      - The ten-cycle check starts from the presets and cannot see LOCK or the integral path.
      - major

@@ -107,9 +107,10 @@ with its node, and the run fails on the first one that never arrived.
 The logic runs its preset path: DIV, BAND, FINE_L, FINE_H, GAIN, TEST (2, preset start) and CTRL are
 written on edges 3 to 9, normalization runs at the preset code, RESTART is released near edge 40,
 and the PI filter takes over, with its integral path still for the first 32 samples. LOCK needs 64
-samples inside its window, so it rises 60 to 90 edges after the release (CI run on 72a245a). REF is delayed by 0.6 ns at edge 150.
-The run is sized from the model: the model's step response at this corner runs first, and the
-settling run lasts to the step plus 1.5 times the model's settling time plus 34 cycles. The deck
+samples inside its window, so it rises 60 to 90 edges after the release (CI run on 58d0fcb). REF is delayed by 0.6 ns at edge 150.
+The run lasts 300 cycles, which holds the step plus 1.5 times the model's settling time plus 34
+cycles wherever the model settles within 773 ns; the bench checks that against the model's step
+response at this corner once the T2D transfer has given it (see below). The deck
 takes steps of at most 250 ps with the KLU solver, at a truncation tolerance (``xtrtol``) of 2, where
 the T2D reads as at its own bench's 0.5 (failure note on the settling time at tt).
 
@@ -173,9 +174,16 @@ the same way.
      - 32, −2.4 ns
      - first REF edge of the early step, and its change
 
-The settling run and the check run side by side from the same lock code, as two ngspice processes
-that the script starts together and awaits by process id, so each run's CPU is its own
-(``settling_run_cpu_s``, ``check_cpu_s``). The first of them to fail stops the other.
+The settling run and the check start from the same lock code as two ngspice processes that the
+script awaits by process id, so each run's CPU is its own (``settling_run_cpu_s``, ``check_cpu_s``).
+The settling run needs the lock point, the pole and the divider restart but not the T2D, so a second
+thread finds those beside the T2D transfer and starts the settling run as soon as they are known.
+Its length is therefore fixed at 300 cycles (``settling_cycles``): the step at cycle 150, then up to
+773 ns of the model's settling with half again to spare, and the 32 cycles of the lock figures. Once
+the transfer has given the model its thresholds, the bench prints the length that the model's
+settling needs (``settling_cycles_needed``) and fails if it is longer. The check, whose GAIN preset
+comes from the model, starts then and runs beside the rest of the settling run. A failure of either
+run, or of the bench, stops both.
 
 Preset locked state
 ~~~~~~~~~~~~~~~~~~~
@@ -223,7 +231,9 @@ for the whole run: the simulator otherwise keeps the symmetric ring at its symme
 where mismatch and noise would start it on silicon. The operating point of the whole top can put the
 DCO's bias into a false state that the bias filters then hold for microseconds (see the failure note
 on the ff check), so every node of the DCO starts where a small deck of the DCO alone puts it at this
-corner (``benches/dco_bias.sp``). The bench stops by name when VPB, VNB or VREF lie more than 20 mV
+corner (``benches/dco_bias.sp``). Holding all 398 nodes makes the operating point two thirds of the
+check's CPU; holding only the bias's was tried and moved VPB at ss and ff
+(``doc/failures/check-start-dac-guessed.rst``). The bench stops by name when VPB, VNB or VREF lie more than 20 mV
 from that value at the start, or VPB or VREF at the reference edge before the first step. VNB is not
 judged there, because it follows the running ring away from the static point (by 22.5 mV at ss).
 Every change of a logic output is compared with its node, as in the settling run.
@@ -268,13 +278,18 @@ buffer, in ``rodac_top.sp`` and in ``rodac_settling_top`` of ``benches/settling.
 Results
 -------
 
-In the CI run on commit 72a245a (clean clone, empty HOME, schematic), with the settling deck at a
-truncation tolerance of 2, the loop rows held at every corner. tt, ss and ff: lock_error_ps 22.5, 35.9
-and 8.7; LOCK rose at 1,082.5, 1,222.6 and 1,272.4 ns; settle_ns 687.1, 779.8 and 607.0 against the
-model's 619.3, 723.9 and 597.9 (settle_error_pct 9.9, 7.2 and 1.5); overshoot_pct 25.6, 30.1 and 22.1
-against 24.9, 25.9 and 22.5 (overshoot_error_pct 2.9, 13.7 and 2.0); both check figures 1; power_mw
-11.98 at tt. CPU of the bench: lock point and T2D transfer 1,672, 1,534 and 1,925 s, settling run
-3,271, 3,084 and 3,295 s, check 1,523, 1,260 and 1,186 s, whole bench 6,489, 5,898 and 6,429 s.
+In the CI run on commit 58d0fcb (clean clone, empty HOME, schematic), with the settling run of 300
+cycles at a truncation tolerance of 2, the loop rows held at every corner. tt, ss and ff: the model
+needed 278, 294 and 273 cycles (``settling_cycles_needed``); lock_error_ps 19.3, 34.2 and 10.9; LOCK
+rose at 1,082.5, 1,212.6 and 1,262.4 ns; settle_ns 671.1, 749.0 and 619.4 against the model's 622.2,
+729.2 and 591.7 (settle_error_pct 7.3, 2.6 and 4.5); overshoot_pct 25.5, 28.7 and 24.3 against 24.9,
+27.4 and 23.3 (overshoot_error_pct 2.4, 4.5 and 4.1); both check figures 1; power_mw 11.98 at tt.
+CPU of the bench: lock point and T2D transfer 1,959, 1,769 and 2,241 s, settling run 3,776, 3,506
+and 3,850 s, check 1,637, 1,329 and 1,351 s, whole bench 7,391, 6,624 and 7,463 s.
+
+In the CI run on commit 72a245a, where the settling run lasted as long as the model's settling
+needed (284 cycles and fewer) and the bias had no fast phase yet, settle_error_pct was 9.9, 7.2 and
+1.5 and overshoot_error_pct 2.9, 13.7 and 2.0.
 
 Development runs of the loop bench at tt, ss and ff on commit 7b29780 (``python3 benches/loop.py loop
 --corner CORNER``, run folders ``build/dev/loop/CORNER``, schematic, the same bench and decks that
@@ -538,10 +553,12 @@ loop_blocks_cpu_s and loop_cpu_s from commit b9a86e9 on.
 CPU of each bench in CI
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-From the CI run on commit 5e9cd20 (clean clone, empty HOME, 8 cores, the two configurations side by
-side): 78.6 minutes of wall time and 422 CPU-minutes for the whole of ``.ci/run``, against 230 in the
-budget. The T2D transfer measured directly runs in three benches at three corners and takes most of it
-(``doc/failures/t2d-bench-cpu.rst``).
+From the CI run on commit 58d0fcb (clean clone, empty HOME, 8 cores, the two configurations side by
+side, nothing else running): 88.4 minutes of wall time and 646 CPU-minutes of user time for the
+whole of ``.ci/run``, against 230 in the budget. The T2D transfer measured directly runs in three
+benches at three corners and takes about 40% of it (``doc/failures/t2d-bench-cpu.rst``). Each run's
+CPU is its own, taken while every other run went on beside it; on this machine a run takes about a
+third more CPU under full load than alone.
 
 .. list-table::
    :header-rows: 1
@@ -551,26 +568,48 @@ budget. The T2D transfer measured directly runs in three benches at three corner
      - ss
      - ff
    * - T2D bench of ``rodac_t2d.toml``
-     - 1,585
-     - 1,410
-     - 1,904
+     - 1,865
+     - 1,662
+     - 2,138
    * - blocks: DCO tuning, pushing, power and start-up
-     - 236
-     - 226
-     - 272
+     - 639
+     - 632
+     - 707
    * - blocks: T2D transfer
-     - 1,485
-     - 1,334
-     - 1,839
+     - 1,671
+     - 1,504
+     - 1,870
+   * - blocks: the ring's cold start, 6 µs at 10 lower priority
+     - 1,069
+     - 1,063
+     - 1,131
+   * - blocks: bias and DAC records after 1 µs / 100 µs ramps
+     - 38 / 41
+     - 40 / 43
+     - 41 / 43
    * - loop: lock point, T2D transfer, pole and divider
-     - 1,587
-     - 1,442
-     - 1,967
-   * - loop: settling run / check, side by side
-     - 2,063 / 696
-     - 1,893 / 798
-     - 2,478 / 995
+     - 1,959
+     - 1,769
+     - 2,241
+   * - loop: settling run of 300 cycles
+     - 3,776
+     - 3,506
+     - 3,850
+   * - loop: check, of it the operating point
+     - 1,637, 1,087
+     - 1,329, 922
+     - 1,351, 613
+   * - loop: whole bench
+     - 7,391
+     - 6,624
+     - 7,463
 
-The DCO's transistor cold start, which the lock_time row takes, was added to the blocks bench after
-that run. It took 1,632, 1,617 and 1,676 s of CPU at tt, ss and ff in development runs on commit
-22e3da0.
+The blocks bench starts the ring's cold start as soon as the DCO table gives the lock code and awaits
+it before the lock rows, so it runs beside the T2D transfer and the other block runs, 10 lower in
+priority, as it has time to spare. The loop bench starts its settling run, the longest chain of the
+whole CI, as soon as its lock point, pole and divider restart are known, beside its T2D transfer, and
+its check once the transfer is done. In that run the settling runs started about 4 minutes in and
+ended 81 to 88 minutes in, the last runs of CI (``doc/failures/blocks-bench-cold-start-time.rst``).
+The T2D bench of ``rodac_t2d.toml`` has 60 minutes beside every other bench and ended 45 to 52
+minutes into that run, so it now runs its passes on two sessions side by side; in the CI run on
+bfe7b6e it ended 27 to 35 minutes in.

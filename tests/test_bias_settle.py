@@ -216,3 +216,92 @@ def test_check_step():
     bias_settle.check_step([1e-6], 30e-12)
     with pytest.raises(ValueError):
         bias_settle.check_step(np.arange(20) / 700e6, 30e-12)
+
+
+# frequency scale of the bias and DAC record
+
+def test_bias_scale_known_answer():
+    vdd = np.array([0.0, 0.9, 1.8, 1.8])
+    idac = np.array([0.0, 50e-6, 190e-6, 200e-6])
+    vref = np.array([0.0, 0.7, 1.4, 1.35])
+    scales = bias_settle.bias_scale(vdd, idac, vref, 200e-6, 1.35, 1.8)
+    assert scales == pytest.approx([0.0, 0.25 * 0.45 / 0.2, 0.95 * 0.45 / 0.4, 1.0])
+
+
+def test_bias_scale_low_and_high():
+    vdd = np.full(3, 1.8)
+    vref = np.full(3, 1.35)
+    assert np.all(bias_settle.bias_scale(vdd, np.full(3, 180e-6), vref, 200e-6, 1.35, 1.8) < 1)
+    assert np.all(bias_settle.bias_scale(vdd, np.full(3, 220e-6), vref, 200e-6, 1.35, 1.8) > 1)
+
+
+@pytest.mark.parametrize("arguments", [
+    (np.zeros(3), np.zeros(2), np.zeros(3), 1e-4, 1.35, 1.8),
+    (np.full(3, 1.8), np.full(3, 1e-4), np.full(3, 1.35), 0.0, 1.35, 1.8),
+    (np.full(3, 1.8), np.full(3, 1e-4), np.full(3, 1.35), 1e-4, 1.9, 1.8),
+    (np.full(3, 1.8), np.full(3, 1e-4), np.full(3, 1.35), math.nan, 1.35, 1.8),
+    (np.full(3, 1.8), np.array([1e-4, math.nan, 1e-4]), np.full(3, 1.35), 1e-4, 1.35, 1.8),
+])
+def test_bias_scale_refuses_broken_input(arguments):
+    with pytest.raises(ValueError):
+        bias_settle.bias_scale(*arguments)
+
+
+def test_fast_end_known_answer():
+    t = np.linspace(0, 1e-3, 11)
+    fast = np.where(t < 0.45e-3, 1.8, 0.0)
+    assert bias_settle.fast_end(t, fast, 0.9) == pytest.approx(0.5e-3)
+
+
+def test_fast_end_still_high_is_none():
+    t = np.linspace(0, 1e-3, 11)
+    assert bias_settle.fast_end(t, np.full_like(t, 1.8), 0.9) is None
+    assert bias_settle.fast_end(t, np.full_like(t, 0.0), 0.9) == 0.0
+
+
+def test_fast_end_refuses_a_short_record():
+    with pytest.raises(ValueError):
+        bias_settle.fast_end([0.0, 1e-6], [1.8, 0.0], 0.9)
+
+
+def test_splice_meets_the_ring_record():
+    ring_t, ring_s = np.array([0.0, 5e-6, 9e-6, 10e-6]), np.array([0.0, 0.9, 1.02, 1.02])
+    bias_t = np.array([0.0, 9e-6, 10e-6, 20e-6, 30e-6])
+    bias_s = np.array([0.5, 1.0, 1.0, 0.99, 1.0])
+    times, scales = bias_settle.splice(ring_t, ring_s, bias_t, bias_s)
+    assert times == pytest.approx([0.0, 5e-6, 9e-6, 10e-6, 20e-6, 30e-6])
+    assert scales == pytest.approx([0.0, 0.9, 1.02, 1.02, 0.99 * 1.02, 1.02])
+
+
+def _joint(ring_end_ratio):
+    """A ring record on a 10 ns grid to 5 us whose scale over a flat bias record ends at ring_end_ratio."""
+    ring_t = np.arange(0.0, 5e-6 + 5e-9, 10e-9)
+    ring_s = np.interp(ring_t, [0.0, 4e-6, 5e-6], [0.0, 1.0, ring_end_ratio])
+    bias_t = np.array([0.0, 1e-3])
+    return ring_t, ring_s, bias_t, np.ones(2)
+
+
+def test_splice_takes_a_ring_that_follows_its_bias_at_the_joint():
+    times, scales = bias_settle.splice(*_joint(1.0019))
+    assert scales[-1] == pytest.approx(1.0019)
+
+
+def test_splice_refuses_a_ring_still_moving_against_its_bias_at_the_joint():
+    with pytest.raises(ValueError, match="not yet following"):
+        bias_settle.splice(*_joint(1.0021))
+
+
+def test_splice_refuses_a_ring_record_shorter_than_the_window():
+    ring_t, ring_s, bias_t, bias_s = _joint(1.0)
+    with pytest.raises(ValueError, match="shorter"):
+        bias_settle.splice(ring_t[ring_t > 4.5e-6], ring_s[ring_t > 4.5e-6], bias_t, bias_s)
+
+
+@pytest.mark.parametrize("bias_t", [np.array([0.0, 5e-6]), np.array([0.0, 20e-6, 10e-6])])
+def test_splice_refuses_a_bias_record_that_does_not_reach(bias_t):
+    with pytest.raises(ValueError):
+        bias_settle.splice([0.0, 10e-6], [0.0, 1.0], bias_t, np.ones_like(bias_t))
+
+
+def test_ramp_tag():
+    assert [bias_settle.ramp_tag(ramp) for ramp in bias_settle.RAMPS_NS] == ["r1us", "r100us"]

@@ -602,3 +602,17 @@ def test_step_figures_time_the_response_against_its_own_lock_point():
     against_zero, _ = loop.step_figures(times, errors, t_step, final=0.0)
     assert against_zero == pytest.approx(tau * np.log(loop.STEP / (0.1 * loop.STEP + offset)), abs=closedloop.TREF)
     assert against_zero > settle + 3 * closedloop.TREF
+
+
+def test_settling_length_holds_a_model_that_fits_and_names_one_that_does_not():
+    # 300 cycles hold the step at 150, 773 ns with half again to spare, and 34 more
+    needed, short = loop.settling_length(729e-9)
+    assert needed == 150 + 110 + 34 and short is None
+    needed, short = loop.settling_length(800e-9)
+    assert needed == 150 + 120 + 34 and "longer than its 300" in short
+
+
+@pytest.mark.parametrize("settle", [float("nan"), 0.0, -1e-9])
+def test_settling_length_refuses_a_model_without_a_settling_time(settle):
+    with pytest.raises(ValueError):
+        loop.settling_length(settle)

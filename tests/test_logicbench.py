@@ -251,3 +251,35 @@ def test_lock_start_after_the_wait_is_cal_fail(tmp_path):
     result = harness("lock", path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == [f"lock {m} none cal_fail" for m in range(4, 9)]
+
+
+# lock held to the end of the start-up record
+
+def test_parse_lock_lost_is_no_value():
+    text = "lock 4 700\nlock 5 lost 30000\nlock 6 1200\nlock 7 none\nlock 8 none cal_fail\n"
+    times = logic_model.parse_lock(text)
+    assert times[4] == pytest.approx(7.0e-6) and times[6] == pytest.approx(12.0e-6)
+    assert times[5] == times[7] == times[8] == math.inf
+
+
+@pytest.mark.parametrize("line", ["lock 5 lost", "lock 5 lost soon", "lock 5 lost -3"])
+def test_parse_lock_refuses_a_broken_lost_line(line):
+    with pytest.raises(ValueError):
+        logic_model.parse_lock("lock 4 700\n" + line + "\nlock 6 1\nlock 7 1\nlock 8 1\n")
+
+
+def test_harness_holds_lock_to_a_settled_record_end():
+    result = harness("lock", CASES / "startup_long.corner")
+    assert result.returncode == 0, result.stderr
+    plain = harness("lock", CASES / "tt.corner")
+    assert logic_model.parse_lock(result.stdout) == logic_model.parse_lock(plain.stdout)
+
+
+def test_harness_loses_lock_on_a_drifting_record():
+    # the DCO drifts 10% slow over 380 us after lock, past the fine code's reach
+    result = harness("lock", CASES / "startup_drift.corner")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 5 and all(" lost " in line for line in lines), lines
+    assert all(int(line.split()[-1]) < 40000 for line in lines)
+    assert logic_model.parse_lock(result.stdout) == {m: math.inf for m in range(4, 9)}

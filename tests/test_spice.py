@@ -1,5 +1,7 @@
 import math
+import os
 import pathlib
+import subprocess
 
 import pytest
 
@@ -59,3 +61,45 @@ def test_kit_root_missing(tmp_path, monkeypatch):
         spice.kit_root(header)
     with pytest.raises(spice.SimError):
         spice.kit_root()
+
+
+def test_background_run_gives_figures_and_its_own_cpu(tmp_path):
+    before = spice.cpu_seconds()
+    run = spice.Background(RC_DECK, tmp_path, "rc")
+    figures = run.wait()
+    assert figures["t_half"] == pytest.approx(1e-9 + 1e-9 * math.log(2), rel=2e-3)
+    assert figures["cpu_s"] > 0
+    # once awaited, its CPU counts for this process's children too
+    assert spice.cpu_seconds() - before >= figures["cpu_s"] * 0.99
+    run.stop()
+    with pytest.raises(spice.SimError):
+        run.wait()
+
+
+def test_background_run_fails_on_a_broken_deck(tmp_path):
+    run = spice.Background(RC_DECK.replace("c1 out 0 1p", "x1 out 0 missing_subcircuit"), tmp_path, "broken")
+    with pytest.raises(spice.SimError):
+        run.wait()
+
+
+def test_background_run_fails_when_stopped(tmp_path):
+    # a run ended by stop() is a failed run, never a pass
+    run = spice.Background(RC_DECK.replace(".tran 1p 6n", ".tran 1p 60u"), tmp_path, "long")
+    run.stop()
+    assert run.process.returncode is not None
+    with pytest.raises(spice.SimError):
+        run.wait()
+
+
+def test_background_run_at_a_lower_priority(tmp_path):
+    run = spice.Background(RC_DECK.replace(".tran 1p 6n", ".tran 1p 60u"), tmp_path, "long", nice=spice.GIVE_WAY_NICE)
+    try:
+        # nice execs ngspice in the same process, so the run's own priority is read
+        for _ in range(100):
+            out = subprocess.run(["ps", "-o", "ni=,comm=", "-p", str(run.process.pid)], capture_output=True, text=True).stdout.split()
+            if out and out[1] == "ngspice":
+                break
+        own = os.nice(0)
+        assert out[1] == "ngspice" and int(out[0]) == min(own + spice.GIVE_WAY_NICE, 19)
+    finally:
+        run.stop()

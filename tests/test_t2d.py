@@ -505,3 +505,20 @@ def test_session_reads_to_its_marker_and_fails_on_a_fatal_line(tmp_path, monkeyp
     finally:
         session.close()
     assert "pass_done_2" in (work / "t2d.log").read_text()
+
+
+def test_split_shares_the_slots_in_order_and_keeps_each_case_whole():
+    slots = t2d.interleave([k * 10e-12 for k in range(1, 8)] + [-k * 10e-12 for k in range(1, 8)])
+    slots += t2d.case_slots(30e-12)
+    for parts in (1, 2, 3):
+        runs = t2d.split(slots, parts)
+        assert len(runs) == parts
+        assert [slot for part in runs for slot in part] == slots
+        assert max(map(len, runs)) - min(map(len, runs)) <= 2
+        for part in runs:
+            assert getattr(part[0], "order", 0) != 1
+
+
+def test_split_leaves_a_session_idle_with_one_slot_and_gives_none_for_none():
+    assert [len(part) for part in t2d.split([t2d.Slot("fine", 10e-12)], 2)] == [1]
+    assert t2d.split([], 2) == []

@@ -124,10 +124,9 @@ after the ramp's end at tt, ss and ff (4.0 µs at ss and −40 °C, 3.5 µs at f
 the hold ended at 5.2, 5.2, 5.1, 7.1 and 4.0 µs. The blocks bench gives the start-up and lock time
 that the lock_time row takes at tt, ss and ff.
 
-The hold is timed from the multiplier's start, not from the end of the supply's ramp. With a 100 µs
-ramp the same deck at tt ends the hold long before the ramp does, and at the ramp's end VPB stands
-11.6 mV above its operating point, so the DAC current is 6% low and recovers with the filter's time
-constant of about 30 µs.
+The hold is timed from the multiplier's start, not from the end of the supply's ramp, so after a
+slow ramp it ends while the supply still rises. The fast phase that now follows it is in
+``doc/failures/dco-bias-slow-ramp.rst``.
 
 Run
 ---

@@ -633,15 +633,35 @@ int run_cases(const std::string &folder, const std::string &only) {
   return 0;
 }
 
+// cold start to LOCK for each M, then held to the end of the corner's start-up record (HOLD_CYCLES
+// past LOCK at least): "lock M CYCLES" from the release when LOCK rose and held, "lock M lost CYCLES"
+// when LOCK dropped or cal_fail was set after it rose, "lock M none" or "lock M none cal_fail" when it
+// never rose
 int run_lock(const std::string &path, const std::vector<int> &ratios) {
   Corner corner = read_corner(path);
   for (int m : ratios) {
     Bench bench(corner, 1.0);
     long cycles = start(bench, m, 0, 0);
-    if (cycles >= 0 && bench.last().lock)
-      std::printf("lock %d %ld\n", m, bench.now() - 1 - bench.release);
-    else
+    if (cycles < 0 || !bench.last().lock) {
       std::printf("lock %d none%s\n", m, bench.cal_fail() ? " cal_fail" : "");
+      continue;
+    }
+    long locked = bench.now() - 1 - bench.release;
+    long end = bench.now() + HOLD_CYCLES;
+    if (!corner.startup_times.empty())
+      end = std::max(end, bench.release + static_cast<long>(std::ceil(corner.startup_times.back() / T_REF)));
+    long lost = -1;
+    while (bench.now() < end) {
+      bench.step();
+      if (!bench.last().lock || bench.cal_fail()) {
+        lost = bench.now() - 1 - bench.release;
+        break;
+      }
+    }
+    if (lost >= 0)
+      std::printf("lock %d lost %ld\n", m, lost);
+    else
+      std::printf("lock %d %ld\n", m, locked);
   }
   return 0;
 }

@@ -33,11 +33,10 @@ REF_IN -> refbuf (Schmitt, buffer) -> CKREF -------------------------------+ log
 
 ## Results
 
-Figures from `signoff run` on `signoff/rodac.toml` and `signoff/rodac_t2d.toml`. The loop rows come
-from the CI run of this repository on commit 72a245a (2026-12-23, clean clone, empty HOME), whose
-verdict lines were `SIGNOFF OPEN rodac_t2d (not signed off)` and `SIGNOFF FAIL rodac (not signed
-off)`, the one unlisted failure being the model_settling row of `signoff/pending`, under which nothing
-failed any more; the row has since been removed. Rows whose source
+Figures from `signoff run` on `signoff/rodac.toml` and `signoff/rodac_t2d.toml`. The loop rows and
+the cold-start rows come from the CI run of this repository on commit 58d0fcb (2026-12-24, clean
+clone, empty HOME, 8 cores), whose verdict lines were `SIGNOFF OPEN rodac_t2d (not signed off)` and
+`SIGNOFF OPEN rodac (not signed off)`: every row that failed there stands in `signoff/pending`. Rows whose source
 names another run give that run, and block rows that name none come from the CI run on commit
 5e9cd20. No block is drawn yet, so every analog figure comes from the schematic;
 "model" marks the phase-domain model fed with the same run's block figures. The closed loop runs in
@@ -52,15 +51,17 @@ the two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, w
 | t2d_d0 (ps) | ≤ 70 | 30.7 | 41.8 | 24.6 | schematic, T2D bench of `rodac_t2d.toml`; the bench fails its own windows at ss and ff |
 | bandwidth_ratio (%) | ≤ 25 | 9.0 | 18.9 | 8.5 | model with this corner's blocks |
 | jitter (ps) | ≤ 15 (stretch 12) | 19.4 | 15.1 | 24.6 | model, an estimate from simulated sensitivities and device noise; blocks bench, development runs on 22e3da0 |
-| lock_time (µs) | ≤ 20 | 15.61 | 15.76 | 14.32 | model: RTL in Verilator around the model, the DCO following its transistor cold start after a 1 µs supply ramp; blocks bench, development runs on 22e3da0 |
+| lock_time (µs) | ≤ 20 | 15.58 | 16.01 | 14.32 | model: RTL in Verilator around the model, worst over M and over 1 µs and 100 µs supply ramps, the DCO following its transistor cold start, each lock held to 2 ms; blocks bench of the CI run on 58d0fcb |
+| lock_time_slow_ramp (µs) | ≤ 20 | 15.53 | 16.01 | 14.31 | as lock_time, after the 100 µs ramp alone |
+| bias_start_error (%) | ≤ 1 | 0.05 | 0.45 | 0.05 | schematic, bias and DAC: the DCO's frequency scale at the end of the sequencer's wait, worst over both ramps; same run |
 | duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | schematic, div2 deck with mismatch |
-| lock_tt, lock_corners (ps) | ≤ 150 | 22.5 | 35.9 | 8.7 | schematic, loop: settling run, CI on 72a245a |
-| lock_detect | 1 | 1 | 1 | 1 | schematic, loop: settling run, CI on 72a245a |
-| lock_check_count | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check from the preset locked state, CI on 72a245a |
-| lock_check_correction | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check, CI on 72a245a |
-| model_settling (%) | ≤ 20 | 9.9 | 7.2 | 1.5 | model against the settling run at truncation tolerance 2, CI on 72a245a |
-| model_overshoot (%) | ≤ 20 | 2.9 | 13.7 | 2.0 | model against the settling run at truncation tolerance 2, CI on 72a245a |
-| power (mW) | ≤ 12 (stretch 8) | 11.98 | | | schematic, loop: ten-cycle check 5.93, CKADC deck 0.32, logic netlist 5.73 (locked with the dither running, clock net included); development run of the loop bench on c1065c0 |
+| lock_tt, lock_corners (ps) | ≤ 150 | 19.3 | 34.2 | 10.9 | schematic, loop: settling run |
+| lock_detect | 1 | 1 | 1 | 1 | schematic, loop: settling run |
+| lock_check_count | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check from the preset locked state |
+| lock_check_correction | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check |
+| model_settling (%) | ≤ 20 | 7.3 | 2.6 | 4.5 | model against the settling run at truncation tolerance 2 |
+| model_overshoot (%) | ≤ 20 | 2.4 | 4.5 | 4.1 | model against the settling run at truncation tolerance 2 |
+| power (mW) | ≤ 12 (stretch 8) | 11.98 | | | schematic, loop: ten-cycle check 5.93, CKADC deck 0.32, logic netlist 5.73 (locked with the dither running, clock net included) |
 | logic_bench (failures) | 0 | 0 | | | RTL, logic: Verilator bench, 207 cases |
 | logic_reset (unknowns) | 0 | 0 | | | RTL, logic: Icarus reset test |
 | setup_slack, hold_slack, route_violations | | pending | | | the logic's flow is not built |
@@ -73,9 +74,11 @@ off (`doc/failures/pfd-release-race.rst`). The T2D still starts and stops throug
 0.4·d0 at ff, so the T2D bench of `signoff/rodac_t2d.toml` passes at tt only. The shared-path T2D was
 tried and missed (`doc/failures/t2d-shared-path.rst`). With the eight-position dither the model's
 bandwidth holds at every corner. The DCO reaches −88.3 dBc/Hz at 1 MHz from 600 MHz at tt against
-the −98 dBc/Hz of its budget line, so jitter still misses. The lock time is taken from a supply ramp
-from zero, with the DCO's frequency following its transistor cold start at each corner
-(`doc/failures/dco-bias-settling.rst`).
+the −98 dBc/Hz of its budget line, so jitter still misses. The lock time is the worst over supply ramps
+from zero of 1 µs and 100 µs, with the DCO's frequency following its transistor cold start at
+each corner and each lock held to 2 ms past the ramp; after the start-up hold, the bias's fast phase
+lets its gate filters follow a supply that ramps for up to 1 ms (`doc/failures/dco-bias-settling.rst`,
+`doc/failures/dco-bias-slow-ramp.rst`).
 
 ## Use
 
@@ -84,7 +87,7 @@ from zero, with the DCO's frequency following its transistor cold start at each 
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
 | `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 108 CPU-minutes at tt in the CI run on 72a245a (1,672 s for the lock point and T2D transfer, then 3,271 s for the settling run beside 1,523 s for the check) |
 | `make dither-mc` | the dither bench at tt without mismatch and with 16 fixed mismatch seeds, two runs side by side in `build/dev/dither_mc/tt`, and the worst position error in d0 (`doc/crossings.rst`) | about 17 minutes on two cores and 30 CPU-minutes on 297e54c; exits non-zero, since the worst error (−0.113·d0) misses ±0.02·d0 |
-| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, side by side | 100.9 minutes on 8 cores and 591 CPU-minutes in the CI run on 72a245a; far over the 230 CPU-minute budget, so a 2-core machine would not finish inside 120 minutes (`doc/loop.rst`) |
+| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, side by side | 88.4 minutes on 8 cores and 646 CPU-minutes of user time in the CI run on 58d0fcb, where the loop bench's settling run, the longest chain, starts once the lock point is known; far over the 230 CPU-minute budget, so a 2-core machine would not finish inside 120 minutes (`doc/loop.rst`) |
 
 `make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
 to `spec/loop/<corner>/command.log` below it, and the last line of the command is signoff's
