@@ -22,14 +22,16 @@ F_LOOP = M_LOOP * 100e6
 STEP = 0.6e-9
 TREF = closedloop.TREF
 # the preset start releases the divider near edge 36 and LOCK needs 64 samples inside its window,
-# so at tt it rose near edge 125; the step waits LOCK_MARGIN cycles past the rise. The run starts
-# before the T2D transfer that the model needs, so its length is fixed: the step, the model's settling
-# with half again to spare, up to 773 ns (729 ns at ss in CI on 2c7d3c5), and the 32 cycles of the
-# lock figures. The bench fails where the model needs more
+# so it rose near edges 108, 121 and 126 at tt, ss and ff (CI on 58d0fcb); the step waits LOCK_MARGIN
+# cycles past the rise. The run starts before the T2D transfer that the model needs, so its length is
+# fixed: the step, 1.25 times the model's settling, up to 768 ns (729 ns at ss in that run), and the
+# 32 cycles of the lock figures. 1.25 times is the slowest transistor settling that the
+# model_settling row passes (an error of 20% of the transistor's figure). The bench fails where the
+# model needs more
 STEP_CYCLE = 150
-SETTLING_CYCLES = 300
+SETTLING_CYCLES = 280
 LAST = 32
-SETTLE_SPARE = 1.5
+SETTLE_SPARE = 1.25
 MODEL_CYCLES = 600
 LOCK_MARGIN = 16
 COSIM_DELAY = 200e-12
@@ -367,8 +369,7 @@ def run_loop_bench(ctx, m, started):
     model_settle, model_overshoot = model_step(corner, m, band, fine)
     needed, short = settling_length(model_settle)
     report("settling_cycles", SETTLING_CYCLES, "length of the settling run")
-    report("settling_cycles_needed", needed, "step cycle, the model's settling with half again to spare, and 32 "
-           "cycles")
+    report("settling_cycles_needed", needed, "step cycle, 1.25 times the model's settling, and 34 cycles")
     if short:
         PROBLEMS.append(short)
 

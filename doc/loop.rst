@@ -79,7 +79,7 @@ sets these parameters.
      - 150, 0.6 ns
      - first REF edge delayed, and by how much
    * - cycles
-     - step_cycle, 1.5 times the model's settling, and 34 cycles
+     - 280: step_cycle, up to 768 ns of the model's settling 1.25 times over, and 34 cycles
      - reference cycles in the run
    * - dco_band, dco_p0 to dco_p4, dco_tau
      - the lock band, its row of the DCO table in GHz, 1/(2π·pole)
@@ -108,9 +108,10 @@ The logic runs its preset path: DIV, BAND, FINE_L, FINE_H, GAIN, TEST (2, preset
 written on edges 3 to 9, normalization runs at the preset code, RESTART is released near edge 40,
 and the PI filter takes over, with its integral path still for the first 32 samples. LOCK needs 64
 samples inside its window, so it rises 60 to 90 edges after the release (CI run on 58d0fcb). REF is delayed by 0.6 ns at edge 150.
-The run lasts 300 cycles, which holds the step plus 1.5 times the model's settling time plus 34
-cycles wherever the model settles within 773 ns; the bench checks that against the model's step
-response at this corner once the T2D transfer has given it (see below). The deck
+The run lasts 280 cycles, which holds the step plus 1.25 times the model's settling time plus 34
+cycles wherever the model settles within 768 ns; 1.25 times is the slowest transistor settling that
+model_settling passes (an error of 20% of the transistor's figure). The bench checks that against the
+model's step response at this corner once the T2D transfer has given it (see below). The deck
 takes steps of at most 250 ps with the KLU solver, at a truncation tolerance (``xtrtol``) of 2, where
 the T2D reads as at its own bench's 0.5 (failure note on the settling time at tt).
 
@@ -178,8 +179,8 @@ The settling run and the check start from the same lock code as two ngspice proc
 script awaits by process id, so each run's CPU is its own (``settling_run_cpu_s``, ``check_cpu_s``).
 The settling run needs the lock point, the pole and the divider restart but not the T2D, so a second
 thread finds those beside the T2D transfer and starts the settling run as soon as they are known.
-Its length is therefore fixed at 300 cycles (``settling_cycles``): the step at cycle 150, then up to
-773 ns of the model's settling with half again to spare, and the 32 cycles of the lock figures. Once
+Its length is therefore fixed at 280 cycles (``settling_cycles``): the step at cycle 150, then up to
+768 ns of the model's settling 1.25 times over, and the 34 cycles of the lock figures. Once
 the transfer has given the model its thresholds, the bench prints the length that the model's
 settling needs (``settling_cycles_needed``) and fails if it is longer. The check, whose GAIN preset
 comes from the model, starts then and runs beside the rest of the settling run. A failure of either

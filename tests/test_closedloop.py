@@ -605,11 +605,13 @@ def test_step_figures_time_the_response_against_its_own_lock_point():
 
 
 def test_settling_length_holds_a_model_that_fits_and_names_one_that_does_not():
-    # 300 cycles hold the step at 150, 773 ns with half again to spare, and 34 more
+    # 280 cycles hold the step at 150, 1.25 times up to 768 ns, and 34 more
     needed, short = loop.settling_length(729e-9)
-    assert needed == 150 + 110 + 34 and short is None
-    needed, short = loop.settling_length(800e-9)
-    assert needed == 150 + 120 + 34 and "longer than its 300" in short
+    assert needed == 150 + 92 + 34 and short is None
+    needed, short = loop.settling_length(767e-9)
+    assert needed == 150 + 96 + 34 and short is None
+    needed, short = loop.settling_length(770e-9)
+    assert needed == 150 + 97 + 34 and "longer than its 280" in short
 
 
 @pytest.mark.parametrize("settle", [float("nan"), 0.0, -1e-9])
