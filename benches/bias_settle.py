@@ -170,7 +170,7 @@ class Startup:
 
     The ring's transistor record runs RING_RECORD_US past the ramp's end. It is the longest run of the
     blocks bench and needs only the lock code, so it starts here and goes on beside the rest of the
-    bench; result() awaits it.
+    bench, at the lower priority of spice.GIVE_WAY_NICE; result() awaits it.
     """
 
     def __init__(self, ctx, band, fine, f_settled, ramp_ns=START_RAMP_NS):
@@ -179,7 +179,8 @@ class Startup:
         self.stop_s = self.ramp_end + RING_RECORD_US * 1e-6
         self.record = ctx.workdir / "bias_settle.txt"
         self.record.unlink(missing_ok=True)
-        self.run = spice.Background(_deck(ctx, band, fine, self.stop_s * 1e6, ramp_ns, 0), ctx.workdir, "bias_start")
+        self.run = spice.Background(_deck(ctx, band, fine, self.stop_s * 1e6, ramp_ns, 0), ctx.workdir, "bias_start",
+                                    nice=spice.GIVE_WAY_NICE)
 
     def result(self):
         """The grid (s from the ramp's end), the scales on it, and the run's own CPU seconds."""

@@ -175,7 +175,6 @@ def main():
         ctx = spice.signoff_context()
     # a stopped bench stops the cold start that runs beside it on the way out
     signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(1))
-    spice.give_way()
     try:
         blocks_bench(ctx)
     except (spice.SimError, ValueError, KeyError, OSError) as failure:

@@ -110,15 +110,10 @@ def development_context(corner, workdir):
     return Context(workdir / "header.spice", workdir / "cells.spice", workdir, corner, vdd, temp)
 
 
-# CI's longest chain is the loop bench's settling run, which the loop bench's limit holds. The blocks
-# bench, whose chain is shorter and whose limit is longer, runs at this lower priority with all its
-# simulators, so that it takes the cores that the loop benches leave
+# CI's longest chain is the loop bench's T2D transfer and settling run. The blocks bench's cold start,
+# which runs beside the rest of its bench and has time to spare, takes this lower priority, so that it
+# uses the cores that the benches' own chains leave
 GIVE_WAY_NICE = 10
-
-
-def give_way():
-    """Lower this process's priority, and that of every simulator it starts, by GIVE_WAY_NICE."""
-    os.nice(GIVE_WAY_NICE)
 
 
 def cpu_seconds():
@@ -173,9 +168,11 @@ class Background:
     where no other window is open.
     """
 
-    def __init__(self, deck, workdir, name):
+    def __init__(self, deck, workdir, name, nice=0):
         self.path, self.log = _write(deck, workdir, name)
         command = ["ngspice", "-b", self.path.name]
+        if nice:
+            command = ["nice", "-n", str(nice)] + command
         with open(self.log, "w") as stream:
             self.process = subprocess.Popen(command, cwd=self.path.parent, stdout=stream, stderr=subprocess.STDOUT)
 

@@ -91,11 +91,15 @@ def test_background_run_fails_when_stopped(tmp_path):
         run.wait()
 
 
-def test_give_way_lowers_the_bench_and_the_simulators_it_starts(tmp_path):
-    # in a child interpreter, as a process cannot raise its priority again
-    script = ("import os, subprocess, sys; sys.path.insert(0, '.'); from benches import spice; before = os.nice(0); "
-              "spice.give_way(); child = subprocess.run(['nice'], capture_output=True, text=True).stdout; "
-              "print(before, os.nice(0), child)")
-    out = subprocess.run([os.sys.executable, "-c", script], cwd=spice.ROOT, capture_output=True, text=True)
-    before, after, child = (int(word) for word in out.stdout.split())
-    assert after == child == min(before + spice.GIVE_WAY_NICE, 19)
+def test_background_run_at_a_lower_priority(tmp_path):
+    run = spice.Background(RC_DECK.replace(".tran 1p 6n", ".tran 1p 60u"), tmp_path, "long", nice=spice.GIVE_WAY_NICE)
+    try:
+        # nice execs ngspice in the same process, so the run's own priority is read
+        for _ in range(100):
+            out = subprocess.run(["ps", "-o", "ni=,comm=", "-p", str(run.process.pid)], capture_output=True, text=True).stdout.split()
+            if out and out[1] == "ngspice":
+                break
+        own = os.nice(0)
+        assert out[1] == "ngspice" and int(out[0]) == min(own + spice.GIVE_WAY_NICE, 19)
+    finally:
+        run.stop()
