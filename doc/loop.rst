@@ -279,6 +279,15 @@ buffer, in ``rodac_top.sp`` and in ``rodac_settling_top`` of ``benches/settling.
 Results
 -------
 
+In the CI run on commit 5670c84 (clean clone, empty HOME, schematic), with the settling run of 280
+cycles, the loop rows held at every corner. tt, ss and ff: the model needed 262, 276 and 258 cycles
+(``settling_cycles_needed``); lock_error_ps 19.0, 34.5 and 9.4; LOCK rose at 1,082.5, 1,212.6 and
+1,262.4 ns; settle_ns 670.0, 747.9 and 614.5 against the model's 622.2, 729.2 and 591.7
+(settle_error_pct 7.1, 2.5 and 3.7); overshoot_error_pct 1.8, 3.7 and 1.7; both check figures 1;
+power_mw 11.98 at tt. CPU of the bench: lock point and T2D transfer 2,354, 2,164 and 2,778 s,
+settling run 4,471, 3,937 and 4,645 s, check 1,891, 1,506 and 1,356 s, whole bench 8,743, 7,634 and
+8,820 s, on a day when the same runs took about 1.3 times the CPU of the run below.
+
 In the CI run on commit 58d0fcb (clean clone, empty HOME, schematic), with the settling run of 300
 cycles at a truncation tolerance of 2, the loop rows held at every corner. tt, ss and ff: the model
 needed 278, 294 and 273 cycles (``settling_cycles_needed``); lock_error_ps 19.3, 34.2 and 10.9; LOCK
@@ -553,6 +562,11 @@ loop_blocks_cpu_s and loop_cpu_s from commit b9a86e9 on.
 
 CPU of each bench in CI
 ~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run on commit 5670c84, with the settling run of 280 cycles, ``.ci/run`` took 106.9 minutes
+and 781 CPU-minutes of user time on the same machine on a slower day: the loop benches ended 93 to 106
+minutes in, the blocks benches 99 to 101 and the T2D benches of ``rodac_t2d.toml`` 37 to 48
+(``doc/failures/ci-time-slower-machine.rst``). The table below is the run on 58d0fcb.
 
 From the CI run on commit 58d0fcb (clean clone, empty HOME, 8 cores, the two configurations side by
 side, nothing else running): 88.4 minutes of wall time and 646 CPU-minutes of user time for the

@@ -55,12 +55,12 @@ the two-run form (`doc/loop.rst`). Figures not met stand in `signoff/pending`, w
 | lock_time_slow_ramp (µs) | ≤ 20 | 15.53 | 16.01 | 14.31 | as lock_time, after the 100 µs ramp alone |
 | bias_start_error (%) | ≤ 1 | 0.05 | 0.45 | 0.05 | schematic, bias and DAC: the DCO's frequency scale at the end of the sequencer's wait, worst over both ramps; same run |
 | duty_cycle (%) | 48 to 52, 16 samples | 50.04 to 50.45 | | | schematic, div2 deck with mismatch |
-| lock_tt, lock_corners (ps) | ≤ 150 | 19.3 | 34.2 | 10.9 | schematic, loop: settling run |
+| lock_tt, lock_corners (ps) | ≤ 150 | 19.0 | 34.5 | 9.4 | schematic, loop: settling run of 280 cycles; loop bench of the CI run on 5670c84, as the loop rows below |
 | lock_detect | 1 | 1 | 1 | 1 | schematic, loop: settling run |
 | lock_check_count | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check from the preset locked state |
 | lock_check_correction | 1 | 1 | 1 | 1 | schematic, loop: ten-cycle check |
-| model_settling (%) | ≤ 20 | 7.3 | 2.6 | 4.5 | model against the settling run at truncation tolerance 2 |
-| model_overshoot (%) | ≤ 20 | 2.4 | 4.5 | 4.1 | model against the settling run at truncation tolerance 2 |
+| model_settling (%) | ≤ 20 | 7.1 | 2.5 | 3.7 | model against the settling run at truncation tolerance 2 |
+| model_overshoot (%) | ≤ 20 | 1.8 | 3.7 | 1.7 | model against the settling run at truncation tolerance 2 |
 | power (mW) | ≤ 12 (stretch 8) | 11.98 | | | schematic, loop: ten-cycle check 5.93, CKADC deck 0.32, logic netlist 5.73 (locked with the dither running, clock net included) |
 | logic_bench (failures) | 0 | 0 | | | RTL, logic: Verilator bench, 207 cases |
 | logic_reset (unknowns) | 0 | 0 | | | RTL, logic: Icarus reset test |
@@ -87,7 +87,7 @@ lets its gate filters follow a supply that ramps for up to 1 ms (`doc/failures/d
 | `make` | builds the logic for ngspice's `d_cosim` (Icarus) and for the Verilator logic bench, lints it with Verilator and synthesizes it with Yosys | about 1 minute |
 | `make loop` | the closed loop at M = 6 at the typical corner (`CORNER=ss` or `ff` for the others), run through `signoff sim` so that it simulates the very header, netlist and script that CI does | about 108 CPU-minutes at tt in the CI run on 72a245a (1,672 s for the lock point and T2D transfer, then 3,271 s for the settling run beside 1,523 s for the check) |
 | `make dither-mc` | the dither bench at tt without mismatch and with 16 fixed mismatch seeds, two runs side by side in `build/dev/dither_mc/tt`, and the worst position error in d0 (`doc/crossings.rst`) | about 17 minutes on two cores and 30 CPU-minutes on 297e54c; exits non-zero, since the worst error (−0.113·d0) misses ±0.02·d0 |
-| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, side by side | 88.4 minutes on 8 cores and 646 CPU-minutes of user time in the CI run on 58d0fcb, where the loop bench's settling run, the longest chain, starts once the lock point is known; far over the 230 CPU-minute budget, so a 2-core machine would not finish inside 120 minutes (`doc/loop.rst`) |
+| `make test` | the unit tests, then `signoff run` on `signoff/rodac_t2d.toml` and `signoff/rodac.toml`, side by side | 106.9 minutes on 8 cores and 781 CPU-minutes of user time in the CI run on 5670c84 (88.4 minutes and 646 CPU-minutes on 58d0fcb, a day when the machine ran faster), where the loop bench's settling run, the longest chain, starts once the lock point is known; far over the 230 CPU-minute budget, so a 2-core machine would not finish inside 120 minutes (`doc/loop.rst`, `doc/failures/ci-time-slower-machine.rst`) |
 
 `make loop` prints its run folder (`build/dev/loop/<corner>`); the bench's progress and figures go
 to `spec/loop/<corner>/command.log` below it, and the last line of the command is signoff's
