@@ -14,7 +14,7 @@ Cause
 
 CI is bound by its CPU: 646 CPU-minutes of user time in the 88.4 minutes of the run on 58d0fcb, about
 7.3 of the 8 cores busy throughout. The loop bench's settling run, about 63 CPU-minutes at tt, is its
-longest chain, and it shared the cores at one priority with every other run, up to about twenty
+longest chain, and it shared the cores at one priority with every run but the ring cold start, up to about twenty
 ngspice processes at once. The CPU of one run also grows with the machine's load: the T2D transfer's
 first pass of 19 measurements on one session took 288 s of CPU alone and 354 s beside four other such
 runs (development runs at tt on 242e92b, ``build/dev/prof``). The same run also takes more CPU on some
