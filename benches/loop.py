@@ -24,8 +24,8 @@ TREF = closedloop.TREF
 # the preset start releases the divider near edge 36 and LOCK needs 64 samples inside its window,
 # so it rose near edges 108, 121 and 126 at tt, ss and ff (CI on 58d0fcb); the step waits LOCK_MARGIN
 # cycles past the rise. The run starts before the T2D transfer that the model needs, so its length is
-# fixed: the step, 1.25 times the model's settling, up to 768 ns (729 ns at ss in that run), and the
-# 32 cycles of the lock figures. 1.25 times is the slowest transistor settling that the
+# fixed: the step, 1.25 times the model's settling, up to 768 ns (729 ns at ss in that run), and 34
+# cycles, the lock figures' 32 and two more (settling_cycles). 1.25 times is the slowest transistor settling that the
 # model_settling row passes (an error of 20% of the transistor's figure). The bench fails where the
 # model needs more
 STEP_CYCLE = 150
